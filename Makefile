@@ -1,0 +1,33 @@
+# Set-up and the two entry points of the README: `make run` and `make test`.
+PYTHON ?= python3.11
+VENV ?= .venv
+BIN := $(VENV)/bin
+
+.PHONY: setup run test unit signoff pending grid
+
+$(BIN)/imad: pyproject.toml
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2"; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e .
+	@touch $@
+
+setup: $(BIN)/imad
+
+run: setup
+	$(BIN)/imad run --set ci
+
+unit: setup
+	$(BIN)/python -m pytest -q
+
+signoff:
+	signoff run signoff/fresh.toml
+
+pending: setup
+	$(BIN)/imad pending
+
+test: unit run signoff pending
+
+grid: setup
+	$(BIN)/imad grid --corner typ_1p20V_25C
+	$(BIN)/imad grid --corner slow_1p08V_125C

@@ -1,0 +1,29 @@
+* imad internal energy: {{ cell }} {{ pin }} {{ input_edge }} to {{ output }} {{ output_edge }} at {{ corner }}
+.lib cornerMOSlv.lib {{ section }}
+.include {{ netlist }}
+.temp {{ temp }}
+.param ramp=1n load=1f
+
+VDD VDD 0 {{ vdd }}
+VSS VSS 0 0
+{% for name, level in side %}
+V{{ name }} {{ name }} 0 {{ level }}
+{% endfor %}
+V{{ pin }} {{ pin }} 0 PWL(0 {{ start }} {{ t0 }} {{ start }} '{{ t0 }}+ramp' {{ end }})
+XDUT {{ ports }} {{ cell }}
+CLOAD {{ output }} 0 'load'
+
+.control
+set num_threads=1
+{% for point in points %}
+alterparam ramp={{ point.ramp }}
+alterparam load={{ point.load }}
+reset
+tran {{ point.step }} {{ point.stop }}
+meas tran charge integ i(VDD) from={{ t0 }} to={{ point.end }}
+meas tran final find i(VDD) at={{ point.end }}
+meas tran settled find v({{ output }}) at={{ point.end }}
+echo point {{ point.id }} charge=$&charge final=$&final settled=$&settled window={{ point.window }}
+{% endfor %}
+.endc
+.end

@@ -1,0 +1,3 @@
+from imad.cli import main
+
+raise SystemExit(main())

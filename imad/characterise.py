@@ -1,0 +1,392 @@
+import json
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from imad import jobs, logic
+from imad.paths import BUILD, DATA
+from imad.spice import Deck, SpiceError, number, render
+
+T0 = 50e-12  # quiet time before the input edge
+POINTS_PER_DECK = 25
+
+UNIT_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def unit_scale(value, base):
+    """Scale of a Liberty unit in SI: '1ns' or [1, 'pf'] with base 's' or 'f'."""
+    if isinstance(value, list):
+        amount, unit = float(value[0]), str(value[1]).lower()
+    else:
+        match = re.fullmatch(r"\s*([\d.]+)\s*([a-zA-Z]+)\s*", str(value))
+        if not match:
+            raise CharacteriseError(f"unreadable Liberty unit {value!r}")
+        amount, unit = float(match.group(1)), match.group(2).lower()
+    if not unit.endswith(base.lower()):
+        raise CharacteriseError(f"unit {value!r} is not in {base}")
+    prefix = unit[: -len(base)]
+    if prefix not in UNIT_PREFIX:
+        raise CharacteriseError(f"unknown prefix in unit {value!r}")
+    return amount * UNIT_PREFIX[prefix]
+
+
+@dataclass
+class Conditions:
+    """One corner's supply, temperature, models and the kit's measurement conventions."""
+    corner: str
+    section: str
+    vdd: float
+    temp: float
+    header: dict
+    kit_index: tuple  # the kit's slew and load index of delay tables
+
+    @property
+    def time_unit(self):
+        return unit_scale(self.header["time_unit"], "s")
+
+    @property
+    def cap_unit(self):
+        return unit_scale(self.header["capacitive_load_unit"], "f")
+
+    @property
+    def leakage_unit(self):
+        return unit_scale(self.header["leakage_power_unit"], "w")
+
+    def threshold(self, kind, edge):
+        return self.vdd * float(self.header[f"{kind}_threshold_pct_{edge}"]) / 100
+
+    def slew_points(self, edge):
+        lower = self.vdd * float(self.header[f"slew_lower_threshold_pct_{edge}"]) / 100
+        upper = self.vdd * float(self.header[f"slew_upper_threshold_pct_{edge}"]) / 100
+        return (lower, upper) if edge == "rise" else (upper, lower)
+
+    def ramp(self, slew, edge):
+        """Whole ramp time in seconds of a straight input edge with the table slew `slew`."""
+        lower = float(self.header[f"slew_lower_threshold_pct_{edge}"])
+        upper = float(self.header[f"slew_upper_threshold_pct_{edge}"])
+        derate = float(self.header["slew_derate_from_library"])
+        return slew * self.time_unit * derate / ((upper - lower) / 100)
+
+    def slew_value(self, seconds):
+        return seconds / float(self.header["slew_derate_from_library"]) / self.time_unit
+
+
+def window(ramp, load):
+    """Step and stop time of a transient: the step follows the input ramp and the expected output edge."""
+    output_edge = 20e-12 + 5e-9 * load / 1e-12
+    step = max(min(ramp / 20, output_edge / 10), 0.1e-12)
+    stop = T0 + ramp + 1e-9 + 60e-9 * load / 1e-12
+    return step, stop
+
+
+def opposite(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def netlist_path(cell, corner_name=None):
+    folder = BUILD / "netlists"
+    return folder / f"{cell}.sp"
+
+
+def write_netlist(kit, cell):
+    text, ports = kit.subcircuit(cell)
+    path = netlist_path(cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {cell} as in the kit's {kit.cell_spice.name}\n" + text)
+    return path, ports
+
+
+# DECKS
+def _base(conditions, cell, ports, netlist):
+    return {
+        "cell": cell,
+        "corner": conditions.corner,
+        "section": conditions.section,
+        "netlist": str(netlist),
+        "temp": number(conditions.temp),
+        "vdd": number(conditions.vdd),
+        "ports": " ".join(ports),
+    }
+
+
+def _levels(conditions, state):
+    return [(name, number(level * conditions.vdd)) for name, level in state]
+
+
+def edge_decks(template, conditions, cell, ports, netlist, arc, state, input_edge, grid_points, tags):
+    """Decks of one arc edge over (slew, load) points, in chunks."""
+    output_edge = arc.output_edge(input_edge)
+    start, end = (0.0, conditions.vdd) if input_edge == "rise" else (conditions.vdd, 0.0)
+    slew_from, slew_to = conditions.slew_points(output_edge)
+    points = []
+    for point_id, slew, load in grid_points:
+        ramp = conditions.ramp(slew, input_edge)
+        farads = load * conditions.cap_unit
+        step, stop = window(ramp, farads)
+        end_time = stop - 2 * step
+        points.append({"id": point_id, "ramp": number(ramp), "load": number(farads), "step": number(step),
+                       "stop": number(stop), "end": number(end_time), "window": number(end_time - T0)})
+    decks = []
+    for first in range(0, len(points), POINTS_PER_DECK):
+        chunk = points[first:first + POINTS_PER_DECK]
+        text = render(
+            template,
+            **_base(conditions, cell, ports, netlist),
+            pin=arc.pin,
+            output=arc.output,
+            input_edge=input_edge,
+            output_edge=output_edge,
+            side=_levels(conditions, state),
+            start=number(start),
+            end=number(end),
+            t0=number(T0),
+            input_threshold=number(conditions.threshold("input", input_edge)),
+            output_threshold=number(conditions.threshold("output", output_edge)),
+            slew_from=number(slew_from),
+            slew_to=number(slew_to),
+            points=chunk,
+        )
+        name = f"{template.split('.')[0]}_{cell}_{arc.pin}_{arc.output}_{input_edge}_{tags.get('label', '')}{first}"
+        decks.append(Deck(re.sub(r"[^\w]", "_", name), text, [point["id"] for point in chunk], len(chunk),
+                          dict(tags, input_edge=input_edge, output_edge=output_edge)))
+    return decks
+
+
+# SIDE STATES
+def slowest(delays):
+    """The side state with the largest summed delay; the first listed wins a tie."""
+    if not delays:
+        raise CharacteriseError("no side state to choose from")
+    best = None
+    for state, values in delays.items():
+        if not values:
+            raise CharacteriseError(f"side state {state} has no delays")
+        total = sum(values)
+        if best is None or total > best[1]:
+            best = (state, total)
+    return best[0]
+
+
+def corner_points(index_1, index_2):
+    return [(f"c{i}{j}", x, y) for i, x in enumerate((index_1[0], index_1[-1]))
+            for j, y in enumerate((index_2[0], index_2[-1]))]
+
+
+def choose_side_states(run, conditions, cells, grid):
+    """For every arc and input edge, the legal side state of the largest delay at the grid's corners."""
+    decks, chosen = [], {}
+    for cell, (function, ports, netlist) in cells.items():
+        for arc in logic.arcs(function):
+            index_1, index_2 = grid.index(cell, arc.name)
+            for edge in ("rise", "fall"):
+                if len(arc.states) == 1:
+                    chosen[(cell, arc.name, edge)] = arc.states[0]
+                    continue
+                for number_, state in enumerate(arc.states):
+                    tags = {"cell": cell, "arc": arc.name, "state": state, "label": f"s{number_}_"}
+                    decks += edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, state, edge,
+                                        corner_points(index_1, index_2), tags)
+    results = jobs.run_decks(decks, run, f"{conditions.corner} side states")
+    delays = {}
+    for result in results:
+        key = (result.tags["cell"], result.tags["arc"], result.tags["input_edge"])
+        values = [record["delay"] for record in result.records.values()]
+        delays.setdefault(key, {}).setdefault(result.tags["state"], []).extend(values)
+    for key, by_state in delays.items():
+        chosen[key] = slowest(by_state)
+    return chosen
+
+
+# GRID
+class Grid:
+    def __init__(self, corner, path=None):
+        self.path = Path(path) if path else DATA / "grids" / f"{corner}.toml"
+        if not self.path.is_file():
+            raise CharacteriseError(f"no grid file {self.path}; run `imad grid --corner {corner}` first")
+        self.table = tomllib.loads(self.path.read_text())
+
+    def index(self, cell, arc):
+        try:
+            entry = self.table[cell][arc]
+        except KeyError:
+            raise CharacteriseError(f"{self.path} has no grid for {cell} {arc}") from None
+        return list(entry["index_1"]), list(entry["index_2"])
+
+
+
+def lattice(index_1, index_2):
+    return [(f"p{i}_{j}", x, y) for i, x in enumerate(index_1) for j, y in enumerate(index_2)]
+
+
+def as_table(records, index_1, index_2, key, scale):
+    values = []
+    for i in range(len(index_1)):
+        row = []
+        for j in range(len(index_2)):
+            record = records.get(f"p{i}_{j}")
+            if record is None:
+                raise CharacteriseError(f"point p{i}_{j} has no result")
+            row.append(record[key] * scale)
+        values.append(row)
+    return {"index_1": index_1, "index_2": index_2, "values": values}
+
+
+def merged(results):
+    records = {}
+    for result in results:
+        records.update(result.records)
+    return records
+
+
+# ENERGY
+def internal_energy(conditions, record, load, output_edge):
+    """Supply energy of one transition less leakage, and less the load's CV^2 on a rising output, in J."""
+    level = record["settled"] / conditions.vdd
+    if (output_edge == "rise" and level < 0.98) or (output_edge == "fall" and level > 0.02):
+        raise CharacteriseError(f"output at {level:.3f} of VDD at the end of the energy window")
+    supplied = -record["charge"] - (-record["final"]) * record["window"]
+    energy = conditions.vdd * supplied
+    if output_edge == "rise":
+        energy -= load * conditions.vdd ** 2
+    return energy
+
+
+# CHARACTERISATION
+def characterise(run, conditions, cell_names, grid):
+    kit = run.kit
+    cells = {}
+    for cell in cell_names:
+        function = logic.read_function(kit.require(kit.verilog), kit.require(kit.udp_verilog), cell)
+        netlist, ports = write_netlist(kit, cell)
+        cells[cell] = (function, ports, netlist)
+
+    side = choose_side_states(run, conditions, cells, grid)
+
+    # delay, slew and energy
+    decks = []
+    power_1, power_2 = conditions.kit_index
+    for cell, (function, ports, netlist) in cells.items():
+        for arc in logic.arcs(function):
+            index_1, index_2 = grid.index(cell, arc.name)
+            for edge in ("rise", "fall"):
+                state = side[(cell, arc.name, edge)]
+                tags = {"cell": cell, "arc": arc.name, "kind": "delay"}
+                decks += edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, state, edge,
+                                    lattice(index_1, index_2), tags)
+                tags = {"cell": cell, "arc": arc.name, "kind": "energy", "label": "e"}
+                decks += edge_decks("energy.sp.j2", conditions, cell, ports, netlist, arc, state, edge,
+                                    lattice(power_1, power_2), tags)
+    decks += capacitance_decks(conditions, cells, side)
+    decks += leakage_decks(conditions, cells)
+    results = jobs.run_decks(decks, run, f"{conditions.corner} tables")
+
+    grouped = {}
+    for result in results:
+        tags = result.tags
+        grouped.setdefault((tags["cell"], tags["kind"], tags.get("arc"), tags.get("input_edge"), tags.get("pin")),
+                           []).append(result)
+
+    libraries = {}
+    for cell, (function, ports, netlist) in cells.items():
+        entry = {
+            "cell": cell,
+            "area": kit.area(cell),
+            "inputs": function.inputs,
+            "outputs": function.outputs,
+            "functions": function.expressions,
+            "pins": {},
+            "leakage": [],
+            "arcs": [],
+        }
+        for pin in function.inputs:
+            [result] = grouped[(cell, "capacitance", None, None, pin)]
+            entry["pins"][pin] = {
+                f"{edge}_capacitance": abs(record["charge"] - record["final"] * result.tags["window"])
+                / conditions.vdd / conditions.cap_unit
+                for edge, record in result.records.items()
+            }
+        leakage = merged(grouped[(cell, "leakage", None, None, None)])
+        for number_, state in enumerate(logic.states(function)):
+            power = leakage[f"s{number_}"]["power"] / conditions.leakage_unit
+            entry["leakage"].append({"when": logic.condition(state), "value": power})
+        for arc in logic.arcs(function):
+            index_1, index_2 = grid.index(cell, arc.name)
+            tables, power, states = {}, {}, {}
+            for edge in ("rise", "fall"):
+                output_edge = arc.output_edge(edge)
+                records = merged(grouped[(cell, "delay", arc.name, edge, None)])
+                tables[f"cell_{output_edge}"] = as_table(records, index_1, index_2, "delay", 1 / conditions.time_unit)
+                table = as_table(records, index_1, index_2, "slew", 1)
+                table["values"] = [[conditions.slew_value(value) for value in row] for row in table["values"]]
+                tables[f"{output_edge}_transition"] = table
+                records = merged(grouped[(cell, "energy", arc.name, edge, None)])
+                values = []
+                for i, slew in enumerate(power_1):
+                    row = []
+                    for j, load in enumerate(power_2):
+                        energy = internal_energy(conditions, records[f"p{i}_{j}"], load * conditions.cap_unit,
+                                                 output_edge)
+                        row.append(energy / (conditions.vdd * conditions.cap_unit))
+                    values.append(row)
+                power[f"{output_edge}_power"] = {"index_1": power_1, "index_2": power_2, "values": values}
+                states[edge] = logic.condition(side[(cell, arc.name, edge)])
+            entry["arcs"].append({
+                "pin": arc.pin,
+                "output": arc.output,
+                "name": arc.name,
+                "sense": arc.sense,
+                "when": arc.when,
+                "side_state": states,
+                "tables": tables,
+                "power": power,
+            })
+        libraries[cell] = entry
+
+    folder = BUILD / conditions.corner / "cells"
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell, entry in libraries.items():
+        (folder / f"{cell}.json").write_text(json.dumps(entry, indent=1) + "\n")
+    return libraries
+
+
+def capacitance_decks(conditions, cells, side):
+    """Charge into each input over a full swing, rising and falling, with its arc's side state."""
+    decks = []
+    for cell, (function, ports, netlist) in cells.items():
+        arcs = logic.arcs(function)
+        for pin in function.inputs:
+            own = [arc for arc in arcs if arc.pin == pin]
+            if own:
+                state = side[(cell, own[0].name, "rise")]
+            else:
+                state = tuple((name, 0) for name in function.inputs if name != pin)
+            index_1, index_2 = conditions.kit_index
+            ramp = conditions.ramp(index_1[0], "rise")
+            load = index_2[0] * conditions.cap_unit
+            step, stop = window(ramp, load)
+            points = [{"id": "rise", "start": "0", "end": number(conditions.vdd)},
+                      {"id": "fall", "start": number(conditions.vdd), "end": "0"}]
+            text = render("capacitance.sp.j2", **_base(conditions, cell, ports, netlist), pin=pin,
+                          side=_levels(conditions, state), outputs=function.outputs, load=number(load),
+                          t0=number(T0), t1=number(T0 + ramp), step=number(step), stop=number(stop),
+                          end_time=number(stop - 2 * step), points=points)
+            decks.append(Deck(f"capacitance_{cell}_{pin}", text, ["rise", "fall"], 2,
+                              {"cell": cell, "kind": "capacitance", "pin": pin, "window": stop - 2 * step - T0}))
+    return decks
+
+
+def leakage_decks(conditions, cells):
+    decks = []
+    for cell, (function, ports, netlist) in cells.items():
+        points = [{"id": f"s{number_}", "state": _levels(conditions, state)}
+                  for number_, state in enumerate(logic.states(function))]
+        text = render("leakage.sp.j2", **_base(conditions, cell, ports, netlist), inputs=function.inputs,
+                      points=points)
+        decks.append(Deck(f"leakage_{cell}", text, [point["id"] for point in points], 0,
+                          {"cell": cell, "kind": "leakage"}))
+    return decks

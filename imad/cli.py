@@ -1,0 +1,117 @@
+import argparse
+import sys
+
+from imad import corners as corner_table
+from imad.characterise import CharacteriseError, Conditions, Grid, characterise
+from imad.kit import KitError, open_kit
+from imad.liberty import LibertyError, write_library
+from imad.logic import LogicError
+from imad.run import BudgetError, Run
+from imad.spice import SpiceError
+
+from imad.pending import PendingError
+
+ERRORS = (PendingError, KitError, SpiceError, CharacteriseError, LibertyError, LogicError, BudgetError,
+          corner_table.CornerError)
+
+
+def conditions_of(kit, corner):
+    if corner.aged:
+        raise CharacteriseError(f"{corner.name} is an aged corner, and ageing is not built yet")
+    return Conditions(corner.name, kit.process_section(corner.process), corner.vdd, corner.temp,
+                      kit.liberty_header(corner.name), kit.timing_index(corner.name))
+
+
+def _cells(arguments):
+    return arguments.cells.split(",") if arguments.cells else corner_table.cells("built")
+
+
+def command_grid(arguments):
+    from imad.grid import build_grid
+
+    corner = corner_table.corner(arguments.corner)
+    cells = _cells(arguments)
+    run = Run("grid", [corner.name], cells)
+    path = build_grid(run, conditions_of(run.kit, corner), cells)
+    print(f"wrote {path}")
+    run.close()
+
+
+def command_characterise(arguments):
+    corner = corner_table.corner(arguments.corner)
+    cells = _cells(arguments)
+    run = Run("characterise", [corner.name], cells)
+    conditions = conditions_of(run.kit, corner)
+    characterise(run, conditions, cells, Grid(corner.name))
+    print(f"wrote {write_library(run.id, corner, conditions, cells)}")
+    run.close()
+
+
+def command_liberty(arguments):
+    corner = corner_table.corner(arguments.corner)
+    cells = _cells(arguments)
+    kit = open_kit()
+    print(f"wrote {write_library(arguments.run or 'of cached tables', corner, conditions_of(kit, corner), cells)}")
+
+
+def command_run(arguments):
+    chosen = corner_table.corner_set(arguments.set)
+    cells = _cells(arguments)
+    built = [corner for corner in chosen if not corner.aged]
+    run = Run(f"run --set {arguments.set}", [corner.name for corner in built], cells,
+              budget_name=arguments.set if arguments.set == "ci" else None)
+    for corner in chosen:
+        if corner.aged:
+            print(f"{corner.name}: not built (ageing is not built yet, see signoff/pending)")
+    for corner in built:
+        conditions = conditions_of(run.kit, corner)
+        characterise(run, conditions, cells, Grid(corner.name))
+        print(f"wrote {write_library(run.id, corner, conditions, cells)}", flush=True)
+    run.close()
+
+
+def command_pending(arguments):
+    from imad.pending import check_file
+
+    listed = check_file(arguments.file)
+    print(f"{arguments.file}: {len(listed)} open rows")
+    for key, reason in listed:
+        print(f"  {key}  {reason}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="imad", description="NBTI-aged Liberty for SG13G2 cells")
+    verbs = parser.add_subparsers(dest="verb", required=True)
+
+    grid = verbs.add_parser("grid", help="refine the delay index of every arc and write data/grids/CORNER.toml")
+    grid.add_argument("--corner", required=True)
+    grid.add_argument("--cells", help="comma-separated cells (default: the built cells)")
+    grid.set_defaults(handler=command_grid)
+
+    character = verbs.add_parser("characterise", help="characterise cells at one corner and write its Liberty")
+    character.add_argument("--corner", required=True)
+    character.add_argument("--cells")
+    character.set_defaults(handler=command_characterise)
+
+    liberty = verbs.add_parser("liberty", help="write a corner's Liberty from its cached tables")
+    liberty.add_argument("--corner", required=True)
+    liberty.add_argument("--cells")
+    liberty.add_argument("--run", help="run id to name in the file's comment")
+    liberty.set_defaults(handler=command_liberty)
+
+    run = verbs.add_parser("run", help="every step for a set of corners")
+    run.add_argument("--set", default="ci", choices=["ci", "release"])
+    run.add_argument("--cells")
+    run.set_defaults(handler=command_run)
+
+    pending = verbs.add_parser("pending", help="check and print the list of open items")
+    pending.add_argument("--file", default="signoff/pending")
+    pending.set_defaults(handler=command_pending)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.handler(arguments)
+    except ERRORS as error:
+        print(f"imad: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,178 @@
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+GATES = {
+    "and": lambda values: all(values),
+    "nand": lambda values: not all(values),
+    "or": lambda values: any(values),
+    "nor": lambda values: not any(values),
+    "xor": lambda values: sum(values) % 2 == 1,
+    "xnor": lambda values: sum(values) % 2 == 0,
+    "buf": lambda values: values[0],
+    "not": lambda values: not values[0],
+}
+OPERATORS = {"and": "&", "or": "|", "xor": "^"}
+
+
+class LogicError(Exception):
+    pass
+
+
+@dataclass
+class Function:
+    cell: str
+    inputs: list
+    outputs: list
+    expressions: dict  # output: Liberty function
+    gates: list = field(repr=False, default_factory=list)
+    primitives: dict = field(repr=False, default_factory=dict)
+
+    def evaluate(self, state):
+        nets = {name: bool(value) for name, value in state.items()}
+        for kind, output, inputs in self.gates:
+            values = [nets[name] for name in inputs]
+            if kind in GATES:
+                nets[output] = GATES[kind](values)
+            else:
+                nets[output] = self.primitives[kind](values)
+        return {name: int(nets[name]) for name in self.outputs}
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    sense: str  # positive_unate or negative_unate
+    when: str  # Liberty condition, empty for an unconditional arc
+    states: tuple  # legal side states, each a tuple of (pin, level) pairs
+
+    @property
+    def name(self):
+        label = f"{self.pin}->{self.output}"
+        return f"{label}[{self.when}]" if self.when else label
+
+    def output_edge(self, input_edge):
+        if self.sense == "positive_unate":
+            return input_edge
+        return "fall" if input_edge == "rise" else "rise"
+
+
+def _module_text(text, cell):
+    match = re.search(rf"^\s*module\s+{re.escape(cell)}\s*\((.*?)\);(.*?)^\s*endmodule", text, re.M | re.S)
+    if not match:
+        raise LogicError(f"the Verilog view has no module {cell}")
+    return match.group(2)
+
+
+def _udp_tables(text):
+    primitives = {}
+    for match in re.finditer(r"primitive\s+(\w+)\s*\((.*?)\);(.*?)endprimitive", text, re.S):
+        name, body = match.group(1), match.group(3)
+        if re.search(r"\breg\b", body):
+            continue
+        rows = []
+        table = re.search(r"table(.*?)endtable", body, re.S)
+        for line in table.group(1).splitlines():
+            line = line.split("//")[0].strip().rstrip(";")
+            if not line:
+                continue
+            levels, output = line.split(":")
+            rows.append((levels.split(), output.strip()))
+        primitives[name] = rows
+    return primitives
+
+
+def _udp_function(rows):
+    def evaluate(values):
+        for levels, output in rows:
+            if output not in "01":
+                continue
+            if all(level == "?" or level == str(int(value)) for level, value in zip(levels, values)):
+                return output == "1"
+        raise LogicError(f"no UDP row matches inputs {values}")
+    return evaluate
+
+
+def _udp_expression(rows, inputs):
+    terms = []
+    for levels, output in rows:
+        if output != "1" or any(level not in "01?" for level in levels):
+            continue
+        literals = [name if level == "1" else f"!{name}" for level, name in zip(levels, inputs) if level != "?"]
+        terms.append("(" + "&".join(literals) + ")")
+    return "(" + "|".join(terms) + ")"
+
+
+def read_function(verilog, udp_verilog, cell):
+    """Read a combinational cell's function from the kit's gate-level Verilog."""
+    body = _module_text(Path(verilog).read_text(), cell)
+    udps = _udp_tables(Path(udp_verilog).read_text()) if udp_verilog else {}
+    inputs, outputs = [], []
+    for kind, names in re.findall(r"^\s*(input|output)\s+([^;]+);", body, re.M):
+        target = inputs if kind == "input" else outputs
+        target.extend(name.strip() for name in names.split(","))
+    function_part = body.split("specify")[0]
+    gates = []
+    for kind, arguments in re.findall(r"^\s*(\w+)\s*(?:\w+\s*)?\(([^;]*)\)\s*;", function_part, re.M):
+        if kind in ("input", "output", "wire", "reg"):
+            continue
+        nets = [name.strip() for name in arguments.split(",")]
+        if kind not in GATES and kind not in udps:
+            raise LogicError(f"{cell}: unsupported primitive {kind} (sequential or unknown)")
+        gates.append((kind, nets[0], nets[1:]))
+    if not gates:
+        raise LogicError(f"{cell}: no gates found in the Verilog view")
+    expressions = {name: name for name in inputs}
+    for kind, output, arguments in gates:
+        parts = [expressions[name] for name in arguments]
+        if kind in OPERATORS:
+            expressions[output] = "(" + OPERATORS[kind].join(parts) + ")"
+        elif kind in ("nand", "nor", "xnor"):
+            expressions[output] = "!(" + OPERATORS[kind[1:]].join(parts) + ")"
+        elif kind == "buf":
+            expressions[output] = parts[0]
+        elif kind == "not":
+            expressions[output] = f"!{parts[0]}"
+        else:
+            substituted = _udp_expression(udps[kind], [f"@{index}" for index in range(len(parts))])
+            for index, part in enumerate(parts):
+                substituted = substituted.replace(f"@{index}", part)
+            expressions[output] = substituted
+    primitives = {kind: _udp_function(rows) for kind, rows in udps.items()}
+    return Function(cell, inputs, outputs, {name: expressions[name] for name in outputs}, gates, primitives)
+
+
+def condition(state):
+    return "&".join(name if level else f"!{name}" for name, level in state)
+
+
+def arcs(function):
+    """Combinational arcs: one per pin and output, split by `when` where the sense depends on the side state."""
+    result = []
+    for output in function.outputs:
+        for pin in function.inputs:
+            side = [name for name in function.inputs if name != pin]
+            by_sense = {}
+            for levels in itertools.product((0, 1), repeat=len(side)):
+                state = tuple(zip(side, levels))
+                low = function.evaluate({**dict(state), pin: 0})[output]
+                high = function.evaluate({**dict(state), pin: 1})[output]
+                if low == high:
+                    continue
+                sense = "positive_unate" if high else "negative_unate"
+                by_sense.setdefault(sense, []).append(state)
+            if len(by_sense) == 1:
+                sense, states = next(iter(by_sense.items()))
+                result.append(Arc(pin, output, sense, "", tuple(states)))
+            else:
+                for sense, states in sorted(by_sense.items()):
+                    for state in states:
+                        result.append(Arc(pin, output, sense, condition(state), (state,)))
+    return result
+
+
+def states(function):
+    """Every input state, for leakage."""
+    return [tuple(zip(function.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(function.inputs))]

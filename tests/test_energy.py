@@ -1,0 +1,72 @@
+import numpy as np
+import pytest
+
+from imad import logic, spice
+from imad.characterise import Conditions, edge_decks, internal_energy, write_netlist
+
+SLEW = 0.0966  # ns
+LOAD = 0.0234  # pF
+
+
+@pytest.fixture(scope="module")
+def inverter(kit):
+    header = kit.liberty_header("slow_1p08V_125C")
+    conditions = Conditions("slow_1p08V_125C", kit.process_section("ss"), 1.08, 125, header,
+                            kit.timing_index("slow_1p08V_125C"))
+    netlist, ports = write_netlist(kit, "sg13g2_inv_1")
+    arc = logic.Arc("A", "Y", "negative_unate", "", ((),))
+    return conditions, netlist, ports, arc
+
+
+def supply_energy_from_waveform(kit, folder, deck_text, point):
+    """Second calculation: write i(VDD) and v(Y) of the same transient and integrate them here."""
+    text = deck_text.split(".control")[0] + "\n".join([
+        ".control",
+        "set num_threads=1",
+        f"alterparam ramp={point['ramp']}",
+        f"alterparam load={point['load']}",
+        "reset",
+        f"tran {point['step']} {point['stop']}",
+        "wrdata supply.txt i(VDD) v(Y)",
+        "echo point w done=1",
+        ".endc",
+        ".end",
+        "",
+    ])
+    spice.run(spice.Deck("waveform", text, ["w"], 1), folder, kit)
+    data = np.loadtxt(folder / "supply.txt")
+    time, current, output = data[:, 0], data[:, 1], data[:, 3]
+    start, end = 50e-12, float(point["end"])
+    keep = (time >= start) & (time <= end)
+    charge = -np.trapezoid(current[keep], time[keep])
+    leak = -np.interp(end, time, current)
+    return 1.08 * (charge - leak * (end - start)), np.interp(end, time, output)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("input_edge", ["fall", "rise"])
+def test_inverter_energy_against_supply_current(kit, inverter, tmp_path, input_edge):
+    conditions, netlist, ports, arc = inverter
+    [deck] = edge_decks("energy.sp.j2", conditions, "sg13g2_inv_1", ports, netlist, arc, (), input_edge,
+                        [("p0_0", SLEW, LOAD)], {"kind": "energy"})
+    result = spice.run(deck, tmp_path, kit)
+    load = LOAD * 1e-12
+    product = internal_energy(conditions, result.records["p0_0"], load, arc.output_edge(input_edge))
+
+    point = {"ramp": spice.number(conditions.ramp(SLEW, input_edge)), "load": spice.number(load)}
+    for line in deck.text.splitlines():
+        if line.startswith("tran "):
+            point["step"], point["stop"] = line.split()[1:3]
+        if "meas tran final find" in line:
+            point["end"] = line.split("at=")[1]
+    supplied, settled = supply_energy_from_waveform(kit, tmp_path, deck.text, point)
+
+    if arc.output_edge(input_edge) == "rise":
+        assert settled > 0.99 * 1.08
+        expected = supplied - load * 1.08 ** 2
+    else:
+        assert settled < 0.01 * 1.08
+        expected = supplied
+    # the load's CV^2 is 27.3 fJ, so a wrong edge or a halved term misses by far more than 2 %
+    assert product == pytest.approx(expected, rel=0.02, abs=0.02e-15)
+    assert abs(product) < 0.5 * load * 1.08 ** 2

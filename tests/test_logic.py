@@ -1,0 +1,55 @@
+from pathlib import Path
+
+import pytest
+
+from imad import logic
+from imad.logic import LogicError
+
+CELLS = Path(__file__).parent / "cases" / "verilog" / "cells.v"
+
+
+def read(cell):
+    return logic.read_function(CELLS, CELLS, cell)
+
+
+def test_gates_and_their_function():
+    function = read("case_aoi")
+    assert function.expressions == {"Y": "!((A1&A2)|B1)"}
+    assert function.evaluate({"A1": 1, "A2": 1, "B1": 0}) == {"Y": 0}
+    assert function.evaluate({"A1": 1, "A2": 0, "B1": 0}) == {"Y": 1}
+
+
+def test_arcs_of_an_and_or_invert():
+    arcs = {arc.name: arc for arc in logic.arcs(read("case_aoi"))}
+    assert set(arcs) == {"A1->Y", "A2->Y", "B1->Y"}
+    assert arcs["A1->Y"].states == ((("A2", 1), ("B1", 0)),)
+    assert len(arcs["B1->Y"].states) == 3
+    assert all(arc.sense == "negative_unate" and not arc.when for arc in arcs.values())
+
+
+def test_mux_select_splits_by_data_state():
+    function = read("case_mux")
+    assert function.evaluate({"A0": 0, "A1": 1, "S": 1}) == {"X": 1}
+    arcs = {arc.name: arc for arc in logic.arcs(function)}
+    assert arcs["S->X[A0&!A1]"].sense == "negative_unate"
+    assert arcs["S->X[!A0&A1]"].sense == "positive_unate"
+    assert arcs["A0->X"].sense == "positive_unate" and len(arcs["A0->X"].states) == 2
+    assert arcs["S->X[!A0&A1]"].output_edge("rise") == "rise"
+    assert arcs["S->X[A0&!A1]"].output_edge("rise") == "fall"
+
+
+def test_kit_cells(kit):
+    nand3 = logic.read_function(kit.verilog, kit.udp_verilog, "sg13g2_nand3_1")
+    assert nand3.expressions == {"Y": "!(A&B&C)"}
+    xor = logic.read_function(kit.verilog, kit.udp_verilog, "sg13g2_xor2_1")
+    assert {arc.name for arc in logic.arcs(xor)} == {"A->X[B]", "A->X[!B]", "B->X[A]", "B->X[!A]"}
+
+
+def test_sequential_cell_is_refused():
+    with pytest.raises(LogicError, match="unsupported primitive"):
+        read("case_latch_cell")
+
+
+def test_missing_module_is_refused():
+    with pytest.raises(LogicError, match="no module"):
+        read("case_absent")

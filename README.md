@@ -1,0 +1,45 @@
+# imad
+
+imad (Interface-trap Model Aged Delay) is a delay calculator for the IHP SG13G2 standard cells. It predicts how the NBTI threshold shift of the low-voltage pMOS moves cell delay and flip-flop timing, and writes fresh and aged Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's cell netlists, and every ageing parameter from the statistical-mechanics NBTI model of Statistical mechanics based model for negative bias temperature instability induced degradation (J. Appl. Phys. 97, 2005).
+
+Today imad characterises sg13g2_inv_1 and sg13g2_nand3_1 at typ_1p20V_25C and slow_1p08V_125C and writes their fresh Liberty. Ageing, the other six cells and the release corners are not built yet. `signoff/pending` lists every part that is still open.
+
+## Commands
+
+Both commands set up a fresh machine by themselves (a virtual environment in `.venv` with the packages of `pyproject.toml`):
+
+```
+make run     # the main job: imad run --set ci, Liberty in build/lib/
+make test    # unit tests, imad run --set ci, signoff run signoff/fresh.toml, then the open items
+```
+
+`make grid` refines the delay index of every arc and rewrites `data/grids/<corner>.toml`, which is committed. Each step also has its own verb (`imad grid`, `imad characterise`, `imad liberty`, `imad pending`). Every run writes `build/runs/<run id>/manifest.json` with the commit, corners, cells, tool and kit versions, seeds, and the transient count and ngspice CPU time of each step. `imad run --set ci` fails past the transient budget in `data/budget.toml`. `IMAD_JOBS` sets the number of ngspice workers (default: one per core).
+
+## Tools
+
+| tool | use |
+|---|---|
+| Python 3.11 | imad itself, with numpy, scipy, lmfit, pandas, liberty-parser, jinja2, matplotlib and pytest from PyPI |
+| ngspice 45 | every deck, in batch mode, one thread a run |
+| OpenSTA (`sta`) | reads every written Liberty file |
+| Yosys | reads every written Liberty file |
+| IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` | models (`cornerMOSlv.lib`, PSP through the kit's `.spiceinit`), cell netlists, Verilog, LEF and the Liberty headers |
+| `signoff` | the project's sign-off of every written library |
+
+Every package that the specification names is served, so none is replaced. Only a `signoff run` whose last line reads SIGNOFF PASS signs a library off. SIGNOFF OPEN means that everything that failed is a row of `signoff/pending`.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `imad/` | the package: kit access, decks and runs, process pool, characteriser, grid refinement, Liberty writer |
+| `decks/` | ngspice deck templates (delay, capacitance, leakage, energy) |
+| `templates/` | the Liberty template |
+| `data/` | corners, the transient budget and the refined grids |
+| `signoff/` | signoff configurations, the locked limits and the pending list |
+| `tests/` | unit tests, `cases/` (our own inputs), `fixtures/` (files taken from elsewhere), `faults/` |
+| `doc/` | the design review and short reports |
+
+## Measurement conventions
+
+The thresholds, slew derate and units are the kit's Liberty header of the same corner. An input is a straight ramp whose 20 to 80 % time is the table slew (the whole ramp is slew/0.6). Side inputs take the legal state of the largest delay at the grid's four corners. Pin capacitance is charge over swing. Leakage is the power from every source in each input state. Internal energy is the supply energy of a transition less leakage, and less the load's CV² only on a rising output.
