@@ -23,7 +23,7 @@ alterparam end={{ point.end }}
 reset
 tran {{ step }} {{ stop }}
 meas tran charge integ i(V{{ pin }}) from={{ t0 }} to={{ end_time }}
-meas tran final find i(V{{ pin }}) at={{ end_time }}
+meas tran final avg i(V{{ pin }}) from={{ tail }} to={{ end_time }}
 echo point {{ point.id }} charge=$&charge final=$&final
 {% endfor %}
 .endc

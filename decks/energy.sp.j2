@@ -21,7 +21,7 @@ alterparam load={{ point.load }}
 reset
 tran {{ point.step }} {{ point.stop }}
 meas tran charge integ i(VDD) from={{ t0 }} to={{ point.end }}
-meas tran final find i(VDD) at={{ point.end }}
+meas tran final avg i(VDD) from={{ point.tail }} to={{ point.end }}
 meas tran settled find v({{ output }}) at={{ point.end }}
 echo point {{ point.id }} charge=$&charge final=$&final settled=$&settled window={{ point.window }}
 {% endfor %}

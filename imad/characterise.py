@@ -54,6 +54,11 @@ class Conditions:
         return unit_scale(self.header["capacitive_load_unit"], "f")
 
     @property
+    def energy_unit(self):
+        """Liberty's energy unit: the capacitance unit times the voltage unit squared."""
+        return self.cap_unit * unit_scale(self.header["voltage_unit"], "v") ** 2
+
+    @property
     def leakage_unit(self):
         return unit_scale(self.header["leakage_power_unit"], "w")
 
@@ -129,8 +134,11 @@ def edge_decks(template, conditions, cell, ports, netlist, arc, state, input_edg
         farads = load * conditions.cap_unit
         step, stop = window(ramp, farads)
         end_time = stop - 2 * step
+        # the tail average of the supply current stands for leakage, because a single sample rings
+        tail = end_time - (end_time - T0) / 4
         points.append({"id": point_id, "ramp": number(ramp), "load": number(farads), "step": number(step),
-                       "stop": number(stop), "end": number(end_time), "window": number(end_time - T0)})
+                       "stop": number(stop), "end": number(end_time), "tail": number(tail),
+                       "window": number(end_time - T0)})
     decks = []
     for first in range(0, len(points), POINTS_PER_DECK):
         chunk = points[first:first + POINTS_PER_DECK]
@@ -256,6 +264,29 @@ def internal_energy(conditions, record, load, output_edge):
     return energy
 
 
+def pin_capacitance(conditions, result):
+    """Charge over swing of a rising and a falling input, less the DC input current, in Liberty's unit."""
+    return {f"{edge}_capacitance": abs(record["charge"] - record["final"] * result.tags["window"])
+            / conditions.vdd / conditions.cap_unit
+            for edge, record in result.records.items()}
+
+
+def leakage_power(conditions, record):
+    return record["power"] / conditions.leakage_unit
+
+
+def energy_table(conditions, records, index_1, index_2, output_edge):
+    """Internal energy over slew and load, in Liberty's energy unit."""
+    values = []
+    for i in range(len(index_1)):
+        row = []
+        for j, load in enumerate(index_2):
+            energy = internal_energy(conditions, records[f"p{i}_{j}"], load * conditions.cap_unit, output_edge)
+            row.append(energy / conditions.energy_unit)
+        values.append(row)
+    return {"index_1": index_1, "index_2": index_2, "values": values}
+
+
 # CHARACTERISATION
 def characterise(run, conditions, cell_names, grid):
     kit = run.kit
@@ -305,15 +336,11 @@ def characterise(run, conditions, cell_names, grid):
         }
         for pin in function.inputs:
             [result] = grouped[(cell, "capacitance", None, None, pin)]
-            entry["pins"][pin] = {
-                f"{edge}_capacitance": abs(record["charge"] - record["final"] * result.tags["window"])
-                / conditions.vdd / conditions.cap_unit
-                for edge, record in result.records.items()
-            }
+            entry["pins"][pin] = pin_capacitance(conditions, result)
         leakage = merged(grouped[(cell, "leakage", None, None, None)])
         for number_, state in enumerate(logic.states(function)):
-            power = leakage[f"s{number_}"]["power"] / conditions.leakage_unit
-            entry["leakage"].append({"when": logic.condition(state), "value": power})
+            entry["leakage"].append({"when": logic.condition(state),
+                                     "value": leakage_power(conditions, leakage[f"s{number_}"])})
         for arc in logic.arcs(function):
             index_1, index_2 = grid.index(cell, arc.name)
             tables, power, states = {}, {}, {}
@@ -325,15 +352,7 @@ def characterise(run, conditions, cell_names, grid):
                 table["values"] = [[conditions.slew_value(value) for value in row] for row in table["values"]]
                 tables[f"{output_edge}_transition"] = table
                 records = merged(grouped[(cell, "energy", arc.name, edge, None)])
-                values = []
-                for i, slew in enumerate(power_1):
-                    row = []
-                    for j, load in enumerate(power_2):
-                        energy = internal_energy(conditions, records[f"p{i}_{j}"], load * conditions.cap_unit,
-                                                 output_edge)
-                        row.append(energy / (conditions.vdd * conditions.cap_unit))
-                    values.append(row)
-                power[f"{output_edge}_power"] = {"index_1": power_1, "index_2": power_2, "values": values}
+                power[f"{output_edge}_power"] = energy_table(conditions, records, power_1, power_2, output_edge)
                 states[edge] = logic.condition(side[(cell, arc.name, edge)])
             entry["arcs"].append({
                 "pin": arc.pin,
@@ -374,7 +393,8 @@ def capacitance_decks(conditions, cells, side):
             text = render("capacitance.sp.j2", **_base(conditions, cell, ports, netlist), pin=pin,
                           side=_levels(conditions, state), outputs=function.outputs, load=number(load),
                           t0=number(T0), t1=number(T0 + ramp), step=number(step), stop=number(stop),
-                          end_time=number(stop - 2 * step), points=points)
+                          end_time=number(stop - 2 * step), tail=number(stop - 2 * step - (stop - 2 * step - T0) / 4),
+                          points=points)
             decks.append(Deck(f"capacitance_{cell}_{pin}", text, ["rise", "fall"], 2,
                               {"cell": cell, "kind": "capacitance", "pin": pin, "window": stop - 2 * step - T0}))
     return decks

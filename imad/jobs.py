@@ -15,7 +15,7 @@ def workers():
         if count < 1:
             raise ValueError(f"IMAD_JOBS must be at least 1, not {value}")
         return count
-    return os.cpu_count() or 1
+    return len(os.sched_getaffinity(0)) or 1
 
 
 def _start(base, kit):

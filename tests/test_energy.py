@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from imad import logic, spice
-from imad.characterise import Conditions, edge_decks, internal_energy, write_netlist
+from imad.characterise import Conditions, edge_decks, energy_table, write_netlist
 
 SLEW = 0.0966  # ns
 LOAD = 0.0234  # pF
@@ -39,7 +39,8 @@ def supply_energy_from_waveform(kit, folder, deck_text, point):
     start, end = 50e-12, float(point["end"])
     keep = (time >= start) & (time <= end)
     charge = -np.trapezoid(current[keep], time[keep])
-    leak = -np.interp(end, time, current)
+    tail = keep & (time >= end - (end - start) / 4)
+    leak = -np.trapezoid(current[tail], time[tail]) / (time[tail][-1] - time[tail][0])
     return 1.08 * (charge - leak * (end - start)), np.interp(end, time, output)
 
 
@@ -51,14 +52,15 @@ def test_inverter_energy_against_supply_current(kit, inverter, tmp_path, input_e
                         [("p0_0", SLEW, LOAD)], {"kind": "energy"})
     result = spice.run(deck, tmp_path, kit)
     load = LOAD * 1e-12
-    product = internal_energy(conditions, result.records["p0_0"], load, arc.output_edge(input_edge))
+    table = energy_table(conditions, result.records, [SLEW], [LOAD], arc.output_edge(input_edge))
+    written = table["values"][0][0]
 
     point = {"ramp": spice.number(conditions.ramp(SLEW, input_edge)), "load": spice.number(load)}
     for line in deck.text.splitlines():
         if line.startswith("tran "):
             point["step"], point["stop"] = line.split()[1:3]
-        if "meas tran final find" in line:
-            point["end"] = line.split("at=")[1]
+        if "meas tran final avg" in line:
+            point["end"] = line.split("to=")[1]
     supplied, settled = supply_energy_from_waveform(kit, tmp_path, deck.text, point)
 
     if arc.output_edge(input_edge) == "rise":
@@ -67,6 +69,7 @@ def test_inverter_energy_against_supply_current(kit, inverter, tmp_path, input_e
     else:
         assert settled < 0.01 * 1.08
         expected = supplied
-    # the load's CV^2 is 27.3 fJ, so a wrong edge or a halved term misses by far more than 2 %
-    assert product == pytest.approx(expected, rel=0.02, abs=0.02e-15)
-    assert abs(product) < 0.5 * load * 1.08 ** 2
+    # the kit's units are 1 V and 1 pF, so the table holds pJ; the load's CV^2 is 27.3 fJ, and a wrong edge,
+    # a halved term or a unit off by the supply misses by far more than 2 %
+    assert written == pytest.approx(expected * 1e12, rel=0.02, abs=0.02e-3)
+    assert abs(written) < 0.5 * load * 1.08 ** 2 * 1e12
