@@ -32,7 +32,7 @@ The NBTI model, aged netlists, the sensitivity model, aged libraries, constraint
      - Interface-trap occupancy in Eq. 11 of *Statistical mechanics based model for negative bias temperature instability induced degradation* falls with temperature, so 1.2 V at 85 C shifts the pMOS by about 190 mV against about 165 mV at 1.32 V and 125 C. Unseen points near 85 C, duty 1 and 10 years reach about 208 mV, above the 190 mV uniform level.
      - medium
      - worst10y takes the stress temperature of largest shift. s_max covers every profile and the validation box plus 10 % (about 230 mV), the model refuses a shift outside 0 to s_max, and the device check runs up to s_max.
-     - The temperature search of the NBTI report and a test of a shift just past s_max. Neither exists yet.
+     - The temperature search in the NBTI report of ``imad nbti``, and ``tests/test_nbti.py`` (the search picks the largest shift with unequal shifts in both orders). The sensitivity model's test of a shift just past s_max does not exist yet.
    * - R4
      - The load's CV² was also subtracted on falling outputs, so sg13g2_inv_1 falling into 300 fF at 1.08 V gave a fall_power near −349 fJ, outside signoff's energy comparison at every load.
      - medium
@@ -52,7 +52,7 @@ The NBTI model, aged netlists, the sensitivity model, aged libraries, constraint
      - The NBTI model accepted stresses where it means nothing. At −40 C the extrapolated β is near 0.04 and a colder stress ages more, and at 0 V Eq. 12 still finds 2.5 MV/cm from Vfb alone and gives about 144 mV.
      - medium
      - The model accepts 25 to 200 C, 0.9 to 1.65 V and duty 0 to 1 and raises outside them. Duty 0 gives no shift.
-     - Unit tests just past each end of the three ranges. They do not exist yet.
+     - ``tests/test_nbti.py``: a case just past each end of the three ranges, each end itself, and duty 0.
    * - R8
      - A listed miss of a release corner was absent from a CI run's misses, and the comparison read it as a listed miss that no longer misses, which broke every later CI run.
      - medium

@@ -9,10 +9,13 @@ from imad.logic import LogicError
 from imad.run import BudgetError, Run
 from imad.spice import SpiceError
 
+from imad.device import DeviceError, main_device
+from imad.nbti import NbtiError
+from imad.netlist import NetlistError
 from imad.pending import PendingError
 
-ERRORS = (PendingError, KitError, SpiceError, CharacteriseError, LibertyError, LogicError, BudgetError,
-          corner_table.CornerError)
+ERRORS = (NbtiError, PendingError, KitError, SpiceError, CharacteriseError, LibertyError, LogicError, BudgetError,
+          corner_table.CornerError, DeviceError, NetlistError)
 
 
 def conditions_of(kit, corner):
@@ -60,14 +63,48 @@ def command_run(arguments):
     built = [corner for corner in chosen if not corner.aged]
     run = Run(f"run --set {arguments.set}", [corner.name for corner in built], cells,
               budget_name=arguments.set if arguments.set == "ci" else None)
-    for corner in chosen:
-        if corner.aged:
-            print(f"{corner.name}: not built (ageing is not built yet, see signoff/pending)")
+    aged = [corner.name for corner in chosen if corner.aged]
+    if aged:
+        command_nbti(argparse.Namespace(corner=aged, profile=None, set=arguments.set))
+        for name in aged:
+            print(f"{name}: shifts written; the aged library is not built yet (see signoff/pending)")
     for corner in built:
         conditions = conditions_of(run.kit, corner)
         characterise(run, conditions, cells, Grid(corner.name))
         print(f"wrote {write_library(run.id, corner, conditions, cells)}", flush=True)
     run.close()
+
+
+def command_nbti(arguments):
+    from imad import nbti
+    from imad.paths import BUILD
+
+    kit = open_kit()
+    parameters = nbti.Parameters()
+    chosen = ([corner_table.corner(name) for name in arguments.corner] if arguments.corner
+              else [corner for corner in corner_table.corner_set(arguments.set) if corner.aged])
+    cells = corner_table.cells("all")
+    lines = ["# NBTI threshold shift", "",
+             "Every figure comes from Eqs. 9 to 12 of the reference paper, Statistical mechanics based model for "
+             "negative bias temperature instability induced degradation, with the parameters of "
+             "data/reference_paper.toml.", ""]
+    lines += [f"- {statement}" for statement in nbti.STATEMENTS] + [""]
+    for corner in chosen:
+        if not corner.aged:
+            raise CharacteriseError(f"{corner.name} is a fresh corner; name an aged corner such as "
+                                    f"{corner.name}_worst10y")
+        profile = nbti.read_profile(arguments.profile or corner.profile)
+        temperature, rows = nbti.corner_shifts(kit, parameters, corner.process, profile, cells)
+        nbti.write_shifts(BUILD / corner.name / "shifts.csv", rows)
+        limit = nbti.s_max(corner.fresh, kit, parameters)
+        lines += nbti.corner_report(kit, parameters, corner, profile, temperature, rows, limit)
+        shifts = sorted({round(row[3] * 1e3, 2) for row in rows})
+        print(f"{corner.name}: profile {profile.name} at {temperature:g} C, shifts {shifts} mV, "
+              f"s_max {limit * 1e3:.0f} mV")
+    path = BUILD / "reports" / "nbti.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    print(f"wrote {path}")
 
 
 def command_pending(arguments):
@@ -103,6 +140,17 @@ def main(argv=None):
     run.add_argument("--set", default="ci", choices=["ci", "release"])
     run.add_argument("--cells")
     run.set_defaults(handler=command_run)
+
+    nbti = verbs.add_parser("nbti", help="pMOS threshold shifts of aged corners and the NBTI report")
+    nbti.add_argument("--corner", action="append", help="aged corner (default: those of --set)")
+    nbti.add_argument("--profile", help="mission profile (default: the corner's)")
+    nbti.add_argument("--set", default="ci", choices=["ci", "release"])
+    nbti.set_defaults(handler=command_nbti)
+
+    device = verbs.add_parser("device", help="Id-Vg check of the pMOS shift in the netlist writer's sg13g2_inv_1")
+    device.add_argument("--corner", required=True, help="fresh corner, such as slow_1p08V_125C")
+    device.add_argument("--profile", required=True, help="mission profile of its aged corner, such as worst10y")
+    device.set_defaults(handler=main_device)
 
     pending = verbs.add_parser("pending", help="check and print the list of open items")
     pending.add_argument("--file", default="signoff/pending")

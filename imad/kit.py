@@ -104,6 +104,16 @@ class Kit:
             raise KitError(f"kit {self.name}: {self.corner_lib} has no section {section}")
         return section
 
+    def pmos_oxide(self, process):
+        """Oxide thickness in m of sg13g2_lv_pmos_psp: the card's toxo times the corner's factor."""
+        section = self.process_section(process)
+        card = model_card(self.require(self.parameter_lib), "sg13g2_lv_pmos_psp")
+        match = re.search(r"\btoxo\s*=\s*'?\s*([0-9.eE+-]+)\s*\*\s*sg13g2_lv_pmos_toxo\s*'?", card)
+        if not match:
+            raise KitError(f"{self.parameter_lib}: no toxo of the form 'VALUE*sg13g2_lv_pmos_toxo' in sg13g2_lv_pmos_psp")
+        factor = corner_parameter(self.corner_lib, section, "sg13g2_lv_pmos_toxo")
+        return float(match.group(1)) * factor
+
     # CELL NETLISTS
     def subcircuit(self, cell):
         return subcircuit(self.require(self.cell_spice), cell)
@@ -217,3 +227,37 @@ def timing_index(path):
                 and _plain(template.get("variable_2")) == "total_output_net_capacitance"):
             return _floats(template["index_1"]), _floats(template["index_2"])
     raise KitError(f"{path}: no delay table template over input_net_transition and total_output_net_capacitance")
+
+
+def model_card(path, name):
+    """Text of one .model card, continuation lines included."""
+    lines = Path(path).read_text().splitlines()
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".model" and fields[1] == name:
+            card = [line]
+            for following in lines[number + 1:]:
+                if following.startswith("+"):
+                    card.append(following[1:])
+                elif following.strip() and not following.lstrip().startswith("*"):
+                    break
+            return "\n".join(card)
+    raise KitError(f"{path} has no model {name}")
+
+
+def corner_parameter(path, section, name):
+    inside = False
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".lib":
+            inside = fields[1] == section
+        elif fields and fields[0].lower() == ".endl":
+            inside = False
+        elif inside:
+            match = re.match(rf"\s*\.param\s+{re.escape(name)}\s*=\s*([0-9.eE+-]+)\s*$", line)
+            if match:
+                try:
+                    return float(match.group(1))
+                except ValueError:
+                    break
+    raise KitError(f"{path}: section {section} has no readable {name}")
