@@ -3,7 +3,7 @@ PYTHON ?= python3.11
 VENV ?= .venv
 BIN := $(VENV)/bin
 
-.PHONY: setup run test unit device signoff pending grid
+.PHONY: setup run test unit device fit signoff pending grid
 
 $(BIN)/imad: pyproject.toml
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2"; exit 1; }
@@ -23,13 +23,16 @@ unit: setup
 device: setup
 	$(BIN)/imad device --corner slow_1p08V_125C --profile worst10y
 
+fit: setup
+	$(BIN)/imad fit
+
 signoff:
 	signoff run signoff/fresh.toml
 
 pending: setup
 	$(BIN)/imad pending
 
-test: unit run device signoff pending
+test: unit run device fit signoff pending
 
 grid: setup
 	$(BIN)/imad grid --corner typ_1p20V_25C

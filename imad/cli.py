@@ -10,12 +10,13 @@ from imad.run import BudgetError, Run
 from imad.spice import SpiceError
 
 from imad.device import DeviceError, main_device
+from imad.fit import FitError
 from imad.nbti import NbtiError
 from imad.netlist import NetlistError
 from imad.pending import PendingError
 
 ERRORS = (NbtiError, PendingError, KitError, SpiceError, CharacteriseError, LibertyError, LogicError, BudgetError,
-          corner_table.CornerError, DeviceError, NetlistError)
+          corner_table.CornerError, DeviceError, NetlistError, FitError)
 
 
 def conditions_of(kit, corner):
@@ -107,6 +108,24 @@ def command_nbti(arguments):
     print(f"wrote {path}")
 
 
+def command_fit(arguments):
+    from imad import fit
+    from imad.paths import BUILD
+
+    if arguments.series:
+        result = fit.fit_file(arguments.series, arguments.relative)
+        print("\n".join(fit.summary_lines(result)))
+        return
+    run = Run("fit", [], [])
+    run.manifest["seeds"]["fit_noise"] = fit.NOISE_SEED
+    run.write()
+    try:
+        report, _ = fit.run_study(BUILD / "reports", run.id)
+        print(f"wrote {report} and {report.with_suffix('.png')}")
+    finally:
+        run.close()
+
+
 def command_pending(arguments):
     from imad.pending import check_file
 
@@ -151,6 +170,11 @@ def main(argv=None):
     device.add_argument("--corner", required=True, help="fresh corner, such as slow_1p08V_125C")
     device.add_argument("--profile", required=True, help="mission profile of its aged corner, such as worst10y")
     device.set_defaults(handler=main_device)
+
+    fitting = verbs.add_parser("fit", help="Eq. 10 fit of Table III curves, or of one series with --series")
+    fitting.add_argument("--series", help="CSV of time (s) and value with a header line")
+    fitting.add_argument("--relative", action="store_true", help="weigh residuals by 1/value (multiplicative noise)")
+    fitting.set_defaults(handler=command_fit)
 
     pending = verbs.add_parser("pending", help="check and print the list of open items")
     pending.add_argument("--file", default="signoff/pending")
