@@ -6,8 +6,8 @@ The architecture was tested on paper by working concrete failing cases through i
 Findings on the architecture
 ----------------------------
 
-These are findings R1 to R11 of the design review of the architecture, in our own words. imad characterises fresh libraries only so far (sg13g2_inv_1 and sg13g2_nand3_1 at typ_1p20V_25C and slow_1p08V_125C, with signoff in CI and a transient budget).
-The NBTI model, aged netlists, the sensitivity model, aged libraries, constraints, timed paths, the fitting study and the faults are not built yet, so most of the checks below do not exist yet and are named as the architecture plans them.
+These are findings R1 to R11 of the design review of the architecture, in our own words. imad characterises fresh libraries of sg13g2_inv_1 and sg13g2_nand3_1 at typ_1p20V_25C and slow_1p08V_125C, computes NBTI shifts, writes aged netlists that the device check proves, and runs the fitting study.
+The sensitivity model, aged libraries, constraints and timed paths are not built yet, so the checks that guard them do not exist yet and are named as the architecture plans them.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ The NBTI model, aged netlists, the sensitivity model, aged libraries, constraint
      - The device sweep used its own Id-Vg deck, so a netlist writer that put the sources on nMOS gates or reversed their nodes still passed, and every later check compared the aged netlist with itself.
      - high
      - ``imad device`` passes sg13g2_inv_1 through the netlist writer with the shift computed by the NBTI model, and checks the pMOS Vt shift against it and the nMOS Vt against fresh.
-     - ``imad device`` and the nMOS and sign faults. None of them exists yet.
+     - ``imad device`` in CI (sg13g2_inv_1 through the netlist writer at slow_1p08V_125C with the worst10y shift and forced shifts of 10, 50, 100 mV and s_max), ``tests/test_device.py``, and the nmos_shift and shift_sign fault entries of the signoff configuration.
    * - R3
      - Interface-trap occupancy in Eq. 11 of *Statistical mechanics based model for negative bias temperature instability induced degradation* falls with temperature, so 1.2 V at 85 C shifts the pMOS by about 190 mV against about 165 mV at 1.32 V and 125 C. Unseen points near 85 C, duty 1 and 10 years reach about 208 mV, above the 190 mV uniform level.
      - medium

@@ -2,7 +2,7 @@
 
 imad (Interface-trap Model Aged Delay) is a delay calculator for the IHP SG13G2 standard cells. It predicts how the NBTI threshold shift of the low-voltage pMOS moves cell delay and flip-flop timing, and writes fresh and aged Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's cell netlists, and every ageing parameter from the statistical-mechanics NBTI model of Statistical mechanics based model for negative bias temperature instability induced degradation (J. Appl. Phys. 97, 2005).
 
-Today imad characterises sg13g2_inv_1 and sg13g2_nand3_1 at typ_1p20V_25C and slow_1p08V_125C and writes their fresh Liberty. Ageing, the other six cells and the release corners are not built yet. `signoff/pending` lists every part that is still open.
+Today imad characterises sg13g2_inv_1 and sg13g2_nand3_1 at typ_1p20V_25C and slow_1p08V_125C and writes their fresh Liberty. It computes the NBTI threshold shift of every pMOS for a mission profile, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and fits Eq. 10 to time series. The aged library, the other six cells and the release corners are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Commands
 
@@ -10,10 +10,20 @@ Both commands set up a fresh machine by themselves (a virtual environment in `.v
 
 ```
 make run     # the main job: imad run --set ci, Liberty in build/lib/
-make test    # unit tests, imad run --set ci, signoff run signoff/fresh.toml, then the open items
+make test    # unit tests, imad run, imad device, imad fit, signoff run signoff/fresh.toml, the open items
 ```
 
-`make grid` refines the delay index of every arc and rewrites `data/grids/<corner>.toml`, which is committed. Each step also has its own verb (`imad grid`, `imad characterise`, `imad liberty`, `imad pending`). Every run writes `build/runs/<run id>/manifest.json` with the commit, corners, cells, tool and kit versions, seeds, and the transient count and ngspice CPU time of each step. `imad run --set ci` fails past the transient budget in `data/budget.toml`. `IMAD_JOBS` sets the number of ngspice workers (default: one per core).
+| verb | does |
+|---|---|
+| `imad run --set ci` | NBTI shifts of the aged corners, then fresh tables and Liberty of the fresh corners |
+| `imad nbti` | pMOS shifts (`build/<corner>/shifts.csv`) and the NBTI report (`build/reports/nbti.md`) |
+| `imad device --corner C --profile P` | Id-Vg check of the shift inside the netlist writer's sg13g2_inv_1 (`build/reports/device.md`) |
+| `imad fit` | Eq. 10 fitting study on Table III (`build/reports/fit.md`), or one series with `--series FILE.csv` |
+| `imad grid --corner C` | refines the delay index of every arc (`data/grids/<corner>.toml`) |
+| `imad characterise`, `imad liberty` | one corner's tables, and its Liberty from cached tables |
+| `imad pending` | checks and prints `signoff/pending` |
+
+`make grid` refines the delay index of every arc and rewrites `data/grids/<corner>.toml`, which is committed. Every run writes `build/runs/<run id>/manifest.json` with the commit, corners, cells, tool and kit versions, seeds, and the transient count and ngspice CPU time of each step. `imad run --set ci` fails past the transient budget in `data/budget.toml`. `IMAD_JOBS` sets the number of ngspice workers (default: one per core).
 
 ## Tools
 
