@@ -3,7 +3,7 @@ PYTHON ?= python3.11
 VENV ?= .venv
 BIN := $(VENV)/bin
 
-.PHONY: setup run test unit device fit signoff pending grid
+.PHONY: setup run test unit device fit benchmark signoff pending grid
 
 $(BIN)/imad: pyproject.toml
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2"; exit 1; }
@@ -26,13 +26,17 @@ device: setup
 fit: setup
 	$(BIN)/imad fit
 
+benchmark: setup
+	$(BIN)/imad benchmark --corner slow_1p08V_125C --profile typ10y
+
 signoff:
 	signoff run signoff/fresh.toml
+	signoff run signoff/aged.toml
 
 pending: setup
-	$(BIN)/imad pending
+	$(BIN)/imad pending --built slow_1p08V_125C_worst10y
 
-test: unit run device fit signoff pending
+test: unit run benchmark device fit signoff pending
 
 grid: setup
 	$(BIN)/imad grid --corner typ_1p20V_25C

@@ -7,7 +7,7 @@ Findings on the architecture
 ----------------------------
 
 These are findings R1 to R11 of the design review of the architecture, in our own words. imad characterises fresh libraries of sg13g2_inv_1 and sg13g2_nand3_1 at typ_1p20V_25C and slow_1p08V_125C, computes NBTI shifts, writes aged netlists that the device check proves, and runs the fitting study.
-The sensitivity model, aged libraries, constraints and timed paths are not built yet, so the checks that guard them do not exist yet and are named as the architecture plans them.
+It also writes the aged library of slow_1p08V_125C_worst10y from the sensitivity model and judges it at unseen points. Constraints, the flip-flop and timed paths are not built yet, so the checks that guard them do not exist yet and are named as the architecture plans them.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ The sensitivity model, aged libraries, constraints and timed paths are not built
      - Aged tables were written from the prediction directly, so swapping the rise and fall derates of the mux changed only a report and no check failed.
      - medium
      - The aged table is the fresh table times a derate table. An own check compares the written rise and fall derates of every arc with direct fresh and aged runs at the grid point where they differ most, within 2 %.
-     - The derate check and the mux fault entry. Neither exists yet.
+     - The derate check of ``imad validate`` in CI, for every arc of the built cells (worst 1.28 %, sg13g2_inv_1 cell_fall). The mux fault entry does not exist yet, because sg13g2_mux2_1 is not built.
    * - R6
      - At 2.507 ns input slew a full ramp lasts 4.18 ns, so a 2 ns bracket on the CLK or RESET_B pulse width fails at both ends and the passing side to be written does not exist.
      - high
@@ -57,7 +57,7 @@ The sensitivity model, aged libraries, constraints and timed paths are not built
      - A listed miss of a release corner was absent from a CI run's misses, and the comparison read it as a listed miss that no longer misses, which broke every later CI run.
      - medium
      - Misses are keyed by corner and compared only for the corners the run built. Rows of other corners print as not run.
-     - A unit test with a listed miss of an unbuilt corner. It does not exist yet.
+     - ``tests/test_validate.py`` (a listed miss of an unbuilt corner is printed as not run), and ``imad pending --built`` in CI.
    * - R9
      - With an aged buf_8 arc left out, OpenSTA timed the capture pin through another path, which was then compared with the transistor-level run of the buf_8 path.
      - medium
@@ -67,12 +67,42 @@ The sensitivity model, aged libraries, constraints and timed paths are not built
      - On the nand3 A rise arc only XP0 conducts, and a first-order model put shift vectors of (54, 107, 107) mV and (206, 141, 141) mV 6.9 % and 5.3 % fast. Derivatives interpolated in log load came out up to 83 % high between sub-grid loads.
      - high
      - The prediction is ``D_u(s_eff)``, where ``s_eff`` weights each shift by its pMOS's share of the summed derivative, and the shares are nearly flat in slew and load. S1 below changes this for arcs with opposing devices.
-     - ``imad validate`` on the fixed unseen points with unequal shifts. It does not exist yet.
+     - ``imad validate`` in CI on the 48 fixed unseen points of sg13g2_inv_1 and sg13g2_nand3_1, each with its own shift vector, and ``tests/test_sensitivity.py``.
    * - R11
      - A path through a21oi_2 B1 was characterised with A1=1 and A2=0, the slowest state, but after reset the vector search could choose A1=A2=0, which is 20 to 30 % faster in that stage and uses up the 10 % path bound.
      - high
      - The vector search sets every side input to the state its arc was characterised at, and a path whose states cannot be reached is listed.
      - ``imad paths``. It does not exist yet.
+
+Findings while building
+-----------------------
+
+These cases came up in our own runs and changed the design. The figures are from ngspice at slow_1p08V_125C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - A quadratic ``D_u(s)`` through s_max/2 and s_max put the sg13g2_inv_1 fall delay at 2.5074 ns and 1 fF 0.8 ps high at the worst10y shift (18.4 against 17.7 ps), because the delay falls twelvefold over s_max there. The written derate missed the direct one by 4.5 %, past the 2 % of the derate check.
+     - medium
+     - Three uniform levels at s_max/3, 2 s_max/3 and s_max, and a cubic through them and the fresh value. The same point then misses by 0.24 ps, and the derate check by 1.3 %.
+     - The derate check of ``imad validate`` in CI.
+   * - B2
+     - On edges that the pMOS hardly move (the falling output of sg13g2_nand3_1 A to Y) the shares are ratios of simulation noise, such as 10.1, -4.6 and -4.6, and the effective shift can leave 0 to s_max.
+     - medium
+     - Where shifting every pMOS by s_max moves the edge by under 0.5 % or under 0.5 ps, the shares are equal, so the effective shift is the mean shift and the error is bounded by that movement.
+     - ``tests/test_sensitivity.py`` and ``imad validate``.
+   * - B3
+     - Internal energy was divided by VDD times the capacitance unit instead of the energy unit, so every power table was 1/VDD of its value (15 % low at 1.2 V). Signoff's rough energy comparison still passed.
+     - medium
+     - The table is written in the capacitance unit times the voltage unit squared.
+     - ``tests/test_energy.py`` compares the written table value with a second integration of the supply current.
 
 Second review
 -------------

@@ -288,15 +288,18 @@ def energy_table(conditions, records, index_1, index_2, output_edge):
 
 
 # CHARACTERISATION
-def characterise(run, conditions, cell_names, grid):
+def characterise(run, conditions, cell_names, grid, netlists=None, side=None, delays=True):
+    """Tables, capacitance, leakage and energy of the cells; `netlists` and `side` replace the kit's netlists
+    and the side-state search, and delays=False leaves the delay and slew tables to the sensitivity model."""
     kit = run.kit
     cells = {}
     for cell in cell_names:
         function = logic.read_function(kit.require(kit.verilog), kit.require(kit.udp_verilog), cell)
-        netlist, ports = write_netlist(kit, cell)
+        netlist, ports = netlists[cell] if netlists else write_netlist(kit, cell)
         cells[cell] = (function, ports, netlist)
 
-    side = choose_side_states(run, conditions, cells, grid)
+    if side is None:
+        side = choose_side_states(run, conditions, cells, grid)
 
     # delay, slew and energy
     decks = []
@@ -306,9 +309,10 @@ def characterise(run, conditions, cell_names, grid):
             index_1, index_2 = grid.index(cell, arc.name)
             for edge in ("rise", "fall"):
                 state = side[(cell, arc.name, edge)]
-                tags = {"cell": cell, "arc": arc.name, "kind": "delay"}
-                decks += edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, state, edge,
-                                    lattice(index_1, index_2), tags)
+                if delays:
+                    tags = {"cell": cell, "arc": arc.name, "kind": "delay"}
+                    decks += edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, state, edge,
+                                        lattice(index_1, index_2), tags)
                 tags = {"cell": cell, "arc": arc.name, "kind": "energy", "label": "e"}
                 decks += edge_decks("energy.sp.j2", conditions, cell, ports, netlist, arc, state, edge,
                                     lattice(power_1, power_2), tags)
@@ -343,17 +347,19 @@ def characterise(run, conditions, cell_names, grid):
                                      "value": leakage_power(conditions, leakage[f"s{number_}"])})
         for arc in logic.arcs(function):
             index_1, index_2 = grid.index(cell, arc.name)
-            tables, power, states = {}, {}, {}
+            tables, power, states = {}, {}, {}  # states: side levels by input edge
             for edge in ("rise", "fall"):
                 output_edge = arc.output_edge(edge)
-                records = merged(grouped[(cell, "delay", arc.name, edge, None)])
-                tables[f"cell_{output_edge}"] = as_table(records, index_1, index_2, "delay", 1 / conditions.time_unit)
-                table = as_table(records, index_1, index_2, "slew", 1)
-                table["values"] = [[conditions.slew_value(value) for value in row] for row in table["values"]]
-                tables[f"{output_edge}_transition"] = table
+                if delays:
+                    records = merged(grouped[(cell, "delay", arc.name, edge, None)])
+                    tables[f"cell_{output_edge}"] = as_table(records, index_1, index_2, "delay",
+                                                             1 / conditions.time_unit)
+                    table = as_table(records, index_1, index_2, "slew", 1)
+                    table["values"] = [[conditions.slew_value(value) for value in row] for row in table["values"]]
+                    tables[f"{output_edge}_transition"] = table
                 records = merged(grouped[(cell, "energy", arc.name, edge, None)])
                 power[f"{output_edge}_power"] = energy_table(conditions, records, power_1, power_2, output_edge)
-                states[edge] = logic.condition(side[(cell, arc.name, edge)])
+                states[edge] = [list(pair) for pair in side[(cell, arc.name, edge)]]
             entry["arcs"].append({
                 "pin": arc.pin,
                 "output": arc.output,
@@ -371,6 +377,12 @@ def characterise(run, conditions, cell_names, grid):
     for cell, entry in libraries.items():
         (folder / f"{cell}.json").write_text(json.dumps(entry, indent=1) + "\n")
     return libraries
+
+
+def side_states(entry):
+    """Side levels of every arc and input edge, as stored in a characterised cell."""
+    return {(entry["cell"], arc["name"], edge): tuple((name, int(level)) for name, level in pairs)
+            for arc in entry["arcs"] for edge, pairs in arc["side_state"].items()}
 
 
 def capacitance_decks(conditions, cells, side):

@@ -12,16 +12,22 @@ from imad.spice import SpiceError
 from imad.device import DeviceError, main_device
 from imad.fit import FitError
 from imad.nbti import NbtiError
+from imad.sensitivity import SensitivityError
+from imad.unseen import UnseenError
+from imad.validate import ValidationError
 from imad.netlist import NetlistError
-from imad.pending import PendingError
+from imad.pending import PendingError, check_file
 
 ERRORS = (NbtiError, PendingError, KitError, SpiceError, CharacteriseError, LibertyError, LogicError, BudgetError,
-          corner_table.CornerError, DeviceError, NetlistError, FitError)
+          corner_table.CornerError, DeviceError, NetlistError, FitError,
+          SensitivityError, UnseenError, ValidationError)
 
 
 def conditions_of(kit, corner):
     if corner.aged:
-        raise CharacteriseError(f"{corner.name} is an aged corner, and ageing is not built yet")
+        from imad.age import aged_conditions
+
+        return aged_conditions(kit, corner)
     return Conditions(corner.name, kit.process_section(corner.process), corner.vdd, corner.temp,
                       kit.liberty_header(corner.name), kit.timing_index(corner.name))
 
@@ -51,28 +57,103 @@ def command_characterise(arguments):
     run.close()
 
 
+def profile_text(corner):
+    from imad import nbti
+
+    if not corner.aged:
+        return "fresh, no ageing"
+    profile = nbti.read_profile(corner.profile)
+    temperature = (f"{profile.temperature:g} C" if profile.temperature is not None
+                   else f"the stress temperature of largest shift from {profile.search[0]:g} to {profile.search[1]:g} C")
+    return (f"mission profile {profile.name}: {profile.voltage:g} V for {profile.years:g} years at {temperature}, "
+            f"duty {profile.duty:g} unless listed")
+
+
+def listed_misses(corner):
+    from imad.validate import read_misses
+
+    return {(row["cell"], row["arc"]) for row in read_misses() if row["corner"] == corner.name}
+
+
 def command_liberty(arguments):
     corner = corner_table.corner(arguments.corner)
     cells = _cells(arguments)
     kit = open_kit()
-    print(f"wrote {write_library(arguments.run or 'of cached tables', corner, conditions_of(kit, corner), cells)}")
+    misses = listed_misses(corner) if corner.aged else ()
+    path = write_library(arguments.run or "of cached tables", corner, conditions_of(kit, corner), cells, misses,
+                         profile_text(corner))
+    print(f"wrote {path}")
+
+
+def command_age(arguments):
+    from imad.age import age
+
+    corner = corner_table.corner(arguments.corner)
+    if not corner.aged:
+        raise CharacteriseError(f"{corner.name} is a fresh corner")
+    cells = _cells(arguments)
+    run = Run(f"age --corner {corner.name}", [corner.name], cells)
+    age(run, corner, cells, cached=arguments.cached)
+    run.close()
+
+
+def validation(run, corner, cells):
+    from imad.validate import validate
+
+    rows, summary, derates = validate(run, corner, cells)
+    for row in summary:
+        print(f"{corner.name} {row['cell']} {row['arc']} {row['edge']} {row['kind']}: worst {row['worst_pct']:+.2f} % "
+              f"({row['worst_ps']:+.2f} ps), median {row['median_pct']:.2f} %{', MISS' if row['miss'] else ''}")
+    failed = [row for row in derates if not row["pass"]]
+    for row in derates:
+        print(f"{corner.name} derate {row['cell']} {row['arc']} {row['table']} at {row['point']}: written "
+              f"{row['written']:.4f}, direct {row['direct']:.4f} ({row['error_pct']:+.2f} %)")
+    if failed:
+        names = ", ".join(f"{row['cell']} {row['arc']} {row['table']} ({row['error_pct']:+.2f} %)" for row in failed)
+        raise CharacteriseError(f"derate check: {names} beyond 2 % of the direct runs")
+
+
+def command_benchmark(arguments):
+    from imad.age import benchmark
+
+    figures = benchmark(arguments.corner, arguments.profile, _cells(arguments))
+    print(f"{arguments.corner} with profile {arguments.profile}: {figures['tables']} aged tables from the cached "
+          f"sensitivities in {figures['seconds']:.2f} s of CPU, {figures['ngspice_runs']} ngspice runs; ageing "
+          f"every grid point directly needs {figures['direct_transients']} transients ({figures['path']})")
+
+
+def command_validate(arguments):
+    corner = corner_table.corner(arguments.corner)
+    cells = _cells(arguments)
+    run = Run(f"validate --corner {corner.name}", [corner.name], cells)
+    validation(run, corner, cells)
+    run.close()
 
 
 def command_run(arguments):
+    from imad.age import age
+
     chosen = corner_table.corner_set(arguments.set)
     cells = _cells(arguments)
-    built = [corner for corner in chosen if not corner.aged]
-    run = Run(f"run --set {arguments.set}", [corner.name for corner in built], cells,
+    run = Run(f"run --set {arguments.set}", [corner.name for corner in chosen], cells,
               budget_name=arguments.set if arguments.set == "ci" else None)
-    aged = [corner.name for corner in chosen if corner.aged]
+    aged = [corner for corner in chosen if corner.aged]
     if aged:
-        command_nbti(argparse.Namespace(corner=aged, profile=None, set=arguments.set))
-        for name in aged:
-            print(f"{name}: shifts written; the aged library is not built yet (see signoff/pending)")
-    for corner in built:
+        command_nbti(argparse.Namespace(corner=[corner.name for corner in aged], profile=None, set=arguments.set))
+    for corner in chosen:
+        if corner.aged:
+            continue
         conditions = conditions_of(run.kit, corner)
         characterise(run, conditions, cells, Grid(corner.name))
         print(f"wrote {write_library(run.id, corner, conditions, cells)}", flush=True)
+    for corner in aged:
+        if corner.fresh not in [item.name for item in chosen]:
+            raise CharacteriseError(f"{corner.name} needs its fresh corner {corner.fresh} in the set")
+        age(run, corner, cells)
+        validation(run, corner, cells)
+        path = write_library(run.id, corner, conditions_of(run.kit, corner), cells, listed_misses(corner),
+                             profile_text(corner))
+        print(f"wrote {path}", flush=True)
     run.close()
 
 
@@ -127,12 +208,20 @@ def command_fit(arguments):
 
 
 def command_pending(arguments):
-    from imad.pending import check_file
+    from imad.pending import compare_misses
+    from imad.validate import miss_key, read_misses
 
     listed = check_file(arguments.file)
     print(f"{arguments.file}: {len(listed)} open rows")
     for key, reason in listed:
         print(f"  {key}  {reason}")
+    if arguments.built:
+        misses = {miss_key(row): f"{row['worst_pct']} %, {row['worst_ps']} ps" for row in read_misses()}
+        problems, not_run = compare_misses(listed, misses, set(arguments.built))
+        for key in not_run:
+            print(f"  not run: {key}")
+        if problems:
+            raise PendingError("; ".join(problems))
 
 
 def main(argv=None):
@@ -148,6 +237,23 @@ def main(argv=None):
     character.add_argument("--corner", required=True)
     character.add_argument("--cells")
     character.set_defaults(handler=command_characterise)
+
+    ageing = verbs.add_parser("age", help="aged tables of an aged corner from the sensitivity model")
+    ageing.add_argument("--corner", required=True)
+    ageing.add_argument("--cells")
+    ageing.add_argument("--cached", action="store_true", help="reuse the sensitivity files of the last run")
+    ageing.set_defaults(handler=command_age)
+
+    validating = verbs.add_parser("validate", help="unseen points and the derate check of an aged corner")
+    validating.add_argument("--corner", required=True)
+    validating.add_argument("--cells")
+    validating.set_defaults(handler=command_validate)
+
+    bench = verbs.add_parser("benchmark", help="aged tables of another profile from the cached sensitivities")
+    bench.add_argument("--corner", required=True, help="fresh corner whose sensitivities are cached")
+    bench.add_argument("--profile", required=True)
+    bench.add_argument("--cells")
+    bench.set_defaults(handler=command_benchmark)
 
     liberty = verbs.add_parser("liberty", help="write a corner's Liberty from its cached tables")
     liberty.add_argument("--corner", required=True)
@@ -178,6 +284,7 @@ def main(argv=None):
 
     pending = verbs.add_parser("pending", help="check and print the list of open items")
     pending.add_argument("--file", default="signoff/pending")
+    pending.add_argument("--built", action="append", help="an aged corner the run built, whose misses are compared")
     pending.set_defaults(handler=command_pending)
 
     arguments = parser.parse_args(argv)

@@ -64,6 +64,12 @@ def load_cells(corner, cells):
     return entries
 
 
+FRESH = "Every table comes from ngspice runs of the kit's cell netlists."
+AGED = ("Delay and slew tables are the fresh tables times derates of the sensitivity model, energy, capacitance "
+        "and leakage come from ngspice runs of the aged netlists. The stress time of each pMOS is its duty times "
+        "the lifetime, an assumption, because the NBTI reference paper covers DC stress only.")
+
+
 def render_library(run_id, corner, conditions, entries, profile="fresh, no ageing"):
     environment = Environment(loader=FileSystemLoader(str(ROOT / "templates")), undefined=StrictUndefined,
                               trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
@@ -77,6 +83,7 @@ def render_library(run_id, corner, conditions, entries, profile="fresh, no agein
         vdd=figure(corner.vdd),
         temp=figure(corner.temp),
         profile=profile,
+        origin=AGED if corner.aged else FRESH,
         kit_library=f"sg13g2_stdcell_{corner.fresh or corner.name}.lib",
         name=f"imad_sg13g2_{corner.name}",
         header=conditions.header,
@@ -87,9 +94,25 @@ def render_library(run_id, corner, conditions, entries, profile="fresh, no agein
     )
 
 
-def write_library(run_id, corner, conditions, cells):
-    text = render_library(run_id, corner, conditions, load_cells(corner.name, cells))
+def leave_out(entries, misses):
+    """Drop the timing arcs that missed the unseen-points gate; return the names dropped."""
+    dropped = []
+    for entry in entries:
+        names = {arc["name"] for arc in entry["arcs"]}
+        for cell, arc in misses:
+            if cell == entry["cell"] and arc in names:
+                dropped.append(f"{cell} {arc}")
+        entry["arcs"] = [arc for arc in entry["arcs"] if (entry["cell"], arc["name"]) not in misses]
+    return dropped
+
+
+def write_library(run_id, corner, conditions, cells, misses=(), profile=None):
+    entries = load_cells(corner.name, cells)
+    dropped = leave_out(entries, set(misses))
+    text = render_library(run_id, corner, conditions, entries, profile or "fresh, no ageing")
     path = BUILD / "lib" / f"{corner.name}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
+    for name in dropped:
+        print(f"{corner.name}: {name} left out, it missed the unseen-points gate")
     return path

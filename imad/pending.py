@@ -39,3 +39,29 @@ def check_file(path):
     if not path.is_file():
         raise PendingError(f"{path} does not exist")
     return check(path.read_text())
+
+
+MISS = "imad:miss:"
+
+
+def miss_corner(key):
+    return key[len(MISS):].split("/")[0]
+
+
+def compare_misses(listed, misses, built):
+    """Problems and rows not run: each miss of a built corner must be listed, and each listed miss of a built
+    corner must still miss; listed misses of corners the run did not build are only printed."""
+    listed_keys = {key for key, _ in listed}
+    problems, not_run = [], []
+    current = {key: row for key, row in misses.items()}
+    for key in sorted(listed_keys):
+        if not key.startswith(MISS):
+            continue
+        if miss_corner(key) not in built:
+            not_run.append(key)
+        elif key not in current:
+            problems.append(f"{key} is listed but no longer misses")
+    for key, row in sorted(current.items()):
+        if miss_corner(key) in built and key not in listed_keys:
+            problems.append(f"{key} misses ({row}) and is not listed")
+    return problems, not_run
