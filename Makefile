@@ -29,8 +29,9 @@ fit: setup
 benchmark: setup
 	$(BIN)/imad benchmark --corner slow_1p08V_125C --profile typ10y
 
-signoff:
+signoff: setup
 	signoff run signoff/fresh.toml
+	$(BIN)/imad histograms
 	signoff run signoff/aged.toml
 
 pending: setup

@@ -11,6 +11,7 @@ from imad.spice import SpiceError
 
 from imad.device import DeviceError, main_device
 from imad.fit import FitError
+from imad.histograms import HistogramError
 from imad.nbti import NbtiError
 from imad.sensitivity import SensitivityError
 from imad.unseen import UnseenError
@@ -20,7 +21,7 @@ from imad.pending import PendingError, check_file
 
 ERRORS = (NbtiError, PendingError, KitError, SpiceError, CharacteriseError, LibertyError, LogicError, BudgetError,
           corner_table.CornerError, DeviceError, NetlistError, FitError,
-          SensitivityError, UnseenError, ValidationError)
+          SensitivityError, UnseenError, ValidationError, HistogramError)
 
 
 def conditions_of(kit, corner):
@@ -63,8 +64,11 @@ def profile_text(corner):
     if not corner.aged:
         return "fresh, no ageing"
     profile = nbti.read_profile(corner.profile)
+    process = corner_table.corner(corner.fresh).process
+    chosen = nbti.stress_temperature(nbti.Parameters(), profile, open_kit().pmos_oxide(process))
     temperature = (f"{profile.temperature:g} C" if profile.temperature is not None
-                   else f"the stress temperature of largest shift from {profile.search[0]:g} to {profile.search[1]:g} C")
+                   else f"{chosen:g} C, the stress temperature of largest shift from {profile.search[0]:g} to "
+                        f"{profile.search[1]:g} C")
     return (f"mission profile {profile.name}: {profile.voltage:g} V for {profile.years:g} years at {temperature}, "
             f"duty {profile.duty:g} unless listed")
 
@@ -207,6 +211,16 @@ def command_fit(arguments):
         run.close()
 
 
+def command_histograms(arguments):
+    from imad.histograms import write
+
+    corners = [corner.name for corner in corner_table.corner_set("ci") if not corner.aged]
+    run = Run("histograms", corners, [])
+    path = write(arguments.signoff, corners, run.id)
+    run.close()
+    print(f"wrote {path}")
+
+
 def command_pending(arguments):
     from imad.pending import compare_misses
     from imad.validate import miss_key, read_misses
@@ -281,6 +295,10 @@ def main(argv=None):
     fitting.add_argument("--series", help="CSV of time (s) and value with a header line")
     fitting.add_argument("--relative", action="store_true", help="weigh residuals by 1/value (multiplicative noise)")
     fitting.set_defaults(handler=command_fit)
+
+    histograms = verbs.add_parser("histograms", help="histograms of the fresh tables' error against the kit's")
+    histograms.add_argument("--signoff", default="build/signoff/fresh", help="signoff's output folder")
+    histograms.set_defaults(handler=command_histograms)
 
     pending = verbs.add_parser("pending", help="check and print the list of open items")
     pending.add_argument("--file", default="signoff/pending")

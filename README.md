@@ -2,7 +2,7 @@
 
 imad (Interface-trap Model Aged Delay) is a delay calculator for the IHP SG13G2 standard cells. It predicts how the NBTI threshold shift of the low-voltage pMOS moves cell delay and flip-flop timing, and writes fresh and aged Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's cell netlists, and every ageing parameter from the statistical-mechanics NBTI model of Statistical mechanics based model for negative bias temperature instability induced degradation (J. Appl. Phys. 97, 2005).
 
-Today imad characterises sg13g2_inv_1 and sg13g2_nand3_1 at typ_1p20V_25C and slow_1p08V_125C and writes their fresh Liberty. It computes the NBTI threshold shift of every pMOS for a mission profile, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and fits Eq. 10 to time series. The aged library, the other six cells and the release corners are not built yet. `signoff/pending` lists every part that is still open.
+Today imad characterises sg13g2_inv_1 and sg13g2_nand3_1 at typ_1p20V_25C and slow_1p08V_125C and writes their fresh Liberty. For slow_1p08V_125C_worst10y it computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty from a sensitivity model that is judged against direct aged runs at unseen points. It also fits Eq. 10 to time series. The other six cells and the release corners are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Commands
 
@@ -10,18 +10,21 @@ Both commands set up a fresh machine by themselves (a virtual environment in `.v
 
 ```
 make run     # the main job: imad run --set ci, Liberty in build/lib/
-make test    # unit tests, imad run, imad device, imad fit, signoff run signoff/fresh.toml, the open items
+make test    # unit tests, imad run, the benchmark, imad device, imad fit, both signoff runs, the open items
 ```
 
 | verb | does |
 |---|---|
-| `imad run --set ci` | NBTI shifts of the aged corners, then fresh tables and Liberty of the fresh corners |
+| `imad run --set ci` | NBTI shifts, fresh tables and Liberty, then the aged corner: sensitivities, aged tables, validation and Liberty |
+| `imad age --corner C` | aged tables of an aged corner (`--cached` reuses the sensitivity files) |
+| `imad validate --corner C` | unseen points and the derate check (`build/reports/aged_delay.md`, `build/reports/misses.csv`) |
+| `imad benchmark --corner C --profile P` | aged tables of another profile from the cached sensitivities alone |
 | `imad nbti` | pMOS shifts (`build/<corner>/shifts.csv`) and the NBTI report (`build/reports/nbti.md`) |
 | `imad device --corner C --profile P` | Id-Vg check of the shift inside the netlist writer's sg13g2_inv_1 (`build/reports/device.md`) |
 | `imad fit` | Eq. 10 fitting study on Table III (`build/reports/fit.md`), or one series with `--series FILE.csv` |
 | `imad grid --corner C` | refines the delay index of every arc (`data/grids/<corner>.toml`) |
 | `imad characterise`, `imad liberty` | one corner's tables, and its Liberty from cached tables |
-| `imad pending` | checks and prints `signoff/pending` |
+| `imad pending` | checks and prints `signoff/pending`, and with `--built` compares the misses of those corners |
 
 `make grid` refines the delay index of every arc and rewrites `data/grids/<corner>.toml`, which is committed. Every run writes `build/runs/<run id>/manifest.json` with the commit, corners, cells, tool and kit versions, seeds, and the transient count and ngspice CPU time of each step. `imad run --set ci` fails past the transient budget in `data/budget.toml`. `IMAD_JOBS` sets the number of ngspice workers (default: one per core).
 
@@ -42,8 +45,9 @@ Every package that the specification names is served, so none is replaced. Only 
 
 | folder | contents |
 |---|---|
-| `imad/` | the package: kit access, decks and runs, process pool, characteriser, grid refinement, Liberty writer |
-| `decks/` | ngspice deck templates (delay, capacitance, leakage, energy) |
+| `imad/` | the package: kit access, decks and runs, process pool, characteriser, grid refinement, NBTI model, netlist writer, device check, sensitivity model, validation, fitting, Liberty writer |
+| `profiles/` | mission profiles (worst10y, typ10y) |
+| `decks/` | ngspice deck templates (delay, capacitance, leakage, energy, Id-Vg) |
 | `templates/` | the Liberty template |
 | `data/` | corners, the transient budget and the refined grids |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
@@ -53,3 +57,5 @@ Every package that the specification names is served, so none is replaced. Only 
 ## Measurement conventions
 
 The thresholds, slew derate and units are the kit's Liberty header of the same corner. An input is a straight ramp whose 20 to 80 % time is the table slew (the whole ramp is slew/0.6). Side inputs take the legal state of the largest delay at the grid's four corners. Pin capacitance is charge over swing. Leakage is the power from every source in each input state. Internal energy is the supply energy of a transition less leakage, and less the load's CV² only on a rising output.
+
+An aged table is the fresh table times a derate table. The derate of each grid point comes from three uniform shifts of every pMOS (s_max/3, 2 s_max/3 and s_max, a cubic in the shift) and each pMOS's share of the summed derivative, taken from 20 mV steps around s_max/2 on a 3x3 sub-grid and interpolated over the grid. s_max is the largest shift of the corner's profiles and of the validation box, plus 10 %, rounded up to 10 mV (230 mV at slow_1p08V_125C). Energy, capacitance and leakage of an aged library are measured on the aged netlists. The stress time of each pMOS is its duty times the lifetime, our assumption, because the NBTI reference paper covers DC stress only.
