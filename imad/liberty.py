@@ -114,5 +114,5 @@ def write_library(run_id, corner, conditions, cells, misses=(), profile=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     for name in dropped:
-        print(f"{corner.name}: {name} left out, it missed the unseen-points gate")
+        print(f"{corner.name}: {name} left out, it missed the unseen-points gate or the derate check")
     return path

@@ -200,6 +200,12 @@ def write_outputs(corner, rows, summary, derates, run_id):
         for row in misses:
             writer.writerow([corner.name, row["cell"], row["arc"], row["edge"], row["kind"],
                              f"{row['worst_pct']:.2f}", f"{row['worst_ps']:.2f}"])
+        # a derate past 2 % of the direct runs leaves its arc out as well; its error is in % of the derate
+        for row in derates:
+            if not row["pass"]:
+                edge = row["table"].replace("cell_", "").replace("_transition", "")
+                kind = "derate_delay" if row["table"].startswith("cell_") else "derate_slew"
+                writer.writerow([corner.name, row["cell"], row["arc"], edge, kind, f"{row['error_pct']:.2f}", ""])
     (reports / f"validate_{corner.name}.json").write_text(json.dumps(
         {"run": run_id, "corner": corner.name, "summary": summary, "derates": derates}, indent=1) + "\n")
 
