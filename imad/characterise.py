@@ -6,7 +6,7 @@ from pathlib import Path
 
 from imad import jobs, logic
 from imad.paths import BUILD, DATA
-from imad.spice import Deck, SpiceError, number, render
+from imad.spice import Deck, number, render
 
 T0 = 50e-12  # quiet time before the input edge
 POINTS_PER_DECK = 25

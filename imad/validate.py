@@ -6,10 +6,9 @@ from imad import jobs, nbti, sensitivity, unseen
 from imad.age import aged_conditions, read_entries
 from imad.characterise import edge_decks, merged, side_states, write_netlist
 from imad.corners import corner as find_corner
-from imad.logic import Arc, read_function
+from imad.logic import Arc
 from imad.netlist import netlist_text
 from imad.paths import BUILD, ROOT
-from imad.spice import Deck
 from imad.table import bilinear
 
 BOUND_PCT = 5.0
@@ -69,7 +68,6 @@ def validate(run, corner, cells, points_path=POINTS):
     folder = BUILD / corner.name / "validate"
     folder.mkdir(parents=True, exist_ok=True)
     decks, predictions = [], {}
-    functions = {cell: read_function(kit.verilog, kit.udp_verilog, cell) for cell in cells}
     for number, point in enumerate(points):
         devices = nbti.pmos_instances(kit, point.cell)
         shifts = point_shifts(parameters, oxide, point, devices)
@@ -91,7 +89,7 @@ def validate(run, corner, cells, points_path=POINTS):
         side = side_states(entries[point.cell])[(point.cell, point.arc, point.input_edge)]
         decks += edge_decks("delay.sp.j2", conditions, point.cell, ports, netlist, arc, side, point.input_edge,
                             [(f"u{number}", point.slew, point.load)], {"kind": "unseen", "label": f"u{number}_"})
-    decks += derate_decks(kit, conditions, fresh, corner, cells, entries, aged, functions)
+    decks += derate_decks(kit, conditions, corner, cells, entries, aged)
     results = jobs.run_decks(decks, run, f"{corner.name} validation")
 
     unseen_records = merged([result for result in results if result.tags["kind"] == "unseen"])
@@ -143,7 +141,7 @@ def derate_point(arc):
     return best[1], best[2]
 
 
-def derate_decks(kit, conditions, fresh, corner, cells, entries, aged, functions):
+def derate_decks(kit, conditions, corner, cells, entries, aged):
     decks = []
     for cell in cells:
         fresh_netlist, ports = write_netlist(kit, cell)
