@@ -105,3 +105,26 @@ def test_missing_or_garbled_sensitivity_file(tmp_path):
     (tmp_path / "cut.json").write_text(json.dumps(cut))
     with pytest.raises(SensitivityError):
         sensitivity.load("slow_1p08V_125C", "sg13g2_inv_1", tmp_path / "cut.json")
+
+
+def test_derates_interpolate_off_the_grid():
+    # XP0 alone, so every derate is curve(s)/curve(0), the same at every grid point; a table whose corners all
+    # differ comes from scaling the levels by position
+    index_1, index_2 = (0.1, 0.5, 2.0), (0.001, 0.05, 0.3)
+    item = entry({"XP0": flat_shares(1.0)}, index_1=index_1, index_2=index_2)
+    for level_number, level in enumerate(item["delay"]["levels"]):
+        for i, row in enumerate(level):
+            for j in range(len(row)):
+                row[j] *= 1 + level_number * (0.01 * i + 0.003 * j)
+    model = ArcModel(item, S_MAX)
+    derate = model.derate("delay", {"XP0": 0.2})
+    corners = {derate[i][j] for i in (0, 2) for j in (0, 2)}
+    assert len(corners) == 4
+    from imad.table import bilinear
+    # first interval of both axes and last interval of both axes
+    for x, y, (i, j) in ((0.3, 0.0255, (0, 0)), (1.25, 0.175, (1, 1))):
+        u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+        v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+        expected = ((1 - u) * (1 - v) * derate[i][j] + u * (1 - v) * derate[i + 1][j]
+                    + (1 - u) * v * derate[i][j + 1] + u * v * derate[i + 1][j + 1])
+        assert bilinear(list(index_1), list(index_2), derate, x, y) == pytest.approx(expected, rel=1e-12)
