@@ -1,22 +1,30 @@
 import json
 
 from imad import nbti, sensitivity
-from imad.characterise import CharacteriseError, Conditions, Grid, characterise, side_states
+from imad.characterise import CharacteriseError, Grid, characterise, corner_conditions, side_states
 from imad.corners import corner as find_corner
 from imad.logic import Arc
 from imad.netlist import write_netlist
 from imad.paths import BUILD
 
 
-def aged_conditions(kit, corner):
-    fresh = find_corner(corner.fresh)
-    return Conditions(corner.name, kit.process_section(fresh.process), fresh.vdd, fresh.temp,
-                      kit.liberty_header(fresh.name), kit.timing_index(fresh.name))
-
-
-def fresh_conditions(kit, corner):
-    return Conditions(corner.name, kit.process_section(corner.process), corner.vdd, corner.temp,
-                      kit.liberty_header(corner.name), kit.timing_index(corner.name))
+def derated(fresh_arc, arc_models, shifts):
+    """Aged delay and slew tables of one arc, and their derates, for a shift vector."""
+    arc = Arc(fresh_arc["pin"], fresh_arc["output"], fresh_arc["sense"], fresh_arc["when"], ())
+    tables, derates, opposing = {}, {}, {}
+    for edge in ("rise", "fall"):
+        model = arc_models[(fresh_arc["name"], edge)]
+        output_edge = arc.output_edge(edge)
+        for kind, table_name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
+            derate = model.derate(kind, shifts)
+            base = fresh_arc["tables"][table_name]
+            tables[table_name] = {
+                "index_1": base["index_1"], "index_2": base["index_2"],
+                "values": [[value * factor for value, factor in zip(row, factors)]
+                           for row, factors in zip(base["values"], derate)]}
+            derates[table_name] = derate
+            opposing[table_name] = model.entry[kind]["opposing_share"]
+    return tables, derates, opposing
 
 
 def read_entries(corner_name, cells):
@@ -48,35 +56,22 @@ def age(run, corner, cells, cached=False):
         models = {cell: sensitivity.load(fresh.name, cell) for cell in cells}
     else:
         pmos = {cell: nbti.pmos_instances(kit, cell) for cell in cells}
-        models = sensitivity.build(run, fresh_conditions(kit, fresh), entries, s_max, pmos)
+        models = sensitivity.build(run, corner_conditions(kit, fresh), entries, s_max, pmos)
     vectors = shift_vectors(corner.name, cells)
 
     netlists = {cell: write_netlist(kit, corner.name, cell, vectors[cell]) for cell in cells}
     side = {}
     for entry in entries.values():
         side.update(side_states(entry))
-    conditions = aged_conditions(kit, corner)
+    conditions = corner_conditions(kit, corner)
     aged = characterise(run, conditions, cells, Grid(fresh.name), netlists=netlists, side=side, delays=False)
 
     for cell, entry in aged.items():
         _, arc_models = models[cell]
         stored = {arc["name"]: arc for arc in entries[cell]["arcs"]}
         for arc in entry["arcs"]:
-            fresh_tables = stored[arc["name"]]["tables"]
-            logic_arc = Arc(arc["pin"], arc["output"], arc["sense"], arc["when"], ())
-            arc["derates"], arc["opposing_share"] = {}, {}
-            for edge in ("rise", "fall"):
-                model = arc_models[(arc["name"], edge)]
-                output_edge = logic_arc.output_edge(edge)
-                for kind, table_name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
-                    derate = model.derate(kind, vectors[cell])
-                    base = fresh_tables[table_name]
-                    arc["tables"][table_name] = {
-                        "index_1": base["index_1"], "index_2": base["index_2"],
-                        "values": [[value * factor for value, factor in zip(row, factors)]
-                                   for row, factors in zip(base["values"], derate)]}
-                    arc["derates"][table_name] = derate
-                    arc["opposing_share"][table_name] = model.entry[kind]["opposing_share"]
+            tables, arc["derates"], arc["opposing_share"] = derated(stored[arc["name"]], arc_models, vectors[cell])
+            arc["tables"].update(tables)
         entry["shifts"] = vectors[cell]
         entry["s_max"] = s_max
         (BUILD / corner.name / "cells" / f"{cell}.json").write_text(json.dumps(entry, indent=1) + "\n")
@@ -101,17 +96,11 @@ def benchmark(fresh_name, profile_name, cells):
     tables, grid_points = {}, 0
     for cell, entry in entries.items():
         for arc in entry["arcs"]:
-            logic_arc = Arc(arc["pin"], arc["output"], arc["sense"], arc["when"], ())
-            for edge in ("rise", "fall"):
-                output_edge = logic_arc.output_edge(edge)
-                model = models[cell][(arc["name"], edge)]
-                for kind, table_name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
-                    base = arc["tables"][table_name]
-                    derate = model.derate(kind, vectors[cell])
-                    tables[f"{cell} {arc['name']} {table_name}"] = [
-                        [value * factor for value, factor in zip(row, factors)]
-                        for row, factors in zip(base["values"], derate)]
-                grid_points += len(base["index_1"]) * len(base["index_2"])
+            aged, _, _ = derated(arc, models[cell], vectors[cell])
+            for table_name, table in aged.items():
+                tables[f"{cell} {arc['name']} {table_name}"] = table["values"]
+                if table_name.startswith("cell_"):
+                    grid_points += len(table["index_1"]) * len(table["index_2"])
     seconds = time.process_time() - started
     path = BUILD / "reports" / f"benchmark_{fresh.name}_{profile_name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)

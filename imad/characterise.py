@@ -93,14 +93,18 @@ def opposite(edge):
     return "fall" if edge == "rise" else "rise"
 
 
-def netlist_path(cell, corner_name=None):
-    folder = BUILD / "netlists"
-    return folder / f"{cell}.sp"
+def corner_conditions(kit, corner):
+    """Conditions of a corner; an aged corner takes its fresh corner's models, supply and kit header."""
+    from imad.corners import corner as find_corner
+
+    base = find_corner(corner.fresh) if corner.aged else corner
+    return Conditions(corner.name, kit.process_section(base.process), base.vdd, base.temp,
+                      kit.liberty_header(base.name), kit.timing_index(base.name))
 
 
 def write_netlist(kit, cell):
     text, ports = kit.subcircuit(cell)
-    path = netlist_path(cell)
+    path = BUILD / "netlists" / f"{cell}.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"* {cell} as in the kit's {kit.cell_spice.name}\n" + text)
     return path, ports

@@ -2,35 +2,25 @@ import argparse
 import sys
 
 from imad import corners as corner_table
-from imad.characterise import CharacteriseError, Conditions, Grid, characterise
-from imad.kit import KitError, open_kit
-from imad.liberty import LibertyError, write_library
-from imad.logic import LogicError
-from imad.run import BudgetError, Run
-from imad.spice import SpiceError
-
+from imad.characterise import CharacteriseError, Grid, characterise, corner_conditions
 from imad.device import DeviceError, main_device
 from imad.fit import FitError
 from imad.histograms import HistogramError
+from imad.kit import KitError, open_kit
+from imad.liberty import LibertyError, write_library
+from imad.logic import LogicError
 from imad.nbti import NbtiError
-from imad.sensitivity import SensitivityError
-from imad.unseen import UnseenError
-from imad.validate import ValidationError
 from imad.netlist import NetlistError
 from imad.pending import PendingError, check_file
+from imad.run import BudgetError, Run
+from imad.sensitivity import SensitivityError
+from imad.spice import SpiceError
+from imad.unseen import UnseenError
+from imad.validate import ValidationError
 
 ERRORS = (NbtiError, PendingError, KitError, SpiceError, CharacteriseError, LibertyError, LogicError, BudgetError,
           corner_table.CornerError, DeviceError, NetlistError, FitError,
           SensitivityError, UnseenError, ValidationError, HistogramError)
-
-
-def conditions_of(kit, corner):
-    if corner.aged:
-        from imad.age import aged_conditions
-
-        return aged_conditions(kit, corner)
-    return Conditions(corner.name, kit.process_section(corner.process), corner.vdd, corner.temp,
-                      kit.liberty_header(corner.name), kit.timing_index(corner.name))
 
 
 def _cells(arguments):
@@ -43,7 +33,7 @@ def command_grid(arguments):
     corner = corner_table.corner(arguments.corner)
     cells = _cells(arguments)
     run = Run("grid", [corner.name], cells)
-    path = build_grid(run, conditions_of(run.kit, corner), cells)
+    path = build_grid(run, corner_conditions(run.kit, corner), cells)
     print(f"wrote {path}")
     run.close()
 
@@ -52,7 +42,7 @@ def command_characterise(arguments):
     corner = corner_table.corner(arguments.corner)
     cells = _cells(arguments)
     run = Run("characterise", [corner.name], cells)
-    conditions = conditions_of(run.kit, corner)
+    conditions = corner_conditions(run.kit, corner)
     characterise(run, conditions, cells, Grid(corner.name))
     print(f"wrote {write_library(run.id, corner, conditions, cells)}")
     run.close()
@@ -84,7 +74,7 @@ def command_liberty(arguments):
     cells = _cells(arguments)
     kit = open_kit()
     misses = listed_misses(corner) if corner.aged else ()
-    path = write_library(arguments.run or "of cached tables", corner, conditions_of(kit, corner), cells, misses,
+    path = write_library(arguments.run or "of cached tables", corner, corner_conditions(kit, corner), cells, misses,
                          profile_text(corner))
     print(f"wrote {path}")
 
@@ -144,7 +134,7 @@ def command_run(arguments):
     for corner in chosen:
         if corner.aged:
             continue
-        conditions = conditions_of(run.kit, corner)
+        conditions = corner_conditions(run.kit, corner)
         characterise(run, conditions, cells, Grid(corner.name))
         print(f"wrote {write_library(run.id, corner, conditions, cells)}", flush=True)
     for corner in aged:
@@ -152,7 +142,7 @@ def command_run(arguments):
             raise CharacteriseError(f"{corner.name} needs its fresh corner {corner.fresh} in the set")
         age(run, corner, cells)
         validation(run, corner, cells)
-        path = write_library(run.id, corner, conditions_of(run.kit, corner), cells, listed_misses(corner),
+        path = write_library(run.id, corner, corner_conditions(run.kit, corner), cells, listed_misses(corner),
                              profile_text(corner))
         print(f"wrote {path}", flush=True)
     run.close()

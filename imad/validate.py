@@ -3,8 +3,8 @@ import json
 import statistics
 
 from imad import jobs, nbti, sensitivity, unseen
-from imad.age import aged_conditions, read_entries
-from imad.characterise import edge_decks, merged, side_states, write_netlist
+from imad.age import read_entries
+from imad.characterise import corner_conditions, edge_decks, merged, side_states, write_netlist
 from imad.corners import corner as find_corner
 from imad.logic import Arc
 from imad.netlist import netlist_text
@@ -50,7 +50,7 @@ def validate(run, corner, cells, points_path=POINTS):
     """Direct aged runs at the unseen points against the prediction a user gets; misses and derate check."""
     kit = run.kit
     fresh = find_corner(corner.fresh)
-    conditions = aged_conditions(kit, corner)
+    conditions = corner_conditions(kit, corner)
     entries = read_entries(fresh.name, cells)
     aged = read_entries(corner.name, cells)
     models = {cell: sensitivity.load(fresh.name, cell)[1] for cell in cells}

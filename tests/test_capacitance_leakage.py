@@ -2,16 +2,15 @@ import numpy as np
 import pytest
 
 from imad import spice
-from imad.characterise import Conditions, capacitance_decks, leakage_decks, leakage_power, pin_capacitance
+from imad.characterise import (capacitance_decks, corner_conditions, leakage_decks, leakage_power,
+                               pin_capacitance, write_netlist)
+from imad.corners import corner
 from imad.logic import read_function
-from imad.characterise import write_netlist
 
 
 @pytest.fixture(scope="module")
 def inverter(kit):
-    header = kit.liberty_header("typ_1p20V_25C")
-    conditions = Conditions("typ_1p20V_25C", kit.process_section("tt"), 1.2, 25, header,
-                            kit.timing_index("typ_1p20V_25C"))
+    conditions = corner_conditions(kit, corner("typ_1p20V_25C"))
     netlist, ports = write_netlist(kit, "sg13g2_inv_1")
     function = read_function(kit.verilog, kit.udp_verilog, "sg13g2_inv_1")
     return conditions, {"sg13g2_inv_1": (function, ports, netlist)}

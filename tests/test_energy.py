@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from imad import logic, spice
-from imad.characterise import Conditions, edge_decks, energy_table, write_netlist
+from imad.characterise import corner_conditions, edge_decks, energy_table, write_netlist
+from imad.corners import corner
 
 SLEW = 0.0966  # ns
 LOAD = 0.0234  # pF
@@ -10,9 +11,7 @@ LOAD = 0.0234  # pF
 
 @pytest.fixture(scope="module")
 def inverter(kit):
-    header = kit.liberty_header("slow_1p08V_125C")
-    conditions = Conditions("slow_1p08V_125C", kit.process_section("ss"), 1.08, 125, header,
-                            kit.timing_index("slow_1p08V_125C"))
+    conditions = corner_conditions(kit, corner("slow_1p08V_125C"))
     netlist, ports = write_netlist(kit, "sg13g2_inv_1")
     arc = logic.Arc("A", "Y", "negative_unate", "", ((),))
     return conditions, netlist, ports, arc
