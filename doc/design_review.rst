@@ -6,8 +6,8 @@ The architecture was tested on paper by working concrete failing cases through i
 Findings on the architecture
 ----------------------------
 
-These are findings R1 to R11 of the design review of the architecture, in our own words. imad characterises fresh libraries of sg13g2_inv_1 and sg13g2_nand3_1 at typ_1p20V_25C and slow_1p08V_125C, computes NBTI shifts, writes aged netlists that the device check proves, and runs the fitting study.
-It also writes the aged library of slow_1p08V_125C_worst10y from the sensitivity model and judges it at unseen points. Constraints, the flip-flop and timed paths are not built yet, so the checks that guard them do not exist yet and are named as the architecture plans them.
+These are findings R1 to R11 of the design review of the architecture, in our own words. imad characterises fresh libraries of sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1 and sg13g2_a21oi_2 at typ_1p20V_25C and slow_1p08V_125C, computes NBTI shifts, writes aged netlists that the device check proves, and runs the fitting study.
+It also writes the aged library of slow_1p08V_125C_worst10y from the sensitivity model and judges it at unseen points. The other four cells, constraints and timed paths are not built yet, so the checks that guard them do not exist yet and are named as the architecture plans them.
 
 .. list-table::
    :header-rows: 1
@@ -29,10 +29,10 @@ It also writes the aged library of slow_1p08V_125C_worst10y from the sensitivity
      - ``imad device`` passes sg13g2_inv_1 through the netlist writer with the shift computed by the NBTI model, and checks the pMOS Vt shift against it and the nMOS Vt against fresh.
      - ``imad device`` in CI (sg13g2_inv_1 through the netlist writer at slow_1p08V_125C with the worst10y shift and forced shifts of 10, 50, 100 mV and s_max), ``tests/test_device.py``, and the nmos_shift and shift_sign fault entries of the signoff configuration.
    * - R3
-     - Interface-trap occupancy in Eq. 11 of *Statistical mechanics based model for negative bias temperature instability induced degradation* falls with temperature, so 1.2 V at 85 C shifts the pMOS by about 190 mV against about 165 mV at 1.32 V and 125 C. Unseen points near 85 C, duty 1 and 10 years reach about 208 mV, above the 190 mV uniform level.
+     - Interface-trap occupancy in Eq. 11 of *Statistical mechanics based model for negative bias temperature instability induced degradation* falls with temperature, so 1.2 V at 85 C shifts the pMOS by about 190 mV against about 165 mV at 1.32 V and 125 C. This fall comes from using the εint and H(0) of Table II, which the paper fits at 125 C only, from 25 to 200 C. The one stack that the paper fits at two temperatures, SiON (17 Å)/W, has εint of 0.22 eV at 25 C and 0.17 eV at 125 C. The fall, and with it the worst10y stress temperature of 90 C (199.1 mV against 171.0 mV at 125 C), is therefore an extrapolation and not a measured result. Unseen points near 85 C, duty 1 and 10 years reach about 208 mV, above the 190 mV uniform level.
      - medium
-     - worst10y takes the stress temperature of largest shift. s_max covers every profile and the validation box plus 10 % (about 230 mV), the model refuses a shift outside 0 to s_max, and the device check runs up to s_max.
-     - The temperature search in the NBTI report of ``imad nbti``, and ``tests/test_nbti.py`` (the search picks the largest shift with unequal shifts in both orders). The sensitivity model's test of a shift just past s_max does not exist yet.
+     - worst10y takes the stress temperature of largest shift. s_max covers every profile and the validation box plus 10 % (about 230 mV), the model refuses a shift outside 0 to s_max, and the device check runs up to s_max. The NBTI report, data/reference_paper.toml and the test of the search state the extrapolation.
+     - The temperature search in the NBTI report of ``imad nbti``, whose table marks every stress above 125 C, and ``tests/test_nbti.py`` (the search picks the largest shift with unequal shifts in both orders). ``tests/test_sensitivity.py`` refuses a shift 1 mV past s_max and 1 mV below 0.
    * - R4
      - The load's CV² was also subtracted on falling outputs, so sg13g2_inv_1 falling into 300 fF at 1.08 V gave a fall_power near −349 fJ, outside signoff's energy comparison at every load.
      - medium

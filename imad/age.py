@@ -8,6 +8,13 @@ from imad.netlist import write_netlist
 from imad.paths import BUILD
 
 
+def aged_table(base, derate):
+    """The aged table as written: the fresh table times its derate, point by point."""
+    return {"index_1": base["index_1"], "index_2": base["index_2"],
+            "values": [[value * factor for value, factor in zip(row, factors)]
+                       for row, factors in zip(base["values"], derate)]}
+
+
 def derated(fresh_arc, arc_models, shifts):
     """Aged delay and slew tables of one arc, and their derates, for a shift vector."""
     arc = Arc(fresh_arc["pin"], fresh_arc["output"], fresh_arc["sense"], fresh_arc["when"], ())
@@ -17,11 +24,7 @@ def derated(fresh_arc, arc_models, shifts):
         output_edge = arc.output_edge(edge)
         for kind, table_name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
             derate = model.derate(kind, shifts)
-            base = fresh_arc["tables"][table_name]
-            tables[table_name] = {
-                "index_1": base["index_1"], "index_2": base["index_2"],
-                "values": [[value * factor for value, factor in zip(row, factors)]
-                           for row, factors in zip(base["values"], derate)]}
+            tables[table_name] = aged_table(fresh_arc["tables"][table_name], derate)
             derates[table_name] = derate
             opposing[table_name] = model.entry[kind]["opposing_share"]
     return tables, derates, opposing

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from imad import jobs, logic
+from imad.kit import cell_index
 from imad.paths import BUILD, DATA
 from imad.spice import Deck, number, render
 
@@ -43,7 +44,8 @@ class Conditions:
     vdd: float
     temp: float
     header: dict
-    kit_index: tuple  # the kit's slew and load index of delay tables
+    kit_index: tuple  # the kit's delay table template
+    liberty: Path = None  # the kit's Liberty of the corner, for each cell's own index
 
     @property
     def time_unit(self):
@@ -61,6 +63,12 @@ class Conditions:
     @property
     def leakage_unit(self):
         return unit_scale(self.header["leakage_power_unit"], "w")
+
+    def cell_index(self, cell):
+        """The kit's 7x7 delay index of one cell; only the index is read, never a table value."""
+        if self.liberty is None:
+            raise CharacteriseError(f"{self.corner}: no kit Liberty to read the index of {cell} from")
+        return cell_index(self.liberty, cell)
 
     def threshold(self, kind, edge):
         return self.vdd * float(self.header[f"{kind}_threshold_pct_{edge}"]) / 100
@@ -99,7 +107,7 @@ def corner_conditions(kit, corner):
 
     base = find_corner(corner.fresh) if corner.aged else corner
     return Conditions(corner.name, kit.process_section(base.process), base.vdd, base.temp,
-                      kit.liberty_header(base.name), kit.timing_index(base.name))
+                      kit.liberty_header(base.name), kit.timing_index(base.name), kit.require(kit.liberty(base.name)))
 
 
 def write_netlist(kit, cell):
@@ -307,8 +315,8 @@ def characterise(run, conditions, cell_names, grid, netlists=None, side=None, de
 
     # delay, slew and energy
     decks = []
-    power_1, power_2 = conditions.kit_index
     for cell, (function, ports, netlist) in cells.items():
+        power_1, power_2 = conditions.cell_index(cell)
         for arc in logic.arcs(function):
             index_1, index_2 = grid.index(cell, arc.name)
             for edge in ("rise", "fall"):
@@ -349,6 +357,7 @@ def characterise(run, conditions, cell_names, grid, netlists=None, side=None, de
         for number_, state in enumerate(logic.states(function)):
             entry["leakage"].append({"when": logic.condition(state),
                                      "value": leakage_power(conditions, leakage[f"s{number_}"])})
+        power_1, power_2 = conditions.cell_index(cell)
         for arc in logic.arcs(function):
             index_1, index_2 = grid.index(cell, arc.name)
             tables, power, states = {}, {}, {}  # states: side levels by input edge
@@ -400,7 +409,7 @@ def capacitance_decks(conditions, cells, side):
                 state = side[(cell, own[0].name, "rise")]
             else:
                 state = tuple((name, 0) for name in function.inputs if name != pin)
-            index_1, index_2 = conditions.kit_index
+            index_1, index_2 = conditions.cell_index(cell)
             ramp = conditions.ramp(index_1[0], "rise")
             load = index_2[0] * conditions.cap_unit
             step, stop = window(ramp, load)

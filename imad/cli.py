@@ -1,10 +1,12 @@
 import argparse
 import sys
+from pathlib import Path
 
 from imad import corners as corner_table
 from imad.characterise import CharacteriseError, Grid, characterise, corner_conditions
 from imad.device import DeviceError, main_device
 from imad.fit import FitError
+from imad.grid import GridError
 from imad.histograms import HistogramError
 from imad.kit import KitError, open_kit
 from imad.liberty import LibertyError, write_library
@@ -20,7 +22,7 @@ from imad.validate import ValidationError
 
 ERRORS = (NbtiError, PendingError, KitError, SpiceError, CharacteriseError, LibertyError, LogicError, BudgetError,
           corner_table.CornerError, DeviceError, NetlistError, FitError,
-          SensitivityError, UnseenError, ValidationError, HistogramError)
+          SensitivityError, UnseenError, ValidationError, HistogramError, GridError)
 
 
 def _cells(arguments):
@@ -91,16 +93,16 @@ def command_age(arguments):
     run.close()
 
 
-def validation(run, corner, cells):
-    from imad.validate import validate
+def validation(run, corner, cells, points=None):
+    from imad.validate import POINTS, validate
 
-    rows, summary, derates = validate(run, corner, cells)
+    rows, summary, derates = validate(run, corner, cells, points or POINTS)
     for row in summary:
         print(f"{corner.name} {row['cell']} {row['arc']} {row['edge']} {row['kind']}: worst {row['worst_pct']:+.2f} % "
               f"({row['worst_ps']:+.2f} ps), median {row['median_pct']:.2f} %{', MISS' if row['miss'] else ''}")
     for row in derates:
-        print(f"{corner.name} derate {row['cell']} {row['arc']} {row['table']} at {row['point']}: written "
-              f"{row['written']:.4f}, direct {row['direct']:.4f} ({row['error_pct']:+.2f} %)"
+        print(f"{corner.name} derate check {row['cell']} {row['arc']} {row['table']} at {row['point']}: written "
+              f"{row['written']:.5g}, direct aged {row['direct']:.5g} ({row['error_pct']:+.2f} %)"
               f"{'' if row['pass'] else ', MISS'}")
 
 
@@ -117,7 +119,7 @@ def command_validate(arguments):
     corner = corner_table.corner(arguments.corner)
     cells = _cells(arguments)
     run = Run(f"validate --corner {corner.name}", [corner.name], cells)
-    validation(run, corner, cells)
+    validation(run, corner, cells, arguments.points)
     run.close()
 
 
@@ -130,7 +132,8 @@ def command_run(arguments):
               budget_name=arguments.set if arguments.set == "ci" else None)
     aged = [corner for corner in chosen if corner.aged]
     if aged:
-        command_nbti(argparse.Namespace(corner=[corner.name for corner in aged], profile=None, set=arguments.set))
+        command_nbti(argparse.Namespace(corner=[corner.name for corner in aged], profile=None, set=arguments.set),
+                     run)
     for corner in chosen:
         if corner.aged:
             continue
@@ -148,7 +151,7 @@ def command_run(arguments):
     run.close()
 
 
-def command_nbti(arguments):
+def command_nbti(arguments, run=None):
     from imad import nbti
     from imad.paths import BUILD
 
@@ -157,11 +160,13 @@ def command_nbti(arguments):
     chosen = ([corner_table.corner(name) for name in arguments.corner] if arguments.corner
               else [corner for corner in corner_table.corner_set(arguments.set) if corner.aged])
     cells = corner_table.cells("all")
+    hottest = max(corner.temp for corner in corner_table.corners().values())
     lines = ["# NBTI threshold shift", "",
-             "Every figure comes from Eqs. 9 to 12 of the reference paper, Statistical mechanics based model for "
+             "Every shift comes from Eqs. 9 to 12 of the reference paper, Statistical mechanics based model for "
              "negative bias temperature instability induced degradation, with the parameters of "
-             "data/reference_paper.toml.", ""]
-    lines += [f"- {statement}" for statement in nbti.STATEMENTS] + [""]
+             "data/reference_paper.toml. The oxide field of the kit's PSP model comes from an ngspice gate-charge "
+             "deck of each corner and is reported beside the model, not used by it.", ""]
+    lines += [f"- {statement}" for statement in nbti.statements(parameters, hottest)] + [""]
     for corner in chosen:
         if not corner.aged:
             raise CharacteriseError(f"{corner.name} is a fresh corner; name an aged corner such as "
@@ -170,10 +175,14 @@ def command_nbti(arguments):
         temperature, rows = nbti.corner_shifts(kit, parameters, corner.process, profile, cells)
         nbti.write_shifts(BUILD / corner.name / "shifts.csv", rows)
         limit = nbti.s_max(corner.fresh, kit, parameters)
-        lines += nbti.corner_report(kit, parameters, corner, profile, temperature, rows, limit)
+        charges = nbti.psp_field(kit, parameters, corner.process, profile.voltage, temperature,
+                                 BUILD / corner.name / "gatecharge", run)
+        lines += nbti.corner_report(kit, parameters, corner, profile, temperature, rows, limit, charges, hottest)
         shifts = sorted({round(row[3] * 1e3, 2) for row in rows})
+        field = nbti.oxide_field(parameters, profile.voltage, kit.pmos_oxide(corner.process), temperature)
         print(f"{corner.name}: profile {profile.name} at {temperature:g} C, shifts {shifts} mV, "
-              f"s_max {limit * 1e3:.0f} mV")
+              f"s_max {limit * 1e3:.0f} mV, Eox {field / 1e8:.2f} MV/cm by Eq. 12 and "
+              f"{charges['flat'].field / 1e8:.2f} MV/cm by gate charge")
     path = BUILD / "reports" / "nbti.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
@@ -248,6 +257,8 @@ def main(argv=None):
     validating = verbs.add_parser("validate", help="unseen points and the derate check of an aged corner")
     validating.add_argument("--corner", required=True)
     validating.add_argument("--cells")
+    validating.add_argument("--points", type=Path,
+                            help="score another draw of unseen points; its reports go to build/reports/score_<name>/")
     validating.set_defaults(handler=command_validate)
 
     bench = verbs.add_parser("benchmark", help="aged tables of another profile from the cached sensitivities")

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from imad import nbti
 from imad.nbti import NbtiError, Parameters
 from imad.paths import BUILD
 
@@ -14,6 +15,10 @@ CURVE_SPAN = (1.0, 1e9)  # s
 BETA_LIMIT = 0.01
 TAU_LIMIT = 0.02
 WIDE_LIMIT = 0.5  # relative standard error of tau
+SLOPE_TEMPERATURES = (50.0, 90.0)  # a row of Table III and a temperature between rows, C
+SLOPE_FIELDS = (3e8, 9e8)  # V/m
+SLOPE_POINTS = 7
+SLOPE_LIMIT = 1e-6  # relative
 
 # Sec. IV A and Fig. 6: (device, figure, beta, fitted exponent, 1/beta after rounding)
 EXPONENTS = [
@@ -218,6 +223,36 @@ def check_exponents(rows):
         raise FitError("exponent check: " + "; ".join(misses))
 
 
+# SLOPE THROUGH THE MODEL
+def slope_rows(parameters=None, time_constant=None, temperatures=SLOPE_TEMPERATURES):
+    """(T, beta, fitted d ln tau / d ln Eox, -1/beta) from the model's own tau at log-spaced fields."""
+    try:
+        parameters = parameters or Parameters()
+        time_constant = time_constant or nbti.time_constant
+        fields = np.geomspace(*SLOPE_FIELDS, SLOPE_POINTS)
+        rows = []
+        for temperature in temperatures:
+            beta = nbti.table_row(parameters, temperature)[0]
+            taus = np.array([time_constant(parameters, field, temperature) for field in fields])
+            if not (np.all(np.isfinite(taus)) and np.all(taus > 0)):
+                raise FitError(f"slope check: tau at {temperature:g} C is not a positive number")
+            slope = float(np.polyfit(np.log(fields), np.log(taus), 1)[0])
+            rows.append((temperature, beta, slope, -1 / beta))
+    except NbtiError as error:
+        raise FitError(f"slope check: {error}") from None
+    return rows
+
+
+def check_slopes(rows):
+    if not rows:
+        raise FitError("slope check: no temperature")
+    misses = [f"{temperature:g} C (slope {slope:.6f} for -1/beta {expected:.6f})"
+              for temperature, _, slope, expected in rows
+              if not abs(slope - expected) <= SLOPE_LIMIT * abs(expected)]
+    if misses:
+        raise FitError("slope of ln tau against ln Eox misses -1/beta at " + ", ".join(misses))
+
+
 # TABLE III STUDY
 def table_rows(parameters=None):
     try:
@@ -279,7 +314,15 @@ def summary_lines(result):
     return lines
 
 
-def report_lines(run_id, entries, exponents, hottest):
+def extrapolation(entries, hottest):
+    above = [entry["temperature"] for entry in entries if entry["temperature"] > hottest]
+    if not above:
+        return f"Every row of Table III lies at or below the kit's hottest corner ({hottest:g} C)."
+    return (f"The rows of Table III above {hottest:g} C ({nbti.listing(above)} C) lie above the kit's hottest "
+            f"corner ({hottest:g} C), so those rows extrapolate the device models.")
+
+
+def report_lines(run_id, entries, exponents, hottest, slopes=()):
     lines = [
         "# Eq. 10 fit of Table III", "",
         f"Run {run_id}. Noise seed {NOISE_SEED} (numpy default_rng, drawn row by row from 50 C upwards).", "",
@@ -288,8 +331,7 @@ def report_lines(run_id, entries, exponents, hottest):
         f"{CURVE_POINTS} log-spaced times from 1 s to 1e9 s. The curve is fitted again with amplitude, tau and beta "
         f"free. The noise-free fit must recover beta within {BETA_LIMIT:.0%} and tau within {TAU_LIMIT:.0%}. "
         f"The same curves with {NOISE:.0%} multiplicative Gaussian noise are fitted as a score, not a gate.", "",
-        "The 175 and 200 C rows of Table III lie beyond the temperatures at which the kit's device models are used "
-        f"(the kit's hottest corner is {hottest:g} C), so those rows extrapolate the device models.", "",
+        extrapolation(entries, hottest), "",
         "| T (C) | beta | fitted beta | error | tau (s) | fitted tau (s) | error | result | noisy beta error "
         "| noisy tau error | noisy tau standard error |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
@@ -311,8 +353,9 @@ def report_lines(run_id, entries, exponents, hottest):
                           for entry in entries])
     lines += ["", f"Score of the noisy fits: the largest error is {error:+.2%} ({label}).", "",
               "## Exponent of tau against Eox", "",
-              "Eq. 9 gives tau proportional to Eox^(-1/beta). We recompute 1/beta for the four devices of Fig. 6. "
-              "The rounded value must match the paper's 1/beta, while the paper's fitted exponents are reported "
+              "Eq. 9 gives tau proportional to Eox^(-1/beta). We recompute 1/beta for the four devices of Fig. 6 "
+              "from the beta values typed from the paper, so this table is arithmetic and checks no code. The "
+              "rounded value must match the paper's 1/beta, while the paper's fitted exponents are reported "
               "beside it and are not pass marks.", "",
               "| device | figure | beta | 1/beta | rounded | paper's 1/beta | paper's fitted exponent | "
               "fitted / predicted |",
@@ -320,6 +363,18 @@ def report_lines(run_id, entries, exponents, hottest):
     for device, figure, beta, inverse, rounded, expected, fitted in exponents:
         lines.append(f"| {device} | {figure} | {beta:g} | {inverse:.4f} | {rounded:.1f} | {expected:.1f} | "
                      f"{fitted:g} | {fitted / inverse:.3f} |")
+    if slopes:
+        fields = f"{SLOPE_FIELDS[0] / 1e8:g} to {SLOPE_FIELDS[1] / 1e8:g} MV/cm"
+        lines += ["", "The product's own tau of Eq. 9 (nbti.time_constant) is checked the same way. At each "
+                  f"temperature below, ln tau is fitted as a line in ln Eox over {SLOPE_POINTS} log-spaced fields "
+                  f"from {fields}, and the slope must equal -1/beta of Table III at that temperature (interpolated "
+                  f"in 1/T between rows) within {SLOPE_LIMIT:g} relative.", "",
+                  "| T (C) | beta | fitted slope | -1/beta | error | result |", "|---|---|---|---|---|---|"]
+        for temperature, beta, slope, expected in slopes:
+            error = (slope - expected) / expected
+            passed = abs(slope - expected) <= SLOPE_LIMIT * abs(expected)
+            lines.append(f"| {temperature:g} | {beta:.5f} | {slope:.6f} | {expected:.6f} | {error:+.1e} | "
+                         f"{'pass' if passed else 'MISS'} |")
     return lines + [""]
 
 
@@ -359,12 +414,14 @@ def run_study(out_folder=None, run_id="none", parameters=None):
         raise FitError(f"no corner temperature ({error})") from None
     times, entries = study(rows)
     exponents = exponent_rows()
+    slopes = slope_rows(parameters)
     report = folder / "fit.md"
-    report.write_text("\n".join(report_lines(run_id, entries, exponents, hottest)))
+    report.write_text("\n".join(report_lines(run_id, entries, exponents, hottest, slopes)))
     plot(folder / "fit.png", run_id, times, entries)
 
     missed = misses(entries)
     if missed:
         raise FitError(f"Table III recovery misses its bound at {', '.join(missed)}; see {report}")
     check_exponents(exponents)
+    check_slopes(slopes)
     return report, entries

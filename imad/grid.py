@@ -1,21 +1,36 @@
-from imad import jobs, logic
+import json
+
+from imad import jobs, logic, nbti
 from imad.characterise import Grid, choose_side_states, edge_decks, write_netlist
-from imad.paths import DATA
+from imad.netlist import netlist_text
+from imad.paths import BUILD, DATA
 from imad.table import bilinear
 
 RELATIVE = 0.02  # a midpoint may miss by 2 %
 ABSOLUTE_PS = 1.0  # or by 1 ps, whichever is larger
-MOST_INSERTED = 3  # extra index values an axis
+MOST_INSERTED = 3  # extra index values an axis, for the fresh and again for the aged table
+LIMIT_RELATIVE = 0.05  # a midpoint miss past 5 % ...
+LIMIT_PS = 2.0  # ... and past 2 ps is beyond the limit
+# Further values an axis while a midpoint still misses the limit after the insertions above. The aged
+# sg13g2_inv_1 fall delay at s_max and 2.5074 ns rises from 1.6 ps at 1 fF to 95.7 ps at 2.4 fF, and its first
+# load interval needs two more midpoints than the three the aged table is given.
+MOST_BEYOND = 3
+NETLISTS = ("fresh", "aged")
+
+
+class GridError(Exception):
+    pass
 
 
 class KitGrid:
-    """Every arc on the kit's own index, for the side-state search before a grid exists."""
+    """Every arc on its cell's own kit index, for the side-state search before a grid exists."""
 
-    def __init__(self, index):
-        self.kit_index = index
+    def __init__(self, conditions):
+        self.conditions = conditions
 
     def index(self, cell, arc):
-        return list(self.kit_index[0]), list(self.kit_index[1])
+        index_1, index_2 = self.conditions.cell_index(cell)
+        return list(index_1), list(index_2)
 
 
 def midpoints(index):
@@ -25,7 +40,7 @@ def midpoints(index):
     return fine + [index[-1]]
 
 
-def misses(fine_table, absolute):
+def misses(fine_table, absolute, relative=RELATIVE):
     """Ratio of the bilinear miss to its bound at every point of a midpoint lattice.
 
     fine_table holds values on the lattice of midpoints(index_1) x midpoints(index_2); the even rows and
@@ -40,21 +55,32 @@ def misses(fine_table, absolute):
             if i % 2 == 0 and j % 2 == 0:
                 continue
             simulated = values[i][j]
-            bound = max(RELATIVE * abs(simulated), absolute)
+            bound = max(relative * abs(simulated), absolute)
             ratios[(i, j)] = abs(bilinear(coarse_1, coarse_2, coarse, x, y) - simulated) / bound
     return ratios
 
 
-def worst_intervals(ratios, intervals_1, intervals_2):
+def worst_intervals(ratios, intervals_1, intervals_2, centres=False):
     """Worst ratio of every interval of each axis, over its midpoints on the other axis's grid values.
 
-    Cell centres are left out: bilinear interpolation is exact for the cross term, so a centre's miss comes
-    from one of the two axes and would otherwise split both.
+    Cell centres are left out unless asked for: bilinear interpolation is exact for the cross term, so a centre's
+    miss is the sum of the two axes' own misses and would otherwise split both. Past the limit a centre counts,
+    because two edge misses can each pass while their sum at the centre does not. It counts for the axis whose
+    neighbouring edge midpoints miss more.
     """
     worst_1 = [max(ratio for (i, j), ratio in ratios.items() if i == 2 * k + 1 and j % 2 == 0)
                for k in range(intervals_1)]
     worst_2 = [max(ratio for (i, j), ratio in ratios.items() if j == 2 * k + 1 and i % 2 == 0)
                for k in range(intervals_2)]
+    if centres:
+        for (i, j), ratio in ratios.items():
+            if i % 2 and j % 2:
+                edge_1 = max(ratios[(i, j - 1)], ratios[(i, j + 1)])
+                edge_2 = max(ratios[(i - 1, j)], ratios[(i + 1, j)])
+                if edge_1 >= edge_2:
+                    worst_1[i // 2] = max(worst_1[i // 2], ratio)
+                else:
+                    worst_2[j // 2] = max(worst_2[j // 2], ratio)
     return worst_1, worst_2
 
 
@@ -66,6 +92,31 @@ def next_split(worst, inserted):
     return k if worst[k] > 1 else None
 
 
+def choose_split(worst_by_netlist, inserted_by_netlist):
+    """(netlist, interval) of the next insertion on one axis: the worse of the fresh and aged tables decides,
+    and each is charged to its own count; the fresh table wins a tie."""
+    best = None
+    for netlist in NETLISTS:
+        worst = worst_by_netlist[netlist]
+        k = next_split(worst, inserted_by_netlist[netlist])
+        if k is not None and (best is None or worst[k] > best[2]):
+            best = (netlist, k, worst[k])
+    return None if best is None else best[:2]
+
+
+def beyond_split(worst_by_netlist, inserted):
+    """(netlist, interval) of an insertion past the counts above: the worst interval that misses the limit."""
+    if inserted >= MOST_BEYOND:
+        return None
+    best = None
+    for netlist in NETLISTS:
+        worst = worst_by_netlist[netlist]
+        k = max(range(len(worst)), key=lambda k: (worst[k], -k))
+        if worst[k] > 1 and (best is None or worst[k] > best[2]):
+            best = (netlist, k, worst[k])
+    return None if best is None else best[:2]
+
+
 def _format(values):
     return "[" + ", ".join(f"{value:.6g}" for value in values) + "]"
 
@@ -74,41 +125,102 @@ class ArcGrid:
     def __init__(self, cell, arc, state, index):
         self.cell, self.arc, self.state = cell, arc, state
         self.index_1, self.index_2 = list(index[0]), list(index[1])
-        self.inserted_1 = self.inserted_2 = 0
-        self.cache = {"rise": {}, "fall": {}}
+        self.inserted = {netlist: [0, 0] for netlist in NETLISTS}
+        self.beyond = [0, 0]  # insertions past the counts, while the limit is missed
+        self.cache = {netlist: {"rise": {}, "fall": {}} for netlist in NETLISTS}
         self.done = False
         self.figures = {}
 
     def lattice(self):
         return [(x, y) for x in midpoints(self.index_1) for y in midpoints(self.index_2)]
 
-    def tables(self, time_scale, slew_scale):
+    def tables(self, netlist, time_scale, slew_scale):
+        """Midpoint lattices of the four tables of one netlist, by Liberty table name."""
         fine_1, fine_2 = midpoints(self.index_1), midpoints(self.index_2)
-        tables = []
-        for cache in self.cache.values():
-            for key, scale in (("delay", time_scale), ("slew", slew_scale)):
+        tables = {}
+        for edge, cache in self.cache[netlist].items():
+            output_edge = self.arc.output_edge(edge)
+            for key, name, scale in (("delay", f"cell_{output_edge}", time_scale),
+                                     ("slew", f"{output_edge}_transition", slew_scale)):
+                missing = [(x, y) for x in fine_1 for y in fine_2 if (x, y) not in cache]
+                if missing:
+                    raise GridError(f"{self.cell} {self.arc.name} {netlist} {edge}: no result at {missing[0]}")
                 values = [[cache[(x, y)][key] * scale for y in fine_2] for x in fine_1]
-                tables.append({"index_1": fine_1, "index_2": fine_2, "values": values})
+                tables[name] = {"index_1": fine_1, "index_2": fine_2, "values": values}
         return tables
 
-    def step(self, time_scale, slew_scale, absolute):
-        ratios = {}
-        for table in self.tables(time_scale, slew_scale):
-            for key, ratio in misses(table, absolute).items():
-                ratios[key] = max(ratio, ratios.get(key, 0.0))
-        worst_1, worst_2 = worst_intervals(ratios, len(self.index_1) - 1, len(self.index_2) - 1)
-        self.figures.setdefault("worst_ratio_kit_index", round(max(ratios.values()), 3))
-        self.figures["worst_ratio"] = round(max(ratios.values()), 3)
-        split_1, split_2 = next_split(worst_1, self.inserted_1), next_split(worst_2, self.inserted_2)
-        if split_1 is None and split_2 is None:
-            self.done = True
-            return
-        if split_1 is not None:
-            self.index_1.insert(split_1 + 1, (self.index_1[split_1] + self.index_1[split_1 + 1]) / 2)
-            self.inserted_1 += 1
-        if split_2 is not None:
-            self.index_2.insert(split_2 + 1, (self.index_2[split_2] + self.index_2[split_2 + 1]) / 2)
-            self.inserted_2 += 1
+    def step(self, time_scale, slew_scale, absolute, limit_absolute):
+        first = not self.figures
+        intervals = len(self.index_1) - 1, len(self.index_2) - 1
+        worst, worst_limit = {}, {}
+        for netlist in NETLISTS:
+            ratios, limits = {}, {}
+            for name, table in self.tables(netlist, time_scale, slew_scale).items():
+                table_ratios = misses(table, absolute)
+                limit_ratios = misses(table, limit_absolute, LIMIT_RELATIVE)
+                self.figures[(netlist, name)] = (round(max(table_ratios.values()), 3),
+                                                 round(max(limit_ratios.values()), 3))
+                for key in table_ratios:
+                    ratios[key] = max(table_ratios[key], ratios.get(key, 0.0))
+                    limits[key] = max(limit_ratios[key], limits.get(key, 0.0))
+            if first:
+                self.figures[f"kit_index_{netlist}"] = round(max(ratios.values()), 3)
+            worst[netlist] = worst_intervals(ratios, *intervals)
+            worst_limit[netlist] = worst_intervals(limits, *intervals, centres=True)
+
+        done = True
+        for axis, index in enumerate((self.index_1, self.index_2)):
+            split = choose_split({netlist: worst[netlist][axis] for netlist in NETLISTS},
+                                 {netlist: self.inserted[netlist][axis] for netlist in NETLISTS})
+            if split is not None:
+                self.inserted[split[0]][axis] += 1
+            else:
+                split = beyond_split({netlist: worst_limit[netlist][axis] for netlist in NETLISTS},
+                                     self.beyond[axis])
+                if split is not None:
+                    self.beyond[axis] += 1
+            if split is not None:
+                k = split[1]
+                index.insert(k + 1, (index[k] + index[k + 1]) / 2)
+                done = False
+        self.done = done
+
+    def final(self):
+        """Worst ratio to the 2 %/1 ps insertion bound and to the 5 %/2 ps limit, by netlist and table."""
+        return {key: value for key, value in self.figures.items() if isinstance(key, tuple)}
+
+    def beyond_limit(self):
+        return [f"{netlist} {name} {limit:.2f}" for (netlist, name), (_, limit) in sorted(self.final().items())
+                if limit > 1]
+
+
+def aged_netlists(run, corner_name, cells):
+    """Each cell with every pMOS shifted by s_max, the corner's largest modelled shift."""
+    kit = run.kit
+    s_max = nbti.s_max(corner_name, kit)
+    folder = BUILD / corner_name / "grid"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlists = {}
+    for cell in cells:
+        shifts = {name: s_max for name in nbti.pmos_instances(kit, cell)}
+        text, ports = netlist_text(kit, cell, shifts)
+        path = folder / f"{cell}_s_max.sp"
+        path.write_text(text)
+        netlists[cell] = (path, ports)
+    return s_max, netlists
+
+
+def report_lines(arcs):
+    lines = ["| cell | arc | netlist | table | inserted (slew, load) | worst ratio to 2 %/1 ps | worst ratio to 5 %/2 ps |",
+             "|---|---|---|---|---|---|---|"]
+    for arc_grid in arcs:
+        for (netlist, name), (ratio, limit) in sorted(arc_grid.final().items()):
+            inserted = arc_grid.inserted[netlist]
+            lines.append(f"| {arc_grid.cell} | {arc_grid.arc.name} | {netlist} | {name} | {inserted[0]}, {inserted[1]} "
+                         f"| {ratio:.3f} | {limit:.3f} |")
+        lines.append(f"| {arc_grid.cell} | {arc_grid.arc.name} | beyond the limit | | "
+                     f"{arc_grid.beyond[0]}, {arc_grid.beyond[1]} | | |")
+    return lines
 
 
 def build_grid(run, conditions, cell_names):
@@ -118,60 +230,101 @@ def build_grid(run, conditions, cell_names):
         function = logic.read_function(kit.require(kit.verilog), kit.require(kit.udp_verilog), cell)
         netlist, ports = write_netlist(kit, cell)
         cells[cell] = (function, ports, netlist)
-    side = choose_side_states(run, conditions, cells, KitGrid(conditions.kit_index))
+    s_max, aged = aged_netlists(run, conditions.corner, cell_names)
+    side = choose_side_states(run, conditions, cells, KitGrid(conditions))
     arcs = []
     for cell, (function, ports, netlist) in cells.items():
         for arc in logic.arcs(function):
             arcs.append(ArcGrid(cell, arc, {edge: side[(cell, arc.name, edge)] for edge in ("rise", "fall")},
-                                conditions.kit_index))
+                                conditions.cell_index(cell)))
 
     time_scale, slew_scale = 1 / conditions.time_unit, conditions.slew_value(1.0)
     absolute = ABSOLUTE_PS * 1e-12 / conditions.time_unit
-    for round_ in range(2 * MOST_INSERTED + 1):
+    limit_absolute = LIMIT_PS * 1e-12 / conditions.time_unit
+    for round_ in range(2 * MOST_INSERTED + MOST_BEYOND + 2):
         decks, wanted = [], {}
         for number_, arc_grid in enumerate(arcs):
             if arc_grid.done:
                 continue
-            function, ports, netlist = cells[arc_grid.cell]
-            for edge in ("rise", "fall"):
-                missing = [point for point in arc_grid.lattice() if point not in arc_grid.cache[edge]]
-                points = []
-                for x, y in missing:
-                    point_id = f"q{len(wanted)}"
-                    wanted[point_id] = (number_, edge, (x, y))
-                    points.append((point_id, x, y))
-                tags = {"cell": arc_grid.cell, "arc": arc_grid.arc.name, "label": f"r{round_}_"}
-                decks += edge_decks("delay.sp.j2", conditions, arc_grid.cell, ports, netlist, arc_grid.arc,
-                                    arc_grid.state[edge], edge, points, tags)
+            function, ports, fresh_netlist = cells[arc_grid.cell]
+            for netlist, path in (("fresh", fresh_netlist), ("aged", aged[arc_grid.cell][0])):
+                for edge in ("rise", "fall"):
+                    missing = [point for point in arc_grid.lattice() if point not in arc_grid.cache[netlist][edge]]
+                    points = []
+                    for x, y in missing:
+                        point_id = f"q{len(wanted)}"
+                        wanted[point_id] = (number_, netlist, edge, (x, y))
+                        points.append((point_id, x, y))
+                    tags = {"cell": arc_grid.cell, "arc": arc_grid.arc.name, "label": f"r{round_}_{netlist}_"}
+                    decks += edge_decks("delay.sp.j2", conditions, arc_grid.cell, ports, path, arc_grid.arc,
+                                        arc_grid.state[edge], edge, points, tags)
         if not decks:
             break
         for result in jobs.run_decks(decks, run, f"{conditions.corner} grid round {round_}"):
             for point_id, record in result.records.items():
-                number_, edge, point = wanted[point_id]
-                arcs[number_].cache[edge][point] = record
+                number_, netlist, edge, point = wanted[point_id]
+                arcs[number_].cache[netlist][edge][point] = record
         for arc_grid in arcs:
             if not arc_grid.done:
-                arc_grid.step(time_scale, slew_scale, absolute)
+                arc_grid.step(time_scale, slew_scale, absolute, limit_absolute)
 
+    print("\n".join(report_lines(arcs)), flush=True)
+    dump_lattices(BUILD / conditions.corner / "grid" / "lattices.json", arcs)
+    check_final(conditions.corner, arcs)
+    return write_grid(DATA / "grids" / f"{conditions.corner}.toml", conditions.corner, run.id, s_max, arcs)
+
+
+def dump_lattices(path, arcs):
+    """Every simulated midpoint lattice, to look into a grid that ends past its limit."""
+    records = [{"cell": arc_grid.cell, "arc": arc_grid.arc.name, "index_1": arc_grid.index_1,
+                "index_2": arc_grid.index_2, "netlist": netlist, "input_edge": edge,
+                "points": [[x, y, record["delay"], record["slew"]] for (x, y), record in sorted(cache.items())]}
+               for arc_grid in arcs for netlist, edges in arc_grid.cache.items() for edge, cache in edges.items()]
+    path.write_text(json.dumps(records) + "\n")
+
+
+def check_final(corner_name, arcs):
+    """Raise unless every arc finished with each final midpoint inside the 5 %/2 ps limit."""
+    unfinished = [f"{arc_grid.cell} {arc_grid.arc.name}" for arc_grid in arcs if not arc_grid.done]
+    if unfinished:
+        raise GridError(f"{corner_name}: refinement did not finish for {', '.join(unfinished)}")
+    failed = [f"{arc_grid.cell} {arc_grid.arc.name} ({'; '.join(arc_grid.beyond_limit())})"
+              for arc_grid in arcs if arc_grid.beyond_limit()]
+    if failed:
+        raise GridError(f"{corner_name}: a final midpoint misses by more than {LIMIT_RELATIVE:.0%} and "
+                        f"{LIMIT_PS:g} ps, so no grid is written: {', '.join(failed)}")
+
+
+def write_grid(path, corner_name, run_id, s_max, arcs):
     lines = [
-        f"# Generated by `imad grid --corner {conditions.corner}` (imad/grid.py) in run {run.id}; do not edit.",
-        "# Index of every arc: the kit's 7x7 delay index plus midpoints, inserted one at a time where bilinear",
-        f"# interpolation missed a simulated midpoint by more than {RELATIVE:.0%} or {ABSOLUTE_PS:g} ps, "
-        f"at most {MOST_INSERTED} an axis.",
-        "# worst_ratio is the worst miss over that bound on the final index, worst_ratio_kit_index on the kit's.",
+        f"# Generated by `imad grid --corner {corner_name}` (imad/grid.py) in run {run_id}; do not edit.",
+        "# Index of every arc: its cell's 7x7 kit index plus midpoints, inserted one at a time where bilinear",
+        f"# interpolation missed a simulated midpoint by more than {RELATIVE:.0%} or {ABSOLUTE_PS:g} ps, on the fresh "
+        f"netlist or with every pMOS at s_max = {s_max * 1e3:.0f} mV,",
+        f"# whichever missed more, at most {MOST_INSERTED} an axis for each of the two, and then up to {MOST_BEYOND} "
+        f"more an axis where a midpoint still missed {LIMIT_RELATIVE:.0%} and {LIMIT_PS:g} ps.",
+        "# [worst] holds, by netlist and table, the worst midpoint miss on the final index over the 2 %/1 ps bound",
+        f"# and over the {LIMIT_RELATIVE:.0%}/{LIMIT_PS:g} ps limit; kit_index_* is the first over the kit's index.",
         "",
     ]
     for arc_grid in arcs:
+        key = f'{arc_grid.cell}."{arc_grid.arc.name}"'
         lines += [
-            f'[{arc_grid.cell}."{arc_grid.arc.name}"]',
+            f"[{key}]",
             f"index_1 = {_format(arc_grid.index_1)}",
             f"index_2 = {_format(arc_grid.index_2)}",
-            f"worst_ratio_kit_index = {arc_grid.figures['worst_ratio_kit_index']}",
-            f"worst_ratio = {arc_grid.figures['worst_ratio']}",
+            f"inserted_fresh = {arc_grid.inserted['fresh']}",
+            f"inserted_aged = {arc_grid.inserted['aged']}",
+            f"inserted_beyond_limit = {arc_grid.beyond}",
+            f"kit_index_fresh = {arc_grid.figures['kit_index_fresh']}",
+            f"kit_index_aged = {arc_grid.figures['kit_index_aged']}",
             "",
+            f"[{key}.worst]",
         ]
-    path = DATA / "grids" / f"{conditions.corner}.toml"
+        lines += [f"{netlist}_{name} = [{ratio}, {limit}]"
+                  for (netlist, name), (ratio, limit) in sorted(arc_grid.final().items())]
+        lines.append("")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
-    Grid(conditions.corner)  # read back
+    Grid(corner_name, path)  # read back
     return path

@@ -135,6 +135,9 @@ class Kit:
     def timing_index(self, corner):
         return timing_index(self.require(self.liberty(corner)))
 
+    def cell_index(self, corner, cell):
+        return cell_index(self.require(self.liberty(corner)), cell)
+
     def version(self):
         digest = hashlib.sha256(self.require(self.cell_spice).read_bytes())
         digest.update(self.require(self.corner_lib).read_bytes())
@@ -227,6 +230,30 @@ def timing_index(path):
                 and _plain(template.get("variable_2")) == "total_output_net_capacitance"):
             return _floats(template["index_1"]), _floats(template["index_2"])
     raise KitError(f"{path}: no delay table template over input_net_transition and total_output_net_capacitance")
+
+
+def cell_index(path, cell):
+    """Slew and load index of one cell's delay tables; every delay table of the cell must share it."""
+    library = _parsed(str(path))
+    templates = {_plain(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    groups = [group for group in library.get_groups("cell") if _plain(group.args[0]) == cell]
+    if not groups:
+        raise KitError(f"{path}: no cell {cell}")
+    found = set()
+    for pin in groups[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            for kind in ("cell_rise", "cell_fall"):
+                for table in timing.get_groups(kind):
+                    source = table if "index_1" in table else templates.get(_plain(table.args[0]))
+                    if source is None or "index_1" not in source or "index_2" not in source:
+                        raise KitError(f"{path}: {cell} {kind} has no index of its own or of its template")
+                    found.add((tuple(_floats(source["index_1"])), tuple(_floats(source["index_2"]))))
+    if not found:
+        raise KitError(f"{path}: {cell} has no delay tables")
+    if len(found) > 1:
+        raise KitError(f"{path}: the delay tables of {cell} use {len(found)} different indices")
+    index_1, index_2 = found.pop()
+    return list(index_1), list(index_2)
 
 
 def model_card(path, name):

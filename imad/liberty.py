@@ -89,8 +89,8 @@ def render_library(run_id, corner, conditions, entries, profile="fresh, no agein
         header=conditions.header,
         kit_index=([figure(value) for value in index_1], [figure(value) for value in index_2]),
         max_transition=figure(index_1[-1]),
-        max_capacitance=figure(index_2[-1]),
-        cells=[prepare(entry) for entry in entries],
+        cells=[dict(prepare(entry), max_capacitance=figure(conditions.cell_index(entry["cell"])[1][-1]))
+               for entry in entries],
     )
 
 

@@ -1,4 +1,6 @@
+import copy
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -6,7 +8,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+from imad import spice
+from imad.kit import KitError, corner_parameter, model_card
 from imad.paths import DATA, ROOT
+from imad.spice import number
 
 ZERO_C = 273.15
 SECONDS_PER_YEAR = 365.25 * 24 * 3600
@@ -48,6 +53,7 @@ class Parameters:
             self.mass = float(field["effective_mass"]["value"]) * self.m0
             self.gate_fermi = float(field["gate"]["fermi_level_eV"])
             self.poly_doping = float(field["gate"]["poly_doping_cm3"]) * 1e6
+            self.substrate_doping = float(field["substrate"]["doping_cm3"]) * 1e6
             bulk = sorted(field["bulk"], key=lambda row: row["temperature_C"])
             self.bulk_temperatures = [float(row["temperature_C"]) for row in bulk]
             self.delta_bulk = [float(row["delta_bulk_eV"]) for row in bulk]
@@ -109,10 +115,10 @@ def bulk_levels(parameters, temperature):
 
 
 # EQ. 12
-def oxide_field(parameters, voltage, oxide, temperature):
+def oxide_field(parameters, voltage, oxide, temperature, flat_band=None):
     """Eox in V/m from |Vg| = Vox + psi_si + psi_poly + Vfb, solved in magnitudes for a negative stress."""
-    delta, _ = bulk_levels(parameters, temperature)
-    flat_band = parameters.gate_fermi - delta
+    if flat_band is None:
+        flat_band = parameters.gate_fermi - bulk_levels(parameters, temperature)[0]
     poly = parameters.kappa_ox ** 2 / (2 * parameters.q * parameters.kappa_poly * parameters.poly_doping)
 
     def balance(field):
@@ -167,10 +173,20 @@ def threshold_shift(parameters, stress, oxide):
     if stress.duty == 0 or stress.years == 0:
         return 0.0
     field = oxide_field(parameters, stress.voltage, oxide, stress.temperature)
+    return shift_at_field(parameters, stress, oxide, field)
+
+
+def shift_at_field(parameters, stress, oxide, field, device=None):
+    """Delta Vt in V at a given Eox. device, where given, replaces the paper's levels in Eq. 11 only, so the
+    reference field of Table III stays the paper's."""
+    check_stress(parameters, stress)
+    if stress.duty == 0 or stress.years == 0:
+        return 0.0
     beta, _, _ = table_row(parameters, stress.temperature)
     tau = time_constant(parameters, field, stress.temperature)
     seconds = stress.duty * stress.years * SECONDS_PER_YEAR
-    return saturated_shift(parameters, field, oxide, stress.temperature) * (1 - math.exp(-(seconds / tau) ** beta))
+    saturated = saturated_shift(device or parameters, field, oxide, stress.temperature)
+    return saturated * (1 - math.exp(-(seconds / tau) ** beta))
 
 
 def model_figures(parameters, stress, oxide):
@@ -324,35 +340,232 @@ def s_max(corner_name, kit=None, parameters=None, cells=None):
     return round_up(1.1 * largest)
 
 
+# KIT CARD
+CARD = "sg13g2_lv_pmos_psp"
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+@dataclass(frozen=True)
+class Card:
+    polarity: int  # type of the card
+    vfbo: float  # V, times the corner's factor
+    poly_doping: float  # npo, m^-3
+    well_doping: float  # nsubo, m^-3
+    permittivity: float  # epsroxo
+
+    @property
+    def flat_band(self):
+        """Gate-to-bulk flat band in V. PSP negates every terminal voltage of a type -1 device."""
+        return self.polarity * self.vfbo
+
+
+def _card_value(text, pattern, name, path):
+    match = re.search(pattern, text)
+    if not match:
+        raise NbtiError(f"{path}: {CARD} has no readable {name}")
+    return float(match.group(1))
+
+
+def pmos_card(kit, process):
+    """Gate and well values of the kit's pMOS card at one process corner; a missing or garbled value fails."""
+    try:
+        section = kit.process_section(process)
+        path = kit.require(kit.parameter_lib)
+        text = model_card(path, CARD)
+        factor = corner_parameter(kit.corner_lib, section, "sg13g2_lv_pmos_vfbo")
+    except KitError as error:
+        raise NbtiError(str(error)) from None
+    plain = {name: _card_value(text, rf"(?<![\w.]){name}\s*=\s*{NUMBER}(?![\w.*'])", name, path)
+             for name in ("type", "npo", "nsubo", "epsroxo")}
+    vfbo = _card_value(text, rf"(?<![\w.])vfbo\s*=\s*'\s*{NUMBER}\s*\*\s*sg13g2_lv_pmos_vfbo\s*'", "vfbo", path)
+    if plain["type"] != -1.0:
+        raise NbtiError(f"{path}: {CARD} has type {plain['type']:g}, and a pMOS card has type -1")
+    return Card(int(plain["type"]), vfbo * factor, plain["npo"], plain["nsubo"], plain["epsroxo"])
+
+
+def card_device(parameters, card, poly=True, well=True):
+    """The paper's parameters with the card's gate doping and well doping in place of Sec. III's. The well
+    doping moves delta_bulk by kT ln(nsubo/N), which holds for a non-degenerate n-well."""
+    device = copy.copy(parameters)
+    if poly:
+        device.poly_doping = card.poly_doping
+    if well:
+        ratio = card.well_doping / parameters.substrate_doping
+        device.delta_bulk = [delta + parameters.k * (temperature + ZERO_C) * math.log(ratio)
+                             for delta, temperature in zip(parameters.delta_bulk, parameters.bulk_temperatures)]
+    return device
+
+
+def card_effects(parameters, stress, oxide, card):
+    """(label, Eox, Delta Vt) with each of the card's values in place of the paper's, then all of them."""
+    flat_band = -card.flat_band  # Eq. 12 is written in magnitudes for a negative stress
+    cases = [
+        ("paper (Sec. III)", parameters, None),
+        ("npo of the card", card_device(parameters, card, well=False), None),
+        ("flat band of the card", parameters, flat_band),
+        ("nsubo of the card", card_device(parameters, card, poly=False), None),
+        ("all three card values", card_device(parameters, card), flat_band),
+    ]
+    rows = []
+    for label, device, band in cases:
+        field = oxide_field(device, stress.voltage, oxide, stress.temperature, band)
+        rows.append((label, field, shift_at_field(parameters, stress, oxide, field, device)))
+    return rows
+
+
+# GATE CHARGE
+GATE_WIDTH = 10e-6
+GATE_LENGTH = 10e-6
+RAMP = 100e-6  # s, the slow ramp; the fast ramp takes half as long
+RAMP_STEPS = 2000
+SWEEP_STEP = 1e-3  # V
+START_OFFSETS = (("flat", 0.0), ("low", -0.2), ("high", 0.2))
+LEAK_AGREEMENT = 1e-3  # of the gate charge
+
+
+@dataclass(frozen=True)
+class GateCharge:
+    start: float  # V, gate to source, drain and bulk
+    stop: float
+    charge: float  # C on the gate, leakage removed
+    leak_share: float  # leakage charge of the slow ramp over its whole integral
+    leak_mismatch: float  # ramps against the DC sweep, over the gate charge
+    field: float  # V/m
+
+
+def pmos_lines():
+    return [f"XDUT body gate body body sg13_lv_pmos w={number(GATE_WIDTH)} l={number(GATE_LENGTH)} ng=1 m=1"]
+
+
+def gate_charge_deck(name, label, section, temperature, flat_band, stop, device):
+    """Two ramps and a DC sweep for each ramp start, from the flat band and 0.2 V either side to stop."""
+    starts = []
+    for key, offset in START_OFFSETS:
+        start = flat_band + offset
+        low, high = sorted((start, stop))
+        # The sweep overshoots both ends by a step, because ngspice can drop a sweep's last point to rounding,
+        # and the integral is taken from the ramp's ends inside it.
+        starts.append({"id": key, "volts": number(start), "low": number(low), "high": number(high),
+                       "sweep_low": number(low - SWEEP_STEP), "sweep_high": number(high + SWEEP_STEP)})
+    ramps = [{"id": "slow", "time": number(RAMP), "step": number(RAMP / RAMP_STEPS)},
+             {"id": "fast", "time": number(RAMP / 2), "step": number(RAMP / 2 / RAMP_STEPS)}]
+    text = spice.render("gatecharge.sp.j2", label=label, section=section, temp=number(temperature),
+                        starts=starts, ramps=ramps, stop=number(stop), sweep_step=number(SWEEP_STEP),
+                        device=device)
+    points = [f"{key}_{ramp}" for key, _ in START_OFFSETS for ramp in ("slow", "fast", "dc")]
+    return spice.Deck(name, text, points, 2 * len(START_OFFSETS))
+
+
+def gate_charges(records, flat_band, stop, area, permittivity):
+    """{start key: GateCharge} from the deck's records. Leakage grows with the ramp time while the gate charge
+    does not, so two ramps separate them, and the DC sweep must give the same leakage."""
+    results = {}
+    for key, offset in START_OFFSETS:
+        start = flat_band + offset
+        try:
+            slow = records[f"{key}_slow"]["charge"]
+            fast = records[f"{key}_fast"]["charge"]
+            sweep = records[f"{key}_dc"]
+            swept, ends = sweep["leak"], (sweep["first"], sweep["last"])
+        except KeyError as error:
+            raise NbtiError(f"gate-charge deck: no measurement {error} for the ramp start {key}") from None
+        low, high = sorted((start, stop))
+        if not (ends[0] <= low and ends[1] >= high):
+            raise NbtiError(f"gate-charge deck: the DC sweep of the ramp start {key} ran from {ends[0]:.6g} to "
+                            f"{ends[1]:.6g} V, not over the ramp from {start:.6g} to {stop:.6g} V")
+        leak = (slow - fast) / (RAMP / 2)
+        through = slow - leak * RAMP
+        charge = -through  # i(VG) flows into the source's positive node, so out of the gate
+        if not charge < 0:
+            raise NbtiError(f"gate charge {charge:.4g} C from {start:.4g} V to {stop:.4g} V is not negative, "
+                            "so the ramp did not invert the channel or the integral has the wrong sign")
+        mismatch = abs(leak - swept / abs(stop - start)) * RAMP / abs(charge)
+        if not mismatch <= LEAK_AGREEMENT:
+            raise NbtiError(f"gate leakage from the two ramps and from the DC sweep differ by {mismatch:.2%} of "
+                            f"the gate charge at the ramp start {start:.4g} V (bound {LEAK_AGREEMENT:.1%})")
+        results[key] = GateCharge(start, stop, charge, leak * RAMP / slow, mismatch,
+                                  -charge / (permittivity * area))
+    return results
+
+
+def psp_field(kit, parameters, process, voltage, temperature, folder, run=None):
+    """Eox of the kit's PSP model from a quasi-static gate-charge ramp of a 10 x 10 um sg13_lv_pmos."""
+    card = pmos_card(kit, process)
+    deck = gate_charge_deck(f"gatecharge_{process}", f"sg13_lv_pmos 10u x 10u at mos_{process}, "
+                            f"{temperature:g} C, {-voltage:g} V", kit.process_section(process), temperature,
+                            card.flat_band, -voltage, pmos_lines())
+    try:
+        result = spice.run(deck, folder, kit)
+    except spice.SpiceError as error:
+        raise NbtiError(f"gate-charge deck: {error}") from None
+    if run is not None:
+        run.account("gate charge", [result])
+    return gate_charges(result.records, card.flat_band, -voltage, GATE_WIDTH * GATE_LENGTH, parameters.kappa_ox)
+
+
 # REPORT
-STATEMENTS = [
-    "The stress time of each pMOS is its duty times the lifetime. This scaling is our assumption, because the "
-    "reference paper treats DC stress only and gives no rule for AC or duty-cycled stress.",
-    "Every pMOS is taken to see the full stress voltage across its oxide while its gate is low, stacked devices "
-    "included.",
-    "beta and ln tau of Table III are interpolated linearly in 1/T between its rows. Below 50 C they are "
-    "extrapolated on the line through the 50 and 75 C rows, and every such temperature is marked extrapolated.",
-    "The 175 and 200 C rows of Table III lie beyond the temperatures at which the kit's device models are used "
-    "(its hottest corner is 125 C), so figures that lean on those rows extrapolate the device models.",
-    "delta_bulk and the band gap are linear in temperature between the 25, 125 and 175 C values of Sec. III.",
-]
+def listing(values):
+    """Numbers as a list in words, such as 150, 175 and 200."""
+    words = [f"{value:g}" for value in values]
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else "".join(words)
 
 
-def corner_report(kit, parameters, corner, profile, temperature, rows, s_max_volts):
+def statements(parameters, hottest):
+    above = [value for value in parameters.table_temperatures if value > hottest]
+    lines = [
+        "The stress time of each pMOS is its duty times the lifetime. This scaling is our assumption, because the "
+        "reference paper treats DC stress only and gives no rule for AC or duty-cycled stress.",
+        "Every pMOS is taken to see the full stress voltage across its oxide while its gate is low, stacked "
+        "devices included.",
+        "Eq. 12 gives a higher oxide field than the kit's PSP model. Each corner below also gives the field of a "
+        "quasi-static gate-charge ramp of a 10 um x 10 um sg13_lv_pmos in ngspice, and the shift that field "
+        "would give. Eq. 12 stays the model, so the shifts written are upper estimates.",
+        "epsilon_int and H(0) come from the 125 C fit of Table II (SiON (16 A)/poly) and are used from 25 to "
+        "200 C. The one stack that the paper fits at two temperatures, SiON (17 A)/W, has epsilon_int of 0.22 eV "
+        "at 25 C and 0.17 eV at 125 C. The fall of Delta Vmax with temperature, and so a worst10y stress "
+        "temperature near 90 C rather than at the hottest stress, follows from this extrapolation.",
+        "The kit's sg13g2_lv_pmos_psp card states the pMOS gate and well (npo, vfbo with type, nsubo). The "
+        "paper's Sec. III values are kept, because Eq. 12 and the Table II levels fitted with them are the "
+        "paper's. Each corner below gives the card values and their effect on the shift.",
+        "kappa_ox = 3.9 and kappa_poly = 11.7 are the standard values for SiO2 and silicon. Sec. III names both "
+        "permittivities but prints no value.",
+        "beta and ln tau of Table III are interpolated linearly in 1/T between its rows. Below 50 C they are "
+        "extrapolated on the line through the 50 and 75 C rows, and every such temperature is marked "
+        "extrapolated.",
+        "delta_bulk and the band gap are linear in temperature between the 25, 125 and 175 C values of Sec. III.",
+    ]
+    if above:
+        lines.append(f"The rows of Table III above {hottest:g} C ({listing(above)} C) lie above the kit's hottest "
+                     f"corner ({hottest:g} C), so figures that lean on them extrapolate the device models. Every "
+                     f"stress above {hottest:g} C is marked below.")
+    return lines
+
+
+def device_models(temperature, hottest):
+    return f"above {hottest:g} C, extrapolated" if temperature > hottest else "within the corners"
+
+
+def corner_report(kit, parameters, corner, profile, temperature, rows, s_max_volts, charges, hottest):
     oxide = kit.pmos_oxide(corner.process)
+    card = pmos_card(kit, corner.process)
     stress = Stress(profile.voltage, temperature, profile.years, profile.duty)
     figures = model_figures(parameters, stress, oxide)
+    searched = " (searched)" if profile.temperature is None else ""
+    hot = f", above {hottest:g} C, so the device models are extrapolated" if temperature > hottest else ""
+    flat = charges["flat"]
+    psp_shift = shift_at_field(parameters, stress, oxide, flat.field)
+    paper_band = bulk_levels(parameters, temperature)[0] - parameters.gate_fermi
     lines = [
         f"## {corner.name}",
         "",
         f"Profile {profile.name}: {profile.voltage:g} V for {profile.years:g} years, duty {profile.duty:g} unless "
-        f"listed, at {temperature:g} C{' (searched)' if profile.temperature is None else ''}. "
-        f"Oxide {oxide * 1e9:.4f} nm (toxo of sg13g2_lv_pmos_psp times the {corner.process} factor of "
-        f"cornerMOSlv.lib).",
+        f"listed, at {temperature:g} C{searched}{hot}. Oxide {oxide * 1e9:.4f} nm (toxo of sg13g2_lv_pmos_psp "
+        f"times the {corner.process} factor of cornerMOSlv.lib).",
         "",
         "| figure | value | source |",
         "|---|---|---|",
         f"| Eox | {figures['field_MV_cm']:.4f} MV/cm | Eq. 12, Sec. III |",
+        f"| Eox of the PSP model | {flat.field / 1e8:.4f} MV/cm | gate charge of sg13_lv_pmos in ngspice, below |",
         f"| Eox of Table III's stress | {figures['reference_field_MV_cm']:.4f} MV/cm | Eq. 12 at "
         f"{parameters.reference_voltage:g} V on {parameters.reference_oxide * 1e9:g} nm, Fig. 7 caption |",
         f"| beta | {figures['beta']:.4f} | Table III, 1/T interpolation"
@@ -360,22 +573,81 @@ def corner_report(kit, parameters, corner, profile, temperature, rows, s_max_vol
         f"| tau of Table III | {figures['tau_table_s']:.4g} s | Table III, 1/T interpolation"
         f"{', extrapolated' if figures['extrapolated'] else ''} |",
         f"| tau | {figures['tau_s']:.4g} s | Eq. 9 field scaling |",
-        f"| Delta Vmax | {figures['saturated_mV']:.2f} mV | Eq. 11, Table II SiON (16 A)/poly |",
-        f"| Delta Vt at duty {profile.duty:g} | {figures['shift_mV']:.2f} mV | Eq. 10 |",
+        f"| Delta Vmax | {figures['saturated_mV']:.2f} mV | Eq. 11, Table II SiON (16 A)/poly, fitted at 125 C |",
+        f"| Delta Vt at duty {profile.duty:g} | {figures['shift_mV']:.2f} mV | Eq. 10, written |",
+        f"| Delta Vt at duty {profile.duty:g} with the PSP field | {psp_shift * 1e3:.2f} mV | Eq. 10 at the "
+        "gate-charge Eox, not written |",
         f"| s_max | {s_max_volts * 1e3:.0f} mV | profiles and validation box plus 10 %, up to 10 mV |",
         "",
         "| cell | pMOS | duty | Delta Vt (mV) |",
         "|---|---|---|---|",
     ]
     lines += [f"| {cell} | {instance} | {duty:g} | {shift * 1e3:.2f} |" for cell, instance, duty, shift in rows]
+
+    section = kit.process_section(corner.process)
+    lines += [
+        "",
+        "### Oxide field of the PSP model",
+        "",
+        f"The gate of a {GATE_WIDTH * 1e6:g} um x {GATE_LENGTH * 1e6:g} um sg13_lv_pmos is ramped from the card's "
+        f"flat band to {flat.stop:+.4g} V, with source, drain and bulk at 0 V, at {section} and {temperature:g} C. "
+        f"The flat band is {card.flat_band:+.5g} V (vfbo = {card.vfbo:.5g} V after the {corner.process} factor, "
+        f"type {card.polarity:d}). Each ramp runs once in {RAMP * 1e6:g} us and once in {RAMP / 2 * 1e6:g} us. "
+        "The gate leakage grows with the ramp time while the gate charge does not, so the two integrals of the "
+        "gate current separate them. A DC sweep over the same range gives the leakage again, and the two must "
+        f"agree within {LEAK_AGREEMENT:.1%} of the charge. Eox is the charge over kappa_ox e0 W L, with the drawn "
+        f"area and kappa_ox = {parameters.kappa_ox / parameters.epsilon0:g} (epsroxo of the card is "
+        f"{card.permittivity:g}). The ramp start is also moved by 0.2 V either way, to show how much the field "
+        "depends on it.",
+        "",
+        "| ramp start (V) | gate charge (pC) | Eox (MV/cm) | Delta Vt (mV) | leakage share | leakage mismatch |",
+        "|---|---|---|---|---|---|",
+    ]
+    for key, _ in START_OFFSETS:
+        charge = charges[key]
+        label = " (flat band)" if key == "flat" else ""
+        shift = shift_at_field(parameters, stress, oxide, charge.field)
+        lines.append(f"| {charge.start:+.4f}{label} | {charge.charge * 1e12:.4f} | {charge.field / 1e8:.4f} | "
+                     f"{shift * 1e3:.2f} | {charge.leak_share:.1%} | {charge.leak_mismatch:.4%} |")
+    lines += ["", "The leakage share is that of the slower ramp's integral, and the mismatch compares the two "
+              "leakage estimates."]
+    if psp_shift > 0:
+        lines[-1] += (f" The Eq. 12 shift of {figures['shift_mV']:.2f} mV is "
+                      f"{figures['shift_mV'] / (psp_shift * 1e3) - 1:.1%} above the {psp_shift * 1e3:.2f} mV of "
+                      "the PSP field, so the written shifts are upper estimates.")
+
+    lines += [
+        "",
+        "### Gate and well of the kit's card",
+        "",
+        f"sg13g2_lv_pmos_psp gives npo = {card.poly_doping:.5g} m^-3 ({card.poly_doping / 1e6:.3g} cm^-3 against "
+        f"N_poly = {parameters.poly_doping / 1e6:.3g} cm^-3) and a flat band of {card.flat_band:+.4g} V against "
+        f"the paper's delta_bulk - epsilon_F,gate = {paper_band:+.4g} V at {temperature:g} C. Its nsubo is "
+        f"{card.well_doping:.5g} m^-3 ({card.well_doping / 1e6:.3g} cm^-3 against the assumed "
+        f"{parameters.substrate_doping / 1e6:.3g} cm^-3). A higher well doping raises delta_bulk by kT ln(nsubo/N), "
+        "in Eq. 12 and in the interface-trap occupancy of Eq. 11. The paper's values are kept, because Eq. 12 is "
+        "the paper's and Table II fitted epsilon_int with its delta_bulk. Each card value in place of the "
+        "paper's gives:",
+        "",
+        "| case | Eox (MV/cm) | Delta Vt (mV) | change (mV) |",
+        "|---|---|---|---|",
+    ]
+    effects = card_effects(parameters, stress, oxide, card)
+    base = effects[0][2]
+    lines += [f"| {label} | {field / 1e8:.4f} | {shift * 1e3:.2f} | {(shift - base) * 1e3:+.2f} |"
+              for label, field, shift in effects]
+
     if profile.temperature is None:
-        lines += ["", f"Stress temperature search at duty {profile.duty:g}:", "",
-                  "| temperature (C) | Delta Vt (mV) | Table III |", "|---|---|---|"]
+        lines += ["", f"### Stress temperature search at duty {profile.duty:g}", "",
+                  "| temperature (C) | Delta Vt (mV) | Table III | device models |", "|---|---|---|---|"]
         for value in search_temperatures(profile):
             shift = threshold_shift(parameters, Stress(profile.voltage, value, profile.years, profile.duty), oxide)
             extrapolated = table_row(parameters, value)[2]
             mark = " (chosen)" if value == temperature else ""
-            lines.append(f"| {value:g}{mark} | {shift * 1e3:.2f} | {'extrapolated' if extrapolated else 'interpolated'} |")
+            lines.append(f"| {value:g}{mark} | {shift * 1e3:.2f} | "
+                         f"{'extrapolated' if extrapolated else 'interpolated'} | {device_models(value, hottest)} |")
+        lines += ["", "Delta Vmax falls as the stress temperature rises because epsilon_int and H(0) of the 125 C "
+                  "fit of Table II are used at every temperature, and this fall sets the chosen temperature."]
     return lines + [""]
 
 

@@ -40,7 +40,7 @@ def uniform_curve(values, shifts, shift):
 
 
 def flat(derivatives, s_max, fresh, time_scale_ps):
-    """True where shifting every device by s_max moves the edge by under 0.5 % and under 0.5 ps."""
+    """True where shifting every device by s_max moves the edge by under 0.5 % or by under 0.5 ps."""
     change = abs(sum(derivatives.values())) * s_max
     return change < FLAT_RELATIVE * abs(fresh) or change * time_scale_ps < FLAT_PS
 
@@ -173,13 +173,16 @@ def build(run, conditions, entries, s_max, pmos):
     folder = BUILD / conditions.corner / "sensitivity"
     (folder / "netlists").mkdir(parents=True, exist_ok=True)
     half = s_max / 2
-    kit_1, kit_2 = conditions.kit_index
-    sub_1, sub_2 = [kit_1[k] for k in SUB_GRID], [kit_2[k] for k in SUB_GRID]
-    sub_points = [(f"p{i}_{j}", x, y) for i, x in enumerate(sub_1) for j, y in enumerate(sub_2)]
+    sub_grids = {}
+    for cell in entries:
+        kit_1, kit_2 = conditions.cell_index(cell)
+        sub_grids[cell] = [kit_1[k] for k in SUB_GRID], [kit_2[k] for k in SUB_GRID]
 
     decks = []
     for cell, entry in entries.items():
         devices = pmos[cell]
+        sub_1, sub_2 = sub_grids[cell]
+        sub_points = [(f"p{i}_{j}", x, y) for i, x in enumerate(sub_1) for j, y in enumerate(sub_2)]
         function = logic.read_function(kit.require(kit.verilog), kit.require(kit.udp_verilog), cell)
         side = side_states(entry)
         configurations = [(f"level{number}", {name: share * s_max for name in devices}, "grid")
@@ -210,6 +213,7 @@ def build(run, conditions, entries, s_max, pmos):
     scales = {"delay": 1 / conditions.time_unit, "slew": conditions.slew_value(1.0)}
     for cell, entry in entries.items():
         devices = pmos[cell]
+        sub_1, sub_2 = sub_grids[cell]
         cache = {"cell": cell, "corner": conditions.corner, "s_max": s_max, "step": STEP, "levels": list(LEVELS),
                  "run": run.id,
                  "arcs": []}

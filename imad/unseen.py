@@ -128,11 +128,16 @@ def read_points(path, box=None):
     return points
 
 
-def _between(value, index, name, margin):
+def _in_table(value, index, name, closed=False):
     if len(index) < 2 or any(upper <= lower for lower, upper in zip(index, index[1:])):
         raise UnseenError(f"the {name} index {index} is not an increasing list of two or more values")
-    if not index[0] < value < index[-1]:
+    inside = index[0] <= value <= index[-1] if closed else index[0] < value < index[-1]
+    if not inside:
         raise UnseenError(f"{name} {value:g} lies outside the table {index[0]:g} to {index[-1]:g}")
+
+
+def _between(value, index, name, margin):
+    _in_table(value, index, name)
     for grid in index:
         if abs(value - grid) <= margin * abs(grid):
             raise UnseenError(f"{name} {value:g} lies on the grid value {grid:g}")
@@ -144,5 +149,16 @@ def check_between(point, index_1, index_2, margin=0.0):
     try:
         _between(point.slew, [float(value) for value in index_1], "slew", margin)
         _between(point.load, [float(value) for value in index_2], "load", margin)
+    except UnseenError as error:
+        raise UnseenError(f"{label}: {error}") from None
+
+
+def check_inside(point, index_1, index_2):
+    """Fail unless slew and load lie inside the table; a fixed case may sit on a grid value that was inserted
+    after it was found."""
+    label = f"{point.cell} {point.arc} {point.input_edge}"
+    try:
+        _in_table(point.slew, [float(value) for value in index_1], "slew", closed=True)
+        _in_table(point.load, [float(value) for value in index_2], "load", closed=True)
     except UnseenError as error:
         raise UnseenError(f"{label}: {error}") from None

@@ -1,9 +1,10 @@
 import csv
 import json
 import statistics
+from pathlib import Path
 
 from imad import jobs, nbti, sensitivity, unseen
-from imad.age import read_entries
+from imad.age import aged_table, read_entries
 from imad.characterise import corner_conditions, edge_decks, merged, side_states, write_netlist
 from imad.corners import corner as find_corner
 from imad.logic import Arc
@@ -15,6 +16,7 @@ BOUND_PCT = 5.0
 BOUND_PS = 2.0
 DERATE_PCT = 2.0
 POINTS = ROOT / "tests" / "cases" / "unseen_points.csv"
+FIXED = ROOT / "tests" / "cases" / "unseen_fixed.csv"  # cases found by review, kept beside the drawn points
 
 
 class ValidationError(Exception):
@@ -46,8 +48,17 @@ def point_shifts(parameters, oxide, point, devices):
             for name, duty in point.duties.items()}
 
 
-def validate(run, corner, cells, points_path=POINTS):
-    """Direct aged runs at the unseen points against the prediction a user gets; misses and derate check."""
+def predicted(base, derate, slew, load):
+    """What OpenSTA reads at an unseen point: bilinear interpolation in the aged table itself."""
+    table = aged_table(base, derate)
+    return bilinear(table["index_1"], table["index_2"], table["values"], slew, load)
+
+
+def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
+    """Direct aged runs at the unseen points against the prediction a user gets; misses and derate check.
+
+    A points file other than the committed one is a score: its reports go to a folder of its own and the
+    misses list of the run is left alone."""
     kit = run.kit
     fresh = find_corner(corner.fresh)
     conditions = corner_conditions(kit, corner)
@@ -57,7 +68,9 @@ def validate(run, corner, cells, points_path=POINTS):
     parameters = nbti.Parameters()
     oxide = kit.pmos_oxide(fresh.process)
     scale_ps = conditions.time_unit / 1e-12
-    points = [point for point in unseen.read_points(points_path) if point.cell in cells]
+    drawn = [point for point in unseen.read_points(points_path) if point.cell in cells]
+    fixed = [point for point in unseen.read_points(fixed_path) if point.cell in cells]
+    points = drawn + fixed
     covered = {(point.cell, point.arc, point.input_edge) for point in points}
     for cell, entry in entries.items():
         for arc in entry["arcs"]:
@@ -81,10 +94,11 @@ def validate(run, corner, cells, points_path=POINTS):
         values = {}
         for kind, table_name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
             base = stored["tables"][table_name]
-            unseen.check_between(point, base["index_1"], base["index_2"])
-            derate = model.derate(kind, shifts)
-            values[kind] = (bilinear(base["index_1"], base["index_2"], base["values"], point.slew, point.load)
-                            * bilinear(base["index_1"], base["index_2"], derate, point.slew, point.load))
+            if number < len(drawn):
+                unseen.check_between(point, base["index_1"], base["index_2"])
+            else:
+                unseen.check_inside(point, base["index_1"], base["index_2"])
+            values[kind] = predicted(base, model.derate(kind, shifts), point.slew, point.load)
         predictions[f"u{number}"] = (point, output_edge, values, shifts)
         side = side_states(entries[point.cell])[(point.cell, point.arc, point.input_edge)]
         decks += edge_decks("delay.sp.j2", conditions, point.cell, ports, netlist, arc, side, point.input_edge,
@@ -100,7 +114,8 @@ def validate(run, corner, cells, points_path=POINTS):
         for kind in ("delay", "slew"):
             rows.append({
                 "corner": corner.name, "cell": point.cell, "arc": point.arc, "edge": output_edge, "kind": kind,
-                "point": point_id, "slew": point.slew, "load": point.load,
+                "point": point_id, "source": "drawn" if int(point_id[1:]) < len(drawn) else "fixed",
+                "slew": point.slew, "load": point.load,
                 "shifts_mV": ";".join(f"{name}={value * 1e3:.1f}" for name, value in sorted(shifts.items())),
                 "predicted": values[kind], "direct": direct[kind],
                 "error_pct": 100 * (values[kind] - direct[kind]) / direct[kind],
@@ -108,9 +123,14 @@ def validate(run, corner, cells, points_path=POINTS):
                 "ratio": error_ratio(values[kind], direct[kind], scale_ps),
             })
     summary = summarise(rows)
-    derates = derate_check(results, conditions, aged)
-    write_outputs(corner, rows, summary, derates, run.id)
-    write_report(corner, run.id, summary, derates, cells)
+    derates = derate_check(results, aged, conditions)
+    if Path(points_path).resolve() == POINTS.resolve():
+        write_outputs(corner, rows, summary, derates, run.id)
+        write_report(corner, run.id, summary, derates, cells)
+    else:
+        folder = BUILD / "reports" / f"score_{Path(points_path).stem}"
+        write_outputs(corner, rows, summary, derates, run.id, folder)
+        write_report(corner, run.id, summary, derates, cells, folder / "aged_delay.md", points_path)
     return rows, summary, derates
 
 
@@ -130,62 +150,79 @@ def summarise(rows):
 
 
 # DERATE CHECK
-def derate_point(arc):
-    """Grid point where the written rise and fall delay derates differ most."""
-    rise, fall = arc["derates"]["cell_rise"], arc["derates"]["cell_fall"]
+def derate_pass(written, direct):
+    """Within 2 % of the magnitude of the direct value, so a negative delay can pass as well."""
+    return abs(written - direct) <= DERATE_PCT / 100 * abs(direct)
+
+
+def derate_point(fresh_tables, derates):
+    """Grid point where swapping the rise and fall delay derates would move an aged delay most.
+
+    The move is the fresh delay times the derate difference, so a point where the fresh delay crosses zero, and
+    a derate ratio means little, is never picked for a small difference that happens to be large relative."""
+    rise, fall = fresh_tables["cell_rise"]["values"], fresh_tables["cell_fall"]["values"]
+    derate_rise, derate_fall = derates["cell_rise"], derates["cell_fall"]
     best = None
-    for i, (rise_row, fall_row) in enumerate(zip(rise, fall)):
-        for j, (up, down) in enumerate(zip(rise_row, fall_row)):
-            if best is None or abs(up - down) > best[0]:
-                best = (abs(up - down), i, j)
+    for i in range(len(rise)):
+        for j in range(len(rise[i])):
+            difference = abs(derate_rise[i][j] - derate_fall[i][j])
+            move = max(abs(rise[i][j]), abs(fall[i][j])) * difference
+            if best is None or move > best[0]:
+                best = (move, i, j)
+    if best is None:
+        raise ValidationError("empty derate tables")
     return best[1], best[2]
 
 
 def derate_decks(kit, conditions, corner, cells, entries, aged):
     decks = []
     for cell in cells:
-        fresh_netlist, ports = write_netlist(kit, cell)
         aged_netlist = BUILD / corner.name / "netlists" / f"{cell}.sp"
+        _, ports = write_netlist(kit, cell)
         side = side_states(entries[cell])
+        fresh_arcs = {arc["name"]: arc for arc in entries[cell]["arcs"]}
         for stored in aged[cell]["arcs"]:
-            i, j = derate_point(stored)
+            i, j = derate_point(fresh_arcs[stored["name"]]["tables"], stored["derates"])
             table = stored["tables"]["cell_rise"]
             point = [(f"d{i}_{j}", table["index_1"][i], table["index_2"][j])]
             arc = Arc(stored["pin"], stored["output"], stored["sense"], stored["when"], ())
-            for label, netlist in (("fresh", fresh_netlist), ("aged", aged_netlist)):
-                for edge in ("rise", "fall"):
-                    tags = {"kind": "derate", "cell": cell, "arc": stored["name"], "netlist": label,
-                            "label": f"derate_{label}_"}
-                    decks += edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc,
-                                        side[(cell, stored["name"], edge)], edge, point, tags)
+            for edge in ("rise", "fall"):
+                tags = {"kind": "derate", "cell": cell, "arc": stored["name"], "label": "derate_"}
+                decks += edge_decks("delay.sp.j2", conditions, cell, ports, aged_netlist, arc,
+                                    side[(cell, stored["name"], edge)], edge, point, tags)
     return decks
 
 
-def derate_check(results, conditions, aged):
-    measured = {}
+def derate_rows(aged_arc, output_edge, point_id, record, conditions):
+    """Written aged delay and slew (fresh table times written derate) against a direct aged run."""
+    i, j = (int(value) for value in point_id[1:].split("_"))
+    direct = {"delay": record["delay"] / conditions.time_unit, "slew": conditions.slew_value(record["slew"])}
+    rows = []
+    for kind, table_name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
+        written = aged_arc["tables"][table_name]["values"][i][j]
+        rows.append({"table": table_name, "point": point_id, "derate": aged_arc["derates"][table_name][i][j],
+                     "written": written, "direct": direct[kind],
+                     "error_pct": 100 * (written - direct[kind]) / abs(direct[kind]),
+                     "pass": derate_pass(written, direct[kind])})
+    return rows
+
+
+def derate_check(results, aged, conditions):
+    rows = []
     for result in results:
         if result.tags["kind"] != "derate":
             continue
         [(point_id, record)] = result.records.items()
-        key = (result.tags["cell"], result.tags["arc"], result.tags["output_edge"], point_id)
-        measured.setdefault(key, {})[result.tags["netlist"]] = record
-    rows = []
-    for (cell, arc_name, output_edge, point_id), pair in sorted(measured.items()):
+        cell, arc_name = result.tags["cell"], result.tags["arc"]
         stored = next(arc for arc in aged[cell]["arcs"] if arc["name"] == arc_name)
-        i, j = (int(value) for value in point_id[1:].split("_"))
-        for kind, table_name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
-            written = stored["derates"][table_name][i][j]
-            direct = pair["aged"][kind] / pair["fresh"][kind]
-            rows.append({"cell": cell, "arc": arc_name, "table": table_name, "point": point_id,
-                         "written": written, "direct": direct,
-                         "error_pct": 100 * (written - direct) / direct,
-                         "pass": abs(written - direct) <= DERATE_PCT / 100 * direct})
-    return rows
+        for row in derate_rows(stored, result.tags["output_edge"], point_id, record, conditions):
+            rows.append({"cell": cell, "arc": arc_name, **row})
+    return sorted(rows, key=lambda row: (row["cell"], row["arc"], row["table"]))
 
 
 # OUTPUTS
-def write_outputs(corner, rows, summary, derates, run_id):
-    reports = BUILD / "reports"
+def write_outputs(corner, rows, summary, derates, run_id, reports=None):
+    reports = reports or BUILD / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     with open(reports / f"unseen_{corner.name}.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
@@ -198,7 +235,7 @@ def write_outputs(corner, rows, summary, derates, run_id):
         for row in misses:
             writer.writerow([corner.name, row["cell"], row["arc"], row["edge"], row["kind"],
                              f"{row['worst_pct']:.2f}", f"{row['worst_ps']:.2f}"])
-        # a derate past 2 % of the direct runs leaves its arc out as well; its error is in % of the derate
+        # a written aged value past 2 % of the direct aged run leaves its arc out as well
         for row in derates:
             if not row["pass"]:
                 edge = row["table"].replace("cell_", "").replace("_transition", "")
@@ -225,7 +262,12 @@ def miss_key(row):
 
 
 # REPORT
-def write_report(corner, run_id, summary, derates, cells, path=None):
+def _relative(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def write_report(corner, run_id, summary, derates, cells, path=None, points_path=POINTS):
     fresh = find_corner(corner.fresh)
     aged = read_entries(corner.name, cells)
     lines = [
@@ -236,9 +278,12 @@ def write_report(corner, run_id, summary, derates, cells, path=None):
         "The aged delay and slew of every arc are the fresh tables times derate tables. The sensitivity model "
         "gives each derate from the fresh table, three uniform shifts of every pMOS (s_max/3, 2 s_max/3 and "
         "s_max, a cubic in the shift) and each pMOS's share of the summed derivative, taken from "
-        "+-20 mV steps around s_max/2 on a 3x3 sub-grid. The prediction is checked against direct aged ngspice "
-        "runs at the unseen points of tests/cases/unseen_points.csv, whose slews, loads and shift vectors the "
-        "model never saw. The bound is the larger of 5 % and 2 ps, on the worst point of each arc and edge.",
+        "+-20 mV steps around s_max/2 on a 3x3 sub-grid. The prediction judged at an unseen point is what OpenSTA "
+        "reads there: bilinear interpolation in the aged table that the model writes for that point's own shift "
+        f"vector. It is checked against direct aged ngspice runs at the points of {_relative(points_path)}, "
+        f"drawn with a recorded seed, and at the fixed cases of {_relative(FIXED)}. The model saw none of their "
+        "slews, loads and shift vectors. The bound is the larger of 5 % and 2 ps, on the worst point of each arc "
+        "and edge.",
         "",
         "The stress time of each pMOS is its duty times the lifetime. This is our assumption, because the NBTI "
         "reference paper covers DC stress only.",
@@ -268,12 +313,16 @@ def write_report(corner, run_id, summary, derates, cells, path=None):
     for cell in cells:
         shifts = ", ".join(f"{name} {value * 1e3:.1f}" for name, value in sorted(aged[cell]["shifts"].items()))
         lines.append(f"| {cell} | {shifts} |")
-    lines += ["", "Derate check: direct fresh and aged runs at the grid point where the written rise and fall "
-              "delay derates differ most, within 2 % of the written derate.", "",
-              "| cell | arc | table | point | written | direct | error | result |", "|---|---|---|---|---|---|---|---|"]
+    lines += ["", "Derate check: the written aged value (fresh table times written derate) against a direct aged "
+              "run, within 2 % of the magnitude of the direct value. It runs at the grid point of each arc where "
+              "swapping the rise and fall delay derates would move an aged delay most (fresh delay times derate "
+              "difference).", "",
+              "| cell | arc | table | point | derate | written | direct | error | result |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for row in derates:
-        lines.append(f"| {row['cell']} | {row['arc']} | {row['table']} | {row['point']} | {row['written']:.4f} | "
-                     f"{row['direct']:.4f} | {row['error_pct']:+.2f} % | {'pass' if row['pass'] else 'fail'} |")
+        lines.append(f"| {row['cell']} | {row['arc']} | {row['table']} | {row['point']} | {row['derate']:.4f} | "
+                     f"{row['written']:.5g} | {row['direct']:.5g} | {row['error_pct']:+.2f} % | "
+                     f"{'pass' if row['pass'] else 'fail'} |")
     path = path or BUILD / "reports" / "aged_delay.md"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from imad import fit
+from imad import fit, nbti
 from imad.fit import FitError
 
 CASES = Path(__file__).parent / "cases"
@@ -161,13 +161,53 @@ def test_exponent_check_fails_on_a_miss():
         fit.check_exponents(rows)
 
 
+# SLOPE THROUGH THE MODEL
+def test_slope_equals_minus_inverse_beta():
+    rows = fit.slope_rows()
+    assert [row[0] for row in rows] == [50, 90]
+    assert rows[0][1] == 0.247  # a row of Table III
+    assert 0.285 < rows[1][1] < 0.295  # between the 75 and 100 C rows
+    for _, beta, slope, expected in rows:
+        assert expected == -1 / beta
+        assert slope == pytest.approx(expected, rel=1e-9)
+    fit.check_slopes(rows)
+
+
+def test_slope_check_fails_on_a_wrong_exponent():
+    # a test copy of Eq. 9 scaled with -beta, the error of the tau_exponent fault
+    def wrong(parameters, field, temperature):
+        beta, tau_table, _ = nbti.table_row(parameters, temperature)
+        reference = nbti.oxide_field(parameters, parameters.reference_voltage, parameters.reference_oxide,
+                                     temperature)
+        return tau_table * (field / reference) ** (-beta)
+
+    with pytest.raises(FitError, match="50 C.*90 C"):
+        fit.check_slopes(fit.slope_rows(time_constant=wrong))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_slope_just_past_the_limit(sign):
+    expected = -1 / 0.3
+    fit.check_slopes([(125, 0.3, expected * (1 + sign * fit.SLOPE_LIMIT * 0.999), expected)])
+    with pytest.raises(FitError, match="125 C"):
+        fit.check_slopes([(125, 0.3, expected * (1 + sign * fit.SLOPE_LIMIT * 1.001), expected)])
+
+
+@pytest.mark.parametrize("value", [0.0, math.nan, -1.0])
+def test_slope_of_a_garbled_tau_fails(value):
+    with pytest.raises(FitError, match="not a positive number"):
+        fit.slope_rows(time_constant=lambda parameters, field, temperature: value)
+    with pytest.raises(FitError, match="no temperature"):
+        fit.check_slopes([])
+
+
 # STUDY
 def test_study_writes_report_and_plot(tmp_path):
     report, _ = fit.run_study(tmp_path, "20000101T000000Z")
     text = report.read_text()
     assert "Run 20000101T000000Z" in text and f"seed {fit.NOISE_SEED}" in text
-    assert "175 and 200 C" in text and "125 C" in text
-    assert text.count("| pass |") == 7
+    assert "above 125 C (150, 175 and 200 C)" in text
+    assert text.count("| pass |") == 7 + len(fit.SLOPE_TEMPERATURES)
     assert (tmp_path / "fit.png").stat().st_size > 0
 
 
@@ -176,6 +216,13 @@ def test_study_reports_a_miss_then_fails(tmp_path, monkeypatch):
     with pytest.raises(FitError, match="50 C.*200 C"):
         fit.run_study(tmp_path, "20000101T000000Z")
     assert "MISS" in (tmp_path / "fit.md").read_text()
+
+
+def test_study_reports_a_slope_miss_then_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(nbti, "time_constant", lambda parameters, field, temperature: field ** -3.0)
+    with pytest.raises(FitError, match="slope"):
+        fit.run_study(tmp_path, "20000101T000000Z")
+    assert (tmp_path / "fit.md").read_text().count("| MISS |") == 2
 
 
 def test_study_without_density_fails(tmp_path):

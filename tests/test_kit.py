@@ -83,3 +83,30 @@ def test_header_without_an_attribute_is_refused(tmp_path):
     path.write_text('library (cut) {\n  delay_model : table_lookup;\n  time_unit : "1ns";\n}\n')
     with pytest.raises(KitError, match="voltage_unit"):
         kit_module.liberty_header(path)
+
+
+def test_each_cell_takes_its_own_index(kit):
+    inverter = kit.cell_index("slow_1p08V_125C", "sg13g2_inv_1")
+    aoi = kit.cell_index("slow_1p08V_125C", "sg13g2_a21oi_2")
+    assert inverter[0] == aoi[0] and len(inverter[0]) == 7
+    assert inverter[1][-1] == 0.3 and aoi[1][-1] == 0.6
+    with pytest.raises(KitError, match="no cell sg13g2_absent_1"):
+        kit.cell_index("slow_1p08V_125C", "sg13g2_absent_1")
+
+
+def test_cell_with_two_indices_is_refused(tmp_path):
+    table = 'cell_rise (t) {{ index_1 ("0.1, 0.2"); index_2 ("{}"); values ("1, 2", "3, 4"); }}'
+    path = tmp_path / "two.lib"
+    path.write_text("library (two) {\n  lu_table_template (t) { variable_1 : input_net_transition; "
+                    "variable_2 : total_output_net_capacitance; }\n  cell (c) {\n    pin (Y) {\n"
+                    "      timing () { related_pin : \"A\"; " + table.format("1, 2") + " }\n"
+                    "      timing () { related_pin : \"B\"; " + table.format("1, 3") + " }\n    }\n  }\n}\n")
+    with pytest.raises(KitError, match="2 different indices"):
+        kit_module.cell_index(path, "c")
+
+
+def test_cell_without_delay_tables_is_refused(tmp_path):
+    path = tmp_path / "bare.lib"
+    path.write_text("library (bare) {\n  cell (c) {\n    pin (A) { direction : input; }\n  }\n}\n")
+    with pytest.raises(KitError, match="no delay tables"):
+        kit_module.cell_index(path, "c")

@@ -17,7 +17,7 @@ CASE = Path(__file__).parent / "cases" / "sg13g2_inv_1.json"
 def library(kit):
     slow = corner("slow_1p08V_125C")
     conditions = Conditions(slow.name, "mos_ss", slow.vdd, slow.temp, kit.liberty_header(slow.name),
-                            kit.timing_index(slow.name))
+                            kit.timing_index(slow.name), kit.liberty(slow.name))
     return render_library("RUN-ID", slow, conditions, [json.loads(CASE.read_text())])
 
 

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from imad import nbti
+from imad import corners, nbti
 from imad.kit import Kit, KitError
 from imad.nbti import NbtiError, Parameters, Stress
 
@@ -13,26 +13,32 @@ Q, K, HBAR, M0, E0 = 1.602176634e-19, 8.617333262e-5, 1.054571817e-34, 9.1093837
 TOX = 1.9704e-9
 
 
-def hand_field(voltage, oxide, delta_bulk):
+def hand_field(voltage, oxide, delta_bulk, poly_doping=1e20, flat_band=None):
     gamma = 1.61 * (Q * HBAR / math.sqrt(0.29 * M0)) ** (2 / 3) / Q
-    poly = (3.9 * E0) ** 2 / (2 * Q * 11.7 * E0 * 1e26)
+    poly = (3.9 * E0) ** 2 / (2 * Q * 11.7 * E0 * poly_doping * 1e6)
+    flat_band = -delta_bulk if flat_band is None else flat_band
     low, high = 0.0, 1e10
     for _ in range(200):
         middle = (low + high) / 2
-        if middle * oxide + gamma * middle ** (2 / 3) + poly * middle ** 2 - delta_bulk > voltage:
+        if middle * oxide + gamma * middle ** (2 / 3) + poly * middle ** 2 + flat_band > voltage:
             high = middle
         else:
             low = middle
     return (low + high) / 2, gamma
 
 
-def hand_figures(voltage, temperature, delta_bulk, band_gap, beta, tau_table, duty, years):
-    field, gamma = hand_field(voltage, TOX, delta_bulk)
+def hand_figures(voltage, temperature, delta_bulk, band_gap, beta, tau_table, duty, years, field=None,
+                 device_delta=None):
+    """device_delta is the kit device's delta_bulk where it differs from the one of Table III's device."""
+    device_delta = delta_bulk if device_delta is None else device_delta
+    _, gamma = hand_field(voltage, TOX, device_delta)
+    if field is None:
+        field, _ = hand_field(voltage, TOX, device_delta)
     reference, _ = hand_field(2.5, 2.0e-9, delta_bulk)
     tau = tau_table * (field / reference) ** (-1 / beta)
     kt = K * (temperature + 273.15)
-    interface = 1 / (1 + 2 * math.exp(-(0.29 - band_gap + delta_bulk) / kt))
-    oxide_traps = 1 / (1 + 2 * math.exp(-(-0.19 - delta_bulk + gamma * field ** (2 / 3)) / kt))
+    interface = 1 / (1 + 2 * math.exp(-(0.29 - band_gap + device_delta) / kt))
+    oxide_traps = 1 / (1 + 2 * math.exp(-(-0.19 - device_delta + gamma * field ** (2 / 3)) / kt))
     saturated = Q * 2.6e16 * (interface + oxide_traps) * TOX / (3.9 * E0)
     seconds = duty * years * 365.25 * 24 * 3600
     return field, tau, saturated, saturated * (1 - math.exp(-(seconds / tau) ** beta))
@@ -67,6 +73,36 @@ def test_model_between_table_rows(parameters):
     for name, got, want in zip(("Eox", "tau", "Delta Vmax", "Delta Vt"),
                                product_figures(parameters, Stress(1.32, 90, 3, 1.0)), expected):
         assert got == pytest.approx(want, rel=1e-6), name
+
+
+def test_shift_at_a_given_field(parameters):
+    # the field of the kit's PSP model is reported through Eq. 10 at 125 C, a row of Table III and of delta_bulk
+    expected = hand_figures(1.32, 125, 0.86, 1.098, 0.300, 126000, 0.5, 10, field=4.4e8)
+    got = nbti.shift_at_field(parameters, Stress(1.32, 125, 10, 0.5), TOX, 4.4e8)
+    assert got == pytest.approx(expected[3], rel=1e-6)
+    at_model_field = nbti.oxide_field(parameters, 1.32, TOX, 125)
+    assert nbti.shift_at_field(parameters, Stress(1.32, 125, 10, 0.5), TOX, at_model_field) == \
+        nbti.threshold_shift(parameters, Stress(1.32, 125, 10, 0.5), TOX)
+
+
+def test_card_values_against_hand_calculation(parameters):
+    card = nbti.Card(-1, -0.88703, 1.2699e26, 4.6011e23, 3.9)
+    stress = Stress(1.32, 125, 10, 0.5)
+    row = (1.32, 125, 0.86, 1.098, 0.300, 126000, 0.5, 10)
+    well = 0.86 + K * 398.15 * math.log(4.6011e17 / 2e17)
+    expected = {
+        "paper (Sec. III)": hand_figures(*row),
+        "npo of the card": hand_figures(*row, field=hand_field(1.32, TOX, 0.86, poly_doping=1.2699e20)[0]),
+        "flat band of the card": hand_figures(*row, field=hand_field(1.32, TOX, 0.86, flat_band=-0.88703)[0]),
+        "nsubo of the card": hand_figures(*row, device_delta=well),
+        "all three card values": hand_figures(
+            *row, device_delta=well, field=hand_field(1.32, TOX, well, 1.2699e20, flat_band=-0.88703)[0]),
+    }
+    effects = nbti.card_effects(parameters, stress, TOX, card)
+    assert [label for label, _, _ in effects] == list(expected)
+    for label, field, shift in effects:
+        assert field == pytest.approx(expected[label][0], rel=1e-6), label
+        assert shift == pytest.approx(expected[label][3], rel=1e-6), label
 
 
 @pytest.mark.parametrize("temperature", [25, 125])
@@ -175,4 +211,34 @@ def test_worst10y_searches_for_the_largest_shift(kit, parameters):
     shifts = {value: nbti.threshold_shift(parameters, Stress(1.32, value, 10, 0.5), oxide)
               for value in nbti.search_temperatures(profile)}
     assert shifts[chosen] == max(shifts.values())
-    assert 25 < chosen < 125  # Eq. 11 occupancy falls with temperature, so the hottest stress is not the worst
+    # The interface-trap occupancy of Eq. 11 falls with temperature, so the hottest stress is not the worst. That
+    # fall comes from using the 125 C fit of Table II (epsilon_int, H(0)) at every temperature, an extrapolation.
+    assert 25 < chosen < 125
+
+
+# REPORT
+def fake_charges(field):
+    return {key: nbti.GateCharge(0.887 + offset, -1.32, -1e-12, 0.05, 1e-5, field + offset * 1e8)
+            for key, offset in nbti.START_OFFSETS}
+
+
+@pytest.mark.parametrize("hottest, listed", [(125, "(150, 175 and 200 C)"), (150, "(175 and 200 C)")])
+def test_statements_name_the_rows_above_the_hottest_corner(parameters, hottest, listed):
+    text = " ".join(nbti.statements(parameters, hottest))
+    assert f"above {hottest} C {listed}" in text
+    assert "upper estimates" in text and "125 C fit of Table II" in text and "standard values" in text
+    assert not any("rows of Table III above" in line for line in nbti.statements(parameters, 200))
+
+
+def test_report_marks_every_stress_above_the_hottest_corner(kit, parameters, tmp_path):
+    (tmp_path / "hot.toml").write_text('[stress]\nvoltage = 1.32\nyears = 10\nduty = 0.5\n'
+                                       'search_C = [120, 130, 5]\n')
+    profile = nbti.read_profile("hot", tmp_path)
+    corner = corners.corner("slow_1p08V_125C_worst10y")
+    for temperature in (125, 130):
+        text = "\n".join(nbti.corner_report(kit, parameters, corner, profile, temperature, [], 0.23,
+                                            fake_charges(4.4e8), 125))
+        assert (f"at {temperature} C (searched), above 125 C" in text) == (temperature == 130)
+    rows = [line for line in text.splitlines() if line.startswith(("| 120", "| 125", "| 130"))]
+    assert [row.endswith("| above 125 C, extrapolated |") for row in rows] == [False, False, True]
+    assert "Eox of the PSP model | 4.4000 MV/cm" in text

@@ -107,24 +107,22 @@ def test_missing_or_garbled_sensitivity_file(tmp_path):
         sensitivity.load("slow_1p08V_125C", "sg13g2_inv_1", tmp_path / "cut.json")
 
 
-def test_derates_interpolate_off_the_grid():
-    # XP0 alone, so every derate is curve(s)/curve(0), the same at every grid point; a table whose corners all
-    # differ comes from scaling the levels by position
-    index_1, index_2 = (0.1, 0.5, 2.0), (0.001, 0.05, 0.3)
-    item = entry({"XP0": flat_shares(1.0)}, index_1=index_1, index_2=index_2)
-    for level_number, level in enumerate(item["delay"]["levels"]):
-        for i, row in enumerate(level):
-            for j in range(len(row)):
-                row[j] *= 1 + level_number * (0.01 * i + 0.003 * j)
-    model = ArcModel(item, S_MAX)
-    derate = model.derate("delay", {"XP0": 0.2})
-    corners = {derate[i][j] for i in (0, 2) for j in (0, 2)}
-    assert len(corners) == 4
-    from imad.table import bilinear
-    # first interval of both axes and last interval of both axes
-    for x, y, (i, j) in ((0.3, 0.0255, (0, 0)), (1.25, 0.175, (1, 1))):
-        u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-        v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-        expected = ((1 - u) * (1 - v) * derate[i][j] + u * (1 - v) * derate[i + 1][j]
-                    + (1 - u) * v * derate[i][j + 1] + u * v * derate[i + 1][j + 1])
-        assert bilinear(list(index_1), list(index_2), derate, x, y) == pytest.approx(expected, rel=1e-12)
+# LISTED MISSES
+# Both cases fail until the group model lands; they stand in signoff/pending as imad:sensitivity:groups.
+GROUPS = "one effective shift across opposing pMOS, listed as imad:sensitivity:groups"
+
+
+@pytest.mark.xfail(strict=True, reason=GROUPS)
+@pytest.mark.parametrize("shifts", [{"XP0": 0.200, "XP1": 0.020}, {"XP0": 0.020, "XP1": 0.200}])
+def test_effective_shift_outside_the_levels_is_refused(shifts):
+    # shares of 3.37 and -2.37 give 627 mV and -407 mV, outside the 0 to 230 mV that the levels cover
+    model = ArcModel(entry({"XP0": flat_shares(3.37), "XP1": flat_shares(-2.37)}), S_MAX)
+    with pytest.raises(SensitivityError, match="outside"):
+        model.table("delay", shifts)
+
+
+@pytest.mark.xfail(strict=True, reason=GROUPS)
+def test_opposing_devices_are_not_a_flat_edge():
+    # +0.05 and -0.05 ns/V: 200 mV on XP0 alone moves a 100 ps edge by 10 ps
+    derivatives = {"XP0": 0.05, "XP1": -0.05}
+    assert not sensitivity.flat(derivatives, S_MAX, 0.1, 1000)

@@ -8,7 +8,7 @@ import pytest
 
 from imad import logic, nbti
 from imad.paths import DATA, ROOT
-from imad.unseen import Point, UnseenError, check_between, read_box, read_points
+from imad.unseen import Point, UnseenError, check_between, check_inside, read_box, read_points
 
 CASES = Path(__file__).parent / "cases"
 POINTS = CASES / "unseen_points.csv"
@@ -50,6 +50,32 @@ def test_committed_points_cover_every_arc_and_edge(kit, grid):
         index = grid[item.cell][item.arc]
         check_between(item, index["index_1"], index["index_2"])
         assert list(item.duties) == nbti.pmos_instances(kit, item.cell)
+
+
+def test_every_arc_edge_reaches_the_last_interval_of_each_axis(grid):
+    points = read_points(POINTS)
+    for key in {(item.cell, item.arc, item.input_edge) for item in points}:
+        index = grid[key[0]][key[1]]
+        members = [item for item in points if (item.cell, item.arc, item.input_edge) == key]
+        assert any(item.slew > index["index_1"][-2] for item in members), key
+        assert any(item.load > index["index_2"][-2] for item in members), key
+
+
+def test_fixed_cases_read_and_lie_inside_the_tables(kit, grid):
+    fixed = read_points(CASES / "unseen_fixed.csv")
+    assert fixed
+    for item in fixed:
+        index = grid[item.cell][item.arc]
+        check_inside(item, index["index_1"], index["index_2"])
+        assert list(item.duties) == nbti.pmos_instances(kit, item.cell)
+
+
+def test_check_inside():
+    check_inside(point(0.5, 0.1), [0.1, 0.5, 1.0], [0.1, 1.0])
+    with pytest.raises(UnseenError, match="slew 1.001 lies outside the table 0.1 to 1"):
+        check_inside(point(1.001, 0.5), [0.1, 0.5, 1.0], [0.1, 1.0])
+    with pytest.raises(UnseenError, match="load 0.0999 lies outside"):
+        check_inside(point(0.5, 0.0999), [0.1, 0.5, 1.0], [0.1, 1.0])
 
 
 def test_generator_repeats_the_committed_list(tmp_path):
@@ -126,8 +152,8 @@ def test_check_between(grid):
     check_between(point(0.05, 0.02), index_1, index_2)
     check_between(point(index_1[3] * 1.000001, index_2[-1] * 0.999999), index_1, index_2)
     cases = [
-        (point(index_1[3], 0.02), "slew 0.0966 lies on the grid value 0.0966"),
-        (point(0.05, index_2[4]), "load 0.0234 lies on the grid value"),
+        (point(index_1[3], 0.02), f"slew {index_1[3]:g} lies on the grid value {index_1[3]:g}"),
+        (point(0.05, index_2[4]), f"load {index_2[4]:g} lies on the grid value"),
         (point(index_1[0] * 0.999999, 0.02), "slew .* lies outside the table 0.0186 to 2.5074"),
         (point(index_1[-1] * 1.000001, 0.02), "slew .* lies outside the table"),
         (point(0.05, index_2[0] * 0.999999), "load .* lies outside the table 0.001 to 0.3"),

@@ -1,7 +1,9 @@
 import pytest
 
 from imad.pending import compare_misses
-from imad.validate import ValidationError, derate_point, error_ratio, miss_key, read_misses, worst
+from imad.table import TableError, bilinear
+from imad.validate import (ValidationError, derate_pass, derate_point, error_ratio, miss_key, predicted, read_misses,
+                           worst)
 
 
 def test_error_ratio_just_past_each_bound():
@@ -22,11 +24,73 @@ def test_worst_pick_in_both_orders():
         worst([])
 
 
+# PREDICTION AT AN UNSEEN POINT
+INDEX_1, INDEX_2 = [0.1, 0.5, 2.0], [0.001, 0.05, 0.3]
+FRESH = {"index_1": INDEX_1, "index_2": INDEX_2,
+         "values": [[0.02, 0.09, 0.40], [0.05, 0.12, 0.45], [0.21, 0.30, 0.66]]}
+DERATE = [[1.10, 1.15, 1.30], [1.05, 1.20, 1.25], [0.60, 1.40, 1.12]]
+
+
+@pytest.mark.parametrize("x, y, i, j", [
+    (0.3, 0.02, 0, 0),     # off the grid in both axes, first interval
+    (1.25, 0.175, 1, 1),   # last interval of both axes
+])
+def test_prediction_interpolates_the_aged_table(x, y, i, j):
+    aged = [[value * factor for value, factor in zip(row, factors)] for row, factors in zip(FRESH["values"], DERATE)]
+    assert len({aged[a][b] for a in (i, i + 1) for b in (j, j + 1)}) == 4
+    u = (x - INDEX_1[i]) / (INDEX_1[i + 1] - INDEX_1[i])
+    v = (y - INDEX_2[j]) / (INDEX_2[j + 1] - INDEX_2[j])
+    expected = ((1 - u) * (1 - v) * aged[i][j] + u * (1 - v) * aged[i + 1][j]
+                + (1 - u) * v * aged[i][j + 1] + u * v * aged[i + 1][j + 1])
+    assert predicted(FRESH, DERATE, x, y) == pytest.approx(expected, rel=1e-12)
+    # the product of separate interpolations is another number, which OpenSTA never reads
+    separate = bilinear(INDEX_1, INDEX_2, FRESH["values"], x, y) * bilinear(INDEX_1, INDEX_2, DERATE, x, y)
+    assert abs(separate - expected) > 1e-3 * abs(expected)
+
+
+def test_prediction_outside_the_table_raises():
+    with pytest.raises(TableError, match="outside"):
+        predicted(FRESH, DERATE, 2.1, 0.02)
+
+
+# DERATE CHECK
+def test_derate_check_passes_negative_values_in_both_orders():
+    assert derate_pass(-0.0428, -0.0428)
+    assert derate_pass(-0.0436, -0.0428) and derate_pass(-0.0420, -0.0428)
+    assert not derate_pass(-0.0438, -0.0428) and not derate_pass(-0.0418, -0.0428)
+    assert not derate_pass(-0.0428, -0.0438 * 1.1) and not derate_pass(0.0428, -0.0428)
+
+
+@pytest.mark.parametrize("excess, passes", [(1.01, False), (0.99, True)])
+def test_derate_check_just_past_two_percent(excess, passes):
+    for direct in (0.150, -0.150):
+        assert derate_pass(direct + 0.02 * abs(direct) * excess, direct) is passes
+        assert derate_pass(direct - 0.02 * abs(direct) * excess, direct) is passes
+
+
+def tables(rise, fall):
+    return {"cell_rise": {"values": rise}, "cell_fall": {"values": fall}}
+
+
+def test_derate_point_weighs_the_difference_by_the_fresh_delay():
+    # at (0, 0) the fresh fall delay nearly crosses zero and the derates differ most; a swap there moves the
+    # aged delay by far less than at (1, 1), where the derates differ less but the delays are large
+    fresh = tables([[0.10, 0.20], [0.30, 1.90]], [[0.0005, 0.15], [0.25, 1.60]])
+    derates = {"cell_rise": [[1.10, 1.20], [1.25, 1.30]], "cell_fall": [[-0.04, 1.15], [1.20, 1.20]]}
+    assert derate_point(fresh, derates) == (1, 1)
+
+
 def test_derate_point_in_both_orders():
-    arc = {"derates": {"cell_rise": [[1.1, 1.2], [1.3, 1.9]], "cell_fall": [[1.0, 1.1], [1.2, 1.0]]}}
-    assert derate_point(arc) == (1, 1)
-    arc = {"derates": {"cell_rise": [[1.9, 1.2], [1.3, 1.1]], "cell_fall": [[1.0, 1.1], [1.2, 1.0]]}}
-    assert derate_point(arc) == (0, 0)
+    fresh = tables([[1.0, 1.0], [1.0, 1.0]], [[1.0, 1.0], [1.0, 1.0]])
+    derates = {"cell_rise": [[1.1, 1.2], [1.3, 1.9]], "cell_fall": [[1.0, 1.1], [1.2, 1.0]]}
+    assert derate_point(fresh, derates) == (1, 1)
+    derates = {"cell_rise": [[1.9, 1.2], [1.3, 1.1]], "cell_fall": [[1.0, 1.1], [1.2, 1.0]]}
+    assert derate_point(fresh, derates) == (0, 0)
+
+
+def test_derate_point_of_empty_tables_raises():
+    with pytest.raises(ValidationError, match="empty"):
+        derate_point(tables([], []), {"cell_rise": [], "cell_fall": []})
 
 
 MISS = {"corner": "slow_1p08V_125C_worst10y", "cell": "sg13g2_nand3_1", "arc": "A->Y", "edge": "rise",

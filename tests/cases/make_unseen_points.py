@@ -14,7 +14,6 @@ from imad.unseen import COLUMNS, EDGES, Point, UnseenError, check_between, read_
 
 CELLS = ("sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nand2_1", "sg13g2_a21oi_2")
 CORNER = "slow_1p08V_125C"
-POINTS = 6
 SEED = 20261219
 MARGIN = 1e-6
 HERE = Path(__file__).resolve().parent
@@ -28,11 +27,21 @@ def log_uniform(generator, low, high):
     return math.exp(generator.uniform(math.log(low), math.log(high)))
 
 
-def draw(generator, cell, arc, edge, index, instances, box):
+# Where each of an arc edge's points lies: the first reaches the last interval of both axes, the next two
+# that of one axis each, and the rest anywhere.
+PLACEMENT = (("last", "last"), ("last", "any"), ("any", "last"), ("any", "any"), ("any", "any"), ("any", "any"))
+
+
+def span(index, where):
+    return (index[-2], index[-1]) if where == "last" else (index[0], index[-1])
+
+
+def draw(generator, cell, arc, edge, index, instances, box, placement=("any", "any")):
     # Values are checked after rounding to 6 digits, because the rounding can land on a grid value.
+    slew_span, load_span = span(index["index_1"], placement[0]), span(index["index_2"], placement[1])
     while True:
-        slew = rounded(log_uniform(generator, index["index_1"][0], index["index_1"][-1]))
-        load = rounded(log_uniform(generator, index["index_2"][0], index["index_2"][-1]))
+        slew = rounded(log_uniform(generator, *slew_span))
+        load = rounded(log_uniform(generator, *load_span))
         trial = Point(cell, arc, edge, slew, load, 0.0, 0.0, 0.0, {})
         try:
             check_between(trial, index["index_1"], index["index_2"], margin=MARGIN)
@@ -57,8 +66,9 @@ def points(seed):
         instances = nbti.pmos_instances(kit, cell)
         for arc in logic.arcs(function):
             for edge in EDGES:
-                for _ in range(POINTS):
-                    result.append(draw(generator, cell, arc.name, edge, grid[cell][arc.name], instances, box))
+                for placement in PLACEMENT:
+                    result.append(draw(generator, cell, arc.name, edge, grid[cell][arc.name], instances, box,
+                                       placement))
     return result
 
 

@@ -2,7 +2,7 @@
 
 imad (Interface-trap Model Aged Delay) is a delay calculator for the IHP SG13G2 standard cells. It predicts how the NBTI threshold shift of the low-voltage pMOS moves cell delay and flip-flop timing, and writes fresh and aged Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's cell netlists, and every ageing parameter from the statistical-mechanics NBTI model of Statistical mechanics based model for negative bias temperature instability induced degradation (J. Appl. Phys. 97, 2005).
 
-Today imad characterises sg13g2_inv_1 and sg13g2_nand3_1 at typ_1p20V_25C and slow_1p08V_125C and writes their fresh Liberty. For slow_1p08V_125C_worst10y it computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty from a sensitivity model that is judged against direct aged runs at unseen points. It also fits Eq. 10 to time series. The other six cells and the release corners are not built yet. `signoff/pending` lists every part that is still open.
+Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1 and sg13g2_a21oi_2 at typ_1p20V_25C and slow_1p08V_125C, each on its own kit index, and writes their fresh Liberty. For slow_1p08V_125C_worst10y it computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty from a sensitivity model that is judged against direct aged runs at unseen points. It also fits Eq. 10 to time series. sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and sg13g2_dfrbp_1, the release corners and the timed paths are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Commands
 
@@ -17,16 +17,16 @@ make test    # unit tests, imad run, the benchmark, imad device, imad fit, both 
 |---|---|
 | `imad run --set ci` | NBTI shifts, fresh tables and Liberty, then the aged corner: sensitivities, aged tables, validation and Liberty |
 | `imad age --corner C` | aged tables of an aged corner (`--cached` reuses the sensitivity files) |
-| `imad validate --corner C` | unseen points and the derate check (`build/reports/aged_delay.md`, `build/reports/misses.csv`) |
+| `imad validate --corner C` | unseen points and the derate check (`build/reports/aged_delay.md`, `build/reports/misses.csv`); `--points FILE` scores another draw into `build/reports/score_<name>/` |
 | `imad benchmark --corner C --profile P` | aged tables of another profile from the cached sensitivities alone |
-| `imad nbti` | pMOS shifts (`build/<corner>/shifts.csv`) and the NBTI report (`build/reports/nbti.md`) |
+| `imad nbti` | pMOS shifts (`build/<corner>/shifts.csv`) and the NBTI report (`build/reports/nbti.md`), with the oxide field of Eq. 12 beside that of a gate-charge deck on the kit's PSP model |
 | `imad device --corner C --profile P` | Id-Vg check of the shift inside the netlist writer's sg13g2_inv_1 (`build/reports/device.md`) |
 | `imad fit` | Eq. 10 fitting study on Table III (`build/reports/fit.md`), or one series with `--series FILE.csv` |
-| `imad grid --corner C` | refines the delay index of every arc (`data/grids/<corner>.toml`) |
+| `imad grid --corner C` | refines the delay index of every arc on the fresh netlist and at s_max (`data/grids/<corner>.toml`) |
 | `imad characterise`, `imad liberty` | one corner's tables, and its Liberty from cached tables |
 | `imad pending` | checks and prints `signoff/pending`, and with `--built` compares the misses of those corners |
 
-`make grid` refines the delay index of every arc and rewrites `data/grids/<corner>.toml`, which is committed. Every run writes `build/runs/<run id>/manifest.json` with the commit, corners, cells, tool and kit versions, seeds, and the transient count and ngspice CPU time of each step. `imad run --set ci` fails past the transient budget in `data/budget.toml`. `IMAD_JOBS` sets the number of ngspice workers (default: one per core).
+`make grid` refines the delay index of every arc and rewrites `data/grids/<corner>.toml`, which is committed. Each arc starts on its cell's own 7x7 kit index and gains midpoints where bilinear interpolation misses a simulated midpoint by more than 2 % or 1 ps, on the fresh netlist or with every pMOS at s_max, at most 3 an axis for each. A final midpoint miss past 5 % or 2 ps stops `imad grid` with an error and writes no grid. Every run writes `build/runs/<run id>/manifest.json` with the commit, corners, cells, tool and kit versions, seeds, and the transient count and ngspice CPU time of each step. `imad run --set ci` fails past the transient budget in `data/budget.toml`. `IMAD_JOBS` sets the number of ngspice workers (default: one per core).
 
 ## Tools
 
@@ -47,11 +47,11 @@ Every package that the specification names is served, so none is replaced. Only 
 |---|---|
 | `imad/` | the package: kit access, decks and runs, process pool, characteriser, grid refinement, NBTI model, netlist writer, device check, sensitivity model, validation, fitting, Liberty writer |
 | `profiles/` | mission profiles (worst10y, typ10y) |
-| `decks/` | ngspice deck templates (delay, capacitance, leakage, energy, Id-Vg) |
+| `decks/` | ngspice deck templates (delay, capacitance, leakage, energy, Id-Vg, gate charge) |
 | `templates/` | the Liberty template |
 | `data/` | corners, the transient budget and the refined grids |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
-| `tests/` | unit tests, `cases/` (our own inputs), `fixtures/` (files taken from elsewhere), `faults/` |
+| `tests/` | unit tests, `cases/` (our own inputs, including the unseen points and their generator), `faults/` (planted test bugs) |
 | `doc/` | the design review and short reports |
 
 ## Measurement conventions
