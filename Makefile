@@ -3,7 +3,7 @@ PYTHON ?= python3.11
 VENV ?= .venv
 BIN := $(VENV)/bin
 
-.PHONY: setup run test unit device fit benchmark signoff pending grid
+.PHONY: setup run test unit device fit benchmark delay signoff pending grid
 
 $(BIN)/imad: pyproject.toml
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2"; exit 1; }
@@ -19,6 +19,11 @@ run: setup
 
 unit: setup
 	$(BIN)/python -m pytest -q
+
+# one answer of imad delay at an off-grid point and an uneven stress, judged against a direct aged run
+delay: setup
+	$(BIN)/imad delay --cell sg13g2_nand3_1 --arc "A->Y" --edge rise --slew 0.8 --load 0.05 \
+	    --voltage 1.3 --temperature 80 --years 5 --duty 0.5 --duty-of XP0=0.9 --duty-of XP1=0.2 --direct
 
 device: setup
 	$(BIN)/imad device --corner slow_1p08V_125C --profile worst10y
@@ -37,7 +42,7 @@ signoff: setup
 pending: setup
 	$(BIN)/imad pending --built slow_1p08V_125C_worst10y
 
-test: unit run benchmark device fit signoff pending
+test: unit run benchmark delay device fit signoff pending
 
 grid: setup
 	$(BIN)/imad grid --corner typ_1p20V_25C

@@ -41,8 +41,8 @@ It also writes the aged library of slow_1p08V_125C_worst10y from the sensitivity
    * - R5
      - Aged tables were written from the prediction directly, so swapping the rise and fall derates of the mux changed only a report and no check failed.
      - medium
-     - The aged table is the fresh table times a derate table. An own check compares the written rise and fall derates of every arc with direct fresh and aged runs at the grid point where they differ most, within 2 %.
-     - The derate check of ``imad validate`` in CI, for every arc of the built cells (worst 1.28 %, sg13g2_inv_1 cell_fall). The mux fault entry does not exist yet, because sg13g2_mux2_1 is not built.
+     - The aged table is the fresh table times a derate table. An own check compares the written aged delay and slew (fresh table times written derate) of every arc with a direct aged run, within 2 % of the magnitude of the direct value, at the grid point where swapping the rise and fall derates would move an aged delay most (L4 below).
+     - The derate check of ``imad validate`` in CI, for every arc of the built cells (36 rows, worst +0.17 %, sg13g2_a21oi_2 A1->Y rise_transition, run RUNID). The mux fault entry does not exist yet, because sg13g2_mux2_1 is not built.
    * - R6
      - At 2.507 ns input slew a full ramp lasts 4.18 ns, so a 2 ns bracket on the CLK or RESET_B pulse width fails at both ends and the passing side to be written does not exist.
      - high
@@ -67,7 +67,7 @@ It also writes the aged library of slow_1p08V_125C_worst10y from the sensitivity
      - On the nand3 A rise arc only XP0 conducts, and a first-order model put shift vectors of (54, 107, 107) mV and (206, 141, 141) mV 6.9 % and 5.3 % fast. Derivatives interpolated in log load came out up to 83 % high between sub-grid loads.
      - high
      - The prediction is ``D_u(s_eff)``, where ``s_eff`` weights each shift by its pMOS's share of the summed derivative, and the shares are nearly flat in slew and load. S1 below changes this for arcs with opposing devices.
-     - ``imad validate`` in CI on the 48 fixed unseen points of sg13g2_inv_1 and sg13g2_nand3_1, each with its own shift vector, and ``tests/test_sensitivity.py``.
+     - ``imad validate`` in CI on the 108 drawn unseen points of the four built cells and one fixed case, each with its own shift vector (worst ratio to the bound 0.52, run RUNID), and ``tests/test_sensitivity.py``.
    * - R11
      - A path through a21oi_2 B1 was characterised with A1=1 and A2=0, the slowest state, but after reset the vector search could choose A1=A2=0, which is 20 to 30 % faster in that stage and uses up the 10 % path bound.
      - high
@@ -103,6 +103,146 @@ These cases came up in our own runs and changed the design. The figures are from
      - medium
      - The table is written in the capacitance unit times the voltage unit squared.
      - ``tests/test_energy.py`` compares the written table value with a second integration of the supply current.
+   * - B4
+     - With the aged table refined at s_max under its own count of 3 insertions an axis (C5 below), sg13g2_inv_1 A->Y cell_fall still missed a midpoint by 2.02 times the 5 %/2 ps limit at slow_1p08V_125C. At s_max and 2.5074 ns the aged fall delay rises from 1.6 ps at 1 fF to 95.7 ps at 2.4 fF and 170.4 ps at 3.8 fF, and all three aged load insertions had already gone into the first kit interval. sg13g2_a21oi_2 B1->Y then missed at a cell centre (1.11 times the limit), where two edge misses of about 1 ps each added up while each edge passed.
+     - medium
+     - After the counts are spent, ``imad grid`` inserts up to 3 more midpoints an axis wherever a midpoint still misses 5 % or 2 ps, and past that limit a cell centre counts for the axis whose neighbouring edge midpoints miss more. A miss that remains is an error and no grid is written.
+     - ``tests/test_grid.py`` (a limit miss split once the counts are spent, a centre attributed in both orders, a final miss just past the limit raises). The committed grids of runs 20261220T005110Z (slow_1p08V_125C) and 20261220T010002Z (typ_1p20V_25C) record every final ratio.
+   * - B5
+     - The time step of a delay transient followed the input ramp and an output-edge estimate made for sg13g2_inv_1, so at slow ramps it was about 100 ps. The 20 to 80 % slew of sg13g2_buf_8 at slow_1p08V_125C, 1.65 ns and 0.2 to 0.26 pF then scattered by up to 50 ps (15 %) about a smooth curve, and at typ_1p20V_25C near 0.23 ns and 30 fF by ±3 ps of 60 ps. The worst midpoint ratio of 2.58 of the first sg13g2_buf_8 trial grid, and the grid that first failed with a final miss of 1.47 times the limit, came from this scatter and not from the cell.
+     - medium
+     - The step is at most 20 ps, and the expected output edge is scaled by the sg13g2_inv_1 nMOS width over the smaller of the summed pMOS and nMOS widths on the output node. With 20 ps the sg13g2_buf_8 slew is smooth and within 1.4 ps of a 5 ps step, and on sg13g2_inv_1 it moved the slow-corner slews by at most 0.42 % (6.4 ps) at no cost in CPU. Every grid was refined again with the new step.
+     - ``tests/test_characterise.py`` (the step follows the ramp, the output edge and the cap, a wider output stage takes a finer step, an output node without an nMOS is refused) and the committed grids, where sg13g2_buf_8 converges.
+
+Review of the first aged library
+--------------------------------
+
+A review of the first aged library (commit da1c395) measured the written libraries against our own decks and an independent implementation of Eqs. 9 to 12. L1 to L7 are its findings. The changed plan was reviewed once more, and C2, C4 and C5 of that review are built here. C1 and C3 belong to the group model and are entered when it is built. Figures are from run RUNID at slow_1p08V_125C_worst10y unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - sg13g2_inv_1 A rise to Y fall with every pMOS at 199.10 mV. In the last interval of both axes the aged table's corners were 94.1, 197.4, 17.6 and 179.6 ps. At 1.885 ns and 2.4 fF a direct aged run gave 136.9 ps and the table interpolated to 122.2 ps (−10.7 %), while the fresh table missed by −3.2 %. The grid had been refined on the fresh netlist only.
+     - high
+     - ``imad grid`` simulates every midpoint on the fresh netlist and with every pMOS at s_max, and the worse of the two tables decides each insertion. Each table has its own count, a miss past the limit gains more points (B4), every final ratio is written to the grid file, and a final miss past 5 % or 2 ps is an error.
+     - ``tests/test_grid.py``, the committed grids (worst final midpoint miss 0.84 of the limit for the aged tables at slow_1p08V_125C, 1.00 at typ_1p20V_25C), and the case's point as a fixed row of ``tests/cases/unseen_fixed.csv``. That row now predicts 136.67 ps against 136.89 ps (−0.16 %), because 2.4 fF has become a grid value of this arc.
+   * - L2
+     - The unseen-points gate judged bilinear(fresh) × bilinear(derate), while OpenSTA interpolates the aged table itself. At the point of L1 the two gave 119.5 and 122.2 ps.
+     - high
+     - The prediction at an unseen point is bilinear interpolation in the aged table that the model writes for that point's own shift vector.
+     - ``tests/test_validate.py`` interpolates a product table whose corners all differ, off the grid in both axes and in the last interval, and shows that the product of separate interpolations differs. ``imad validate`` in CI (worst ratio 0.52, sg13g2_a21oi_2 A2->Y rise slew −2.59 %).
+   * - L3
+     - The unseen points of an arc edge need not reach the last interval of either axis, where L1 missed.
+     - medium
+     - The generator places the first of each arc edge's six points in the last interval of both axes and the next two in the last interval of one axis each. ``imad validate --points FILE`` scores another draw into a folder of its own.
+     - ``tests/test_unseen.py`` checks the committed list (seed 20261219) for both last intervals of every arc edge and that the generator repeats it.
+   * - L4
+     - The derate check compared ``abs(written − direct) <= 0.02 * direct``, which fails every negative direct value (−0.0428 against −0.0428), and it ran where the rise and fall derates differ most, which was where the fresh delay crosses zero (sg13g2_a21oi_2 B1->Y cell_fall at 2.5074 ns and 1 fF). sg13g2_a21oi_2 B1->Y was left out of the aged library on both edges, although a direct aged run puts its rise delay 60 to 90 % above fresh.
+     - high
+     - The check compares the written aged delay and slew with a direct aged run, relative to the magnitude of the direct value, at the grid point where swapping the rise and fall delay derates would move an aged delay most (fresh delay times derate difference).
+     - ``tests/test_validate.py`` (negative values in both orders, a case just past 2 % of each sign, a near-zero fresh delay the point rule must not pick, an empty table). In CI all 36 rows pass (worst +0.17 %), and sg13g2_a21oi_2 B1->Y is back in the aged library, so signoff's aged arcs check has 100 items where it had 92.
+   * - L5
+     - With shares of 3.37 and −2.37 and shifts of (200, 20) mV the effective shift is 627 mV, past s_max, and the cubic is extrapolated without an error. With (20, 200) mV it is −407 mV. The flat-point rule sums signed derivatives, so +0.05 and −0.05 ns/V count as a flat edge although 200 mV on one device moves it by 10 ps. sg13g2_a21oi_2 A1->Y and A2->Y fall_transition reach 121 % and 237 % opposing share.
+     - high
+     - The model now refuses an effective shift outside 0 to s_max, the range its levels cover, at every grid point, so the first case raises an error. No drawn or fixed unseen point of the built cells leaves that range at any grid point. The flat-point case stays open until the group model judges flatness on the sum of absolute derivatives.
+     - ``tests/test_sensitivity.py`` (both shift vectors refused, an effective shift 0.1 mV past either end refused). The flat-point case is a listed miss there (a strict expected failure) and stands in the row imad:sensitivity:groups of signoff/pending with these figures.
+   * - L6
+     - Statements were false or stale. The pending row of the group model gave 28 % as the largest opposing share and said every built arc passed, while the same run reported 121 % and 237 % and left sg13g2_a21oi_2 B1 out. R5 gave a derate figure of the old check, R10 counted 48 points of two cells, and the README and this document named two cells. The README listed a tests/fixtures folder that does not exist, and the flatness docstring said "and" where the code has "or".
+     - medium
+     - Each statement is rewritten from run RUNID.
+     - This table, R5 and R10, the README and signoff/pending.
+   * - L7
+     - Eq. 12 gives 6.39 MV/cm at ss, 1.32 V and 90 C, where a gate-charge ramp on the kit's PSP model gives about 4.45 MV/cm. The 90 C worst temperature follows from Table II's 125 C fit used from 25 to 200 C. The kit's PSP card states the pMOS gate and well doping, which data/reference_paper.toml called unstated. κox and κpoly were cited as printed in Sec. III, 150 C was not named as lying above the kit's corners, and the 1/β figures checked no code.
+     - medium
+     - ``imad nbti`` runs a quasi-static gate-charge deck of a 10 µm × 10 µm sg13_lv_pmos from the card's flat band to the stress voltage and reports both fields and the shift of each (at ss 4.42 MV/cm and 177.67 mV against 6.39 MV/cm and 199.10 mV, at tt 4.22 MV/cm and 163.78 mV against 188.59 mV), so the written shifts are upper estimates. The card's npo, flat band and nsubo are cited with their effect on the shift (nsubo alone +14.7 mV at ss). The standard permittivities and the rows above 125 C are marked, and ``imad fit`` fits the slope of ln τ against ln Eox through the model's own τ.
+     - ``tests/test_gatecharge.py`` (the deck on an ideal capacitor against Q = CV, a garbled record), ``tests/test_nbti.py`` and ``tests/test_fit.py`` (slope −1/β at 50 and 90 C within 1e-6, a copy with exponent −β fails).
+   * - C2
+     - Screening inside a group never drops a device that is alone in its group (sg13g2_nand3_1 A->Y rise, XP1 and XP2 at 0.8 % opposing share would each hold a group of their own).
+     - medium
+     - A pMOS is dropped when its absolute derivative is under 1 % of the sum of all absolute derivatives at every sub-grid point, before any split by sign.
+     - ``tests/test_sensitivity.py``: a device with 13 % of the signed sum but 0.78 % of the absolute sum is dropped, and an opposing device at 0.98 % is dropped while one at 1.02 % is kept.
+   * - C4
+     - OpenSTA extrapolates linearly past the last index value, and the written tables stopped at 300 fF while the kit's sg13g2_a21oi_2 index runs to 600 fF (sg13g2_buf_8 to 2.4 pF).
+     - medium
+     - Each cell takes the kit's own 7×7 index of that cell from the kit's Liberty, only the index and never a value, and its output pin's max_capacitance is the last load of that index. ``imad delay`` refuses a slew or load outside the arc's written index and prints the index.
+     - ``tests/test_kit.py`` (sg13g2_a21oi_2 to 600 fF, a cell with two indices and a cell with no delay table are refused) and ``tests/test_delay.py`` (a case just past each end of both axes). The written sg13g2_a21oi_2 tables run to 0.6 pF.
+   * - C5
+     - Every slow-corner arc already ended above the 2 %/1 ps insertion ratio (1.41 to 1.81) and sg13g2_inv_1 had used all 3 load insertions, so taking the worse of the fresh and aged tables under the same count changed nothing.
+     - low
+     - The aged table has its own count of 3 an axis, every final ratio is reported, and a final miss past 5 % or 2 ps is an error.
+     - ``tests/test_grid.py`` (the worse table decides and is charged in both orders, the aged count runs on when the fresh one is spent, the error) and the report of ``imad grid``.
+
+Review of the group model design
+--------------------------------
+
+The group model of doc/group_model.rst was reviewed before it was built by one reviewer who had only the specification and the design note. It ran about 10,200 transients of its own at slow_1p08V_125C on sg13g2_buf_8, sg13g2_nand3_1 and sg13g2_inv_1, with unequal shift vectors from (195, 0) to (209, 209) mV. It did not look at a21oi_2, nand2_1, the buf_8 fall edge or the typ corner. The group model is not built, so every covering test below is planned and does not exist yet unless it is named as existing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - At refined points the note took each group's movement as the net uniform movement times a ratio interpolated from the kit index. At (2.5074 ns, 187.2 fF) the net movement at 2 s_max/3 is −2.13 ps against −89.56 and +85.51 ps for the two groups alone, so the ratios are +42.1 and −40.2. sg13g2_buf_8 A->X rise with (195, 0) mV then predicted 1014.7 ps at (1.78 ns, 187.2 fF) against 504.4 ps direct, and 188.5 against 448.2 ps at (2.5074 ns, 64.8 fF). The rule missed the bound in 10 of 82 off-index cases for delay and 11 for slew, direct interpolation in 0 and 3.
+     - high
+     - Each group's own movement is interpolated directly and never divided by the net movement. The note is changed.
+     - Unseen points of sg13g2_buf_8 at refined points between kit index values, with one group shifted alone.
+   * - G2
+     - Group levels on the kit index alone are too coarse in the first load interval of sg13g2_buf_8 (1 to 187.2 fF) for the slew. The output pMOS alone at s_max and 1.78 ns moves the slew by −3.1 ps at 1 fF and +144 ps at 187.2 fF, and (0, 195) mV at 64.8 fF missed by +18.0 ps against a bound of 7.8 ps at 2.5074 ns.
+     - medium
+     - Group levels also run at the refined values of an interval where the group movement changes by more than the bound across it. The note is changed.
+     - The same unseen points, slew figure.
+   * - G3
+     - The example of +57.8 and −56.8 sits at 64.8 fF, which is not a load of the sg13g2_buf_8 index (0.001 to 2.4 pF). The reviewer suspected that the sub-grid came from the library template.
+     - medium
+     - The sub-grid already comes from each cell's own kit index (C4), so sg13g2_buf_8's sub-grid loads are 0.001, 0.5184 and 2.4 pF. The note now names the example as a hand probe and gives the largest opposing share on the cell's own sub-grid (2.76 at 2.5074 ns and 1 fF, from the reviewer's runs).
+     - ``tests/test_kit.py`` reads sg13g2_a21oi_2's own index. A check of sg13g2_buf_8's sub-grid loads in the sensitivity cache is planned with the group model.
+   * - G4
+     - Shares of +57.8 and −56.8 with (195, 0) and (0, 195) mV give effective shifts of 11,271 and −11,076 mV, not the 455 and −260 mV the note gave.
+     - low
+     - The note's numbers are corrected.
+     - This note and the design note.
+   * - G5
+     - The note said both layouts pass the budget, but 22,700 and 18,600 transients both exceed 18,000. At 0.215 s a transient, the four cells that remain would take the CI set to about 36,000 transients and 64 minutes on 2 cores, by the reviewer's reasoning from the built cells' cost, before signoff runs.
+     - high
+     - The statement is corrected. The CI sample must be chosen explicitly with a measured cost per cell and step, and the grids refined only where the bound needs them.
+     - The transient budget in every CI run (existing) and a per-cell cost table in the budget, planned before the group model is built.
+   * - G6
+     - The joint-point count mixed per-figure and per-arc counts and left out the pair diagonals of three-group figures (162 transients).
+     - low
+     - Count per arc and edge, about 432 extra transients.
+     - A dry-run count with the group model.
+   * - G7
+     - The range check can refuse a legal vector. sg13g2_nand3_1 A->Y fall slew at (0.6408 ns, 1 fF) has shares of 1.054, −0.027 and −0.027, so (0, 195, 195) mV gives −10.5 mV, while the direct slew (157.59 ps) is within 0.5 ps of fresh. The note's one-eleventh bound is a guarantee, not the check.
+     - medium
+     - The model checks the effective shift itself (built). A refused vector goes through the group path once it exists. Clamping is not taken, because it hides the refusal that the architecture asks for.
+     - ``tests/test_sensitivity.py`` (existing) refuses an effective shift 0.1 mV past either end. No drawn unseen point is refused, because every duty of the validation box gives a shift of tens of mV or more.
+   * - G8
+     - Signs read on the sub-grid miss changes between its points. sg13g2_nand3_1 A->Y rise slew, XP0 at 1 fF, is positive at the three sub-grid slews but −0.0148 ps/mV at 0.174 ns. The sign of the sg13g2_inv_1 fall delay change also flips along the shift at (0.174 ns, 1 fF), −0.50 ps at 76.7 mV and +0.26 ps at 230 mV.
+     - low
+     - No point failed, because the devices were alone or dominant. Those points go into the unseen set with the group model.
+     - Fixed unseen rows at those points, planned.
+   * - G9
+     - The note's opposing share of 2.21 for sg13g2_nand3_1 A->Y rise slew was not reproduced (the reviewer found 0.045 at the sub-grid points, about 1.5 only at 0.3294 ns off the sub-grid).
+     - low
+     - The classification is pinned by a unit test on the cached derivatives when it becomes product code. The note's table came from a probe script and is marked as such.
+     - Planned with the group model.
+   * - G10
+     - The note's second open question looked at the cross term at (s_max, 0), where a·b·g is zero.
+     - low
+     - The question is withdrawn. The near-corner vectors (209, 20) and (20, 209) mV stayed within 0.05 (delay) and 0.52 (slew) of the bound with the cross term interpolated from the sub-grid.
+     - None.
 
 Second review
 -------------

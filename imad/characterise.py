@@ -6,10 +6,16 @@ from pathlib import Path
 
 from imad import jobs, logic
 from imad.kit import cell_index
+from imad.netlist import NMOS, PMOS
+from imad.netlist import value as spice_value
 from imad.paths import BUILD, DATA
 from imad.spice import Deck, number, render
 
 T0 = 50e-12  # quiet time before the input edge
+# Largest time step of a delay or energy transient. With the step set by a slow input ramp alone (about 100 ps),
+# the 20 to 80 % slew of sg13g2_buf_8 at 1.65 ns and 0.2 to 0.26 pF scattered by up to 50 ps about a smooth curve;
+# with 20 ps it is smooth and within 1.4 ps of a 5 ps step.
+MOST_STEP = 20e-12
 POINTS_PER_DECK = 25
 
 UNIT_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -89,10 +95,31 @@ class Conditions:
         return seconds / float(self.header["slew_derate_from_library"]) / self.time_unit
 
 
-def window(ramp, load):
-    """Step and stop time of a transient: the step follows the input ramp and the expected output edge."""
-    output_edge = 20e-12 + 5e-9 * load / 1e-12
-    step = max(min(ramp / 20, output_edge / 10), 0.1e-12)
+REFERENCE_WIDTH = 0.74e-6  # the nMOS of sg13g2_inv_1, for which 5 ns/pF of output edge holds
+
+
+def output_width(netlist, output):
+    """Smaller of the summed pMOS and nMOS widths on the output node, in m, which sets how fast it moves."""
+    widths = {PMOS: 0.0, NMOS: 0.0}
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] not in widths:
+            continue
+        parameters = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+        if output in (fields[1], fields[3]):
+            if "w" not in parameters:
+                raise CharacteriseError(f"{netlist}: {fields[0]} has no width")
+            widths[fields[5]] += spice_value(parameters["w"]) * spice_value(parameters.get("m", "1"))
+    if not all(widths.values()):
+        raise CharacteriseError(f"{netlist}: output {output} has no pMOS or no nMOS on it")
+    return min(widths.values())
+
+
+def window(ramp, load, width=REFERENCE_WIDTH):
+    """Step and stop time of a transient: the step follows the input ramp and the expected output edge, which
+    is faster for a wider output stage."""
+    output_edge = 20e-12 + 5e-9 * load / 1e-12 * min(1.0, REFERENCE_WIDTH / width)
+    step = max(min(ramp / 20, output_edge / 10, MOST_STEP), 0.1e-12)
     stop = T0 + ramp + 1e-9 + 60e-9 * load / 1e-12
     return step, stop
 
@@ -140,11 +167,12 @@ def edge_decks(template, conditions, cell, ports, netlist, arc, state, input_edg
     output_edge = arc.output_edge(input_edge)
     start, end = (0.0, conditions.vdd) if input_edge == "rise" else (conditions.vdd, 0.0)
     slew_from, slew_to = conditions.slew_points(output_edge)
+    width = output_width(netlist, arc.output)
     points = []
     for point_id, slew, load in grid_points:
         ramp = conditions.ramp(slew, input_edge)
         farads = load * conditions.cap_unit
-        step, stop = window(ramp, farads)
+        step, stop = window(ramp, farads, width)
         end_time = stop - 2 * step
         # the tail average of the supply current stands for leakage, because a single sample rings
         tail = end_time - (end_time - T0) / 4

@@ -1,9 +1,11 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
 from imad import corners as corner_table
 from imad.characterise import CharacteriseError, Grid, characterise, corner_conditions
+from imad.delay import DelayError
 from imad.device import DeviceError, main_device
 from imad.fit import FitError
 from imad.grid import GridError
@@ -22,11 +24,15 @@ from imad.validate import ValidationError
 
 ERRORS = (NbtiError, PendingError, KitError, SpiceError, CharacteriseError, LibertyError, LogicError, BudgetError,
           corner_table.CornerError, DeviceError, NetlistError, FitError,
-          SensitivityError, UnseenError, ValidationError, HistogramError, GridError)
+          SensitivityError, UnseenError, ValidationError, HistogramError, GridError,
+          DelayError)
 
 
-def _cells(arguments):
-    return arguments.cells.split(",") if arguments.cells else corner_table.cells("built")
+def _cells(arguments, aged=False):
+    """The cells named on the command line, or those built fresh, or those built aged."""
+    if getattr(arguments, "cells", None):
+        return arguments.cells.split(",")
+    return corner_table.cells("aged" if aged else "built")
 
 
 def command_grid(arguments):
@@ -73,7 +79,7 @@ def listed_misses(corner):
 
 def command_liberty(arguments):
     corner = corner_table.corner(arguments.corner)
-    cells = _cells(arguments)
+    cells = _cells(arguments, corner.aged)
     kit = open_kit()
     misses = listed_misses(corner) if corner.aged else ()
     path = write_library(arguments.run or "of cached tables", corner, corner_conditions(kit, corner), cells, misses,
@@ -87,7 +93,7 @@ def command_age(arguments):
     corner = corner_table.corner(arguments.corner)
     if not corner.aged:
         raise CharacteriseError(f"{corner.name} is a fresh corner")
-    cells = _cells(arguments)
+    cells = _cells(arguments, aged=True)
     run = Run(f"age --corner {corner.name}", [corner.name], cells)
     age(run, corner, cells, cached=arguments.cached)
     run.close()
@@ -109,15 +115,37 @@ def validation(run, corner, cells, points=None):
 def command_benchmark(arguments):
     from imad.age import benchmark
 
-    figures = benchmark(arguments.corner, arguments.profile, _cells(arguments))
+    import time
+
+    from imad import delay, nbti
+
+    figures = benchmark(arguments.corner, arguments.profile, _cells(arguments, aged=True))
     print(f"{arguments.corner} with profile {arguments.profile}: {figures['tables']} aged tables from the cached "
           f"sensitivities in {figures['seconds']:.2f} s of CPU, {figures['ngspice_runs']} ngspice runs; ageing "
           f"every grid point directly needs {figures['direct_transients']} transients ({figures['path']})")
 
+    # one query of the first cell's first arc, off the grid, at the profile's stress
+    kit = open_kit()
+    cell = _cells(arguments, aged=True)[0]
+    profile = nbti.read_profile(arguments.profile)
+    temperature = nbti.stress_temperature(nbti.Parameters(), profile, kit.pmos_oxide(corner_table.corner(
+        arguments.corner).process))
+    entry = delay.read_cell(arguments.corner, cell)
+    arc = entry["arcs"][0]
+    table = arc["tables"]["cell_rise"]
+    slew = (table["index_1"][-2] + table["index_1"][-1]) / 2 * 0.9
+    load = (table["index_2"][-2] + table["index_2"][-1]) / 2 * 0.9
+    started = time.process_time()
+    delay.answer(kit, arguments.corner, cell, arc["name"], "rise", slew, load,
+                 nbti.Stress(profile.voltage, temperature, profile.years, profile.duty), {}, arc["when"] or None)
+    seconds = time.process_time() - started
+    print(f"one imad delay query ({cell} {arc['name']} at {slew:g} ns and {load:g} pF): {seconds * 1e3:.1f} ms of "
+          "CPU from the cache, 0 ngspice runs; a direct answer needs 1 transient")
+
 
 def command_validate(arguments):
     corner = corner_table.corner(arguments.corner)
-    cells = _cells(arguments)
+    cells = _cells(arguments, aged=True)
     run = Run(f"validate --corner {corner.name}", [corner.name], cells)
     validation(run, corner, cells, arguments.points)
     run.close()
@@ -140,12 +168,13 @@ def command_run(arguments):
         conditions = corner_conditions(run.kit, corner)
         characterise(run, conditions, cells, Grid(corner.name))
         print(f"wrote {write_library(run.id, corner, conditions, cells)}", flush=True)
+    aged_cells = [cell for cell in _cells(arguments, aged=True) if cell in cells]
     for corner in aged:
         if corner.fresh not in [item.name for item in chosen]:
             raise CharacteriseError(f"{corner.name} needs its fresh corner {corner.fresh} in the set")
-        age(run, corner, cells)
-        validation(run, corner, cells)
-        path = write_library(run.id, corner, corner_conditions(run.kit, corner), cells, listed_misses(corner),
+        age(run, corner, aged_cells)
+        validation(run, corner, aged_cells)
+        path = write_library(run.id, corner, corner_conditions(run.kit, corner), aged_cells, listed_misses(corner),
                              profile_text(corner))
         print(f"wrote {path}", flush=True)
     run.close()
@@ -187,6 +216,49 @@ def command_nbti(arguments, run=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
     print(f"wrote {path}")
+
+
+def command_delay(arguments):
+    from imad import delay, nbti
+
+    kit = open_kit()
+    corner = corner_table.corner(arguments.corner)
+    duties = {}
+    if arguments.profile:
+        path = Path(arguments.profile)
+        profile = nbti.read_profile(path.stem, path.parent)
+        temperature = nbti.stress_temperature(nbti.Parameters(), profile, kit.pmos_oxide(corner.process))
+        stress = nbti.Stress(profile.voltage, temperature, profile.years, profile.duty)
+        duties = {instance: duty for cell, instance, duty in profile.duties if cell == arguments.cell}
+    else:
+        missing = [name for name in ("voltage", "temperature", "years", "duty") if getattr(arguments, name) is None]
+        if missing:
+            raise delay.DelayError(f"give --profile or every one of --{', --'.join(missing)}")
+        stress = nbti.Stress(arguments.voltage, arguments.temperature, arguments.years, arguments.duty)
+    for item in arguments.duty_of or ():
+        instance, sign, value = item.partition("=")
+        try:
+            duties[instance.strip()] = float(value)
+        except ValueError:
+            raise delay.DelayError(f"--duty-of {item!r} is not INSTANCE=DUTY") from None
+        if not sign:
+            raise delay.DelayError(f"--duty-of {item!r} is not INSTANCE=DUTY")
+    result = delay.answer(kit, corner.name, arguments.cell, arguments.arc, arguments.edge, arguments.slew,
+                          arguments.load, stress, duties, arguments.when)
+    if arguments.direct:
+        run = Run(f"delay --direct {arguments.cell} {arguments.arc}", [corner.name], [arguments.cell], kit=kit)
+        result["direct"] = delay.direct(run, corner.name, arguments.cell, result)
+        run.close()
+    if arguments.json:
+        print(json.dumps(result, indent=1))
+    else:
+        print("\n".join(delay.text_lines(result)))
+        for kind, row in result.get("direct", {}).items():
+            print(f"direct aged run, {kind}: {row['direct_ns']:.5f} ns, answer {row['error_pct']:+.2f} % "
+                  f"({row['error_ps']:+.2f} ps){'' if row['ratio'] <= 1 else ', past 5 % and 2 ps'}")
+    misses = [kind for kind, row in result.get("direct", {}).items() if row["ratio"] > 1]
+    if misses:
+        raise delay.DelayError(f"the answer misses the direct run by more than 5 % and 2 ps on {', '.join(misses)}")
 
 
 def command_fit(arguments):
@@ -260,6 +332,24 @@ def main(argv=None):
     validating.add_argument("--points", type=Path,
                             help="score another draw of unseen points; its reports go to build/reports/score_<name>/")
     validating.set_defaults(handler=command_validate)
+
+    asking = verbs.add_parser("delay", help="fresh and aged delay and slew of one arc for a stress, from the cache")
+    asking.add_argument("--cell", required=True)
+    asking.add_argument("--arc", required=True, help="input and output pin, such as A->Y")
+    asking.add_argument("--when", help="the arc's condition, where the cell has several arcs between two pins")
+    asking.add_argument("--edge", required=True, choices=("rise", "fall"), help="output edge, as cell_rise or cell_fall")
+    asking.add_argument("--slew", type=float, required=True, help="input slew in the library's time unit")
+    asking.add_argument("--load", type=float, required=True, help="load in the library's capacitance unit")
+    asking.add_argument("--corner", default="slow_1p08V_125C", help="fresh corner whose sensitivities are cached")
+    asking.add_argument("--voltage", type=float, help="stress voltage, V")
+    asking.add_argument("--temperature", type=float, help="stress temperature, C")
+    asking.add_argument("--years", type=float, help="lifetime")
+    asking.add_argument("--duty", type=float, help="duty of every pMOS not given its own")
+    asking.add_argument("--duty-of", action="append", metavar="INSTANCE=DUTY", help="duty of one pMOS")
+    asking.add_argument("--profile", help="a profile file in place of the stress options")
+    asking.add_argument("--json", action="store_true")
+    asking.add_argument("--direct", action="store_true", help="also run the point in ngspice and judge the answer")
+    asking.set_defaults(handler=command_delay)
 
     bench = verbs.add_parser("benchmark", help="aged tables of another profile from the cached sensitivities")
     bench.add_argument("--corner", required=True, help="fresh corner whose sensitivities are cached")

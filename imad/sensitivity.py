@@ -59,12 +59,19 @@ def shares(derivatives, flat_point=False):
     return {name: value / total for name, value in derivatives.items()}
 
 
-def screen(shares_by_point, limit=SCREEN):
-    """(kept, dropped): a device is dropped when its share is under the limit at every point."""
-    if not shares_by_point:
+def screen(derivatives_by_point, limit=SCREEN):
+    """(kept, dropped): a device is dropped when its absolute derivative is under the limit of the sum of all
+    absolute derivatives at every point. The sum is taken before any split by sign, because inside a group a
+    device alone would always hold the whole group."""
+    if not derivatives_by_point:
         raise SensitivityError("no sub-grid point to screen on")
-    names = list(shares_by_point[0])
-    dropped = [name for name in names if all(abs(point[name]) < limit for point in shares_by_point)]
+    names = list(derivatives_by_point[0])
+
+    def small(point, name):
+        total = sum(abs(value) for value in point.values())
+        return total == 0 or abs(point[name]) < limit * total
+
+    dropped = [name for name in names if all(small(point, name) for point in derivatives_by_point)]
     kept = [name for name in names if name not in dropped]
     if not kept:
         raise SensitivityError("every device falls under the screening limit")
@@ -117,6 +124,12 @@ class ArcModel:
             for j, y in enumerate(self.index_2):
                 weights = self.weights(kind, x, y)
                 effective = sum(weight * shifts[name] for name, weight in weights.items())
+                # opposing shares can carry the effective shift past the levels, where the cubic would be
+                # extrapolated
+                if not -1e-12 <= effective <= self.s_max + 1e-12:
+                    raise SensitivityError(f"{kind} at {x:g} ns and {y:g} pF: effective shift "
+                                           f"{effective * 1e3:.1f} mV lies outside 0 to {self.s_max * 1e3:.0f} mV, "
+                                           "which the levels cover")
                 row.append(uniform_curve([level[i][j] for level in levels], level_shifts, effective))
             values.append(row)
         return values
@@ -244,7 +257,7 @@ def build(run, conditions, entries, s_max, pmos):
                     ps = conditions.time_unit / 1e-12
                     flat_points = [flat(point, s_max, value, ps) for point, value in zip(by_point, fresh_values)]
                     point_shares = [shares(point, flat_point) for point, flat_point in zip(by_point, flat_points)]
-                    kept, dropped = screen(point_shares)
+                    kept, dropped = screen(by_point)
                     item[kind] = {
                         "levels": levels,
                         "derivatives": derivatives,

@@ -60,3 +60,34 @@ def test_energy_of_an_unsettled_output_fails():
     record = {"charge": -1e-14, "final": 0.0, "settled": 0.5 * 1.08, "window": 1e-9}
     with pytest.raises(CharacteriseError, match="energy window"):
         internal_energy(conditions(), record, 1e-15, "rise")
+
+
+def test_time_step_follows_the_fastest_of_ramp_edge_and_cap():
+    from imad.characterise import MOST_STEP, window
+
+    step, _ = window(0.0186e-9 / 0.6, 1e-15)
+    assert step == pytest.approx(0.0186e-9 / 0.6 / 20)
+    step, _ = window(2.5074e-9 / 0.6, 0.3e-12)
+    assert step == MOST_STEP
+    # a 1 fF output edge is taken as 25 ps, so it sets the step below the ramp's 15 ps
+    step, _ = window(0.3e-9, 1e-15)
+    assert step == pytest.approx(2.5e-12)
+    assert window(2.5074e-9 / 0.6, 2.4e-12)[1] > window(2.5074e-9 / 0.6, 0.3e-12)[1]
+
+
+def test_wider_output_stage_takes_a_finer_step(tmp_path):
+    from imad.characterise import REFERENCE_WIDTH, output_width, window
+
+    netlist = tmp_path / "buffer.sp"
+    netlist.write_text(".subckt buffer X A VDD VSS\n"
+                       "XN0 net1 A_XN0 VSS VSS sg13_lv_nmos w=2.22u l=130.00n ng=3 m=1\n"
+                       "XN1 X net1 VSS VSS sg13_lv_nmos w=5.92u l=130.00n ng=8 m=1\n"
+                       "XP1 X net1_XP1 VDD VDD sg13_lv_pmos w=4.48u l=130.00n ng=4 m=2\n"
+                       "VNBTI_XP1 net1_XP1 net1 DC 0.1\n.ends\n")
+    assert output_width(netlist, "X") == pytest.approx(5.92e-6)
+    ramp, load = 2.5074e-9 / 0.6, 30e-15
+    assert window(ramp, load, 5.92e-6)[0] < window(ramp, load, REFERENCE_WIDTH)[0]
+    assert window(ramp, load, 0.5e-6)[0] == window(ramp, load, REFERENCE_WIDTH)[0]
+    netlist.write_text(".subckt half X A VDD VSS\nXN1 X A VSS VSS sg13_lv_nmos w=1u l=130n\n.ends\n")
+    with pytest.raises(CharacteriseError, match="no pMOS or no nMOS"):
+        output_width(netlist, "X")

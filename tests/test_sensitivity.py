@@ -79,6 +79,14 @@ def test_screening_in_both_orders():
         sensitivity.screen([])
 
 
+def test_screening_weighs_absolute_derivatives():
+    # XP2 holds 13 % of the signed sum but 0.78 % of the absolute sum, and an opposing device under 1 % is
+    # dropped although it would be alone in its group
+    assert sensitivity.screen([{"XP0": 1.0, "XP1": -0.9, "XP2": 0.015}]) == (["XP0", "XP1"], ["XP2"])
+    assert sensitivity.screen([{"XP0": 1.0, "XP1": -0.0098}]) == (["XP0"], ["XP1"])
+    assert sensitivity.screen([{"XP0": 1.0, "XP1": -0.0102}]) == (["XP0", "XP1"], [])
+
+
 def test_flat_edges_take_equal_shares():
     derivatives = {"XP0": 0.001, "XP1": -0.0003}  # ps/mV in ns per V: 1e-3 ns/V
     assert sensitivity.flat(derivatives, S_MAX, 0.5, 1000)
@@ -107,12 +115,11 @@ def test_missing_or_garbled_sensitivity_file(tmp_path):
         sensitivity.load("slow_1p08V_125C", "sg13g2_inv_1", tmp_path / "cut.json")
 
 
-# LISTED MISSES
-# Both cases fail until the group model lands; they stand in signoff/pending as imad:sensitivity:groups.
+# OPPOSING DEVICES
+# The flat-edge case fails until the group model lands; it stands in signoff/pending as imad:sensitivity:groups.
 GROUPS = "one effective shift across opposing pMOS, listed as imad:sensitivity:groups"
 
 
-@pytest.mark.xfail(strict=True, reason=GROUPS)
 @pytest.mark.parametrize("shifts", [{"XP0": 0.200, "XP1": 0.020}, {"XP0": 0.020, "XP1": 0.200}])
 def test_effective_shift_outside_the_levels_is_refused(shifts):
     # shares of 3.37 and -2.37 give 627 mV and -407 mV, outside the 0 to 230 mV that the levels cover
@@ -126,3 +133,12 @@ def test_opposing_devices_are_not_a_flat_edge():
     # +0.05 and -0.05 ns/V: 200 mV on XP0 alone moves a 100 ps edge by 10 ps
     derivatives = {"XP0": 0.05, "XP1": -0.05}
     assert not sensitivity.flat(derivatives, S_MAX, 0.1, 1000)
+
+
+def test_effective_shift_just_past_s_max_is_refused():
+    model = ArcModel(entry({"XP0": flat_shares(1.1), "XP1": flat_shares(-0.1)}), S_MAX)
+    model.table("delay", {"XP0": 0.2090, "XP1": 0.0})  # 229.9 mV
+    with pytest.raises(SensitivityError, match="effective shift 230.1 mV lies outside"):
+        model.table("delay", {"XP0": 0.2092, "XP1": 0.0})
+    with pytest.raises(SensitivityError, match="effective shift -0.1 mV"):
+        model.table("delay", {"XP0": 0.0090, "XP1": 0.1})

@@ -1,0 +1,160 @@
+import json
+from pathlib import Path
+
+from imad import nbti, sensitivity
+from imad.age import aged_table
+from imad.corners import corner as find_corner
+from imad.paths import BUILD
+from imad.table import bilinear
+
+ASSUMPTIONS = [
+    "The stress time of each pMOS is its duty times the lifetime. This is our assumption, because the NBTI "
+    "reference paper treats DC stress only.",
+    "Eq. 12 gives a higher oxide field than the kit's PSP model, so the shifts are upper estimates.",
+    "Delay and slew are interpolated bilinearly in the written tables, as OpenSTA does.",
+]
+
+
+class DelayError(Exception):
+    pass
+
+
+def read_cell(corner_name, cell, folder=None):
+    path = Path(folder or BUILD / corner_name / "cells") / f"{cell}.json"
+    if not path.is_file():
+        raise DelayError(f"no characterisation of {cell} at {corner_name} ({path}); run `imad run` first")
+    return json.loads(path.read_text())
+
+
+def find_arc(entry, arc_name, when=None):
+    matches = [arc for arc in entry["arcs"] if arc["name"] == arc_name and (when is None or arc["when"] == when)]
+    if not matches:
+        known = ", ".join(sorted({arc["name"] + (f" when {arc['when']}" if arc["when"] else "")
+                                  for arc in entry["arcs"]}))
+        raise DelayError(f"{entry['cell']} has no arc {arc_name}{f' when {when}' if when else ''}; it has {known}")
+    if len(matches) > 1:
+        raise DelayError(f"{entry['cell']} {arc_name} has several arcs; give --when")
+    return matches[0]
+
+
+def check_index(name, value, index):
+    if not index[0] <= value <= index[-1]:
+        listed = ", ".join(f"{item:g}" for item in index)
+        raise DelayError(f"{name} {value:g} lies outside the written index ({listed}), where OpenSTA would "
+                         "extrapolate and nothing was simulated")
+
+
+def shifts_of(kit, process, cell, stress, duties):
+    """Shift and NBTI figures of every pMOS of the cell; duties holds the instances given their own duty."""
+    instances = nbti.pmos_instances(kit, cell)
+    unknown = sorted(set(duties) - set(instances))
+    if unknown:
+        raise DelayError(f"{cell} has no pMOS {', '.join(unknown)}; its pMOS are {', '.join(instances)}")
+    parameters = nbti.Parameters()
+    oxide = kit.pmos_oxide(process)
+    devices = {}
+    for instance in instances:
+        duty = duties.get(instance, stress.duty)
+        own = nbti.Stress(stress.voltage, stress.temperature, stress.years, duty)
+        figures = nbti.model_figures(parameters, own, oxide)
+        devices[instance] = {"duty": duty, "shift_mV": figures["shift_mV"], "field_MV_cm": figures["field_MV_cm"],
+                             "tau_s": figures["tau_s"], "beta": figures["beta"],
+                             "saturated_mV": figures["saturated_mV"]}
+    return devices
+
+
+def answer(kit, corner_name, cell, arc_name, output_edge, slew, load, stress, duties, when=None,
+           cells_folder=None, cache_path=None):
+    """Fresh and aged delay and slew of one arc at one slew and load for a stress, from the cached model."""
+    corner = find_corner(corner_name)
+    if corner.aged:
+        raise DelayError(f"{corner_name} is an aged corner; name the fresh corner whose sensitivities are cached")
+    if output_edge not in ("rise", "fall"):
+        raise DelayError(f"output edge {output_edge!r} is not rise or fall")
+    entry = read_cell(corner_name, cell, cells_folder)
+    arc = find_arc(entry, arc_name, when)
+    try:
+        cache, models = sensitivity.load(corner_name, cell, cache_path)
+    except sensitivity.SensitivityError as error:
+        raise DelayError(str(error)) from None
+    cached = next(item for item in cache["arcs"] if item["name"] == arc["name"])
+    input_edge = next(edge for edge, item in cached["edges"].items() if item["output_edge"] == output_edge)
+    model = models[(arc["name"], input_edge)]
+
+    devices = shifts_of(kit, corner.process, cell, stress, duties)
+    shifts = {name: device["shift_mV"] / 1e3 for name, device in devices.items()}
+    result = {"corner": corner_name, "cell": cell, "arc": arc["name"], "when": arc["when"],
+              "output_edge": output_edge, "slew_ns": slew, "load_pF": load,
+              "stress": {"voltage": stress.voltage, "temperature_C": stress.temperature, "years": stress.years},
+              "devices": devices, "s_max_mV": model.s_max * 1e3, "assumptions": ASSUMPTIONS}
+    for kind, table_name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
+        fresh = arc["tables"][table_name]
+        check_index("slew", slew, fresh["index_1"])
+        check_index("load", load, fresh["index_2"])
+        try:
+            derate = model.derate(kind, shifts)
+        except sensitivity.SensitivityError as error:
+            raise DelayError(f"{cell} {arc['name']} {table_name}: {error}") from None
+        aged = aged_table(fresh, derate)
+        fresh_value = bilinear(fresh["index_1"], fresh["index_2"], fresh["values"], slew, load)
+        aged_value = bilinear(aged["index_1"], aged["index_2"], aged["values"], slew, load)
+        result[kind] = {"table": table_name, "fresh_ns": fresh_value, "aged_ns": aged_value,
+                        "derate": aged_value / fresh_value}
+    return result
+
+
+def text_lines(result):
+    stress = result["stress"]
+    lines = [f"{result['cell']} {result['arc']}{' when ' + result['when'] if result['when'] else ''}, output "
+             f"{result['output_edge']}, {result['slew_ns']:g} ns and {result['load_pF']:g} pF at {result['corner']}",
+             f"stress {stress['voltage']:g} V, {stress['temperature_C']:g} C, {stress['years']:g} years",
+             "",
+             f"{'pMOS':<8}{'duty':>6}{'shift (mV)':>12}{'Eox (MV/cm)':>13}{'tau (s)':>11}{'beta':>8}"
+             f"{'dVmax (mV)':>12}"]
+    for name, device in result["devices"].items():
+        lines.append(f"{name:<8}{device['duty']:>6g}{device['shift_mV']:>12.2f}{device['field_MV_cm']:>13.3f}"
+                     f"{device['tau_s']:>11.3g}{device['beta']:>8.4f}{device['saturated_mV']:>12.2f}")
+    lines += ["", f"{'':<18}{'fresh (ns)':>12}{'aged (ns)':>12}{'derate':>9}"]
+    for kind in ("delay", "slew"):
+        figure = result[kind]
+        lines.append(f"{figure['table']:<18}{figure['fresh_ns']:>12.5f}{figure['aged_ns']:>12.5f}"
+                     f"{figure['derate']:>9.4f}")
+    lines += [""] + [f"- {statement}" for statement in result["assumptions"]]
+    return lines
+
+
+# DIRECT RUN
+def direct(run, corner_name, cell, result):
+    """One aged ngspice run of the answered point, with the answer's shifts, judged against the unseen bound."""
+    from imad import jobs
+    from imad.characterise import corner_conditions, edge_decks, side_states
+    from imad.logic import Arc
+    from imad.netlist import netlist_text
+    from imad.validate import error_ratio
+
+    kit = run.kit
+    conditions = corner_conditions(kit, find_corner(corner_name))
+    entry = read_cell(corner_name, cell)
+    stored = find_arc(entry, result["arc"], result["when"] or None)
+    arc = Arc(stored["pin"], stored["output"], stored["sense"], stored["when"], ())
+    input_edge = next(edge for edge in ("rise", "fall") if arc.output_edge(edge) == result["output_edge"])
+    shifts = {name: device["shift_mV"] / 1e3 for name, device in result["devices"].items()}
+    text, ports = netlist_text(kit, cell, shifts)
+    folder = BUILD / corner_name / "delay"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{cell}.sp"
+    netlist.write_text(text)
+    side = side_states(entry)[(cell, stored["name"], input_edge)]
+    decks = edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, side, input_edge,
+                       [("direct", result["slew_ns"], result["load_pF"])], {"label": "direct_"})
+    [outcome] = jobs.run_decks(decks, run, f"{corner_name} imad delay direct run")
+    record = outcome.records["direct"]
+    scale_ps = conditions.time_unit / 1e-12
+    values = {"delay": record["delay"] / conditions.time_unit, "slew": conditions.slew_value(record["slew"])}
+    rows = {}
+    for kind, measured in values.items():
+        predicted = result[kind]["aged_ns"]
+        rows[kind] = {"direct_ns": measured, "error_pct": 100 * (predicted - measured) / abs(measured),
+                      "error_ps": (predicted - measured) * scale_ps,
+                      "ratio": error_ratio(predicted, measured, scale_ps)}
+    return rows

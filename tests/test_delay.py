@@ -1,0 +1,102 @@
+import json
+
+import pytest
+
+from imad import delay, nbti, sensitivity
+from imad.delay import DelayError, answer
+from imad.nbti import NbtiError, Stress
+from imad.table import bilinear
+
+INDEX_1, INDEX_2 = [0.1, 0.5, 2.0], [0.001, 0.05, 0.3]
+S_MAX = 0.23
+SHIFTS = [0.0] + [share * S_MAX for share in sensitivity.LEVELS]
+STRESS = Stress(1.25, 80, 3, 0.5)
+
+
+def value(shift, i, j, kind):
+    # cubic in the shift, and a table whose corners all differ at every level
+    base = (0.1 + 0.3 * i + 0.07 * j + 0.02 * i * j) * (1.0 if kind == "delay" else 0.8)
+    return base * (1 + (1.0 + 0.2 * i - 0.1 * j) * shift + 0.5 * shift ** 2)
+
+
+def levels(kind):
+    return [[[value(shift, i, j, kind) for j in range(3)] for i in range(3)] for shift in SHIFTS]
+
+
+@pytest.fixture
+def cache(tmp_path):
+    shares = [[1.0] * 3 for _ in range(3)]
+    edge = {"index_1": INDEX_1, "index_2": INDEX_2, "sub_1": INDEX_1, "sub_2": INDEX_2}
+    edges = {}
+    for input_edge, output_edge in (("rise", "fall"), ("fall", "rise")):
+        edges[input_edge] = dict(edge, output_edge=output_edge, **{
+            kind: {"levels": levels(kind), "shares": {"XP0": shares}, "screened": [], "opposing_share": 0.0}
+            for kind in ("delay", "slew")})
+    (tmp_path / "sensitivity.json").write_text(json.dumps(
+        {"s_max": S_MAX, "levels": list(sensitivity.LEVELS),
+         "arcs": [{"name": "A->Y", "pin": "A", "output": "Y", "edges": edges}]}))
+    tables = {}
+    for output_edge in ("rise", "fall"):
+        for kind, name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
+            tables[name] = {"index_1": INDEX_1, "index_2": INDEX_2, "values": levels(kind)[0]}
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "sg13g2_inv_1.json").write_text(json.dumps(
+        {"cell": "sg13g2_inv_1", "arcs": [{"name": "A->Y", "pin": "A", "output": "Y", "sense": "negative_unate",
+                                            "when": "", "tables": tables}]}))
+    return {"cells_folder": cells, "cache_path": tmp_path / "sensitivity.json"}
+
+
+def ask(kit, cache, slew=1.25, load=0.175, stress=STRESS, duties=None, arc="A->Y", cell="sg13g2_inv_1"):
+    return answer(kit, "slow_1p08V_125C", cell, arc, "fall", slew, load, stress, duties or {}, **cache)
+
+
+def test_answer_interpolates_the_aged_table(kit, cache):
+    result = ask(kit, cache)
+    shift = nbti.threshold_shift(nbti.Parameters(), STRESS, kit.pmos_oxide("ss"))
+    assert result["devices"]["XP0"]["shift_mV"] == pytest.approx(shift * 1e3)
+    # last interval of both axes: u = 0.5, v = 0.5
+    for kind in ("delay", "slew"):
+        aged = [[value(shift, i, j, kind) for j in range(3)] for i in range(3)]
+        assert len({aged[i][j] for i in (1, 2) for j in (1, 2)}) == 4
+        expected = (aged[1][1] + aged[2][1] + aged[1][2] + aged[2][2]) / 4
+        assert result[kind]["aged_ns"] == pytest.approx(expected, rel=1e-9)
+        fresh = bilinear(INDEX_1, INDEX_2, levels(kind)[0], 1.25, 0.175)
+        assert result[kind]["fresh_ns"] == pytest.approx(fresh, rel=1e-12)
+        assert result[kind]["derate"] == pytest.approx(expected / fresh, rel=1e-9)
+    json.dumps(result)
+    assert "assumption" in "\n".join(delay.text_lines(result))
+
+
+@pytest.mark.parametrize("slew, load, message", [
+    (0.1 * 0.999, 0.05, "slew 0.0999 lies outside the written index"),
+    (2.0 * 1.001, 0.05, "slew 2.002 lies outside"),
+    (0.5, 0.001 * 0.999, "load 0.000999 lies outside"),
+    (0.5, 0.3 * 1.001, "load 0.3003 lies outside the written index \\(0.001, 0.05, 0.3\\)"),
+])
+def test_just_past_each_end_of_the_index_is_refused(kit, cache, slew, load, message):
+    with pytest.raises(DelayError, match=message):
+        ask(kit, cache, slew, load)
+
+
+def test_ends_of_the_index_answer(kit, cache):
+    ask(kit, cache, 0.1, 0.001)
+    ask(kit, cache, 2.0, 0.3)
+
+
+def test_unknown_arc_instance_cell_and_missing_cache(kit, cache, tmp_path):
+    with pytest.raises(DelayError, match="has no arc B->Y"):
+        ask(kit, cache, arc="B->Y")
+    with pytest.raises(DelayError, match="has no pMOS XP9"):
+        ask(kit, cache, duties={"XP9": 0.5})
+    with pytest.raises(DelayError, match="no characterisation of sg13g2_nand3_1"):
+        ask(kit, cache, cell="sg13g2_nand3_1")
+    with pytest.raises(DelayError, match="no sensitivity file"):
+        ask(kit, dict(cache, cache_path=tmp_path / "absent.json"))
+
+
+def test_stress_outside_the_model_is_refused(kit, cache):
+    with pytest.raises(NbtiError):
+        ask(kit, cache, stress=Stress(1.7, 80, 3, 0.5))
+    with pytest.raises(NbtiError):
+        ask(kit, cache, stress=Stress(1.25, 80, 3, 1.01))

@@ -10,7 +10,7 @@ Both commands set up a fresh machine by themselves (a virtual environment in `.v
 
 ```
 make run     # the main job: imad run --set ci, Liberty in build/lib/
-make test    # unit tests, imad run, the benchmark, imad device, imad fit, both signoff runs, the open items
+make test    # unit tests, imad run, the benchmark, one imad delay call with its direct run, imad device, imad fit, both signoff runs, the open items
 ```
 
 | verb | does |
@@ -18,7 +18,8 @@ make test    # unit tests, imad run, the benchmark, imad device, imad fit, both 
 | `imad run --set ci` | NBTI shifts, fresh tables and Liberty, then the aged corner: sensitivities, aged tables, validation and Liberty |
 | `imad age --corner C` | aged tables of an aged corner (`--cached` reuses the sensitivity files) |
 | `imad validate --corner C` | unseen points and the derate check (`build/reports/aged_delay.md`, `build/reports/misses.csv`); `--points FILE` scores another draw into `build/reports/score_<name>/` |
-| `imad benchmark --corner C --profile P` | aged tables of another profile from the cached sensitivities alone |
+| `imad benchmark --corner C --profile P` | aged tables of another profile and one `imad delay` query from the cached sensitivities alone, against the transients of direct runs |
+| `imad delay --cell ... --arc ... --edge ... --slew S --load L` | fresh and aged delay and slew of one arc for a stress (below) |
 | `imad nbti` | pMOS shifts (`build/<corner>/shifts.csv`) and the NBTI report (`build/reports/nbti.md`), with the oxide field of Eq. 12 beside that of a gate-charge deck on the kit's PSP model |
 | `imad device --corner C --profile P` | Id-Vg check of the shift inside the netlist writer's sg13g2_inv_1 (`build/reports/device.md`) |
 | `imad fit` | Eq. 10 fitting study on Table III (`build/reports/fit.md`), or one series with `--series FILE.csv` |
@@ -27,6 +28,32 @@ make test    # unit tests, imad run, the benchmark, imad device, imad fit, both 
 | `imad pending` | checks and prints `signoff/pending`, and with `--built` compares the misses of those corners |
 
 `make grid` refines the delay index of every arc and rewrites `data/grids/<corner>.toml`, which is committed. Each arc starts on its cell's own 7x7 kit index and gains midpoints where bilinear interpolation misses a simulated midpoint by more than 2 % or 1 ps, on the fresh netlist or with every pMOS at s_max, at most 3 an axis for each. A final midpoint miss past 5 % or 2 ps stops `imad grid` with an error and writes no grid. Every run writes `build/runs/<run id>/manifest.json` with the commit, corners, cells, tool and kit versions, seeds, and the transient count and ngspice CPU time of each step. `imad run --set ci` fails past the transient budget in `data/budget.toml`. `IMAD_JOBS` sets the number of ngspice workers (default: one per core).
+
+## Aged delay of one arc
+
+`imad delay` answers the first question of a timing engineer from the cached model of the last `imad run`, with no ngspice run: the fresh and aged delay and slew of one arc at one input slew and load, for a stress given as voltage, temperature, lifetime and the duty of each pMOS (or a profile file with `--profile`). The values are interpolated bilinearly in the tables that the library writes, as OpenSTA reads them, and a slew or load outside the written index is refused. `--json` prints the same as one object, and `--direct` also runs the point in ngspice and fails past 5 % or 2 ps. `make test` runs this call (the cache of run RUNID):
+
+```
+$ imad delay --cell sg13g2_nand3_1 --arc "A->Y" --edge rise --slew 0.8 --load 0.05 \
+      --voltage 1.3 --temperature 80 --years 5 --duty 0.5 --duty-of XP0=0.9 --duty-of XP1=0.2 --direct
+sg13g2_nand3_1 A->Y, output rise, 0.8 ns and 0.05 pF at slow_1p08V_125C
+stress 1.3 V, 80 C, 5 years
+
+pMOS      duty  shift (mV)  Eox (MV/cm)    tau (s)    beta  dVmax (mV)
+XP0        0.9      193.00        6.368   1.51e+07  0.2871      226.75
+XP1        0.2      160.92        6.368   1.51e+07  0.2871      226.75
+XP2        0.5      181.38        6.368   1.51e+07  0.2871      226.75
+
+                    fresh (ns)   aged (ns)   derate
+cell_rise              0.59348     0.88538   1.4919
+rise_transition        0.41701     0.58850   1.4113
+
+- The stress time of each pMOS is its duty times the lifetime. This is our assumption, because the NBTI reference paper treats DC stress only.
+- Eq. 12 gives a higher oxide field than the kit's PSP model, so the shifts are upper estimates.
+- Delay and slew are interpolated bilinearly in the written tables, as OpenSTA does.
+direct aged run, delay: 0.88475 ns, answer +0.07 % (+0.63 ps)
+direct aged run, slew: 0.58575 ns, answer +0.47 % (+2.76 ps)
+```
 
 ## Tools
 
@@ -52,10 +79,10 @@ Every package that the specification names is served, so none is replaced. Only 
 | `data/` | corners, the transient budget and the refined grids |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `tests/` | unit tests, `cases/` (our own inputs, including the unseen points and their generator), `faults/` (planted test bugs) |
-| `doc/` | the design review and short reports |
+| `doc/` | the design review, the group-model design (not built yet) and short reports |
 
 ## Measurement conventions
 
-The thresholds, slew derate and units are the kit's Liberty header of the same corner. An input is a straight ramp whose 20 to 80 % time is the table slew (the whole ramp is slew/0.6). Side inputs take the legal state of the largest delay at the grid's four corners. Pin capacitance is charge over swing. Leakage is the power from every source in each input state. Internal energy is the supply energy of a transition less leakage, and less the load's CV² only on a rising output.
+The thresholds, slew derate and units are the kit's Liberty header of the same corner. An input is a straight ramp whose 20 to 80 % time is the table slew (the whole ramp is slew/0.6). The largest time step is a twentieth of the ramp, a tenth of the expected output edge (5 ns/pF, scaled down for an output stage wider than that of sg13g2_inv_1) or 20 ps, whichever is smallest. Side inputs take the legal state of the largest delay at the grid's four corners. Pin capacitance is charge over swing. Leakage is the power from every source in each input state. Internal energy is the supply energy of a transition less leakage, and less the load's CV² only on a rising output.
 
 An aged table is the fresh table times a derate table. The derate of each grid point comes from three uniform shifts of every pMOS (s_max/3, 2 s_max/3 and s_max, a cubic in the shift) and each pMOS's share of the summed derivative, taken from 20 mV steps around s_max/2 on a 3x3 sub-grid and interpolated over the grid. s_max is the largest shift of the corner's profiles and of the validation box, plus 10 %, rounded up to 10 mV (230 mV at slow_1p08V_125C). Energy, capacitance and leakage of an aged library are measured on the aged netlists. The stress time of each pMOS is its duty times the lifetime, our assumption, because the NBTI reference paper covers DC stress only.
