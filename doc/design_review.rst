@@ -42,7 +42,7 @@ It also writes the aged library of slow_1p08V_125C_worst10y from the sensitivity
      - Aged tables were written from the prediction directly, so swapping the rise and fall derates of the mux changed only a report and no check failed.
      - medium
      - The aged table is the fresh table times a derate table. An own check compares the written aged delay and slew (fresh table times written derate) of every arc with a direct aged run, within 2 % of the magnitude of the direct value, at the grid point where swapping the rise and fall derates would move an aged delay most (L4 below).
-     - The derate check of ``imad validate`` in CI, for every arc of the built cells (36 rows, worst +0.17 %, sg13g2_a21oi_2 A1->Y rise_transition, run RUNID). The mux fault entry does not exist yet, because sg13g2_mux2_1 is not built.
+     - The derate check of ``imad validate`` in CI, for every arc of the built cells (36 rows, worst +0.16 %, sg13g2_a21oi_2 A1->Y rise_transition, run 20261220T021945Z). The mux fault entry does not exist yet, because sg13g2_mux2_1 is not built.
    * - R6
      - At 2.507 ns input slew a full ramp lasts 4.18 ns, so a 2 ns bracket on the CLK or RESET_B pulse width fails at both ends and the passing side to be written does not exist.
      - high
@@ -67,7 +67,7 @@ It also writes the aged library of slow_1p08V_125C_worst10y from the sensitivity
      - On the nand3 A rise arc only XP0 conducts, and a first-order model put shift vectors of (54, 107, 107) mV and (206, 141, 141) mV 6.9 % and 5.3 % fast. Derivatives interpolated in log load came out up to 83 % high between sub-grid loads.
      - high
      - The prediction is ``D_u(s_eff)``, where ``s_eff`` weights each shift by its pMOS's share of the summed derivative, and the shares are nearly flat in slew and load. S1 below changes this for arcs with opposing devices.
-     - ``imad validate`` in CI on the 108 drawn unseen points of the four built cells and one fixed case, each with its own shift vector (worst ratio to the bound 0.52, run RUNID), and ``tests/test_sensitivity.py``.
+     - ``imad validate`` in CI on the 108 drawn unseen points of the four built cells and one fixed case, each with its own shift vector (worst ratio to the bound 0.53, run 20261220T021945Z), and ``tests/test_sensitivity.py``.
    * - R11
      - A path through a21oi_2 B1 was characterised with A1=1 and A2=0, the slowest state, but after reset the vector search could choose A1=A2=0, which is 20 to 30 % faster in that stage and uses up the 10 % path bound.
      - high
@@ -107,7 +107,7 @@ These cases came up in our own runs and changed the design. The figures are from
      - With the aged table refined at s_max under its own count of 3 insertions an axis (C5 below), sg13g2_inv_1 A->Y cell_fall still missed a midpoint by 2.02 times the 5 %/2 ps limit at slow_1p08V_125C. At s_max and 2.5074 ns the aged fall delay rises from 1.6 ps at 1 fF to 95.7 ps at 2.4 fF and 170.4 ps at 3.8 fF, and all three aged load insertions had already gone into the first kit interval. sg13g2_a21oi_2 B1->Y then missed at a cell centre (1.11 times the limit), where two edge misses of about 1 ps each added up while each edge passed.
      - medium
      - After the counts are spent, ``imad grid`` inserts up to 3 more midpoints an axis wherever a midpoint still misses 5 % or 2 ps, and past that limit a cell centre counts for the axis whose neighbouring edge midpoints miss more. A miss that remains is an error and no grid is written.
-     - ``tests/test_grid.py`` (a limit miss split once the counts are spent, a centre attributed in both orders, a final miss just past the limit raises). The committed grids of runs 20261220T005110Z (slow_1p08V_125C) and 20261220T010002Z (typ_1p20V_25C) record every final ratio.
+     - ``tests/test_grid.py`` (a limit miss split once the counts are spent, a centre attributed in both orders, a final miss just past the limit raises). The committed grids of runs 20261220T015154Z (slow_1p08V_125C) and 20261220T020603Z (typ_1p20V_25C) record every final ratio.
    * - B5
      - The time step of a delay transient followed the input ramp and an output-edge estimate made for sg13g2_inv_1, so at slow ramps it was about 100 ps. The 20 to 80 % slew of sg13g2_buf_8 at slow_1p08V_125C, 1.65 ns and 0.2 to 0.26 pF then scattered by up to 50 ps (15 %) about a smooth curve, and at typ_1p20V_25C near 0.23 ns and 30 fF by ±3 ps of 60 ps. The worst midpoint ratio of 2.58 of the first sg13g2_buf_8 trial grid, and the grid that first failed with a final miss of 1.47 times the limit, came from this scatter and not from the cell.
      - medium
@@ -117,7 +117,7 @@ These cases came up in our own runs and changed the design. The figures are from
 Review of the first aged library
 --------------------------------
 
-A review of the first aged library (commit da1c395) measured the written libraries against our own decks and an independent implementation of Eqs. 9 to 12. L1 to L7 are its findings. The changed plan was reviewed once more, and C2, C4 and C5 of that review are built here. C1 and C3 belong to the group model and are entered when it is built. Figures are from run RUNID at slow_1p08V_125C_worst10y unless named.
+A review of the first aged library (commit da1c395) measured the written libraries against our own decks and an independent implementation of Eqs. 9 to 12. L1 to L7 are its findings. The changed plan was reviewed once more, and C2, C4 and C5 of that review are built here. C1 and C3 belong to the group model and are entered when it is built. Figures are from run 20261220T021945Z at slow_1p08V_125C_worst10y unless named.
 
 .. list-table::
    :header-rows: 1
@@ -132,12 +132,12 @@ A review of the first aged library (commit da1c395) measured the written librari
      - sg13g2_inv_1 A rise to Y fall with every pMOS at 199.10 mV. In the last interval of both axes the aged table's corners were 94.1, 197.4, 17.6 and 179.6 ps. At 1.885 ns and 2.4 fF a direct aged run gave 136.9 ps and the table interpolated to 122.2 ps (−10.7 %), while the fresh table missed by −3.2 %. The grid had been refined on the fresh netlist only.
      - high
      - ``imad grid`` simulates every midpoint on the fresh netlist and with every pMOS at s_max, and the worse of the two tables decides each insertion. Each table has its own count, a miss past the limit gains more points (B4), every final ratio is written to the grid file, and a final miss past 5 % or 2 ps is an error.
-     - ``tests/test_grid.py``, the committed grids (worst final midpoint miss 0.84 of the limit for the aged tables at slow_1p08V_125C, 1.00 at typ_1p20V_25C), and the case's point as a fixed row of ``tests/cases/unseen_fixed.csv``. That row now predicts 136.67 ps against 136.89 ps (−0.16 %), because 2.4 fF has become a grid value of this arc.
+     - ``tests/test_grid.py``, the committed grids (worst final midpoint miss 0.86 of the limit for the aged tables at slow_1p08V_125C, 1.00 at typ_1p20V_25C, and 0.56 for the fresh tables at both corners), and the case's point as a fixed row of ``tests/cases/unseen_fixed.csv``. That row now predicts 136.67 ps against 136.89 ps (−0.16 %), because 2.4 fF has become a grid value of this arc.
    * - L2
      - The unseen-points gate judged bilinear(fresh) × bilinear(derate), while OpenSTA interpolates the aged table itself. At the point of L1 the two gave 119.5 and 122.2 ps.
      - high
      - The prediction at an unseen point is bilinear interpolation in the aged table that the model writes for that point's own shift vector.
-     - ``tests/test_validate.py`` interpolates a product table whose corners all differ, off the grid in both axes and in the last interval, and shows that the product of separate interpolations differs. ``imad validate`` in CI (worst ratio 0.52, sg13g2_a21oi_2 A2->Y rise slew −2.59 %).
+     - ``tests/test_validate.py`` interpolates a product table whose corners all differ, off the grid in both axes and in the last interval, and shows that the product of separate interpolations differs. ``imad validate`` in CI (worst ratio 0.53, sg13g2_a21oi_2 A2->Y rise slew −2.64 %).
    * - L3
      - The unseen points of an arc edge need not reach the last interval of either axis, where L1 missed.
      - medium
@@ -147,7 +147,7 @@ A review of the first aged library (commit da1c395) measured the written librari
      - The derate check compared ``abs(written − direct) <= 0.02 * direct``, which fails every negative direct value (−0.0428 against −0.0428), and it ran where the rise and fall derates differ most, which was where the fresh delay crosses zero (sg13g2_a21oi_2 B1->Y cell_fall at 2.5074 ns and 1 fF). sg13g2_a21oi_2 B1->Y was left out of the aged library on both edges, although a direct aged run puts its rise delay 60 to 90 % above fresh.
      - high
      - The check compares the written aged delay and slew with a direct aged run, relative to the magnitude of the direct value, at the grid point where swapping the rise and fall delay derates would move an aged delay most (fresh delay times derate difference).
-     - ``tests/test_validate.py`` (negative values in both orders, a case just past 2 % of each sign, a near-zero fresh delay the point rule must not pick, an empty table). In CI all 36 rows pass (worst +0.17 %), and sg13g2_a21oi_2 B1->Y is back in the aged library, so signoff's aged arcs check has 100 items where it had 92.
+     - ``tests/test_validate.py`` (negative values in both orders, a case just past 2 % of each sign, a near-zero fresh delay the point rule must not pick, an empty table). In CI all 36 rows pass (worst +0.16 %), and sg13g2_a21oi_2 B1->Y is back in the aged library, so signoff's aged arcs check has 100 items where it had 92.
    * - L5
      - With shares of 3.37 and −2.37 and shifts of (200, 20) mV the effective shift is 627 mV, past s_max, and the cubic is extrapolated without an error. With (20, 200) mV it is −407 mV. The flat-point rule sums signed derivatives, so +0.05 and −0.05 ns/V count as a flat edge although 200 mV on one device moves it by 10 ps. sg13g2_a21oi_2 A1->Y and A2->Y fall_transition reach 121 % and 237 % opposing share.
      - high
@@ -156,7 +156,7 @@ A review of the first aged library (commit da1c395) measured the written librari
    * - L6
      - Statements were false or stale. The pending row of the group model gave 28 % as the largest opposing share and said every built arc passed, while the same run reported 121 % and 237 % and left sg13g2_a21oi_2 B1 out. R5 gave a derate figure of the old check, R10 counted 48 points of two cells, and the README and this document named two cells. The README listed a tests/fixtures folder that does not exist, and the flatness docstring said "and" where the code has "or".
      - medium
-     - Each statement is rewritten from run RUNID.
+     - Each statement is rewritten from run 20261220T021945Z.
      - This table, R5 and R10, the README and signoff/pending.
    * - L7
      - Eq. 12 gives 6.39 MV/cm at ss, 1.32 V and 90 C, where a gate-charge ramp on the kit's PSP model gives about 4.45 MV/cm. The 90 C worst temperature follows from Table II's 125 C fit used from 25 to 200 C. The kit's PSP card states the pMOS gate and well doping, which data/reference_paper.toml called unstated. κox and κpoly were cited as printed in Sec. III, 150 C was not named as lying above the kit's corners, and the 1/β figures checked no code.

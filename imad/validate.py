@@ -281,9 +281,9 @@ def write_report(corner, run_id, summary, derates, cells, path=None, points_path
         "+-20 mV steps around s_max/2 on a 3x3 sub-grid. The prediction judged at an unseen point is what OpenSTA "
         "reads there: bilinear interpolation in the aged table that the model writes for that point's own shift "
         f"vector. It is checked against direct aged ngspice runs at the points of {_relative(points_path)}, "
-        f"drawn with a recorded seed, and at the fixed cases of {_relative(FIXED)}. The model saw none of their "
-        "slews, loads and shift vectors. The bound is the larger of 5 % and 2 ps, on the worst point of each arc "
-        "and edge.",
+        f"drawn with a recorded seed, and at the fixed cases of {_relative(FIXED)}. The model saw none of the "
+        "drawn slews, loads and shift vectors, and a fixed case may sit on a grid value inserted after it was "
+        "found. The bound is the larger of 5 % and 2 ps, on the worst point of each arc and edge.",
         "",
         "The stress time of each pMOS is its duty times the lifetime. This is our assumption, because the NBTI "
         "reference paper covers DC stress only.",

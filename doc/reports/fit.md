@@ -18,11 +18,11 @@ This note was written from run 20261219T212323Z (seed 2005, recorded in build/ru
 
 The largest error of the noisy fits is −6.09 % (τ at 200 C), and every noisy β lies within 0.75 % of its row.
 
-The 175 and 200 C rows of Table III lie beyond the temperatures at which the kit's device models are used. The kit's hottest corner is 125 C, so those two rows extrapolate the device models.
+The rows of Table III above 125 C (150, 175 and 200 C) lie beyond the temperatures at which the kit's device models are used. The kit's hottest corner is 125 C, so those rows extrapolate the device models.
 
 ## Exponent of τ against Eox
 
-Eq. 9 gives τ proportional to Eox^(−1/β). We recompute 1/β for the four devices of Fig. 6 and Sec. IV A, and the value rounded to one decimal must equal the paper's predicted exponent. The paper's fitted exponents are reported beside it for comparison and are not pass marks.
+Eq. 9 gives τ proportional to Eox^(−1/β). We recompute 1/β for the four devices of Fig. 6 and Sec. IV A, and the value rounded to one decimal must equal the paper's predicted exponent. The paper's fitted exponents are reported beside it for comparison and are not pass marks. This table is arithmetic on the β values typed from the paper and checks no code, so the product's own τ is checked as well (below).
 
 | device | figure | β | 1/β | rounded | paper's 1/β | paper's fitted exponent | fitted / predicted |
 |---|---|---|---|---|---|---|---|
@@ -30,6 +30,13 @@ Eq. 9 gives τ proportional to Eox^(−1/β). We recompute 1/β for the four dev
 | SiON 17 Å, W gate | 4(b) | 0.25 | 4.0000 | 4.0 | 4 | 4.9 | 1.225 |
 | SiO2 33 Å, poly gate | 5(b) | 0.78 | 1.2821 | 1.3 | 1.3 | 1.2 | 0.936 |
 | SiON/HfO2, W gate | 9(b) | 0.3 | 3.3333 | 3.3 | 3.3 | 3.8 | 1.140 |
+
+`imad fit` also fits ln τ as a line in ln Eox through the product's own τ of Eq. 9 (nbti.time_constant), over 7 log-spaced fields from 3 to 9 MV/cm, and the slope must equal −1/β of Table III at that temperature within 1e-6 relative. A copy of the function with exponent −β fails at both temperatures in the unit tests. Run 20261220T022908Z gave:
+
+| T (C) | beta | fitted slope | -1/beta | error | result |
+|---|---|---|---|---|---|
+| 50 | 0.24700 | -4.048583 | -4.048583 | +7.2e-15 | pass |
+| 90 | 0.29117 | -3.434476 | -3.434476 | +8.8e-15 | pass |
 
 ## Series whose τ lies beyond the data
 

@@ -1,24 +1,33 @@
 # Fresh characterisation
 
-These figures come from run 20261219T214428Z (`imad run --set ci` in `.ci/run` on a clean clone, 2 cores) and from the `signoff run signoff/fresh.toml` that followed it on the same build.
+These figures come from run 20261220T021945Z (`make test` in the working tree of commit b7bedd2, 8 workers) and from the `signoff run signoff/fresh.toml` that followed it on the same build.
 
-We characterise sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1 and sg13g2_a21oi_2 at typ_1p20V_25C and slow_1p08V_125C. Delay and slew tables sit on the kit's 7x7 index plus the midpoints that `imad grid` inserted (data/grids), energy tables on the kit's index. The histograms of the error against the kit's tables are written by `imad histograms` to build/reports/kit_error.md.
+We characterise sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2 and sg13g2_buf_8 at typ_1p20V_25C and slow_1p08V_125C. Every arc starts on its own cell's 7x7 kit index (loads to 0.3 pF, 0.6 pF for sg13g2_a21oi_2 and 2.4 pF for sg13g2_buf_8) plus the midpoints that `imad grid` inserted (data/grids), and the energy tables sit on the same kit index. The histograms of the error against the kit's tables are written by `imad histograms` to build/reports/kit_error.md.
 
 | corner | kit median error (signoff reference) | signoff arcs | transients | ngspice CPU |
 |---|---|---|---|---|
-| typ_1p20V_25C | 4.08 % | pass | 2,530 | 195 s |
-| slow_1p08V_125C | 3.45 % | pass | 2,380 | 176 s |
+| typ_1p20V_25C | 5.13 % | pass | 3,666 | 937 s |
+| slow_1p08V_125C | 4.23 % | pass | 3,360 | 911 s |
 
-Signoff's arcs check passed all 198 items of both corners (delay and slew on and between grid points, capacitance, leakage and energy), and its logic check all 16.
+Signoff's arcs check passed all 224 items of both corners (delay and slew on and between grid points, capacitance, leakage and energy), and its logic check all 20.
+
+The median of each cell, recomputed from signoff's reference CSV (the median of all cells equals signoff's own figure):
+
+| cell | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| sg13g2_inv_1 | 7.71 % | 5.35 % |
+| sg13g2_nand2_1 | 5.57 % | 4.09 % |
+| sg13g2_nand3_1 | 3.66 % | 3.12 % |
+| sg13g2_a21oi_2 | 5.02 % | 4.61 % |
+| sg13g2_buf_8 | 5.99 % | 5.67 % |
+
+The worst final midpoint miss of each arc after refinement is in data/grids. For sg13g2_buf_8 A->X it is 1.07 (fresh) and 0.97 (aged at s_max) times the 2 %/1 ps insertion bound at slow_1p08V_125C, and 1.13 and 1.38 at typ_1p20V_25C, which is 0.43 to 0.55 of the 5 %/2 ps limit.
 
 ## Cost of a transient
 
-Measured on one core of this machine, net of model loading (about 0.19 s a deck):
+Run 20261220T021945Z took 3,889 s of ngspice CPU for 15,295 transients, 0.254 s each on average, with model loading, the energy decks, the 2.4 pF loads of sg13g2_buf_8 and the 20 ps largest time step included. The machine of 2026-12-19 ran the same decks about 2.5 times faster: the sg13g2_nand3_1 slow-corner tables took 0.232 s a transient here against 0.090 s net of model loading there. The flip-flop costs below were measured on that machine with decks written for the measurement, which are not part of imad yet.
 
 | transient | CPU |
 |---|---|
-| sg13g2_nand3_1, one edge, batched delay deck of the slow corner (20 decks, 468 transients) | 0.090 s |
 | sg13g2_dfrbp_1 CLK to Q, 49-point deck at the slow corner, started with .ic | 0.29 s |
 | sg13g2_dfrbp_1 CLK to Q, 49-point deck at the slow corner, two clock edges | 0.65 to 0.72 s |
-
-The flip-flop decks were written for this measurement and are not part of imad yet. The CI transient budget in data/budget.toml (18,000) was fixed from these costs.
