@@ -2,7 +2,7 @@
 
 imad (Interface-trap Model Aged Delay) is a delay calculator for the IHP SG13G2 standard cells. It predicts how the NBTI threshold shift of the low-voltage pMOS moves cell delay and flip-flop timing, and writes fresh and aged Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's cell netlists, and every ageing parameter from the statistical-mechanics NBTI model of Statistical mechanics based model for negative bias temperature instability induced degradation (J. Appl. Phys. 97, 2005).
 
-Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1 and sg13g2_a21oi_2 at typ_1p20V_25C and slow_1p08V_125C, each on its own kit index, and writes their fresh Liberty. For slow_1p08V_125C_worst10y it computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty from a sensitivity model that is judged against direct aged runs at unseen points. It also fits Eq. 10 to time series. sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and sg13g2_dfrbp_1, the release corners and the timed paths are not built yet. `signoff/pending` lists every part that is still open.
+Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2 and sg13g2_buf_8 at typ_1p20V_25C and slow_1p08V_125C, each on its own kit index, and writes their fresh Liberty. For slow_1p08V_125C_worst10y it computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty of the first four cells from a sensitivity model that is judged against direct aged runs at unseen points. `imad delay` gives the aged delay and slew of one arc for any stress from the same model. It also fits Eq. 10 to time series. sg13g2_buf_8 is not aged yet, because its pMOS move X rise in opposite directions and the group model that this needs (doc/group_model.rst) is not built. sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_dfrbp_1, the release corners and the timed paths are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Commands
 
