@@ -113,34 +113,17 @@ def validation(run, corner, cells, points=None):
 
 
 def command_benchmark(arguments):
+    from imad import delay
     from imad.age import benchmark
-
-    import time
-
-    from imad import delay, nbti
 
     figures = benchmark(arguments.corner, arguments.profile, _cells(arguments, aged=True))
     print(f"{arguments.corner} with profile {arguments.profile}: {figures['tables']} aged tables from the cached "
           f"sensitivities in {figures['seconds']:.2f} s of CPU, {figures['ngspice_runs']} ngspice runs; ageing "
           f"every grid point directly needs {figures['direct_transients']} transients ({figures['path']})")
 
-    # one query of the first cell's first arc, off the grid, at the profile's stress
-    kit = open_kit()
-    cell = _cells(arguments, aged=True)[0]
-    profile = nbti.read_profile(arguments.profile)
-    temperature = nbti.stress_temperature(nbti.Parameters(), profile, kit.pmos_oxide(corner_table.corner(
-        arguments.corner).process))
-    entry = delay.read_cell(arguments.corner, cell)
-    arc = entry["arcs"][0]
-    table = arc["tables"]["cell_rise"]
-    slew = (table["index_1"][-2] + table["index_1"][-1]) / 2 * 0.9
-    load = (table["index_2"][-2] + table["index_2"][-1]) / 2 * 0.9
-    started = time.process_time()
-    delay.answer(kit, arguments.corner, cell, arc["name"], "rise", slew, load,
-                 nbti.Stress(profile.voltage, temperature, profile.years, profile.duty), {}, arc["when"] or None)
-    seconds = time.process_time() - started
-    print(f"one imad delay query ({cell} {arc['name']} at {slew:g} ns and {load:g} pF): {seconds * 1e3:.1f} ms of "
-          "CPU from the cache, 0 ngspice runs; a direct answer needs 1 transient")
+    query = delay.timed_query(open_kit(), arguments.corner, _cells(arguments, aged=True)[0], arguments.profile)
+    print(f"one imad delay query ({query['cell']} {query['arc']} at {query['slew_ns']:g} ns and {query['load_pF']:g} "
+          f"pF): {query['seconds'] * 1e3:.1f} ms of CPU from the cache, 0 ngspice runs; a direct answer needs 1 transient")
 
 
 def command_validate(arguments):

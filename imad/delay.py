@@ -123,6 +123,25 @@ def text_lines(result):
     return lines
 
 
+def timed_query(kit, corner_name, cell, profile_name):
+    """CPU time of one answer from the cache: the cell's first arc, rising output, off the grid in its last
+    interval of both axes, at the profile's stress."""
+    import time
+
+    corner = find_corner(corner_name)
+    profile = nbti.read_profile(profile_name)
+    temperature = nbti.stress_temperature(nbti.Parameters(), profile, kit.pmos_oxide(corner.process))
+    arc = read_cell(corner_name, cell)["arcs"][0]
+    table = arc["tables"]["cell_rise"]
+    slew = (table["index_1"][-2] + table["index_1"][-1]) / 2 * 0.9
+    load = (table["index_2"][-2] + table["index_2"][-1]) / 2 * 0.9
+    started = time.process_time()
+    answer(kit, corner_name, cell, arc["name"], "rise", slew, load,
+           nbti.Stress(profile.voltage, temperature, profile.years, profile.duty), {}, arc["when"] or None)
+    return {"cell": cell, "arc": arc["name"], "slew_ns": slew, "load_pF": load,
+            "seconds": time.process_time() - started}
+
+
 # DIRECT RUN
 def direct(run, corner_name, cell, result):
     """One aged ngspice run of the answered point, with the answer's shifts, judged against the unseen bound."""
