@@ -6,8 +6,8 @@ The architecture was tested on paper by working concrete failing cases through i
 Findings on the architecture
 ----------------------------
 
-These are findings R1 to R11 of the design review of the architecture, in our own words. imad characterises fresh libraries of sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1 and sg13g2_a21oi_2 at typ_1p20V_25C and slow_1p08V_125C, computes NBTI shifts, writes aged netlists that the device check proves, and runs the fitting study.
-It also writes the aged library of slow_1p08V_125C_worst10y from the sensitivity model and judges it at unseen points. The other four cells, constraints and timed paths are not built yet, so the checks that guard them do not exist yet and are named as the architecture plans them.
+These are findings R1 to R11 of the design review of the architecture, in our own words. imad characterises fresh libraries of sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2 and sg13g2_buf_8 at typ_1p20V_25C and slow_1p08V_125C, computes NBTI shifts, writes aged netlists that the device check proves, and runs the fitting study.
+It also writes the aged library of the same five cells at slow_1p08V_125C_worst10y from the sensitivity model with its slowing and speeding groups, and judges it at unseen points. sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_dfrbp_1, constraints and timed paths are not built yet, so the checks that guard them do not exist yet and are named as the architecture plans them.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ It also writes the aged library of slow_1p08V_125C_worst10y from the sensitivity
      - The CI set did not fit its budget. A 13×13 midpoint lattice an arc on fresh and aged tables, aged constraints and one bisection step a deck came to 5,400 to 6,500 CPU s, or 45 to 54 minutes of ngspice on 2 cores.
      - high
      - ``imad grid`` refines the grid once and the result is committed per corner. Bisection steps are batched over a table's entries, and aged constraints start ±300 ps around the fresh value. A fixed transient budget sized for 40 minutes on 2 cores fails any run past it.
-     - Every run's manifest holds its transient count, and ``imad run --set ci`` fails past the fixed budget of 18,000 in data/budget.toml. The grids are committed in data/grids. ``.ci/run`` on 2 cores from a clean clone took 519 s with 11,150 transients (run 20261219T214428Z) on the machine of 2026-12-19. On this machine a transient costs about 2.5 times as much, and run 20261220T021945Z (15,295 transients, 3,889 s of ngspice CPU) puts the full budget at about 38 minutes on 2 cores. The cells that remain do not fit in it (G5).
+     - Every run's manifest holds its transient count, and ``imad run --set ci`` fails past the fixed budget of 18,000 in data/budget.toml. The grids are committed in data/grids. ``.ci/run`` on 2 cores from a clean clone took 519 s with 11,150 transients (run 20261219T214428Z) on the machine of 2026-12-19. On this machine a transient costs about 2.5 times as much. With the group model and sg13g2_buf_8 aged, run 20261220T090028Z took 22,152 transients and 5,194 s of ngspice CPU, about 48 minutes of ``.ci/run`` on 2 cores, and the budget is now 24,000 with the cost of each cell and step in data/budget.toml. The cells that remain do not fit in it (G5).
    * - R2
      - The device sweep used its own Id-Vg deck, so a netlist writer that put the sources on nMOS gates or reversed their nodes still passed, and every later check compared the aged netlist with itself.
      - high
@@ -113,11 +113,21 @@ These cases came up in our own runs and changed the design. The figures are from
      - medium
      - The step is at most 20 ps, and the expected output edge is scaled by the sg13g2_inv_1 nMOS width over the smaller of the summed pMOS and nMOS widths on the output node. With 20 ps the sg13g2_buf_8 slew is smooth and within 1.4 ps of a 5 ps step, and on sg13g2_inv_1 it moved the slow-corner slews by at most 0.42 % (6.4 ps) at no cost in CPU. Every grid was refined again with the new step.
      - ``tests/test_characterise.py`` (the step follows the ramp, the output edge and the cap, a wider output stage takes a finer step, an output node without an nMOS is refused) and the committed grids, where sg13g2_buf_8 converges.
+   * - B6
+     - The stop time of a transient was 60 ns/pF for every cell, so sg13g2_buf_8 at 2.4 pF ran 145 ns of 20 ps steps while its output settles within about 20 ns. In the first group-model build (run 20261220T080205Z) the group levels took 0.43 s of ngspice CPU a transient, against 0.25 s for the rest. A stop scaled by the full width ratio left aged sg13g2_a21oi_2 at 0.6 pF at 0.977 of VDD at the end of the energy window, because the summed output width does not see its series pMOS.
+     - medium
+     - The stop follows the same width ratio as the step, with twice the margin (60 ns/pF times twice the reference width over the output width, at most 60 ns/pF). The delay and slew tables of sg13g2_buf_8 at slow_1p08V_125C did not change in any digit, and its power tables moved by at most 0.65 %. The energy-window check still fails a transient that has not settled.
+     - ``tests/test_characterise.py`` (the stop at the reference width, at 5.92 µm and at twice the reference width) and the energy-window check of every energy transient in CI.
+   * - B7
+     - The first group-model build (run 20261220T083003Z) joined two groups on the diagonal with ``m²·q(m)``, ``q`` the quadratic through the cross residuals over ``m_k²``. That meets the uniform levels but is of fourth degree between them. At the uniform worst10y vector (199.1 mV on every pMOS) the three-group sg13g2_a21oi_2 A2 falling rise_transition then strayed from the uniform cubic, and signoff's aged arcs check failed it at 329.4 ps and 12.45 fF (226.5 ps against 209.7 ps from ngspice, +8.0 %) and at 640.8 ps (202.7 against 225.4 ps, −10.1 %). Our unseen points and derate check did not catch it, because none lay at that slew and load.
+     - high
+     - On the diagonal each pair's cross term is the cubic through zero and its residuals, faded towards the axes by ``n^n·product/sum^n``, and the triple term likewise, so a uniform vector gives exactly the cubic through the uniform levels.
+     - ``tests/test_sensitivity.py`` (two and three groups equal the uniform cubic on the diagonal at 30, 100 and 199.1 mV; the first build's form fails that test) and signoff's aged arcs check in CI (113 of 113 after the fix, run 20261220T085802Z with the cached sensitivities).
 
 Review of the first aged library
 --------------------------------
 
-A review of the first aged library (commit da1c395) measured the written libraries against our own decks and an independent implementation of Eqs. 9 to 12. L1 to L7 are its findings. The changed plan was reviewed once more, and C2, C4 and C5 of that review are built here. C1 and C3 belong to the group model and are entered when it is built. Figures are from run 20261220T021945Z at slow_1p08V_125C_worst10y unless named.
+A review of the first aged library (commit da1c395) measured the written libraries against our own decks and an independent implementation of Eqs. 9 to 12. L1 to L7 are its findings. The changed plan was reviewed once more, and C1 to C5 of that review are built here, C1 and C3 with the group model. Figures are from run 20261220T021945Z at slow_1p08V_125C_worst10y unless named.
 
 .. list-table::
    :header-rows: 1
@@ -151,8 +161,8 @@ A review of the first aged library (commit da1c395) measured the written librari
    * - L5
      - With shares of 3.37 and −2.37 and shifts of (200, 20) mV the effective shift is 627 mV, past s_max, and the cubic is extrapolated without an error. With (20, 200) mV it is −407 mV. The flat-point rule sums signed derivatives, so +0.05 and −0.05 ns/V count as a flat edge although 200 mV on one device moves it by 10 ps. sg13g2_a21oi_2 A1->Y and A2->Y fall_transition reach 121 % and 237 % opposing share.
      - high
-     - The model now refuses an effective shift outside 0 to s_max, the range its levels cover, at every grid point, so the first case raises an error. No drawn or fixed unseen point of the built cells leaves that range at any grid point. The flat-point case stays open until the group model judges flatness on the sum of absolute derivatives.
-     - ``tests/test_sensitivity.py`` (both shift vectors refused, an effective shift 0.1 mV past either end refused). The flat-point case is a listed miss there (a strict expected failure) and stands in the row imad:sensitivity:groups of signoff/pending with these figures.
+     - The group model (doc/group_model.rst) splits such a figure into a slowing and a speeding group with shares inside each, so both vectors are modelled and neither leaves 0 to s_max. Flatness is judged on the sum of absolute derivatives. A figure of opposing share up to 10 % keeps one signed group, whose effective shift is still refused outside 0 to s_max.
+     - ``tests/test_sensitivity.py``: the shares 3.37 and −2.37 form two groups in either order, a made-up two-group figure is reproduced at (200, 20) and (20, 200) mV, and +0.05 and −0.05 ns/V is not flat. Both cases passed their first run and the row imad:sensitivity:groups has left signoff/pending.
    * - L6
      - Statements were false or stale. The pending row of the group model gave 28 % as the largest opposing share and said every built arc passed, while the same run reported 121 % and 237 % and left sg13g2_a21oi_2 B1 out. R5 gave a derate figure of the old check, R10 counted 48 points of two cells, and the README and this document named two cells. The README listed a tests/fixtures folder that does not exist, and the flatness docstring said "and" where the code has "or".
      - medium
@@ -168,6 +178,16 @@ A review of the first aged library (commit da1c395) measured the written librari
      - medium
      - A pMOS is dropped when its absolute derivative is under 1 % of the sum of all absolute derivatives at every sub-grid point, before any split by sign.
      - ``tests/test_sensitivity.py``: a device with 13 % of the signed sum but 0.78 % of the absolute sum is dropped, and an opposing device at 0.98 % is dropped while one at 1.02 % is kept.
+   * - C1
+     - Fresh, single-group and diagonal levels all lie on s_a·s_b·(s_a − s_b) = 0, so a cubic surface through them cannot fix the cross term, and a full joint lattice on every grid point for every two-group edge takes CI past 60 minutes on 2 cores.
+     - high
+     - Joint runs at (s_max, s_max/3) and (s_max/3, s_max) on the 3×3 sub-grid give the odd and even parts of the cross term off the diagonal, divided by the pair's movement and interpolated over the grid. The runs were counted against the budget on the first build (doc/group_model.rst).
+     - ``tests/test_sensitivity.py`` (a made-up figure with a cross term odd in a − b is reproduced, and it differs from the sum of separate movements), and ``imad validate`` in CI on every two- and three-group figure (run 20261220T090028Z).
+   * - C3
+     - sg13g2_a21oi_2 A1->Y rise has no opposing share on cell_rise and 85.7 % on rise_transition, so groups must be per figure, and a device whose sign changes across the sub-grid must not be given a clipped share.
+     - medium
+     - Groups are classified for each arc, edge and figure apart, and a device read with both signs is a group of its own.
+     - ``tests/test_sensitivity.py`` (a device of both signs alone; the cached sg13g2_a21oi_2 A1 falling rise_transition gives three groups), and the fixed unseen row at 1.32 V, 60 C, 10 years with duty 1 on XP0 (171.0 mV) and 0.05 on XP1 and XP2 (104.3 mV) (run 20261220T090028Z: delay −1.06 %, slew +2.01 %, ratio 0.40).
    * - C4
      - OpenSTA extrapolates linearly past the last index value, and the written tables stopped at 300 fF while the kit's sg13g2_a21oi_2 index runs to 600 fF (sg13g2_buf_8 to 2.4 pF).
      - medium
@@ -182,7 +202,7 @@ A review of the first aged library (commit da1c395) measured the written librari
 Review of the group model design
 --------------------------------
 
-The group model of doc/group_model.rst was reviewed before it was built by one reviewer who had only the specification and the design note. It ran about 10,200 transients of its own at slow_1p08V_125C on sg13g2_buf_8, sg13g2_nand3_1 and sg13g2_inv_1, with unequal shift vectors from (195, 0) to (209, 209) mV. It did not look at a21oi_2, nand2_1, the buf_8 fall edge or the typ corner. The group model is not built, so every covering test below is planned and does not exist yet unless it is named as existing.
+The group model of doc/group_model.rst was reviewed before it was built by one reviewer who had only the specification and the design note. It ran about 10,200 transients of its own at slow_1p08V_125C on sg13g2_buf_8, sg13g2_nand3_1 and sg13g2_inv_1, with unequal shift vectors from (195, 0) to (209, 209) mV. It did not look at a21oi_2, nand2_1, the buf_8 fall edge or the typ corner. The group model is now built; the covering tests and runs below exist unless a row says otherwise. Figures are from run 20261220T090028Z.
 
 .. list-table::
    :header-rows: 1
@@ -196,18 +216,18 @@ The group model of doc/group_model.rst was reviewed before it was built by one r
    * - G1
      - At refined points the note took each group's movement as the net uniform movement times a ratio interpolated from the kit index. At (2.5074 ns, 187.2 fF) the net movement at 2 s_max/3 is −2.13 ps against −89.56 and +85.51 ps for the two groups alone, so the ratios are +42.1 and −40.2. sg13g2_buf_8 A->X rise with (195, 0) mV then predicted 1014.7 ps at (1.78 ns, 187.2 fF) against 504.4 ps direct, and 188.5 against 448.2 ps at (2.5074 ns, 64.8 fF). The rule missed the bound in 10 of 82 off-index cases for delay and 11 for slew, direct interpolation in 0 and 3.
      - high
-     - Each group's own movement is interpolated directly and never divided by the net movement. The note is changed.
-     - Unseen points of sg13g2_buf_8 at refined points between kit index values, with one group shifted alone.
+     - Each group's own movement is interpolated over the group's lattice and never divided by the net movement.
+     - ``tests/test_sensitivity.py`` (a made-up two- and three-group figure whose movements interpolate exactly is reproduced off the lattice in both axes and in the last interval), and the fixed sg13g2_buf_8 rows of ``tests/cases/unseen_fixed.csv`` at 2.3 ns and 64.8 fF, between refined loads, with one pMOS shifted alone (run 20261220T090028Z: only the output pMOS at 199.1 mV, delay −0.45 % and slew +3.90 %, ratio 0.78; only the first-stage pMOS, delay −0.94 % and slew −0.52 %).
    * - G2
      - Group levels on the kit index alone are too coarse in the first load interval of sg13g2_buf_8 (1 to 187.2 fF) for the slew. The output pMOS alone at s_max and 1.78 ns moves the slew by −3.1 ps at 1 fF and +144 ps at 187.2 fF, and (0, 195) mV at 64.8 fF missed by +18.0 ps against a bound of 7.8 ps at 2.5074 ns.
      - medium
-     - Group levels also run at the refined values of an interval where the group movement changes by more than the bound across it. The note is changed.
-     - The same unseen points, slew figure.
+     - A kit interval takes the refined values inside it into the group lattice where a group's movement changes across it by more than 2 % or 1 ps. Only s_max runs there, and the lower levels follow it as a ratio interpolated over the kit lattice. Without the refined values the fixed row with only the first-stage pMOS shifted missed by +11.38 % of its slew (ratio 2.28); with s_max there it passes at 0.78, and with all three levels there at 0.18 for 2.5 times the CPU of the refined runs (doc/group_model.rst).
+     - The same fixed rows (slew figure), ``tests/test_sensitivity.py`` (the lattice takes refined values just past 2 % and 1 ps in either order and in the last interval; the lower levels reproduce a bilinear ratio off the kit lattice; a kit point that does not move takes the level's share).
    * - G3
      - The example of +57.8 and −56.8 sits at 64.8 fF, which is not a load of the sg13g2_buf_8 index (0.001 to 2.4 pF). The reviewer suspected that the sub-grid came from the library template.
      - medium
-     - The sub-grid already comes from each cell's own kit index (C4), so sg13g2_buf_8's sub-grid loads are 0.001, 0.5184 and 2.4 pF. The note now names the example as a hand probe and gives the largest opposing share on the cell's own sub-grid (2.76 at 2.5074 ns and 1 fF, from the reviewer's runs).
-     - ``tests/test_kit.py`` reads sg13g2_a21oi_2's own index. A check of sg13g2_buf_8's sub-grid loads in the sensitivity cache is planned with the group model.
+     - The sub-grid comes from each cell's own kit index (C4), so sg13g2_buf_8's sub-grid loads are 0.001, 0.5184 and 2.4 pF. The note names the example as a hand probe and gives the opposing share on the cell's own sub-grid (2.76).
+     - ``tests/test_kit.py`` reads sg13g2_a21oi_2's own index and checks sg13g2_buf_8's sub-grid slews and loads.
    * - G4
      - Shares of +57.8 and −56.8 with (195, 0) and (0, 195) mV give effective shifts of 11,271 and −11,076 mV, not the 455 and −260 mV the note gave.
      - low
@@ -216,28 +236,28 @@ The group model of doc/group_model.rst was reviewed before it was built by one r
    * - G5
      - The note said both layouts pass the budget, but 22,700 and 18,600 transients both exceed 18,000. At 0.215 s a transient, the four cells that remain would take the CI set to about 36,000 transients and 64 minutes on 2 cores, by the reviewer's reasoning from the built cells' cost, before signoff runs.
      - high
-     - The statement is corrected. The CI sample must be chosen explicitly with a measured cost per cell and step, and the grids refined only where the bound needs them.
-     - The transient budget in every CI run (existing) and a per-cell cost table in the budget, planned before the group model is built.
+     - The CI set is chosen with a measured cost per cell and step: every manifest now holds the transients and ngspice CPU of each cell in each step, and data/budget.toml carries that table. A transient's stop time now follows the output stage's width as its step does (B6), which cut the group levels' CPU by about half.
+     - The transient budget in every CI run and the cost table in data/budget.toml. The cells not built yet (sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_dfrbp_1) are not in the CI set; whether they fit is measured when each is built.
    * - G6
      - The joint-point count mixed per-figure and per-arc counts and left out the pair diagonals of three-group figures (162 transients).
      - low
-     - Count per arc and edge, about 432 extra transients.
-     - A dry-run count with the group model.
+     - Runs are counted per arc and edge, and every run is counted by the budget.
+     - The manifest of every run (run 20261220T090028Z: 7,908 transients for levels and steps, 4,620 for group levels on the kit index with joint and pair runs, 1,446 at refined values).
    * - G7
-     - The range check can refuse a legal vector. sg13g2_nand3_1 A->Y fall slew at (0.6408 ns, 1 fF) has shares of 1.054, −0.027 and −0.027, so (0, 195, 195) mV gives −10.5 mV, while the direct slew (157.59 ps) is within 0.5 ps of fresh. The note's one-eleventh bound is a guarantee, not the check.
+     - The range check can refuse a legal vector. sg13g2_nand3_1 A->Y fall slew at (0.6408 ns, 1 fF) has shares of 1.054, −0.027 and −0.027, so (0, 195, 195) mV gives −10.5 mV, while the direct slew (157.59 ps) is within 0.5 ps of fresh.
      - medium
-     - The model checks the effective shift itself (built). A refused vector goes through the group path once it exists. Clamping is not taken, because it hides the refusal that the architecture asks for.
-     - ``tests/test_sensitivity.py`` (existing) refuses an effective shift 0.1 mV past either end. No drawn unseen point is refused, because every duty of the validation box gives a shift of tens of mV or more.
+     - Only a figure of opposing share at most 10 % keeps signed shares, and for it s_max (1.1 times the largest legal shift) covers every legal vector. Every other figure takes groups with shares inside a group, whose effective shifts cannot leave 0 to s_max. Clamping is not taken.
+     - ``tests/test_sensitivity.py`` (opposing shares just under and just past 10 % in both orders; an effective shift 0.1 mV past either end refused in one signed group). No drawn or fixed unseen point was refused.
    * - G8
      - Signs read on the sub-grid miss changes between its points. sg13g2_nand3_1 A->Y rise slew, XP0 at 1 fF, is positive at the three sub-grid slews but −0.0148 ps/mV at 0.174 ns. The sign of the sg13g2_inv_1 fall delay change also flips along the shift at (0.174 ns, 1 fF), −0.50 ps at 76.7 mV and +0.26 ps at 230 mV.
      - low
-     - No point failed, because the devices were alone or dominant. Those points go into the unseen set with the group model.
-     - Fixed unseen rows at those points, planned.
+     - No point failed, because the devices were alone or dominant. Both points are fixed unseen rows.
+     - ``tests/cases/unseen_fixed.csv`` (run 20261220T090028Z: sg13g2_nand3_1 −0.10 % delay and +0.18 % slew, sg13g2_inv_1 0.00 % and −0.01 %).
    * - G9
      - The note's opposing share of 2.21 for sg13g2_nand3_1 A->Y rise slew was not reproduced (the reviewer found 0.045 at the sub-grid points, about 1.5 only at 0.3294 ns off the sub-grid).
      - low
-     - The classification is pinned by a unit test on the cached derivatives when it becomes product code. The note's table came from a probe script and is marked as such.
-     - Planned with the group model.
+     - The classification is product code and is pinned on derivatives copied from a sensitivity file. At 0.3294 ns and 1 fF XP0 has 0.00167 ns/V against −0.000575 for XP1 and XP2, a point that is not flat by the 0.5 ps rule, so the opposing share is 2.21.
+     - ``tests/test_sensitivity.py`` (sg13g2_nand3_1 A falling rise_transition, sg13g2_a21oi_2 A1 falling rise_transition and sg13g2_buf_8 A rising cell_rise from run 20261220T080205Z).
    * - G10
      - The note's second open question looked at the cross term at (s_max, 0), where a·b·g is zero.
      - low

@@ -1,84 +1,346 @@
 Group model of the aged delay
 =============================
 
-This note is the design of the group model that replaces the single effective shift of the sensitivity model. It is not built yet. The row imad:sensitivity:groups of signoff/pending holds it open.
+This note describes the group model of the sensitivity model (imad/sensitivity.py) as built. One effective shift stands for every pMOS of a figure only where they all move it the same way; the group model takes over where they do not. Figures are from run 20261220T090028Z at slow_1p08V_125C unless named.
 
 Why one effective shift fails
 -----------------------------
 
-Today the aged delay of one arc, edge and figure (delay or slew) at a grid point is ``D_u(s_eff)``. ``D_u`` is the cubic through the fresh value and three uniform levels (every pMOS at s_max/3, 2 s_max/3 and s_max), and ``s_eff = sum(w_i * s_i)`` with ``w_i`` each pMOS's share of the summed derivative, taken from ±20 mV steps around s_max/2 on a 3×3 sub-grid. Where two devices move the figure in opposite directions the shares diverge. sg13g2_buf_8 A->X rise at slow_1p08V_125C has shares of +57.8 and −56.8 at 2.5074 ns and 64.8 fF (a load of a hand probe, not of the cell's own index), so shift vectors of (195, 0) and (0, 195) mV give effective shifts of about 11,300 and −11,100 mV, far outside the fitted 0 to 230 mV. On the cell's own sub-grid the largest opposing share is 2.76, at 2.5074 ns and 1 fF (shares +3.76 and −2.76). The model now refuses an effective shift outside 0 to s_max, so such a vector raises an error instead of extrapolating the cubic.
+Before the group model the aged delay of one arc, edge and figure (delay or slew) at a grid point was ``D_u(s_eff)``. ``D_u`` is the cubic through the fresh value and three uniform levels (every pMOS at s_max/3, 2 s_max/3 and s_max), and ``s_eff = sum(w_i * s_i)`` with ``w_i`` each pMOS's share of the summed derivative, taken from ±20 mV steps around s_max/2 on a 3×3 sub-grid. Where two devices move the figure in opposite directions the shares diverge. sg13g2_buf_8 A->X rise at slow_1p08V_125C has shares of +57.8 and −56.8 at 2.5074 ns and 64.8 fF (a load of a hand probe, not of the cell's own index), so shift vectors of (195, 0) and (0, 195) mV give effective shifts of about 11,300 and −11,100 mV, far outside the fitted 0 to 230 mV. On the cell's own sub-grid the opposing share of its delay is 2.76.
 
-We classified the derivatives of the built cells with a probe script (not product code) on the sensitivity cache of run 20261220T011039Z (slow_1p08V_125C, s_max 230 mV). A sub-grid point is flat when s_max times the sum of the absolute derivatives is under 0.5 % of the fresh value or under 0.5 ps. A device's sign is read only at points that are not flat and where its absolute derivative is at least 1 % of the sum. The opposing share is the largest, over points that are not flat, of the summed absolute derivatives that oppose the signed sum, over the magnitude of that sum.
+Classification
+--------------
+
+Every step below is per arc, edge and figure, on the derivatives at the nine sub-grid points (positions 0, 3 and 6 of the cell's 7×7 kit index).
+
+- Screening. A pMOS whose absolute derivative is under 1 % of the sum of all absolute derivatives at all nine points is dropped, before any split (C2 of the design review). Dropped devices are reported.
+- Flat points. A point is flat when shifting every device by s_max could move the figure by under 0.5 % or under 0.5 ps, judged on the sum of absolute derivatives, so two devices that cancel are not flat.
+- Opposing share. The largest, over points that are not flat, of the summed absolute derivatives that oppose the signed sum, over the magnitude of that sum.
+- One group. A figure whose opposing share is at most 10 %, or that is flat at all nine points, keeps one group with signed shares. Its effective shift is checked against 0 to s_max at every grid point. Because s_max is 1.1 times the largest shift of any profile or unseen point, the check passes for every legal vector.
+- Groups. Otherwise a device's sign is read at points that are not flat and where it holds at least 1 % of the summed absolute derivative. Devices of one sign form the slowing group or the speeding group, and a device read with both signs forms a group of its own (C3). A kept device never read above 1 % follows the sign of its summed derivative. Shares are taken inside a group only: each device's derivative along the group's sign over the group's sum, clipped at zero, or equal shares at a flat point. A group's effective shift therefore lies between its smallest and largest device shift.
+
+Classified groups of the built cells (run 20261220T090028Z; + a slowing group, - a speeding group, +- a device of both signs, s one group with signed shares):
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - cell and arc
+     - table
+     - screened
      - opposing share
-     - groups by sign (a device of both signs alone)
-   * - sg13g2_nand3_1 A->Y fall delay
-     - 0.88
-     - (XP1, XP2), (XP0)
-   * - sg13g2_nand3_1 A->Y rise slew
-     - 2.21
-     - (XP0), (XP1, XP2)
-   * - sg13g2_nand3_1 B->Y fall delay, C->Y fall delay and slew
-     - 0.14 to 0.28
-     - two groups each
-   * - sg13g2_nand2_1 A->Y fall delay and slew, rise slew, B->Y fall delay
-     - 0.14 to 0.19
-     - (XP0), (XP1)
-   * - sg13g2_a21oi_2 A1->Y fall slew
-     - 1.56
-     - (XP2, XP1), (XP0)
-   * - sg13g2_a21oi_2 A2->Y fall delay and slew
-     - 0.24 and 3.21
-     - (XP2, XP0), (XP1)
-   * - sg13g2_a21oi_2 A1->Y and A2->Y rise slew
-     - 0.86 and 0.24
-     - three groups, each device alone
-   * - the other 22 figures
-     - 0.10 or less
-     - one
+     - groups
+     - largest share in a group
+   * - sg13g2_inv_1 A->Y
+     - cell_fall
+     - none
+     - 0.0 %
+     - (XP0)s
+     - 1.000
+   * - sg13g2_inv_1 A->Y
+     - fall_transition
+     - none
+     - 0.0 %
+     - (XP0)s
+     - 1.000
+   * - sg13g2_inv_1 A->Y
+     - cell_rise
+     - none
+     - 0.0 %
+     - (XP0)s
+     - 1.000
+   * - sg13g2_inv_1 A->Y
+     - rise_transition
+     - none
+     - 0.0 %
+     - (XP0)s
+     - 1.000
+   * - sg13g2_nand3_1 A->Y
+     - cell_fall
+     - none
+     - 88.4 %
+     - (XP1, XP2)- (XP0)+-
+     - 1.000
+   * - sg13g2_nand3_1 A->Y
+     - fall_transition
+     - none
+     - 2.3 %
+     - (XP0, XP1, XP2)s
+     - 1.023
+   * - sg13g2_nand3_1 A->Y
+     - cell_rise
+     - XP1, XP2
+     - 0.8 %
+     - (XP0)s
+     - 1.000
+   * - sg13g2_nand3_1 A->Y
+     - rise_transition
+     - none
+     - 221.2 %
+     - (XP0)+ (XP1, XP2)-
+     - 1.000
+   * - sg13g2_nand3_1 B->Y
+     - cell_fall
+     - none
+     - 28.4 %
+     - (XP0, XP2)- (XP1)+-
+     - 1.000
+   * - sg13g2_nand3_1 B->Y
+     - fall_transition
+     - none
+     - 2.2 %
+     - (XP0, XP1, XP2)s
+     - 1.022
+   * - sg13g2_nand3_1 B->Y
+     - cell_rise
+     - XP0, XP2
+     - 0.6 %
+     - (XP1)s
+     - 1.000
+   * - sg13g2_nand3_1 B->Y
+     - rise_transition
+     - none
+     - 1.3 %
+     - (XP0, XP1, XP2)s
+     - 1.013
+   * - sg13g2_nand3_1 C->Y
+     - cell_fall
+     - none
+     - 24.8 %
+     - (XP0, XP1)- (XP2)+-
+     - 1.000
+   * - sg13g2_nand3_1 C->Y
+     - fall_transition
+     - none
+     - 13.7 %
+     - (XP0, XP1)- (XP2)+-
+     - 1.000
+   * - sg13g2_nand3_1 C->Y
+     - cell_rise
+     - XP0, XP1
+     - 0.5 %
+     - (XP2)s
+     - 1.000
+   * - sg13g2_nand3_1 C->Y
+     - rise_transition
+     - none
+     - 1.4 %
+     - (XP0, XP1, XP2)s
+     - 1.014
+   * - sg13g2_nand2_1 A->Y
+     - cell_fall
+     - none
+     - 19.0 %
+     - (XP1)- (XP0)+-
+     - 1.000
+   * - sg13g2_nand2_1 A->Y
+     - fall_transition
+     - none
+     - 19.1 %
+     - (XP0)+ (XP1)-
+     - 1.000
+   * - sg13g2_nand2_1 A->Y
+     - cell_rise
+     - XP1
+     - 0.5 %
+     - (XP0)s
+     - 1.000
+   * - sg13g2_nand2_1 A->Y
+     - rise_transition
+     - none
+     - 18.5 %
+     - (XP0)+ (XP1)-
+     - 1.000
+   * - sg13g2_nand2_1 B->Y
+     - cell_fall
+     - none
+     - 13.5 %
+     - (XP0)- (XP1)+-
+     - 1.000
+   * - sg13g2_nand2_1 B->Y
+     - fall_transition
+     - none
+     - 2.2 %
+     - (XP1, XP0)s
+     - 1.022
+   * - sg13g2_nand2_1 B->Y
+     - cell_rise
+     - XP0
+     - 0.3 %
+     - (XP1)s
+     - 1.000
+   * - sg13g2_nand2_1 B->Y
+     - rise_transition
+     - none
+     - 0.7 %
+     - (XP1, XP0)s
+     - 1.007
+   * - sg13g2_a21oi_2 A1->Y
+     - cell_fall
+     - none
+     - 9.1 %
+     - (XP2, XP1, XP0)s
+     - 1.071
+   * - sg13g2_a21oi_2 A1->Y
+     - fall_transition
+     - none
+     - 121.2 %
+     - (XP2, XP1)- (XP0)+-
+     - 1.000
+   * - sg13g2_a21oi_2 A1->Y
+     - cell_rise
+     - XP1
+     - 0.0 %
+     - (XP2, XP0)s
+     - 0.955
+   * - sg13g2_a21oi_2 A1->Y
+     - rise_transition
+     - none
+     - 89.2 %
+     - (XP1)- (XP2)+- (XP0)+-
+     - 1.000
+   * - sg13g2_a21oi_2 A2->Y
+     - cell_fall
+     - none
+     - 23.8 %
+     - (XP2, XP0)- (XP1)+-
+     - 1.000
+   * - sg13g2_a21oi_2 A2->Y
+     - fall_transition
+     - none
+     - 293.2 %
+     - (XP2, XP0)- (XP1)+-
+     - 1.000
+   * - sg13g2_a21oi_2 A2->Y
+     - cell_rise
+     - XP0
+     - 0.0 %
+     - (XP2, XP1)s
+     - 0.951
+   * - sg13g2_a21oi_2 A2->Y
+     - rise_transition
+     - none
+     - 24.6 %
+     - (XP0)- (XP2)+- (XP1)+-
+     - 1.000
+   * - sg13g2_a21oi_2 B1->Y
+     - cell_fall
+     - XP0
+     - 4.5 %
+     - (XP2, XP1)s
+     - 1.045
+   * - sg13g2_a21oi_2 B1->Y
+     - fall_transition
+     - XP0
+     - 7.4 %
+     - (XP2, XP1)s
+     - 1.074
+   * - sg13g2_a21oi_2 B1->Y
+     - cell_rise
+     - XP0
+     - 0.0 %
+     - (XP2, XP1)s
+     - 0.966
+   * - sg13g2_a21oi_2 B1->Y
+     - rise_transition
+     - XP0
+     - 0.0 %
+     - (XP2, XP1)s
+     - 0.960
+   * - sg13g2_buf_8 A->X
+     - cell_rise
+     - none
+     - 276.2 %
+     - (XP1)+ (XP0)-
+     - 1.000
+   * - sg13g2_buf_8 A->X
+     - rise_transition
+     - none
+     - 24.7 %
+     - (XP0)+ (XP1)+-
+     - 1.000
+   * - sg13g2_buf_8 A->X
+     - cell_fall
+     - none
+     - 8.3 %
+     - (XP1, XP0)s
+     - 1.083
+   * - sg13g2_buf_8 A->X
+     - fall_transition
+     - none
+     - 13.3 %
+     - (XP0)+ (XP1)+-
+     - 1.000
 
-So 14 of the 36 figures of the built cells need more than one group, two of them three. The sign-changing device is almost always the switching pMOS of an output-fall edge, which speeds the fall at slow slews (it turns off earlier) and slows it at fast ones.
+Surface
+-------
 
-Design
-------
+For groups with effective shifts ``a``, ``b`` (and ``c``) the figure at a grid point is
 
-Every step below is per arc, edge and figure.
+``D = D0 + F_A(a) + F_B(b) [+ F_C(c)] + sum over pairs of X(a, b) [+ w(a, b, c)·T((a + b + c)/3)]``
 
-- Screening. A pMOS whose absolute derivative is under 1 % of the sum of all absolute derivatives at all nine sub-grid points is dropped, before any split. The dropped devices are reported.
-- Flat points. A sub-grid point is flat when shifting every device by s_max would move the figure by under 0.5 % or under 0.5 ps, judged on the sum of absolute derivatives. A figure flat at all nine points keeps one group with equal shares.
-- Groups. Devices of one sign at every point that is not flat form the slowing group or the speeding group, and a device of both signs forms a group of its own. Shares are taken inside a group only, so each is positive and a group's effective shift lies between its smallest and largest shift.
-- One group with signed shares. A figure whose opposing share is at most 10 % keeps one group with signed shares, and the model checks its effective shift itself against 0 to s_max. Because s_max is 1.1 times the largest shift of any profile or unseen point, the check passes for every vector whose smallest shift is at least one eleventh of its largest, and it can refuse a legal vector outside that (G7 below).
-- Levels. The uniform levels on the full grid stay, because they give the diagonal of every multi-group surface. Each group is also shifted alone at s_max/3, 2 s_max/3 and s_max, on the cell's 7×7 kit index (a subset of every refined index) rather than the full grid, to fit the budget below.
-- Cross term. For two groups the surface is ``D(a, b) = D0 + F_A(a) + F_B(b) + a·b·g(a, b)``, where ``F_A`` and ``F_B`` are the cubics through the group-alone levels and ``g`` is fitted from the diagonal and from joint points off it. The diagonal (the uniform levels) gives ``g`` along ``a = b``. Joint points at (s_max, s_max/3) and (s_max/3, s_max) run on the 3×3 sub-grid only, because the fresh, single-group and diagonal levels all lie on ``a·b·(a − b) = 0`` and leave the antisymmetric part undetermined. The off-diagonal part of ``g``, divided by the total first-order movement ``s_max · sum(|d_i|)`` at its sub-grid point, is interpolated over the grid as the shares are.
-- Refined points. At index values that the kit index lacks, each ``F_g`` is interpolated directly from the kit index, never as a ratio to the net uniform movement, which crosses zero between kit points (G1). Where the group movement changes by more than the bound across an interval, the group levels also run at that interval's refined values (G2).
-- Three groups. Pairwise cross terms only, with the pair diagonals on the sub-grid. A figure whose three-group surface misses the unseen points is left out of the aged library and listed.
-- Prediction. Each group's effective shift is the share-weighted sum of its devices' shifts and must lie in 0 to s_max. The aged table is the fresh table times the derate ``D(s) / D0``, as today.
+- ``F_g`` is the cubic through zero and the group's movement alone (the group at s_max/3, 2 s_max/3 and s_max, every other pMOS fresh).
+- On the diagonal ``X(m, m)`` is ``C(m)``, the cubic through zero and the pair's cross residuals ``r_k`` at the levels: for two groups the uniform level less the fresh value and both groups alone, for three groups the pair at ``m_k`` with the third group fresh. Off the diagonal it is ``w(a, b)·C((a + b)/2)`` with ``w = n^n·(product of the shifts)/(sum of the shifts)^n``, which is one on the diagonal and zero on every axis. So fresh plus the groups plus ``C`` is the cubic through the uniform levels themselves, and a uniform shift vector (one duty for every pMOS, as worst10y has) gets exactly the uniform cubic of the single-group model.
+- Joint runs at (s_max, s_max/3) and (s_max/3, s_max) give the residuals ``P`` and ``Q`` beyond that, and ``X`` gains ``a·b/(s_max²/3)·((P − Q)/2·u + (P + Q)/2·u²)`` with ``u = (a − b)/(2 s_max/3)``, which is zero on the diagonal and the axes. The fresh, single-group and diagonal levels all lie on ``a·b·(a − b) = 0``, so these joint runs are what fix the antisymmetric part (C1).
+- For three groups the uniform levels leave a residual beyond the pairs, taken as ``w(a, b, c)·T`` with ``T`` the cubic through zero and those residuals, so the triple diagonal is the uniform cubic too.
+- The model is exact on a made-up figure of this form and equals the uniform cubic on the diagonal (``tests/test_sensitivity.py``). It differs there from the sum of the groups' separate movements.
+- The first build took ``X(m, m) = m²·q(m)`` with ``q`` the quadratic through ``r_k / m_k²``. That passes through the uniform levels but is of fourth degree between them, and where two groups move a figure by large opposite amounts it strayed from the uniform cubic: signoff's aged arcs check found sg13g2_a21oi_2 A2->Y rise_transition at 329.4 ps and 12.45 fF 8.0 % above ngspice and at 640.8 ps 10.1 % below (B7 of the design review).
+
+Where each level runs
+---------------------
+
+- Uniform levels run on the arc's whole refined grid, as before, so the diagonal of every surface is exact at every grid point.
+- Each group alone runs at all three levels on the cell's 7×7 kit index, which every refined index contains. The joint runs, and the pair levels of three-group figures, run on the 3×3 sub-grid.
+- At refined values between kit values each ``F_g`` is interpolated directly from the group's own lattice, never as a ratio to the net uniform movement, which crosses zero (G1). A kit interval takes the refined values inside it into the group's lattice when some group movement changes across it by more than 2 % of the smaller fresh value at its ends or 1 ps (G2). There only s_max runs, and the two lower levels are the movement at s_max times the ratio of the level's movement to it, interpolated over the kit lattice (``sensitivity.lower_levels``); where the movement at s_max is under 0.5 ps at a kit point the ratio is the level's share of s_max.
+- The residuals P, Q (and the pair residuals of three groups) are divided by the pair's movement at s_max, ``|F_A(s_max)| + |F_B(s_max)| + 0.5 ps``, at their sub-grid point, interpolated bilinearly over the sub-grid, and multiplied by the same movement at the grid point.
+
+The G2 rule takes nearly every refined value, because a group's movement at s_max is usually larger than the insertion bound. Running all three levels there, the first build (run 20261220T080205Z) spent 4,338 transients and 739 s of ngspice CPU on refined group levels; with s_max alone there, run 20261220T090028Z spent 1,446 transients and 233 s. Scored on the unseen points of run 20261220T081343Z, with the fixed sg13g2_buf_8 row at 2.3 ns and 64.8 fF (first-stage pMOS at 199.1 mV alone), the three layouts gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group levels at refined values
+     - that row's slew error
+     - its ratio to the bound
+     - worst ratio of the other points
+   * - none (kit index only)
+     - +11.38 %
+     - 2.28
+     - 0.47
+   * - s_max only, lower levels scaled (built)
+     - +3.90 %
+     - 0.78
+     - 0.47
+   * - all three levels
+     - +0.92 %
+     - 0.18
+     - 0.47
+
+That comparison was made once, offline, on the sensitivity file of run 20261220T080205Z, rescoring the direct runs of run 20261220T081343Z. The drawn points scored the same under all three layouts, so the choice rests on the fixed row and on cost; it is not a fit to the drawn points.
 
 Run count against the budget
 ----------------------------
 
-The counts below are for slow_1p08V_125C with the grids of run 20261220T005110Z and the cells built today. Run 20261220T011039Z took 14,715 transients for the whole CI set, 7,236 of them for the sensitivities, at 0.215 s of ngspice CPU each on this machine. The budget is 18,000.
+The first build was counted before it went into CI, in run 20261220T080205Z (8 workers): the group levels on the kit index and the joint and pair runs took 4,620 transients, and the refined group levels 4,338 at all three levels, on top of 7,908 for the uniform levels and steps. With s_max alone at refined values and the stop time of B6, run 20261220T090028Z took:
 
 .. list-table::
    :header-rows: 1
 
-   * - layout of the group levels
-     - extra transients
-     - CI transients
-   * - every group alone on the full refined grid
-     - 8,010
-     - about 22,700
-   * - every group alone on the 7×7 kit index, joint points on the sub-grid, one group where the opposing share is at most 10 %
-     - 3,528 and 324
-     - about 18,600
+   * - step at slow_1p08V_125C
+     - transients
+     - ngspice CPU
+   * - uniform levels and lone-device steps
+     - 7,908
+     - 1,791 s
+   * - group levels on the kit index, joint points and pair levels
+     - 4,620
+     - 1,320 s
+   * - group levels at refined values (s_max only)
+     - 1,446
+     - 233 s
 
-Both layouts exceed the budget already with the cells built today, and neither leaves room in the budget for sg13g2_buf_8, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_dfrbp_1. The CI set must then drop cells from the typ_1p20V_25C corner (about 1,700 transients for sg13g2_nand2_1 and sg13g2_a21oi_2), or the budget and the time it stands for must be measured again on the machine that runs CI.
+The whole CI set took 22,152 transients and 5,194 s of ngspice CPU, about 48 minutes of ``.ci/run`` on 2 cores at the ratio of wall time to CPU measured before; the budget in data/budget.toml is 24,000, with the cost of each cell and step. sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_dfrbp_1 do not fit in what is left, so the CI set must be cut by name when they are built (G5).
 
 Review
 ------
 
-One reviewer who had only the specification and this note worked sg13g2_buf_8, sg13g2_nand3_1 and sg13g2_inv_1 cases through it in about 10,200 ngspice transients of its own at slow_1p08V_125C. Its findings G1 to G10 are entered in the design review with their cases, and the design above already carries the fixes of G1, G2 and G4. The review found the measured group surfaces good: at the 49 kit points of sg13g2_buf_8 with every level measured, the worst error was 0.031 of the unseen bound for delay and 0.094 for slew, the off-diagonal cross term interpolated from the sub-grid stayed within 0.05 and 0.52, and the two-group sg13g2_nand3_1 A->Y fall delay within 0.14 at refined points. The budget (G5) decides what can be built: the four cells that remain will not fit 60 minutes on 2 cores at the measured cost unless the CI sample is cut and chosen explicitly.
+One reviewer who had only the specification and the design worked sg13g2_buf_8, sg13g2_nand3_1 and sg13g2_inv_1 cases through it in about 10,200 ngspice transients of its own at slow_1p08V_125C before it was built. Its findings G1 to G10 are entered in the design review with their cases, fixes and covering tests.

@@ -116,11 +116,14 @@ def output_width(netlist, output):
 
 
 def window(ramp, load, width=REFERENCE_WIDTH):
-    """Step and stop time of a transient: the step follows the input ramp and the expected output edge, which
-    is faster for a wider output stage."""
-    output_edge = 20e-12 + 5e-9 * load / 1e-12 * min(1.0, REFERENCE_WIDTH / width)
+    """Step and stop time of a transient: both follow the input ramp and the expected output edge, which is
+    faster for a wider output stage. The stop keeps twice the margin, because the output width does not see a
+    series stack: aged sg13g2_a21oi_2 (2.24 um) at 0.6 pF had settled only to 0.977 of VDD at a stop scaled by
+    the full width ratio. sg13g2_buf_8 at 2.4 pF stops at 37 ns instead of 145 ns."""
+    strength = min(1.0, REFERENCE_WIDTH / width)
+    output_edge = 20e-12 + 5e-9 * load / 1e-12 * strength
     step = max(min(ramp / 20, output_edge / 10, MOST_STEP), 0.1e-12)
-    stop = T0 + ramp + 1e-9 + 60e-9 * load / 1e-12
+    stop = T0 + ramp + 1e-9 + 60e-9 * load / 1e-12 * min(1.0, 2 * strength)
     return step, stop
 
 

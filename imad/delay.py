@@ -98,8 +98,11 @@ def answer(kit, corner_name, cell, arc_name, output_edge, slew, load, stress, du
         aged = aged_table(fresh, derate)
         fresh_value = bilinear(fresh["index_1"], fresh["index_2"], fresh["values"], slew, load)
         aged_value = bilinear(aged["index_1"], aged["index_2"], aged["values"], slew, load)
+        effective = model.group_shifts(kind, shifts, slew, load)
+        groups = [{"devices": group["devices"], "sign": group["sign"], "effective_mV": value * 1e3}
+                  for group, value in zip(model.groups(kind), effective)]
         result[kind] = {"table": table_name, "fresh_ns": fresh_value, "aged_ns": aged_value,
-                        "derate": aged_value / fresh_value}
+                        "derate": aged_value / fresh_value, "groups": groups}
     return result
 
 
@@ -119,6 +122,12 @@ def text_lines(result):
         figure = result[kind]
         lines.append(f"{figure['table']:<18}{figure['fresh_ns']:>12.5f}{figure['aged_ns']:>12.5f}"
                      f"{figure['derate']:>9.4f}")
+    marks = {1: "slowing", -1: "speeding", 0: "both signs", None: "one group"}
+    lines.append("")
+    for kind in ("delay", "slew"):
+        groups = "; ".join(f"{marks[group['sign']]} ({', '.join(group['devices'])}) {group['effective_mV']:.1f} mV"
+                           for group in result[kind]["groups"])
+        lines.append(f"{result[kind]['table']} groups and effective shifts: {groups}")
     lines += [""] + [f"- {statement}" for statement in result["assumptions"]]
     return lines
 

@@ -81,6 +81,12 @@ class Run:
         step["decks"] += len(results)
         step["transients"] += sum(result.transients for result in results)
         step["cpu_seconds"] = round(step["cpu_seconds"] + sum(result.cpu_seconds for result in results), 2)
+        # transients and ngspice CPU of each cell, the cost table that chooses the CI set
+        cells = step.setdefault("cells", {})
+        for result in results:
+            cell = cells.setdefault(result.tags.get("cell", "no cell"), {"transients": 0, "cpu_seconds": 0.0})
+            cell["transients"] += result.transients
+            cell["cpu_seconds"] = round(cell["cpu_seconds"] + result.cpu_seconds, 2)
         self.write()
         if self.limit is not None and self.transients > self.limit:
             raise BudgetError(f"run {self.id}: {self.transients} transients, past the budget of {self.limit}")

@@ -46,6 +46,14 @@ def read_box(path=None):
         raise UnseenError(f"{path}: missing or unreadable box limit {error}") from None
 
 
+def fixed_box(path=None):
+    """The box of the fixed cases: that of the drawn points, and a duty from 0, for a pMOS that is never
+    stressed."""
+    box = read_box(path)
+    box["duty"] = (0.0, box["duty"][1])
+    return box
+
+
 def _number(text, name, where):
     try:
         value = float(text)

@@ -69,7 +69,7 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
     oxide = kit.pmos_oxide(fresh.process)
     scale_ps = conditions.time_unit / 1e-12
     drawn = [point for point in unseen.read_points(points_path) if point.cell in cells]
-    fixed = [point for point in unseen.read_points(fixed_path) if point.cell in cells]
+    fixed = [point for point in unseen.read_points(fixed_path, unseen.fixed_box()) if point.cell in cells]
     points = drawn + fixed
     covered = {(point.cell, point.arc, point.input_edge) for point in points}
     for cell, entry in entries.items():
@@ -102,7 +102,8 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
         predictions[f"u{number}"] = (point, output_edge, values, shifts)
         side = side_states(entries[point.cell])[(point.cell, point.arc, point.input_edge)]
         decks += edge_decks("delay.sp.j2", conditions, point.cell, ports, netlist, arc, side, point.input_edge,
-                            [(f"u{number}", point.slew, point.load)], {"kind": "unseen", "label": f"u{number}_"})
+                            [(f"u{number}", point.slew, point.load)],
+                            {"kind": "unseen", "cell": point.cell, "label": f"u{number}_"})
     decks += derate_decks(kit, conditions, corner, cells, entries, aged)
     results = jobs.run_decks(decks, run, f"{corner.name} validation")
 
@@ -277,8 +278,12 @@ def write_report(corner, run_id, summary, derates, cells, path=None, points_path
         "",
         "The aged delay and slew of every arc are the fresh tables times derate tables. The sensitivity model "
         "gives each derate from the fresh table, three uniform shifts of every pMOS (s_max/3, 2 s_max/3 and "
-        "s_max, a cubic in the shift) and each pMOS's share of the summed derivative, taken from "
-        "+-20 mV steps around s_max/2 on a 3x3 sub-grid. The prediction judged at an unseen point is what OpenSTA "
+        "s_max, a cubic in the shift) and each pMOS's derivative, taken from +-20 mV steps around s_max/2 on a "
+        "3x3 sub-grid. The pMOS of a figure whose opposing share passes 10 % are split into a slowing group, a "
+        "speeding group and a group for each device read with both signs, and each group is also shifted alone "
+        "and in pairs (the group model of doc/group_model.rst); shares are taken inside a group only. In the "
+        "groups column + marks a slowing group, - a speeding one, +- a device of both signs, and s one group with "
+        "signed shares. The prediction judged at an unseen point is what OpenSTA "
         "reads there: bilinear interpolation in the aged table that the model writes for that point's own shift "
         f"vector. It is checked against direct aged ngspice runs at the points of {_relative(points_path)}, "
         f"drawn with a recorded seed, and at the fixed cases of {_relative(FIXED)}. The model saw none of the "
@@ -296,7 +301,8 @@ def write_report(corner, run_id, summary, derates, cells, path=None, points_path
                      f"{row['worst_pct']:+.2f} % | {row['worst_ps']:+.2f} | {row['median_pct']:.2f} % | "
                      f"{'miss' if row['miss'] else 'pass'} |")
     lines += ["", "Derates of the written library and the devices the model screened out:", "",
-              "| cell | arc | table | derate range | screened pMOS | largest opposing share |", "|---|---|---|---|---|---|"]
+              "| cell | arc | table | derate range | screened pMOS | opposing share | groups | largest share in a group |",
+              "|---|---|---|---|---|---|---|---|"]
     for cell in cells:
         cache, _ = sensitivity.load(fresh.name, cell)
         for arc in aged[cell]["arcs"]:
@@ -306,9 +312,11 @@ def write_report(corner, run_id, summary, derates, cells, path=None, points_path
                 kind = "delay" if table_name.startswith("cell_") else "slew"
                 edge = next(edge for edge, item in cached["edges"].items()
                             if item["output_edge"] == table_name.replace("cell_", "").replace("_transition", ""))
-                screened = ", ".join(cached["edges"][edge][kind]["screened"]) or "none"
+                model = cached["edges"][edge][kind]
+                screened = ", ".join(model["screened"]) or "none"
                 lines.append(f"| {cell} | {arc['name']} | {table_name} | {min(values):.3f} to {max(values):.3f} | "
-                             f"{screened} | {100 * arc['opposing_share'][table_name]:.1f} % |")
+                             f"{screened} | {100 * model['opposing_share']:.1f} % | "
+                             f"{sensitivity.describe_groups(model)} | {sensitivity.largest_share(model):.3f} |")
     lines += ["", "Shift vector of the corner:", "", "| cell | pMOS shifts (mV) |", "|---|---|"]
     for cell in cells:
         shifts = ", ".join(f"{name} {value * 1e3:.1f}" for name, value in sorted(aged[cell]["shifts"].items()))

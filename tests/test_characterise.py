@@ -88,6 +88,12 @@ def test_wider_output_stage_takes_a_finer_step(tmp_path):
     ramp, load = 2.5074e-9 / 0.6, 30e-15
     assert window(ramp, load, 5.92e-6)[0] < window(ramp, load, REFERENCE_WIDTH)[0]
     assert window(ramp, load, 0.5e-6)[0] == window(ramp, load, REFERENCE_WIDTH)[0]
+    # the stop follows the stage too, with twice the margin: 60 ns/pF at the reference width, a quarter of it
+    # for 5.92 um, and all of it up to twice the reference width
+    from imad.characterise import T0
+    assert window(ramp, 2.4e-12)[1] == pytest.approx(T0 + ramp + 1e-9 + 144e-9)
+    assert window(ramp, 2.4e-12, 5.92e-6)[1] == pytest.approx(T0 + ramp + 1e-9 + 144e-9 * 2 * 0.74 / 5.92)
+    assert window(ramp, 2.4e-12, 1.47e-6)[1] == pytest.approx(T0 + ramp + 1e-9 + 144e-9)
     netlist.write_text(".subckt half X A VDD VSS\nXN1 X A VSS VSS sg13_lv_nmos w=1u l=130n\n.ends\n")
     with pytest.raises(CharacteriseError, match="no pMOS or no nMOS"):
         output_width(netlist, "X")

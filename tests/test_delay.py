@@ -26,14 +26,16 @@ def levels(kind):
 @pytest.fixture
 def cache(tmp_path):
     shares = [[1.0] * 3 for _ in range(3)]
-    edge = {"index_1": INDEX_1, "index_2": INDEX_2, "sub_1": INDEX_1, "sub_2": INDEX_2}
+    edge = {"index_1": INDEX_1, "index_2": INDEX_2, "sub_1": INDEX_1, "sub_2": INDEX_2, "lattice_1": INDEX_1,
+            "lattice_2": INDEX_2}
     edges = {}
     for input_edge, output_edge in (("rise", "fall"), ("fall", "rise")):
         edges[input_edge] = dict(edge, output_edge=output_edge, **{
-            kind: {"levels": levels(kind), "shares": {"XP0": shares}, "screened": [], "opposing_share": 0.0}
+            kind: {"levels": levels(kind), "groups": [{"devices": ["XP0"], "sign": None, "shares": {"XP0": shares}}],
+                   "screened": [], "opposing_share": 0.0, "alone": [], "joint": []}
             for kind in ("delay", "slew")})
     (tmp_path / "sensitivity.json").write_text(json.dumps(
-        {"s_max": S_MAX, "levels": list(sensitivity.LEVELS),
+        {"version": sensitivity.VERSION, "s_max": S_MAX, "floor": 0.0005, "levels": list(sensitivity.LEVELS),
          "arcs": [{"name": "A->Y", "pin": "A", "output": "Y", "edges": edges}]}))
     tables = {}
     for output_edge in ("rise", "fall"):
@@ -64,8 +66,10 @@ def test_answer_interpolates_the_aged_table(kit, cache):
         fresh = bilinear(INDEX_1, INDEX_2, levels(kind)[0], 1.25, 0.175)
         assert result[kind]["fresh_ns"] == pytest.approx(fresh, rel=1e-12)
         assert result[kind]["derate"] == pytest.approx(expected / fresh, rel=1e-9)
+        assert result[kind]["groups"][0]["effective_mV"] == pytest.approx(shift * 1e3)
     json.dumps(result)
-    assert "assumption" in "\n".join(delay.text_lines(result))
+    text = "\n".join(delay.text_lines(result))
+    assert "assumption" in text and f"one group (XP0) {shift * 1e3:.1f} mV" in text
 
 
 @pytest.mark.parametrize("slew, load, message", [

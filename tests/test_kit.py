@@ -94,6 +94,15 @@ def test_each_cell_takes_its_own_index(kit):
         kit.cell_index("slow_1p08V_125C", "sg13g2_absent_1")
 
 
+def test_sub_grid_of_sg13g2_buf_8_lies_on_its_own_loads(kit):
+    # G3 of the design review: the sensitivity sub-grid comes from the cell's own index, not the template's
+    from imad.sensitivity import SUB_GRID
+
+    slews, loads = kit.cell_index("slow_1p08V_125C", "sg13g2_buf_8")
+    assert [loads[k] for k in SUB_GRID] == [0.001, 0.5184, 2.4]
+    assert [slews[k] for k in SUB_GRID] == [0.0186, 0.3294, 2.5074]
+
+
 def test_cell_with_two_indices_is_refused(tmp_path):
     table = 'cell_rise (t) {{ index_1 ("0.1, 0.2"); index_2 ("{}"); values ("1, 2", "3, 4"); }}'
     path = tmp_path / "two.lib"

@@ -8,12 +8,12 @@ import pytest
 
 from imad import logic, nbti
 from imad.paths import DATA, ROOT
-from imad.unseen import Point, UnseenError, check_between, check_inside, read_box, read_points
+from imad.unseen import Point, UnseenError, check_between, check_inside, fixed_box, read_box, read_points
 
 CASES = Path(__file__).parent / "cases"
 POINTS = CASES / "unseen_points.csv"
 GENERATOR = CASES / "make_unseen_points.py"
-CELLS = ("sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nand2_1", "sg13g2_a21oi_2")
+CELLS = ("sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nand2_1", "sg13g2_a21oi_2", "sg13g2_buf_8")
 HEADER = "cell,arc,input_edge,slew_ns,load_pF,voltage,temperature_C,years,duties"
 GOOD = {
     "cell": "sg13g2_nand3_1", "arc": "A->Y", "input_edge": "rise", "slew_ns": "0.05", "load_pF": "0.02",
@@ -62,7 +62,7 @@ def test_every_arc_edge_reaches_the_last_interval_of_each_axis(grid):
 
 
 def test_fixed_cases_read_and_lie_inside_the_tables(kit, grid):
-    fixed = read_points(CASES / "unseen_fixed.csv")
+    fixed = read_points(CASES / "unseen_fixed.csv", fixed_box())
     assert fixed
     for item in fixed:
         index = grid[item.cell][item.arc]
@@ -172,3 +172,16 @@ def test_check_between_margin_and_garbled_index():
         check_between(point(0.5, 0.5), [0.1, 1.0, 0.7], [0.1, 1.0])
     with pytest.raises(UnseenError, match="not an increasing list"):
         check_between(point(0.5, 0.5), [0.1, 1.0], [])
+
+
+def test_fixed_cases_may_leave_a_pmos_unstressed(tmp_path):
+    header = ",".join(("cell", "arc", "input_edge", "slew_ns", "load_pF", "voltage", "temperature_C", "years",
+                       "duties"))
+    path = tmp_path / "fixed.csv"
+    path.write_text(header + "\nsg13g2_buf_8,A->X,rise,2.3,0.0648,1.32,90,10,XP1=0.5;XP0=0\n")
+    assert read_points(path, fixed_box())[0].duties == {"XP1": 0.5, "XP0": 0.0}
+    with pytest.raises(UnseenError, match="duty of XP0 0 lies outside 0.05 to 1"):
+        read_points(path)
+    path.write_text(header + "\nsg13g2_buf_8,A->X,rise,2.3,0.0648,1.32,90,10,XP1=0.5;XP0=-0.001\n")
+    with pytest.raises(UnseenError, match="duty of XP0 -0.001 lies outside 0 to 1"):
+        read_points(path, fixed_box())

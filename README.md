@@ -2,7 +2,7 @@
 
 imad (Interface-trap Model Aged Delay) is a delay calculator for the IHP SG13G2 standard cells. It predicts how the NBTI threshold shift of the low-voltage pMOS moves cell delay and flip-flop timing, and writes fresh and aged Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's cell netlists, and every ageing parameter from the statistical-mechanics NBTI model of Statistical mechanics based model for negative bias temperature instability induced degradation (J. Appl. Phys. 97, 2005).
 
-Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2 and sg13g2_buf_8 at typ_1p20V_25C and slow_1p08V_125C, each on its own kit index, and writes their fresh Liberty. For slow_1p08V_125C_worst10y it computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty of the first four cells from a sensitivity model that is judged against direct aged runs at unseen points. `imad delay` gives the aged delay and slew of one arc for any stress from the same model. It also fits Eq. 10 to time series. sg13g2_buf_8 is not aged yet, because its pMOS move X rise in opposite directions and the group model that this needs (doc/group_model.rst) is not built. sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_dfrbp_1, the release corners and the timed paths are not built yet. `signoff/pending` lists every part that is still open.
+Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2 and sg13g2_buf_8 at typ_1p20V_25C and slow_1p08V_125C, each on its own kit index, and writes their fresh Liberty. For slow_1p08V_125C_worst10y it computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty of all five cells from a sensitivity model that is judged against direct aged runs at unseen points. Where a cell's pMOS move a figure in opposite directions, as the output and first-stage pMOS of sg13g2_buf_8 do, the model splits them into a slowing and a speeding group (doc/group_model.rst). `imad delay` gives the aged delay and slew of one arc for any stress from the same model. It also fits Eq. 10 to time series. sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_dfrbp_1, the release corners and the timed paths are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Commands
 
@@ -31,7 +31,7 @@ make test    # unit tests, imad run, the benchmark, one imad delay call with its
 
 ## Aged delay of one arc
 
-`imad delay` answers the first question of a timing engineer from the cached model of the last `imad run`, with no ngspice run: the fresh and aged delay and slew of one arc at one input slew and load, for a stress given as voltage, temperature, lifetime and the duty of each pMOS (or a profile file with `--profile`). The values are interpolated bilinearly in the tables that the library writes, as OpenSTA reads them, and a slew or load outside the written index is refused. `--json` prints the same as one object, and `--direct` also runs the point in ngspice and fails past 5 % or 2 ps. `make test` runs this call (the cache of run 20261220T021945Z and the direct run that followed it):
+`imad delay` answers the first question of a timing engineer from the cached model of the last `imad run`, with no ngspice run: the fresh and aged delay and slew of one arc at one input slew and load, for a stress given as voltage, temperature, lifetime and the duty of each pMOS (or a profile file with `--profile`). The values are interpolated bilinearly in the tables that the library writes, as OpenSTA reads them, and a slew or load outside the written index is refused. `--json` prints the same as one object, and `--direct` also runs the point in ngspice and fails past 5 % or 2 ps. `make test` runs this call (the cache of run 20261220T090028Z and the direct run that followed it). Each figure names its pMOS groups and their effective shifts: here the rise slew has XP0 slowing it and XP1 and XP2 speeding it (doc/group_model.rst):
 
 ```
 $ imad delay --cell sg13g2_nand3_1 --arc "A->Y" --edge rise --slew 0.8 --load 0.05 \
@@ -46,13 +46,16 @@ XP2        0.5      181.38        6.368   1.51e+07  0.2871      226.75
 
                     fresh (ns)   aged (ns)   derate
 cell_rise              0.59349     0.88545   1.4919
-rise_transition        0.41679     0.58842   1.4118
+rise_transition        0.41679     0.59194   1.4203
+
+cell_rise groups and effective shifts: one group (XP0) 193.0 mV
+rise_transition groups and effective shifts: slowing (XP0) 193.0 mV; speeding (XP1, XP2) 171.1 mV
 
 - The stress time of each pMOS is its duty times the lifetime. This is our assumption, because the NBTI reference paper treats DC stress only.
 - Eq. 12 gives a higher oxide field than the kit's PSP model, so the shifts are upper estimates.
 - Delay and slew are interpolated bilinearly in the written tables, as OpenSTA does.
 direct aged run, delay: 0.88479 ns, answer +0.07 % (+0.66 ps)
-direct aged run, slew: 0.58558 ns, answer +0.48 % (+2.84 ps)
+direct aged run, slew: 0.58558 ns, answer +1.09 % (+6.36 ps)
 ```
 
 ## Tools
@@ -79,7 +82,7 @@ Every package that the specification names is served, so none is replaced. Only 
 | `data/` | corners, the transient budget and the refined grids |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `tests/` | unit tests, `cases/` (our own inputs, including the unseen points and their generator), `faults/` (planted test bugs) |
-| `doc/` | the design review, the group-model design (not built yet) and short reports |
+| `doc/` | the design review, the group model and short reports |
 
 ## Measurement conventions
 

@@ -1,13 +1,13 @@
 # Fresh characterisation
 
-These figures come from run 20261220T021945Z (`make test` in the working tree of commit b7bedd2, 8 workers) and from the `signoff run signoff/fresh.toml` that followed it on the same build.
+These figures come from run 20261220T090028Z (`make test` in the working tree of the commit that adds the group model, 8 workers) and from the `signoff run signoff/fresh.toml` that followed it on the same build. The delay and slew tables equal those of run 20261220T021945Z in every digit; the power tables of sg13g2_a21oi_2 and sg13g2_buf_8 moved slightly, because a transient now stops earlier for a wide output stage (B6 of the design review).
 
 We characterise sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2 and sg13g2_buf_8 at typ_1p20V_25C and slow_1p08V_125C. Every arc starts on its own cell's 7x7 kit index (loads to 0.3 pF, 0.6 pF for sg13g2_a21oi_2 and 2.4 pF for sg13g2_buf_8) plus the midpoints that `imad grid` inserted (data/grids), and the energy tables sit on the same kit index. The histograms of the error against the kit's tables are written by `imad histograms` to build/reports/kit_error.md.
 
 | corner | kit median error (signoff reference) | signoff arcs | transients | ngspice CPU |
 |---|---|---|---|---|
-| typ_1p20V_25C | 5.13 % | pass | 3,666 | 937 s |
-| slow_1p08V_125C | 4.23 % | pass | 3,360 | 911 s |
+| typ_1p20V_25C | 5.13 % | pass | 3,666 | 794 s |
+| slow_1p08V_125C | 4.23 % | pass | 3,360 | 748 s |
 
 Signoff's arcs check passed all 224 items of both corners (delay and slew on and between grid points, capacitance, leakage and energy), and its logic check all 20.
 
@@ -25,7 +25,7 @@ The worst final midpoint miss of each arc after refinement is in data/grids. For
 
 ## Cost of a transient
 
-Run 20261220T021945Z took 3,889 s of ngspice CPU for 15,295 transients, 0.254 s each on average, with model loading, the energy decks, the 2.4 pF loads of sg13g2_buf_8 and the 20 ps largest time step included. The machine of 2026-12-19 ran the same decks about 2.5 times faster: the sg13g2_nand3_1 slow-corner tables took 0.232 s a transient here against 0.090 s net of model loading there. The flip-flop costs below were measured on that machine with decks written for the measurement, which are not part of imad yet.
+Run 20261220T090028Z took 5,194 s of ngspice CPU for 22,152 transients, 0.234 s each on average, with model loading, the energy decks and the group levels of the aged corner included. The stop time of a transient now follows the width of the output stage (B6), so sg13g2_buf_8 at 2.4 pF stops at 37 ns instead of 145 ns. The CPU of a run on 8 workers varies by about 10 % from run to run here: the same steps took 5,068 s in run 20261220T084241Z. The machine of 2026-12-19 ran the same decks about 2.5 times faster. The flip-flop costs below were measured on that machine with decks written for the measurement, which are not part of imad yet.
 
 | transient | CPU |
 |---|---|
