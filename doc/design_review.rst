@@ -22,7 +22,7 @@ It also writes the aged library of the same five cells at slow_1p08V_125C_worst1
      - The CI set did not fit its budget. A 13×13 midpoint lattice an arc on fresh and aged tables, aged constraints and one bisection step a deck came to 5,400 to 6,500 CPU s, or 45 to 54 minutes of ngspice on 2 cores.
      - high
      - ``imad grid`` refines the grid once and the result is committed per corner. Bisection steps are batched over a table's entries, and aged constraints start ±300 ps around the fresh value. A fixed transient budget sized for 40 minutes on 2 cores fails any run past it.
-     - Every run's manifest holds its transient count, and ``imad run --set ci`` fails past the fixed budget of 18,000 in data/budget.toml. The grids are committed in data/grids. ``.ci/run`` on 2 cores from a clean clone took 519 s with 11,150 transients (run 20261219T214428Z) on the machine of 2026-12-19. On this machine a transient costs about 2.5 times as much. With the group model and sg13g2_buf_8 aged, run 20261220T090028Z took 22,152 transients and 5,194 s of ngspice CPU, about 48 minutes of ``.ci/run`` on 2 cores, and the budget is now 24,000 with the cost of each cell and step in data/budget.toml. The cells that remain do not fit in it (G5).
+     - Every run's manifest holds its transient count, and ``imad run --set ci`` fails past the fixed budget of 18,000 in data/budget.toml. The grids are committed in data/grids. ``.ci/run`` on 2 cores from a clean clone took 519 s with 11,150 transients (run 20261219T214428Z) on the machine of 2026-12-19. On this machine a transient costs about 2.5 times as much. With the group model and sg13g2_buf_8 aged, ``.ci/run`` on 2 cores took 2,816 s for 22,152 transients (run 20261220T092027Z). The lower group levels of M1 add 1,958 transients (run 20261220T094629Z, 24,110 in all), and the budget is now 26,000 with the cost of each cell and step in data/budget.toml. The cells that remain do not fit in it (G5).
    * - R2
      - The device sweep used its own Id-Vg deck, so a netlist writer that put the sources on nMOS gates or reversed their nodes still passed, and every later check compared the aged netlist with itself.
      - high
@@ -42,7 +42,7 @@ It also writes the aged library of the same five cells at slow_1p08V_125C_worst1
      - Aged tables were written from the prediction directly, so swapping the rise and fall derates of the mux changed only a report and no check failed.
      - medium
      - The aged table is the fresh table times a derate table. An own check compares the written aged delay and slew (fresh table times written derate) of every arc with a direct aged run, within 2 % of the magnitude of the direct value, at the grid point where swapping the rise and fall derates would move an aged delay most (L4 below).
-     - The derate check of ``imad validate`` in CI, for every arc of the built cells (36 rows, worst +0.16 %, sg13g2_a21oi_2 A1->Y rise_transition, run 20261220T021945Z). The mux fault entry does not exist yet, because sg13g2_mux2_1 is not built.
+     - The derate check of ``imad validate`` in CI, for every arc of the built cells (40 rows, worst +0.16 %, sg13g2_a21oi_2 A1->Y rise_transition, run 20261220T094629Z). The mux fault entry does not exist yet, because sg13g2_mux2_1 is not built.
    * - R6
      - At 2.507 ns input slew a full ramp lasts 4.18 ns, so a 2 ns bracket on the CLK or RESET_B pulse width fails at both ends and the passing side to be written does not exist.
      - high
@@ -66,8 +66,8 @@ It also writes the aged library of the same five cells at slow_1p08V_125C_worst1
    * - R10
      - On the nand3 A rise arc only XP0 conducts, and a first-order model put shift vectors of (54, 107, 107) mV and (206, 141, 141) mV 6.9 % and 5.3 % fast. Derivatives interpolated in log load came out up to 83 % high between sub-grid loads.
      - high
-     - The prediction is ``D_u(s_eff)``, where ``s_eff`` weights each shift by its pMOS's share of the summed derivative, and the shares are nearly flat in slew and load. S1 below changes this for arcs with opposing devices.
-     - ``imad validate`` in CI on the 108 drawn unseen points of the four built cells and one fixed case, each with its own shift vector (worst ratio to the bound 0.53, run 20261220T021945Z), and ``tests/test_sensitivity.py``.
+     - The prediction is ``D_u(s_eff)``, where ``s_eff`` weights each shift by its pMOS's share of the summed derivative, and the shares are nearly flat in slew and load. Where pMOS move a figure in opposite directions the group model replaces this (S1 below, doc/group_model.rst).
+     - ``imad validate`` in CI on the 120 drawn unseen points of the five built cells and six fixed cases, each with its own shift vector (worst ratio to the bound 0.47, sg13g2_a21oi_2 B1->Y rise slew, run 20261220T094629Z), and ``tests/test_sensitivity.py``.
    * - R11
      - A path through a21oi_2 B1 was characterised with A1=1 and A2=0, the slowest state, but after reset the vector search could choose A1=A2=0, which is 20 to 30 % faster in that stage and uses up the 10 % path bound.
      - high
@@ -182,12 +182,12 @@ A review of the first aged library (commit da1c395) measured the written librari
      - Fresh, single-group and diagonal levels all lie on s_a·s_b·(s_a − s_b) = 0, so a cubic surface through them cannot fix the cross term, and a full joint lattice on every grid point for every two-group edge takes CI past 60 minutes on 2 cores.
      - high
      - Joint runs at (s_max, s_max/3) and (s_max/3, s_max) on the 3×3 sub-grid give the odd and even parts of the cross term off the diagonal, divided by the pair's movement and interpolated over the grid. The runs were counted against the budget on the first build (doc/group_model.rst).
-     - ``tests/test_sensitivity.py`` (a made-up figure with a cross term odd in a − b is reproduced, and it differs from the sum of separate movements), and ``imad validate`` in CI on every two- and three-group figure (run 20261220T090028Z).
+     - ``tests/test_sensitivity.py`` (a made-up figure with a cross term odd in a − b is reproduced, and it differs from the sum of separate movements), and ``imad validate`` in CI on every two- and three-group figure (run 20261220T094629Z).
    * - C3
      - sg13g2_a21oi_2 A1->Y rise has no opposing share on cell_rise and 85.7 % on rise_transition, so groups must be per figure, and a device whose sign changes across the sub-grid must not be given a clipped share.
      - medium
      - Groups are classified for each arc, edge and figure apart, and a device read with both signs is a group of its own.
-     - ``tests/test_sensitivity.py`` (a device of both signs alone; the cached sg13g2_a21oi_2 A1 falling rise_transition gives three groups), and the fixed unseen row at 1.32 V, 60 C, 10 years with duty 1 on XP0 (171.0 mV) and 0.05 on XP1 and XP2 (104.3 mV) (run 20261220T090028Z: delay −1.06 %, slew +2.01 %, ratio 0.40).
+     - ``tests/test_sensitivity.py`` (a device of both signs alone; the cached sg13g2_a21oi_2 A1 falling rise_transition gives three groups), and the fixed unseen row at 1.32 V, 60 C, 10 years with duty 1 on XP0 (171.0 mV) and 0.05 on XP1 and XP2 (104.3 mV) (run 20261220T094629Z: delay −1.06 %, slew +2.18 %, ratio 0.44).
    * - C4
      - OpenSTA extrapolates linearly past the last index value, and the written tables stopped at 300 fF while the kit's sg13g2_a21oi_2 index runs to 600 fF (sg13g2_buf_8 to 2.4 pF).
      - medium
@@ -202,7 +202,7 @@ A review of the first aged library (commit da1c395) measured the written librari
 Review of the group model design
 --------------------------------
 
-The group model of doc/group_model.rst was reviewed before it was built by one reviewer who had only the specification and the design note. It ran about 10,200 transients of its own at slow_1p08V_125C on sg13g2_buf_8, sg13g2_nand3_1 and sg13g2_inv_1, with unequal shift vectors from (195, 0) to (209, 209) mV. It did not look at a21oi_2, nand2_1, the buf_8 fall edge or the typ corner. The group model is now built; the covering tests and runs below exist unless a row says otherwise. Figures are from run 20261220T090028Z.
+The group model of doc/group_model.rst was reviewed before it was built by one reviewer who had only the specification and the design note. It ran about 10,200 transients of its own at slow_1p08V_125C on sg13g2_buf_8, sg13g2_nand3_1 and sg13g2_inv_1, with unequal shift vectors from (195, 0) to (209, 209) mV. It did not look at a21oi_2, nand2_1, the buf_8 fall edge or the typ corner. The group model is now built; the covering tests and runs below exist unless a row says otherwise. Figures are from run 20261220T094629Z.
 
 .. list-table::
    :header-rows: 1
@@ -217,11 +217,11 @@ The group model of doc/group_model.rst was reviewed before it was built by one r
      - At refined points the note took each group's movement as the net uniform movement times a ratio interpolated from the kit index. At (2.5074 ns, 187.2 fF) the net movement at 2 s_max/3 is −2.13 ps against −89.56 and +85.51 ps for the two groups alone, so the ratios are +42.1 and −40.2. sg13g2_buf_8 A->X rise with (195, 0) mV then predicted 1014.7 ps at (1.78 ns, 187.2 fF) against 504.4 ps direct, and 188.5 against 448.2 ps at (2.5074 ns, 64.8 fF). The rule missed the bound in 10 of 82 off-index cases for delay and 11 for slew, direct interpolation in 0 and 3.
      - high
      - Each group's own movement is interpolated over the group's lattice and never divided by the net movement.
-     - ``tests/test_sensitivity.py`` (a made-up two- and three-group figure whose movements interpolate exactly is reproduced off the lattice in both axes and in the last interval), and the fixed sg13g2_buf_8 rows of ``tests/cases/unseen_fixed.csv`` at 2.3 ns and 64.8 fF, between refined loads, with one pMOS shifted alone (run 20261220T090028Z: only the output pMOS at 199.1 mV, delay −0.45 % and slew +3.90 %, ratio 0.78; only the first-stage pMOS, delay −0.94 % and slew −0.52 %).
+     - ``tests/test_sensitivity.py`` (a made-up two- and three-group figure whose movements interpolate exactly is reproduced off the lattice in both axes and in the last interval), and the fixed sg13g2_buf_8 rows of ``tests/cases/unseen_fixed.csv`` at 2.3 ns and 64.8 fF, between refined loads, with one pMOS shifted alone (run 20261220T094629Z: only the output pMOS at 199.1 mV, delay −0.35 % and slew +0.92 %; only the first-stage pMOS, delay −0.94 % and slew −0.52 %; worst ratio 0.19).
    * - G2
      - Group levels on the kit index alone are too coarse in the first load interval of sg13g2_buf_8 (1 to 187.2 fF) for the slew. The output pMOS alone at s_max and 1.78 ns moves the slew by −3.1 ps at 1 fF and +144 ps at 187.2 fF, and (0, 195) mV at 64.8 fF missed by +18.0 ps against a bound of 7.8 ps at 2.5074 ns.
      - medium
-     - A kit interval takes the refined values inside it into the group lattice where a group's movement changes across it by more than 2 % or 1 ps. Only s_max runs there, and the lower levels follow it as a ratio interpolated over the kit lattice. Without the refined values the fixed row with only the first-stage pMOS shifted missed by +11.38 % of its slew (ratio 2.28); with s_max there it passes at 0.78, and with all three levels there at 0.18 for 2.5 times the CPU of the refined runs (doc/group_model.rst).
+     - A kit interval takes the refined values inside it into the group lattice where a group's movement changes across it by more than 2 % or 1 ps. s_max runs there, and the lower levels follow it as a ratio interpolated over the kit lattice except where that ratio cannot be trusted, where they run too (M1 below). On the first build's data the fixed row with only the first-stage pMOS shifted missed by +11.38 % of its slew (ratio 2.28) without the refined values, passed at 0.78 with s_max alone there, and at 0.18 with all three levels there (doc/group_model.rst).
      - The same fixed rows (slew figure), ``tests/test_sensitivity.py`` (the lattice takes refined values just past 2 % and 1 ps in either order and in the last interval; the lower levels reproduce a bilinear ratio off the kit lattice; a kit point that does not move takes the level's share).
    * - G3
      - The example of +57.8 and −56.8 sits at 64.8 fF, which is not a load of the sg13g2_buf_8 index (0.001 to 2.4 pF). The reviewer suspected that the sub-grid came from the library template.
@@ -242,7 +242,7 @@ The group model of doc/group_model.rst was reviewed before it was built by one r
      - The joint-point count mixed per-figure and per-arc counts and left out the pair diagonals of three-group figures (162 transients).
      - low
      - Runs are counted per arc and edge, and every run is counted by the budget.
-     - The manifest of every run (run 20261220T090028Z: 7,908 transients for levels and steps, 4,620 for group levels on the kit index with joint and pair runs, 1,446 at refined values).
+     - The manifest of every run (run 20261220T094629Z: 7,908 transients for levels and steps, 4,620 for group levels on the kit index with joint and pair runs, 1,446 at refined values and 1,958 for the lower levels at unsure points).
    * - G7
      - The range check can refuse a legal vector. sg13g2_nand3_1 A->Y fall slew at (0.6408 ns, 1 fF) has shares of 1.054, −0.027 and −0.027, so (0, 195, 195) mV gives −10.5 mV, while the direct slew (157.59 ps) is within 0.5 ps of fresh.
      - medium
@@ -252,7 +252,7 @@ The group model of doc/group_model.rst was reviewed before it was built by one r
      - Signs read on the sub-grid miss changes between its points. sg13g2_nand3_1 A->Y rise slew, XP0 at 1 fF, is positive at the three sub-grid slews but −0.0148 ps/mV at 0.174 ns. The sign of the sg13g2_inv_1 fall delay change also flips along the shift at (0.174 ns, 1 fF), −0.50 ps at 76.7 mV and +0.26 ps at 230 mV.
      - low
      - No point failed, because the devices were alone or dominant. Both points are fixed unseen rows.
-     - ``tests/cases/unseen_fixed.csv`` (run 20261220T090028Z: sg13g2_nand3_1 −0.10 % delay and +0.18 % slew, sg13g2_inv_1 0.00 % and −0.01 %).
+     - ``tests/cases/unseen_fixed.csv`` (run 20261220T094629Z: sg13g2_nand3_1 −0.10 % delay and +0.18 % slew, sg13g2_inv_1 0.00 % and −0.01 %).
    * - G9
      - The note's opposing share of 2.21 for sg13g2_nand3_1 A->Y rise slew was not reproduced (the reviewer found 0.045 at the sub-grid points, about 1.5 only at 0.3294 ns off the sub-grid).
      - low
@@ -263,6 +263,41 @@ The group model of doc/group_model.rst was reviewed before it was built by one r
      - low
      - The question is withdrawn. The near-corner vectors (209, 20) and (20, 209) mV stayed within 0.05 (delay) and 0.52 (slew) of the bound with the cross term interpolated from the sub-grid.
      - None.
+
+Review of the built group model
+-------------------------------
+
+Once the group model was built (commit 2ccde0d), one reviewer read imad/sensitivity.py against doc/group_model.rst and ran 133 ngspice transients of its own at slow_1p08V_125C, with shift vectors outside the diagonal and outside the validation box (duty 0 on some pMOS). It did not look at the typ corner, the Liberty output or the cells not built. M1 is fixed. M2 and M3 stand open in signoff/pending, and M4 concerns cells not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - At refined lattice points only s_max ran, and the two lower levels followed it as a ratio interpolated over the kit lattice. Where a group's movement at s_max is small or changes sign at a kit point those ratios ran from −0.22 to 2.1. sg13g2_nand3_1 A falling rise_transition at 0.3294 ns and 12.2 fF with XP0 alone at 76.7 mV was predicted at 199.95 ps against 145.76 ps direct (+37.2 %), sg13g2_buf_8 A rising rise_transition at 0.6408 ns and 94.1 fF with XP1 alone at 153.3 mV +36.9 %, and ``imad delay`` on that buf_8 point with XP0 at duty 0 +29.0 %. The fixed unseen rows lie on the diagonal or where the ratio is smooth, so validation did not see it.
+     - high
+     - The lower levels also run at every refined point where the spread of a level's ratio over the kit points around it, times the movement at s_max there, passes 2 % of the fresh value or 1 ps, or where s_max moves under 0.5 ps at such a kit point (``sensitivity.unsure_points``). In run 20261220T094629Z that is 1,958 transients.
+     - ``tests/test_sensitivity.py`` (a spread just past and just under the bound in both orders, a kit point that does not move, measured values replacing the ratio). Rescored offline on the reviewer's own direct runs, every case of a group figure is within 0.27 of the bound after the fix; this reuses the reviewer's cases, so it is not an unseen test.
+   * - M2
+     - One effective shift misses for series pMOS whose shifts are very unequal, even where every pMOS moves the figure the same way. sg13g2_a21oi_2 A1 falling cell_rise (one group of XP2 and XP0) at 0.0966 ns and 46.8 fF with XP0, XP1 and XP2 at 0, 0 and 209 mV is 381.81 ps against 449.51 ps direct (−15.1 %), B1 falling rise_transition at the same point −15.2 %, and A2 falling cell_rise with (20, 20, 209) mV −6 to −8 %. Such vectors need a duty near 0, outside the validation box of 0.05 to 1, and ``imad delay`` answers them without an error.
+     - high
+     - Not fixed. Each pMOS of such a figure would need a group of its own, which the CI budget does not hold for the built cells. A lone-device run at s_max on the sub-grid could find the figures that need it.
+     - The row imad:sensitivity:unequal_shifts of signoff/pending.
+   * - M3
+     - A figure of one signed group (opposing share up to 10 %) refuses a legal vector whose dominant pMOS is unstressed. sg13g2_buf_8 A falling with XP0 at duty 0 gives an effective shift of −13.5 mV, and XP1 at 215 mV with XP0 at 0 passes s_max. ``imad delay`` stops with an error there, and a profile with a duty of 0 would stop ``imad age``.
+     - medium
+     - Not fixed. Clamping the shift or dropping the opposing shares would hide the check that keeps the cubic inside its levels; the figure needs two groups instead.
+     - The row imad:sensitivity:signed_refusal of signoff/pending, and ``tests/test_sensitivity.py`` (the refusal 0.1 mV past either end).
+   * - M4
+     - The classification can return more than three groups (two sign groups and several devices of both signs), but the pair levels run only for exactly three, and the model refuses more than three.
+     - low
+     - None yet; the built cells have at most three. sg13g2_mux2_1 and sg13g2_xor2_1 may need it.
+     - ``tests/test_sensitivity.py`` refuses four groups with an error.
 
 Second review
 -------------
@@ -286,8 +321,8 @@ The S3 probe drove sg13g2_dfrbp_1 with 18.6 ps slews into 23.4 fF and took the r
      - One effective shift cannot model a cell whose pMOS shifts move delay in opposite directions, because the shares diverge where their summed derivative crosses zero. sg13g2_buf_8 is the example, and the mux, xor and flip-flop share the structure. Our probe confirms it in part. On A rising the output pMOS XP1 always slows X and the input pMOS XP0 always speeds it up, and the sum crosses zero between 1.263 and 2.5074 ns of input slew at 1 fF and at 64.8 fF (near 1.83 and 2.46 ns). At 2.5074 ns and 64.8 fF the sum is −0.0078 ps/mV and the shares are +57.8 and −56.8. The case does not hold at 2.5074 ns and 300 fF, where the output pMOS still dominates (share +1.94), nor on A falling, where XP0 dominates everywhere (share 1.03 to 1.08). Output slew crosses zero only at 0.3294 ns and 1 fF on X falling, where the whole change is 0.04 ps over 40 mV.
      - high
      - The sensitivity model splits each arc's pMOS devices into those that slow it and those that speed it up, fits delay and slew over the two group shifts, and applies shares only within a group.
-     - ``imad validate`` on the buf_8, mux, xor and flip-flop arcs with unequal shifts. It does not exist yet.
-     - not built yet
+     - ``imad validate`` on sg13g2_buf_8 with unequal shifts: 12 drawn points and two fixed rows with one pMOS shifted alone (worst ratio 0.23, run 20261220T094629Z). The mux, xor and flip-flop arcs are not built yet.
+     - built for sg13g2_buf_8 and the other built cells (the group model); open for the mux, xor and flip-flop
    * - S2
      - The timed-path gate can pass with no path compared, for example when every path is untimed or unreachable.
      - high

@@ -1,7 +1,7 @@
 Group model of the aged delay
 =============================
 
-This note describes the group model of the sensitivity model (imad/sensitivity.py) as built. One effective shift stands for every pMOS of a figure only where they all move it the same way; the group model takes over where they do not. Figures are from run 20261220T090028Z at slow_1p08V_125C unless named.
+This note describes the group model of the sensitivity model (imad/sensitivity.py) as built. One effective shift stands for every pMOS of a figure only where they all move it the same way; the group model takes over where they do not. Even where they do, one effective shift misses for series pMOS whose shifts differ far more than the validation box allows (imad:sensitivity:unequal_shifts in signoff/pending). Figures are from run 20261220T094629Z at slow_1p08V_125C unless named.
 
 Why one effective shift fails
 -----------------------------
@@ -16,10 +16,10 @@ Every step below is per arc, edge and figure, on the derivatives at the nine sub
 - Screening. A pMOS whose absolute derivative is under 1 % of the sum of all absolute derivatives at all nine points is dropped, before any split (C2 of the design review). Dropped devices are reported.
 - Flat points. A point is flat when shifting every device by s_max could move the figure by under 0.5 % or under 0.5 ps, judged on the sum of absolute derivatives, so two devices that cancel are not flat.
 - Opposing share. The largest, over points that are not flat, of the summed absolute derivatives that oppose the signed sum, over the magnitude of that sum.
-- One group. A figure whose opposing share is at most 10 %, or that is flat at all nine points, keeps one group with signed shares. Its effective shift is checked against 0 to s_max at every grid point. Because s_max is 1.1 times the largest shift of any profile or unseen point, the check passes for every legal vector.
+- One group. A figure whose opposing share is at most 10 %, or that is flat at all nine points, keeps one group with signed shares. Its effective shift is checked against 0 to s_max at every grid point. s_max is 1.1 times the largest shift of any profile or unseen point, so the check passes for every vector inside the validation box, but it refuses a legal vector whose dominant pMOS is unstressed (the row imad:sensitivity:signed_refusal of signoff/pending).
 - Groups. Otherwise a device's sign is read at points that are not flat and where it holds at least 1 % of the summed absolute derivative. Devices of one sign form the slowing group or the speeding group, and a device read with both signs forms a group of its own (C3). A kept device never read above 1 % follows the sign of its summed derivative. Shares are taken inside a group only: each device's derivative along the group's sign over the group's sum, clipped at zero, or equal shares at a flat point. A group's effective shift therefore lies between its smallest and largest device shift.
 
-Classified groups of the built cells (run 20261220T090028Z; + a slowing group, - a speeding group, +- a device of both signs, s one group with signed shares):
+Classified groups of the built cells (run 20261220T094629Z; + a slowing group, - a speeding group, +- a device of both signs, s one group with signed shares):
 
 .. list-table::
    :header-rows: 1
@@ -290,37 +290,15 @@ Where each level runs
 
 - Uniform levels run on the arc's whole refined grid, as before, so the diagonal of every surface is exact at every grid point.
 - Each group alone runs at all three levels on the cell's 7×7 kit index, which every refined index contains. The joint runs, and the pair levels of three-group figures, run on the 3×3 sub-grid.
-- At refined values between kit values each ``F_g`` is interpolated directly from the group's own lattice, never as a ratio to the net uniform movement, which crosses zero (G1). A kit interval takes the refined values inside it into the group's lattice when some group movement changes across it by more than 2 % of the smaller fresh value at its ends or 1 ps (G2). There only s_max runs, and the two lower levels are the movement at s_max times the ratio of the level's movement to it, interpolated over the kit lattice (``sensitivity.lower_levels``); where the movement at s_max is under 0.5 ps at a kit point the ratio is the level's share of s_max.
+- At refined values between kit values each ``F_g`` is interpolated directly from the group's own lattice, never as a ratio to the net uniform movement, which crosses zero (G1). A kit interval takes the refined values inside it into the group's lattice when some group movement changes across it by more than 2 % of the smaller fresh value at its ends or 1 ps (G2). There s_max always runs. The two lower levels are the movement at s_max times the ratio of the level's movement to it, interpolated over the kit lattice (``sensitivity.lower_levels``), except at points where that ratio cannot be trusted, where they run too (``sensitivity.unsure_points``, M1 of the design review): the spread of a level's ratio over the kit points around the point, times the movement at s_max there, passes 2 % of the fresh value or 1 ps, or s_max moves under 0.5 ps at one of those kit points.
 - The residuals P, Q (and the pair residuals of three groups) are divided by the pair's movement at s_max, ``|F_A(s_max)| + |F_B(s_max)| + 0.5 ps``, at their sub-grid point, interpolated bilinearly over the sub-grid, and multiplied by the same movement at the grid point.
 
-The G2 rule takes nearly every refined value, because a group's movement at s_max is usually larger than the insertion bound. Running all three levels there, the first build (run 20261220T080205Z) spent 4,338 transients and 739 s of ngspice CPU on refined group levels; with s_max alone there, run 20261220T090028Z spent 1,446 transients and 233 s. Scored on the unseen points of run 20261220T081343Z, with the fixed sg13g2_buf_8 row at 2.3 ns and 64.8 fF (first-stage pMOS at 199.1 mV alone), the three layouts gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - group levels at refined values
-     - that row's slew error
-     - its ratio to the bound
-     - worst ratio of the other points
-   * - none (kit index only)
-     - +11.38 %
-     - 2.28
-     - 0.47
-   * - s_max only, lower levels scaled (built)
-     - +3.90 %
-     - 0.78
-     - 0.47
-   * - all three levels
-     - +0.92 %
-     - 0.18
-     - 0.47
-
-That comparison was made once, offline, on the sensitivity file of run 20261220T080205Z, rescoring the direct runs of run 20261220T081343Z. The drawn points scored the same under all three layouts, so the choice rests on the fixed row and on cost; it is not a fit to the drawn points.
+The G2 rule takes nearly every refined value, because a group's movement at s_max is usually larger than the insertion bound. Running all three levels at every refined point cost 4,338 transients and 739 s of ngspice CPU in the first build (run 20261220T080205Z). s_max alone there, with the lower levels scaled, cost 1,446 transients, but the scaled levels were wrong wherever a group's movement is small or changes sign (M1). With the unsure points run as well, run 20261220T094629Z spent 1,446 and 1,958 transients, and the fixed sg13g2_buf_8 row is within 0.18 of the bound.
 
 Run count against the budget
 ----------------------------
 
-The first build was counted before it went into CI, in run 20261220T080205Z (8 workers): the group levels on the kit index and the joint and pair runs took 4,620 transients, and the refined group levels 4,338 at all three levels, on top of 7,908 for the uniform levels and steps. With s_max alone at refined values and the stop time of B6, run 20261220T090028Z took:
+The first build was counted before it went into CI, in run 20261220T080205Z (8 workers): the group levels on the kit index and the joint and pair runs took 4,620 transients, and the refined group levels 4,338 at all three levels, on top of 7,908 for the uniform levels and steps. Run 20261220T094629Z took:
 
 .. list-table::
    :header-rows: 1
@@ -330,15 +308,18 @@ The first build was counted before it went into CI, in run 20261220T080205Z (8 w
      - ngspice CPU
    * - uniform levels and lone-device steps
      - 7,908
-     - 1,791 s
+     - 1,766 s
    * - group levels on the kit index, joint points and pair levels
      - 4,620
-     - 1,320 s
-   * - group levels at refined values (s_max only)
+     - 1,203 s
+   * - group levels at refined values (s_max)
      - 1,446
-     - 233 s
+     - 222 s
+   * - lower group levels at unsure refined points
+     - 1,958
+     - 272 s
 
-The whole CI set took 22,152 transients and 5,194 s of ngspice CPU, about 48 minutes of ``.ci/run`` on 2 cores at the ratio of wall time to CPU measured before; the budget in data/budget.toml is 24,000, with the cost of each cell and step. sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_dfrbp_1 do not fit in what is left, so the CI set must be cut by name when they are built (G5).
+The whole CI set took 24,110 transients and 5,290 s of ngspice CPU. ``.ci/run`` on 2 cores took 2,816 s for the commit before the unsure points (22,152 transients and 5,183 s, run 20261220T092027Z), so this set comes to about 48 to 50 minutes. The budget in data/budget.toml is 26,000, with the cost of each cell and step. sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_dfrbp_1 do not fit in what is left, so the CI set must be cut by name when they are built (G5).
 
 Review
 ------

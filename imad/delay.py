@@ -152,7 +152,7 @@ def timed_query(kit, corner_name, cell, profile_name):
 
 
 # DIRECT RUN
-def direct(run, corner_name, cell, result):
+def direct(run, corner_name, cell, result, cells_folder=None):
     """One aged ngspice run of the answered point, with the answer's shifts, judged against the unseen bound."""
     from imad import jobs
     from imad.characterise import corner_conditions, edge_decks, side_states
@@ -162,13 +162,13 @@ def direct(run, corner_name, cell, result):
 
     kit = run.kit
     conditions = corner_conditions(kit, find_corner(corner_name))
-    entry = read_cell(corner_name, cell)
+    entry = read_cell(corner_name, cell, cells_folder)
     stored = find_arc(entry, result["arc"], result["when"] or None)
     arc = Arc(stored["pin"], stored["output"], stored["sense"], stored["when"], ())
     input_edge = next(edge for edge in ("rise", "fall") if arc.output_edge(edge) == result["output_edge"])
     shifts = {name: device["shift_mV"] / 1e3 for name, device in result["devices"].items()}
     text, ports = netlist_text(kit, cell, shifts)
-    folder = BUILD / corner_name / "delay"
+    folder = run.folder / "delay"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{cell}.sp"
     netlist.write_text(text)

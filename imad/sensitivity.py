@@ -502,31 +502,91 @@ def added_values(index, kit, movements, fresh, axis, scale_ps):
     return added
 
 
-def lower_levels(lattice_1, lattice_2, kit_1, kit_2, fresh, top, kit_levels, floor):
+def _kit_corners(kit, value):
+    """The kit values that bound a value: itself when it is one, else the two either side."""
+    if value in kit:
+        return [value]
+    position = next(k for k, item in enumerate(kit) if item > value)
+    return [kit[position - 1], kit[position]]
+
+
+def _ratios(kit_1, kit_2, lattice_1, lattice_2, fresh, top, level, floor):
+    """Movement of a lower level over the movement at s_max at each kit point; None where s_max moves under
+    floor, so the ratio means nothing."""
+    ratios = {}
+    for a, x in enumerate(kit_1):
+        for b, y in enumerate(kit_2):
+            i, j = lattice_1.index(x), lattice_2.index(y)
+            movement = top[i][j] - fresh[i][j]
+            ratios[(x, y)] = (level[a][b] - fresh[i][j]) / movement if abs(movement) >= floor else None
+    return ratios
+
+
+def unsure_points(lattice_1, lattice_2, kit_1, kit_2, fresh, top, kit_levels, floor, scale_ps):
+    """Refined lattice points where the lower levels cannot follow s_max by a ratio, so they must be run.
+
+    A point is unsure when s_max moves under floor at a kit point around it, or when the spread of a level's
+    ratio over the kit points around it, times the movement at s_max there, passes GROUP_RELATIVE of the fresh
+    value or GROUP_PS. A group whose movement changes sign inside a kit interval has ratios far apart there."""
+    tables = [_ratios(kit_1, kit_2, lattice_1, lattice_2, fresh, top, level, floor) for level in kit_levels]
+    unsure = []
+    for i, x in enumerate(lattice_1):
+        for j, y in enumerate(lattice_2):
+            if x in kit_1 and y in kit_2:
+                continue
+            corners = [(u, v) for u in _kit_corners(kit_1, x) for v in _kit_corners(kit_2, y)]
+            bound = max(GROUP_RELATIVE * abs(fresh[i][j]), GROUP_PS / scale_ps)
+            for ratios in tables:
+                values = [ratios[corner] for corner in corners]
+                if None in values or (max(values) - min(values)) * abs(top[i][j] - fresh[i][j]) > bound:
+                    unsure.append((i, j))
+                    break
+    return unsure
+
+
+def lower_levels(lattice_1, lattice_2, kit_1, kit_2, fresh, top, kit_levels, floor, measured=None):
     """Levels s_max/3 and 2 s_max/3 of one group alone on its lattice.
 
-    At kit points they are the measured kit_levels. At refined points, where only s_max is run, each is the
-    movement measured at s_max times the ratio of the level's movement to the movement at s_max, interpolated
-    over the kit lattice. Where the movement at s_max is under floor at a kit point, that ratio is taken as the
-    level's share of s_max. fresh and top are tables on the lattice, kit_levels tables on the kit lattice."""
+    At kit points they are the measured kit_levels, and at points in measured (lattice position: the two
+    levels) the values run there. At the other refined points, where only s_max is run, each is the movement
+    measured at s_max times the ratio of the level's movement to the movement at s_max, interpolated over the
+    kit lattice. Where the movement at s_max is under floor at a kit point, that ratio is taken as the level's
+    share of s_max. fresh and top are tables on the lattice, kit_levels tables on the kit lattice."""
+    measured = measured or {}
     rows = [lattice_1.index(x) for x in kit_1]
     columns = [lattice_2.index(y) for y in kit_2]
     result = []
-    for share, level in zip(LEVELS, kit_levels):
-        ratios = []
-        for a, i in enumerate(rows):
-            row = []
-            for b, j in enumerate(columns):
-                movement = top[i][j] - fresh[i][j]
-                row.append((level[a][b] - fresh[i][j]) / movement if abs(movement) >= floor else share)
-            ratios.append(row)
+    for number, (share, level) in enumerate(zip(LEVELS, kit_levels)):
+        ratios = _ratios(kit_1, kit_2, lattice_1, lattice_2, fresh, top, level, floor)
+        grid = [[share if ratios[(x, y)] is None else ratios[(x, y)] for y in kit_2] for x in kit_1]
         table = []
         for i, x in enumerate(lattice_1):
-            table.append([level[rows.index(i)][columns.index(j)] if i in rows and j in columns
-                          else fresh[i][j] + (top[i][j] - fresh[i][j]) * bilinear(kit_1, kit_2, ratios, x, y)
-                          for j, y in enumerate(lattice_2)])
+            row = []
+            for j, y in enumerate(lattice_2):
+                if i in rows and j in columns:
+                    row.append(level[rows.index(i)][columns.index(j)])
+                elif (i, j) in measured:
+                    row.append(measured[(i, j)][number])
+                else:
+                    row.append(fresh[i][j] + (top[i][j] - fresh[i][j]) * bilinear(kit_1, kit_2, grid, x, y))
+            table.append(row)
         result.append(table)
     return result
+
+
+def _alone_tables(records, key, tag, kind, scale, model, item):
+    """Fresh and s_max tables of one group alone on its lattice, and its lower levels on the kit lattice."""
+    index_1, index_2 = item["index_1"], item["index_2"]
+    lattice_ids = [[f"p{_position(index_1, x)}_{_position(index_2, y)}" for y in item["lattice_2"]]
+                   for x in item["lattice_1"]]
+    fresh = [[model["levels"][0][_position(index_1, x)][_position(index_2, y)] for y in item["lattice_2"]]
+             for x in item["lattice_1"]]
+    top = [[_value(records[key + (f"alone_{tag}_L{len(LEVELS)}",)], point_id, kind, scale) for point_id in row]
+           for row in lattice_ids]
+    kit_levels = [[[_value(records[key + (f"alone_{tag}_L{number}",)],
+                           f"p{_position(index_1, x)}_{_position(index_2, y)}", kind, scale)
+                    for y in item["kit_2"]] for x in item["kit_1"]] for number in range(1, len(LEVELS))]
+    return fresh, top, kit_levels
 
 
 def build(run, conditions, entries, s_max, pmos):
@@ -653,12 +713,40 @@ def build(run, conditions, entries, s_max, pmos):
                if point[1] not in item["kit_1"] or point[2] not in item["kit_2"]]
         if not new:
             continue
-        # only s_max runs at the refined points; the lower levels follow it (lower_levels)
+        # s_max at every refined point; the lower levels only where a ratio cannot stand for them (below)
         for tag, devices in item["sets"].items():
             shifts = {name: (s_max if name in devices else 0.0) for name in pmos[cell]}
             requests.append((cell, stored, edge, f"alone_{tag}_L{len(LEVELS)}", shifts, new))
     if requests:
         for key, more in _run(run, conditions, entries, requests, f"{conditions.corner} refined group levels").items():
+            records[key] = {**records[key], **more}
+
+    # lower levels at refined points where they cannot follow s_max by a ratio
+    requests = []
+    for item in edges:
+        if not item["sets"]:
+            continue
+        cell, stored, edge = item["cell"], item["stored"], item["edge"]
+        key = (cell, stored["name"], edge)
+        index_1, index_2 = item["index_1"], item["index_2"]
+        item["unsure"] = {}
+        for tag, devices in item["sets"].items():
+            points = set()
+            for kind, model in item["models"].items():
+                if len(model["groups"]) < 2 or tag not in [_set_tag(group["devices"]) for group in model["groups"]]:
+                    continue
+                fresh, top, kit_levels = _alone_tables(records, key, tag, kind, scales[kind], model, item)
+                points |= set(unsure_points(item["lattice_1"], item["lattice_2"], item["kit_1"], item["kit_2"],
+                                            fresh, top, kit_levels, floor, scale_ps))
+            item["unsure"][tag] = sorted(points)
+            chosen = [(f"p{_position(index_1, item['lattice_1'][i])}_{_position(index_2, item['lattice_2'][j])}",
+                       item["lattice_1"][i], item["lattice_2"][j]) for i, j in sorted(points)]
+            for number, m in list(enumerate(levels, 1))[:-1]:
+                if chosen:
+                    shifts = {name: (m if name in devices else 0.0) for name in pmos[cell]}
+                    requests.append((cell, stored, edge, f"alone_{tag}_L{number}", shifts, chosen))
+    if requests:
+        for key, more in _run(run, conditions, entries, requests, f"{conditions.corner} unsure group levels").items():
             records[key] = {**records[key], **more}
 
     # the cache of each cell
@@ -682,18 +770,15 @@ def build(run, conditions, entries, s_max, pmos):
             groups = model["groups"]
             model["alone"], model["joint"] = [], []
             if len(groups) > 1:
-                fresh = [[model["levels"][0][_position(index_1, x)][_position(index_2, y)] for y in item["lattice_2"]]
-                         for x in item["lattice_1"]]
                 for group in groups:
                     tag = _set_tag(group["devices"])
-                    top = [[_value(records[key + (f"alone_{tag}_L{len(LEVELS)}",)], point_id, kind, scales[kind])
-                            for point_id in row] for row in lattice_ids]
-                    kit_levels = [[[_value(records[key + (f"alone_{tag}_L{number}",)],
-                                           f"p{_position(index_1, x)}_{_position(index_2, y)}", kind, scales[kind])
-                                    for y in item["kit_2"]] for x in item["kit_1"]]
-                                  for number in range(1, len(LEVELS))]
+                    fresh, top, kit_levels = _alone_tables(records, key, tag, kind, scales[kind], model, item)
+                    measured = {(i, j): [_value(records[key + (f"alone_{tag}_L{number}",)], lattice_ids[i][j], kind,
+                                                scales[kind]) for number in range(1, len(LEVELS))]
+                                for i, j in item["unsure"].get(tag, [])}
                     model["alone"].append(lower_levels(item["lattice_1"], item["lattice_2"], item["kit_1"],
-                                                       item["kit_2"], fresh, top, kit_levels, floor) + [top])
+                                                       item["kit_2"], fresh, top, kit_levels, floor, measured) + [top])
+                    group["lower_levels_run"] = len(measured)
                 pairs = [(p, q) for p in range(len(groups)) for q in range(p + 1, len(groups))]
                 for p, q in pairs:
                     a, b = _set_tag(groups[p]["devices"]), _set_tag(groups[q]["devices"])

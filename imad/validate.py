@@ -125,14 +125,22 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
             })
     summary = summarise(rows)
     derates = derate_check(results, aged, conditions)
-    if Path(points_path).resolve() == POINTS.resolve():
+    folder = score_folder(points_path)
+    if folder is None:
         write_outputs(corner, rows, summary, derates, run.id)
         write_report(corner, run.id, summary, derates, cells)
     else:
-        folder = BUILD / "reports" / f"score_{Path(points_path).stem}"
         write_outputs(corner, rows, summary, derates, run.id, folder)
         write_report(corner, run.id, summary, derates, cells, folder / "aged_delay.md", points_path)
     return rows, summary, derates
+
+
+def score_folder(points_path):
+    """None for the committed points, whose reports and misses gate the library; a folder of its own for any
+    other draw, so that scoring it never touches build/reports/misses.csv."""
+    if Path(points_path).resolve() == POINTS.resolve():
+        return None
+    return BUILD / "reports" / f"score_{Path(points_path).stem}"
 
 
 def summarise(rows):

@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -104,3 +105,34 @@ def test_stress_outside_the_model_is_refused(kit, cache):
         ask(kit, cache, stress=Stress(1.7, 80, 3, 0.5))
     with pytest.raises(NbtiError):
         ask(kit, cache, stress=Stress(1.25, 80, 3, 1.01))
+
+
+class SmallRun:
+    """What jobs.run_decks needs of a run, in a temporary folder."""
+
+    def __init__(self, kit, folder):
+        self.kit, self.folder, self.accounted = kit, folder, []
+
+    def account(self, label, results):
+        self.accounted += results
+
+
+def test_direct_run_applies_the_shifts_on_the_answered_edge(kit, tmp_path):
+    # sg13g2_inv_1 at slow_1p08V_125C, 0.3294 ns and 64.8 fF: 150 mV on the only pMOS slows the rising output
+    # by far more than 10 % and leaves the falling output within 5 %, so a swapped edge or a lost shift shows
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "sg13g2_inv_1.json").write_text((Path(__file__).parent / "cases" / "sg13g2_inv_1.json").read_text())
+    run = SmallRun(kit, tmp_path)
+    measured = {}
+    for edge in ("rise", "fall"):
+        for shift in (0.0, 150.0):
+            result = {"arc": "A->Y", "when": "", "output_edge": edge, "slew_ns": 0.3294, "load_pF": 0.0648,
+                      "devices": {"XP0": {"shift_mV": shift}},
+                      "delay": {"aged_ns": 1.0}, "slew": {"aged_ns": 1.0}}
+            rows = delay.direct(run, "slow_1p08V_125C", "sg13g2_inv_1", result, cells)
+            measured[(edge, shift)] = rows["delay"]["direct_ns"]
+            assert rows["delay"]["ratio"] > 0 and rows["slew"]["direct_ns"] > 0
+    assert measured[("rise", 150.0)] > 1.1 * measured[("rise", 0.0)]
+    assert abs(measured[("fall", 150.0)] / measured[("fall", 0.0)] - 1) < 0.05
+    assert len(run.accounted) == 4

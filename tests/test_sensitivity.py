@@ -424,3 +424,44 @@ def test_groups_of_cached_figures(figure):
     classes = sensitivity.classify(by_point, flat_points)
     assert [(group["devices"], group["sign"]) for group in classes["groups"]] == groups
     assert classes["opposing_share"] == pytest.approx(opposing, rel=1e-3)
+
+
+def test_unsure_points_where_the_ratio_cannot_be_interpolated():
+    kit = [0.1, 1.0]
+    lattice = [0.1, 0.55, 1.0]
+    fresh = [[1.0] * 3 for _ in range(3)]
+    top = [[1.2, 1.2, 1.2], [1.2, 1.2, 1.2], [1.2, 1.2, 1.2]]  # 0.2 ns at s_max everywhere
+
+    def levels(first, second):
+        # ratios at the kit corners (0.1, 0.1), (0.1, 1), (1, 0.1), (1, 1) for the first lower level
+        ratios = [[first, second], [second, second]]
+        return [[[1.0 + 0.2 * value for value in row] for row in ratios], [[1.14, 1.14], [1.14, 1.14]]]
+
+    # a spread of 0.05 times 0.2 ns is 10 ps, under 2 % of the 1 ns fresh value (20 ps): nothing to run
+    assert sensitivity.unsure_points(lattice, lattice, kit, kit, fresh, top, levels(0.30, 0.35), 1e-4, 1000) == []
+    # a spread of 0.101 is 20.2 ps, in either order: the refined points next to the odd kit corner are run
+    around = [(0, 1), (1, 0), (1, 1)]
+    assert sensitivity.unsure_points(lattice, lattice, kit, kit, fresh, top, levels(0.30, 0.401), 1e-4, 1000) == around
+    assert sensitivity.unsure_points(lattice, lattice, kit, kit, fresh, top, levels(0.401, 0.30), 1e-4, 1000) == around
+    # 0.099 is 19.8 ps
+    assert sensitivity.unsure_points(lattice, lattice, kit, kit, fresh, top, levels(0.30, 0.399), 1e-4, 1000) == []
+
+
+def test_unsure_points_where_s_max_does_not_move():
+    # a group whose movement at s_max changes sign: under the floor at (1, 1), so its neighbours are run
+    kit, lattice = [0.1, 1.0], [0.1, 0.55, 1.0]
+    fresh = [[1.0] * 3 for _ in range(3)]
+    top = [[1.2, 1.1, 1.0 + 0.2], [1.1, 1.05, 1.0], [1.2, 1.0, 1.0 + 0.5e-4]]
+    kit_levels = [[[1.07, 1.07], [1.07, 1.0]], [[1.14, 1.14], [1.14, 1.0]]]
+    unsure = sensitivity.unsure_points(lattice, lattice, kit, kit, fresh, top, kit_levels, 1e-4, 1000)
+    assert unsure == [(1, 1), (1, 2), (2, 1)]
+    # the values run there replace the ratio
+    lower = sensitivity.lower_levels(lattice, lattice, kit, kit, fresh, top, kit_levels, 1e-4,
+                                     {(1, 2): [0.98, 0.97]})
+    assert lower[0][1][2] == 0.98 and lower[1][1][2] == 0.97
+
+
+def test_garbled_lower_level_inputs_fail():
+    with pytest.raises(ValueError):
+        sensitivity.unsure_points([0.1, 0.5], [0.1, 0.5], [0.1, 0.7], [0.1, 0.5], [[1, 1], [1, 1]],
+                                  [[1, 1], [1, 1]], [[[1, 1], [1, 1]]] * 2, 1e-4, 1000)

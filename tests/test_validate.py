@@ -119,3 +119,13 @@ def test_missing_or_garbled_misses_file(tmp_path):
     (tmp_path / "garbled.csv").write_text("corner,cell\nslow,inv\n")
     with pytest.raises(ValidationError, match="unreadable"):
         read_misses(tmp_path / "garbled.csv")
+
+
+def test_another_draw_is_scored_in_a_folder_of_its_own(tmp_path):
+    from imad.paths import BUILD
+    from imad.validate import POINTS, score_folder
+
+    assert score_folder(POINTS) is None
+    assert score_folder(POINTS.parent / ".." / "cases" / POINTS.name) is None
+    assert score_folder(tmp_path / "seed5150.csv") == BUILD / "reports" / "score_seed5150"
+    assert score_folder(tmp_path / "seed5150.csv") != BUILD / "reports"
