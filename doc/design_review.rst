@@ -282,7 +282,7 @@ Once the group model was built (commit 2ccde0d), one reviewer read imad/sensitiv
      - At refined lattice points only s_max ran, and the two lower levels followed it as a ratio interpolated over the kit lattice. Where a group's movement at s_max is small or changes sign at a kit point those ratios ran from −0.22 to 2.1. sg13g2_nand3_1 A falling rise_transition at 0.3294 ns and 12.2 fF with XP0 alone at 76.7 mV was predicted at 199.95 ps against 145.76 ps direct (+37.2 %), sg13g2_buf_8 A rising rise_transition at 0.6408 ns and 94.1 fF with XP1 alone at 153.3 mV +36.9 %, and ``imad delay`` on that buf_8 point with XP0 at duty 0 +29.0 %. The fixed unseen rows lie on the diagonal or where the ratio is smooth, so validation did not see it.
      - high
      - The lower levels also run at every refined point where the spread of a level's ratio over the kit points around it, times the movement at s_max there, passes 2 % of the fresh value or 1 ps, or where s_max moves under 0.5 ps at such a kit point (``sensitivity.unsure_points``). In run 20261220T094629Z that is 1,958 transients.
-     - ``tests/test_sensitivity.py`` (a spread just past and just under the bound in both orders, a kit point that does not move, measured values replacing the ratio). Rescored offline on the reviewer's own direct runs, every case of a group figure is within 0.27 of the bound after the fix; this reuses the reviewer's cases, so it is not an unseen test.
+     - ``tests/test_sensitivity.py`` (a spread just past and just under the bound in both orders, a kit point that does not move, measured values replacing the ratio). Rescored offline on the reviewer's own direct runs, the worst case of a group figure is at 0.27 of the bound after the fix (sg13g2_buf_8 A rising rise_transition at 1.8852 ns and 24.3 fF with XP1 alone at 209 mV); this reuses the reviewer's cases, so it is not an unseen test.
    * - M2
      - One effective shift misses for series pMOS whose shifts are very unequal, even where every pMOS moves the figure the same way. sg13g2_a21oi_2 A1 falling cell_rise (one group of XP2 and XP0) at 0.0966 ns and 46.8 fF with XP0, XP1 and XP2 at 0, 0 and 209 mV is 381.81 ps against 449.51 ps direct (−15.1 %), B1 falling rise_transition at the same point −15.2 %, and A2 falling cell_rise with (20, 20, 209) mV −6 to −8 %. Such vectors need a duty near 0, outside the validation box of 0.05 to 1, and ``imad delay`` answers them without an error.
      - high

@@ -293,7 +293,7 @@ Where each level runs
 - At refined values between kit values each ``F_g`` is interpolated directly from the group's own lattice, never as a ratio to the net uniform movement, which crosses zero (G1). A kit interval takes the refined values inside it into the group's lattice when some group movement changes across it by more than 2 % of the smaller fresh value at its ends or 1 ps (G2). There s_max always runs. The two lower levels are the movement at s_max times the ratio of the level's movement to it, interpolated over the kit lattice (``sensitivity.lower_levels``), except at points where that ratio cannot be trusted, where they run too (``sensitivity.unsure_points``, M1 of the design review): the spread of a level's ratio over the kit points around the point, times the movement at s_max there, passes 2 % of the fresh value or 1 ps, or s_max moves under 0.5 ps at one of those kit points.
 - The residuals P, Q (and the pair residuals of three groups) are divided by the pair's movement at s_max, ``|F_A(s_max)| + |F_B(s_max)| + 0.5 ps``, at their sub-grid point, interpolated bilinearly over the sub-grid, and multiplied by the same movement at the grid point.
 
-The G2 rule takes nearly every refined value, because a group's movement at s_max is usually larger than the insertion bound. Running all three levels at every refined point cost 4,338 transients and 739 s of ngspice CPU in the first build (run 20261220T080205Z). s_max alone there, with the lower levels scaled, cost 1,446 transients, but the scaled levels were wrong wherever a group's movement is small or changes sign (M1). With the unsure points run as well, run 20261220T094629Z spent 1,446 and 1,958 transients, and the fixed sg13g2_buf_8 row is within 0.18 of the bound.
+The G2 rule takes nearly every refined value, because a group's movement at s_max is usually larger than the insertion bound. Running all three levels at every refined point cost 4,338 transients and 739 s of ngspice CPU in the first build (run 20261220T080205Z). s_max alone there, with the lower levels scaled, cost 1,446 transients, but the scaled levels were wrong wherever a group's movement is small or changes sign (M1). With the unsure points run as well, run 20261220T094629Z spent 1,446 and 1,958 transients, and the fixed sg13g2_buf_8 row is at 0.18 of the bound.
 
 Run count against the budget
 ----------------------------
