@@ -22,7 +22,7 @@ It also writes the aged library of the same five cells at slow_1p08V_125C_worst1
      - The CI set did not fit its budget. A 13×13 midpoint lattice an arc on fresh and aged tables, aged constraints and one bisection step a deck came to 5,400 to 6,500 CPU s, or 45 to 54 minutes of ngspice on 2 cores.
      - high
      - ``imad grid`` refines the grid once and the result is committed per corner. Bisection steps are batched over a table's entries, and aged constraints start ±300 ps around the fresh value. A fixed transient budget sized for 40 minutes on 2 cores fails any run past it.
-     - Every run's manifest holds its transient count, and ``imad run --set ci`` fails past the fixed budget of 18,000 in data/budget.toml. The grids are committed in data/grids. ``.ci/run`` on 2 cores from a clean clone took 519 s with 11,150 transients (run 20261219T214428Z) on the machine of 2026-12-19. On this machine a transient costs about 2.5 times as much. With the group model and sg13g2_buf_8 aged, ``.ci/run`` on 2 cores took 2,816 s for 22,152 transients (run 20261220T092027Z). The lower group levels of M1 add 1,958 transients (run 20261220T094629Z, 24,110 in all), and the budget is now 26,000 with the cost of each cell and step in data/budget.toml. The cells that remain do not fit in it (G5).
+     - Every run's manifest holds its transient count and the transients and CPU of each cell, and ``imad run --set ci`` fails past the fixed budget in data/budget.toml. The grids are committed in data/grids. ``.ci/run`` on 2 cores from a clean clone took 519 s with 11,150 transients (run 20261219T214428Z) on the machine of 2026-12-19. On this machine a transient costs about 2.5 times as much. With the group model, sg13g2_buf_8 aged and the lower group levels of M1, ``.ci/run`` on 2 cores took 2,346 s for 24,110 transients (run 20261220T100935Z), and the budget is now 26,000 with the cost of each cell and step in data/budget.toml. The cells that remain do not fit in it (G5).
    * - R2
      - The device sweep used its own Id-Vg deck, so a netlist writer that put the sources on nMOS gates or reversed their nodes still passed, and every later check compared the aged netlist with itself.
      - high

@@ -319,7 +319,7 @@ The first build was counted before it went into CI, in run 20261220T080205Z (8 w
      - 1,958
      - 272 s
 
-The whole CI set took 24,110 transients and 5,290 s of ngspice CPU. ``.ci/run`` on 2 cores took 2,816 s for the commit before the unsure points (22,152 transients and 5,183 s, run 20261220T092027Z), so this set comes to about 48 to 50 minutes. The budget in data/budget.toml is 26,000, with the cost of each cell and step. sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_dfrbp_1 do not fit in what is left, so the CI set must be cut by name when they are built (G5).
+The whole CI set took 24,110 transients and 5,290 s of ngspice CPU on 6 workers. ``.ci/run`` of the same set on 2 cores took 2,346 s with 4,267 s of ngspice CPU (run 20261220T100935Z). The commit before the unsure points took 2,816 s for 22,152 transients while other runs shared the machine (run 20261220T092027Z). The budget in data/budget.toml is 26,000, with the cost of each cell and step. sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_dfrbp_1 do not fit in what is left, so the CI set must be cut by name when they are built (G5).
 
 Review
 ------
