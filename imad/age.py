@@ -18,7 +18,7 @@ def aged_table(base, derate):
 def derated(fresh_arc, arc_models, shifts):
     """Aged delay and slew tables of one arc, and their derates, for a shift vector."""
     arc = Arc(fresh_arc["pin"], fresh_arc["output"], fresh_arc["sense"], fresh_arc["when"], ())
-    tables, derates, opposing = {}, {}, {}
+    tables, derates = {}, {}
     for edge in ("rise", "fall"):
         model = arc_models[(fresh_arc["name"], edge)]
         output_edge = arc.output_edge(edge)
@@ -26,8 +26,7 @@ def derated(fresh_arc, arc_models, shifts):
             derate = model.derate(kind, shifts)
             tables[table_name] = aged_table(fresh_arc["tables"][table_name], derate)
             derates[table_name] = derate
-            opposing[table_name] = model.entry[kind]["opposing_share"]
-    return tables, derates, opposing
+    return tables, derates
 
 
 def read_entries(corner_name, cells):
@@ -73,7 +72,7 @@ def age(run, corner, cells, cached=False):
         _, arc_models = models[cell]
         stored = {arc["name"]: arc for arc in entries[cell]["arcs"]}
         for arc in entry["arcs"]:
-            tables, arc["derates"], arc["opposing_share"] = derated(stored[arc["name"]], arc_models, vectors[cell])
+            tables, arc["derates"] = derated(stored[arc["name"]], arc_models, vectors[cell])
             arc["tables"].update(tables)
         entry["shifts"] = vectors[cell]
         entry["s_max"] = s_max
@@ -99,7 +98,7 @@ def benchmark(fresh_name, profile_name, cells):
     tables, grid_points = {}, 0
     for cell, entry in entries.items():
         for arc in entry["arcs"]:
-            aged, _, _ = derated(arc, models[cell], vectors[cell])
+            aged, _ = derated(arc, models[cell], vectors[cell])
             for table_name, table in aged.items():
                 tables[f"{cell} {arc['name']} {table_name}"] = table["values"]
                 if table_name.startswith("cell_"):

@@ -241,12 +241,6 @@ class ArcModel:
             raise SensitivityError(f"{kind} shares of {sorted(weights)} sum to zero at {x:g} ns and {y:g} pF")
         return {name: value / total for name, value in weights.items()}
 
-    def _position(self, index, value, name):
-        for position, item in enumerate(index):
-            if abs(item - value) <= 1e-9 * max(1.0, abs(value)):
-                return position
-        raise SensitivityError(f"{name} value {value:g} is not on the arc's index")
-
     def _prepare(self, kind):
         """Movements of each group alone on its lattice, and the pair residuals over the movement at the
         sub-grid points, where the joint runs lie."""
@@ -255,14 +249,14 @@ class ArcModel:
         model = self.entry[kind]
         fresh = model["levels"][0]
         lattice_1, lattice_2 = self.entry["lattice_1"], self.entry["lattice_2"]
-        rows = [self._position(self.index_1, x, "slew") for x in lattice_1]
-        columns = [self._position(self.index_2, y, "load") for y in lattice_2]
+        rows = [_position(self.index_1, x) for x in lattice_1]
+        columns = [_position(self.index_2, y) for y in lattice_2]
         movements = [[[[level[a][b] - fresh[i][j] for b, j in enumerate(columns)] for a, i in enumerate(rows)]
                       for level in alone] for alone in model["alone"]]
         count = len(model["groups"])
         pairs = [(p, q) for p in range(count) for q in range(p + 1, count)]
-        sub_rows = [self._position(self.index_1, x, "slew") for x in self.sub_1]
-        sub_columns = [self._position(self.index_2, y, "load") for y in self.sub_2]
+        sub_rows = [_position(self.index_1, x) for x in self.sub_1]
+        sub_columns = [_position(self.index_2, y) for y in self.sub_2]
         normalised = {}
         for number, (p, q) in enumerate(pairs):
             tables = {"residuals": [[[0.0] * 3 for _ in range(3)] for _ in LEVELS], "offsets": [
@@ -367,7 +361,7 @@ def check_shifts(shifts, s_max, devices):
 
 
 def largest_share(model):
-    """Largest share of any device inside its group over the sub-grid, and of the figure's groups."""
+    """Largest share of any device inside its group, over the sub-grid points."""
     return max(abs(value) for group in model["groups"] for table in group["shares"].values()
                for row in table for value in row)
 
@@ -426,7 +420,7 @@ def _position(index, value):
     for position, item in enumerate(index):
         if abs(item - value) <= 1e-9 * max(1.0, abs(value)):
             return position
-    raise SensitivityError(f"kit index value {value:g} is not on the arc's refined index {index}")
+    raise SensitivityError(f"{value:g} is not on the arc's index {index}")
 
 
 def _points(index_1, index_2, values_1, values_2):
@@ -457,6 +451,11 @@ def _run(run, conditions, entries, requests, label):
         key = (result.tags["cell"], result.tags["arc"], result.tags["input_edge"], result.tags["tag"])
         grouped.setdefault(key, []).append(result)
     return {key: merged(results) for key, results in grouped.items()}
+
+
+def _add(records, more):
+    for key, values in more.items():
+        records[key] = {**records.get(key, {}), **values}
 
 
 def _value(records, point_id, kind, scale):
@@ -694,17 +693,17 @@ def build(run, conditions, entries, s_max, pmos):
         cell, stored, edge = item["cell"], item["stored"], item["edge"]
         key = (cell, stored["name"], edge)
         index_1, index_2 = item["index_1"], item["index_2"]
-        rows = [_position(index_1, x) for x in item["kit_1"]]
-        columns = [_position(index_2, y) for y in item["kit_2"]]
         added_1, added_2 = [], []
         for kind, model in item["models"].items():
             if len(model["groups"]) < 2:
                 continue
-            fresh = [[model["levels"][0][i][j] for j in columns] for i in rows]
-            movements = [[[_value(records[key + (f"alone_{_set_tag(group['devices'])}_L{number}",)], f"p{i}_{j}",
-                                  kind, scales[kind]) - fresh[a][b] for b, j in enumerate(columns)]
-                          for a, i in enumerate(rows)]
-                         for group in model["groups"] for number in range(1, len(LEVELS) + 1)]
+            movements = []
+            for group in model["groups"]:
+                # the lattice is still the kit index here
+                fresh, top, kit_levels = _alone_tables(records, key, _set_tag(group["devices"]), kind, scales[kind],
+                                                       model, item)
+                movements += [[[value - base for value, base in zip(row, fresh_row)] for row, fresh_row in
+                               zip(table, fresh)] for table in kit_levels + [top]]
             added_1 += added_values(index_1, item["kit_1"], movements, fresh, 1, scale_ps)
             added_2 += added_values(index_2, item["kit_2"], movements, fresh, 2, scale_ps)
         item["lattice_1"] = sorted(set(item["kit_1"]) | set(added_1))
@@ -718,8 +717,7 @@ def build(run, conditions, entries, s_max, pmos):
             shifts = {name: (s_max if name in devices else 0.0) for name in pmos[cell]}
             requests.append((cell, stored, edge, f"alone_{tag}_L{len(LEVELS)}", shifts, new))
     if requests:
-        for key, more in _run(run, conditions, entries, requests, f"{conditions.corner} refined group levels").items():
-            records[key] = {**records[key], **more}
+        _add(records, _run(run, conditions, entries, requests, f"{conditions.corner} refined group levels"))
 
     # lower levels at refined points where they cannot follow s_max by a ratio
     requests = []
@@ -746,8 +744,7 @@ def build(run, conditions, entries, s_max, pmos):
                     shifts = {name: (m if name in devices else 0.0) for name in pmos[cell]}
                     requests.append((cell, stored, edge, f"alone_{tag}_L{number}", shifts, chosen))
     if requests:
-        for key, more in _run(run, conditions, entries, requests, f"{conditions.corner} unsure group levels").items():
-            records[key] = {**records[key], **more}
+        _add(records, _run(run, conditions, entries, requests, f"{conditions.corner} unsure group levels"))
 
     # the cache of each cell
     caches = {cell: {"cell": cell, "corner": conditions.corner, "version": VERSION, "s_max": s_max, "step": STEP,
