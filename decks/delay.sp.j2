@@ -1,4 +1,4 @@
-* imad delay and slew: {{ cell }} {{ pin }} {{ input_edge }} to {{ output }} {{ output_edge }} at {{ corner }}
+* imad delay and slew, and internal energy where the point is on the power index: {{ cell }} {{ pin }} {{ input_edge }} to {{ output }} {{ output_edge }} at {{ corner }}
 .lib cornerMOSlv.lib {{ section }}
 .include {{ netlist }}
 .temp {{ temp }}
@@ -9,7 +9,7 @@ VSS VSS 0 0
 {% for name, level in side %}
 V{{ name }} {{ name }} 0 {{ level }}
 {% endfor %}
-V{{ pin }} {{ pin }} 0 PWL(0 {{ start }} {{ t0 }} {{ start }} '{{ t0 }}+ramp' {{ end }})
+V{{ pin }} {{ pin }} 0 PWL(0 {{ start }} {{ t0 }} {{ start }}{% for share, level in vertices %} '{{ t0 }}+ramp*{{ share }}' {{ level }}{% endfor %})
 XDUT {{ ports }} {{ cell }}
 CLOAD {{ output }} 0 'load'
 
@@ -19,10 +19,22 @@ set num_threads=1
 alterparam ramp={{ point.ramp }}
 alterparam load={{ point.load }}
 reset
+{% if not point.energy %}
+* the transient ends once the output has passed every measured threshold; what went before is unchanged
+stop when v({{ output }}) {{ ">" if output_edge == "rise" else "<" }} {{ stop_level }}
+{% endif %}
 tran {{ point.step }} {{ point.stop }}
 meas tran delay trig v({{ pin }}) val={{ input_threshold }} {{ input_edge }}=1 targ v({{ output }}) val={{ output_threshold }} {{ output_edge }}=1
 meas tran slew trig v({{ output }}) val={{ slew_from }} {{ output_edge }}=1 targ v({{ output }}) val={{ slew_to }} {{ output_edge }}=1
+{% if point.energy %}
+meas tran charge integ i(VDD) from={{ t0 }} to={{ point.end }}
+meas tran final avg i(VDD) from={{ point.tail }} to={{ point.end }}
+meas tran settled find v({{ output }}) at={{ point.end }}
+echo point {{ point.id }} delay=$&delay slew=$&slew charge=$&charge final=$&final settled=$&settled window={{ point.window }}
+{% else %}
 echo point {{ point.id }} delay=$&delay slew=$&slew
+delete all
+{% endif %}
 {% endfor %}
 .endc
 .end

@@ -9,7 +9,7 @@ VSS VSS 0 0
 {% for name, level in side %}
 V{{ name }} {{ name }} 0 {{ level }}
 {% endfor %}
-V{{ pin }} {{ pin }} 0 PWL(0 {{ start }} {{ t0 }} {{ start }} '{{ t0 }}+ramp' {{ end }})
+V{{ pin }} {{ pin }} 0 PWL(0 {{ start }} {{ t0 }} {{ start }}{% for share, level in vertices %} '{{ t0 }}+ramp*{{ share }}' {{ level }}{% endfor %})
 XDUT {{ ports }} {{ cell }}
 CLOAD {{ output }} 0 'load'
 

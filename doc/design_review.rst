@@ -123,6 +123,16 @@ These cases came up in our own runs and changed the design. The figures are from
      - high
      - On the diagonal each pair's cross term is the cubic through zero and its residuals, faded towards the axes by ``n^n·product/sum^n``, and the triple term likewise, so a uniform vector gives exactly the cubic through the uniform levels.
      - ``tests/test_sensitivity.py`` (two and three groups equal the uniform cubic on the diagonal at 30, 100 and 199.1 mV; the first build's form fails that test) and signoff's aged arcs check in CI (113 of 113 after the fix, run 20261220T085802Z with the cached sensitivities).
+   * - B8
+     - sg13g2_mux2_1 and sg13g2_xor2_1 did not fit the CI budget. Their fresh tables at slow_1p08V_125C on the 7×7 kit index took 0.39 and 0.29 s of ngspice CPU a transient (run 20261220T125723Z), against 0.1 to 0.28 s for the built cells, and the aged model of a two-stage cell costs about 870 transients an arc edge (sg13g2_buf_8 in run 20261220T094629Z). Their 16 arc edges would have added about an hour on 2 cores to the 44 minutes of the CI set. Every delay transient ran to the stop time that the energy window needs: a 25-point sg13g2_mux2_1 deck at the fastest input slew ran 750 to 12,324 time steps of 1.55 ps, most of them after the output had settled. The energy tables also ran transients of their own on the kit index, which every refined grid holds.
+     - high
+     - A delay transient stops once its output has passed halfway from the last measured threshold to the rail (``stop when`` in the deck), so its time points, delay and slew are those of the whole window. The transient at a point of the kit's power index runs the whole window and also measures the supply charge, so the fresh corners run no energy decks. That mux2 deck took 4.1 s of CPU instead of 14.4 s with equal delays and slews. The fresh tables of the five built cells at typ_1p20V_25C took 2,686 transients and 267 s of CPU instead of 3,642 and 758 s (run 20261220T130351Z), and every delay, slew, energy and capacitance value came out equal to the last digit. Only the aged corner, whose delay tables come from the model, still runs energy decks.
+     - ``tests/test_energy.py`` (a point stopped early and the same point run to the end give the same delay and slew, in both edges; the energy of the delay deck at a power point against a second integration of the supply current; the stop level at 90 % rising and 10 % falling), ``tests/test_characterise.py`` (the power index mapped into the delay grid, a power value off the grid refused), and the transient count and CPU of each step in every manifest.
+   * - B9
+     - The step of every delay and energy transient was at most a twentieth of the input ramp over the whole window, to resolve the ramp. At the fastest slew (18.6 ps, a 31 ps ramp) that is 1.55 ps, also long after the input has settled, so transients at points of the power index, which run to the end of the energy window, stayed slow after B8: the 25-point sg13g2_mux2_1 A0 rising deck at slow_1p08V_125C took 11.4 s of CPU.
+     - medium
+     - The input ramp carries a vertex at every tenth of its length, where ngspice places a time point, and the step no longer follows the ramp: it is a tenth of the expected output edge or 20 ps, whichever is smaller. The capacitance deck keeps the ramp term, because its ramp has no inner vertices. Against a run at a quarter of the old step (at most 2 ps), the worst delay or slew difference over four 25-point decks was 0.76 of the larger of 1 % and 0.5 ps with the vertices and 0.78 with the old step (sg13g2_inv_1, sg13g2_buf_8, sg13g2_a21oi_2 and sg13g2_mux2_1 at slow_1p08V_125C); the mux2 deck took 3.6 s instead of 11.4 s, the inv_1 deck 0.7 s instead of 2.6 s. Unlike B8 this moves the tables by fractions of a picosecond, so the grids were not refined again; the signoff arcs check and the unseen points judge the new tables.
+     - ``tests/test_characterise.py`` (the step follows the output edge and the cap, not the ramp), ``tests/test_energy.py`` (a vertex at every tenth of the ramp; the energy against a second integration of the supply current), signoff's fresh and aged arcs checks and the unseen points in CI.
 
 Review of the first aged library
 --------------------------------
@@ -294,10 +304,10 @@ Once the group model was built (commit 2ccde0d), one reviewer read imad/sensitiv
      - Not fixed. Clamping the shift or dropping the opposing shares would hide the check that keeps the cubic inside its levels; the figure needs two groups instead.
      - The row imad:sensitivity:signed_refusal of signoff/pending, and ``tests/test_sensitivity.py`` (the refusal 0.1 mV past either end).
    * - M4
-     - The classification can return more than three groups (two sign groups and several devices of both signs), but the pair levels run only for exactly three, and the model refuses more than three.
-     - low
-     - None yet; the built cells have at most three. sg13g2_mux2_1 and sg13g2_xor2_1 may need it.
-     - ``tests/test_sensitivity.py`` refuses four groups with an error.
+     - The classification can return more than three groups (two sign groups and several devices of both signs), but the pair levels run only for exactly three, and the model refuses more than three. The first build with sg13g2_mux2_1 and sg13g2_xor2_1 (run 20261220T131023Z) stopped there: sg13g2_mux2_1 S->X[!A0&A1] fall_transition read (XP4, XP2)+ (XP3)- (XP1)+- (XP5)+-, and sg13g2_xor2_1 A->X[!B] fall_transition (XP0)+ (XP2)- (XP1)+- (XP3)+-. In run 20261220T134601Z, after the step change of B9, the mux2 figure's opposing share came to 0.10, at the limit of one signed group, and it kept one group; the xor2 figure still reads four.
+     - medium
+     - Past three groups the device of both signs with the least summed absolute derivative over the sub-grid joins the group of its summed sign, until three groups remain, and the aged report names it as folded. Where it opposes that sign its share is clipped to zero, so the unseen points and the derate check of those arcs judge the fold. In run 20261220T134601Z XP3 of sg13g2_xor2_1 A->X[!B] fall_transition is folded into the speeding group, and the arc's worst unseen fall slew error is at most 0.1 of the bound.
+     - ``tests/test_sensitivity.py`` (a fourth group folds the lesser device of both signs, in both orders of the magnitudes, three groups fold nothing, and the surface still refuses four groups), and the unseen points of both arcs.
 
 Second review
 -------------

@@ -80,6 +80,24 @@ def age(run, corner, cells, cached=False):
     return aged
 
 
+def rewrite(corner, cells):
+    """Aged delay and slew tables again from the cached sensitivities and the shifts of the last ageing run,
+    keeping its measured energy, capacitance and leakage; no ngspice run."""
+    fresh = find_corner(corner.fresh)
+    entries = read_entries(fresh.name, cells)
+    aged = read_entries(corner.name, cells)
+    for cell, entry in aged.items():
+        if "shifts" not in entry:
+            raise CharacteriseError(f"{corner.name} {cell} has no shifts; run `imad age` first")
+        _, arc_models = sensitivity.load(fresh.name, cell)
+        stored = {arc["name"]: arc for arc in entries[cell]["arcs"]}
+        for arc in entry["arcs"]:
+            tables, arc["derates"] = derated(stored[arc["name"]], arc_models, entry["shifts"])
+            arc["tables"].update(tables)
+        (BUILD / corner.name / "cells" / f"{cell}.json").write_text(json.dumps(entry, indent=1) + "\n")
+    return aged
+
+
 def benchmark(fresh_name, profile_name, cells):
     """Aged delay and slew tables for another profile from the cached sensitivities alone."""
     import time

@@ -16,6 +16,11 @@ T0 = 50e-12  # quiet time before the input edge
 # the 20 to 80 % slew of sg13g2_buf_8 at 1.65 ns and 0.2 to 0.26 pF scattered by up to 50 ps about a smooth curve;
 # with 20 ps it is smooth and within 1.4 ps of a 5 ps step.
 MOST_STEP = 20e-12
+# The input ramp of a delay or energy deck has a vertex at every tenth of its length, where ngspice places a
+# breakpoint, so a fast ramp is resolved without a step of a twentieth of the ramp over the whole window. That
+# step ran a 19 ns sg13g2_mux2_1 window at 1.55 ps; with the vertices the deck took a third of its CPU, and
+# delays and slews stayed within 0.4 ps of a run at a quarter of the old step (B9 of the design review).
+RAMP_VERTICES = 10
 POINTS_PER_DECK = 25
 
 UNIT_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -116,15 +121,26 @@ def output_width(netlist, output):
 
 
 def window(ramp, load, width=REFERENCE_WIDTH):
-    """Step and stop time of a transient: both follow the input ramp and the expected output edge, which is
-    faster for a wider output stage. The stop keeps twice the margin, because the output width does not see a
+    """Step and stop time of a transient: the step follows the expected output edge, which is faster for a wider
+    output stage, and the stop follows the input ramp and that edge; the ramp itself is resolved by its vertices. The stop keeps twice the margin, because the output width does not see a
     series stack: aged sg13g2_a21oi_2 (2.24 um) at 0.6 pF had settled only to 0.977 of VDD at a stop scaled by
     the full width ratio. sg13g2_buf_8 at 2.4 pF stops at 37 ns instead of 145 ns."""
     strength = min(1.0, REFERENCE_WIDTH / width)
     output_edge = 20e-12 + 5e-9 * load / 1e-12 * strength
-    step = max(min(ramp / 20, output_edge / 10, MOST_STEP), 0.1e-12)
+    step = max(min(output_edge / 10, MOST_STEP), 0.1e-12)
     stop = T0 + ramp + 1e-9 + 60e-9 * load / 1e-12 * min(1.0, 2 * strength)
     return step, stop
+
+
+def stop_voltage(conditions, output_edge):
+    """Output voltage at which a delay transient may end: halfway from the last threshold that the delay and
+    slew measure to the rail. A transient that ends there has the same time points up to it, so its delay and
+    slew are the same as over the whole window; only a point that also measures energy runs to the settled end.
+    Stopping there cut a 25-point sg13g2_mux2_1 deck from 14.4 s to 4.1 s of CPU with equal results."""
+    levels = [conditions.threshold("output", output_edge)] + list(conditions.slew_points(output_edge))
+    if output_edge == "rise":
+        return (max(levels) + conditions.vdd) / 2
+    return min(levels) / 2
 
 
 def opposite(edge):
@@ -165,11 +181,15 @@ def _levels(conditions, state):
     return [(name, number(level * conditions.vdd)) for name, level in state]
 
 
-def edge_decks(template, conditions, cell, ports, netlist, arc, state, input_edge, grid_points, tags):
-    """Decks of one arc edge over (slew, load) points, in chunks."""
+def edge_decks(template, conditions, cell, ports, netlist, arc, state, input_edge, grid_points, tags, energy=()):
+    """Decks of one arc edge over (slew, load) points, in chunks; a delay deck also measures the supply charge
+    at the point ids in `energy`, whose transient is the same as an energy deck's."""
     output_edge = arc.output_edge(input_edge)
     start, end = (0.0, conditions.vdd) if input_edge == "rise" else (conditions.vdd, 0.0)
     slew_from, slew_to = conditions.slew_points(output_edge)
+    stop_level = stop_voltage(conditions, output_edge)
+    vertices = [(f"{k / RAMP_VERTICES:g}", number(start + (end - start) * k / RAMP_VERTICES))
+                for k in range(1, RAMP_VERTICES + 1)]
     width = output_width(netlist, arc.output)
     points = []
     for point_id, slew, load in grid_points:
@@ -181,7 +201,7 @@ def edge_decks(template, conditions, cell, ports, netlist, arc, state, input_edg
         tail = end_time - (end_time - T0) / 4
         points.append({"id": point_id, "ramp": number(ramp), "load": number(farads), "step": number(step),
                        "stop": number(stop), "end": number(end_time), "tail": number(tail),
-                       "window": number(end_time - T0)})
+                       "window": number(end_time - T0), "energy": point_id in energy})
     decks = []
     for first in range(0, len(points), POINTS_PER_DECK):
         chunk = points[first:first + POINTS_PER_DECK]
@@ -194,15 +214,17 @@ def edge_decks(template, conditions, cell, ports, netlist, arc, state, input_edg
             output_edge=output_edge,
             side=_levels(conditions, state),
             start=number(start),
-            end=number(end),
+            vertices=vertices,
             t0=number(T0),
             input_threshold=number(conditions.threshold("input", input_edge)),
             output_threshold=number(conditions.threshold("output", output_edge)),
             slew_from=number(slew_from),
             slew_to=number(slew_to),
+            stop_level=number(stop_level),
             points=chunk,
         )
-        name = f"{template.split('.')[0]}_{cell}_{arc.pin}_{arc.output}_{input_edge}_{tags.get('label', '')}{first}"
+        # the arc's name holds its condition, so the two conditional arcs of one pin keep decks of their own
+        name = f"{template.split('.')[0]}_{cell}_{arc.name}_{input_edge}_{tags.get('label', '')}{first}"
         decks.append(Deck(re.sub(r"[^\w]", "_", name), text, [point["id"] for point in chunk], len(chunk),
                           dict(tags, input_edge=input_edge, output_edge=output_edge)))
     return decks
@@ -272,6 +294,19 @@ class Grid:
 
 def lattice(index_1, index_2):
     return [(f"p{i}_{j}", x, y) for i, x in enumerate(index_1) for j, y in enumerate(index_2)]
+
+
+def power_points(index_1, index_2, power_1, power_2):
+    """{delay point id: power point id} for every point of the power index, which the delay grid must hold:
+    the grid grows from the kit's index by insertion, so the energy is measured in the delay transients."""
+    def position(index, value):
+        for number_, item in enumerate(index):
+            if abs(item - value) <= 1e-9 * max(1.0, abs(value)):
+                return number_
+        raise CharacteriseError(f"power index value {value:g} is not on the delay grid {index}")
+
+    return {f"p{position(index_1, x)}_{position(index_2, y)}": f"p{a}_{b}"
+            for a, x in enumerate(power_1) for b, y in enumerate(power_2)}
 
 
 def as_table(records, index_1, index_2, key, scale):
@@ -355,10 +390,12 @@ def characterise(run, conditions, cell_names, grid, netlists=None, side=None, de
                 if delays:
                     tags = {"cell": cell, "arc": arc.name, "kind": "delay"}
                     decks += edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, state, edge,
-                                        lattice(index_1, index_2), tags)
-                tags = {"cell": cell, "arc": arc.name, "kind": "energy", "label": "e"}
-                decks += edge_decks("energy.sp.j2", conditions, cell, ports, netlist, arc, state, edge,
-                                    lattice(power_1, power_2), tags)
+                                        lattice(index_1, index_2), tags,
+                                        energy=set(power_points(index_1, index_2, power_1, power_2)))
+                else:
+                    tags = {"cell": cell, "arc": arc.name, "kind": "energy", "label": "e"}
+                    decks += edge_decks("energy.sp.j2", conditions, cell, ports, netlist, arc, state, edge,
+                                        lattice(power_1, power_2), tags)
     decks += capacitance_decks(conditions, cells, side)
     decks += leakage_decks(conditions, cells)
     results = jobs.run_decks(decks, run, f"{conditions.corner} tables")
@@ -401,7 +438,10 @@ def characterise(run, conditions, cell_names, grid, netlists=None, side=None, de
                     table = as_table(records, index_1, index_2, "slew", 1)
                     table["values"] = [[conditions.slew_value(value) for value in row] for row in table["values"]]
                     tables[f"{output_edge}_transition"] = table
-                records = merged(grouped[(cell, "energy", arc.name, edge, None)])
+                    records = {power_id: records[point_id] for point_id, power_id
+                               in power_points(index_1, index_2, power_1, power_2).items()}
+                else:
+                    records = merged(grouped[(cell, "energy", arc.name, edge, None)])
                 power[f"{output_edge}_power"] = energy_table(conditions, records, power_1, power_2, output_edge)
                 states[edge] = [list(pair) for pair in side[(cell, arc.name, edge)]]
             entry["arcs"].append({
@@ -444,6 +484,7 @@ def capacitance_decks(conditions, cells, side):
             ramp = conditions.ramp(index_1[0], "rise")
             load = index_2[0] * conditions.cap_unit
             step, stop = window(ramp, load)
+            step = min(step, ramp / 20)  # this ramp has no inner vertices, so the step resolves it
             points = [{"id": "rise", "start": "0", "end": number(conditions.vdd)},
                       {"id": "fall", "start": number(conditions.vdd), "end": "0"}]
             text = render("capacitance.sp.j2", **_base(conditions, cell, ports, netlist), pin=pin,

@@ -94,6 +94,13 @@ def command_age(arguments):
     if not corner.aged:
         raise CharacteriseError(f"{corner.name} is a fresh corner")
     cells = _cells(arguments, aged=True)
+    if arguments.rewrite:
+        from imad.age import rewrite
+
+        rewrite(corner, cells)
+        print(f"{corner.name}: aged delay and slew tables of {', '.join(cells)} rewritten from the cached "
+              "sensitivities; `imad liberty` writes the library")
+        return
     run = Run(f"age --corner {corner.name}", [corner.name], cells)
     age(run, corner, cells, cached=arguments.cached)
     run.close()
@@ -281,7 +288,9 @@ def command_pending(arguments):
     for key, reason in listed:
         print(f"  {key}  {reason}")
     if arguments.built:
-        misses = {miss_key(row): f"{row['worst_pct']} %, {row['worst_ps']} ps" for row in read_misses()}
+        # a derate-check row has no error in ps
+        misses = {miss_key(row): f"{row['worst_pct']} %" + (f", {row['worst_ps']} ps" if row["worst_ps"] else "")
+                  for row in read_misses()}
         problems, not_run = compare_misses(listed, misses, set(arguments.built))
         for key in not_run:
             print(f"  not run: {key}")
@@ -307,6 +316,8 @@ def main(argv=None):
     ageing.add_argument("--corner", required=True)
     ageing.add_argument("--cells")
     ageing.add_argument("--cached", action="store_true", help="reuse the sensitivity files of the last run")
+    ageing.add_argument("--rewrite", action="store_true",
+                        help="only the delay and slew tables again from the cached sensitivities, with no ngspice run")
     ageing.set_defaults(handler=command_age)
 
     validating = verbs.add_parser("validate", help="unseen points and the derate check of an aged corner")

@@ -27,9 +27,11 @@ def read_cell(corner_name, cell, folder=None):
 
 
 def find_arc(entry, arc_name, when=None):
-    matches = [arc for arc in entry["arcs"] if arc["name"] == arc_name and (when is None or arc["when"] == when)]
+    """One arc by its name (S->X[!A0&A1]), or by its pins (S->X) and `when` where several arcs join them."""
+    matches = [arc for arc in entry["arcs"] if (arc["name"] == arc_name or f"{arc['pin']}->{arc['output']}" == arc_name)
+               and (when is None or arc["when"] == when)]
     if not matches:
-        known = ", ".join(sorted({arc["name"] + (f" when {arc['when']}" if arc["when"] else "")
+        known = ", ".join(sorted({f"{arc['pin']}->{arc['output']}" + (f" when {arc['when']}" if arc["when"] else "")
                                   for arc in entry["arcs"]}))
         raise DelayError(f"{entry['cell']} has no arc {arc_name}{f' when {when}' if when else ''}; it has {known}")
     if len(matches) > 1:

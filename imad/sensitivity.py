@@ -19,6 +19,10 @@ SCREEN = 0.01  # a device under 1 % of the summed absolute derivative at every s
 FLAT_RELATIVE = 0.005  # a figure that all of s_max moves by less than 0.5 % ...
 FLAT_PS = 0.5  # ... or 0.5 ps has no meaningful shares
 ONE_GROUP = 0.10  # up to this opposing share a figure keeps one group with signed shares
+# The surface holds three groups at most. sg13g2_mux2_1 S->X[!A0&A1] fall_transition and sg13g2_xor2_1
+# A->X[!B] fall_transition each read two devices with both signs beside a slowing and a speeding group (M4 of
+# the design review); the smaller of them by summed absolute derivative joins the group of its summed sign.
+MOST_GROUPS = 3
 # A kit interval of the group lattice takes the arc's refined values inside it where a group's movement alone
 # changes across it by more than 2 % of the fresh value or 1 ps, the bound of grid insertion (G2 of the design
 # review: sg13g2_buf_8's output pMOS moves the slew by -3.1 ps at 1 fF and +144 ps at 187.2 fF).
@@ -104,34 +108,47 @@ def classify(derivatives_by_point, flat_points, limit=SCREEN):
 
     A device's sign is read only at points that are not flat and where it holds at least the screening limit
     of the summed absolute derivative. Devices of one sign form the slowing group (+1) or the speeding group
-    (-1), and a device read with both signs is a group of its own (sign 0). A figure whose opposing share is at
-    most ONE_GROUP keeps one group with signed shares (sign None)."""
+    (-1), and a device read with both signs is a group of its own (sign 0). Past MOST_GROUPS groups the device
+    of both signs with the least summed absolute derivative joins the group of its summed sign, until the count
+    fits; such devices are listed as folded. A figure whose opposing share is at most ONE_GROUP keeps one group
+    with signed shares (sign None)."""
     kept, dropped = screen(derivatives_by_point, limit)
     if len(flat_points) != len(derivatives_by_point):
         raise SensitivityError("flatness and derivatives differ in number of points")
     signs = {name: set() for name in kept}
     summed = dict.fromkeys(kept, 0.0)
+    magnitude = dict.fromkeys(kept, 0.0)
     for point, flat_point in zip(derivatives_by_point, flat_points):
         if flat_point:
             continue
         total = sum(abs(value) for value in point.values())
         for name in kept:
             summed[name] += point[name]
+            magnitude[name] += abs(point[name])
             if abs(point[name]) >= limit * total and point[name] != 0:
                 signs[name].add(1 if point[name] > 0 else -1)
     opposing = opposing_share(derivatives_by_point, flat_points)
     if opposing <= ONE_GROUP or all(flat_points):
-        return {"groups": [{"devices": kept, "sign": None}], "screened": dropped, "opposing_share": opposing}
+        return {"groups": [{"devices": kept, "sign": None}], "screened": dropped, "opposing_share": opposing,
+                "folded": []}
     for name in kept:
         if not signs[name]:
             # never read above the limit at a point that is not flat: it follows its summed sign
             signs[name] = {-1 if summed[name] < 0 else 1}
+    both = [name for name in kept if len(signs[name]) == 2]
+    folded = []
+    while len([sign for sign in (1, -1) if any(signs[name] == {sign} for name in kept)]) + len(both) > MOST_GROUPS:
+        # the device of both signs that moves the figure least joins the group of its summed sign
+        least = min(both, key=lambda name: magnitude[name])
+        both.remove(least)
+        signs[least] = {-1 if summed[least] < 0 else 1}
+        folded.append(least)
     groups = [{"devices": [name for name in kept if signs[name] == {sign}], "sign": sign} for sign in (1, -1)]
     groups = [group for group in groups if group["devices"]]
-    groups += [{"devices": [name], "sign": 0} for name in kept if len(signs[name]) == 2]
+    groups += [{"devices": [name], "sign": 0} for name in both]
     if len(groups) == 1:
         groups[0]["sign"] = None
-    return {"groups": groups, "screened": dropped, "opposing_share": opposing}
+    return {"groups": groups, "screened": dropped, "opposing_share": opposing, "folded": folded}
 
 
 def group_shares(group, derivatives_by_point, flat_points):
@@ -369,7 +386,10 @@ def largest_share(model):
 def describe_groups(model):
     """Groups as text: slowing (+), speeding (-), both signs (+-) or one signed group (s)."""
     marks = {1: "+", -1: "-", 0: "+-", None: "s"}
-    return " ".join(f"({', '.join(group['devices'])}){marks[group['sign']]}" for group in model["groups"])
+    text = " ".join(f"({', '.join(group['devices'])}){marks[group['sign']]}" for group in model["groups"])
+    if model.get("folded"):
+        text += f", {', '.join(model['folded'])} of both signs folded"
+    return text
 
 
 # CACHE

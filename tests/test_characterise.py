@@ -1,6 +1,6 @@
 import pytest
 
-from imad.characterise import CharacteriseError, Conditions, slowest, unit_scale, internal_energy
+from imad.characterise import CharacteriseError, Conditions, internal_energy, power_points, slowest, unit_scale
 
 HEADER = {
     "time_unit": "1ns", "capacitive_load_unit": [1, "pf"], "leakage_power_unit": "1pW",
@@ -62,16 +62,15 @@ def test_energy_of_an_unsettled_output_fails():
         internal_energy(conditions(), record, 1e-15, "rise")
 
 
-def test_time_step_follows_the_fastest_of_ramp_edge_and_cap():
+def test_time_step_follows_the_output_edge_and_cap_not_the_ramp():
     from imad.characterise import MOST_STEP, window
 
-    step, _ = window(0.0186e-9 / 0.6, 1e-15)
-    assert step == pytest.approx(0.0186e-9 / 0.6 / 20)
-    step, _ = window(2.5074e-9 / 0.6, 0.3e-12)
-    assert step == MOST_STEP
-    # a 1 fF output edge is taken as 25 ps, so it sets the step below the ramp's 15 ps
-    step, _ = window(0.3e-9, 1e-15)
-    assert step == pytest.approx(2.5e-12)
+    # a 1 fF output edge is taken as 25 ps, at the fastest ramp (31 ps) and at a slow one alike
+    assert window(0.0186e-9 / 0.6, 1e-15)[0] == pytest.approx(2.5e-12)
+    assert window(0.3e-9, 1e-15)[0] == pytest.approx(2.5e-12)
+    # 0.3 pF: a 1.52 ns edge, so the cap sets it, even under a 31 ps ramp
+    assert window(0.0186e-9 / 0.6, 0.3e-12)[0] == MOST_STEP
+    assert window(2.5074e-9 / 0.6, 0.3e-12)[0] == MOST_STEP
     assert window(2.5074e-9 / 0.6, 2.4e-12)[1] > window(2.5074e-9 / 0.6, 0.3e-12)[1]
 
 
@@ -97,3 +96,15 @@ def test_wider_output_stage_takes_a_finer_step(tmp_path):
     netlist.write_text(".subckt half X A VDD VSS\nXN1 X A VSS VSS sg13_lv_nmos w=1u l=130n\n.ends\n")
     with pytest.raises(CharacteriseError, match="no pMOS or no nMOS"):
         output_width(netlist, "X")
+
+
+def test_power_points_map_the_power_index_into_the_delay_grid():
+    # the grid gained 0.5 on the first axis and 3 on the second; the power index keeps the kit's values
+    mapping = power_points([0.1, 0.5, 1.0], [1.0, 2.0, 3.0, 4.0], [0.1, 1.0], [1.0, 2.0, 4.0])
+    assert mapping == {"p0_0": "p0_0", "p0_1": "p0_1", "p0_3": "p0_2", "p2_0": "p1_0", "p2_1": "p1_1",
+                       "p2_3": "p1_2"}
+
+
+def test_power_index_value_off_the_delay_grid_fails():
+    with pytest.raises(CharacteriseError, match="not on the delay grid"):
+        power_points([0.1, 1.0], [1.0, 4.0], [0.1, 1.0], [1.0, 2.0])

@@ -136,3 +136,17 @@ def test_direct_run_applies_the_shifts_on_the_answered_edge(kit, tmp_path):
     assert measured[("rise", 150.0)] > 1.1 * measured[("rise", 0.0)]
     assert abs(measured[("fall", 150.0)] / measured[("fall", 0.0)] - 1) < 0.05
     assert len(run.accounted) == 4
+
+
+def test_arc_by_pins_and_when():
+    arcs = [{"name": "S->X[A0&!A1]", "pin": "S", "output": "X", "when": "A0&!A1"},
+            {"name": "S->X[!A0&A1]", "pin": "S", "output": "X", "when": "!A0&A1"},
+            {"name": "A0->X", "pin": "A0", "output": "X", "when": ""}]
+    entry = {"cell": "sg13g2_mux2_1", "arcs": arcs}
+    assert delay.find_arc(entry, "S->X", "!A0&A1") is arcs[1]
+    assert delay.find_arc(entry, "S->X[A0&!A1]") is arcs[0]
+    assert delay.find_arc(entry, "A0->X") is arcs[2]
+    with pytest.raises(DelayError, match="several arcs; give --when"):
+        delay.find_arc(entry, "S->X")
+    with pytest.raises(DelayError, match="has no arc S->X when A0&A1; it has A0->X, S->X when !A0&A1"):
+        delay.find_arc(entry, "S->X", "A0&A1")

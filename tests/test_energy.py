@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from imad import logic, spice
-from imad.characterise import corner_conditions, edge_decks, energy_table, write_netlist
+from imad.characterise import corner_conditions, edge_decks, energy_table, stop_voltage, write_netlist
 from imad.corners import corner
 
 SLEW = 0.0966  # ns
@@ -44,11 +44,13 @@ def supply_energy_from_waveform(kit, folder, deck_text, point):
 
 
 @pytest.mark.spice
+@pytest.mark.parametrize("template", ["energy.sp.j2", "delay.sp.j2"])
 @pytest.mark.parametrize("input_edge", ["fall", "rise"])
-def test_inverter_energy_against_supply_current(kit, inverter, tmp_path, input_edge):
+def test_inverter_energy_against_supply_current(kit, inverter, tmp_path, input_edge, template):
+    """The energy deck of the aged corner and the delay deck that measures energy at the fresh corners."""
     conditions, netlist, ports, arc = inverter
-    [deck] = edge_decks("energy.sp.j2", conditions, "sg13g2_inv_1", ports, netlist, arc, (), input_edge,
-                        [("p0_0", SLEW, LOAD)], {"kind": "energy"})
+    [deck] = edge_decks(template, conditions, "sg13g2_inv_1", ports, netlist, arc, (), input_edge,
+                        [("p0_0", SLEW, LOAD)], {"kind": "energy"}, energy={"p0_0"})
     result = spice.run(deck, tmp_path, kit)
     load = LOAD * 1e-12
     table = energy_table(conditions, result.records, [SLEW], [LOAD], arc.output_edge(input_edge))
@@ -72,3 +74,46 @@ def test_inverter_energy_against_supply_current(kit, inverter, tmp_path, input_e
     # a halved term or a unit off by the supply misses by far more than 2 %
     assert written == pytest.approx(expected * 1e12, rel=0.02, abs=0.02e-3)
     assert abs(written) < 0.5 * load * 1.08 ** 2 * 1e12
+
+
+def test_delay_deck_measures_energy_only_at_power_points(inverter):
+    conditions, netlist, ports, arc = inverter
+    [deck] = edge_decks("delay.sp.j2", conditions, "sg13g2_inv_1", ports, netlist, arc, (), "rise",
+                        [("p0_0", SLEW, LOAD), ("p0_1", SLEW, 2 * LOAD)], {"kind": "delay"}, energy={"p0_1"})
+    first, second = deck.text.split("echo point p0_0")
+    assert "integ i(VDD)" not in first and "integ i(VDD)" in second
+    assert "echo point p0_1 delay=$&delay slew=$&slew charge=$&charge" in deck.text
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("input_edge", ["fall", "rise"])
+def test_delay_transient_that_stops_early_measures_the_same(kit, inverter, tmp_path, input_edge):
+    """Second simulation: a point run to the settled end of its window (it also measures energy) and the same
+    point stopped once the output has passed its thresholds give the same delay and slew."""
+    conditions, netlist, ports, arc = inverter
+    results = {}
+    for energy in ({"p0_0"}, set()):
+        [deck] = edge_decks("delay.sp.j2", conditions, "sg13g2_inv_1", ports, netlist, arc, (), input_edge,
+                            [("p0_0", 1.263, LOAD)], {"kind": "delay"}, energy=energy)
+        assert ("stop when" in deck.text) == (not energy)
+        results[bool(energy)] = spice.run(deck, tmp_path, kit).records["p0_0"]
+    for key in ("delay", "slew"):
+        assert results[False][key] == pytest.approx(results[True][key], rel=1e-9)
+
+
+def test_stop_level_lies_past_every_measured_threshold(inverter):
+    conditions = inverter[0]
+    # slow_1p08V_125C: delay at 50 %, slew from 20 to 80 %, so the stop lies at 90 % rising and 10 % falling
+    assert stop_voltage(conditions, "rise") == pytest.approx(0.9 * 1.08)
+    assert stop_voltage(conditions, "fall") == pytest.approx(0.1 * 1.08)
+
+
+def test_input_ramp_has_a_vertex_at_every_tenth(inverter):
+    conditions, netlist, ports, arc = inverter
+    [deck] = edge_decks("delay.sp.j2", conditions, "sg13g2_inv_1", ports, netlist, arc, (), "fall",
+                        [("p0_0", SLEW, LOAD)], {"kind": "delay"})
+    [line] = [line for line in deck.text.splitlines() if line.startswith("VA ")]
+    # a falling input from 1.08 V: 0.972 V after a tenth of the ramp, 0.54 V at half, 0 V at its end
+    assert line.startswith("VA A 0 PWL(0 1.08 5e-11 1.08 '5e-11+ramp*0.1' 0.972 ")
+    assert "'5e-11+ramp*0.5' 0.54 " in line and line.endswith("'5e-11+ramp*1' 0)")
+    assert line.count("ramp*") == 10

@@ -1,5 +1,7 @@
 import json
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -60,3 +62,47 @@ def test_tables_and_figures_survive_a_read_back(library):
 
 def test_sdf_condition():
     assert sdf_condition("A0&!A1") == "A0 == 1'b1 && A1 == 1'b0"
+
+
+def xor_entry():
+    """A made-up sg13g2_xor2_1 whose four conditional arcs carry constant tables of their own value, so a
+    timed path shows which arc OpenSTA took."""
+    base = json.loads(CASE.read_text())
+    arc = base["arcs"][0]
+    entry = {key: base[key] for key in ("area", "leakage")}
+    entry.update(cell="sg13g2_xor2_1", inputs=["A", "B"], outputs=["X"], functions={"X": "(A^B)"},
+                 pins={"A": base["pins"]["A"], "B": base["pins"]["A"]}, arcs=[])
+    delays = {("A", "!B"): 0.11, ("A", "B"): 0.12, ("B", "!A"): 0.13, ("B", "A"): 0.14}
+    for (pin, when), value in delays.items():
+        tables = {name: dict(table, values=[[value + (0.005 if name.startswith("cell_fall") else 0.0)] * len(row)
+                                            for row in table["values"]])
+                  for name, table in arc["tables"].items()}
+        entry["arcs"].append(dict(arc, pin=pin, output="X", name=f"{pin}->X[{when}]", when=when, tables=tables,
+                                  sense="negative_unate" if not when.startswith("!") else "positive_unate"))
+    return entry
+
+
+def test_opensta_reaches_every_conditional_arc_by_pins_and_edges(kit, tmp_path):
+    """No default arc is written beside the conditional ones: with no case analysis OpenSTA times a path
+    through each of them, chosen by the input and output edge."""
+    if shutil.which("sta") is None:
+        pytest.fail("OpenSTA (sta) is not installed")
+    slow = corner("slow_1p08V_125C")
+    conditions = Conditions(slow.name, "mos_ss", slow.vdd, slow.temp, kit.liberty_header(slow.name),
+                            kit.timing_index(slow.name), kit.liberty(slow.name))
+    (tmp_path / "xor.lib").write_text(render_library("RUN-ID", slow, conditions, [xor_entry()]))
+    (tmp_path / "top.v").write_text("module top (a, b, x);\n  input a, b;\n  output x;\n"
+                                    "  sg13g2_xor2_1 u (.A(a), .B(b), .X(x));\nendmodule\n")
+    checks = [("A", "rise", "rise"), ("A", "rise", "fall"), ("B", "fall", "fall"), ("B", "fall", "rise")]
+    lines = ["read_liberty xor.lib", "read_verilog top.v", "link_design top", "set_input_delay 0 [all_inputs]",
+             "set_output_delay 0 [all_outputs]"]
+    for pin, from_edge, to_edge in checks:
+        lines.append(f"report_checks -unconstrained -{from_edge}_from [get_ports {pin.lower()}] "
+                     f"-{to_edge}_to [get_ports x] -format end -digits 3")
+    (tmp_path / "paths.tcl").write_text("\n".join(lines) + "\n")
+    process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "paths.tcl"], cwd=tmp_path,
+                             capture_output=True, text=True, timeout=60)
+    delays = [float(value) for value in re.findall(r"^x \(output\)\s+INF\s+([\d.]+)", process.stdout, re.M)]
+    # A rising: B=0 passes it (0.11), B=1 inverts it (0.12 plus 0.005 on the falling output); B falling:
+    # A=0 passes it (0.13 plus 0.005), A=1 inverts it (0.14)
+    assert delays == [0.11, 0.125, 0.135, 0.14], process.stdout

@@ -168,6 +168,30 @@ def test_a_device_of_both_signs_is_a_group_of_its_own():
     assert sensitivity.group_shares(classes["groups"][1], points, [False] * 9)["XP0"] == [1.0] * 9
 
 
+def test_a_fourth_group_folds_the_least_device_of_both_signs():
+    # XP0 slows, XP1 speeds, XP2 and XP3 change sign; XP2 moves the figure less and joins its summed sign
+    rows = [{"XP0": 1.0, "XP1": -0.8, "XP2": 0.3, "XP3": 0.6}] * 5 + [{"XP0": 1.0, "XP1": -0.8, "XP2": -0.2,
+                                                                      "XP3": -0.5}] * 4
+    classes = sensitivity.classify(rows, [False] * 9)
+    assert [(group["devices"], group["sign"]) for group in classes["groups"]] == [
+        (["XP0", "XP2"], 1), (["XP1"], -1), (["XP3"], 0)]
+    assert classes["folded"] == ["XP2"]
+    # the other order of the magnitudes: XP3 is now the lesser, and its summed sign is negative
+    rows = [{"XP0": 1.0, "XP1": -0.8, "XP2": 0.6, "XP3": 0.1}] * 5 + [{"XP0": 1.0, "XP1": -0.8, "XP2": -0.5,
+                                                                      "XP3": -0.2}] * 4
+    classes = sensitivity.classify(rows, [False] * 9)
+    assert [(group["devices"], group["sign"]) for group in classes["groups"]] == [
+        (["XP0"], 1), (["XP1", "XP3"], -1), (["XP2"], 0)]
+    assert classes["folded"] == ["XP3"]
+    assert sensitivity.describe_groups(classes) == "(XP0)+ (XP1, XP3)- (XP2)+-, XP3 of both signs folded"
+
+
+def test_three_groups_fold_nothing():
+    rows = [{"XP0": 1.0, "XP1": -0.8, "XP2": 0.3}] * 5 + [{"XP0": 1.0, "XP1": -0.8, "XP2": -0.2}] * 4
+    classes = sensitivity.classify(rows, [False] * 9)
+    assert len(classes["groups"]) == 3 and classes["folded"] == []
+
+
 def test_signs_at_flat_points_are_not_read():
     points = [{"XP0": 1.0, "XP1": -0.5}] * 2 + [{"XP0": -1.0, "XP1": -0.5}] * 7
     flat_points = [False] * 2 + [True] * 7

@@ -7,13 +7,14 @@ from pathlib import Path
 import pytest
 
 from imad import logic, nbti
+from imad.corners import cells as corner_cells
 from imad.paths import DATA, ROOT
 from imad.unseen import Point, UnseenError, check_between, check_inside, fixed_box, read_box, read_points
 
 CASES = Path(__file__).parent / "cases"
 POINTS = CASES / "unseen_points.csv"
 GENERATOR = CASES / "make_unseen_points.py"
-CELLS = ("sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nand2_1", "sg13g2_a21oi_2", "sg13g2_buf_8")
+CELLS = corner_cells("aged")  # every aged cell is validated at unseen points
 HEADER = "cell,arc,input_edge,slew_ns,load_pF,voltage,temperature_C,years,duties"
 GOOD = {
     "cell": "sg13g2_nand3_1", "arc": "A->Y", "input_edge": "rise", "slew_ns": "0.05", "load_pF": "0.02",

@@ -12,7 +12,9 @@ from imad.kit import open_kit
 from imad.paths import DATA
 from imad.unseen import COLUMNS, EDGES, Point, UnseenError, check_between, read_box
 
-CELLS = ("sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nand2_1", "sg13g2_a21oi_2", "sg13g2_buf_8")
+# a cell is added at the end, so that the points drawn for the cells before it stay as they were
+CELLS = ("sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nand2_1", "sg13g2_a21oi_2", "sg13g2_buf_8", "sg13g2_mux2_1",
+         "sg13g2_xor2_1")
 CORNER = "slow_1p08V_125C"
 SEED = 20261219
 MARGIN = 1e-6

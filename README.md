@@ -2,7 +2,7 @@
 
 imad (Interface-trap Model Aged Delay) is a delay calculator for the IHP SG13G2 standard cells. It predicts how the NBTI threshold shift of the low-voltage pMOS moves cell delay and flip-flop timing, and writes fresh and aged Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's cell netlists, and every ageing parameter from the statistical-mechanics NBTI model of Statistical mechanics based model for negative bias temperature instability induced degradation (J. Appl. Phys. 97, 2005).
 
-Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2 and sg13g2_buf_8 at typ_1p20V_25C and slow_1p08V_125C, each on its own kit index, and writes their fresh Liberty. For slow_1p08V_125C_worst10y it computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty of all five cells from a sensitivity model that is judged against direct aged runs at unseen points. Where a cell's pMOS move a figure in opposite directions, as the output and first-stage pMOS of sg13g2_buf_8 do, the model splits them into a slowing and a speeding group (doc/group_model.rst). `imad delay` gives the aged delay and slew of one arc for any stress from the same model. It also fits Eq. 10 to time series. sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_dfrbp_1, the release corners and the timed paths are not built yet. `signoff/pending` lists every part that is still open.
+Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_buf_8, sg13g2_mux2_1 and sg13g2_xor2_1 at typ_1p20V_25C and slow_1p08V_125C, each on its own kit index, and writes their fresh Liberty. The select arcs of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 are conditional arcs, one for each sense, with `when` and `sdf_cond`. For slow_1p08V_125C_worst10y it computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty of all seven cells from a sensitivity model that is judged against direct aged runs at unseen points. Where a cell's pMOS move a figure in opposite directions, as the output and first-stage pMOS of sg13g2_buf_8, sg13g2_mux2_1 and sg13g2_xor2_1 do, the model splits them into a slowing and a speeding group (doc/group_model.rst). `imad delay` gives the aged delay and slew of one arc for any stress from the same model. It also fits Eq. 10 to time series. sg13g2_dfrbp_1, the release corners and the timed paths are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Commands
 
@@ -16,7 +16,7 @@ make test    # unit tests, imad run, the benchmark, one imad delay call with its
 | verb | does |
 |---|---|
 | `imad run --set ci` | NBTI shifts, fresh tables and Liberty, then the aged corner: sensitivities, aged tables, validation and Liberty |
-| `imad age --corner C` | aged tables of an aged corner (`--cached` reuses the sensitivity files) |
+| `imad age --corner C` | aged tables of an aged corner (`--cached` reuses the sensitivity files; `--rewrite` only rewrites the delay and slew tables from them, with no ngspice run) |
 | `imad validate --corner C` | unseen points and the derate check (`build/reports/aged_delay.md`, `build/reports/misses.csv`); `--points FILE` scores another draw into `build/reports/score_<name>/` |
 | `imad benchmark --corner C --profile P` | aged tables of another profile and one `imad delay` query from the cached sensitivities alone, against the transients of direct runs |
 | `imad delay --cell ... --arc ... --edge ... --slew S --load L` | fresh and aged delay and slew of one arc for a stress (below) |
@@ -86,6 +86,6 @@ Every package that the specification names is served, so none is replaced. Only 
 
 ## Measurement conventions
 
-The thresholds, slew derate and units are the kit's Liberty header of the same corner. An input is a straight ramp whose 20 to 80 % time is the table slew (the whole ramp is slew/0.6). The largest time step is a twentieth of the ramp, a tenth of the expected output edge (5 ns/pF, scaled down for an output stage wider than that of sg13g2_inv_1) or 20 ps, whichever is smallest. Side inputs take the legal state of the largest delay at the grid's four corners. Pin capacitance is charge over swing. Leakage is the power from every source in each input state. Internal energy is the supply energy of a transition less leakage, and less the load's CV² only on a rising output.
+The thresholds, slew derate and units are the kit's Liberty header of the same corner. An input is a straight ramp whose 20 to 80 % time is the table slew (the whole ramp is slew/0.6), written with a vertex at every tenth of it so that ngspice places a time point there. The largest time step is a tenth of the expected output edge (5 ns/pF, scaled down for an output stage wider than that of sg13g2_inv_1) or 20 ps, whichever is smaller; the capacitance deck, whose ramp has no inner vertices, also keeps it under a twentieth of the ramp. A delay transient stops once its output has passed halfway from the last measured threshold to the rail (90 % rising, 10 % falling), which leaves its delay and slew unchanged; a transient at a point of the kit's power index runs to the end of its energy window and measures the internal energy too. Side inputs take the legal state of the largest delay at the grid's four corners. A conditional arc (the select pin of sg13g2_mux2_1, both pins of sg13g2_xor2_1) carries `when` and `sdf_cond`, and its only side state is the one its `when` names; no default arc is written beside it, because OpenSTA times a path through each conditional arc by its input and output edge with no case analysis (`tests/test_liberty.py`). Pin capacitance is charge over swing. Leakage is the power from every source in each input state. Internal energy is the supply energy of a transition less leakage, and less the load's CV² only on a rising output.
 
 An aged table is the fresh table times a derate table. The derate of each grid point comes from three uniform shifts of every pMOS (s_max/3, 2 s_max/3 and s_max, a cubic in the shift) and each pMOS's share of the summed derivative, taken from 20 mV steps around s_max/2 on a 3x3 sub-grid and interpolated over the grid. s_max is the largest shift of the corner's profiles and of the validation box, plus 10 %, rounded up to 10 mV (230 mV at slow_1p08V_125C). Energy, capacitance and leakage of an aged library are measured on the aged netlists. The stress time of each pMOS is its duty times the lifetime, our assumption, because the NBTI reference paper covers DC stress only.
