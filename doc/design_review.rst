@@ -6,8 +6,8 @@ The architecture was tested on paper by working concrete failing cases through i
 Findings on the architecture
 ----------------------------
 
-These are findings R1 to R11 of the design review of the architecture, in our own words. imad characterises fresh libraries of sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2 and sg13g2_buf_8 at typ_1p20V_25C and slow_1p08V_125C, computes NBTI shifts, writes aged netlists that the device check proves, and runs the fitting study.
-It also writes the aged library of the same five cells at slow_1p08V_125C_worst10y from the sensitivity model with its slowing and speeding groups, and judges it at unseen points. sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_dfrbp_1, constraints and timed paths are not built yet, so the checks that guard them do not exist yet and are named as the architecture plans them.
+These are findings R1 to R11 of the design review of the architecture, in our own words. imad characterises fresh libraries of sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_buf_8, sg13g2_mux2_1 and sg13g2_xor2_1 at typ_1p20V_25C and slow_1p08V_125C, computes NBTI shifts, writes aged netlists that the device check proves, and runs the fitting study.
+It also writes the aged library of the same seven cells at slow_1p08V_125C_worst10y from the sensitivity model with its slowing and speeding groups, and judges it at unseen points. sg13g2_dfrbp_1, constraints and timed paths are not built yet, so the checks that guard them do not exist yet and are named as the architecture plans them.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ It also writes the aged library of the same five cells at slow_1p08V_125C_worst1
      - The CI set did not fit its budget. A 13×13 midpoint lattice an arc on fresh and aged tables, aged constraints and one bisection step a deck came to 5,400 to 6,500 CPU s, or 45 to 54 minutes of ngspice on 2 cores.
      - high
      - ``imad grid`` refines the grid once and the result is committed per corner. Bisection steps are batched over a table's entries, and aged constraints start ±300 ps around the fresh value. A fixed transient budget sized for 40 minutes on 2 cores fails any run past it.
-     - Every run's manifest holds its transient count and the transients and CPU of each cell, and ``imad run --set ci`` fails past the fixed budget in data/budget.toml. The grids are committed in data/grids. ``.ci/run`` on 2 cores from a clean clone took 519 s with 11,150 transients (run 20261219T214428Z) on the machine of 2026-12-19. On this machine a transient costs about 2.5 times as much. With the group model, sg13g2_buf_8 aged and the lower group levels of M1, ``.ci/run`` on 2 cores took 2,346 s for 24,110 transients (run 20261220T100935Z), and the budget is now 26,000 with the cost of each cell and step in data/budget.toml. The cells that remain do not fit in it (G5).
+     - Every run's manifest holds its transient count and the transients and CPU of each cell, and ``imad run --set ci`` fails past the fixed budget in data/budget.toml. The grids are committed in data/grids. ``.ci/run`` on 2 cores from a clean clone took 519 s with 11,150 transients (run 20261219T214428Z) on the machine of 2026-12-19. On this machine a transient costs about 2.5 times as much. With the group model, sg13g2_buf_8 aged and the lower group levels of M1, ``.ci/run`` on 2 cores took 2,346 s for 24,110 transients (run 20261220T100935Z), With sg13g2_mux2_1 and sg13g2_xor2_1, and delay transients that stop once measured (B8, B9), ``.ci/run`` on 2 cores took 2,157 s for 40,966 transients and 3,843 s of ngspice CPU (run 20261220T140428Z, commit 92b41ed), and the budget is now 44,000 with the cost of each cell and step in data/budget.toml. sg13g2_dfrbp_1 is not built yet (G5).
    * - R2
      - The device sweep used its own Id-Vg deck, so a netlist writer that put the sources on nMOS gates or reversed their nodes still passed, and every later check compared the aged netlist with itself.
      - high
@@ -42,7 +42,7 @@ It also writes the aged library of the same five cells at slow_1p08V_125C_worst1
      - Aged tables were written from the prediction directly, so swapping the rise and fall derates of the mux changed only a report and no check failed.
      - medium
      - The aged table is the fresh table times a derate table. An own check compares the written aged delay and slew (fresh table times written derate) of every arc with a direct aged run, within 2 % of the magnitude of the direct value, at the grid point where swapping the rise and fall derates would move an aged delay most (L4 below).
-     - The derate check of ``imad validate`` in CI, for every arc of the built cells (40 rows, worst +0.16 %, sg13g2_a21oi_2 A1->Y rise_transition, run 20261220T094629Z). The mux fault entry does not exist yet, because sg13g2_mux2_1 is not built.
+     - The derate check of ``imad validate`` in CI, for every arc of the built cells (72 rows, worst +0.16 %, sg13g2_a21oi_2 A1->Y rise_transition, run 20261220T134601Z), and the two mux_derate_swap fault entries of signoff/aged.toml. The fault swaps the derates of sg13g2_mux2_1 S->X[!A0&A1], whose rise and fall delay derates differ most (by up to 1.27). The derate check then writes cell_rise 1.5784 ns against 2.5869 ns from a direct aged run (−39.0 %) and cell_fall +64.2 %, and signoff's aged arcs check finds fall_transition 999.6 ps against 559 ps at 1.263 ns and 108 fF (+78.8 %, 27.9 ps allowed).
    * - R6
      - At 2.507 ns input slew a full ramp lasts 4.18 ns, so a 2 ns bracket on the CLK or RESET_B pulse width fails at both ends and the passing side to be written does not exist.
      - high
@@ -247,7 +247,7 @@ The group model of doc/group_model.rst was reviewed before it was built by one r
      - The note said both layouts pass the budget, but 22,700 and 18,600 transients both exceed 18,000. At 0.215 s a transient, the four cells that remain would take the CI set to about 36,000 transients and 64 minutes on 2 cores, by the reviewer's reasoning from the built cells' cost, before signoff runs.
      - high
      - The CI set is chosen with a measured cost per cell and step: every manifest now holds the transients and ngspice CPU of each cell in each step, and data/budget.toml carries that table. A transient's stop time now follows the output stage's width as its step does (B6), which cut the group levels' CPU by about half.
-     - The transient budget in every CI run and the cost table in data/budget.toml. The cells not built yet (sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_dfrbp_1) are not in the CI set; whether they fit is measured when each is built.
+     - The transient budget in every CI run and the cost table in data/budget.toml. sg13g2_mux2_1 and sg13g2_xor2_1 did not fit until B8 and B9 cut the CPU of a transient; with them ``.ci/run`` on 2 cores took 2,157 s (run 20261220T140428Z). sg13g2_dfrbp_1 is not built yet; whether it fits is measured when it is built.
    * - G6
      - The joint-point count mixed per-figure and per-arc counts and left out the pair diagonals of three-group figures (162 transients).
      - low
@@ -277,7 +277,7 @@ The group model of doc/group_model.rst was reviewed before it was built by one r
 Review of the built group model
 -------------------------------
 
-Once the group model was built (commit 2ccde0d), one reviewer read imad/sensitivity.py against doc/group_model.rst and ran 133 ngspice transients of its own at slow_1p08V_125C, with shift vectors outside the diagonal and outside the validation box (duty 0 on some pMOS). It did not look at the typ corner, the Liberty output or the cells not built. M1 is fixed. M2 and M3 stand open in signoff/pending, and M4 concerns cells not built yet.
+Once the group model was built (commit 2ccde0d), one reviewer read imad/sensitivity.py against doc/group_model.rst and ran 133 ngspice transients of its own at slow_1p08V_125C, with shift vectors outside the diagonal and outside the validation box (duty 0 on some pMOS). It did not look at the typ corner, the Liberty output or the cells not built. M1 is fixed. M2 and M3 stand open in signoff/pending. M4 came up again when sg13g2_mux2_1 and sg13g2_xor2_1 were built, and is handled by folding (its row below).
 
 .. list-table::
    :header-rows: 1
@@ -294,12 +294,12 @@ Once the group model was built (commit 2ccde0d), one reviewer read imad/sensitiv
      - The lower levels also run at every refined point where the spread of a level's ratio over the kit points around it, times the movement at s_max there, passes 2 % of the fresh value or 1 ps, or where s_max moves under 0.5 ps at such a kit point (``sensitivity.unsure_points``). In run 20261220T094629Z that is 1,958 transients.
      - ``tests/test_sensitivity.py`` (a spread just past and just under the bound in both orders, a kit point that does not move, measured values replacing the ratio). Rescored offline on the reviewer's own direct runs, the worst case of a group figure is at 0.27 of the bound after the fix (sg13g2_buf_8 A rising rise_transition at 1.8852 ns and 24.3 fF with XP1 alone at 209 mV); this reuses the reviewer's cases, so it is not an unseen test.
    * - M2
-     - One effective shift misses for series pMOS whose shifts are very unequal, even where every pMOS moves the figure the same way. sg13g2_a21oi_2 A1 falling cell_rise (one group of XP2 and XP0) at 0.0966 ns and 46.8 fF with XP0, XP1 and XP2 at 0, 0 and 209 mV is 381.81 ps against 449.51 ps direct (−15.1 %), B1 falling rise_transition at the same point −15.2 %, and A2 falling cell_rise with (20, 20, 209) mV −6 to −8 %. Such vectors need a duty near 0, outside the validation box of 0.05 to 1, and ``imad delay`` answers them without an error.
+     - One effective shift misses for series pMOS whose shifts are very unequal, even where every pMOS moves the figure the same way. sg13g2_a21oi_2 A1 falling cell_rise (one group of XP2 and XP0) at 0.0966 ns and 46.8 fF with XP0, XP1 and XP2 at 0, 0 and 209 mV is 381.81 ps against 449.51 ps direct (−15.1 %), B1 falling rise_transition at the same point −15.2 %, and A2 falling cell_rise with (20, 20, 209) mV −6 to −8 %. Such vectors need a duty near 0, outside the validation box of 0.05 to 1, and ``imad delay`` answers them without an error. A probe of sg13g2_mux2_1 and sg13g2_xor2_1 (run 20261220T140521Z: 1.32 V, 90 C, 10 years, one pMOS at duty 0 or alone at duty 1, at 0.5 ns and 50 fF and at 2 ns and 5 fF, 308 direct transients, a script outside the repository) found 28 of 616 figures past 5 % and 2 ps, the worst sg13g2_xor2_1 B->X[!A] rise_transition at 2 ns and 5 fF with XP1 at duty 0 (−20.9 %), and sg13g2_mux2_1 S->X[!A0&A1] rise_transition with only XP5 stressed (−10.2 %).
      - high
      - Not fixed. Each pMOS of such a figure would need a group of its own, which the CI budget does not hold for the built cells. A lone-device run at s_max on the sub-grid could find the figures that need it.
      - The row imad:sensitivity:unequal_shifts of signoff/pending.
    * - M3
-     - A figure of one signed group (opposing share up to 10 %) refuses a legal vector whose dominant pMOS is unstressed. sg13g2_buf_8 A falling with XP0 at duty 0 gives an effective shift of −13.5 mV, and XP1 at 215 mV with XP0 at 0 passes s_max. ``imad delay`` stops with an error there, and a profile with a duty of 0 would stop ``imad age``.
+     - A figure of one signed group (opposing share up to 10 %) refuses a legal vector whose dominant pMOS is unstressed. sg13g2_buf_8 A falling with XP0 at duty 0 gives an effective shift of −13.5 mV, and XP1 at 215 mV with XP0 at 0 passes s_max. ``imad delay`` stops with an error there, and a profile with a duty of 0 would stop ``imad age``. The probe of run 20261220T140521Z had 44 of its 352 sg13g2_mux2_1 and sg13g2_xor2_1 queries refused, such as sg13g2_xor2_1 B->X[!A] rise_transition with only XP3 stressed (an effective shift of −11.3 mV).
      - medium
      - Not fixed. Clamping the shift or dropping the opposing shares would hide the check that keeps the cubic inside its levels; the figure needs two groups instead.
      - The row imad:sensitivity:signed_refusal of signoff/pending, and ``tests/test_sensitivity.py`` (the refusal 0.1 mV past either end).
@@ -331,8 +331,8 @@ The S3 probe drove sg13g2_dfrbp_1 with 18.6 ps slews into 23.4 fF and took the r
      - One effective shift cannot model a cell whose pMOS shifts move delay in opposite directions, because the shares diverge where their summed derivative crosses zero. sg13g2_buf_8 is the example, and the mux, xor and flip-flop share the structure. Our probe confirms it in part. On A rising the output pMOS XP1 always slows X and the input pMOS XP0 always speeds it up, and the sum crosses zero between 1.263 and 2.5074 ns of input slew at 1 fF and at 64.8 fF (near 1.83 and 2.46 ns). At 2.5074 ns and 64.8 fF the sum is −0.0078 ps/mV and the shares are +57.8 and −56.8. The case does not hold at 2.5074 ns and 300 fF, where the output pMOS still dominates (share +1.94), nor on A falling, where XP0 dominates everywhere (share 1.03 to 1.08). Output slew crosses zero only at 0.3294 ns and 1 fF on X falling, where the whole change is 0.04 ps over 40 mV.
      - high
      - The sensitivity model splits each arc's pMOS devices into those that slow it and those that speed it up, fits delay and slew over the two group shifts, and applies shares only within a group.
-     - ``imad validate`` on sg13g2_buf_8 with unequal shifts: 12 drawn points and two fixed rows with one pMOS shifted alone (worst ratio 0.23, run 20261220T094629Z). The mux, xor and flip-flop arcs are not built yet.
-     - built for sg13g2_buf_8 and the other built cells (the group model); open for the mux, xor and flip-flop
+     - ``imad validate`` on sg13g2_buf_8 with unequal shifts: 12 drawn points and two fixed rows with one pMOS shifted alone (worst ratio 0.23, run 20261220T094629Z), and on the 16 arc edges of sg13g2_mux2_1 and sg13g2_xor2_1 with 96 drawn points (worst ratio 0.32, sg13g2_mux2_1 S->X[A0&!A1] rise slew +1.59 %, run 20261220T134601Z). The flip-flop arcs are not built yet.
+     - built for sg13g2_buf_8, sg13g2_mux2_1, sg13g2_xor2_1 and the other built cells (the group model); open for the flip-flop
    * - S2
      - The timed-path gate can pass with no path compared, for example when every path is untimed or unreachable.
      - high

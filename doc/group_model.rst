@@ -19,7 +19,7 @@ Every step below is per arc, edge and figure, on the derivatives at the nine sub
 - One group. A figure whose opposing share is at most 10 %, or that is flat at all nine points, keeps one group with signed shares. Its effective shift is checked against 0 to s_max at every grid point. s_max is 1.1 times the largest shift of any profile or unseen point, so the check passes for every vector inside the validation box, but it refuses a legal vector whose dominant pMOS is unstressed (the row imad:sensitivity:signed_refusal of signoff/pending).
 - Groups. Otherwise a device's sign is read at points that are not flat and where it holds at least 1 % of the summed absolute derivative. Devices of one sign form the slowing group or the speeding group, and a device read with both signs forms a group of its own (C3). A kept device never read above 1 % follows the sign of its summed derivative. Shares are taken inside a group only: each device's derivative along the group's sign over the group's sum, clipped at zero, or equal shares at a flat point. A group's effective shift therefore lies between its smallest and largest device shift.
 
-Classified groups of the built cells (run 20261220T094629Z; + a slowing group, - a speeding group, +- a device of both signs, s one group with signed shares):
+Classified groups of the built cells (run 20261220T134601Z; + a slowing group, - a speeding group, +- a device of both signs, s one group with signed shares; a folded device is named after the groups, M4 of the design review):
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,7 @@ Classified groups of the built cells (run 20261220T094629Z; + a slowing group, -
    * - sg13g2_nand3_1 A->Y
      - cell_fall
      - none
-     - 88.4 %
+     - 88.5 %
      - (XP1, XP2)- (XP0)+-
      - 1.000
    * - sg13g2_nand3_1 A->Y
@@ -75,13 +75,13 @@ Classified groups of the built cells (run 20261220T094629Z; + a slowing group, -
    * - sg13g2_nand3_1 A->Y
      - rise_transition
      - none
-     - 221.2 %
+     - 200.8 %
      - (XP0)+ (XP1, XP2)-
      - 1.000
    * - sg13g2_nand3_1 B->Y
      - cell_fall
      - none
-     - 28.4 %
+     - 28.3 %
      - (XP0, XP2)- (XP1)+-
      - 1.000
    * - sg13g2_nand3_1 B->Y
@@ -111,7 +111,7 @@ Classified groups of the built cells (run 20261220T094629Z; + a slowing group, -
    * - sg13g2_nand3_1 C->Y
      - fall_transition
      - none
-     - 13.7 %
+     - 13.5 %
      - (XP0, XP1)- (XP2)+-
      - 1.000
    * - sg13g2_nand3_1 C->Y
@@ -135,7 +135,7 @@ Classified groups of the built cells (run 20261220T094629Z; + a slowing group, -
    * - sg13g2_nand2_1 A->Y
      - fall_transition
      - none
-     - 19.1 %
+     - 19.8 %
      - (XP0)+ (XP1)-
      - 1.000
    * - sg13g2_nand2_1 A->Y
@@ -147,7 +147,7 @@ Classified groups of the built cells (run 20261220T094629Z; + a slowing group, -
    * - sg13g2_nand2_1 A->Y
      - rise_transition
      - none
-     - 18.5 %
+     - 18.0 %
      - (XP0)+ (XP1)-
      - 1.000
    * - sg13g2_nand2_1 B->Y
@@ -159,9 +159,9 @@ Classified groups of the built cells (run 20261220T094629Z; + a slowing group, -
    * - sg13g2_nand2_1 B->Y
      - fall_transition
      - none
-     - 2.2 %
+     - 2.3 %
      - (XP1, XP0)s
-     - 1.022
+     - 1.023
    * - sg13g2_nand2_1 B->Y
      - cell_rise
      - XP0
@@ -177,9 +177,9 @@ Classified groups of the built cells (run 20261220T094629Z; + a slowing group, -
    * - sg13g2_a21oi_2 A1->Y
      - cell_fall
      - none
-     - 9.1 %
+     - 9.0 %
      - (XP2, XP1, XP0)s
-     - 1.071
+     - 1.070
    * - sg13g2_a21oi_2 A1->Y
      - fall_transition
      - none
@@ -195,7 +195,7 @@ Classified groups of the built cells (run 20261220T094629Z; + a slowing group, -
    * - sg13g2_a21oi_2 A1->Y
      - rise_transition
      - none
-     - 89.2 %
+     - 88.4 %
      - (XP1)- (XP2)+- (XP0)+-
      - 1.000
    * - sg13g2_a21oi_2 A2->Y
@@ -207,7 +207,7 @@ Classified groups of the built cells (run 20261220T094629Z; + a slowing group, -
    * - sg13g2_a21oi_2 A2->Y
      - fall_transition
      - none
-     - 293.2 %
+     - 339.9 %
      - (XP2, XP0)- (XP1)+-
      - 1.000
    * - sg13g2_a21oi_2 A2->Y
@@ -231,9 +231,9 @@ Classified groups of the built cells (run 20261220T094629Z; + a slowing group, -
    * - sg13g2_a21oi_2 B1->Y
      - fall_transition
      - XP0
-     - 7.4 %
+     - 7.2 %
      - (XP2, XP1)s
-     - 1.074
+     - 1.072
    * - sg13g2_a21oi_2 B1->Y
      - cell_rise
      - XP0
@@ -245,7 +245,7 @@ Classified groups of the built cells (run 20261220T094629Z; + a slowing group, -
      - XP0
      - 0.0 %
      - (XP2, XP1)s
-     - 0.960
+     - 0.961
    * - sg13g2_buf_8 A->X
      - cell_rise
      - none
@@ -255,20 +255,212 @@ Classified groups of the built cells (run 20261220T094629Z; + a slowing group, -
    * - sg13g2_buf_8 A->X
      - rise_transition
      - none
-     - 24.7 %
+     - 24.8 %
      - (XP0)+ (XP1)+-
      - 1.000
    * - sg13g2_buf_8 A->X
      - cell_fall
      - none
-     - 8.3 %
+     - 8.2 %
      - (XP1, XP0)s
-     - 1.083
+     - 1.082
    * - sg13g2_buf_8 A->X
      - fall_transition
      - none
-     - 13.3 %
+     - 13.4 %
      - (XP0)+ (XP1)+-
+     - 1.000
+   * - sg13g2_mux2_1 A0->X
+     - cell_rise
+     - XP1, XP0, XP3
+     - 386.3 %
+     - (XP5)+ (XP4, XP2)-
+     - 1.000
+   * - sg13g2_mux2_1 A0->X
+     - rise_transition
+     - XP1, XP0, XP3
+     - 43.1 %
+     - (XP2)+ (XP5)+- (XP4)+-
+     - 1.000
+   * - sg13g2_mux2_1 A0->X
+     - cell_fall
+     - XP4, XP0, XP3
+     - 3.1 %
+     - (XP1, XP5, XP2)s
+     - 0.972
+   * - sg13g2_mux2_1 A0->X
+     - fall_transition
+     - XP4, XP0, XP3
+     - 9.5 %
+     - (XP1, XP5, XP2)s
+     - 0.666
+   * - sg13g2_mux2_1 A1->X
+     - cell_rise
+     - XP1, XP0, XP3
+     - 386.5 %
+     - (XP5)+ (XP4, XP2)-
+     - 1.000
+   * - sg13g2_mux2_1 A1->X
+     - rise_transition
+     - XP1, XP0, XP3
+     - 42.6 %
+     - (XP4)+ (XP5)+- (XP2)+-
+     - 1.000
+   * - sg13g2_mux2_1 A1->X
+     - cell_fall
+     - XP1, XP0, XP2
+     - 3.0 %
+     - (XP5, XP4, XP3)s
+     - 0.971
+   * - sg13g2_mux2_1 A1->X
+     - fall_transition
+     - XP1, XP0, XP2
+     - 9.3 %
+     - (XP5, XP4, XP3)s
+     - 0.660
+   * - sg13g2_mux2_1 S->X[A0&!A1]
+     - cell_fall
+     - XP1, XP2
+     - 233.0 %
+     - (XP4, XP3)+ (XP5, XP0)-
+     - 1.000
+   * - sg13g2_mux2_1 S->X[A0&!A1]
+     - fall_transition
+     - none
+     - 9.5 %
+     - (XP1, XP5, XP4, XP0, XP3, XP2)s
+     - 0.667
+   * - sg13g2_mux2_1 S->X[A0&!A1]
+     - cell_rise
+     - XP1, XP2
+     - 10.2 %
+     - (XP5, XP0)+ (XP4, XP3)-
+     - 0.966
+   * - sg13g2_mux2_1 S->X[A0&!A1]
+     - rise_transition
+     - XP1, XP3, XP2
+     - 4.1 %
+     - (XP5, XP4, XP0)s
+     - 1.033
+   * - sg13g2_mux2_1 S->X[!A0&A1]
+     - cell_rise
+     - XP4, XP0, XP3
+     - 469.2 %
+     - (XP5)+ (XP2)- (XP1)+-
+     - 1.000
+   * - sg13g2_mux2_1 S->X[!A0&A1]
+     - rise_transition
+     - XP4, XP0, XP3
+     - 3.6 %
+     - (XP1, XP5, XP2)s
+     - 1.034
+   * - sg13g2_mux2_1 S->X[!A0&A1]
+     - cell_fall
+     - XP4, XP0, XP3
+     - 2.8 %
+     - (XP1, XP5, XP2)s
+     - 0.953
+   * - sg13g2_mux2_1 S->X[!A0&A1]
+     - fall_transition
+     - XP0
+     - 9.8 %
+     - (XP1, XP5, XP4, XP3, XP2)s
+     - 0.909
+   * - sg13g2_xor2_1 A->X[B]
+     - cell_fall
+     - XP0, XP1
+     - 26.3 %
+     - (XP4, XP3)- (XP2)+-
+     - 1.000
+   * - sg13g2_xor2_1 A->X[B]
+     - fall_transition
+     - XP0, XP1
+     - 664.9 %
+     - (XP4, XP3)- (XP2)+-
+     - 1.000
+   * - sg13g2_xor2_1 A->X[B]
+     - cell_rise
+     - XP0, XP1, XP4
+     - 0.0 %
+     - (XP2, XP3)s
+     - 0.947
+   * - sg13g2_xor2_1 A->X[B]
+     - rise_transition
+     - XP0, XP1
+     - 11.9 %
+     - (XP2)+ (XP4)- (XP3)+-
+     - 1.000
+   * - sg13g2_xor2_1 A->X[!B]
+     - cell_rise
+     - XP2
+     - 564.7 %
+     - (XP4, XP3)+ (XP0, XP1)-
+     - 1.000
+   * - sg13g2_xor2_1 A->X[!B]
+     - rise_transition
+     - XP2
+     - 2.3 %
+     - (XP0, XP1, XP4, XP3)s
+     - 0.644
+   * - sg13g2_xor2_1 A->X[!B]
+     - cell_fall
+     - XP2, XP4
+     - 4.3 %
+     - (XP0, XP1, XP3)s
+     - 0.976
+   * - sg13g2_xor2_1 A->X[!B]
+     - fall_transition
+     - XP4
+     - 105.4 %
+     - (XP0)+ (XP2, XP3)- (XP1)+-, XP3 of both signs folded
+     - 1.000
+   * - sg13g2_xor2_1 B->X[A]
+     - cell_fall
+     - XP0, XP1
+     - 11.4 %
+     - (XP2, XP3)- (XP4)+-
+     - 1.000
+   * - sg13g2_xor2_1 B->X[A]
+     - fall_transition
+     - XP0, XP1
+     - 176.8 %
+     - (XP2, XP3)- (XP4)+-
+     - 1.000
+   * - sg13g2_xor2_1 B->X[A]
+     - cell_rise
+     - XP0, XP1, XP2
+     - 0.7 %
+     - (XP4, XP3)s
+     - 0.951
+   * - sg13g2_xor2_1 B->X[A]
+     - rise_transition
+     - XP0, XP1
+     - 53.6 %
+     - (XP2)- (XP4)+- (XP3)+-
+     - 1.000
+   * - sg13g2_xor2_1 B->X[!A]
+     - cell_rise
+     - XP0, XP4
+     - 3190.8 %
+     - (XP2, XP3)+ (XP1)-
+     - 1.000
+   * - sg13g2_xor2_1 B->X[!A]
+     - rise_transition
+     - XP0, XP4
+     - 5.4 %
+     - (XP1, XP2, XP3)s
+     - 0.693
+   * - sg13g2_xor2_1 B->X[!A]
+     - cell_fall
+     - XP2, XP4
+     - 4.9 %
+     - (XP0, XP1, XP3)s
+     - 0.984
+   * - sg13g2_xor2_1 B->X[!A]
+     - fall_transition
+     - XP2, XP4
+     - 45.9 %
+     - (XP0)+ (XP1)+- (XP3)+-
      - 1.000
 
 Surface
@@ -298,7 +490,7 @@ The G2 rule takes nearly every refined value, because a group's movement at s_ma
 Run count against the budget
 ----------------------------
 
-The first build was counted before it went into CI, in run 20261220T080205Z (8 workers): the group levels on the kit index and the joint and pair runs took 4,620 transients, and the refined group levels 4,338 at all three levels, on top of 7,908 for the uniform levels and steps. Run 20261220T094629Z took:
+The first build was counted before it went into CI, in run 20261220T080205Z (8 workers): the group levels on the kit index and the joint and pair runs took 4,620 transients, and the refined group levels 4,338 at all three levels, on top of 7,908 for the uniform levels and steps. With sg13g2_mux2_1 and sg13g2_xor2_1, whose 32 figures (arc, edge, delay or slew) read two groups in 10 and three in 7, and after delay transients began to stop once the output has passed its thresholds (B8 and B9 of the design review), run 20261220T134601Z took:
 
 .. list-table::
    :header-rows: 1
@@ -306,20 +498,25 @@ The first build was counted before it went into CI, in run 20261220T080205Z (8 w
    * - step at slow_1p08V_125C
      - transients
      - ngspice CPU
+     - of which sg13g2_mux2_1 and sg13g2_xor2_1
    * - uniform levels and lone-device steps
-     - 7,908
-     - 1,766 s
+     - 13,854
+     - 1,232 s
+     - 5,946 transients, 789 s
    * - group levels on the kit index, joint points and pair levels
-     - 4,620
-     - 1,203 s
+     - 10,854
+     - 1,098 s
+     - 6,234 transients, 795 s
    * - group levels at refined values (s_max)
-     - 1,446
-     - 222 s
+     - 2,860
+     - 299 s
+     - 1,414 transients, 195 s
    * - lower group levels at unsure refined points
-     - 1,958
-     - 272 s
+     - 3,248
+     - 330 s
+     - 1,284 transients, 189 s
 
-The whole CI set took 24,110 transients and 5,290 s of ngspice CPU on 6 workers. ``.ci/run`` of the same set on 2 cores took 2,346 s with 4,267 s of ngspice CPU (run 20261220T100935Z). The commit before the unsure points took 2,816 s for 22,152 transients while other runs shared the machine (run 20261220T092027Z). The budget in data/budget.toml is 26,000, with the cost of each cell and step. sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_dfrbp_1 do not fit in what is left, so the CI set must be cut by name when they are built (G5).
+The whole CI set took 40,966 transients and 4,178 s of ngspice CPU on 6 workers, and ``.ci/run`` on 2 cores 2,157 s with 3,843 s of ngspice CPU (run 20261220T140428Z). The same five cells before sg13g2_mux2_1 had taken 24,110 transients and 5,290 s (run 20261220T094629Z), and ``.ci/run`` of them on 2 cores 2,346 s (run 20261220T100935Z). The budget in data/budget.toml is 44,000, with the cost of each cell and step. sg13g2_dfrbp_1 is costed against it when it is built (G5).
 
 Review
 ------

@@ -18,8 +18,9 @@ T0 = 50e-12  # quiet time before the input edge
 MOST_STEP = 20e-12
 # The input ramp of a delay or energy deck has a vertex at every tenth of its length, where ngspice places a
 # breakpoint, so a fast ramp is resolved without a step of a twentieth of the ramp over the whole window. That
-# step ran a 19 ns sg13g2_mux2_1 window at 1.55 ps; with the vertices the deck took a third of its CPU, and
-# delays and slews stayed within 0.4 ps of a run at a quarter of the old step (B9 of the design review).
+# step ran a 19 ns sg13g2_mux2_1 window at 1.55 ps; with the vertices the deck took a third of its CPU. Over four
+# decks, delays and slews stayed within 0.76 of the larger of 1 % and 0.5 ps of a run at a quarter of the old
+# step, against 0.78 with the old step (B9 of the design review).
 RAMP_VERTICES = 10
 POINTS_PER_DECK = 25
 
@@ -122,9 +123,10 @@ def output_width(netlist, output):
 
 def window(ramp, load, width=REFERENCE_WIDTH):
     """Step and stop time of a transient: the step follows the expected output edge, which is faster for a wider
-    output stage, and the stop follows the input ramp and that edge; the ramp itself is resolved by its vertices. The stop keeps twice the margin, because the output width does not see a
-    series stack: aged sg13g2_a21oi_2 (2.24 um) at 0.6 pF had settled only to 0.977 of VDD at a stop scaled by
-    the full width ratio. sg13g2_buf_8 at 2.4 pF stops at 37 ns instead of 145 ns."""
+    output stage, and the stop follows the input ramp and that edge; the ramp itself is resolved by its vertices.
+    The stop keeps twice the margin, because the output width does not see a series stack: aged sg13g2_a21oi_2
+    (2.24 um) at 0.6 pF had settled only to 0.977 of VDD at a stop scaled by the full width ratio. sg13g2_buf_8 at
+    2.4 pF stops at 37 ns instead of 145 ns."""
     strength = min(1.0, REFERENCE_WIDTH / width)
     output_edge = 20e-12 + 5e-9 * load / 1e-12 * strength
     step = max(min(output_edge / 10, MOST_STEP), 0.1e-12)

@@ -31,7 +31,7 @@ make test    # unit tests, imad run, the benchmark, one imad delay call with its
 
 ## Aged delay of one arc
 
-`imad delay` answers the first question of a timing engineer from the cached model of the last `imad run`, with no ngspice run: the fresh and aged delay and slew of one arc at one input slew and load, for a stress given as voltage, temperature, lifetime and the duty of each pMOS (or a profile file with `--profile`). The values are interpolated bilinearly in the tables that the library writes, as OpenSTA reads them, and a slew or load outside the written index is refused. `--json` prints the same as one object, and `--direct` also runs the point in ngspice and fails past 5 % or 2 ps. `make test` runs this call (the cache of run 20261220T094629Z and the direct run that followed it). Each figure names its pMOS groups and their effective shifts: here the rise slew has XP0 slowing it and XP1 and XP2 speeding it (doc/group_model.rst):
+`imad delay` answers the first question of a timing engineer from the cached model of the last `imad run`, with no ngspice run: the fresh and aged delay and slew of one arc at one input slew and load, for a stress given as voltage, temperature, lifetime and the duty of each pMOS (or a profile file with `--profile`). The values are interpolated bilinearly in the tables that the library writes, as OpenSTA reads them, and a slew or load outside the written index is refused. `--json` prints the same as one object, and `--direct` also runs the point in ngspice and fails past 5 % or 2 ps. `make test` runs this call (the cache of run 20261220T134601Z and the direct run that followed it). Each figure names its pMOS groups and their effective shifts: here the rise slew has XP0 slowing it and XP1 and XP2 speeding it (doc/group_model.rst):
 
 ```
 $ imad delay --cell sg13g2_nand3_1 --arc "A->Y" --edge rise --slew 0.8 --load 0.05 \
@@ -45,8 +45,8 @@ XP1        0.2      160.92        6.368   1.51e+07  0.2871      226.75
 XP2        0.5      181.38        6.368   1.51e+07  0.2871      226.75
 
                     fresh (ns)   aged (ns)   derate
-cell_rise              0.59349     0.88545   1.4919
-rise_transition        0.41679     0.59198   1.4203
+cell_rise              0.59347     0.88545   1.4920
+rise_transition        0.41670     0.59195   1.4206
 
 cell_rise groups and effective shifts: one group (XP0) 193.0 mV
 rise_transition groups and effective shifts: slowing (XP0) 193.0 mV; speeding (XP1, XP2) 171.1 mV
@@ -55,7 +55,7 @@ rise_transition groups and effective shifts: slowing (XP0) 193.0 mV; speeding (X
 - Eq. 12 gives a higher oxide field than the kit's PSP model, so the shifts are upper estimates.
 - Delay and slew are interpolated bilinearly in the written tables, as OpenSTA does.
 direct aged run, delay: 0.88479 ns, answer +0.07 % (+0.66 ps)
-direct aged run, slew: 0.58558 ns, answer +1.09 % (+6.39 ps)
+direct aged run, slew: 0.58558 ns, answer +1.09 % (+6.37 ps)
 ```
 
 ## Tools

@@ -1,31 +1,41 @@
 # Fresh characterisation
 
-These figures come from run 20261220T090028Z (`make test` in the working tree of the commit that adds the group model, 8 workers) and from the `signoff run signoff/fresh.toml` that followed it on the same build. The delay and slew tables equal those of run 20261220T021945Z in every digit; the power tables of sg13g2_a21oi_2 and sg13g2_buf_8 moved slightly, because a transient now stops earlier for a wide output stage (B6 of the design review).
+These figures come from run 20261220T134601Z (`imad run --set ci` on 6 workers, in the working tree of commit 92b41ed before it was committed; its code equals that commit) and from the `signoff run signoff/fresh.toml` that followed it on the same build. The transient budget of that run was raised to 60,000 for the measurement; the committed budget is 44,000. The `.ci/run` of commit 92b41ed on 2 cores (run 20261220T140428Z) gave the same kit medians, signoff counts, unseen-point errors and derate rows.
 
-We characterise sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2 and sg13g2_buf_8 at typ_1p20V_25C and slow_1p08V_125C. Every arc starts on its own cell's 7x7 kit index (loads to 0.3 pF, 0.6 pF for sg13g2_a21oi_2 and 2.4 pF for sg13g2_buf_8) plus the midpoints that `imad grid` inserted (data/grids), and the energy tables sit on the same kit index. The histograms of the error against the kit's tables are written by `imad histograms` to build/reports/kit_error.md.
+We characterise sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_buf_8, sg13g2_mux2_1 and sg13g2_xor2_1 at typ_1p20V_25C and slow_1p08V_125C. Every arc starts on its own cell's 7x7 kit index (loads to 0.3 pF, 0.6 pF for sg13g2_a21oi_2 and 2.4 pF for sg13g2_buf_8) plus the midpoints that `imad grid` inserted (data/grids), and the energy tables sit on the same kit index, measured in the delay transients at those points. The histograms of the error against the kit's tables are written by `imad histograms` to build/reports/kit_error.md.
 
 | corner | kit median error (signoff reference) | signoff arcs | transients | ngspice CPU |
 |---|---|---|---|---|
-| typ_1p20V_25C | 5.13 % | pass | 3,666 | 794 s |
-| slow_1p08V_125C | 4.23 % | pass | 3,360 | 748 s |
+| typ_1p20V_25C | 3.48 % | pass | 4,216 | 423 s |
+| slow_1p08V_125C | 2.98 % | pass | 3,876 | 398 s |
 
-Signoff's arcs check passed all 224 items of both corners (delay and slew on and between grid points, capacitance, leakage and energy), and its logic check all 20.
+Signoff's arcs check passed all 379 items of both corners (delay and slew on and between grid points, capacitance, leakage and energy), its logic check all 28 and its reference check both corners.
 
 The median of each cell, recomputed from signoff's reference CSV (the median of all cells equals signoff's own figure):
 
 | cell | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| sg13g2_inv_1 | 7.71 % | 5.35 % |
+| sg13g2_inv_1 | 7.65 % | 5.30 % |
 | sg13g2_nand2_1 | 5.57 % | 4.09 % |
 | sg13g2_nand3_1 | 3.66 % | 3.12 % |
-| sg13g2_a21oi_2 | 5.02 % | 4.61 % |
-| sg13g2_buf_8 | 5.99 % | 5.67 % |
+| sg13g2_a21oi_2 | 5.02 % | 4.60 % |
+| sg13g2_buf_8 | 6.00 % | 5.65 % |
+| sg13g2_mux2_1 | 1.60 % | 1.64 % |
+| sg13g2_xor2_1 | 1.73 % | 1.51 % |
 
-The worst final midpoint miss of each arc after refinement is in data/grids. For sg13g2_buf_8 A->X it is 1.07 (fresh) and 0.97 (aged at s_max) times the 2 %/1 ps insertion bound at slow_1p08V_125C, and 1.13 and 1.38 at typ_1p20V_25C, which is 0.43 to 0.55 of the 5 %/2 ps limit.
+## Conditional arcs
+
+The select pin of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 have one arc for each sense, each with `when` and `sdf_cond` and the side state its `when` names: S->X positive_unate when `!A0&A1` and negative_unate when `A0&!A1`, A->X positive_unate when `!B` and negative_unate when `B`, and B->X likewise on A. A0->X and A1->X are positive_unate with S passing the pin, and the other data pin takes its slowest state at the grid's four corners, chosen per input edge: at both corners A1 is 0 under a rising A0 and 1 under a falling one (and A0 likewise for A1). Signoff compares each conditional arc with the kit's arc of the same condition. No default arc is written beside the conditional ones; OpenSTA times a path through each of them by its input and output edge with no case analysis (`tests/test_liberty.py`).
+
+The Verilog model of sg13g2_mux2_1 instantiates the primitive ihp_mux2 of the kit's UDP file, so both signoff configurations name that file beside the cell Verilog.
+
+## Grids
+
+The grids of sg13g2_mux2_1 and sg13g2_xor2_1 come from runs 20261220T124807Z (typ_1p20V_25C, 10,736 transients) and 20261220T124809Z (slow_1p08V_125C, 10,480 transients), which ran before the stop level and vertex ramp of B8 and B9. Their indices hold 7 to 12 slews and 8 to 10 loads, no arc needed insertions past the limit, and the worst final midpoint miss of any of their arcs is 0.75 of the 5 %/2 ps limit (sg13g2_xor2_1 B->X[A] at typ_1p20V_25C); every arc's figures are in data/grids.
 
 ## Cost of a transient
 
-Run 20261220T090028Z took 5,194 s of ngspice CPU for 22,152 transients, 0.234 s each on average, with model loading, the energy decks and the group levels of the aged corner included. The stop time of a transient now follows the width of the output stage (B6), so sg13g2_buf_8 at 2.4 pF stops at 37 ns instead of 145 ns. The CPU of a run on 8 workers varies by about 10 % from run to run here: the same steps took 5,068 s in run 20261220T084241Z. The machine of 2026-12-19 ran the same decks about 2.5 times faster. The flip-flop costs below were measured on that machine with decks written for the measurement, which are not part of imad yet.
+Run 20261220T134601Z took 4,178 s of ngspice CPU for 40,966 transients, 0.10 s each on average. The fresh tables took 801 s of CPU for both corners and all seven cells; before the stop level, the energy from the delay transients and the vertex ramp (B8 and B9 of the design review), the five cells before sg13g2_mux2_1 alone took 1,444 s (run 20261220T094629Z). The CPU of a run on 8 workers varies by about 10 % from run to run here. The flip-flop costs below were measured on the machine of 2026-12-19, about 2.5 times faster than this one, with decks written for the measurement that are not part of imad yet, and before B8 and B9.
 
 | transient | CPU |
 |---|---|
