@@ -23,6 +23,11 @@ class ValidationError(Exception):
     pass
 
 
+def error_pct(predicted, direct):
+    """Signed error over the magnitude of the direct value, so a negative delay keeps the sign of the miss."""
+    return 100 * (predicted - direct) / abs(direct)
+
+
 def error_ratio(predicted, direct, scale_ps):
     """Error over the bound of 5 % or 2 ps, whichever is larger; values in library time units."""
     bound = max(BOUND_PCT / 100 * abs(direct), BOUND_PS / scale_ps)
@@ -119,7 +124,7 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
                 "slew": point.slew, "load": point.load,
                 "shifts_mV": ";".join(f"{name}={value * 1e3:.1f}" for name, value in sorted(shifts.items())),
                 "predicted": values[kind], "direct": direct[kind],
-                "error_pct": 100 * (values[kind] - direct[kind]) / direct[kind],
+                "error_pct": error_pct(values[kind], direct[kind]),
                 "error_ps": (values[kind] - direct[kind]) * scale_ps,
                 "ratio": error_ratio(values[kind], direct[kind], scale_ps),
             })

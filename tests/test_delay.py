@@ -150,3 +150,18 @@ def test_arc_by_pins_and_when():
         delay.find_arc(entry, "S->X")
     with pytest.raises(DelayError, match="has no arc S->X when A0&A1; it has A0->X, S->X when !A0&A1"):
         delay.find_arc(entry, "S->X", "A0&A1")
+
+
+def test_answer_keys_that_json_prints(kit, cache):
+    # `imad delay --json` prints this object as it is
+    result = json.loads(json.dumps(ask(kit, cache)))
+    assert set(result) == {"corner", "cell", "arc", "when", "output_edge", "slew_ns", "load_pF", "stress", "devices",
+                           "s_max_mV", "assumptions", "delay", "slew"}
+    assert set(result["stress"]) == {"voltage", "temperature_C", "years"}
+    assert set(result["devices"]["XP0"]) == {"duty", "shift_mV", "field_MV_cm", "tau_s", "beta", "saturated_mV"}
+    for kind, table in (("delay", "cell_fall"), ("slew", "fall_transition")):
+        assert set(result[kind]) == {"table", "fresh_ns", "aged_ns", "derate", "groups"}
+        assert result[kind]["table"] == table
+        assert result[kind]["derate"] == pytest.approx(result[kind]["aged_ns"] / result[kind]["fresh_ns"])
+        [group] = result[kind]["groups"]
+        assert set(group) == {"devices", "sign", "effective_mV"} and group["devices"] == ["XP0"]

@@ -2,8 +2,8 @@ import pytest
 
 from imad.pending import compare_misses
 from imad.table import TableError, bilinear
-from imad.validate import (ValidationError, derate_pass, derate_point, error_ratio, miss_key, predicted, read_misses,
-                           worst)
+from imad.validate import (ValidationError, derate_pass, derate_point, error_pct, error_ratio, miss_key, predicted,
+                           read_misses, worst)
 
 
 def test_error_ratio_just_past_each_bound():
@@ -14,6 +14,13 @@ def test_error_ratio_just_past_each_bound():
     assert error_ratio(0.02201, 0.020, 1000) > 1
     assert error_ratio(0.02199, 0.020, 1000) < 1
     assert error_ratio(0.01799, 0.020, 1000) > 1
+
+
+def test_error_pct_keeps_the_sign_of_the_miss_for_a_negative_direct_value():
+    # a prediction above the direct value is a positive error, whether the delay is positive or negative
+    assert error_pct(0.105, 0.100) == pytest.approx(5.0)
+    assert error_pct(-0.095, -0.100) == pytest.approx(5.0)
+    assert error_pct(-0.105, -0.100) == pytest.approx(-5.0)
 
 
 def test_worst_pick_in_both_orders():
