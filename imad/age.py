@@ -69,15 +69,19 @@ def age(run, corner, cells, cached=False):
     aged = characterise(run, conditions, cells, Grid(fresh.name), netlists=netlists, side=side, delays=False)
 
     for cell, entry in aged.items():
-        _, arc_models = models[cell]
-        stored = {arc["name"]: arc for arc in entries[cell]["arcs"]}
-        for arc in entry["arcs"]:
-            tables, arc["derates"] = derated(stored[arc["name"]], arc_models, vectors[cell])
-            arc["tables"].update(tables)
         entry["shifts"] = vectors[cell]
         entry["s_max"] = s_max
-        (BUILD / corner.name / "cells" / f"{cell}.json").write_text(json.dumps(entry, indent=1) + "\n")
+        write_aged(corner, entry, entries[cell], models[cell][1])
     return aged
+
+
+def write_aged(corner, entry, fresh_entry, arc_models):
+    """Aged delay and slew tables of one cell at its stored shifts, into its aged entry and file."""
+    stored = {arc["name"]: arc for arc in fresh_entry["arcs"]}
+    for arc in entry["arcs"]:
+        tables, arc["derates"] = derated(stored[arc["name"]], arc_models, entry["shifts"])
+        arc["tables"].update(tables)
+    (BUILD / corner.name / "cells" / f"{entry['cell']}.json").write_text(json.dumps(entry, indent=1) + "\n")
 
 
 def rewrite(corner, cells):
@@ -89,12 +93,7 @@ def rewrite(corner, cells):
     for cell, entry in aged.items():
         if "shifts" not in entry:
             raise CharacteriseError(f"{corner.name} {cell} has no shifts; run `imad age` first")
-        _, arc_models = sensitivity.load(fresh.name, cell)
-        stored = {arc["name"]: arc for arc in entries[cell]["arcs"]}
-        for arc in entry["arcs"]:
-            tables, arc["derates"] = derated(stored[arc["name"]], arc_models, entry["shifts"])
-            arc["tables"].update(tables)
-        (BUILD / corner.name / "cells" / f"{cell}.json").write_text(json.dumps(entry, indent=1) + "\n")
+        write_aged(corner, entry, entries[cell], sensitivity.load(fresh.name, cell)[1])
     return aged
 
 

@@ -19,9 +19,10 @@ SCREEN = 0.01  # a device under 1 % of the summed absolute derivative at every s
 FLAT_RELATIVE = 0.005  # a figure that all of s_max moves by less than 0.5 % ...
 FLAT_PS = 0.5  # ... or 0.5 ps has no meaningful shares
 ONE_GROUP = 0.10  # up to this opposing share a figure keeps one group with signed shares
-# The surface holds three groups at most. sg13g2_mux2_1 S->X[!A0&A1] fall_transition and sg13g2_xor2_1
-# A->X[!B] fall_transition each read two devices with both signs beside a slowing and a speeding group (M4 of
-# the design review); the smaller of them by summed absolute derivative joins the group of its summed sign.
+# The surface holds three groups at most. In the first build of sg13g2_mux2_1 and sg13g2_xor2_1 (run
+# 20261220T131023Z) mux2 S->X[!A0&A1] fall_transition and xor2 A->X[!B] fall_transition each read two devices
+# with both signs beside a slowing and a speeding group (M4 of the design review); the smaller of them by summed
+# absolute derivative joins the group of its summed sign.
 MOST_GROUPS = 3
 # A kit interval of the group lattice takes the arc's refined values inside it where a group's movement alone
 # changes across it by more than 2 % of the fresh value or 1 ps, the bound of grid insertion (G2 of the design
