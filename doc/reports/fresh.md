@@ -25,7 +25,7 @@ The median of each cell, recomputed from signoff's reference CSV (the median of 
 
 ## Conditional arcs
 
-The select pin of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 have one arc for each sense, each with `when` and `sdf_cond` and the side state its `when` names: S->X positive_unate when `!A0&A1` and negative_unate when `A0&!A1`, A->X positive_unate when `!B` and negative_unate when `B`, and B->X likewise on A. A0->X and A1->X are positive_unate with S passing the pin, and the other data pin takes its slowest state at the grid's four corners, chosen per input edge: at both corners A1 is 0 under a rising A0 and 1 under a falling one (and A0 likewise for A1). Signoff compares each conditional arc with the kit's arc of the same condition. No default arc is written beside the conditional ones; OpenSTA times a path through each of them by its input and output edge with no case analysis (`tests/test_liberty.py`).
+The select pin of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 have one arc for each sense, each with `when` and `sdf_cond` and the side state its `when` names: S->X positive_unate when `!A0&A1` and negative_unate when `A0&!A1`, A->X positive_unate when `!B` and negative_unate when `B`, and B->X likewise on A. A0->X and A1->X are positive_unate with S passing the pin, and the other data pin takes its slowest state at the grid's four corners, chosen per input edge: at slow_1p08V_125C A1 is 0 under a rising A0 and 1 under a falling one (and A0 likewise for A1), and at typ_1p20V_25C the other data pin is 0 under both edges. Signoff compares each conditional arc with the kit's arc of the same condition. No default arc is written beside the conditional ones; OpenSTA times a path through each of them by its input and output edge with no case analysis (`tests/test_liberty.py`).
 
 The Verilog model of sg13g2_mux2_1 instantiates the primitive ihp_mux2 of the kit's UDP file, so both signoff configurations name that file beside the cell Verilog.
 
