@@ -7,7 +7,7 @@ Findings on the architecture
 ----------------------------
 
 These are findings R1 to R11 of the design review of the architecture, in our own words. imad characterises fresh libraries of sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_buf_8, sg13g2_mux2_1 and sg13g2_xor2_1 at typ_1p20V_25C and slow_1p08V_125C, computes NBTI shifts, writes aged netlists that the device check proves, and runs the fitting study.
-It also writes the aged library of the same seven cells at slow_1p08V_125C_worst10y from the sensitivity model with its slowing and speeding groups, and judges it at unseen points. sg13g2_dfrbp_1, constraints and timed paths are not built yet, so the checks that guard them do not exist yet and are named as the architecture plans them.
+It also writes the aged library of the same seven cells at slow_1p08V_125C_worst10y from the axis model, in which each kept pMOS has its own shift axis (doc/axis_model.rst), and judges it at unseen points over every shift vector from 0 to s_max. sg13g2_dfrbp_1, constraints and timed paths are not built yet, so the checks that guard them do not exist yet and are named as the architecture plans them.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ A review of the first aged library (commit da1c395) measured the written librari
    * - L5
      - With shares of 3.37 and −2.37 and shifts of (200, 20) mV the effective shift is 627 mV, past s_max, and the cubic is extrapolated without an error. With (20, 200) mV it is −407 mV. The flat-point rule sums signed derivatives, so +0.05 and −0.05 ns/V count as a flat edge although 200 mV on one device moves it by 10 ps. sg13g2_a21oi_2 A1->Y and A2->Y fall_transition reach 121 % and 237 % opposing share.
      - high
-     - The group model (doc/group_model.rst) splits such a figure into a slowing and a speeding group with shares inside each, so both vectors are modelled and neither leaves 0 to s_max. Flatness is judged on the sum of absolute derivatives. A figure of opposing share up to 10 % keeps one signed group, whose effective shift is still refused outside 0 to s_max.
+     - The group model (up to commit f502257) split such a figure into a slowing and a speeding group with shares inside each, so both vectors are modelled and neither leaves 0 to s_max. Flatness is judged on the sum of absolute derivatives. A figure of opposing share up to 10 % keeps one signed group, whose effective shift is still refused outside 0 to s_max.
      - ``tests/test_sensitivity.py``: the shares 3.37 and −2.37 form two groups in either order, a made-up two-group figure is reproduced at (200, 20) and (20, 200) mV, and +0.05 and −0.05 ns/V is not flat. Both cases passed their first run and the row imad:sensitivity:groups has left signoff/pending.
    * - L6
      - Statements were false or stale. The pending row of the group model gave 28 % as the largest opposing share and said every built arc passed, while the same run reported 121 % and 237 % and left sg13g2_a21oi_2 B1 out. R5 gave a derate figure of the old check, R10 counted 48 points of two cells, and the README and this document named two cells. The README listed a tests/fixtures folder that does not exist, and the flatness docstring said "and" where the code has "or".
@@ -212,7 +212,7 @@ A review of the first aged library (commit da1c395) measured the written librari
 Review of the group model design
 --------------------------------
 
-The group model of doc/group_model.rst was reviewed before it was built by one reviewer who had only the specification and the design note. It ran about 10,200 transients of its own at slow_1p08V_125C on sg13g2_buf_8, sg13g2_nand3_1 and sg13g2_inv_1, with unequal shift vectors from (195, 0) to (209, 209) mV. It did not look at a21oi_2, nand2_1, the buf_8 fall edge or the typ corner. The group model is now built; the covering tests and runs below exist unless a row says otherwise. Figures are from run 20261220T094629Z.
+The group model (doc/group_model.rst up to commit f502257, since replaced by the axis model) was reviewed before it was built by one reviewer who had only the specification and the design note. It ran about 10,200 transients of its own at slow_1p08V_125C on sg13g2_buf_8, sg13g2_nand3_1 and sg13g2_inv_1, with unequal shift vectors from (195, 0) to (209, 209) mV. It did not look at a21oi_2, nand2_1, the buf_8 fall edge or the typ corner. The group model is now built; the covering tests and runs below exist unless a row says otherwise. Figures are from run 20261220T094629Z.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +277,7 @@ The group model of doc/group_model.rst was reviewed before it was built by one r
 Review of the built group model
 -------------------------------
 
-Once the group model was built (commit 2ccde0d), one reviewer read imad/sensitivity.py against doc/group_model.rst and ran 133 ngspice transients of its own at slow_1p08V_125C, with shift vectors outside the diagonal and outside the validation box (duty 0 on some pMOS). It did not look at the typ corner, the Liberty output or the cells not built. M1 is fixed. M2 and M3 stand open in signoff/pending. M4 came up again when sg13g2_mux2_1 and sg13g2_xor2_1 were built, and is handled by folding (its row below).
+Once the group model was built (commit 2ccde0d), one reviewer read imad/sensitivity.py against its design note and ran 133 ngspice transients of its own at slow_1p08V_125C, with shift vectors outside the diagonal and outside the validation box (duty 0 on some pMOS). It did not look at the typ corner, the Liberty output or the cells not built. M1 is fixed. M2 and M3 stood open in signoff/pending until the axis model replaced the group model. M4 came up again when sg13g2_mux2_1 and sg13g2_xor2_1 were built, and is handled by folding (its row below).
 
 .. list-table::
    :header-rows: 1
@@ -296,13 +296,13 @@ Once the group model was built (commit 2ccde0d), one reviewer read imad/sensitiv
    * - M2
      - One effective shift misses for series pMOS whose shifts are very unequal, even where every pMOS moves the figure the same way. sg13g2_a21oi_2 A1 falling cell_rise (one group of XP2 and XP0) at 0.0966 ns and 46.8 fF with XP0, XP1 and XP2 at 0, 0 and 209 mV is 381.81 ps against 449.51 ps direct (−15.1 %), B1 falling rise_transition at the same point −15.2 %, and A2 falling cell_rise with (20, 20, 209) mV −6 to −8 %. Such vectors need a duty near 0, outside the validation box of 0.05 to 1, and ``imad delay`` answers them without an error. A probe of sg13g2_mux2_1 and sg13g2_xor2_1 (run 20261220T140521Z: 1.32 V, 90 C, 10 years, one pMOS at duty 0 or alone at duty 1, at 0.5 ns and 50 fF and at 2 ns and 5 fF, 308 direct transients, a script outside the repository) found 28 of 616 figures past 5 % and 2 ps, the worst sg13g2_xor2_1 B->X[!A] rise_transition at 2 ns and 5 fF with XP1 at duty 0 (−20.9 %), and sg13g2_mux2_1 S->X[!A0&A1] rise_transition with only XP5 stressed (−10.2 %).
      - high
-     - Not fixed. Each pMOS of such a figure would need a group of its own, which the CI budget does not hold for the built cells. A lone-device run at s_max on the sub-grid could find the figures that need it.
-     - The row imad:sensitivity:unequal_shifts of signoff/pending.
+     - The axis model gives each kept pMOS its own curve, and the unseen points cover every shift vector from 0 to s_max (D1 and D2 below).
+     - The fixed rows of tests/cases/unseen_fixed.csv: the sg13g2_a21oi_2 A1 falling cell_rise at (0, 0, 209) mV is +0.29 %, B1 falling rise_transition +0.35 %, sg13g2_xor2_1 B->X[!A] rise_transition with XP1 at duty 0 −2.08 % and with only XP3 stressed +1.22 % (run 20261220T175649Z). The row imad:sensitivity:unequal_shifts has left signoff/pending.
    * - M3
      - A figure of one signed group (opposing share up to 10 %) refuses a legal vector whose dominant pMOS is unstressed. sg13g2_buf_8 A falling with XP0 at duty 0 gives an effective shift of −13.5 mV, and XP1 at 215 mV with XP0 at 0 passes s_max. ``imad delay`` stops with an error there, and a profile with a duty of 0 would stop ``imad age``. The probe of run 20261220T140521Z had 44 of its 352 sg13g2_mux2_1 and sg13g2_xor2_1 queries refused, such as sg13g2_xor2_1 B->X[!A] rise_transition with only XP3 stressed (an effective shift of −11.3 mV).
      - medium
-     - Not fixed. Clamping the shift or dropping the opposing shares would hide the check that keeps the cubic inside its levels; the figure needs two groups instead.
-     - The row imad:sensitivity:signed_refusal of signoff/pending, and ``tests/test_sensitivity.py`` (the refusal 0.1 mV past either end).
+     - The axis model forms no effective shift. Every shift is checked against 0 to s_max itself, and each axis carries its own sign (D3 below).
+     - The fixed rows of sg13g2_buf_8 A falling with XP0 at duty 0 (+0.10 % slew) and with XP1 at 215 mV and XP0 at 0 (+0.19 %), run 20261220T175649Z, and ``tests/test_sensitivity.py`` (0.1 mV past either end refused, just inside answered). The row imad:sensitivity:signed_refusal has left signoff/pending.
    * - M4
      - The classification can return more than three groups (two sign groups and several devices of both signs), but the pair levels run only for exactly three, and the model refuses more than three. The first build with sg13g2_mux2_1 and sg13g2_xor2_1 (run 20261220T131023Z) stopped there: sg13g2_mux2_1 S->X[!A0&A1] fall_transition read (XP4, XP2)+ (XP3)- (XP1)+- (XP5)+-, and sg13g2_xor2_1 A->X[!B] fall_transition (XP0)+ (XP2)- (XP1)+- (XP3)+-. In run 20261220T134601Z, after the step change of B9, the mux2 figure's opposing share came to 0.10, at the limit of one signed group, and it kept one group; the xor2 figure still reads four.
      - medium
@@ -332,7 +332,7 @@ The S3 probe drove sg13g2_dfrbp_1 with 18.6 ps slews into 23.4 fF and took the r
      - high
      - The sensitivity model splits each arc's pMOS devices into those that slow it and those that speed it up, fits delay and slew over the two group shifts, and applies shares only within a group.
      - ``imad validate`` on sg13g2_buf_8 with unequal shifts: 12 drawn points and two fixed rows with one pMOS shifted alone (worst ratio 0.23, run 20261220T094629Z), and on the 16 arc edges of sg13g2_mux2_1 and sg13g2_xor2_1 with 96 drawn points (worst ratio 0.32, sg13g2_mux2_1 S->X[A0&!A1] rise slew +1.59 %, run 20261220T134601Z). The flip-flop arcs are not built yet.
-     - built for sg13g2_buf_8, sg13g2_mux2_1, sg13g2_xor2_1 and the other built cells (the group model); open for the flip-flop
+     - built for the seven built cells, first with the group model and now with the axis model, whose axes carry their own signs; open for the flip-flop
    * - S2
      - The timed-path gate can pass with no path compared, for example when every path is untimed or unreachable.
      - high

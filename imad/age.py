@@ -107,7 +107,8 @@ def benchmark(fresh_name, profile_name, cells):
     kit = open_kit()
     fresh = find_corner(fresh_name)
     entries = read_entries(fresh.name, cells)
-    models = {cell: sensitivity.load(fresh.name, cell)[1] for cell in cells}
+    caches = {cell: sensitivity.load(fresh.name, cell) for cell in cells}
+    models = {cell: model for cell, (_, model) in caches.items()}
     _, rows = nbti.corner_shifts(kit, nbti.Parameters(), fresh.process, nbti.read_profile(profile_name), cells)
     vectors = {cell: {} for cell in cells}
     for cell, instance, _, shift in rows:
@@ -126,4 +127,23 @@ def benchmark(fresh_name, profile_name, cells):
     path.write_text(json.dumps({"profile": profile_name, "tables": tables}) + "\n")
     # direct ageing runs one transient for every grid point of every arc edge
     return {"seconds": seconds, "ngspice_runs": 0, "direct_transients": grid_points, "tables": len(tables),
-            "path": str(path)}
+            "path": str(path), "model_transients": model_transients(fresh.name, caches)}
+
+
+def model_transients(fresh_name, caches):
+    """Transients that built the cached models of these cells, from the manifests of the runs that built them."""
+    total = 0
+    for run_id in sorted({cache["run"] for cache, _ in caches.values()}):
+        path = BUILD / "runs" / run_id / "manifest.json"
+        if not path.is_file():
+            raise CharacteriseError(f"no manifest of run {run_id}, which built the sensitivity files")
+        steps = json.loads(path.read_text())["steps"]
+        built = {cell: cache for cell, (cache, _) in caches.items() if cache["run"] == run_id}
+        # a run whose arc edges each keep one pMOS has no lone levels
+        axes = any(edge[kind]["axes"] for cache in built.values() for arc in cache["arcs"]
+                   for edge in arc["edges"].values() for kind in sensitivity.KINDS)
+        for label in sensitivity.step_labels(fresh_name)[:2 if axes else 1]:
+            if label not in steps:
+                raise CharacteriseError(f"run {run_id} has no step {label!r}")
+            total += sum(steps[label]["cells"].get(cell, {}).get("transients", 0) for cell in built)
+    return total

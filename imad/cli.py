@@ -126,7 +126,9 @@ def command_benchmark(arguments):
     figures = benchmark(arguments.corner, arguments.profile, _cells(arguments, aged=True))
     print(f"{arguments.corner} with profile {arguments.profile}: {figures['tables']} aged tables from the cached "
           f"sensitivities in {figures['seconds']:.2f} s of CPU, {figures['ngspice_runs']} ngspice runs; ageing "
-          f"every grid point directly needs {figures['direct_transients']} transients ({figures['path']})")
+          f"every grid point directly needs {figures['direct_transients']} transients ({figures['path']}); the model "
+          f"took {figures['model_transients']} transients to build, as many as "
+          f"{figures['model_transients'] / figures['direct_transients']:.1f} profiles aged directly")
 
     query = delay.timed_query(open_kit(), arguments.corner, _cells(arguments, aged=True)[0], arguments.profile)
     print(f"one imad delay query ({query['cell']} {query['arc']} at {query['slew_ns']:g} ns and {query['load_pF']:g} "

@@ -89,23 +89,41 @@ def answer(kit, corner_name, cell, arc_name, output_edge, slew, load, stress, du
               "output_edge": output_edge, "slew_ns": slew, "load_pF": load,
               "stress": {"voltage": stress.voltage, "temperature_C": stress.temperature, "years": stress.years},
               "devices": devices, "s_max_mV": model.s_max * 1e3, "assumptions": ASSUMPTIONS}
+    refused = [row for row in listed_misses(corner_name) if (row["cell"], row["arc"], row["edge"]) ==
+               (cell, arc["name"], output_edge)]
+    if refused:
+        errors = "; ".join(f"{row['kind']} {row['worst_pct']} %" for row in refused)
+        raise DelayError(f"{cell} {arc['name']} output {output_edge} is left out of the aged library, because its "
+                         f"model misses the unseen points ({errors}); see signoff/pending")
     for kind, table_name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
         fresh = arc["tables"][table_name]
         check_index("slew", slew, fresh["index_1"])
         check_index("load", load, fresh["index_2"])
         try:
             derate = model.derate(kind, shifts)
+            parts = model.contributions(kind, shifts, slew, load)
         except sensitivity.SensitivityError as error:
             raise DelayError(f"{cell} {arc['name']} {table_name}: {error}") from None
         aged = aged_table(fresh, derate)
         fresh_value = bilinear(fresh["index_1"], fresh["index_2"], fresh["values"], slew, load)
         aged_value = bilinear(aged["index_1"], aged["index_2"], aged["values"], slew, load)
-        effective = model.group_shifts(kind, shifts, slew, load)
-        groups = [{"devices": group["devices"], "sign": group["sign"], "effective_mV": value * 1e3}
-                  for group, value in zip(model.groups(kind), effective)]
         result[kind] = {"table": table_name, "fresh_ns": fresh_value, "aged_ns": aged_value,
-                        "derate": aged_value / fresh_value, "groups": groups}
+                        "derate": aged_value / fresh_value, "kept": model.kept, "screened": model.screened(),
+                        "movements_ns": parts}
     return result
+
+
+def listed_misses(fresh_corner):
+    """Misses of the last validation at the aged corners built on this fresh corner."""
+    from imad import corners
+    from imad.validate import ValidationError, read_misses
+
+    try:
+        rows = read_misses()
+    except ValidationError as error:
+        raise DelayError(str(error)) from None
+    aged = {entry.name for entry in corners.corners().values() if entry.aged and entry.fresh == fresh_corner}
+    return [row for row in rows if row["corner"] in aged]
 
 
 def text_lines(result):
@@ -124,12 +142,12 @@ def text_lines(result):
         figure = result[kind]
         lines.append(f"{figure['table']:<18}{figure['fresh_ns']:>12.5f}{figure['aged_ns']:>12.5f}"
                      f"{figure['derate']:>9.4f}")
-    marks = {1: "slowing", -1: "speeding", 0: "both signs", None: "one group"}
     lines.append("")
     for kind in ("delay", "slew"):
-        groups = "; ".join(f"{marks[group['sign']]} ({', '.join(group['devices'])}) {group['effective_mV']:.1f} mV"
-                           for group in result[kind]["groups"])
-        lines.append(f"{result[kind]['table']} groups and effective shifts: {groups}")
+        figure = result[kind]
+        movements = "; ".join(f"{name} {value * 1e3:+.2f} ps" for name, value in figure["movements_ns"].items())
+        screened = f", screened {', '.join(figure['screened'])}" if figure["screened"] else ""
+        lines.append(f"{figure['table']} movements: {movements}{screened}")
     lines += [""] + [f"- {statement}" for statement in result["assumptions"]]
     return lines
 

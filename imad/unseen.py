@@ -6,7 +6,9 @@ from pathlib import Path
 
 from imad.paths import DATA
 
-COLUMNS = ("cell", "arc", "input_edge", "slew_ns", "load_pF", "voltage", "temperature_C", "years", "duties")
+COLUMNS = ("cell", "arc", "input_edge", "slew_ns", "load_pF", "voltage", "temperature_C", "years", "duties",
+           "shifts_mV")
+STRESS_COLUMNS = ("voltage", "temperature_C", "years", "duties")
 EDGES = ("rise", "fall")
 BOX_KEYS = ("duty", "voltage", "temperature_C", "years")
 
@@ -17,15 +19,21 @@ class UnseenError(Exception):
 
 @dataclass(frozen=True)
 class Point:
+    """An unseen point given as a stress (voltage, temperature, years and duties) or as a shift vector."""
     cell: str
     arc: str  # as Arc.name, e.g. A->Y
     input_edge: str
     slew: float  # ns
     load: float  # pF
-    voltage: float
-    temperature_C: float
-    years: float
-    duties: dict  # instance: duty
+    voltage: float = None
+    temperature_C: float = None
+    years: float = None
+    duties: dict = None  # instance: duty
+    shifts: dict = None  # instance: shift in V
+
+    @property
+    def instances(self):
+        return list(self.duties if self.shifts is None else self.shifts)
 
 
 def read_box(path=None):
@@ -44,14 +52,6 @@ def read_box(path=None):
         raise UnseenError(f"cannot read {path}: {error}") from None
     except (KeyError, TypeError, ValueError) as error:
         raise UnseenError(f"{path}: missing or unreadable box limit {error}") from None
-
-
-def fixed_box(path=None):
-    """The box of the fixed cases: that of the drawn points, and a duty from 0, for a pMOS that is never
-    stressed."""
-    box = read_box(path)
-    box["duty"] = (0.0, box["duty"][1])
-    return box
 
 
 def _number(text, name, where):
@@ -85,6 +85,22 @@ def _duties(text, limits, where):
     return duties
 
 
+def _shifts(text, where):
+    shifts = {}
+    for entry in text.split(";"):
+        instance, sign, value = entry.strip().partition("=")
+        instance = instance.strip()
+        if not sign or not instance:
+            raise UnseenError(f"{where}: shift entry {entry!r} is not INSTANCE=MV")
+        if instance in shifts:
+            raise UnseenError(f"{where}: instance {instance} has two shifts")
+        shift = _number(value.strip(), f"shift of {instance}", where)
+        if shift < 0:
+            raise UnseenError(f"{where}: shift of {instance} {shift:g} mV is negative")
+        shifts[instance] = shift / 1e3
+    return shifts
+
+
 def _point(fields, where, box):
     cell, arc, edge = (fields[name].strip() for name in COLUMNS[:3])
     if not cell or not arc:
@@ -95,12 +111,19 @@ def _point(fields, where, box):
     load = _number(fields["load_pF"], "load_pF", where)
     if slew <= 0 or load <= 0:
         raise UnseenError(f"{where}: slew and load must be positive")
+
+    # a shift vector or a stress, never both
+    given = [name for name in STRESS_COLUMNS if fields[name].strip()]
+    if fields["shifts_mV"].strip():
+        if given:
+            raise UnseenError(f"{where}: a point with shifts_mV leaves {', '.join(given)} empty")
+        return Point(cell, arc, edge, slew, load, shifts=_shifts(fields["shifts_mV"], where))
     voltage = _inside(_number(fields["voltage"], "voltage", where), "voltage", box["voltage"], where)
     temperature = _inside(_number(fields["temperature_C"], "temperature_C", where), "temperature_C",
                           box["temperature_C"], where)
     years = _inside(_number(fields["years"], "years", where), "years", box["years"], where)
     return Point(cell, arc, edge, slew, load, voltage, temperature, years,
-                 _duties(fields["duties"], box["duty"], where))
+                 duties=_duties(fields["duties"], box["duty"], where))
 
 
 def read_points(path, box=None):

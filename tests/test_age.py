@@ -28,19 +28,17 @@ def folders(tmp_path, monkeypatch):
     """A made-up sg13g2_inv_1 with one pMOS: fresh tables, a sensitivity cache and a stale aged entry."""
     monkeypatch.setattr(age, "BUILD", tmp_path)
     monkeypatch.setattr(sensitivity, "BUILD", tmp_path)
-    shares = [[1.0] * 3 for _ in range(3)]
     edges = {}
     for input_edge, output_edge in (("rise", "fall"), ("fall", "rise")):
         edges[input_edge] = {"index_1": INDEX_1, "index_2": INDEX_2, "sub_1": INDEX_1, "sub_2": INDEX_2,
-                             "lattice_1": INDEX_1, "lattice_2": INDEX_2, "output_edge": output_edge}
+                             "devices": ["XP0"], "kept": ["XP0"], "screened": {"delay": [], "slew": []},
+                             "output_edge": output_edge}
         for kind in ("delay", "slew"):
-            edges[input_edge][kind] = {
-                "levels": [table(shift, kind)["values"] for shift in SHIFTS], "screened": [], "alone": [],
-                "joint": [], "opposing_share": 0.0,
-                "groups": [{"devices": ["XP0"], "sign": None, "shares": {"XP0": shares}}]}
+            edges[input_edge][kind] = {"levels": [table(shift, kind)["values"] for shift in SHIFTS], "axes": {}}
     (tmp_path / FRESH / "sensitivity").mkdir(parents=True)
     (tmp_path / FRESH / "sensitivity" / "sg13g2_inv_1.json").write_text(json.dumps(
-        {"version": sensitivity.VERSION, "s_max": S_MAX, "floor": 0.0005, "levels": list(sensitivity.LEVELS),
+        {"version": sensitivity.VERSION, "s_max": S_MAX, "levels": list(sensitivity.LEVELS),
+         "axis_levels": list(sensitivity.AXIS_LEVELS),
          "arcs": [{"name": "A->Y", "pin": "A", "output": "Y", "edges": edges}]}))
     fresh_tables = {f"cell_{edge}": table(0.0, "delay") for edge in ("rise", "fall")}
     fresh_tables.update({f"{edge}_transition": table(0.0, "slew") for edge in ("rise", "fall")})
@@ -78,3 +76,26 @@ def test_rewrite_without_a_cache_fails(folders):
     (folders / FRESH / "sensitivity" / "sg13g2_inv_1.json").unlink()
     with pytest.raises(sensitivity.SensitivityError, match="no sensitivity file"):
         age.rewrite(corner(AGED), ["sg13g2_inv_1"])
+
+
+def test_model_transients_come_from_the_manifest_that_built_the_model(tmp_path, monkeypatch):
+    monkeypatch.setattr(age, "BUILD", tmp_path)
+    lone = {"arcs": [{"edges": {"rise": {"delay": {"axes": {"XP0": []}}, "slew": {"axes": {}}}}}]}
+    caches = {"sg13g2_inv_1": ({"run": "R1", "arcs": []}, None), "sg13g2_nand2_1": (dict(lone, run="R1"), None)}
+    with pytest.raises(CharacteriseError, match="no manifest of run R1"):
+        age.model_transients(FRESH, caches)
+    (tmp_path / "runs" / "R1").mkdir(parents=True)
+    first, second = sensitivity.step_labels(FRESH)
+    steps = {first: {"cells": {"sg13g2_inv_1": {"transients": 792}, "sg13g2_nand2_1": {"transients": 1452},
+                               "sg13g2_xor2_1": {"transients": 2526}}}}
+    (tmp_path / "runs" / "R1" / "manifest.json").write_text(json.dumps({"steps": steps}))
+    with pytest.raises(CharacteriseError, match="has no step"):
+        age.model_transients(FRESH, caches)
+    steps[second] = {"cells": {"sg13g2_nand2_1": {"transients": 10}}}
+    (tmp_path / "runs" / "R1" / "manifest.json").write_text(json.dumps({"steps": steps}))
+    # the other cell of the run is not counted
+    assert age.model_transients(FRESH, caches) == 792 + 1452 + 10
+    # with one pMOS kept on every arc edge there are no lone levels to count
+    del steps[second]
+    (tmp_path / "runs" / "R1" / "manifest.json").write_text(json.dumps({"steps": steps}))
+    assert age.model_transients(FRESH, {"sg13g2_inv_1": caches["sg13g2_inv_1"]}) == 792

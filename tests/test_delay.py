@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from imad import delay, nbti, sensitivity
+from imad import delay, nbti, sensitivity, validate
 from imad.delay import DelayError, answer
 from imad.nbti import NbtiError, Stress
 from imad.table import bilinear
@@ -24,20 +24,24 @@ def levels(kind):
     return [[[value(shift, i, j, kind) for j in range(3)] for i in range(3)] for shift in SHIFTS]
 
 
+MISSES_HEADER = "corner,cell,arc,edge,kind,worst_pct,worst_ps\n"
+
+
 @pytest.fixture
-def cache(tmp_path):
-    shares = [[1.0] * 3 for _ in range(3)]
-    edge = {"index_1": INDEX_1, "index_2": INDEX_2, "sub_1": INDEX_1, "sub_2": INDEX_2, "lattice_1": INDEX_1,
-            "lattice_2": INDEX_2}
+def cache(tmp_path, monkeypatch):
+    edge = {"index_1": INDEX_1, "index_2": INDEX_2, "sub_1": INDEX_1, "sub_2": INDEX_2, "devices": ["XP0"],
+            "kept": ["XP0"], "screened": {"delay": [], "slew": []}}
     edges = {}
     for input_edge, output_edge in (("rise", "fall"), ("fall", "rise")):
         edges[input_edge] = dict(edge, output_edge=output_edge, **{
-            kind: {"levels": levels(kind), "groups": [{"devices": ["XP0"], "sign": None, "shares": {"XP0": shares}}],
-                   "screened": [], "opposing_share": 0.0, "alone": [], "joint": []}
-            for kind in ("delay", "slew")})
+            kind: {"levels": levels(kind), "axes": {}} for kind in ("delay", "slew")})
     (tmp_path / "sensitivity.json").write_text(json.dumps(
-        {"version": sensitivity.VERSION, "s_max": S_MAX, "floor": 0.0005, "levels": list(sensitivity.LEVELS),
+        {"version": sensitivity.VERSION, "s_max": S_MAX, "levels": list(sensitivity.LEVELS),
+         "axis_levels": list(sensitivity.AXIS_LEVELS),
          "arcs": [{"name": "A->Y", "pin": "A", "output": "Y", "edges": edges}]}))
+    monkeypatch.setattr(validate, "BUILD", tmp_path)
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "misses.csv").write_text(MISSES_HEADER)
     tables = {}
     for output_edge in ("rise", "fall"):
         for kind, name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
@@ -67,10 +71,12 @@ def test_answer_interpolates_the_aged_table(kit, cache):
         fresh = bilinear(INDEX_1, INDEX_2, levels(kind)[0], 1.25, 0.175)
         assert result[kind]["fresh_ns"] == pytest.approx(fresh, rel=1e-12)
         assert result[kind]["derate"] == pytest.approx(expected / fresh, rel=1e-9)
-        assert result[kind]["groups"][0]["effective_mV"] == pytest.approx(shift * 1e3)
+        assert result[kind]["movements_ns"]["XP0"] == pytest.approx(expected - fresh, rel=1e-9)
+        assert result[kind]["movements_ns"]["joint"] == 0.0
     json.dumps(result)
     text = "\n".join(delay.text_lines(result))
-    assert "assumption" in text and f"one group (XP0) {shift * 1e3:.1f} mV" in text
+    movement = (result["delay"]["aged_ns"] - result["delay"]["fresh_ns"]) * 1e3
+    assert "assumption" in text and f"cell_fall movements: XP0 {movement:+.2f} ps; joint +0.00 ps" in text
 
 
 @pytest.mark.parametrize("slew, load, message", [
@@ -160,8 +166,30 @@ def test_answer_keys_that_json_prints(kit, cache):
     assert set(result["stress"]) == {"voltage", "temperature_C", "years"}
     assert set(result["devices"]["XP0"]) == {"duty", "shift_mV", "field_MV_cm", "tau_s", "beta", "saturated_mV"}
     for kind, table in (("delay", "cell_fall"), ("slew", "fall_transition")):
-        assert set(result[kind]) == {"table", "fresh_ns", "aged_ns", "derate", "groups"}
+        assert set(result[kind]) == {"table", "fresh_ns", "aged_ns", "derate", "kept", "screened", "movements_ns"}
         assert result[kind]["table"] == table
         assert result[kind]["derate"] == pytest.approx(result[kind]["aged_ns"] / result[kind]["fresh_ns"])
-        [group] = result[kind]["groups"]
-        assert set(group) == {"devices", "sign", "effective_mV"} and group["devices"] == ["XP0"]
+        assert result[kind]["kept"] == ["XP0"] and result[kind]["screened"] == []
+        assert set(result[kind]["movements_ns"]) == {"XP0", "joint"}
+
+
+def test_an_arc_listed_as_a_miss_is_refused_with_its_error(kit, cache, tmp_path):
+    (tmp_path / "reports" / "misses.csv").write_text(
+        MISSES_HEADER + "slow_1p08V_125C_worst10y,sg13g2_inv_1,A->Y,fall,delay,-6.10,-3.20\n"
+        "typ_1p20V_25C_typ10y,sg13g2_inv_1,A->Y,rise,delay,-7.00,-1.00\n")
+    with pytest.raises(DelayError, match="left out of the aged library.*delay -6.10 %"):
+        ask(kit, cache)
+    # a miss of the other edge, or of an aged corner on another fresh corner, refuses nothing
+    (tmp_path / "reports" / "misses.csv").write_text(
+        MISSES_HEADER + "slow_1p08V_125C_worst10y,sg13g2_inv_1,A->Y,rise,slew,-6.10,-3.20\n"
+        "typ_1p20V_25C_typ10y,sg13g2_inv_1,A->Y,fall,delay,-7.00,-1.00\n")
+    ask(kit, cache)
+
+
+def test_a_model_never_validated_is_refused(kit, cache, tmp_path):
+    (tmp_path / "reports" / "misses.csv").unlink()
+    with pytest.raises(DelayError, match="no misses file"):
+        ask(kit, cache)
+    (tmp_path / "reports" / "misses.csv").write_text("corner,cell\nslow,sg13g2_inv_1\n")
+    with pytest.raises(DelayError, match="unreadable row"):
+        ask(kit, cache)

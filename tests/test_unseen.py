@@ -10,17 +10,18 @@ import pytest
 from imad import logic, nbti
 from imad.corners import cells as corner_cells
 from imad.paths import DATA, ROOT
-from imad.unseen import Point, UnseenError, check_between, check_inside, fixed_box, read_box, read_points
+from imad.unseen import Point, UnseenError, check_between, check_inside, read_box, read_points
 
 CASES = Path(__file__).parent / "cases"
 POINTS = CASES / "unseen_points.csv"
 GENERATOR = CASES / "make_unseen_points.py"
 CELLS = corner_cells("aged")  # every aged cell is validated at unseen points
-HEADER = "cell,arc,input_edge,slew_ns,load_pF,voltage,temperature_C,years,duties"
+HEADER = "cell,arc,input_edge,slew_ns,load_pF,voltage,temperature_C,years,duties,shifts_mV"
 GOOD = {
     "cell": "sg13g2_nand3_1", "arc": "A->Y", "input_edge": "rise", "slew_ns": "0.05", "load_pF": "0.02",
-    "voltage": "1.25", "temperature_C": "80", "years": "3", "duties": "XP0=0.5;XP1=0.25;XP2=1",
+    "voltage": "1.25", "temperature_C": "80", "years": "3", "duties": "XP0=0.5;XP1=0.25;XP2=1", "shifts_mV": "",
 }
+SHIFT_ROW = {"voltage": "", "temperature_C": "", "years": "", "duties": "", "shifts_mV": "XP0=0;XP1=229.9;XP2=12.5"}
 
 
 @pytest.fixture(scope="module")
@@ -36,7 +37,7 @@ def write(folder, rows, header=HEADER):
 
 
 def point(slew, load):
-    return Point("sg13g2_inv_1", "A->Y", "rise", slew, load, 1.25, 80, 3, {"XP0": 0.5})
+    return Point("sg13g2_inv_1", "A->Y", "rise", slew, load, 1.25, 80, 3, duties={"XP0": 0.5})
 
 
 # COMMITTED LIST
@@ -51,7 +52,27 @@ def test_committed_points_cover_every_arc_and_edge(kit, grid):
     for item in points:
         index = grid[item.cell][item.arc]
         check_between(item, index["index_1"], index["index_2"])
-        assert list(item.duties) == nbti.pmos_instances(kit, item.cell)
+        assert sorted(item.instances) == sorted(nbti.pmos_instances(kit, item.cell))
+
+
+def test_committed_points_cover_the_whole_shift_domain(kit):
+    # half stresses and half shift vectors, duties of 0 and 1 among the stresses, and on every arc edge of a cell
+    # with two or more pMOS one vector with a pMOS at 0 and another above 0.8 s_max
+    s_max = nbti.s_max("slow_1p08V_125C", kit)
+    points = read_points(POINTS)
+    stresses = [item for item in points if item.shifts is None]
+    assert len(stresses) * 2 == len(points)
+    duties = [duty for item in stresses for duty in item.duties.values()]
+    assert 0.0 in duties and 1.0 in duties and any(0 < duty < 1 for duty in duties)
+    for item in points:
+        if item.shifts is not None:
+            assert all(0 <= shift <= s_max for shift in item.shifts.values())
+    for key in {(item.cell, item.arc, item.input_edge) for item in points}:
+        members = [item for item in points if (item.cell, item.arc, item.input_edge) == key]
+        if len(members[0].instances) < 2:
+            continue
+        assert any(item.shifts and min(item.shifts.values()) == 0.0 and max(item.shifts.values()) > 0.8 * s_max
+                   for item in members), key
 
 
 def test_every_arc_edge_reaches_the_last_interval_of_each_axis(grid):
@@ -59,17 +80,18 @@ def test_every_arc_edge_reaches_the_last_interval_of_each_axis(grid):
     for key in {(item.cell, item.arc, item.input_edge) for item in points}:
         index = grid[key[0]][key[1]]
         members = [item for item in points if (item.cell, item.arc, item.input_edge) == key]
-        assert any(item.slew > index["index_1"][-2] for item in members), key
-        assert any(item.load > index["index_2"][-2] for item in members), key
+        for given in (lambda item: item.shifts is None, lambda item: item.shifts is not None):
+            assert any(item.slew > index["index_1"][-2] for item in members if given(item)), key
+            assert any(item.load > index["index_2"][-2] for item in members if given(item)), key
 
 
 def test_fixed_cases_read_and_lie_inside_the_tables(kit, grid):
-    fixed = read_points(CASES / "unseen_fixed.csv", fixed_box())
+    fixed = read_points(CASES / "unseen_fixed.csv")
     assert fixed
     for item in fixed:
         index = grid[item.cell][item.arc]
         check_inside(item, index["index_1"], index["index_2"])
-        assert list(item.duties) == nbti.pmos_instances(kit, item.cell)
+        assert sorted(item.instances) == sorted(nbti.pmos_instances(kit, item.cell))
 
 
 def test_check_inside():
@@ -94,21 +116,28 @@ def test_generator_repeats_the_committed_list(tmp_path):
 
 # LIMITS OF THE BOX
 def test_points_on_the_box_limits_read(tmp_path):
-    low = {"voltage": "1.2", "temperature_C": "25", "years": "0.1", "duties": "XP0=0.05;XP1=0.05;XP2=0.05"}
+    low = {"voltage": "1.08", "temperature_C": "25", "years": "0.1", "duties": "XP0=0;XP1=0;XP2=0"}
     high = {"voltage": "1.32", "temperature_C": "125", "years": "10", "duties": "XP0=1;XP1=1;XP2=1"}
     points = read_points(write(tmp_path, [low, high]))
-    assert [item.voltage for item in points] == [1.2, 1.32]
+    assert [item.voltage for item in points] == [1.08, 1.32]
+    assert points[0].duties == {"XP0": 0.0, "XP1": 0.0, "XP2": 0.0}
     assert points[1].duties == {"XP0": 1.0, "XP1": 1.0, "XP2": 1.0}
 
 
+def test_shift_vectors_read_in_volts(tmp_path):
+    [item] = read_points(write(tmp_path, [SHIFT_ROW]))
+    assert item.shifts == pytest.approx({"XP0": 0.0, "XP1": 0.2299, "XP2": 0.0125})
+    assert item.voltage is None and item.duties is None and item.instances == ["XP0", "XP1", "XP2"]
+
+
 @pytest.mark.parametrize("column, value, message", [
-    ("voltage", "1.1999", "voltage 1.1999 lies outside 1.2 to 1.32"),
+    ("voltage", "1.0799", "voltage 1.0799 lies outside 1.08 to 1.32"),
     ("voltage", "1.3201", "voltage 1.3201 lies outside"),
     ("temperature_C", "24.9", "temperature_C 24.9 lies outside 25 to 125"),
     ("temperature_C", "125.1", "temperature_C 125.1 lies outside"),
     ("years", "0.0999", "years 0.0999 lies outside 0.1 to 10"),
     ("years", "10.01", "years 10.01 lies outside"),
-    ("duties", "XP0=0.0499;XP1=0.5;XP2=0.5", "duty of XP0 0.0499 lies outside 0.05 to 1"),
+    ("duties", "XP0=-0.0001;XP1=0.5;XP2=0.5", "duty of XP0 -0.0001 lies outside 0 to 1"),
     ("duties", "XP0=0.5;XP1=1.0001;XP2=0.5", "duty of XP1 1.0001 lies outside"),
     ("duties", "XP0=0.5;XP1", "duty entry 'XP1' is not INSTANCE=DUTY"),
     ("duties", "XP0=0.5;XP0=0.6", "instance XP0 has two duties"),
@@ -117,8 +146,11 @@ def test_points_on_the_box_limits_read(tmp_path):
     ("load_pF", "", "load_pF is '', not a number"),
     ("years", "nan", "years is 'nan', not a finite number"),
     ("slew_ns", "-0.05", "slew and load must be positive"),
+    ("shifts_mV", "XP0=0;XP1=12", "a point with shifts_mV leaves voltage, temperature_C, years, duties empty"),
+    ("voltage", "", "voltage is '', not a number"),
 ])
 def test_bad_point_fails_naming_its_line(tmp_path, column, value, message):
+    # the stress columns of the good row are given, so a shift vector beside them is refused
     path = write(tmp_path, [{}, {column: value}])
     with pytest.raises(UnseenError, match=f"line 4: {message}"):
         read_points(path)
@@ -130,7 +162,7 @@ def test_bad_point_fails_naming_its_line(tmp_path, column, value, message):
     ("# Generated by nothing\n", "is empty"),
     (HEADER + "\n", "has a header but no points"),
     (HEADER.replace(",years", "") + "\n", "line 1: the header lacks the columns years"),
-    (HEADER + "\nsg13g2_inv_1,A->Y,rise,0.05\n", "line 2: 4 fields where the header has 9"),
+    (HEADER + "\nsg13g2_inv_1,A->Y,rise,0.05\n", "line 2: 4 fields where the header has 10"),
 ])
 def test_bad_file_fails(tmp_path, text, message):
     path = tmp_path / "points.csv"
@@ -141,12 +173,12 @@ def test_bad_file_fails(tmp_path, text, message):
 
 
 def test_box_comes_from_validation_file(tmp_path):
-    assert read_box() == {"duty": (0.05, 1.0), "voltage": (1.2, 1.32), "temperature_C": (25, 125),
+    assert read_box() == {"duty": (0.0, 1.0), "voltage": (1.08, 1.32), "temperature_C": (25, 125),
                           "years": (0.1, 10)}
     with pytest.raises(UnseenError, match="cannot read"):
         read_box(tmp_path / "absent.toml")
     garbled = tmp_path / "validation.toml"
-    garbled.write_text("[box]\nduty = [0.05, 1.0]\nvoltage = [1.2, 1.32]\ntemperature_C = [25]\n")
+    garbled.write_text("[box]\nduty = [0.0, 1.0]\nvoltage = [1.08, 1.32]\ntemperature_C = [25]\n")
     with pytest.raises(UnseenError, match="missing or unreadable box limit"):
         read_box(garbled)
 
@@ -179,14 +211,13 @@ def test_check_between_margin_and_garbled_index():
         check_between(point(0.5, 0.5), [0.1, 1.0], [])
 
 
-def test_fixed_cases_may_leave_a_pmos_unstressed(tmp_path):
-    header = ",".join(("cell", "arc", "input_edge", "slew_ns", "load_pF", "voltage", "temperature_C", "years",
-                       "duties"))
-    path = tmp_path / "fixed.csv"
-    path.write_text(header + "\nsg13g2_buf_8,A->X,rise,2.3,0.0648,1.32,90,10,XP1=0.5;XP0=0\n")
-    assert read_points(path, fixed_box())[0].duties == {"XP1": 0.5, "XP0": 0.0}
-    with pytest.raises(UnseenError, match="duty of XP0 0 lies outside 0.05 to 1"):
+@pytest.mark.parametrize("value, message", [
+    ("XP0=0;XP1=-0.1;XP2=5", "shift of XP1 -0.1 mV is negative"),
+    ("XP0=0;XP1", "shift entry 'XP1' is not INSTANCE=MV"),
+    ("XP0=0;XP0=1", "instance XP0 has two shifts"),
+    ("XP0=0;XP1=1e9x", "shift of XP1 is '1e9x', not a number"),
+])
+def test_bad_shift_vector_fails_naming_its_line(tmp_path, value, message):
+    path = write(tmp_path, [SHIFT_ROW, dict(SHIFT_ROW, shifts_mV=value)])
+    with pytest.raises(UnseenError, match=f"line 4: {message}"):
         read_points(path)
-    path.write_text(header + "\nsg13g2_buf_8,A->X,rise,2.3,0.0648,1.32,90,10,XP1=0.5;XP0=-0.001\n")
-    with pytest.raises(UnseenError, match="duty of XP0 -0.001 lies outside 0 to 1"):
-        read_points(path, fixed_box())

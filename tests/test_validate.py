@@ -136,3 +136,19 @@ def test_another_draw_is_scored_in_a_folder_of_its_own(tmp_path):
     assert score_folder(POINTS.parent / ".." / "cases" / POINTS.name) is None
     assert score_folder(tmp_path / "seed5150.csv") == BUILD / "reports" / "score_seed5150"
     assert score_folder(tmp_path / "seed5150.csv") != BUILD / "reports"
+
+
+def test_point_shifts_given_or_from_the_stress(kit):
+    from imad import nbti
+    from imad.unseen import Point
+    from imad.validate import point_shifts
+
+    parameters, oxide = nbti.Parameters(), kit.pmos_oxide("ss")
+    given = Point("sg13g2_buf_8", "A->X", "fall", 0.5, 0.05, shifts={"XP1": 0.215, "XP0": 0.0})
+    assert point_shifts(parameters, oxide, given, ["XP1", "XP0"]) == {"XP1": 0.215, "XP0": 0.0}
+    stressed = Point("sg13g2_buf_8", "A->X", "fall", 0.5, 0.05, 1.32, 90, 10, duties={"XP1": 0.5, "XP0": 0.0})
+    shifts = point_shifts(parameters, oxide, stressed, ["XP1", "XP0"])
+    assert shifts["XP0"] == 0.0
+    assert shifts["XP1"] == pytest.approx(nbti.threshold_shift(parameters, nbti.Stress(1.32, 90, 10, 0.5), oxide))
+    with pytest.raises(ValidationError, match="unseen point names \\['XP0', 'XP1'\\], the cell has"):
+        point_shifts(parameters, oxide, given, ["XP1", "XP0", "XP2"])
