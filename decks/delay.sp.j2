@@ -20,8 +20,9 @@ alterparam ramp={{ point.ramp }}
 alterparam load={{ point.load }}
 reset
 {% if not point.energy %}
-* the transient ends once the output has passed every measured threshold; what went before is unchanged
-stop when v({{ output }}) {{ ">" if output_edge == "rise" else "<" }} {{ stop_level }}
+* the transient ends once the output has passed every measured threshold and the input its own, because a slow
+* input into a light load can finish the output edge before the input reaches its threshold (a negative delay)
+stop when v({{ output }}) {{ ">" if output_edge == "rise" else "<" }} {{ stop_level }} when v({{ pin }}) {{ ">" if input_edge == "rise" else "<" }} {{ input_threshold }}
 {% endif %}
 tran {{ point.step }} {{ point.stop }}
 meas tran delay trig v({{ pin }}) val={{ input_threshold }} {{ input_edge }}=1 targ v({{ output }}) val={{ output_threshold }} {{ output_edge }}=1

@@ -22,10 +22,15 @@ Domain and range check
 
 The domain is every vector whose shifts each lie from 0 to s_max. Every shift is checked before any table is computed, for every pMOS of the cell including screened ones, and one outside is refused with the pMOS and its shift named. No quantity of the model depends on the grid point, so the check holds at the query's own slew and load. s_max is the largest shift of any profile of the corner and of the validation stresses (duty 0 to 1, 1.08 to 1.32 V, 25 to 125 C, 0.1 to 10 years), plus 10 %, rounded up to 10 mV: 230 mV at slow_1p08V_125C. A stress of ``imad delay`` outside that box (up to 1.65 V and 200 C) whose shift passes s_max is refused.
 
+Side states
+-----------
+
+Each arc edge is modelled in the side state it was characterised in fresh. Where the kit's Verilog gives a path a condition for each side state (sg13g2_a21oi_2 B1), each state is an arc of its own with its `when`, because the states switch different pMOS into the pull-up path: with A1 low and A2 high, XP0 alone at 230 mV slows the B1 rising output by 261.6 ps at 0.3294 ns and 129.6 fF, where the state with A1 high and A2 low does not move (A1 of the design review). sg13g2_mux2_1 A0->X and A1->X have no condition, as in the kit, and keep the other data pin in its slowest state fresh. Ageing can make the other state the slower one (with every pMOS at 230 mV it is 3.5 % slower at 2.5074 ns and 1 fF, and its slew 13 % larger, N2 of the design review). The model therefore holds every legal side state of such an arc, each with its own fresh table, uniform levels, screening and lone levels, and at each grid point the aged delay and the aged slew are each the largest over the states, because two states can tie in delay while their slews differ by 13 %. The unseen points, the derate check and `imad delay --direct` run every legal state and judge against the largest delay and slew.
+
 Screening
 ---------
 
-Each pMOS of a cell with more than one runs alone at s_max on the 3×3 sub-grid (positions 0, 3 and 6 of the cell's 7×7 kit index). For each figure, a pMOS is kept where its movement at some sub-grid point is at least 1 % of the summed absolute movements of all pMOS there and at least 0.5 ps. An arc edge keeps the union of its delay and slew figures' pMOS, and both figures use that set. A screened pMOS's shift is ignored, and the unseen points judge that. Kept pMOS of the built cells (run 20261220T171604Z):
+Each pMOS of a cell with more than one runs alone at s_max on the 3×3 sub-grid (positions 0, 3 and 6 of the cell's 7×7 kit index). For each figure, a pMOS is kept where its movement at some sub-grid point is at least 1 % of the summed absolute movements of all pMOS there and at least 0.5 ps. An arc edge keeps the union of its delay and slew figures' pMOS, and both figures use that set. A screened pMOS's shift is ignored, and the unseen points judge that. Kept pMOS of the built cells (run 20261220T185903Z):
 
 .. list-table::
    :header-rows: 1
@@ -39,11 +44,11 @@ Each pMOS of a cell with more than one runs alone at s_max on the 3×3 sub-grid 
    * - sg13g2_nand3_1
      - A->Y: XP0; B->Y: XP1; C->Y rise: XP0, XP1, XP2; C->Y fall: XP2
    * - sg13g2_a21oi_2
-     - A1->Y: XP0, XP2; A2->Y and B1->Y: XP1, XP2 (both edges)
+     - A1->Y: XP0, XP2; A2->Y and B1->Y[A1&!A2]: XP1, XP2; B1->Y[!A1&A2]: XP0, XP2; B1->Y[!A1&!A2]: all three (both edges)
    * - sg13g2_buf_8
      - A->X both edges: XP0, XP1
    * - sg13g2_mux2_1
-     - 3 or 4 of its 6 pMOS on every arc edge
+     - 3 to 5 of its 6 pMOS on every arc edge and side state
    * - sg13g2_xor2_1
      - 2 to 4 of its 5 pMOS on every arc edge
 
@@ -74,67 +79,49 @@ Lone movements are never interpolated over a coarser lattice or taken as a ratio
 Cost at slow_1p08V_125C
 -----------------------
 
-Counted from the kept pMOS and the refined grids before building, with each cell's ngspice CPU per transient in run 20261220T171604Z:
+Counted before building from the kept pMOS and the refined grids of the probe, the seven cells came to 26,472 transients. The first build (run 20261220T174340Z) took 25,824, because the s_max lone runs reuse the sub-grid points of screening. The three conditional B1 arcs of sg13g2_a21oi_2 (A1 of the design review) and the second side state of sg13g2_mux2_1 A0->X and A1->X (N2) then added 10,530. Run 20261220T185903Z (8 workers):
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - screening
-     - uniform levels
+     - uniform levels and screening
      - lone levels
-     - transients
-     - ngspice CPU
+     - ngspice CPU of both
    * - sg13g2_inv_1
-     - 0
      - 792
      - 0
-     - 792
-     - 38 s
+     - 30 s
    * - sg13g2_nand2_1
-     - 72
-     - 1,380
-     - 0
      - 1,452
-     - 100 s
+     - 0
+     - 79 s
    * - sg13g2_nand3_1
-     - 162
-     - 2,040
-     - 660
-     - 2,862
-     - 278 s
+     - 2,202
+     - 633
+     - 222 s
    * - sg13g2_a21oi_2
-     - 162
-     - 2,196
-     - 2,928
-     - 5,286
-     - 566 s
+     - 4,410
+     - 5,946
+     - 947 s
    * - sg13g2_buf_8
-     - 36
-     - 600
-     - 800
-     - 1,436
-     - 92 s
+     - 636
+     - 764
+     - 80 s
    * - sg13g2_mux2_1
-     - 432
-     - 2,196
-     - 5,236
-     - 7,864
-     - 1,250 s
+     - 4,604
+     - 8,351
+     - 1,776 s
    * - sg13g2_xor2_1
-     - 360
-     - 2,166
-     - 4,254
-     - 6,780
-     - 922 s
+     - 2,526
+     - 4,038
+     - 971 s
    * - all seven
-     - 1,224
-     - 11,370
-     - 13,878
-     - 26,472
-     - 3,246 s
+     - 16,622
+     - 19,732
+     - 4,105 s
 
-The group model took 30,816 transients and 2,958 s for the same step (run 20261220T134601Z), so the CI set grows by about 290 s of ngspice CPU, about 2.5 minutes on 2 cores, to about 38 minutes. sg13g2_dfrbp_1 has 17 pMOS, and a two-edge flip-flop transient costs about 0.65 s. Lone levels on its refined grids would not fit the budget at any kept count above one or two, so its aged arcs need their own count before it is built.
+The group model took 30,816 transients and 2,958 s for the same step with one B1 arc and one mux side state (run 20261220T134601Z). The whole CI set is 48,042 transients, against 40,966 before (data/budget.toml). sg13g2_dfrbp_1 has 17 pMOS, of which the design review's screening kept 9 on the CLK arcs and 5 on the RESET_B arcs, and a two-edge flip-flop transient costs about 0.65 s, so its aged arcs do not fit the budget in this layout and are counted before the flip-flop is built (A2 of the design review).
 
 Why this and not the plan's joint points
 ----------------------------------------
@@ -168,6 +155,8 @@ The joint effect is concentrated at slow input slews and light loads (up to 167 
 Checks
 ------
 
-- The unseen points of tests/cases/unseen_points.csv (seed 20261220): six for each arc edge, half as stresses with each pMOS at duty 0 with probability 0.25, at 1 with 0.25, else uniform, and half as shift vectors uniform from 0 to s_max for each pMOS. Each arc edge has points in the last interval of each axis and one vector with a pMOS at 0 and another above 0.8 s_max. The fixed rows of tests/cases/unseen_fixed.csv hold the cases of M2 and M3.
+- The unseen points of tests/cases/unseen_points.csv (seed 20261220): six for each arc edge, half as stresses with each pMOS at duty 0 with probability 0.25, at 1 with 0.25, else uniform, and half as shift vectors uniform from 0 to s_max for each pMOS. Each arc edge has points of both kinds in the last interval of each axis and one vector with a pMOS at 0 and another above 0.8 s_max. The fixed rows of tests/cases/unseen_fixed.csv hold the cases of M2, M3, A1 and N2 of the design review.
 - The derate check of every arc at the worst10y vector, and signoff's aged arcs check of the written library.
-- tests/test_sensitivity.py: a made-up three-axis figure of the model's form reproduced off the shift levels and in the last interval of the slew and load axes, vectors with one pMOS at 0 and another at s_max, screening just past each limit, and shifts just past each end of the domain.
+- tests/test_sensitivity.py: a made-up three-axis figure of the model's form reproduced off the shift levels and in the last interval of the slew and load axes, vectors with one pMOS at 0 and another at s_max, screening just past each limit, shifts just past each end of the domain, and the largest side state taken at each point.
+
+One reviewer who had only the specification and this note worked the sg13g2_a21oi_2 series stack, the sg13g2_buf_8 stages, sg13g2_mux2_1 with six pMOS, the flip-flop's screening and the CI budget through it before it was built. Its findings A1 to A4 are in the design review with their fixes.

@@ -351,3 +351,75 @@ The S3 probe drove sg13g2_dfrbp_1 with 18.6 ps slews into 23.4 fF and took the r
      - Each path is defined by pins and edges, queried with ``-rise_through`` and ``-fall_through`` and driven with the same edges in ngspice, and every edge combination the path allows is compared.
      - ``imad paths`` with one conditional arc of xor2 removed. It does not exist yet.
      - not built yet
+
+Third round: the axis model
+---------------------------
+
+A review of main at f502257 drew 120 ``imad delay`` queries over every legal stress and ran each directly in ngspice. 2 missed and 13 legal stresses were refused, and every failure had a pMOS at duty 0, which the unseen points never drew. D1 to D3 are its findings. The group model was replaced by the axis model of doc/axis_model.rst, in which each kept pMOS has its own shift axis, after a probe of the candidate layouts (run 20261220T171604Z, 61,188 transients at slow_1p08V_125C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The unseen points drew duties from 0.05 to 1 only, so every shift vector stayed within about a factor of 2. sg13g2_xor2_1 A->X[B] rise delay with three of five pMOS at duty 0 came out 6.1 % fast.
+     - high
+     - Half of the unseen points are stresses with each pMOS at duty 0 or 1 with probability 0.25 each, from 1.08 to 1.32 V, and half are shift vectors uniform from 0 to s_max for each pMOS. Every arc edge has points of both kinds in the last interval of each axis and one vector with a pMOS at 0 and another above 0.8 s_max.
+     - ``tests/test_unseen.py`` checks the committed list (seed 20261220) for those properties, and ``imad validate`` in CI judges it.
+   * - D2
+     - A linear mix of shifts cannot follow series pMOS. sg13g2_a21oi_2 A1->Y cell_rise at (0, 0, 209) mV was 15.1 % fast.
+     - high
+     - Each kept pMOS is an axis with its own curve, and the joint effect measured on the diagonal is spread over the pairs by the product of their shifts.
+     - ``tests/test_sensitivity.py`` (a made-up three-axis figure with a joint term, off the grid and in the last interval), and the fixed unseen rows of M2.
+   * - D3
+     - A query at 0.53 ns and 0.261 pF was refused for an effective shift computed at a table corner.
+     - medium
+     - No effective shift is formed. Every shift is checked against 0 to s_max itself, for every pMOS of the cell.
+     - ``tests/test_sensitivity.py`` (a shift 0.1 mV past either end refused, a screened pMOS included, and one just inside answered).
+
+Before it was built, one reviewer who had only the specification and doc/axis_model.rst worked the cases below through it, with about 550 ngspice transients of its own at slow_1p08V_125C and its own implementation of the model's formula. The sg13g2_a21oi_2 series stack at (0, 0, 209) mV came to 0.06 of the bound, sg13g2_buf_8 with its stages moving X in opposite directions to at most 0.43 over ten vectors, and sg13g2_mux2_1 A0->X, which keeps 4 of its 6 pMOS, to at most 0.64 over seven vectors. On sg13g2_dfrbp_1 the screening keeps 9 of its 17 pMOS on the CLK arcs and 5 on the RESET_B arcs. A1 to A4 are its findings. N1 and N2 came up in our own runs while the model was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - sg13g2_a21oi_2 B1->Y was one arc held at A1 high and A2 low, where XP1 is in the pull-up path and XP0 is not. With A1 low and A2 high XP0 is in the path instead, and with XP0 alone at 230 mV the B1 rising output delay at 0.3294 ns and 129.6 fF grew from 742.3 to 1,003.9 ps, 5.2 times the bound, where the written arc did not move.
+     - high
+     - The kit's Verilog gives the B1 path a condition for each side state, and each becomes an arc of its own with its `when` (B1->Y[A1&!A2], B1->Y[!A1&A2], B1->Y[!A1&!A2]), as the select pin of the mux already was. OpenSTA times a path through the slowest of them with no case analysis. The grids of the two new arcs were refined at both corners (runs 20261220T182439Z and 20261220T182659Z).
+     - ``tests/test_logic.py`` (conditional paths of the Verilog split an arc, and conditions that do not match the sensitising states fail), the fixed unseen rows of both cases, and signoff's logic and liberty checks of the conditional arcs.
+   * - A2
+     - sg13g2_dfrbp_1 does not fit the CI budget with this model. With 14 lone axes at 0.65 s a transient, its aged delay model alone takes 1,282 s of ngspice CPU on its bare 7×7 index and 2,519 s on a refined grid, and its fresh corners with constraints 1,250 to 1,540 s, so CI would end at 59 to 72 minutes on 2 cores with nothing left for its aged constraints.
+     - high
+     - Open for the flip-flop. Its aged arcs and constraints are counted before they are built, and CI takes a fixed sample of cells by name where the whole set does not fit (the typ_1p20V_25C cells first, keeping sg13g2_inv_1 and sg13g2_nand3_1).
+     - The transient budget and the cost table in data/budget.toml, and ``.ci/run`` timed on 2 cores with the flip-flop.
+   * - A3
+     - A bench with two input edges can measure the second edge before the output has settled from the first. At s_max aged slews reach 2.1 times fresh (sg13g2_xor2_1 X rise into 0.3 pF: 3.8 to 8.0 ns), and the reviewer's own first bench measured a fall delay of 814.4 ps instead of 1,229.5 ps.
+     - medium
+     - Every small-cell delay deck has one input edge and starts from its DC operating point, so none is exposed. The flip-flop's benches, which need two edges, size the gap from the slowest aged run and fail a run whose output is not within 0.5 % of its rail at the second edge.
+     - The flip-flop's bench tests, when it is built.
+   * - A4
+     - The cost table said the s_max lone runs reuse the sub-grid points of screening, but counted them in full (sg13g2_a21oi_2 2,928 against 2,820).
+     - low
+     - The table in doc/axis_model.rst now gives the transients of the build's manifest.
+     - The manifest of every run, by cell and step.
+   * - N1
+     - A delay transient stopped once its output had passed 10 % or 90 % of VDD. sg13g2_a21oi_2 B1->Y[!A1&!A2] rising at typ_1p20V_25C, 2.5074 ns and 1 fF with every pMOS at s_max finishes its output edge while B1 is still below its 50 % threshold, so the transient stopped before the delay's trigger and the deck failed in ``imad grid``.
+     - medium
+     - The transient stops only once the input has also passed its threshold. A point whose output passes after its input stops at the same time point as before, so no table moved.
+     - ``tests/test_energy.py``: that point stopped early and run to the end give the same negative delay and the same slew.
+   * - N2
+     - sg13g2_mux2_1 A0->X and A1->X have no condition in the kit's Verilog, so each keeps the other data pin in its slowest state fresh. Ageing can change which state is slowest: A0 rising at 2.5074 ns and 1 fF keeps A1 low (8 % slower fresh), but with every pMOS at 230 mV the state with A1 high is 3.5 % slower in delay (probe run 20261220T182508Z, 168 transients), and its slew is 13.2 % larger than that of the kept state, 2.64 times the bound (run 20261220T185415Z).
+     - high
+     - The arcs stay unconditional as in the kit. The model holds each legal side state of such an arc, and at each grid point the aged delay and the aged slew are each the largest over the states. The slew of the slowest state alone is ill-defined: at 0.31 ns and 16.8 fF A0 falling, with the shifts of an unseen point, the two states' delays differ by 0.01 ps and their slews by 13 %. The unseen points, the derate check and ``imad delay --direct`` run every legal state and take the largest delay and the largest slew as the direct values.
+     - ``tests/test_sensitivity.py`` (each figure's largest state taken at each point, in both orders, a tie keeping the first), ``tests/test_validate.py`` (the largest run picked for each figure in both orders), and fixed unseen rows at that point with every pMOS at 230 mV and with XP1 and XP2 alone.

@@ -1,7 +1,7 @@
 import json
 from pathlib import Path
 
-from imad import nbti, sensitivity
+from imad import logic, nbti, sensitivity
 from imad.age import aged_table
 from imad.corners import corner as find_corner
 from imad.paths import BUILD
@@ -101,15 +101,16 @@ def answer(kit, corner_name, cell, arc_name, output_edge, slew, load, stress, du
         check_index("load", load, fresh["index_2"])
         try:
             derate = model.derate(kind, shifts)
-            parts = model.contributions(kind, shifts, slew, load)
+            state = model.largest_at(kind, shifts, slew, load)
+            parts = state.contributions(kind, shifts, slew, load)
         except sensitivity.SensitivityError as error:
             raise DelayError(f"{cell} {arc['name']} {table_name}: {error}") from None
         aged = aged_table(fresh, derate)
         fresh_value = bilinear(fresh["index_1"], fresh["index_2"], fresh["values"], slew, load)
         aged_value = bilinear(aged["index_1"], aged["index_2"], aged["values"], slew, load)
         result[kind] = {"table": table_name, "fresh_ns": fresh_value, "aged_ns": aged_value,
-                        "derate": aged_value / fresh_value, "kept": model.kept, "screened": model.screened(),
-                        "movements_ns": parts}
+                        "derate": aged_value / fresh_value, "side_state": logic.condition(state.side_state),
+                        "kept": state.kept, "screened": state.screened(), "movements_ns": parts}
     return result
 
 
@@ -147,7 +148,8 @@ def text_lines(result):
         figure = result[kind]
         movements = "; ".join(f"{name} {value * 1e3:+.2f} ps" for name, value in figure["movements_ns"].items())
         screened = f", screened {', '.join(figure['screened'])}" if figure["screened"] else ""
-        lines.append(f"{figure['table']} movements: {movements}{screened}")
+        state = f" in side state {figure['side_state']}" if figure["side_state"] else ""
+        lines.append(f"{figure['table']} movements{state}: {movements}{screened}")
     lines += [""] + [f"- {statement}" for statement in result["assumptions"]]
     return lines
 
@@ -173,12 +175,13 @@ def timed_query(kit, corner_name, cell, profile_name):
 
 # DIRECT RUN
 def direct(run, corner_name, cell, result, cells_folder=None):
-    """One aged ngspice run of the answered point, with the answer's shifts, judged against the unseen bound."""
+    """Aged ngspice runs of the answered point with the answer's shifts, in every side state the arc's model holds;
+    the largest delay and slew are judged against the unseen bound."""
     from imad import jobs
-    from imad.characterise import corner_conditions, edge_decks, side_states
+    from imad.characterise import corner_conditions, edge_decks
     from imad.logic import Arc
     from imad.netlist import netlist_text
-    from imad.validate import error_ratio
+    from imad.validate import error_ratio, largest
 
     kit = run.kit
     conditions = corner_conditions(kit, find_corner(corner_name))
@@ -192,11 +195,17 @@ def direct(run, corner_name, cell, result, cells_folder=None):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{cell}.sp"
     netlist.write_text(text)
-    side = side_states(entry)[(cell, stored["name"], input_edge)]
-    decks = edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, side, input_edge,
-                       [("direct", result["slew_ns"], result["load_pF"])], {"label": "direct_"})
-    [outcome] = jobs.run_decks(decks, run, f"{corner_name} imad delay direct run")
-    record = outcome.records["direct"]
+    # every legal side state of an arc without a condition runs, and the largest delay and slew are the direct
+    # values
+    states = sensitivity.legal_states(kit, {cell: entry})[(cell, stored["name"], input_edge)]
+    decks = []
+    for number, state in enumerate(states):
+        decks += edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, state, input_edge,
+                            [("direct", result["slew_ns"], result["load_pF"])],
+                            {"label": f"direct_s{number}_", "state": state})
+    outcomes = jobs.run_decks(decks, run, f"{corner_name} imad delay direct run")
+    runs = [(outcome.tags["state"], outcome.records["direct"]) for outcome in outcomes]
+    record = {kind: largest(runs, kind)[1] for kind in ("delay", "slew")}
     scale_ps = conditions.time_unit / 1e-12
     values = {"delay": record["delay"] / conditions.time_unit, "slew": conditions.slew_value(record["slew"])}
     rows = {}

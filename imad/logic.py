@@ -28,6 +28,7 @@ class Function:
     expressions: dict  # output: Liberty function
     gates: list = field(repr=False, default_factory=list)
     primitives: dict = field(repr=False, default_factory=dict)
+    conditions: dict = field(default_factory=dict)  # (pin, output): side states of the Verilog's conditional paths
 
     def evaluate(self, state):
         nets = {name: bool(value) for name, value in state.items()}
@@ -105,6 +106,24 @@ def _udp_expression(rows, inputs):
     return "(" + "|".join(terms) + ")"
 
 
+def _conditions(specify, cell):
+    """Side states of the conditional paths of a specify block, by (pin, output); ifnone paths are not states."""
+    result = {}
+    for condition, pin, output in re.findall(r"\bif\s*\((.*?)\)\s*\(\s*(?:posedge|negedge)?\s*(\w+)\s*=>\s*\(\s*(\w+)",
+                                             specify, re.S):
+        terms = [term.strip().strip("()").strip() for term in condition.split("&&")]
+        state = []
+        for term in terms:
+            match = re.fullmatch(r"(\w+)\s*==\s*1'b([01])", term)
+            if not match:
+                raise LogicError(f"{cell}: unparsed specify condition {condition.strip()!r}")
+            state.append((match.group(1), int(match.group(2))))
+        states = result.setdefault((pin, output), [])
+        if tuple(sorted(state)) not in states:
+            states.append(tuple(sorted(state)))
+    return result
+
+
 def read_function(verilog, udp_verilog, cell):
     """Read a combinational cell's function from the kit's gate-level Verilog."""
     body = _module_text(Path(verilog).read_text(), cell)
@@ -113,7 +132,7 @@ def read_function(verilog, udp_verilog, cell):
     for kind, names in re.findall(r"^\s*(input|output)\s+([^;]+);", body, re.M):
         target = inputs if kind == "input" else outputs
         target.extend(name.strip() for name in names.split(","))
-    function_part = body.split("specify")[0]
+    function_part, _, specify = body.partition("specify")
     gates = []
     for kind, arguments in re.findall(r"^\s*(\w+)\s*(?:\w+\s*)?\(([^;]*)\)\s*;", function_part, re.M):
         if kind in ("input", "output", "wire", "reg"):
@@ -141,7 +160,8 @@ def read_function(verilog, udp_verilog, cell):
                 substituted = substituted.replace(f"@{index}", part)
             expressions[output] = substituted
     primitives = {kind: _udp_function(rows) for kind, rows in udps.items()}
-    return Function(cell, inputs, outputs, {name: expressions[name] for name in outputs}, gates, primitives)
+    return Function(cell, inputs, outputs, {name: expressions[name] for name in outputs}, gates, primitives,
+                    _conditions(specify, cell))
 
 
 def condition(state):
@@ -149,7 +169,9 @@ def condition(state):
 
 
 def arcs(function):
-    """Combinational arcs: one per pin and output, split by `when` where the sense depends on the side state."""
+    """Combinational arcs: one per pin and output, split by `when` where the sense depends on the side state or
+    where the Verilog view gives the path a condition for each side state (sg13g2_a21oi_2 B1, whose states
+    switch different pMOS into the pull-up path)."""
     result = []
     for output in function.outputs:
         for pin in function.inputs:
@@ -163,7 +185,13 @@ def arcs(function):
                     continue
                 sense = "positive_unate" if high else "negative_unate"
                 by_sense.setdefault(sense, []).append(state)
-            if len(by_sense) == 1:
+            conditioned = function.conditions.get((pin, output))
+            if conditioned:
+                legal = {tuple(sorted(state)) for states in by_sense.values() for state in states}
+                if set(conditioned) != legal:
+                    raise LogicError(f"{function.cell}: the conditions of {pin} to {output} in the Verilog view do "
+                                     "not match the side states that sensitise it")
+            if len(by_sense) == 1 and not conditioned:
                 sense, states = next(iter(by_sense.items()))
                 result.append(Arc(pin, output, sense, "", tuple(states)))
             else:

@@ -3,7 +3,7 @@ import re
 from itertools import combinations
 from pathlib import Path
 
-from imad import jobs
+from imad import jobs, logic
 from imad.characterise import as_table, edge_decks, lattice, merged, side_states
 from imad.logic import Arc
 from imad.netlist import netlist_text
@@ -97,7 +97,9 @@ def screen(movements_by_point, scale_ps, limit=SCREEN, least_ps=SCREEN_PS):
 
 # MODEL
 class ArcModel:
-    """Delay and slew of one arc edge against the shifts of its cell's pMOS, from a cache entry."""
+    """Delay and slew of one arc edge against the shifts of its cell's pMOS, from a cache entry. An arc without a
+    condition that has several legal side states holds a model of each, and at every grid point the aged delay and
+    slew are each the largest over the states."""
 
     def __init__(self, entry, s_max):
         self.entry = entry
@@ -105,7 +107,14 @@ class ArcModel:
         self.index_1, self.index_2 = entry["index_1"], entry["index_2"]
         self.kept = list(entry["kept"])
         self.devices = list(entry["devices"])
+        self.side_state = tuple(tuple(pair) for pair in entry.get("side_state", ()))
+        self.others = [ArcModel(dict(other, index_1=self.index_1, index_2=self.index_2, devices=self.devices), s_max)
+                       for other in entry.get("others", [])]
         self._axes = {}
+
+    @property
+    def states(self):
+        return [self] + self.others
 
     def screened(self):
         return [name for name in self.devices if name not in self.kept]
@@ -154,11 +163,28 @@ class ArcModel:
                   for j in columns] for i in rows]
         return fresh, movements, joint
 
-    def table(self, kind, shifts):
-        """Predicted table of `kind` on the arc's grid for a shift vector."""
+    def own_table(self, kind, shifts):
+        """Predicted table of `kind` in this model's own side state."""
         fresh, movements, joint = self.parts(kind, shifts)
         return [[fresh[i][j] + sum(table[i][j] for table in movements.values()) + joint[i][j]
                  for j in range(len(self.index_2))] for i in range(len(self.index_1))]
+
+    def table(self, kind, shifts):
+        """Predicted table of `kind` on the arc's grid for a shift vector: at each point the largest over the side
+        states, delay and slew each on its own. Two states can tie in delay while their slews differ by 13 %
+        (sg13g2_mux2_1 A0 falling at 0.31 ns and 16.8 fF), so the slew of the slowest state is ill-defined there."""
+        tables = [model.own_table(kind, shifts) for model in self.states]
+        return [[max(table[i][j] for table in tables) for j in range(len(self.index_2))]
+                for i in range(len(self.index_1))]
+
+    def largest_at(self, kind, shifts, x, y):
+        """The side-state model whose aged `kind`, interpolated at (x, y), is largest; the first wins a tie."""
+        best, value = self, bilinear(self.index_1, self.index_2, self.own_table(kind, shifts), x, y)
+        for model in self.others:
+            other = bilinear(self.index_1, self.index_2, model.own_table(kind, shifts), x, y)
+            if other > value:
+                best, value = model, other
+        return best
 
     def derate(self, kind, shifts):
         fresh = self.entry[kind]["levels"][0]
@@ -167,7 +193,8 @@ class ArcModel:
                 for aged_row, fresh_row in zip(predicted, fresh)]
 
     def contributions(self, kind, shifts, x, y):
-        """Movement of each kept pMOS and the joint term at (x, y), interpolated as the tables are."""
+        """Movement of each kept pMOS and the joint term at (x, y) from this model's own fresh value, interpolated
+        as the tables are."""
         _, movements, joint = self.parts(kind, shifts)
         result = {name: bilinear(self.index_1, self.index_2, table, x, y) for name, table in movements.items()}
         result["joint"] = bilinear(self.index_1, self.index_2, joint, x, y)
@@ -195,27 +222,31 @@ def load(fresh_corner, cell, path=None):
                                    f"{list(LEVELS)} and {list(AXIS_LEVELS)}; rebuild it")
         models = {}
         for arc in cache["arcs"]:
-            for edge, entry in arc["edges"].items():
-                if not entry["kept"] or set(entry["kept"]) - set(entry["devices"]):
-                    raise SensitivityError(f"{path}: {arc['name']} {edge} keeps {entry['kept']} of "
-                                           f"{entry['devices']}")
-                for kind in KINDS:
-                    model = entry[kind]
-                    shape = (len(entry["index_1"]), len(entry["index_2"]))
-                    tables = model["levels"] + [table for tables in model["axes"].values() for table in tables]
-                    if len(model["levels"]) != len(LEVELS) + 1 or any(
-                            len(table) != shape[0] or any(len(row) != shape[1] for row in table) for table in tables):
-                        raise SensitivityError(f"{path}: {arc['name']} {edge} {kind} has a table of the wrong shape "
-                                               "or the wrong number of levels")
-                    if any(len(tables) != len(AXIS_LEVELS) for tables in model["axes"].values()):
-                        raise SensitivityError(f"{path}: {arc['name']} {edge} {kind} lacks lone levels")
-                    if not model["axes"] and len(entry["kept"]) != 1:
-                        raise SensitivityError(f"{path}: {arc['name']} {edge} {kind} keeps {entry['kept']} but has "
-                                               "no lone levels")
-                models[(arc["name"], edge)] = ArcModel(entry, s_max)
+            for edge, top in arc["edges"].items():
+                for entry in [top] + top.get("others", []):
+                    _check_entry(path, arc["name"], edge, entry, top)
+                models[(arc["name"], edge)] = ArcModel(top, s_max)
     except (ValueError, KeyError, TypeError) as error:
         raise SensitivityError(f"{path}: garbled sensitivity file ({error!r})") from None
     return cache, models
+
+
+def _check_entry(path, arc_name, edge, entry, top):
+    """One side state of a cached arc edge; its index and devices are those of the first state."""
+    if not entry["kept"] or set(entry["kept"]) - set(top["devices"]):
+        raise SensitivityError(f"{path}: {arc_name} {edge} keeps {entry['kept']} of {top['devices']}")
+    for kind in KINDS:
+        model = entry[kind]
+        shape = (len(top["index_1"]), len(top["index_2"]))
+        tables = model["levels"] + [table for tables in model["axes"].values() for table in tables]
+        if len(model["levels"]) != len(LEVELS) + 1 or any(
+                len(table) != shape[0] or any(len(row) != shape[1] for row in table) for table in tables):
+            raise SensitivityError(f"{path}: {arc_name} {edge} {kind} has a table of the wrong shape or the wrong "
+                                   "number of levels")
+        if any(len(tables) != len(AXIS_LEVELS) for tables in model["axes"].values()):
+            raise SensitivityError(f"{path}: {arc_name} {edge} {kind} lacks lone levels")
+        if not model["axes"] and len(entry["kept"]) != 1:
+            raise SensitivityError(f"{path}: {arc_name} {edge} {kind} keeps {entry['kept']} but has no lone levels")
 
 
 # RUNS
@@ -234,31 +265,49 @@ def _position(index, value):
     raise SensitivityError(f"{value:g} is not on the arc's index {index}")
 
 
-def _run(run, conditions, entries, requests, label):
-    """Run every request (cell, stored arc, input edge, tag, shifts, points); records by (cell, arc, edge, tag).
+def _run(run, conditions, requests, label):
+    """Run every request (item, tag, shifts, points) of an arc edge item in its side state; records by
+    (cell, arc, edge, state number, tag).
 
     A tag names one shift vector of its cell, so requests of one tag share a netlist."""
     kit = run.kit
     folder = BUILD / conditions.corner / "sensitivity" / "netlists"
     folder.mkdir(parents=True, exist_ok=True)
-    netlists, sides, decks = {}, {}, []
-    for cell, stored, edge, tag, shifts, points in requests:
+    netlists, decks = {}, []
+    for item, tag, shifts, points in requests:
+        cell = item["cell"]
         if (cell, tag) not in netlists:
             text, ports = netlist_text(kit, cell, shifts)
             path = folder / f"{cell}_{_name(tag)}.sp"
             path.write_text(text)
             netlists[(cell, tag)] = path, ports
-        if cell not in sides:
-            sides[cell] = side_states(entries[cell])
         path, ports = netlists[(cell, tag)]
-        tags = {"cell": cell, "arc": stored["name"], "tag": tag, "label": f"{_name(tag)}_{_name(label)}_"}
-        decks += edge_decks("delay.sp.j2", conditions, cell, ports, path, _arc(stored),
-                            sides[cell][(cell, stored["name"], edge)], edge, points, tags)
+        tags = {"cell": cell, "arc": item["stored"]["name"], "tag": tag, "state": item["number"],
+                "label": f"{_name(tag)}_s{item['number']}_{_name(label)}_"}
+        decks += edge_decks("delay.sp.j2", conditions, cell, ports, path, _arc(item["stored"]), item["state"],
+                            item["edge"], points, tags)
     grouped = {}
     for result in jobs.run_decks(decks, run, label):
-        key = (result.tags["cell"], result.tags["arc"], result.tags["input_edge"], result.tags["tag"])
+        key = (result.tags["cell"], result.tags["arc"], result.tags["input_edge"], result.tags["state"],
+               result.tags["tag"])
         grouped.setdefault(key, []).append(result)
     return {key: merged(results) for key, results in grouped.items()}
+
+
+def legal_states(kit, entries):
+    """Side states of every arc edge: the one characterised fresh first, then the other legal states of an arc
+    without a condition, because ageing can change which of them is slowest."""
+    result = {}
+    for cell, entry in entries.items():
+        function = logic.read_function(kit.require(kit.verilog), kit.require(kit.udp_verilog), cell)
+        legal = {arc.name: arc.states for arc in logic.arcs(function)}
+        chosen = side_states(entry)
+        for stored in entry["arcs"]:
+            for edge in ("rise", "fall"):
+                first = chosen[(cell, stored["name"], edge)]
+                others = [tuple(state) for state in legal[stored["name"]] if sorted(state) != sorted(first)]
+                result[(cell, stored["name"], edge)] = [first] + others
+    return result
 
 
 def _value(records, point_id, kind, scale):
@@ -277,13 +326,14 @@ def alone_tag(name, share):
 
 
 def build(run, conditions, entries, s_max, pmos):
-    """Uniform levels and the screening runs of every arc edge, then the lone levels of the pMOS that each arc
-    edge keeps; writes each cell's sensitivity file."""
+    """Uniform levels and the screening runs of every arc edge in each of its side states, then the lone levels
+    of the pMOS that each keeps; writes each cell's sensitivity file."""
     scale_ps = conditions.time_unit / 1e-12
     scales = {"delay": 1 / conditions.time_unit, "slew": conditions.slew_value(1.0)}
+    states = legal_states(run.kit, entries)
 
-    # every arc edge with its grid and sub-grid
-    edges = []
+    # every arc edge and side state, with its grid and sub-grid
+    items = []
     for cell, entry in entries.items():
         kit_1, kit_2 = (list(values) for values in conditions.cell_index(cell))
         for stored in entry["arcs"]:
@@ -292,39 +342,51 @@ def build(run, conditions, entries, s_max, pmos):
             sub_1, sub_2 = [kit_1[k] for k in SUB_GRID], [kit_2[k] for k in SUB_GRID]
             sub = [(f"p{_position(index_1, x)}_{_position(index_2, y)}", x, y) for x in sub_1 for y in sub_2]
             for edge in ("rise", "fall"):
-                edges.append({"cell": cell, "stored": stored, "edge": edge, "index_1": index_1, "index_2": index_2,
-                              "sub_1": sub_1, "sub_2": sub_2, "sub": sub, "grid": lattice(index_1, index_2)})
+                for number, state in enumerate(states[(cell, stored["name"], edge)]):
+                    items.append({"cell": cell, "stored": stored, "edge": edge, "number": number, "state": state,
+                                  "index_1": index_1, "index_2": index_2, "sub_1": sub_1, "sub_2": sub_2,
+                                  "sub": sub, "grid": lattice(index_1, index_2)})
 
-    # uniform levels on the grid, each pMOS alone at s_max on the sub-grid
+    # fresh values of the other side states, uniform levels on the grid, each pMOS alone at s_max on the sub-grid
     requests = []
-    for item in edges:
-        cell, stored, edge = item["cell"], item["stored"], item["edge"]
+    for item in items:
+        cell = item["cell"]
+        if item["number"]:
+            requests.append((item, "level0", dict.fromkeys(pmos[cell], 0.0), item["grid"]))
         for number, m in enumerate(level_shifts(s_max), 1):
-            requests.append((cell, stored, edge, f"level{number}", dict.fromkeys(pmos[cell], m), item["grid"]))
+            requests.append((item, f"level{number}", dict.fromkeys(pmos[cell], m), item["grid"]))
         if len(pmos[cell]) > 1:
             for name in pmos[cell]:
                 shifts = {other: (s_max if other == name else 0.0) for other in pmos[cell]}
-                requests.append((cell, stored, edge, alone_tag(name, AXIS_LEVELS[-1]), shifts, item["sub"]))
+                requests.append((item, alone_tag(name, AXIS_LEVELS[-1]), shifts, item["sub"]))
     first, second = step_labels(conditions.corner)
-    records = _run(run, conditions, entries, requests, first)
+    records = _run(run, conditions, requests, first)
 
-    # screening of each figure, the kept set of each arc edge
-    for item in edges:
-        cell, stored, edge = item["cell"], item["stored"], item["edge"]
-        key = (cell, stored["name"], edge)
-        output_edge = _arc(stored).output_edge(edge)
-        item["screened"] = {}
+    def key_of(item):
+        return item["cell"], item["stored"]["name"], item["edge"], item["number"]
+
+    def fresh_table(item, kind):
+        output_edge = _arc(item["stored"]).output_edge(item["edge"])
+        if item["number"] == 0:
+            name = f"cell_{output_edge}" if kind == "delay" else f"{output_edge}_transition"
+            return item["stored"]["tables"][name]["values"]
+        return as_table(records[key_of(item) + ("level0",)], item["index_1"], item["index_2"], kind,
+                        scales[kind])["values"]
+
+    # screening of each figure, the kept set of each arc edge and state
+    for item in items:
+        cell = item["cell"]
+        item["screened"] = {kind: [] for kind in KINDS}
         if len(pmos[cell]) == 1:
             item["kept"] = list(pmos[cell])
-            item["screened"] = {kind: [] for kind in KINDS}
             continue
         kept = set()
-        for kind, table_name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
-            fresh = stored["tables"][table_name]["values"]
+        for kind in KINDS:
+            fresh = fresh_table(item, kind)
+            alone = {name: records[key_of(item) + (alone_tag(name, AXIS_LEVELS[-1]),)] for name in pmos[cell]}
             by_point = []
             for point_id, _, _ in item["sub"]:
                 i, j = (int(value) for value in point_id[1:].split("_"))
-                alone = {name: records[key + (alone_tag(name, AXIS_LEVELS[-1]),)] for name in pmos[cell]}
                 by_point.append({name: _value(alone[name], point_id, kind, scales[kind]) - fresh[i][j]
                                  for name in pmos[cell]})
             figure_kept, item["screened"][kind] = screen(by_point, scale_ps)
@@ -333,49 +395,50 @@ def build(run, conditions, entries, s_max, pmos):
 
     # lone levels of the kept pMOS where an arc edge keeps two or more
     requests = []
-    for item in edges:
+    for item in items:
         if len(item["kept"]) < 2:
             continue
-        cell, stored, edge = item["cell"], item["stored"], item["edge"]
         sub_ids = {point_id for point_id, _, _ in item["sub"]}
         for name in item["kept"]:
             for share in AXIS_LEVELS:
                 points = item["grid"]
                 if share == AXIS_LEVELS[-1]:
                     points = [point for point in points if point[0] not in sub_ids]
-                shifts = {other: (share * s_max if other == name else 0.0) for other in pmos[cell]}
-                requests.append((cell, stored, edge, alone_tag(name, share), shifts, points))
+                shifts = {other: (share * s_max if other == name else 0.0) for other in pmos[item["cell"]]}
+                requests.append((item, alone_tag(name, share), shifts, points))
     if requests:
-        for key, values in _run(run, conditions, entries, requests, second).items():
+        for key, values in _run(run, conditions, requests, second).items():
             records[key] = {**records.get(key, {}), **values}
 
-    # the cache of each cell
+    # the cache of each cell; the other side states of an arc edge go under its first
     caches = {cell: {"cell": cell, "corner": conditions.corner, "version": VERSION, "s_max": s_max,
                      "levels": list(LEVELS), "axis_levels": list(AXIS_LEVELS), "run": run.id, "arcs": []}
               for cell in entries}
     arcs = {}
-    for item in edges:
+    for item in items:
         cell, stored, edge = item["cell"], item["stored"], item["edge"]
-        key = (cell, stored["name"], edge)
         if (cell, stored["name"]) not in arcs:
             arcs[(cell, stored["name"])] = {"name": stored["name"], "pin": stored["pin"], "output": stored["output"],
                                             "edges": {}}
             caches[cell]["arcs"].append(arcs[(cell, stored["name"])])
         index_1, index_2 = item["index_1"], item["index_2"]
-        output_edge = _arc(stored).output_edge(edge)
-        cached = {"output_edge": output_edge, "index_1": index_1, "index_2": index_2, "sub_1": item["sub_1"],
-                  "sub_2": item["sub_2"], "devices": list(pmos[cell]), "kept": item["kept"],
+        cached = {"side_state": [list(pair) for pair in item["state"]], "kept": item["kept"],
                   "screened": item["screened"]}
-        for kind, table_name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
-            fresh = stored["tables"][table_name]["values"]
-            levels = [fresh] + [as_table(records[key + (f"level{number}",)], index_1, index_2, kind,
-                                         scales[kind])["values"] for number in range(1, len(LEVELS) + 1)]
+        for kind in KINDS:
+            levels = [fresh_table(item, kind)] + [
+                as_table(records[key_of(item) + (f"level{number}",)], index_1, index_2, kind, scales[kind])["values"]
+                for number in range(1, len(LEVELS) + 1)]
             axes = {}
             if len(item["kept"]) > 1:
-                axes = {name: [as_table(records[key + (alone_tag(name, share),)], index_1, index_2, kind,
+                axes = {name: [as_table(records[key_of(item) + (alone_tag(name, share),)], index_1, index_2, kind,
                                         scales[kind])["values"] for share in AXIS_LEVELS] for name in item["kept"]}
             cached[kind] = {"levels": levels, "axes": axes}
-        arcs[(cell, stored["name"])]["edges"][edge] = cached
+        if item["number"] == 0:
+            cached.update(output_edge=_arc(stored).output_edge(edge), index_1=index_1, index_2=index_2,
+                          sub_1=item["sub_1"], sub_2=item["sub_2"], devices=list(pmos[cell]), others=[])
+            arcs[(cell, stored["name"])]["edges"][edge] = cached
+        else:
+            arcs[(cell, stored["name"])]["edges"][edge]["others"].append(cached)
     for cell, cache in caches.items():
         path = cache_path(conditions.corner, cell)
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -3,9 +3,9 @@ import json
 import statistics
 from pathlib import Path
 
-from imad import jobs, nbti, sensitivity, unseen
+from imad import jobs, logic, nbti, sensitivity, unseen
 from imad.age import aged_table, read_entries
-from imad.characterise import corner_conditions, edge_decks, merged, side_states, write_netlist
+from imad.characterise import corner_conditions, edge_decks, merged, write_netlist
 from imad.corners import corner as find_corner
 from imad.logic import Arc
 from imad.netlist import netlist_text
@@ -42,6 +42,18 @@ def worst(rows):
     for row in rows[1:]:
         if row["ratio"] > best["ratio"]:
             best = row
+    return best
+
+
+def largest(records, kind):
+    """The state and value of the largest `kind` among the runs of one point in each legal side state; the first
+    listed wins a tie."""
+    if not records:
+        raise ValidationError("no side state was run")
+    best = None
+    for state, record in records:
+        if best is None or record[kind] > best[1]:
+            best = (state, record[kind])
     return best
 
 
@@ -86,6 +98,10 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
                 if (cell, arc["name"], edge) not in covered:
                     raise ValidationError(f"no unseen point for {cell} {arc['name']} {edge}")
 
+    # an arc without `when` is the worst of its legal side states, which ageing can change, so every legal state
+    # of such an arc runs and the largest delay and slew are the direct values
+    states = sensitivity.legal_states(kit, entries)
+
     folder = BUILD / corner.name / "validate"
     folder.mkdir(parents=True, exist_ok=True)
     decks, predictions = [], {}
@@ -107,24 +123,29 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
             else:
                 unseen.check_inside(point, base["index_1"], base["index_2"])
             values[kind] = predicted(base, model.derate(kind, shifts), point.slew, point.load)
-        predictions[f"u{number}"] = (point, output_edge, values, shifts)
-        side = side_states(entries[point.cell])[(point.cell, point.arc, point.input_edge)]
-        decks += edge_decks("delay.sp.j2", conditions, point.cell, ports, netlist, arc, side, point.input_edge,
-                            [(f"u{number}", point.slew, point.load)],
-                            {"kind": "unseen", "cell": point.cell, "label": f"u{number}_"})
-    decks += derate_decks(kit, conditions, corner, cells, entries, aged)
+        point_states = states[(point.cell, point.arc, point.input_edge)]
+        predictions[f"u{number}"] = (point, output_edge, values, shifts, point_states)
+        for k, state in enumerate(point_states):
+            decks += edge_decks("delay.sp.j2", conditions, point.cell, ports, netlist, arc, state, point.input_edge,
+                                [(f"u{number}s{k}", point.slew, point.load)],
+                                {"kind": "unseen", "cell": point.cell, "label": f"u{number}s{k}_"})
+    decks += derate_decks(kit, conditions, corner, cells, entries, aged, states)
     results = jobs.run_decks(decks, run, f"{corner.name} validation")
 
     unseen_records = merged([result for result in results if result.tags["kind"] == "unseen"])
     rows = []
-    for point_id, (point, output_edge, values, shifts) in predictions.items():
-        record = unseen_records[point_id]
-        direct = {"delay": record["delay"] / conditions.time_unit, "slew": conditions.slew_value(record["slew"])}
+    for point_id, (point, output_edge, values, shifts, point_states) in predictions.items():
+        runs = [(state, unseen_records[f"{point_id}s{k}"]) for k, state in enumerate(point_states)]
+        worst_states = {kind: largest(runs, kind) for kind in ("delay", "slew")}
+        direct = {"delay": worst_states["delay"][1] / conditions.time_unit,
+                  "slew": conditions.slew_value(worst_states["slew"][1])}
         for kind in ("delay", "slew"):
+            state = worst_states[kind][0]
             rows.append({
                 "corner": corner.name, "cell": point.cell, "arc": point.arc, "edge": output_edge, "kind": kind,
                 "point": point_id, "source": "drawn" if int(point_id[1:]) < len(drawn) else "fixed",
                 "given": "stress" if point.shifts is None else "shifts",
+                "side_state": logic.condition(state), "states_run": len(point_states),
                 "slew": point.slew, "load": point.load,
                 "shifts_mV": ";".join(f"{name}={value * 1e3:.1f}" for name, value in sorted(shifts.items())),
                 "predicted": values[kind], "direct": direct[kind],
@@ -192,12 +213,12 @@ def derate_point(fresh_tables, derates):
     return best[1], best[2]
 
 
-def derate_decks(kit, conditions, corner, cells, entries, aged):
+def derate_decks(kit, conditions, corner, cells, entries, aged, states):
+    """Direct aged runs at each arc's derate point, in every side state that the arc's model holds."""
     decks = []
     for cell in cells:
         aged_netlist = BUILD / corner.name / "netlists" / f"{cell}.sp"
         _, ports = write_netlist(kit, cell)
-        side = side_states(entries[cell])
         fresh_arcs = {arc["name"]: arc for arc in entries[cell]["arcs"]}
         for stored in aged[cell]["arcs"]:
             i, j = derate_point(fresh_arcs[stored["name"]]["tables"], stored["derates"])
@@ -205,9 +226,11 @@ def derate_decks(kit, conditions, corner, cells, entries, aged):
             point = [(f"d{i}_{j}", table["index_1"][i], table["index_2"][j])]
             arc = Arc(stored["pin"], stored["output"], stored["sense"], stored["when"], ())
             for edge in ("rise", "fall"):
-                tags = {"kind": "derate", "cell": cell, "arc": stored["name"], "label": "derate_"}
-                decks += edge_decks("delay.sp.j2", conditions, cell, ports, aged_netlist, arc,
-                                    side[(cell, stored["name"], edge)], edge, point, tags)
+                for number, state in enumerate(states[(cell, stored["name"], edge)]):
+                    tags = {"kind": "derate", "cell": cell, "arc": stored["name"], "state": state,
+                            "label": f"derate_s{number}_"}
+                    decks += edge_decks("delay.sp.j2", conditions, cell, ports, aged_netlist, arc, state, edge,
+                                        point, tags)
     return decks
 
 
@@ -226,14 +249,20 @@ def derate_rows(aged_arc, output_edge, point_id, record, conditions):
 
 
 def derate_check(results, aged, conditions):
-    rows = []
+    """Written aged values against the largest direct delay and slew over the side states at each arc's derate
+    point."""
+    runs = {}
     for result in results:
         if result.tags["kind"] != "derate":
             continue
         [(point_id, record)] = result.records.items()
-        cell, arc_name = result.tags["cell"], result.tags["arc"]
+        key = (result.tags["cell"], result.tags["arc"], result.tags["output_edge"], point_id)
+        runs.setdefault(key, []).append((result.tags["state"], record))
+    rows = []
+    for (cell, arc_name, output_edge, point_id), candidates in runs.items():
+        record = {kind: largest(candidates, kind)[1] for kind in ("delay", "slew")}
         stored = next(arc for arc in aged[cell]["arcs"] if arc["name"] == arc_name)
-        for row in derate_rows(stored, result.tags["output_edge"], point_id, record, conditions):
+        for row in derate_rows(stored, output_edge, point_id, record, conditions):
             rows.append({"cell": cell, "arc": arc_name, **row})
     return sorted(rows, key=lambda row: (row["cell"], row["arc"], row["table"]))
 
@@ -301,7 +330,9 @@ def write_report(corner, run_id, summary, derates, cells, path=None, points_path
         "prediction judged at an unseen point is what OpenSTA reads there: bilinear interpolation in the aged "
         "table that the model writes for that point's own shift vector. It is checked against direct aged ngspice "
         f"runs at the points of {_relative(points_path)}, drawn with a recorded seed, half as stresses and half "
-        f"as shift vectors over the whole domain, and at the fixed cases of {_relative(FIXED)}. The model saw none "
+        f"as shift vectors over the whole domain, and at the fixed cases of {_relative(FIXED)}. An arc without a "
+        "condition (sg13g2_mux2_1 A0->X and A1->X) runs in each legal side state, and the largest delay and the "
+        "largest slew over the states are the direct values, because ageing can change which state is slowest. The model saw none "
         "of the drawn slews, loads and shift vectors, and a fixed case may sit on a grid value inserted after it "
         "was found. The bound is the larger of 5 % and 2 ps, on the worst point of each arc and edge.",
         "",

@@ -166,7 +166,8 @@ def test_answer_keys_that_json_prints(kit, cache):
     assert set(result["stress"]) == {"voltage", "temperature_C", "years"}
     assert set(result["devices"]["XP0"]) == {"duty", "shift_mV", "field_MV_cm", "tau_s", "beta", "saturated_mV"}
     for kind, table in (("delay", "cell_fall"), ("slew", "fall_transition")):
-        assert set(result[kind]) == {"table", "fresh_ns", "aged_ns", "derate", "kept", "screened", "movements_ns"}
+        assert set(result[kind]) == {"table", "fresh_ns", "aged_ns", "derate", "side_state", "kept", "screened",
+                                     "movements_ns"}
         assert result[kind]["table"] == table
         assert result[kind]["derate"] == pytest.approx(result[kind]["aged_ns"] / result[kind]["fresh_ns"])
         assert result[kind]["kept"] == ["XP0"] and result[kind]["screened"] == []

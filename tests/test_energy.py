@@ -101,6 +101,28 @@ def test_delay_transient_that_stops_early_measures_the_same(kit, inverter, tmp_p
         assert results[False][key] == pytest.approx(results[True][key], rel=1e-9)
 
 
+@pytest.mark.spice
+def test_a_negative_delay_is_measured_before_the_transient_stops(kit, tmp_path):
+    """sg13g2_a21oi_2 B1 rising with A1 and A2 low at typ_1p20V_25C, every pMOS 230 mV weaker, 2.5074 ns and
+    1 fF: its output has passed 10 % of VDD while B1 is still below its 50 % threshold. A transient that stopped on
+    the output alone lost the delay's trigger; the same point run to the end gives the same negative delay."""
+    from imad.netlist import netlist_text
+
+    conditions = corner_conditions(kit, corner("typ_1p20V_25C"))
+    text, ports = netlist_text(kit, "sg13g2_a21oi_2", {"XP0": 0.23, "XP1": 0.23, "XP2": 0.23})
+    netlist = tmp_path / "aged.sp"
+    netlist.write_text(text)
+    arc = logic.Arc("B1", "Y", "negative_unate", "!A1&!A2", ((("A1", 0), ("A2", 0)),))
+    results = {}
+    for energy in ({"p0_0"}, set()):
+        [deck] = edge_decks("delay.sp.j2", conditions, "sg13g2_a21oi_2", ports, netlist, arc, arc.states[0], "rise",
+                            [("p0_0", 2.5074, 0.001)], {"kind": "delay"}, energy=energy)
+        results[bool(energy)] = spice.run(deck, tmp_path, kit).records["p0_0"]
+    assert results[False]["delay"] < 0
+    for key in ("delay", "slew"):
+        assert results[False][key] == pytest.approx(results[True][key], rel=1e-9)
+
+
 def test_stop_level_lies_past_every_measured_threshold(inverter):
     conditions = inverter[0]
     # slow_1p08V_125C: delay at 50 %, slew from 20 to 80 %, so the stop lies at 90 % rising and 10 % falling

@@ -27,6 +27,23 @@ def test_arcs_of_an_and_or_invert():
     assert all(arc.sense == "negative_unate" and not arc.when for arc in arcs.values())
 
 
+def test_conditional_paths_of_the_verilog_split_an_arc():
+    # every legal side state of B1 has a path condition, so B1 gets a conditional arc for each
+    arcs = {arc.name: arc for arc in logic.arcs(read("case_aoi_cond"))}
+    assert set(arcs) == {"A1->Y", "A2->Y", "B1->Y[!A1&!A2]", "B1->Y[!A1&A2]", "B1->Y[A1&!A2]"}
+    assert arcs["B1->Y[!A1&A2]"].states == ((("A1", 0), ("A2", 1)),)
+    assert all(arc.sense == "negative_unate" for arc in arcs.values())
+    assert not arcs["A1->Y"].when and arcs["B1->Y[A1&!A2]"].when == "A1&!A2"
+
+
+def test_unparsed_or_unsensitising_conditions_fail():
+    with pytest.raises(LogicError, match="unparsed specify condition"):
+        read("case_aoi_unparsed")
+    # A1 = A2 = 1 holds Y low, so no B1 edge reaches it, and two sensitising states lack a condition
+    with pytest.raises(LogicError, match="do not match the side states"):
+        logic.arcs(read("case_aoi_short"))
+
+
 def test_mux_select_splits_by_data_state():
     function = read("case_mux")
     assert function.evaluate({"A0": 0, "A1": 1, "S": 1}) == {"X": 1}
@@ -43,6 +60,11 @@ def test_kit_cells(kit):
     assert nand3.expressions == {"Y": "!(A&B&C)"}
     xor = logic.read_function(kit.verilog, kit.udp_verilog, "sg13g2_xor2_1")
     assert {arc.name for arc in logic.arcs(xor)} == {"A->X[B]", "A->X[!B]", "B->X[A]", "B->X[!A]"}
+    a21oi = logic.read_function(kit.verilog, kit.udp_verilog, "sg13g2_a21oi_2")
+    assert {arc.name for arc in logic.arcs(a21oi)} == {"A1->Y", "A2->Y", "B1->Y[!A1&!A2]", "B1->Y[!A1&A2]",
+                                                      "B1->Y[A1&!A2]"}
+    mux = logic.read_function(kit.verilog, kit.udp_verilog, "sg13g2_mux2_1")
+    assert {arc.name for arc in logic.arcs(mux)} == {"A0->X", "A1->X", "S->X[A0&!A1]", "S->X[!A0&A1]"}
 
 
 def test_sequential_cell_is_refused():

@@ -246,3 +246,50 @@ def test_lone_levels_of_another_set_are_refused():
     entry["kept"] = ["XP0", "XP1"]
     with pytest.raises(SensitivityError, match="lone levels of"):
         ArcModel(entry, S_MAX).table("delay", dict.fromkeys(DEVICES, 0.1))
+
+
+# SIDE STATES
+def two_state_entry(offsets):
+    """The made-up figure in two side states whose delays and slews differ by offsets that change sign across the
+    table, the slew's the other way round from the delay's, so each state is the larger somewhere in each."""
+    first = made_up_entry()
+    states = [first, made_up_entry()]
+    for state, offset in zip(states, offsets):
+        for kind, sign in (("delay", 1), ("slew", -1)):
+            model = state[kind]
+
+            def moved(table):
+                return [[value + sign * offset(i, j) for j, value in enumerate(row)] for i, row in enumerate(table)]
+
+            state[kind] = {"levels": [moved(table) for table in model["levels"]],
+                           "axes": {name: [moved(table) for table in tables] for name, tables in model["axes"].items()}}
+    first["side_state"], states[1]["side_state"] = [["A1", 0], ["S", 0]], [["A1", 1], ["S", 0]]
+    first["others"] = [states[1]]
+    return first
+
+
+def test_each_figure_takes_its_largest_side_state_at_each_point_in_both_orders():
+    shifts = {"XP0": 0.1, "XP1": 0.2, "XP2": 0.05, "XP3": 0.0}
+
+    def zero(i, j):
+        return 0.0
+
+    def later(i, j):
+        return 0.01 * (i - 2)  # positive from the fourth slew on, zero at the third
+
+    for offsets in ((zero, later), (later, zero)):
+        model = ArcModel(two_state_entry(offsets), S_MAX)
+        for kind, sign in (("delay", 1), ("slew", -1)):
+            table = model.table(kind, shifts)
+            for i in range(len(INDEX_1)):
+                for j in range(len(INDEX_2)):
+                    expected = truth(INDEX_1[i], INDEX_2[j], shifts) + max(sign * offset(i, j) for offset in offsets)
+                    assert table[i][j] == pytest.approx(expected, abs=1e-12)
+        # at the last slew the later state has the larger delay and the smaller slew
+        larger = model.others[0] if offsets[1] is later else model
+        smaller = model if larger is model.others[0] else model.others[0]
+        assert model.largest_at("delay", shifts, INDEX_1[-1], 0.1) is larger
+        assert model.largest_at("slew", shifts, INDEX_1[-1], 0.1) is smaller
+    # a tie keeps the first state
+    tied = ArcModel(two_state_entry((zero, zero)), S_MAX)
+    assert tied.largest_at("delay", shifts, 0.5, 0.05) is tied

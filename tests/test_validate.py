@@ -152,3 +152,19 @@ def test_point_shifts_given_or_from_the_stress(kit):
     assert shifts["XP1"] == pytest.approx(nbti.threshold_shift(parameters, nbti.Stress(1.32, 90, 10, 0.5), oxide))
     with pytest.raises(ValidationError, match="unseen point names \\['XP0', 'XP1'\\], the cell has"):
         point_shifts(parameters, oxide, given, ["XP1", "XP0", "XP2"])
+
+
+def test_largest_over_side_states_in_both_orders():
+    from imad.validate import largest
+
+    one, two = (("A1", 0), ("S", 0)), (("A1", 1), ("S", 0))
+    # the delay and the slew each take their own largest state
+    runs = [(one, {"delay": 0.50187, "slew": 0.1432}), (two, {"delay": 0.50188, "slew": 0.1262})]
+    assert largest(runs, "delay") == (two, 0.50188)
+    assert largest(runs, "slew") == (one, 0.1432)
+    assert largest(runs[::-1], "delay") == (two, 0.50188)
+    assert largest(runs[::-1], "slew") == (one, 0.1432)
+    # a tie keeps the first listed
+    assert largest([(two, {"delay": 0.5}), (one, {"delay": 0.5})], "delay")[0] == two
+    with pytest.raises(ValidationError, match="no side state"):
+        largest([], "delay")

@@ -2,7 +2,7 @@
 
 imad (Interface-trap Model Aged Delay) is a delay calculator for the IHP SG13G2 standard cells. It predicts how the NBTI threshold shift of the low-voltage pMOS moves cell delay and flip-flop timing, and writes fresh and aged Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's cell netlists, and every ageing parameter from the statistical-mechanics NBTI model of Statistical mechanics based model for negative bias temperature instability induced degradation (J. Appl. Phys. 97, 2005).
 
-Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_buf_8, sg13g2_mux2_1 and sg13g2_xor2_1 at typ_1p20V_25C and slow_1p08V_125C, each on its own kit index, and writes their fresh Liberty. The select arcs of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 are conditional arcs, one for each sense, with `when` and `sdf_cond`. For slow_1p08V_125C_worst10y it computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty of all seven cells from a sensitivity model that is judged against direct aged runs at unseen points. Each pMOS that moves an arc is an axis of the model with its own curve, so any vector of shifts from 0 to s_max is answered, whatever the duty of each pMOS (doc/axis_model.rst). `imad delay` gives the aged delay and slew of one arc for any stress from the same model. It also fits Eq. 10 to time series. sg13g2_dfrbp_1, the release corners and the timed paths are not built yet. `signoff/pending` lists every part that is still open.
+Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_buf_8, sg13g2_mux2_1 and sg13g2_xor2_1 at typ_1p20V_25C and slow_1p08V_125C, each on its own kit index, and writes their fresh Liberty. The select arcs of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 are conditional arcs, one for each sense, and B1 of sg13g2_a21oi_2 has one for each side state, as the kit's Verilog gives its paths, each with `when` and `sdf_cond`. For slow_1p08V_125C_worst10y it computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty of all seven cells from a sensitivity model that is judged against direct aged runs at unseen points. Each pMOS that moves an arc is an axis of the model with its own curve, so any vector of shifts from 0 to s_max is answered, whatever the duty of each pMOS (doc/axis_model.rst). `imad delay` gives the aged delay and slew of one arc for any stress from the same model. It also fits Eq. 10 to time series. sg13g2_dfrbp_1, the release corners and the timed paths are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Commands
 
@@ -31,7 +31,7 @@ make test    # unit tests, imad run, the benchmark, one imad delay call with its
 
 ## Aged delay of one arc
 
-`imad delay` answers the first question of a timing engineer from the cached model of the last `imad run`, with no ngspice run: the fresh and aged delay and slew of one arc at one input slew and load, for a stress given as voltage, temperature, lifetime and the duty of each pMOS (or a profile file with `--profile`). The values are interpolated bilinearly in the tables that the library writes, as OpenSTA reads them, and a slew or load outside the written index is refused. `--json` prints the same as one object, and `--direct` also runs the point in ngspice and fails past 5 % or 2 ps. `make test` runs this call (here the cache of run 20261220T174340Z and the direct run 20261220T175844Z). Each figure gives the movement of each kept pMOS at the query's slew and load and the joint term of the pMOS together. Here only XP0 moves the rising output, so the shifts of XP1 and XP2 are screened out (doc/axis_model.rst). An arc that validation left out of the aged library is refused with its measured error.
+`imad delay` answers the first question of a timing engineer from the cached model of the last `imad run`, with no ngspice run: the fresh and aged delay and slew of one arc at one input slew and load, for a stress given as voltage, temperature, lifetime and the duty of each pMOS (or a profile file with `--profile`). The values are interpolated bilinearly in the tables that the library writes, as OpenSTA reads them, and a slew or load outside the written index is refused. `--json` prints the same as one object, and `--direct` also runs the point in ngspice and fails past 5 % or 2 ps. `make test` runs this call (here the cache of run 20261220T185903Z and the direct run 20261220T191754Z). Each figure gives the side state it is taken in and the movement of each kept pMOS at the query's slew and load, with the joint term of the pMOS together. Here only XP0 moves the rising output, so the shifts of XP1 and XP2 are screened out (doc/axis_model.rst). An arc that validation left out of the aged library is refused with its measured error.
 
 ```
 $ imad delay --cell sg13g2_nand3_1 --arc "A->Y" --edge rise --slew 0.8 --load 0.05 \
@@ -46,10 +46,10 @@ XP2        0.5      181.38        6.368   1.51e+07  0.2871      226.75
 
                     fresh (ns)   aged (ns)   derate
 cell_rise              0.59347     0.88545   1.4920
-rise_transition        0.41670     0.59195   1.4206
+rise_transition        0.41670     0.59192   1.4205
 
-cell_rise groups and effective shifts: one group (XP0) 193.0 mV
-rise_transition groups and effective shifts: slowing (XP0) 193.0 mV; speeding (XP1, XP2) 171.1 mV
+cell_rise movements in side state B&C: XP0 +291.98 ps; joint +0.00 ps, screened XP1, XP2
+rise_transition movements in side state B&C: XP0 +175.21 ps; joint +0.00 ps, screened XP1, XP2
 
 - The stress time of each pMOS is its duty times the lifetime. This is our assumption, because the NBTI reference paper treats DC stress only.
 - Eq. 12 gives a higher oxide field than the kit's PSP model, so the shifts are upper estimates.
@@ -86,6 +86,6 @@ Every package that the specification names is served, so none is replaced. Only 
 
 ## Measurement conventions
 
-The thresholds, slew derate and units are the kit's Liberty header of the same corner. An input is a straight ramp whose 20 to 80 % time is the table slew (the whole ramp is slew/0.6), written with a vertex at every tenth of it so that ngspice places a time point there. The largest time step is a tenth of the expected output edge (5 ns/pF, scaled down for an output stage wider than that of sg13g2_inv_1) or 20 ps, whichever is smaller; the capacitance deck, whose ramp has no inner vertices, also keeps it under a twentieth of the ramp. A delay transient stops once its output has passed halfway from the last measured threshold to the rail (90 % rising, 10 % falling), which leaves its delay and slew unchanged; a transient at a point of the kit's power index runs to the end of its energy window and measures the internal energy too. Side inputs take the legal state of the largest delay at the grid's four corners. A conditional arc (the select pin of sg13g2_mux2_1, both pins of sg13g2_xor2_1) carries `when` and `sdf_cond`, and its only side state is the one its `when` names; no default arc is written beside it, because OpenSTA times a path through each conditional arc by its input and output edge with no case analysis (`tests/test_liberty.py`). Pin capacitance is charge over swing. Leakage is the power from every source in each input state. Internal energy is the supply energy of a transition less leakage, and less the load's CV² only on a rising output.
+The thresholds, slew derate and units are the kit's Liberty header of the same corner. An input is a straight ramp whose 20 to 80 % time is the table slew (the whole ramp is slew/0.6), written with a vertex at every tenth of it so that ngspice places a time point there. The largest time step is a tenth of the expected output edge (5 ns/pF, scaled down for an output stage wider than that of sg13g2_inv_1) or 20 ps, whichever is smaller; the capacitance deck, whose ramp has no inner vertices, also keeps it under a twentieth of the ramp. A delay transient stops once its output has passed halfway from the last measured threshold to the rail (90 % rising, 10 % falling), which leaves its delay and slew unchanged; a transient at a point of the kit's power index runs to the end of its energy window and measures the internal energy too. Side inputs take the legal state of the largest delay at the grid's four corners. Ageing can change that state, so the aged model of an arc without a condition (sg13g2_mux2_1 A0->X and A1->X) holds every legal side state and takes the largest delay and the largest slew over them at each grid point. A conditional arc (the select pin of sg13g2_mux2_1, both pins of sg13g2_xor2_1, B1 of sg13g2_a21oi_2) carries `when` and `sdf_cond`, and its only side state is the one its `when` names; no default arc is written beside it, because OpenSTA times a path through each conditional arc by its input and output edge with no case analysis (`tests/test_liberty.py`). Pin capacitance is charge over swing. Leakage is the power from every source in each input state. Internal energy is the supply energy of a transition less leakage, and less the load's CV² only on a rising output.
 
 An aged table is the fresh table times a derate table. At each grid point the model adds to the fresh value the movement of each kept pMOS alone (a quadratic through its runs alone at 2 s_max/3 and s_max, or the cubic through the uniform levels where an arc edge keeps one pMOS) and the joint effect of the pMOS together, which the uniform levels (every pMOS at s_max/3, 2 s_max/3 and s_max) measure on the diagonal and which is spread over the pairs of kept pMOS by the product of their shifts. A pMOS is kept where its movement alone at s_max is at least 1 % of the summed movements and 0.5 ps at some point of a 3x3 sub-grid of the kit index. s_max is the largest shift of the corner's profiles and of the validation stresses, plus 10 %, rounded up to 10 mV (230 mV at slow_1p08V_125C), and a shift outside 0 to s_max is refused. Energy, capacitance and leakage of an aged library are measured on the aged netlists. The stress time of each pMOS is its duty times the lifetime, our assumption, because the NBTI reference paper covers DC stress only.

@@ -1,15 +1,15 @@
 # Fresh characterisation
 
-These figures come from run 20261220T134601Z (`imad run --set ci` on 6 workers, in the working tree of commit 92b41ed before it was committed; its code equals that commit) and from the `signoff run signoff/fresh.toml` that followed it on the same build. The transient budget of that run was raised to 60,000 for the measurement; the committed budget is 44,000. The `.ci/run` of commit 92b41ed on 2 cores (run 20261220T140428Z) gave the same kit medians, signoff counts, unseen-point errors and derate rows.
+These figures come from run 20261220T183205Z (`imad run --set ci` on 8 workers in the working tree of the axis-model change, whose fresh steps equal the committed code; the run stopped at the transient budget after the aged model's runs, and the fresh libraries were already written) and from the `signoff run signoff/fresh.toml` that followed it on the same libraries. sg13g2_a21oi_2 B1->Y is now three conditional arcs (A1 of the design review), so the figures differ from those of run 20261220T134601Z in that cell only.
 
 We characterise sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_buf_8, sg13g2_mux2_1 and sg13g2_xor2_1 at typ_1p20V_25C and slow_1p08V_125C. Every arc starts on its own cell's 7x7 kit index (loads to 0.3 pF, 0.6 pF for sg13g2_a21oi_2 and 2.4 pF for sg13g2_buf_8) plus the midpoints that `imad grid` inserted (data/grids), and the energy tables sit on the same kit index, measured in the delay transients at those points. The histograms of the error against the kit's tables are written by `imad histograms` to build/reports/kit_error.md.
 
 | corner | kit median error (signoff reference) | signoff arcs | transients | ngspice CPU |
 |---|---|---|---|---|
-| typ_1p20V_25C | 3.48 % | pass | 4,216 | 423 s |
-| slow_1p08V_125C | 2.98 % | pass | 3,876 | 398 s |
+| typ_1p20V_25C | 3.88 % | pass | 4,864 | 471 s |
+| slow_1p08V_125C | 3.34 % | pass | 4,500 | 455 s |
 
-Signoff's arcs check passed all 379 items of both corners (delay and slew on and between grid points, capacitance, leakage and energy), its logic check all 28 and its reference check both corners.
+Signoff's arcs check passed all 411 items of both corners (delay and slew on and between grid points, capacitance, leakage and energy), its logic check all 28 and its reference check both corners.
 
 The median of each cell, recomputed from signoff's reference CSV (the median of all cells equals signoff's own figure):
 
@@ -18,20 +18,20 @@ The median of each cell, recomputed from signoff's reference CSV (the median of 
 | sg13g2_inv_1 | 7.65 % | 5.30 % |
 | sg13g2_nand2_1 | 5.57 % | 4.09 % |
 | sg13g2_nand3_1 | 3.66 % | 3.12 % |
-| sg13g2_a21oi_2 | 5.02 % | 4.60 % |
+| sg13g2_a21oi_2 | 5.59 % | 5.04 % |
 | sg13g2_buf_8 | 6.00 % | 5.65 % |
 | sg13g2_mux2_1 | 1.60 % | 1.64 % |
 | sg13g2_xor2_1 | 1.73 % | 1.51 % |
 
 ## Conditional arcs
 
-The select pin of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 have one arc for each sense, each with `when` and `sdf_cond` and the side state its `when` names: S->X positive_unate when `!A0&A1` and negative_unate when `A0&!A1`, A->X positive_unate when `!B` and negative_unate when `B`, and B->X likewise on A. A0->X and A1->X are positive_unate with S passing the pin, and the other data pin takes its slowest state at the grid's four corners, chosen per input edge: at slow_1p08V_125C A1 is 0 under a rising A0 and 1 under a falling one (and A0 likewise for A1), and at typ_1p20V_25C the other data pin is 0 under both edges. Signoff compares each conditional arc with the kit's arc of the same condition. No default arc is written beside the conditional ones; OpenSTA times a path through each of them by its input and output edge with no case analysis (`tests/test_liberty.py`).
+The select pin of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 have one arc for each sense, each with `when` and `sdf_cond` and the side state its `when` names: S->X positive_unate when `!A0&A1` and negative_unate when `A0&!A1`, A->X positive_unate when `!B` and negative_unate when `B`, and B->X likewise on A. B1 of sg13g2_a21oi_2 has one negative_unate arc for each side state, as the kit's Verilog gives its paths: when `A1&!A2`, `!A1&A2` and `!A1&!A2`. A0->X and A1->X are positive_unate with S passing the pin, and the other data pin takes its slowest state at the grid's four corners, chosen per input edge: at slow_1p08V_125C A1 is 0 under a rising A0 and 1 under a falling one (and A0 likewise for A1), and at typ_1p20V_25C the other data pin is 0 under both edges. Signoff compares each conditional arc with the kit's arc of the same condition. No default arc is written beside the conditional ones; OpenSTA times a path through each of them by its input and output edge with no case analysis (`tests/test_liberty.py`).
 
 The Verilog model of sg13g2_mux2_1 instantiates the primitive ihp_mux2 of the kit's UDP file, so both signoff configurations name that file beside the cell Verilog.
 
 ## Grids
 
-The grids of sg13g2_mux2_1 and sg13g2_xor2_1 come from runs 20261220T124807Z (typ_1p20V_25C, 10,736 transients) and 20261220T124809Z (slow_1p08V_125C, 10,480 transients), which ran before the stop level and vertex ramp of B8 and B9. Their indices hold 7 to 12 slews and 8 to 10 loads, no arc needed insertions past the limit, and the worst final midpoint miss of any of their arcs is 0.75 of the 5 %/2 ps limit (sg13g2_xor2_1 B->X[A] at typ_1p20V_25C); every arc's figures are in data/grids.
+The grids of sg13g2_a21oi_2 come from runs 20261220T182439Z (slow_1p08V_125C, 10,124 transients) and 20261220T182659Z (typ_1p20V_25C, 11,380 transients); A1->Y and A2->Y kept their earlier indices, and B1->Y[A1&!A2] that of the single B1 arc. The worst final midpoint miss of the two new arcs is 0.96 of the limit (aged cell_fall of B1->Y[!A1&A2] at typ_1p20V_25C). The grids of sg13g2_mux2_1 and sg13g2_xor2_1 come from runs 20261220T124807Z (typ_1p20V_25C, 10,736 transients) and 20261220T124809Z (slow_1p08V_125C, 10,480 transients), which ran before the stop level and vertex ramp of B8 and B9. Their indices hold 7 to 12 slews and 8 to 10 loads, no arc needed insertions past the limit, and the worst final midpoint miss of any of their arcs is 0.75 of the 5 %/2 ps limit (sg13g2_xor2_1 B->X[A] at typ_1p20V_25C); every arc's figures are in data/grids.
 
 ## Cost of a transient
 
