@@ -66,7 +66,7 @@ It also writes the aged library of the same seven cells at slow_1p08V_125C_worst
    * - R10
      - On the nand3 A rise arc only XP0 conducts, and a first-order model put shift vectors of (54, 107, 107) mV and (206, 141, 141) mV 6.9 % and 5.3 % fast. Derivatives interpolated in log load came out up to 83 % high between sub-grid loads.
      - high
-     - The prediction is ``D_u(s_eff)``, where ``s_eff`` weights each shift by its pMOS's share of the summed derivative, and the shares are nearly flat in slew and load. Where pMOS move a figure in opposite directions the group model replaces this (S1 below, doc/group_model.rst).
+     - The prediction is ``D_u(s_eff)``, where ``s_eff`` weights each shift by its pMOS's share of the summed derivative, and the shares are nearly flat in slew and load. Where pMOS move a figure in opposite directions the group model replaced this (S1 below), and the axis model (doc/axis_model.rst) replaced the group model.
      - ``imad validate`` in CI on the 120 drawn unseen points of the five built cells and six fixed cases, each with its own shift vector (worst ratio to the bound 0.47, sg13g2_a21oi_2 B1->Y rise slew, run 20261220T094629Z), and ``tests/test_sensitivity.py``.
    * - R11
      - A path through a21oi_2 B1 was characterised with A1=1 and A2=0, the slowest state, but after reset the vector search could choose A1=A2=0, which is 20 to 30 % faster in that stage and uses up the 10 % path bound.
@@ -191,7 +191,7 @@ A review of the first aged library (commit da1c395) measured the written librari
    * - C1
      - Fresh, single-group and diagonal levels all lie on s_a·s_b·(s_a − s_b) = 0, so a cubic surface through them cannot fix the cross term, and a full joint lattice on every grid point for every two-group edge takes CI past 60 minutes on 2 cores.
      - high
-     - Joint runs at (s_max, s_max/3) and (s_max/3, s_max) on the 3×3 sub-grid give the odd and even parts of the cross term off the diagonal, divided by the pair's movement and interpolated over the grid. The runs were counted against the budget on the first build (doc/group_model.rst).
+     - Joint runs at (s_max, s_max/3) and (s_max/3, s_max) on the 3×3 sub-grid give the odd and even parts of the cross term off the diagonal, divided by the pair's movement and interpolated over the grid. The runs were counted against the budget on the first build (the group model's note, up to commit f502257).
      - ``tests/test_sensitivity.py`` (a made-up figure with a cross term odd in a − b is reproduced, and it differs from the sum of separate movements), and ``imad validate`` in CI on every two- and three-group figure (run 20261220T094629Z).
    * - C3
      - sg13g2_a21oi_2 A1->Y rise has no opposing share on cell_rise and 85.7 % on rise_transition, so groups must be per figure, and a device whose sign changes across the sub-grid must not be given a clipped share.
@@ -231,7 +231,7 @@ The group model (doc/group_model.rst up to commit f502257, since replaced by the
    * - G2
      - Group levels on the kit index alone are too coarse in the first load interval of sg13g2_buf_8 (1 to 187.2 fF) for the slew. The output pMOS alone at s_max and 1.78 ns moves the slew by −3.1 ps at 1 fF and +144 ps at 187.2 fF, and (0, 195) mV at 64.8 fF missed by +18.0 ps against a bound of 7.8 ps at 2.5074 ns.
      - medium
-     - A kit interval takes the refined values inside it into the group lattice where a group's movement changes across it by more than 2 % or 1 ps. s_max runs there, and the lower levels follow it as a ratio interpolated over the kit lattice except where that ratio cannot be trusted, where they run too (M1 below). On the first build's data the fixed row with only the first-stage pMOS shifted missed by +11.38 % of its slew (ratio 2.28) without the refined values, passed at 0.78 with s_max alone there, and at 0.18 with all three levels there (doc/group_model.rst).
+     - A kit interval takes the refined values inside it into the group lattice where a group's movement changes across it by more than 2 % or 1 ps. s_max runs there, and the lower levels follow it as a ratio interpolated over the kit lattice except where that ratio cannot be trusted, where they run too (M1 below). On the first build's data the fixed row with only the first-stage pMOS shifted missed by +11.38 % of its slew (ratio 2.28) without the refined values, passed at 0.78 with s_max alone there, and at 0.18 with all three levels there (the group model's note, up to commit f502257).
      - The same fixed rows (slew figure), ``tests/test_sensitivity.py`` (the lattice takes refined values just past 2 % and 1 ps in either order and in the last interval; the lower levels reproduce a bilinear ratio off the kit lattice; a kit point that does not move takes the level's share).
    * - G3
      - The example of +57.8 and −56.8 sits at 64.8 fF, which is not a load of the sg13g2_buf_8 index (0.001 to 2.4 pF). The reviewer suspected that the sub-grid came from the library template.
