@@ -11,7 +11,7 @@ For one arc, input edge and figure (delay or slew) at a grid point of the arc's 
 ``D(s) = D0 + sum over kept i of F_i(s_i) + w(s)·R(m)``
 
 - ``D0`` is the fresh value.
-- ``F_i`` is the movement of pMOS i alone: the quadratic through zero and its movements alone at 2 s_max/3 and s_max, every other pMOS fresh. Where a figure keeps one pMOS, ``F_i`` is the cubic through zero and the three uniform levels instead, and no lone runs are made.
+- ``F_i`` is the movement of pMOS i alone: the quadratic through zero and its movements alone at 2 s_max/3 and s_max, every other pMOS fresh. Where an arc edge keeps one pMOS, ``F_i`` is the cubic through zero and the three uniform levels instead, and no lone runs are made.
 - ``U(m)`` is the cubic through the fresh value and the uniform levels, every pMOS at s_max/3, 2 s_max/3 and s_max. ``R`` is the cubic through zero and the residuals ``R_k = U(m_k) − D0 − sum of F_i(m_k)`` at the three levels. It holds every joint effect on the diagonal: the cross terms of every pair and triple, and the screened pMOS.
 - ``m`` is the mean shift of the kept pMOS, and ``w(s)`` is the mean of ``s_i·s_j`` over the pairs of kept pMOS, divided by ``m²`` (zero where every kept shift is zero). It is one on the diagonal and zero on every axis, and lies between the two elsewhere, because the mean pair product never exceeds ``m²``.
 
@@ -30,7 +30,7 @@ Each arc edge is modelled in the side state it was characterised in fresh. Where
 Screening
 ---------
 
-Each pMOS of a cell with more than one runs alone at s_max on the 3×3 sub-grid (positions 0, 3 and 6 of the cell's 7×7 kit index). For each figure, a pMOS is kept where its movement at some sub-grid point is at least 1 % of the summed absolute movements of all pMOS there and at least 0.5 ps. An arc edge keeps the union of its delay and slew figures' pMOS, and both figures use that set. A screened pMOS's shift is ignored, and the unseen points judge that. Kept pMOS of the built cells (run 20261220T185903Z):
+Each pMOS of a cell with more than one runs alone at s_max on the 3×3 sub-grid (positions 0, 3 and 6 of the cell's 7×7 kit index). For each figure, a pMOS is kept where its movement at some sub-grid point is at least 1 % of the summed absolute movements of all pMOS there and at least 0.5 ps. Where no pMOS passes, the one of largest summed movement is kept, so every figure has an axis. An arc edge keeps the union of its delay and slew figures' pMOS, and both figures use that set. A screened pMOS's shift is ignored, and the unseen points judge that. Kept pMOS of the built cells (run 20261220T185903Z):
 
 .. list-table::
    :header-rows: 1

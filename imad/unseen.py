@@ -71,30 +71,28 @@ def _inside(value, name, limits, where):
     return value
 
 
-def _duties(text, limits, where):
-    duties = {}
+def _per_instance(text, what, plural, unit, where):
+    """INSTANCE=VALUE entries separated by semicolons, each value a finite number."""
+    values = {}
     for entry in text.split(";"):
         instance, sign, value = entry.strip().partition("=")
         instance = instance.strip()
         if not sign or not instance:
-            raise UnseenError(f"{where}: duty entry {entry!r} is not INSTANCE=DUTY")
-        if instance in duties:
-            raise UnseenError(f"{where}: instance {instance} has two duties")
-        duties[instance] = _inside(_number(value.strip(), f"duty of {instance}", where), f"duty of {instance}",
-                                   limits, where)
-    return duties
+            raise UnseenError(f"{where}: {what} entry {entry!r} is not INSTANCE={unit}")
+        if instance in values:
+            raise UnseenError(f"{where}: instance {instance} has two {plural}")
+        values[instance] = _number(value.strip(), f"{what} of {instance}", where)
+    return values
+
+
+def _duties(text, limits, where):
+    return {instance: _inside(duty, f"duty of {instance}", limits, where)
+            for instance, duty in _per_instance(text, "duty", "duties", "DUTY", where).items()}
 
 
 def _shifts(text, where):
     shifts = {}
-    for entry in text.split(";"):
-        instance, sign, value = entry.strip().partition("=")
-        instance = instance.strip()
-        if not sign or not instance:
-            raise UnseenError(f"{where}: shift entry {entry!r} is not INSTANCE=MV")
-        if instance in shifts:
-            raise UnseenError(f"{where}: instance {instance} has two shifts")
-        shift = _number(value.strip(), f"shift of {instance}", where)
+    for instance, shift in _per_instance(text, "shift", "shifts", "MV", where).items():
         if shift < 0:
             raise UnseenError(f"{where}: shift of {instance} {shift:g} mV is negative")
         shifts[instance] = shift / 1e3

@@ -113,6 +113,12 @@ def test_stress_outside_the_model_is_refused(kit, cache):
         ask(kit, cache, stress=Stress(1.25, 80, 3, 1.01))
 
 
+def test_a_legal_stress_whose_shift_passes_s_max_is_refused_naming_the_pmos(kit, cache):
+    # 1,000 years at 1.65 V and 70 C is a stress the NBTI model accepts, and it shifts XP0 by 233.1 mV
+    with pytest.raises(DelayError, match="shift 233.10 mV of XP0 lies outside 0 to 230 mV"):
+        ask(kit, cache, stress=Stress(1.65, 70, 1000, 1.0))
+
+
 class SmallRun:
     """What jobs.run_decks needs of a run, in a temporary folder."""
 
