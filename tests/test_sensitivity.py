@@ -293,3 +293,16 @@ def test_each_figure_takes_its_largest_side_state_at_each_point_in_both_orders()
     # a tie keeps the first state
     tied = ArcModel(two_state_entry((zero, zero)), S_MAX)
     assert tied.largest_at("delay", shifts, 0.5, 0.05) is tied
+
+
+def test_legal_states_put_the_characterised_state_first(kit):
+    # the mux data arcs have two legal side states and keep the one chosen fresh first, per edge; a conditional
+    # arc has its own state only
+    side = {"rise": [["A1", 0], ["S", 0]], "fall": [["A1", 1], ["S", 0]]}
+    entries = {"sg13g2_mux2_1": {"cell": "sg13g2_mux2_1", "arcs": [
+        {"name": "A0->X", "side_state": side},
+        {"name": "S->X[A0&!A1]", "side_state": {edge: [["A0", 1], ["A1", 0]] for edge in ("rise", "fall")}}]}}
+    states = sensitivity.legal_states(kit, entries)
+    assert states[("sg13g2_mux2_1", "A0->X", "rise")] == [(("A1", 0), ("S", 0)), (("A1", 1), ("S", 0))]
+    assert states[("sg13g2_mux2_1", "A0->X", "fall")] == [(("A1", 1), ("S", 0)), (("A1", 0), ("S", 0))]
+    assert states[("sg13g2_mux2_1", "S->X[A0&!A1]", "rise")] == [(("A0", 1), ("A1", 0))]
