@@ -397,7 +397,7 @@ Before it was built, one reviewer who had only the specification and doc/axis_mo
      - sg13g2_a21oi_2 B1->Y was one arc held at A1 high and A2 low, where XP1 is in the pull-up path and XP0 is not. With A1 low and A2 high XP0 is in the path instead, and with XP0 alone at 230 mV the B1 rising output delay at 0.3294 ns and 129.6 fF grew from 742.3 to 1,003.9 ps, 5.2 times the bound, where the written arc did not move.
      - high
      - The kit's Verilog gives the B1 path a condition for each side state, and each becomes an arc of its own with its `when` (B1->Y[A1&!A2], B1->Y[!A1&A2], B1->Y[!A1&!A2]), as the select pin of the mux already was. OpenSTA times a path through the slowest of them with no case analysis. The grids of the two new arcs were refined at both corners (runs 20261220T182439Z and 20261220T182659Z).
-     - ``tests/test_logic.py`` (conditional paths of the Verilog split an arc, and conditions that do not match the sensitising states fail), the fixed unseen rows of both cases, and signoff's logic and liberty checks of the conditional arcs.
+     - ``tests/test_logic.py`` (conditional paths of the Verilog split an arc, and conditions that do not match the sensitising states fail), the fixed unseen rows of both cases at the reviewer's point and off the grid at 0.42 ns and 0.1 pF with 215 and 12 mV (+0.23 % delay and +0.40 % slew at most, run 20261220T201336Z), and signoff's logic and liberty checks of the conditional arcs.
    * - A2
      - sg13g2_dfrbp_1 does not fit the CI budget with this model. With 14 lone axes at 0.65 s a transient, its aged delay model alone takes 1,282 s of ngspice CPU on its bare 7×7 index and 2,519 s on a refined grid, and its fresh corners with constraints 1,250 to 1,540 s, so CI would end at 59 to 72 minutes on 2 cores with nothing left for its aged constraints.
      - high
@@ -422,4 +422,4 @@ Before it was built, one reviewer who had only the specification and doc/axis_mo
      - sg13g2_mux2_1 A0->X and A1->X have no condition in the kit's Verilog, so each keeps the other data pin in its slowest state fresh. Ageing can change which state is slowest: A0 rising at 2.5074 ns and 1 fF keeps A1 low (8 % slower fresh), but with every pMOS at 230 mV the state with A1 high is 3.5 % slower in delay (probe run 20261220T182508Z, 168 transients), and its slew is 13.2 % larger than that of the kept state, 2.64 times the bound (run 20261220T185415Z).
      - high
      - The arcs stay unconditional as in the kit. The model holds each legal side state of such an arc, and at each grid point the aged delay and the aged slew are each the largest over the states. The slew of the slowest state alone is ill-defined: at 0.31 ns and 16.8 fF A0 falling, with the shifts of an unseen point, the two states' delays differ by 0.01 ps and their slews by 13 %. The unseen points, the derate check and ``imad delay --direct`` run every legal state and take the largest delay and the largest slew as the direct values.
-     - ``tests/test_sensitivity.py`` (each figure's largest state taken at each point, in both orders, a tie keeping the first), ``tests/test_validate.py`` (the largest run picked for each figure in both orders), and fixed unseen rows at that point with every pMOS at 230 mV and with XP1 and XP2 alone.
+     - ``tests/test_sensitivity.py`` (each figure's largest state taken at each point, in both orders, a tie keeping the first), ``tests/test_validate.py`` (the largest run picked for each figure in both orders), and fixed unseen rows at that point with every pMOS at 230 mV and with XP1 and XP2 alone, and off the grid at 2.2 ns and 1.3 fF with every pMOS at 215 mV (−0.74 % delay and −0.93 % slew, run 20261220T201336Z).

@@ -86,12 +86,8 @@ def screen(movements_by_point, scale_ps, limit=SCREEN, least_ps=SCREEN_PS):
                 kept.append(name)
                 break
     if not kept:
-        summed = {name: sum(abs(point[name]) for point in movements_by_point) for name in names}
-        largest = names[0]
-        for name in names[1:]:
-            if summed[name] > summed[largest]:
-                largest = name
-        kept = [largest]
+        # max() keeps the first of equal values
+        kept = [max(names, key=lambda name: sum(abs(point[name]) for point in movements_by_point))]
     return kept, [name for name in names if name not in kept]
 
 
@@ -179,12 +175,8 @@ class ArcModel:
 
     def largest_at(self, kind, shifts, x, y):
         """The side-state model whose aged `kind`, interpolated at (x, y), is largest; the first wins a tie."""
-        best, value = self, bilinear(self.index_1, self.index_2, self.own_table(kind, shifts), x, y)
-        for model in self.others:
-            other = bilinear(self.index_1, self.index_2, model.own_table(kind, shifts), x, y)
-            if other > value:
-                best, value = model, other
-        return best
+        return max(self.states, key=lambda model: bilinear(self.index_1, self.index_2, model.own_table(kind, shifts),
+                                                           x, y))
 
     def derate(self, kind, shifts):
         fresh = self.entry[kind]["levels"][0]

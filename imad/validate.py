@@ -50,11 +50,8 @@ def largest(records, kind):
     listed wins a tie."""
     if not records:
         raise ValidationError("no side state was run")
-    best = None
-    for state, record in records:
-        if best is None or record[kind] > best[1]:
-            best = (state, record[kind])
-    return best
+    state, record = max(records, key=lambda pair: pair[1][kind])
+    return state, record[kind]
 
 
 def point_shifts(parameters, oxide, point, devices):
