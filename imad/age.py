@@ -142,8 +142,14 @@ def model_transients(fresh_name, caches):
         # a run whose arc edges each keep one pMOS has no lone levels
         axes = any(edge[kind]["axes"] for cache in built.values() for arc in cache["arcs"]
                    for edge in arc["edges"].values() for kind in sensitivity.KINDS)
-        for label in sensitivity.step_labels(fresh_name)[:2 if axes else 1]:
+        first, second = sensitivity.step_labels(fresh_name)
+        for label in (first, second) if axes else (first,):
             if label not in steps:
                 raise CharacteriseError(f"run {run_id} has no step {label!r}")
-            total += sum(steps[label]["cells"].get(cell, {}).get("transients", 0) for cell in built)
+            counted = steps[label]["cells"]
+            # every cell runs uniform levels; only cells that keep two pMOS somewhere run lone levels
+            absent = [cell for cell in built if cell not in counted and label == first]
+            if absent:
+                raise CharacteriseError(f"run {run_id} counts no transients of {', '.join(absent)} in {label!r}")
+            total += sum(counted.get(cell, {}).get("transients", 0) for cell in built)
     return total

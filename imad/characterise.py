@@ -136,8 +136,9 @@ def window(ramp, load, width=REFERENCE_WIDTH):
 
 def stop_voltage(conditions, output_edge):
     """Output voltage at which a delay transient may end, once its input has also passed its threshold: halfway
-    from the last threshold that the delay and slew measure to the rail. A transient that ends there has the same time points up to it, so its delay and
-    slew are the same as over the whole window; only a point that also measures energy runs to the settled end.
+    from the last threshold that the delay and slew measure to the rail. A transient that ends there has the same
+    time points up to it, so its delay and slew are the same as over the whole window; only a point that also
+    measures energy runs to the settled end.
     Stopping there cut a 25-point sg13g2_mux2_1 deck from 14.4 s to 4.1 s of CPU with equal results."""
     levels = [conditions.threshold("output", output_edge)] + list(conditions.slew_points(output_edge))
     if output_edge == "rise":

@@ -95,6 +95,12 @@ def test_model_transients_come_from_the_manifest_that_built_the_model(tmp_path, 
     (tmp_path / "runs" / "R1" / "manifest.json").write_text(json.dumps({"steps": steps}))
     # the other cell of the run is not counted
     assert age.model_transients(FRESH, caches) == 792 + 1452 + 10
+    # a cell missing from the uniform levels is a garbled manifest, never a zero
+    steps[first]["cells"].pop("sg13g2_inv_1")
+    (tmp_path / "runs" / "R1" / "manifest.json").write_text(json.dumps({"steps": steps}))
+    with pytest.raises(CharacteriseError, match="counts no transients of sg13g2_inv_1"):
+        age.model_transients(FRESH, caches)
+    steps[first]["cells"]["sg13g2_inv_1"] = {"transients": 792}
     # with one pMOS kept on every arc edge there are no lone levels to count
     del steps[second]
     (tmp_path / "runs" / "R1" / "manifest.json").write_text(json.dumps({"steps": steps}))
