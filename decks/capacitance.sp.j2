@@ -14,6 +14,11 @@ XDUT {{ ports }} {{ cell }}
 {% for name in outputs %}
 CLOAD_{{ name }} {{ name }} 0 {{ load }}
 {% endfor %}
+{% if initial %}
+* the latch nodes start in a stored state, so the swing does not wait on the operating point to pick one
+.ic{% for node, level in initial %} v(xdut.{{ node }})={{ level }}{% endfor %}
+
+{% endif %}
 
 .control
 set num_threads=1

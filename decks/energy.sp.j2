@@ -2,23 +2,21 @@
 .lib cornerMOSlv.lib {{ section }}
 .include {{ netlist }}
 .temp {{ temp }}
-.param ramp=1n load=1f
 
 VDD VDD 0 {{ vdd }}
 VSS VSS 0 0
 {% for name, level in side %}
 V{{ name }} {{ name }} 0 {{ level }}
 {% endfor %}
-V{{ pin }} {{ pin }} 0 PWL(0 {{ start }} {{ t0 }} {{ start }}{% for share, level in vertices %} '{{ t0 }}+ramp*{{ share }}' {{ level }}{% endfor %})
+V{{ pin }} {{ pin }} 0 PWL({{ points[0].pwl }})
 XDUT {{ ports }} {{ cell }}
-CLOAD {{ output }} 0 'load'
+CLOAD {{ output }} 0 {{ points[0].load }}
 
 .control
 set num_threads=1
 {% for point in points %}
-alterparam ramp={{ point.ramp }}
-alterparam load={{ point.load }}
-reset
+alter @V{{ pin }}[pwl] = [ {{ point.pwl }} ]
+alter CLOAD = {{ point.load }}
 tran {{ point.step }} {{ point.stop }}
 meas tran charge integ i(VDD) from={{ t0 }} to={{ point.end }}
 meas tran final avg i(VDD) from={{ point.tail }} to={{ point.end }}

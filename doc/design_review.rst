@@ -401,13 +401,13 @@ Before it was built, one reviewer who had only the specification and doc/axis_mo
    * - A2
      - sg13g2_dfrbp_1 does not fit the CI budget with this model. With 14 lone axes at 0.65 s a transient, its aged delay model alone takes 1,282 s of ngspice CPU on its bare 7×7 index and 2,519 s on a refined grid, and its fresh corners with constraints 1,250 to 1,540 s, so CI would end at 59 to 72 minutes on 2 cores with nothing left for its aged constraints.
      - high
-     - Open for the flip-flop. Its aged arcs and constraints are counted before they are built, and CI takes a fixed sample of cells by name where the whole set does not fit (the typ_1p20V_25C cells first, keeping sg13g2_inv_1 and sg13g2_nand3_1).
-     - The transient budget and the cost table in data/budget.toml, and ``.ci/run`` timed on 2 cores with the flip-flop.
+     - The flip-flop has no sensitivity model (a row of signoff/pending). Its aged arcs and constraints are measured directly on the aged netlist at the profile's shifts, and ``imad delay`` refuses the cell. The CI set keeps sg13g2_inv_1, sg13g2_nand3_1 and the flip-flop at typ_1p20V_25C (doc/flipflop.rst). Every deck now alters its input edges and load in place instead of resetting the circuit, which re-parsed the models for every point: a flip-flop deck of 16 transients took 1.92 instead of 4.42 s and an sg13g2_nand2_1 delay deck 0.87 instead of 1.07 s, with the same records in every printed digit.
+     - The transient budget and the cost table in data/budget.toml, ``.ci/run`` timed on 2 cores with the flip-flop, and ``tests/test_delay.py`` (the flip-flop refused).
    * - A3
      - A bench with two input edges can measure the second edge before the output has settled from the first. At s_max aged slews reach 2.1 times fresh (sg13g2_xor2_1 X rise into 0.3 pF: 3.8 to 8.0 ns), and the reviewer's own first bench measured a fall delay of 814.4 ps instead of 1,229.5 ps.
      - medium
-     - Every small-cell delay deck has one input edge and starts from its DC operating point, so none is exposed. The flip-flop's benches, which need two edges, size the gap from the slowest aged run and fail a run whose output is not within 0.5 % of its rail at the second edge.
-     - The flip-flop's bench tests, when it is built.
+     - Every small-cell delay deck has one input edge and starts from its DC operating point, so none is exposed. The flip-flop's benches need no earlier edge: their latch nodes start by ``.ic`` in the state the bench needs, and a run whose output is not within 0.5 % of VDD of its rail before the first edge stops the build.
+     - ``tests/test_flipflop.py`` (a bench 0.6 % off its rail is an error) and every flip-flop deck, which reports the output before its first edge.
    * - A4
      - The cost table said the s_max lone runs reuse the sub-grid points of screening, but counted them in full (sg13g2_a21oi_2 2,928 against 2,820).
      - low
@@ -423,3 +423,53 @@ Before it was built, one reviewer who had only the specification and doc/axis_mo
      - high
      - The arcs stay unconditional as in the kit. The model holds each legal side state of such an arc, and at each grid point the aged delay and the aged slew are each the largest over the states. The slew of the slowest state alone is ill-defined: at 0.31 ns and 16.8 fF A0 falling, with the shifts of an unseen point, the two states' delays differ by 0.01 ps and their slews by 13 %. The unseen points, the derate check and ``imad delay --direct`` run every legal state and take the largest delay and the largest slew as the direct values.
      - ``tests/test_sensitivity.py`` (each figure's largest state taken at each point, in both orders, a tie keeping the first), ``tests/test_validate.py`` (the largest run picked for each figure in both orders), and fixed unseen rows at that point with every pMOS at 230 mV and with XP1 and XP2 alone, and off the grid at 2.2 ns and 1.3 fF with every pMOS at 215 mV (−0.74 % delay and −0.93 % slew, run 20261220T201336Z).
+
+Fourth round: the flip-flop
+---------------------------
+
+The flip-flop method of doc/flipflop.rst was reviewed before its first CI run by one reviewer who had only the specification and that note. It built its own benches on the kit's netlist and ran about 470 s of ngspice CPU at slow_1p08V_125C and typ_1p20V_25C. Every ``.ic`` start state was consistent and stable, pass and fail changed once along every offset and width swept, and no passing pulse left a latch node off its rail. F1 to F5 are its findings, N3 and N4 came up in our own runs (run 20261220T224653Z, the first CI set with the flip-flop).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The RESET_B pulse width was run with CLK low only. With CLK high the reset must pass the closed master: at slow_1p08V_125C and 2.5074 ns the bench gave about 905 ps, while with CLK high every pulse up to 1,050 ps left Q high and about 1,275 ps was needed (1.41 times). At 0.51636 ns a 450 ps pulse did not clear Q with CLK high.
+     - high
+     - The table is bisected with CLK low and with CLK high, and the larger value of each entry is written.
+     - ``tests/test_flipflop.py`` (both clock levels run, the larger of two benches written in both orders), and the second simulation of both benches in every run.
+   * - F2
+     - The low CLK pulse was run with D high only. At slow_1p08V_125C and 0.0186 ns D low needs about 241 ps against 221 ps, and at 221 ps its delay is 37 to 50 % past relaxed; at 2.5074 ns D high is the worse.
+     - medium
+     - The table is bisected with D high and with D low, and the larger value is written. The high CLK pulse keeps D high, the worse level at both slews the reviewer ran.
+     - As F1.
+   * - F3
+     - Trials with a 200 ps largest step, ``trtol=1`` and ``reltol=1e-4`` put the RESET_B pulse boundary at 2.5074 ns 4.3 ps short of a run with a 2 ps step; one trial's delay was 6.3 ps short.
+     - medium
+     - Trials keep the 20 ps largest step of the delay decks and ngspice's default tolerances. On that trial the delay came within 0.01 ps of the 2 ps step (988.50 against 988.51 ps), in 15 % of its CPU time.
+     - doc/flipflop.rst, and the second simulation 2 ps either side of one entry of every bench in every run.
+   * - F4
+     - In the reviewer's decks, several cells in one transient moved the same hold trial by 6 ps of delay with the other entries, so a pass or fail 2 ps from the boundary depended on the deck.
+     - medium
+     - None needed: imad runs each trial as a transient of its own after ``reset``. A hold deck of four trials of run 20261220T224653Z gave the same records in every digit for each trial run alone. The hold values near 0 ps (-3.8 ps at 0.51636 and 1.263 ns) leave signoff's check 30 % short of them within its own noise, which is signoff's to judge.
+     - The comparison above, run outside the repository.
+   * - F5
+     - An aged bracket 40 ps either side of the fresh value misses the pulse widths at 2.5074 ns by over 1 ns (905 ps fresh, over 2,000 ps aged), so it widens 4 to 5 of its 6 times.
+     - low
+     - Kept: the widening is bounded by count and costs about 5 trials on those entries, fewer than a wider start costs on every other entry.
+     - The trial count of every entry in the cell's file, and the run's transient budget.
+   * - N3
+     - signoff's arcs check missed RESET_B->Q_N rise between points by 6.3 % at 135.3 ps and 17.8 fF (456.7 against 487.4 ps). The side state had been chosen once, CLK high, but CLK low is slower at fast slews (313.6 against 305.7 ps at 18.6 ps and 1 fF) and CLK high at slow ones (1,003.5 against 821.0 ps at 2.5074 ns).
+     - high
+     - Each reset arc is run with CLK low and with CLK high, each with the D of the larger summed delay, and the table holds the larger delay and the larger slew at each point. D moved these delays by at most 0.6 ps at the grid's corners. The grid of the reset arcs was refined again on those tables.
+     - ``tests/test_flipflop.py`` (the larger delay and slew taken in both orders, side states run at different points refused), and signoff's arcs check.
+   * - N4
+     - Loading Q_N as well as Q moved the aged CLK to Q rise by 35 ps at 0.3 pF and slow_1p08V_125C, so three transients a point (both outputs loaded) would time each output against the wrong load.
+     - medium
+     - Only the timed output is loaded: six transients a point.
+     - doc/flipflop.rst.

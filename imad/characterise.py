@@ -184,25 +184,30 @@ def _levels(conditions, state):
     return [(name, number(level * conditions.vdd)) for name, level in state]
 
 
-def edge_decks(template, conditions, cell, ports, netlist, arc, state, input_edge, grid_points, tags, energy=()):
+def edge_decks(template, conditions, cell, ports, netlist, arc, state, input_edge, grid_points, tags, energy=(),
+               initial=(), options="", fixed_step=None):
     """Decks of one arc edge over (slew, load) points, in chunks; a delay deck also measures the supply charge
-    at the point ids in `energy`, whose transient is the same as an energy deck's."""
+    at the point ids in `energy`, whose transient is the same as an energy deck's. `initial` holds the .ic
+    levels of a flip-flop's latch nodes, and the deck then reports the output level before the edge."""
     output_edge = arc.output_edge(input_edge)
     start, end = (0.0, conditions.vdd) if input_edge == "rise" else (conditions.vdd, 0.0)
     slew_from, slew_to = conditions.slew_points(output_edge)
     stop_level = stop_voltage(conditions, output_edge)
-    vertices = [(f"{k / RAMP_VERTICES:g}", number(start + (end - start) * k / RAMP_VERTICES))
-                for k in range(1, RAMP_VERTICES + 1)]
+    levels = [start + (end - start) * k / RAMP_VERTICES for k in range(1, RAMP_VERTICES + 1)]
     width = output_width(netlist, arc.output)
     points = []
     for point_id, slew, load in grid_points:
         ramp = conditions.ramp(slew, input_edge)
         farads = load * conditions.cap_unit
         step, stop = window(ramp, farads, width)
+        step = fixed_step or step
         end_time = stop - 2 * step
         # the tail average of the supply current stands for leakage, because a single sample rings
         tail = end_time - (end_time - T0) / 4
-        points.append({"id": point_id, "ramp": number(ramp), "load": number(farads), "step": number(step),
+        pwl = [(0.0, start), (T0, start)] + [(T0 + ramp * k / RAMP_VERTICES, level)
+                                             for k, level in enumerate(levels, 1)]
+        points.append({"id": point_id, "pwl": " ".join(f"{number(time)} {number(level)}" for time, level in pwl),
+                       "ramp": number(ramp), "load": number(farads), "step": number(step),
                        "stop": number(stop), "end": number(end_time), "tail": number(tail),
                        "window": number(end_time - T0), "energy": point_id in energy})
     decks = []
@@ -216,14 +221,15 @@ def edge_decks(template, conditions, cell, ports, netlist, arc, state, input_edg
             input_edge=input_edge,
             output_edge=output_edge,
             side=_levels(conditions, state),
-            start=number(start),
-            vertices=vertices,
             t0=number(T0),
             input_threshold=number(conditions.threshold("input", input_edge)),
             output_threshold=number(conditions.threshold("output", output_edge)),
             slew_from=number(slew_from),
             slew_to=number(slew_to),
             stop_level=number(stop_level),
+            initial=list(initial),
+            before=number(T0 / 2),
+            options=options,
             points=chunk,
         )
         # the arc's name holds its condition, so the two conditional arcs of one pin keep decks of their own
@@ -491,7 +497,7 @@ def capacitance_decks(conditions, cells, side):
             points = [{"id": "rise", "start": "0", "end": number(conditions.vdd)},
                       {"id": "fall", "start": number(conditions.vdd), "end": "0"}]
             text = render("capacitance.sp.j2", **_base(conditions, cell, ports, netlist), pin=pin,
-                          side=_levels(conditions, state), outputs=function.outputs, load=number(load),
+                          side=_levels(conditions, state), outputs=function.outputs, load=number(load), initial=[],
                           t0=number(T0), t1=number(T0 + ramp), step=number(step), stop=number(stop),
                           end_time=number(stop - 2 * step), tail=number(stop - 2 * step - (stop - 2 * step - T0) / 4),
                           points=points)

@@ -8,6 +8,7 @@ from imad.characterise import CharacteriseError, Grid, characterise, corner_cond
 from imad.delay import DelayError
 from imad.device import DeviceError, main_device
 from imad.fit import FitError
+from imad.flipflop import ConstraintError
 from imad.grid import GridError
 from imad.histograms import HistogramError
 from imad.kit import KitError, open_kit
@@ -25,7 +26,7 @@ from imad.validate import ValidationError
 ERRORS = (NbtiError, PendingError, KitError, SpiceError, CharacteriseError, LibertyError, LogicError, BudgetError,
           corner_table.CornerError, DeviceError, NetlistError, FitError,
           SensitivityError, UnseenError, ValidationError, HistogramError, GridError,
-          DelayError)
+          DelayError, ConstraintError)
 
 
 def _cells(arguments, aged=False):
@@ -38,11 +39,20 @@ def _cells(arguments, aged=False):
 def command_grid(arguments):
     from imad.grid import build_grid
 
+    from imad import flipflop
+    from imad.grid import write_grid
+    from imad.paths import DATA
+
     corner = corner_table.corner(arguments.corner)
     cells = _cells(arguments)
     run = Run("grid", [corner.name], cells)
-    path = build_grid(run, corner_conditions(run.kit, corner), cells)
-    print(f"wrote {path}")
+    conditions = corner_conditions(run.kit, corner)
+    combinational = [cell for cell in cells if cell != flipflop.CELL]
+    if combinational:
+        print(f"wrote {build_grid(run, conditions, combinational)}")
+    if flipflop.CELL in cells:
+        s_max, grids = flipflop.refine_grid(run, conditions)
+        print(f"wrote {write_grid(DATA / 'grids' / f'{corner.name}.toml', corner.name, run.id, s_max, grids)}")
     run.close()
 
 
@@ -51,9 +61,50 @@ def command_characterise(arguments):
     cells = _cells(arguments)
     run = Run("characterise", [corner.name], cells)
     conditions = corner_conditions(run.kit, corner)
-    characterise(run, conditions, cells, Grid(corner.name))
+    characterise_fresh(run, conditions, cells, Grid(corner.name))
     print(f"wrote {write_library(run.id, corner, conditions, cells)}")
     run.close()
+
+
+def characterise_fresh(run, conditions, cells, grid):
+    """Tables of the combinational cells, then of the flip-flop, at one fresh corner."""
+    from imad import flipflop
+
+    combinational = [cell for cell in cells if cell != flipflop.CELL]
+    if combinational:
+        characterise(run, conditions, combinational, grid)
+    if flipflop.CELL in cells:
+        from imad.characterise import write_netlist
+
+        netlist, ports = write_netlist(run.kit, flipflop.CELL)
+        entry = flipflop.characterise_flop(run, conditions, grid, netlist, ports)
+        flipflop.write_entry(conditions.corner, entry)
+
+
+def age_flop(run, corner):
+    """The flip-flop aged by direct runs of its netlist at the profile's shifts, in the fresh side states,
+    its constraints bracketed about the fresh values."""
+    from imad import flipflop
+    from imad.age import read_entries, shift_vectors
+    from imad.netlist import write_netlist
+    from imad.paths import BUILD
+
+    fresh = corner_table.corner(corner.fresh)
+    fresh_entry = read_entries(fresh.name, [flipflop.CELL])[flipflop.CELL]
+    shifts = shift_vectors(corner.name, [flipflop.CELL])[flipflop.CELL]
+    netlist, ports = write_netlist(run.kit, corner.name, flipflop.CELL, shifts)
+    entry = flipflop.characterise_flop(run, corner_conditions(run.kit, corner), Grid(fresh.name), netlist, ports,
+                                       flipflop.sides_of(fresh_entry), fresh_entry["constraint_values_s"], "aged_")
+    entry["shifts"] = shifts
+    flipflop.write_entry(corner.name, entry)
+    path = BUILD / "reports" / "constraints.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(flipflop.report_lines(run.id, corner.name, fresh_entry, entry)) + "\n")
+    for kind, row in flipflop.largest_changes(fresh_entry["constraint_values_s"],
+                                              entry["constraint_values_s"]).items():
+        print(f"{corner.name} {flipflop.CELL} largest aged change of {kind}: {row['change_ps']:+.1f} ps "
+              f"({row['table']} {row['entry']})")
+    print(f"wrote {path}", flush=True)
 
 
 def profile_text(corner):
@@ -80,6 +131,8 @@ def listed_misses(corner):
 def command_liberty(arguments):
     corner = corner_table.corner(arguments.corner)
     cells = _cells(arguments, corner.aged)
+    if corner.aged and not getattr(arguments, "cells", None):
+        cells += corner_table.cells("direct")
     kit = open_kit()
     misses = listed_misses(corner) if corner.aged else ()
     path = write_library(arguments.run or "of cached tables", corner, corner_conditions(kit, corner), cells, misses,
@@ -158,16 +211,20 @@ def command_run(arguments):
         if corner.aged:
             continue
         conditions = corner_conditions(run.kit, corner)
-        characterise(run, conditions, cells, Grid(corner.name))
-        print(f"wrote {write_library(run.id, corner, conditions, cells)}", flush=True)
+        own = [cell for cell in cells if cell in corner.ci_cells] if arguments.set == "ci" and corner.ci_cells else cells
+        characterise_fresh(run, conditions, own, Grid(corner.name))
+        print(f"wrote {write_library(run.id, corner, conditions, own)}", flush=True)
     aged_cells = [cell for cell in _cells(arguments, aged=True) if cell in cells]
+    direct = [cell for cell in corner_table.cells("direct") if cell in cells]
     for corner in aged:
         if corner.fresh not in [item.name for item in chosen]:
             raise CharacteriseError(f"{corner.name} needs its fresh corner {corner.fresh} in the set")
         age(run, corner, aged_cells)
         validation(run, corner, aged_cells)
-        path = write_library(run.id, corner, corner_conditions(run.kit, corner), aged_cells, listed_misses(corner),
-                             profile_text(corner))
+        if direct:
+            age_flop(run, corner)
+        path = write_library(run.id, corner, corner_conditions(run.kit, corner), aged_cells + direct,
+                             listed_misses(corner), profile_text(corner))
         print(f"wrote {path}", flush=True)
     run.close()
 

@@ -17,6 +17,7 @@ class Corner:
     sets: tuple
     fresh: str = ""
     profile: str = ""
+    ci_cells: tuple = ()  # the cells of the CI set at this corner, where it holds fewer than all built
 
     @property
     def aged(self):
@@ -33,7 +34,8 @@ def corners():
     for name, entry in table.items():
         base = table[entry["fresh"]] if "fresh" in entry else entry
         result[name] = Corner(name, base["process"], float(base["vdd"]), float(base["temp"]),
-                              tuple(entry["sets"]), entry.get("fresh", ""), entry.get("profile", ""))
+                              tuple(entry["sets"]), entry.get("fresh", ""), entry.get("profile", ""),
+                              tuple(entry.get("ci_cells", ())))
     return result
 
 

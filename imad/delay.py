@@ -1,7 +1,7 @@
 import json
 from pathlib import Path
 
-from imad import logic, nbti, sensitivity
+from imad import corners, logic, nbti, sensitivity
 from imad.age import aged_table
 from imad.corners import corner as find_corner
 from imad.paths import BUILD
@@ -73,6 +73,9 @@ def answer(kit, corner_name, cell, arc_name, output_edge, slew, load, stress, du
         raise DelayError(f"{corner_name} is an aged corner; name the fresh corner whose sensitivities are cached")
     if output_edge not in ("rise", "fall"):
         raise DelayError(f"output edge {output_edge!r} is not rise or fall")
+    if cell in corners.cells("direct"):
+        raise DelayError(f"{cell} has no sensitivity model: its aged library is measured directly at the profile's "
+                         "shifts, so imad delay answers no stress for it (see signoff/pending)")
     entry = read_cell(corner_name, cell, cells_folder)
     arc = find_arc(entry, arc_name, when)
     try:

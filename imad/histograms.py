@@ -37,6 +37,36 @@ def read_reference(path):
     return errors
 
 
+def cell_medians(path, cell):
+    """Median absolute error of one cell's delay and slew entries in %, and of its constraint entries in % and
+    in ps, from signoff's reference CSV. None where the cell has no such entry."""
+    path = Path(path)
+    if not path.is_file():
+        raise HistogramError(f"no reference CSV {path}; run signoff first")
+    timing, constraint_pct, constraint_ps = [], [], []
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if set(reader.fieldnames or []) != COLUMNS:
+            raise HistogramError(f"{path}: columns {reader.fieldnames}, expected {sorted(COLUMNS)}")
+        for number, row in enumerate(reader, 2):
+            if row["cell"] != cell:
+                continue
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except (TypeError, ValueError):
+                raise HistogramError(f"{path}: line {number} is unreadable") from None
+            if kit == 0:
+                raise HistogramError(f"{path}: line {number} has no usable kit value")
+            if row["table"].endswith("_constraint"):
+                constraint_pct.append(abs(100 * (own - kit) / kit))
+                constraint_ps.append(abs(own - kit))
+            else:
+                timing.append(abs(100 * (own - kit) / kit))
+    median = (lambda values: float(np.median(values)) if values else None)
+    return {"timing_pct": median(timing), "timing_entries": len(timing), "constraint_pct": median(constraint_pct),
+            "constraint_ps": median(constraint_ps), "constraint_entries": len(constraint_pct)}
+
+
 def counts(values):
     histogram, _ = np.histogram(np.clip(values, EDGES[0], EDGES[-1] - 1e-9), bins=EDGES)
     return [int(count) for count in histogram]
@@ -83,6 +113,13 @@ def write(signoff_folder, corners, run_id):
         for row, label in enumerate(labels()):
             lines.append(f"| {label} | " + " | ".join(str(table_counts[name][row]) for name in table_counts) + " |")
         lines.append("")
+        flop = cell_medians(folder / "models" / f"reference.{corner}.csv", "sg13g2_dfrbp_1")
+        if flop["timing_entries"]:
+            lines += [f"sg13g2_dfrbp_1 alone: median absolute error {flop['timing_pct']:.2f} % over its "
+                      f"{flop['timing_entries']} delay and slew entries, and {flop['constraint_pct']:.2f} % "
+                      f"({flop['constraint_ps']:.1f} ps) over its {flop['constraint_entries']} constraint entries. "
+                      "The kit's pulse widths at slow slews are about a full ramp (slew/0.6), ours the narrowest "
+                      "pulse that still works, which may turn back before the far rail (doc/flipflop.rst).", ""]
         figure, axes = plot.subplots(figsize=(7, 4))
         for name, values in sorted(errors.items()):
             axes.hist(np.clip(values, -30, 30), bins=np.arange(-30, 31, 2), histtype="step", label=name)

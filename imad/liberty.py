@@ -6,6 +6,11 @@ import imad
 from imad.paths import BUILD, ROOT
 
 
+ARC_TYPES = ("combinational", "rising_edge", "clear", "preset")
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+
+
 class LibertyError(Exception):
     pass
 
@@ -22,6 +27,20 @@ def _table(table):
     }
 
 
+def _constraint_table(table, pulse_width):
+    """A constraint table, 1-D over the constrained pin for a pulse width, else 2-D over both pins."""
+    index_1 = [figure(value) for value in table["index_1"]]
+    values = table["values"]
+    if pulse_width:
+        if "index_2" in table or len(values) != len(index_1) or any(isinstance(value, list) for value in values):
+            raise LibertyError(f"a pulse-width table must hold {len(index_1)} values over index_1 alone")
+        return {"index_1": index_1, "values": [figure(value) for value in values]}
+    index_2 = [figure(value) for value in table.get("index_2", [])]
+    if not index_2 or len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise LibertyError(f"a constraint table must hold {len(index_1)} rows of {len(index_2)} values")
+    return {"index_1": index_1, "index_2": index_2, "values": [[figure(value) for value in row] for row in values]}
+
+
 def sdf_condition(when):
     terms = []
     for literal in when.split("&"):
@@ -33,25 +52,66 @@ def sdf_condition(when):
 def prepare(entry):
     cell = dict(entry)
     cell["area"] = figure(entry["area"])
+    clock_pins, data_pins = entry.get("clock_pins", []), entry.get("data_pins", [])
+    for pin in clock_pins + data_pins + [item["pin"] for item in entry.get("constraints", [])]:
+        if pin not in entry["inputs"]:
+            raise LibertyError(f"{entry['cell']}: {pin} is not an input pin")
     cell["pins"] = {}
     for pin, values in entry["pins"].items():
         rise, fall = values["rise_capacitance"], values["fall_capacitance"]
         cell["pins"][pin] = {"capacitance": figure((rise + fall) / 2), "rise_capacitance": figure(rise),
-                             "fall_capacitance": figure(fall)}
+                             "fall_capacitance": figure(fall), "clock": pin in clock_pins, "data": pin in data_pins}
     leakage = [item["value"] for item in entry["leakage"]]
     if not leakage:
         raise LibertyError(f"{entry['cell']} has no leakage states")
     cell["cell_leakage_power"] = figure(sum(leakage) / len(leakage))
     cell["leakage"] = [{"when": item["when"], "value": figure(item["value"])} for item in entry["leakage"]]
+    cell["ff"] = None
+    if "ff" in entry:
+        flop = entry["ff"]
+        attributes = [(name, flop[name]) for name in ("clocked_on", "next_state")]
+        attributes += [(name, flop[name]) for name in ("clear", "preset") if name in flop]
+        cell["ff"] = {"state": flop["state"], "attributes": attributes}
     cell["arcs"] = []
     for arc in entry["arcs"]:
         prepared = dict(arc)
-        prepared["sdf_cond"] = sdf_condition(arc["when"]) if arc["when"] else ""
+        prepared["when"] = arc.get("when", "")
+        prepared["timing_type"] = arc.get("timing_type", "combinational")
+        if prepared["timing_type"] not in ARC_TYPES or arc["sense"] not in SENSES:
+            raise LibertyError(f"{entry['cell']} {arc['name']}: unknown timing type {prepared['timing_type']} "
+                               f"or sense {arc['sense']}")
+        prepared["sdf_cond"] = sdf_condition(prepared["when"]) if prepared["when"] else ""
         prepared["tables"] = {kind: _table(arc["tables"][kind]) for kind in
                               ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if kind in arc["tables"]}
         prepared["power"] = {kind: _table(table) for kind, table in sorted(arc["power"].items())}
         cell["arcs"].append(prepared)
+    cell["constraints"] = []
+    for constraint in entry.get("constraints", []):
+        kind = constraint["timing_type"]
+        if kind not in CONSTRAINT_TYPES:
+            raise LibertyError(f"{entry['cell']} {constraint['pin']}: unknown constraint {kind}")
+        pulse_width = kind == "min_pulse_width"
+        cell["constraints"].append({
+            "pin": constraint["pin"],
+            "related_pin": constraint["related_pin"],
+            "timing_type": kind,
+            "template": "pulse_width_template" if pulse_width else "constraint_template",
+            "tables": {name: _constraint_table(constraint["tables"][name], pulse_width)
+                       for name in ("rise_constraint", "fall_constraint") if name in constraint["tables"]},
+        })
     return cell
+
+
+def constraint_indices(cells):
+    """Index of each constraint template, taken from the first table that uses it; none for a library
+    without constraints."""
+    indices = {"constraint_template": None, "pulse_width_template": None}
+    for cell in cells:
+        for constraint in cell["constraints"]:
+            for table in constraint["tables"].values():
+                if indices[constraint["template"]] is None:
+                    indices[constraint["template"]] = table
+    return indices
 
 
 def load_cells(corner, cells):
@@ -65,9 +125,10 @@ def load_cells(corner, cells):
 
 
 FRESH = "Every table comes from ngspice runs of the kit's cell netlists."
-AGED = ("Delay and slew tables are the fresh tables times derates of the sensitivity model, energy, capacitance "
-        "and leakage come from ngspice runs of the aged netlists. The stress time of each pMOS is its duty times "
-        "the lifetime, an assumption, because the NBTI reference paper covers DC stress only.")
+AGED = ("Delay and slew tables of the combinational cells are the fresh tables times derates of the sensitivity "
+        "model. Every other table, and every table of sg13g2_dfrbp_1, comes from ngspice runs of the aged netlists. "
+        "The stress time of each pMOS is its duty times the lifetime, an assumption, because the NBTI reference "
+        "paper covers DC stress only.")
 
 
 def render_library(run_id, corner, conditions, entries, profile="fresh, no ageing"):
@@ -75,6 +136,8 @@ def render_library(run_id, corner, conditions, entries, profile="fresh, no agein
                               trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
     template = environment.get_template("library.lib.j2")
     index_1, index_2 = conditions.kit_index
+    cells = [dict(prepare(entry), max_capacitance=figure(conditions.cell_index(entry["cell"])[1][-1]))
+             for entry in entries]
     return template.render(
         version=imad.__version__,
         run=run_id,
@@ -89,8 +152,8 @@ def render_library(run_id, corner, conditions, entries, profile="fresh, no agein
         header=conditions.header,
         kit_index=([figure(value) for value in index_1], [figure(value) for value in index_2]),
         max_transition=figure(index_1[-1]),
-        cells=[dict(prepare(entry), max_capacitance=figure(conditions.cell_index(entry["cell"])[1][-1]))
-               for entry in entries],
+        constraint_index=constraint_indices(cells),
+        cells=cells,
     )
 
 

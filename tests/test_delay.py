@@ -200,3 +200,8 @@ def test_a_model_never_validated_is_refused(kit, cache, tmp_path):
     (tmp_path / "reports" / "misses.csv").write_text("corner,cell\nslow,sg13g2_inv_1\n")
     with pytest.raises(DelayError, match="unreadable row"):
         ask(kit, cache)
+
+
+def test_flip_flop_aged_only_at_the_profile_is_refused(kit, cache):
+    with pytest.raises(DelayError, match="sg13g2_dfrbp_1 has no sensitivity model"):
+        ask(kit, cache, cell="sg13g2_dfrbp_1", arc="CLK->Q")

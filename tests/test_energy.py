@@ -22,9 +22,6 @@ def supply_energy_from_waveform(kit, folder, deck_text, point):
     text = deck_text.split(".control")[0] + "\n".join([
         ".control",
         "set num_threads=1",
-        f"alterparam ramp={point['ramp']}",
-        f"alterparam load={point['load']}",
-        "reset",
         f"tran {point['step']} {point['stop']}",
         "wrdata supply.txt i(VDD) v(Y)",
         "echo point w done=1",
@@ -135,7 +132,10 @@ def test_input_ramp_has_a_vertex_at_every_tenth(inverter):
     [deck] = edge_decks("delay.sp.j2", conditions, "sg13g2_inv_1", ports, netlist, arc, (), "fall",
                         [("p0_0", SLEW, LOAD)], {"kind": "delay"})
     [line] = [line for line in deck.text.splitlines() if line.startswith("VA ")]
-    # a falling input from 1.08 V: 0.972 V after a tenth of the ramp, 0.54 V at half, 0 V at its end
-    assert line.startswith("VA A 0 PWL(0 1.08 5e-11 1.08 '5e-11+ramp*0.1' 0.972 ")
-    assert "'5e-11+ramp*0.5' 0.54 " in line and line.endswith("'5e-11+ramp*1' 0)")
-    assert line.count("ramp*") == 10
+    # a falling input from 1.08 V over 161 ps from 50 ps: 0.972 V after a tenth of the ramp, 0.54 V at half,
+    # 0 V at its end
+    assert line.startswith("VA A 0 PWL(0 1.08 5e-11 1.08 6.61e-11 0.972 ")
+    assert " 1.305e-10 0.54 " in line and line.endswith(" 2.11e-10 0)")
+    assert len(line.split("PWL(")[1].split()) == 2 * 12
+    [alter] = [line for line in deck.text.splitlines() if line.startswith("alter @VA[pwl]")]
+    assert alter == "alter @VA[pwl] = [ " + line.split("PWL(")[1].rstrip(")") + " ]"

@@ -36,3 +36,26 @@ def test_missing_or_garbled_reference(tmp_path):
     (tmp_path / "empty.csv").write_text(HEADER)
     with pytest.raises(HistogramError, match="no table entry"):
         read_reference(tmp_path / "empty.csv")
+
+
+def test_cell_medians_split_timing_and_constraints(tmp_path):
+    from imad.histograms import cell_medians
+
+    path = tmp_path / "reference.csv"
+    path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                    "ff,CLK-Q,rising_edge,cell_rise,0 0,110,100\n"
+                    "ff,CLK-Q,rising_edge,cell_fall,0 0,97,100\n"
+                    "ff,CLK-D,setup_rising,rise_constraint,0 0,-60,-50\n"
+                    "inv,A-Y,combinational,cell_rise,0 0,500,100\n")
+    medians = cell_medians(path, "ff")
+    assert medians["timing_pct"] == pytest.approx(6.5) and medians["timing_entries"] == 2
+    assert medians["constraint_pct"] == pytest.approx(20.0) and medians["constraint_ps"] == pytest.approx(10.0)
+
+
+def test_cell_medians_refuse_a_garbled_line(tmp_path):
+    from imad.histograms import HistogramError, cell_medians
+
+    path = tmp_path / "reference.csv"
+    path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\nff,CLK-Q,rising_edge,cell_rise,0 0,x,100\n")
+    with pytest.raises(HistogramError, match="unreadable"):
+        cell_medians(path, "ff")

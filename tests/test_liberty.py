@@ -10,17 +10,23 @@ from liberty.parser import parse_liberty
 from imad import kit as kit_module
 from imad.characterise import Conditions
 from imad.corners import corner
-from imad.liberty import render_library, sdf_condition
+from imad.liberty import LibertyError, render_library, sdf_condition
 
 CASE = Path(__file__).parent / "cases" / "sg13g2_inv_1.json"
+FLOP_CASE = Path(__file__).parent / "cases" / "sg13g2_dfrbp_1.json"
 
 
 @pytest.fixture(scope="module")
-def library(kit):
+def render(kit):
     slow = corner("slow_1p08V_125C")
     conditions = Conditions(slow.name, "mos_ss", slow.vdd, slow.temp, kit.liberty_header(slow.name),
                             kit.timing_index(slow.name), kit.liberty(slow.name))
-    return render_library("RUN-ID", slow, conditions, [json.loads(CASE.read_text())])
+    return lambda entries: render_library("RUN-ID", slow, conditions, entries)
+
+
+@pytest.fixture(scope="module")
+def library(render):
+    return render([json.loads(CASE.read_text())])
 
 
 def test_first_comment_names_generator_and_run(library):
@@ -106,3 +112,131 @@ def test_opensta_reaches_every_conditional_arc_by_pins_and_edges(kit, tmp_path):
     # A rising: B=0 passes it (0.11), B=1 inverts it (0.12 plus 0.005 on the falling output); B falling:
     # A=0 passes it (0.13 plus 0.005), A=1 inverts it (0.14)
     assert delays == [0.11, 0.125, 0.135, 0.14], process.stdout
+
+
+# FLIP-FLOP
+
+@pytest.fixture(scope="module")
+def flop_library(render):
+    """The hand-made sg13g2_dfrbp_1 case holds made-up numbers, no ngspice result. Every table corner in it
+    has a value of its own, so a swapped table, edge or axis shows up on read-back."""
+    return render([json.loads(CASE.read_text()), json.loads(FLOP_CASE.read_text())])
+
+
+def flop_cell(library):
+    return parse_liberty(library).get_groups("cell", "sg13g2_dfrbp_1")[0]
+
+
+def cell_text(library, cell):
+    return re.search(rf"^  cell \({cell}\) {{\n.*?^  }}\n", library, re.M | re.S).group(0)
+
+
+def test_flip_flop_state_and_pins(flop_library):
+    cell = flop_cell(flop_library)
+    [flop] = cell.get_groups("ff")
+    assert flop.args == ["IQ", "IQN"]
+    assert {name: str(flop[name]).strip('"') for name in ("clocked_on", "next_state", "clear")} == {
+        "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
+    assert cell.get_groups("pin", "CLK")[0]["clock"] == "true"
+    assert cell.get_groups("pin", "D")[0]["nextstate_type"] == "data"
+    assert "clock" not in cell.get_groups("pin", "D")[0]
+    assert str(cell.get_groups("pin", "Q")[0]["function"]).strip('"') == "IQ"
+    assert len(cell.get_groups("leakage_power")) == 12
+
+
+def test_flip_flop_timing_types_and_their_tables(flop_library):
+    cell = flop_cell(flop_library)
+    found = {}
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            tables = sorted(group.group_name for group in timing.groups)
+            found[(pin.args[0], str(timing["related_pin"]).strip('"'), timing["timing_type"])] = tables
+    delays = ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    assert found == {
+        ("CLK", "CLK", "min_pulse_width"): ["fall_constraint", "rise_constraint"],
+        ("D", "CLK", "setup_rising"): ["fall_constraint", "rise_constraint"],
+        ("D", "CLK", "hold_rising"): ["fall_constraint", "rise_constraint"],
+        ("RESET_B", "CLK", "recovery_rising"): ["rise_constraint"],
+        ("RESET_B", "CLK", "removal_rising"): ["rise_constraint"],
+        ("RESET_B", "RESET_B", "min_pulse_width"): ["fall_constraint"],
+        ("Q", "CLK", "rising_edge"): delays,
+        ("Q", "RESET_B", "clear"): ["cell_fall", "fall_transition"],
+        ("Q_N", "CLK", "rising_edge"): delays,
+        ("Q_N", "RESET_B", "preset"): ["cell_rise", "rise_transition"],
+    }
+    output = cell.get_groups("pin", "Q")[0]
+    assert {timing["timing_type"]: timing["timing_sense"] for timing in output.get_groups("timing")} == {
+        "rising_edge": "non_unate", "clear": "positive_unate"}
+    powers = [sorted(group.group_name for group in power.groups) for power in output.get_groups("internal_power")]
+    assert powers == [["fall_power", "rise_power"], ["fall_power"]]
+
+
+def test_constraint_tables_survive_a_read_back(flop_library):
+    cell = flop_cell(flop_library)
+    entry = json.loads(FLOP_CASE.read_text())
+    for constraint in entry["constraints"]:
+        [timing] = [timing for timing in cell.get_groups("pin", constraint["pin"])[0].get_groups("timing")
+                    if timing["timing_type"] == constraint["timing_type"]]
+        for kind, table in constraint["tables"].items():
+            [group] = timing.get_groups(kind)
+            assert group.get_array("index_1").tolist() == [table["index_1"]]
+            if constraint["timing_type"] == "min_pulse_width":
+                assert group.args == ["pulse_width_template"] and "index_2" not in group
+                assert group.get_array("values").tolist() == [table["values"]]
+            else:
+                assert group.args == ["constraint_template"]
+                assert group.get_array("index_2").tolist() == [table["index_2"]]
+                assert group.get_array("values").tolist() == table["values"]
+
+    # hold of D after the clock edge
+    [hold] = [timing for timing in cell.get_groups("pin", "D")[0].get_groups("timing")
+              if timing["timing_type"] == "hold_rising"]
+    values = hold.get_groups("rise_constraint")[0].get_array("values")
+    assert values[0][0] == pytest.approx(-0.0572) and (values < 0).all()
+
+
+def test_constraint_templates(flop_library, library):
+    templates = {group.args[0]: group for group in parse_liberty(flop_library).get_groups("lu_table_template")}
+    index = [0.0186, 0.51636, 1.263, 2.5074]
+    constraint, pulse_width = templates["constraint_template"], templates["pulse_width_template"]
+    assert (constraint["variable_1"], constraint["variable_2"]) == ("constrained_pin_transition",
+                                                                      "related_pin_transition")
+    assert constraint.get_array("index_1").tolist() == [index] == constraint.get_array("index_2").tolist()
+    assert pulse_width["variable_1"] == "constrained_pin_transition" and "variable_2" not in pulse_width
+    assert pulse_width.get_array("index_1").tolist() == [index]
+    assert "constraint_template" not in library and "pulse_width_template" not in library
+
+
+def test_misshapen_constraint_tables_are_refused(render):
+    entry = json.loads(FLOP_CASE.read_text())
+    [pulse_width] = [item for item in entry["constraints"] if item["pin"] == "RESET_B"
+                     and item["timing_type"] == "min_pulse_width"]
+    pulse_width["tables"]["fall_constraint"]["values"] = [[0.2, 0.3, 0.4, 0.5]]
+    with pytest.raises(LibertyError, match="pulse-width table"):
+        render([entry])
+    entry = json.loads(FLOP_CASE.read_text())
+    del entry["constraints"][0]["tables"]["rise_constraint"]["index_2"]
+    with pytest.raises(LibertyError, match="constraint table"):
+        render([entry])
+
+
+def test_combinational_cell_is_unchanged_beside_a_flip_flop(flop_library, library):
+    assert cell_text(flop_library, "sg13g2_inv_1") == cell_text(library, "sg13g2_inv_1")
+
+
+def test_opensta_and_yosys_read_the_flip_flop_library(flop_library, tmp_path):
+    for tool in ("sta", "yosys"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    (tmp_path / "flop.lib").write_text(flop_library)
+    (tmp_path / "read.tcl").write_text("read_liberty flop.lib\n"
+                                       "puts [get_full_name [get_lib_cells */sg13g2_dfrbp_1]]\n")
+    process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], cwd=tmp_path,
+                             capture_output=True, text=True, timeout=60)
+    output = process.stdout + process.stderr
+    assert process.returncode == 0, output
+    assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
+    assert process.stdout.split() == ["imad_sg13g2_slow_1p08V_125C/sg13g2_dfrbp_1"], output
+    process = subprocess.run(["yosys", "-p", "read_liberty -lib flop.lib"], cwd=tmp_path, capture_output=True,
+                             text=True, timeout=60)
+    assert process.returncode == 0, process.stdout + process.stderr

@@ -6,6 +6,7 @@ from imad import logic
 from imad.logic import LogicError
 
 CELLS = Path(__file__).parent / "cases" / "verilog" / "cells.v"
+FLIPFLOPS = Path(__file__).parent / "cases" / "verilog" / "flipflops.v"
 
 
 def read(cell):
@@ -75,3 +76,41 @@ def test_sequential_cell_is_refused():
 def test_missing_module_is_refused():
     with pytest.raises(LogicError, match="no module"):
         read("case_absent")
+
+
+def test_kit_flip_flop(kit):
+    flop = logic.read_sequential(kit.verilog, kit.udp_verilog, "sg13g2_dfrbp_1")
+    assert flop.inputs == ["CLK", "D", "RESET_B"] and flop.outputs == ["Q", "Q_N"]
+    assert flop.state == ("IQ", "IQN")
+    assert (flop.clocked_on, flop.next_state, flop.clear) == ("CLK", "D", "!RESET_B")
+    assert flop.functions == {"Q": "IQ", "Q_N": "IQN"}
+    with pytest.raises(LogicError, match="unsupported primitive ihp_dff_r"):
+        logic.read_function(kit.verilog, kit.udp_verilog, "sg13g2_dfrbp_1")
+
+
+def test_flip_flop_leakage_states(kit):
+    # a low RESET_B clears the flip-flop, so it holds Q high in none of its 4 input states
+    flop = logic.read_sequential(kit.verilog, kit.udp_verilog, "sg13g2_dfrbp_1")
+    states = logic.sequential_states(flop)
+    assert len(states) == 12
+    assert len({when for when, _ in states}) == 12
+    assert all(set(levels) == {"CLK", "D", "RESET_B", "Q"} for _, levels in states)
+    assert not any(levels["RESET_B"] == 0 and levels["Q"] == 1 for _, levels in states)
+    assert ("!CLK&D&RESET_B&Q&!Q_N", {"CLK": 0, "D": 1, "RESET_B": 1, "Q": 1}) in states
+    assert ("CLK&!D&!RESET_B&!Q&Q_N", {"CLK": 1, "D": 0, "RESET_B": 0, "Q": 0}) in states
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("case_dff_unclosed", "0 ihp_dff_r instances"),
+    ("case_dff_missing", "0 ihp_dff_r instances"),
+    ("case_dff_short", "5 connections"),
+    ("case_dff_undriven_reset", "net int_fwire_r is not driven"),
+])
+def test_garbled_flip_flops_are_refused(kit, cell, message):
+    with pytest.raises(LogicError, match=message):
+        logic.read_sequential(FLIPFLOPS, kit.udp_verilog, cell)
+
+
+def test_udp_library_without_the_flip_flop_is_refused(kit):
+    with pytest.raises(LogicError, match="no primitive ihp_dff_r"):
+        logic.read_sequential(kit.verilog, CELLS, "sg13g2_dfrbp_1")

@@ -1,0 +1,128 @@
+Flip-flop characterisation
+==========================
+
+sg13g2_dfrbp_1 is characterised by ``imad/flipflop.py`` on the kit's netlist at each fresh corner and on the
+aged netlist at each aged corner. The cell's function (``ff (IQ, IQN)``, clocked on CLK, next state D, clear
+``!RESET_B``) is read from the kit's Verilog view, which instantiates the UDP ``ihp_dff_r``.
+
+Benches
+-------
+
+Every bench starts the cell in a known state without an earlier clock edge. The storage nodes of the kit's
+netlist are set by ``.ic`` from the input levels and the stored Q: net5 (Q) and net2 hold the slave latch, net4
+and net6 the master. A master that is open (CLK low) holds D and RESET_B, a closed one holds Q, and RESET_B low
+clears both. Every deck also reports the output level before the first edge, and a bench whose output does not
+start within 0.5 % of VDD of its rail fails the run.
+
+Inputs are straight ramps whose 20 to 80 % time is the table slew, as for the combinational cells. Only the
+output that a table times is loaded: loading Q_N as well moved the aged CLK to Q rise by 35 ps at 0.3 pF and
+slow_1p08V_125C.
+
+Arcs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - Liberty
+     - bench
+   * - CLK to Q and Q_N
+     - ``rising_edge``, ``non_unate``, cell_rise and cell_fall
+     - RESET_B high, D at the level that Q takes, Q starting at the other level
+   * - RESET_B to Q
+     - ``clear``, ``positive_unate``, cell_fall
+     - Q starting high, run with CLK low and with CLK high
+   * - RESET_B to Q_N
+     - ``preset``, ``negative_unate``, cell_rise
+     - as RESET_B to Q
+
+The reset arcs have no condition, and their slowest side state changes over the grid: at slow_1p08V_125C
+RESET_B to Q_N is slower with CLK low at 18.6 ps and 1 fF (313.6 against 305.7 ps) and with CLK high at
+2.5074 ns and 1 fF (1,003.5 against 821.0 ps). Each is run with CLK low and with CLK high, each with the level of D
+that gives the larger summed delay at the four corners of the grid, and its tables hold the larger delay and
+the larger slew at each point. D moved these delays by at most 0.6 ps at those corners.
+
+The delay index of every arc starts on the kit's 7x7 index and is refined by ``imad grid`` with the same rules
+as a combinational arc, on the tables above (runs 20261220T231154Z at slow_1p08V_125C and 20261220T231623Z at
+typ_1p20V_25C). Internal energy comes from the delay transients at the points of the kit's power index.
+
+Constraints
+-----------
+
+Every constraint table is on the kit's 4x4 index (0.0186, 0.51636, 1.263 and 2.5074 ns), the constrained pin's
+slew on the first axis and the related pin's on the second. The pulse widths are one-dimensional in the pulsed
+pin's slew. The offset is measured between the input threshold crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - bench
+     - passes when
+   * - D ``setup_rising`` rise and fall
+     - D changes the offset before CLK rises, Q starts at the other level
+     - Q takes the new D in time
+   * - D ``hold_rising`` rise and fall
+     - D changes the offset after CLK rises, Q starts opposite to the old D
+     - Q takes the old D in time and keeps it
+   * - RESET_B ``recovery_rising``
+     - RESET_B rises the offset before CLK rises, D high, Q cleared
+     - Q rises in time
+   * - RESET_B ``removal_rising``
+     - RESET_B rises the offset after CLK rises, D high, Q cleared
+     - Q never leaves 10 % of VDD
+   * - CLK ``min_pulse_width`` rise
+     - a high CLK pulse, D high, Q low
+     - Q rises in time and stays high
+   * - CLK ``min_pulse_width`` fall
+     - a low CLK pulse from CLK high, once with D high (Q and the master low) and once with D low (both high)
+     - Q takes D in time after the pulse and keeps it
+   * - RESET_B ``min_pulse_width`` fall
+     - a low RESET_B pulse, D high, Q high, once with CLK low and once with CLK high
+     - Q falls in time and stays low
+
+Where a table has two benches, each is bisected and the larger value of each entry is written. With CLK high a
+reset must pass the closed master, which needs about 1.4 times the pulse of CLK low at 2.5074 ns, and the low
+CLK pulse needs D low at fast slews and D high at slow ones. The high CLK pulse keeps D high, the worse level
+at 0.0186 and 2.5074 ns.
+
+"In time" means that the output has passed half of VDD at its relaxed delay plus 10 %, timed from the CLK
+rising edge (from the RESET_B falling edge for the RESET_B pulse). The relaxed delay comes from a trial far on
+the passing side. The output must also end within 10 % of VDD of its rail. A removal trial has no output edge,
+so no pushout rule applies to it. The 10 % pushout rule holds for hold and pulse width as well as for setup and
+recovery, because the last passing point of a plain hold bisection delays Q by 120 to 131 % at
+slow_1p08V_125C, and OpenSTA would time that edge with the relaxed delay.
+
+A pulse narrower than its ramp turns back before the far rail, as a real one does, so a pulse width can be
+smaller than its ramp. The trial load on Q is the first load of the delay index (1 fF).
+
+Bisection
+---------
+
+Each entry is bracketed, both ends are simulated, and the bracket is halved until it is at most 2 ps wide. The
+passing end is written. Every step runs the open entries of a table in one deck.
+
+- The four corner entries of a table (the two ends of a pulse width) start from their slews: from minus the two
+  ramps and 0.5 ns to the two ramps and 1 ns, or for a pulse from 1 ps to twice the ramps and 2 ns.
+- The other entries start 16 ps either side of a bilinear prediction from the corner entries in the square roots
+  of the slews. Their relaxed delay is taken from a corner entry with the same related slew, or from a trial of
+  its own.
+- An end that does not hold moves out by twice the half width, doubling each time, at most 6 times. Past that,
+  or past 30 halvings, the entry is an error and nothing is written.
+- One entry of every table (the second constrained slew and the third related slew) is simulated again 2 ps
+  above its written value, which must pass, and 2 ps below, which must fail. A failure stops the run.
+
+The trials run with a 20 ps largest step and ngspice's default tolerances. On a RESET_B pulse trial at
+2.5074 ns the clock-to-output delay came within 0.01 ps of a 2 ps step, while a 200 ps step with ``trtol=1``
+and ``reltol=1e-4`` was 6.3 ps short. The arcs keep the step rule of the combinational decks, because a 20 ps
+step moved a 38.6 ps output slew by 2 ps.
+
+Aged corner
+-----------
+
+The flip-flop has no sensitivity model. Its aged library is measured directly on the aged netlist at the
+profile's shifts: the arcs in the side states of the fresh corner, and the constraints from brackets 40 ps
+either side of the fresh values (the other entries about the fresh value plus the predicted change). The
+constraint tables of both netlists are in ``doc/reports/constraints.md``. ``imad delay`` refuses the cell,
+because it could only answer the profile that was run, and ``signoff/pending`` lists the missing model.
