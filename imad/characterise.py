@@ -489,21 +489,27 @@ def capacitance_decks(conditions, cells, side):
                 state = side[(cell, own[0].name, "rise")]
             else:
                 state = tuple((name, 0) for name in function.inputs if name != pin)
-            index_1, index_2 = conditions.cell_index(cell)
-            ramp = conditions.ramp(index_1[0], "rise")
-            load = index_2[0] * conditions.cap_unit
-            step, stop = window(ramp, load)
-            step = min(step, ramp / 20)  # this ramp has no inner vertices, so the step resolves it
-            points = [{"id": "rise", "start": "0", "end": number(conditions.vdd)},
-                      {"id": "fall", "start": number(conditions.vdd), "end": "0"}]
-            text = render("capacitance.sp.j2", **_base(conditions, cell, ports, netlist), pin=pin,
-                          side=_levels(conditions, state), outputs=function.outputs, load=number(load), initial=[],
-                          t0=number(T0), t1=number(T0 + ramp), step=number(step), stop=number(stop),
-                          end_time=number(stop - 2 * step), tail=number(stop - 2 * step - (stop - 2 * step - T0) / 4),
-                          points=points)
-            decks.append(Deck(f"capacitance_{cell}_{pin}", text, ["rise", "fall"], 2,
-                              {"cell": cell, "kind": "capacitance", "pin": pin, "window": stop - 2 * step - T0}))
+            decks.append(capacitance_deck(conditions, cell, ports, netlist, pin, state, function.outputs))
     return decks
+
+
+def capacitance_deck(conditions, cell, ports, netlist, pin, state, outputs, initial=()):
+    """Charge into one input over a rising and a falling swing on the first slew and load of the cell's index;
+    `initial` holds the .ic levels of a flip-flop's latch nodes."""
+    index_1, index_2 = conditions.cell_index(cell)
+    ramp = conditions.ramp(index_1[0], "rise")
+    load = index_2[0] * conditions.cap_unit
+    step, stop = window(ramp, load)
+    step = min(step, ramp / 20)  # this ramp has no inner vertices, so the step resolves it
+    points = [{"id": "rise", "start": "0", "end": number(conditions.vdd)},
+              {"id": "fall", "start": number(conditions.vdd), "end": "0"}]
+    text = render("capacitance.sp.j2", **_base(conditions, cell, ports, netlist), pin=pin,
+                  side=_levels(conditions, state), outputs=outputs, load=number(load), initial=list(initial),
+                  t0=number(T0), t1=number(T0 + ramp), step=number(step), stop=number(stop),
+                  end_time=number(stop - 2 * step), tail=number(stop - 2 * step - (stop - 2 * step - T0) / 4),
+                  points=points)
+    return Deck(f"capacitance_{cell}_{pin}", text, ["rise", "fall"], 2,
+                {"cell": cell, "kind": "capacitance", "pin": pin, "window": stop - 2 * step - T0})
 
 
 def leakage_decks(conditions, cells):

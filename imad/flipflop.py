@@ -614,27 +614,14 @@ CAPACITANCE_SIDES = {"CLK": (("D", 0), ("RESET_B", 1)), "D": (("CLK", 1), ("RESE
 
 def capacitance_decks(conditions, netlist, ports):
     """Charge into each input over a full swing with Q low and held: D moves with the master closed."""
-    from imad.characterise import _base, _levels, window
+    from imad.characterise import capacitance_deck
 
     decks = []
-    index_1, index_2 = conditions.cell_index(CELL)
-    ramp = conditions.ramp(index_1[0], "rise")
-    load = index_2[0] * conditions.cap_unit
-    step, stop = window(ramp, load)
-    step = min(step, ramp / 20)
     for pin, side in CAPACITANCE_SIDES.items():
         levels = dict(side)
         state = latch_levels(levels.get("CLK", 0), levels.get("D", 0), levels.get("RESET_B", 1), 0)
-        points = [{"id": "rise", "start": "0", "end": number(conditions.vdd)},
-                  {"id": "fall", "start": number(conditions.vdd), "end": "0"}]
-        text = render("capacitance.sp.j2", **_base(conditions, CELL, ports, netlist), pin=pin,
-                      side=_levels(conditions, side), outputs=["Q", "Q_N"], load=number(load),
-                      initial=[(node, number(level * conditions.vdd)) for node, level in state],
-                      t0=number(T0), t1=number(T0 + ramp), step=number(step), stop=number(stop),
-                      end_time=number(stop - 2 * step), tail=number(stop - 2 * step - (stop - 2 * step - T0) / 4),
-                      points=points)
-        decks.append(Deck(f"capacitance_{CELL}_{pin}", text, ["rise", "fall"], 2,
-                          {"cell": CELL, "kind": "capacitance", "pin": pin, "window": stop - 2 * step - T0}))
+        decks.append(capacitance_deck(conditions, CELL, ports, netlist, pin, side, ["Q", "Q_N"],
+                                      [(node, number(level * conditions.vdd)) for node, level in state]))
     return decks
 
 
@@ -789,8 +776,7 @@ def refine_grid(run, conditions):
     """The delay index of every arc of the flip-flop, refined as `imad grid` refines a combinational arc: on
     the fresh netlist and with every pMOS at s_max, in the side states of the fresh netlist."""
     from imad.characterise import write_netlist
-    from imad.grid import (ABSOLUTE_PS, LIMIT_PS, MOST_BEYOND, MOST_INSERTED, ArcGrid, KitGrid, aged_netlists,
-                           check_final, dump_lattices, report_lines)
+    from imad.grid import ArcGrid, KitGrid, aged_netlists, check_final, dump_lattices, refine, report_lines
     from imad.paths import BUILD
 
     kit = run.kit
@@ -805,41 +791,21 @@ def refine_grid(run, conditions):
         grid.cache = {netlist_name: {edge.edge: {} for edge in arc.edges} for netlist_name in ("fresh", "aged")}
         grids.append(grid)
 
-    time_scale, slew_scale = 1 / conditions.time_unit, conditions.slew_value(1.0)
-    absolute = ABSOLUTE_PS * 1e-12 / conditions.time_unit
-    limit_absolute = LIMIT_PS * 1e-12 / conditions.time_unit
-    for round_ in range(2 * MOST_INSERTED + MOST_BEYOND + 2):
-        decks, wanted = [], {}
-        for number_, grid in enumerate(grids):
-            if grid.done:
-                continue
-            for netlist_name, path in (("fresh", netlist), ("aged", aged[CELL][0])):
-                for edge in grid.arc.edges:
-                    points = []
-                    for x, y in grid.lattice():
-                        if (x, y) in grid.cache[netlist_name][edge.edge]:
-                            continue
-                        point_id = f"q{len(wanted)}"
-                        wanted[point_id] = (number_, netlist_name, edge, (x, y))
-                        points.append((point_id, x, y))
-                    for state, side in enumerate(sides[edge_key(edge)] if points else ()):
-                        decks += edge_decks_of(conditions, path, ports, edge, side, points,
-                                               {"label": f"r{round_}_{netlist_name}_t{state}_", "state": side})
-        if not decks:
-            break
-        by_point = {}
-        for result in jobs.run_decks(decks, run, f"{conditions.corner} {CELL} grid round {round_}"):
-            for point_id, record in result.records.items():
-                check_start(wanted[point_id][2], record, conditions.vdd, point_id)
-                by_point.setdefault(point_id, {})[result.tags["state"]] = record
-        for point_id, by_side in by_point.items():
-            number_, netlist_name, edge, point = wanted[point_id]
-            [record] = slowest_records([{point_id: record} for record in by_side.values()]).values()
-            grids[number_].cache[netlist_name][edge.edge][point] = record
-        for grid in grids:
-            if not grid.done:
-                grid.step(time_scale, slew_scale, absolute, limit_absolute)
+    def point_decks(grid, netlist_name, path, key, points, label):
+        edge = next(item for item in grid.arc.edges if item.edge == key)
+        decks = []
+        for state, side in enumerate(sides[edge_key(edge)]):
+            decks += edge_decks_of(conditions, path, ports, edge, side, points, {"label": f"{label}t{state}_"})
+        return decks
 
+    def combine(point_id, key, records):
+        edge = next(item for item in ARC_EDGES if item.edge == key)
+        for record in records:
+            check_start(edge, record, conditions.vdd, point_id)
+        return slowest_records([{point_id: record} for record in records])[point_id]
+
+    refine(run, conditions, grids, {CELL: {"fresh": netlist, "aged": aged[CELL][0]}}, point_decks, combine,
+           f"{CELL} ")
     print("\n".join(report_lines(grids)), flush=True)
     dump_lattices(BUILD / conditions.corner / "grid" / f"lattices_{CELL}.json", grids)
     check_final(conditions.corner, grids)

@@ -239,6 +239,24 @@ def build_grid(run, conditions, cell_names):
             arcs.append(ArcGrid(cell, arc, {edge: side[(cell, arc.name, edge)] for edge in ("rise", "fall")},
                                 conditions.cell_index(cell)))
 
+    def point_decks(arc_grid, netlist, path, edge, points, label):
+        ports = cells[arc_grid.cell][1]
+        tags = {"cell": arc_grid.cell, "arc": arc_grid.arc.name, "label": label}
+        return edge_decks("delay.sp.j2", conditions, arc_grid.cell, ports, path, arc_grid.arc, arc_grid.state[edge],
+                          edge, points, tags)
+
+    netlists = {cell: {"fresh": cells[cell][2], "aged": aged[cell][0]} for cell in cells}
+    refine(run, conditions, arcs, netlists, point_decks, lambda point_id, edge, records: records[0])
+    print("\n".join(report_lines(arcs)), flush=True)
+    dump_lattices(BUILD / conditions.corner / "grid" / "lattices.json", arcs)
+    check_final(conditions.corner, arcs)
+    return write_grid(DATA / "grids" / f"{conditions.corner}.toml", conditions.corner, run.id, s_max, arcs)
+
+
+def refine(run, conditions, arcs, netlists, point_decks, combine, label=""):
+    """Insertion rounds until every arc is done. point_decks(arc grid, netlist name, path, cache key, points,
+    label) gives the decks of the missing lattice points of one table, and combine(point id, cache key, records)
+    makes one record of the records that those decks return for a point."""
     time_scale, slew_scale = 1 / conditions.time_unit, conditions.slew_value(1.0)
     absolute = ABSOLUTE_PS * 1e-12 / conditions.time_unit
     limit_absolute = LIMIT_PS * 1e-12 / conditions.time_unit
@@ -247,32 +265,30 @@ def build_grid(run, conditions, cell_names):
         for number_, arc_grid in enumerate(arcs):
             if arc_grid.done:
                 continue
-            function, ports, fresh_netlist = cells[arc_grid.cell]
-            for netlist, path in (("fresh", fresh_netlist), ("aged", aged[arc_grid.cell][0])):
-                for edge in ("rise", "fall"):
-                    missing = [point for point in arc_grid.lattice() if point not in arc_grid.cache[netlist][edge]]
+            for netlist in NETLISTS:
+                for key, cache in arc_grid.cache[netlist].items():
                     points = []
-                    for x, y in missing:
+                    for x, y in arc_grid.lattice():
+                        if (x, y) in cache:
+                            continue
                         point_id = f"q{len(wanted)}"
-                        wanted[point_id] = (number_, netlist, edge, (x, y))
+                        wanted[point_id] = (number_, netlist, key, (x, y))
                         points.append((point_id, x, y))
-                    tags = {"cell": arc_grid.cell, "arc": arc_grid.arc.name, "label": f"r{round_}_{netlist}_"}
-                    decks += edge_decks("delay.sp.j2", conditions, arc_grid.cell, ports, path, arc_grid.arc,
-                                        arc_grid.state[edge], edge, points, tags)
+                    if points:
+                        decks += point_decks(arc_grid, netlist, netlists[arc_grid.cell][netlist], key, points,
+                                             f"{label}r{round_}_{netlist}_")
         if not decks:
-            break
-        for result in jobs.run_decks(decks, run, f"{conditions.corner} grid round {round_}"):
+            return
+        by_point = {}
+        for result in jobs.run_decks(decks, run, f"{conditions.corner} {label}grid round {round_}"):
             for point_id, record in result.records.items():
-                number_, netlist, edge, point = wanted[point_id]
-                arcs[number_].cache[netlist][edge][point] = record
+                by_point.setdefault(point_id, []).append(record)
+        for point_id, records in by_point.items():
+            number_, netlist, key, point = wanted[point_id]
+            arcs[number_].cache[netlist][key][point] = combine(point_id, key, records)
         for arc_grid in arcs:
             if not arc_grid.done:
                 arc_grid.step(time_scale, slew_scale, absolute, limit_absolute)
-
-    print("\n".join(report_lines(arcs)), flush=True)
-    dump_lattices(BUILD / conditions.corner / "grid" / "lattices.json", arcs)
-    check_final(conditions.corner, arcs)
-    return write_grid(DATA / "grids" / f"{conditions.corner}.toml", conditions.corner, run.id, s_max, arcs)
 
 
 def dump_lattices(path, arcs):
