@@ -473,3 +473,8 @@ The flip-flop method of doc/flipflop.rst was reviewed before its first CI run by
      - medium
      - Only the timed output is loaded: six transients a point.
      - doc/flipflop.rst.
+   * - N5
+     - A trial window decides a trial whose latch resolves slowly. Removal trials that end 2 ns instead of 3 ns after the last ramp moved the aged removal values by up to 1.3 ps, and recovery and pulse-width values moved by up to 1.8 ps with the shorter window of the other trials (run 20261220T234420Z against 20261221T001933Z).
+     - low
+     - Kept, because every move is within the 2 ps bound and the second simulations hold. The windows are given in doc/flipflop.rst.
+     - The second simulation of one entry of every bench in every run, and signoff's check of the cell at each constraint and 30 % short of it.

@@ -97,6 +97,13 @@ slow_1p08V_125C, and OpenSTA would time that edge with the relaxed delay.
 A pulse narrower than its ramp turns back before the far rail, as a real one does, so a pulse width can be
 smaller than its ramp. The trial load on Q is the first load of the delay index (1 fF).
 
+A trial ends 0.2 ns after the latest of three times: the output's limit, the end of the last ramp, and the last
+input crossing plus the relaxed delay. A removal trial, which has no relaxed delay, and every relaxed trial end
+2 ns after the last ramp. Near its boundary a latch resolves slowly, so the window can decide a trial there:
+ending removal trials 2 ns instead of 3 ns after the last ramp moved the aged removal values by up to 1.3 ps,
+and the shorter window of the other trials moved recovery and pulse-width values by up to 1.8 ps (runs
+20261220T234420Z and 20261221T001933Z), within the 2 ps bound.
+
 Bisection
 ---------
 
