@@ -2,9 +2,6 @@
 .lib cornerMOSlv.lib {{ section }}
 .include {{ netlist }}
 .temp {{ temp }}
-{% if options %}
-.option {{ options }}
-{% endif %}
 
 VDD VDD 0 {{ vdd }}
 VSS VSS 0 0

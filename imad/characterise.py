@@ -185,7 +185,7 @@ def _levels(conditions, state):
 
 
 def edge_decks(template, conditions, cell, ports, netlist, arc, state, input_edge, grid_points, tags, energy=(),
-               initial=(), options="", fixed_step=None):
+               initial=()):
     """Decks of one arc edge over (slew, load) points, in chunks; a delay deck also measures the supply charge
     at the point ids in `energy`, whose transient is the same as an energy deck's. `initial` holds the .ic
     levels of a flip-flop's latch nodes, and the deck then reports the output level before the edge."""
@@ -200,7 +200,6 @@ def edge_decks(template, conditions, cell, ports, netlist, arc, state, input_edg
         ramp = conditions.ramp(slew, input_edge)
         farads = load * conditions.cap_unit
         step, stop = window(ramp, farads, width)
-        step = fixed_step or step
         end_time = stop - 2 * step
         # the tail average of the supply current stands for leakage, because a single sample rings
         tail = end_time - (end_time - T0) / 4
@@ -229,7 +228,6 @@ def edge_decks(template, conditions, cell, ports, netlist, arc, state, input_edg
             stop_level=number(stop_level),
             initial=list(initial),
             before=number(T0 / 2),
-            options=options,
             points=chunk,
         )
         # the arc's name holds its condition, so the two conditional arcs of one pin keep decks of their own

@@ -37,10 +37,8 @@ def _cells(arguments, aged=False):
 
 
 def command_grid(arguments):
-    from imad.grid import build_grid
-
     from imad import flipflop
-    from imad.grid import write_grid
+    from imad.grid import build_grid, write_grid
     from imad.paths import DATA
 
     corner = corner_table.corner(arguments.corner)

@@ -3,9 +3,11 @@ import re
 from dataclasses import dataclass
 
 from imad import jobs
-from imad.table import bilinear
-from imad.characterise import MOST_STEP, T0, CharacteriseError
+from imad.characterise import (MOST_STEP, T0, CharacteriseError, _base, as_table, capacitance_deck, corner_points,
+                               edge_decks, energy_table, lattice, merged, pin_capacitance, power_points, slowest,
+                               write_netlist)
 from imad.spice import Deck, number, render
+from imad.table import bilinear
 
 CELL = "sg13g2_dfrbp_1"
 CONSTRAINT_INDEX = (0.0186, 0.51636, 1.263, 2.5074)  # the kit's 4x4 constraint index, both pins, ns
@@ -21,9 +23,6 @@ PROOF_ENTRY = (1, 2)  # entry of every table whose bound is proved by a second s
 CONSTRAINT_LOAD = 0.001  # pF on Q during constraint trials, the first load of the cell's delay index
 VERTICES = 10  # straight pieces of each ramp
 TRIAL_STEP = MOST_STEP
-ARC_STEP = None
-ARC_OPTIONS = ""
-TRIAL_OPTIONS = ""
 
 # LATCH NODES
 # Storage nodes of the kit's sg13g2_dfrbp_1 netlist: net5 (Q) and net2 hold the slave latch, net4 and net6
@@ -196,7 +195,7 @@ def trial_deck(conditions, table, netlist, ports, points, label, tags):
     text = render(
         "constraint.sp.j2",
         cell=CELL, kind=table.timing_type, table=f"{table.pin} {table.table}", corner=conditions.corner,
-        section=conditions.section, options=TRIAL_OPTIONS, netlist=str(netlist), temp=number(conditions.temp), vdd=number(vdd),
+        section=conditions.section, netlist=str(netlist), temp=number(conditions.temp), vdd=number(vdd),
         ports=" ".join(ports), levels=[(pin, number(level * vdd)) for pin, level in zip(PINS, table.initial[:3])
                                        if pin not in moving(table)],
         moving=moving(table), output="Q",
@@ -510,12 +509,9 @@ def edge_key(edge):
 
 
 def edge_decks_of(conditions, netlist, ports, edge, side, grid_points, tags, energy=()):
-    from imad.characterise import edge_decks
-
     tags = dict(tags, cell=CELL, arc=edge.name, edge=edge.edge, label=f"{tags.get('label', '')}{edge.edge}_")
     return edge_decks("delay.sp.j2", conditions, CELL, ports, netlist, edge, side, edge.input_edge, grid_points,
-                      tags, energy=energy, initial=initial_levels(edge, side, conditions.vdd), options=ARC_OPTIONS,
-                      fixed_step=ARC_STEP)
+                      tags, energy=energy, initial=initial_levels(edge, side, conditions.vdd))
 
 
 def check_start(edge, record, vdd, where):
@@ -529,8 +525,6 @@ def choose_sides(run, conditions, netlist, ports, grid, label=""):
     levels, each with the D of the larger summed delay at the grid's corners, and its table is the larger of
     the two at each point: at slow_1p08V_125C RESET_B to Q_N is 8 ps slower with CLK low at 18.6 ps and 1 fF,
     and 182 ps slower with CLK high at 2.5074 ns. D moved it by at most 0.6 ps at those corners."""
-    from imad.characterise import corner_points, slowest
-
     chosen, decks = {}, []
     for edge in ARC_EDGES:
         sides = legal_sides(edge)
@@ -569,8 +563,6 @@ def slowest_records(by_side):
 
 def arc_tables(run, conditions, netlist, ports, grid, sides, label=""):
     """Delay, slew and internal energy of every arc edge on its grid, and the tables by arc."""
-    from imad.characterise import as_table, energy_table, lattice, merged, power_points
-
     power_1, power_2 = conditions.cell_index(CELL)
     decks = []
     for edge in ARC_EDGES:
@@ -614,8 +606,6 @@ CAPACITANCE_SIDES = {"CLK": (("D", 0), ("RESET_B", 1)), "D": (("CLK", 1), ("RESE
 
 def capacitance_decks(conditions, netlist, ports):
     """Charge into each input over a full swing with Q low and held: D moves with the master closed."""
-    from imad.characterise import capacitance_deck
-
     decks = []
     for pin, side in CAPACITANCE_SIDES.items():
         levels = dict(side)
@@ -627,8 +617,6 @@ def capacitance_decks(conditions, netlist, ports):
 
 def leakage_decks(conditions, netlist, ports, states):
     """One deck for each input and stored state, the operating point guided to the state by .nodeset."""
-    from imad.characterise import _base
-
     decks = []
     for number_, (when, levels) in enumerate(states):
         state = latch_levels(levels["CLK"], levels["D"], levels["RESET_B"], levels["Q"])
@@ -716,8 +704,6 @@ def characterise_flop(run, conditions, grid, netlist, ports, sides=None, fresh_v
     """Arcs, constraints, capacitance, leakage and energy of the flip-flop on one netlist; `sides` and
     `fresh_values` come from the fresh corner when the netlist is aged."""
     from imad import logic
-    from imad.characterise import pin_capacitance
-
     kit = run.kit
     check_latch_nodes(netlist.read_text())
     sequential = logic.read_sequential(kit.require(kit.verilog), kit.require(kit.udp_verilog), CELL)
@@ -775,7 +761,6 @@ class EdgeArc:
 def refine_grid(run, conditions):
     """The delay index of every arc of the flip-flop, refined as `imad grid` refines a combinational arc: on
     the fresh netlist and with every pMOS at s_max, in the side states of the fresh netlist."""
-    from imad.characterise import write_netlist
     from imad.grid import ArcGrid, KitGrid, aged_netlists, check_final, dump_lattices, refine, report_lines
     from imad.paths import BUILD
 
