@@ -20,10 +20,13 @@ run: setup
 unit: setup
 	$(BIN)/python -m pytest -q
 
-# one answer of imad delay at an off-grid point and an uneven stress, judged against a direct aged run
+# one answer of imad delay at an off-grid point and an uneven stress, and one of the flip-flop at one duty on
+# every pMOS, each judged against a direct aged run
 delay: setup
 	$(BIN)/imad delay --cell sg13g2_nand3_1 --arc "A->Y" --edge rise --slew 0.8 --load 0.05 \
 	    --voltage 1.3 --temperature 80 --years 5 --duty 0.5 --duty-of XP0=0.9 --duty-of XP1=0.2 --direct
+	$(BIN)/imad delay --cell sg13g2_dfrbp_1 --arc "RESET_B->Q_N" --edge rise --slew 1.9 --load 0.2 \
+	    --voltage 1.25 --temperature 100 --years 7 --duty 0.7 --direct
 
 device: setup
 	$(BIN)/imad device --corner slow_1p08V_125C --profile worst10y

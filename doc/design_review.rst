@@ -401,8 +401,8 @@ Before it was built, one reviewer who had only the specification and doc/axis_mo
    * - A2
      - sg13g2_dfrbp_1 does not fit the CI budget with this model. With 14 lone axes at 0.65 s a transient, its aged delay model alone takes 1,282 s of ngspice CPU on its bare 7×7 index and 2,519 s on a refined grid, and its fresh corners with constraints 1,250 to 1,540 s, so CI would end at 59 to 72 minutes on 2 cores with nothing left for its aged constraints.
      - high
-     - The flip-flop has no sensitivity model (a row of signoff/pending). Its aged arcs and constraints are measured directly on the aged netlist at the profile's shifts, and ``imad delay`` refuses the cell. The CI set keeps sg13g2_inv_1, sg13g2_nand3_1 and the flip-flop at typ_1p20V_25C (doc/flipflop.rst). Every deck now alters its input edges and load in place instead of resetting the circuit, which re-parsed the models for every point: a flip-flop deck of 16 transients took 1.92 instead of 4.42 s and an sg13g2_nand2_1 delay deck 0.87 instead of 1.07 s, with the same records in every printed digit.
-     - The transient budget and the cost table in data/budget.toml, ``.ci/run`` timed on 2 cores with the flip-flop, and ``tests/test_delay.py`` (the flip-flop refused).
+     - The flip-flop has no lone axes. Its model is diagonal: every arc edge and side state on its grid with every pMOS at s_max/3, 2 s_max/3 and s_max, 1,554 transients at slow_1p08V_125C (run 20261221T033642Z), so it answers stresses with one duty for every pMOS and ``imad delay`` refuses a duty of one instance that differs (unequal shifts are a row of signoff/pending). Its constraints, energy, capacitance and leakage are measured on the aged netlist at the profile's shifts. The CI set keeps sg13g2_inv_1, sg13g2_nand3_1 and the flip-flop at typ_1p20V_25C (doc/flipflop.rst). Every deck now alters its input edges and load in place instead of resetting the circuit, which re-parsed the models for every point: a flip-flop deck of 16 transients took 1.92 instead of 4.42 s and an sg13g2_nand2_1 delay deck 0.87 instead of 1.07 s, with the same records in every printed digit.
+     - The transient budget and the cost table in data/budget.toml, ``.ci/run`` timed on 2 cores with the flip-flop, the flip-flop's unseen points and derate check, and ``tests/test_delay.py`` (a duty of one instance refused).
    * - A3
      - A bench with two input edges can measure the second edge before the output has settled from the first. At s_max aged slews reach 2.1 times fresh (sg13g2_xor2_1 X rise into 0.3 pF: 3.8 to 8.0 ns), and the reviewer's own first bench measured a fall delay of 814.4 ps instead of 1,229.5 ps.
      - medium
@@ -427,7 +427,7 @@ Before it was built, one reviewer who had only the specification and doc/axis_mo
 Fourth round: the flip-flop
 ---------------------------
 
-The flip-flop method of doc/flipflop.rst was reviewed before its first CI run by one reviewer who had only the specification and that note. It built its own benches on the kit's netlist and ran about 470 s of ngspice CPU at slow_1p08V_125C and typ_1p20V_25C. Every ``.ic`` start state was consistent and stable, pass and fail changed once along every offset and width swept, and no passing pulse left a latch node off its rail. F1 to F5 are its findings, N3 and N4 came up in our own runs (run 20261220T224653Z, the first CI set with the flip-flop).
+The flip-flop method of doc/flipflop.rst was reviewed before its first CI run by one reviewer who had only the specification and that note. It built its own benches on the kit's netlist and ran about 470 s of ngspice CPU at slow_1p08V_125C and typ_1p20V_25C. Every ``.ic`` start state was consistent and stable, pass and fail changed once along every offset and width swept, and no passing pulse left a latch node off its rail. F1 to F5 are its findings. N3 to N6 came up in our own runs: N3 and N4 in run 20261220T224653Z, the first CI set with the flip-flop, N5 in the runs it names, and N6 in the first run of the flip-flop's diagonal model; the model itself was not reviewed.
 
 .. list-table::
    :header-rows: 1
@@ -478,3 +478,8 @@ The flip-flop method of doc/flipflop.rst was reviewed before its first CI run by
      - low
      - Kept, because every move is within the 2 ps bound and the second simulations hold. The windows are given in doc/flipflop.rst.
      - The second simulation of one entry of every bench in every run, and signoff's check of the cell at each constraint and 30 % short of it.
+   * - N6
+     - The first run of the flip-flop's diagonal model (run 20261221T033642Z) wrote the reset arcs too slow: RESET_B->Q fall at 2.5074 ns and 1 fF 2,156.4 ps against 1,817.9 ps direct (+18.6 %), and its unseen points 10.6 % at worst. The derate divided the aged table, the larger of the two clock levels, by the first level's own fresh table (CLK low, 896.9 ps), while the written fresh table is the larger of the two (CLK high, 1,063.9 ps).
+     - high
+     - A model entry may hold the fresh table that the library writes, and the derate divides by it; the flip-flop's entries hold it. With the cache of that run completed so, the derate check of the reset arcs came within 0.13 % and their unseen points within 0.77 % (run 20261221T035839Z), and signoff's aged checks passed.
+     - ``tests/test_flipflop.py`` (the derate of a reset arc whose states differ is over the larger state), the derate check and the unseen points, which caught it.

@@ -3,7 +3,6 @@ import json
 from imad import nbti, sensitivity
 from imad.characterise import CharacteriseError, Grid, characterise, corner_conditions, side_states
 from imad.corners import corner as find_corner
-from imad.logic import Arc
 from imad.netlist import write_netlist
 from imad.paths import BUILD
 
@@ -16,12 +15,14 @@ def aged_table(base, derate):
 
 
 def derated(fresh_arc, arc_models, shifts):
-    """Aged delay and slew tables of one arc, and their derates, for a shift vector."""
-    arc = Arc(fresh_arc["pin"], fresh_arc["output"], fresh_arc["sense"], fresh_arc["when"], ())
+    """Aged delay and slew tables of one arc, and their derates, for a shift vector: one pair for each edge that
+    the arc's models hold (a combinational arc keys them by input edge, the flip-flop by output edge)."""
     tables, derates = {}, {}
-    for edge in ("rise", "fall"):
-        model = arc_models[(fresh_arc["name"], edge)]
-        output_edge = arc.output_edge(edge)
+    edges = [model for (name, _), model in arc_models.items() if name == fresh_arc["name"]]
+    if not edges:
+        raise CharacteriseError(f"no sensitivity model of {fresh_arc['name']}")
+    for model in edges:
+        output_edge = model.entry["output_edge"]
         for kind, table_name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
             derate = model.derate(kind, shifts)
             tables[table_name] = aged_table(fresh_arc["tables"][table_name], derate)

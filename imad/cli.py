@@ -79,21 +79,34 @@ def characterise_fresh(run, conditions, cells, grid):
         flipflop.write_entry(conditions.corner, entry)
 
 
-def age_flop(run, corner):
-    """The flip-flop aged by direct runs of its netlist at the profile's shifts, in the fresh side states,
-    its constraints bracketed about the fresh values."""
-    from imad import flipflop
-    from imad.age import read_entries, shift_vectors
+def age_flop(run, corner, cached=False):
+    """The flip-flop at an aged corner: delay and slew tables from its diagonal sensitivity model at the
+    profile's shifts, built here unless `cached`; energy, capacitance, leakage and the constraints measured on
+    the aged netlist in the fresh side states, the constraints bracketed about the fresh values."""
+    from imad import flipflop, nbti, sensitivity
+    from imad.age import derated, read_entries, shift_vectors
     from imad.netlist import write_netlist
     from imad.paths import BUILD
 
     fresh = corner_table.corner(corner.fresh)
     fresh_entry = read_entries(fresh.name, [flipflop.CELL])[flipflop.CELL]
+    if cached:
+        _, models = sensitivity.load(fresh.name, flipflop.CELL)
+    else:
+        _, models = flipflop.model_levels(run, corner_conditions(run.kit, fresh), fresh_entry, Grid(fresh.name),
+                                          nbti.s_max(fresh.name, run.kit),
+                                          nbti.pmos_instances(run.kit, flipflop.CELL))
     shifts = shift_vectors(corner.name, [flipflop.CELL])[flipflop.CELL]
     netlist, ports = write_netlist(run.kit, corner.name, flipflop.CELL, shifts)
     entry = flipflop.characterise_flop(run, corner_conditions(run.kit, corner), Grid(fresh.name), netlist, ports,
-                                       flipflop.sides_of(fresh_entry), fresh_entry["constraint_values_s"], "aged_")
+                                       flipflop.sides_of(fresh_entry), fresh_entry["constraint_values_s"], "aged_",
+                                       delays=False)
     entry["shifts"] = shifts
+    entry["s_max"] = nbti.s_max(fresh.name, run.kit)
+    stored = {arc["name"]: arc for arc in fresh_entry["arcs"]}
+    for arc in entry["arcs"]:
+        tables, arc["derates"] = derated(stored[arc["name"]], models, shifts)
+        arc["tables"].update(tables)
     flipflop.write_entry(corner.name, entry)
     path = BUILD / "reports" / "constraints.md"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -130,7 +143,7 @@ def command_liberty(arguments):
     corner = corner_table.corner(arguments.corner)
     cells = _cells(arguments, corner.aged)
     if corner.aged and not getattr(arguments, "cells", None):
-        cells += corner_table.cells("direct")
+        cells += corner_table.cells("sequential")
     kit = open_kit()
     misses = listed_misses(corner) if corner.aged else ()
     path = write_library(arguments.run or "of cached tables", corner, corner_conditions(kit, corner), cells, misses,
@@ -145,6 +158,8 @@ def command_age(arguments):
     if not corner.aged:
         raise CharacteriseError(f"{corner.name} is a fresh corner")
     cells = _cells(arguments, aged=True)
+    if not getattr(arguments, "cells", None):
+        cells += corner_table.cells("sequential")
     if arguments.rewrite:
         from imad.age import rewrite
 
@@ -152,8 +167,13 @@ def command_age(arguments):
         print(f"{corner.name}: aged delay and slew tables of {', '.join(cells)} rewritten from the cached "
               "sensitivities; `imad liberty` writes the library")
         return
+    sequential = [cell for cell in cells if cell in corner_table.cells("sequential")]
+    combinational = [cell for cell in cells if cell not in sequential]
     run = Run(f"age --corner {corner.name}", [corner.name], cells)
-    age(run, corner, cells, cached=arguments.cached)
+    if combinational:
+        age(run, corner, combinational, cached=arguments.cached)
+    if sequential:
+        age_flop(run, corner, cached=arguments.cached)
     run.close()
 
 
@@ -189,6 +209,8 @@ def command_benchmark(arguments):
 def command_validate(arguments):
     corner = corner_table.corner(arguments.corner)
     cells = _cells(arguments, aged=True)
+    if not getattr(arguments, "cells", None):
+        cells += corner_table.cells("sequential")
     run = Run(f"validate --corner {corner.name}", [corner.name], cells)
     validation(run, corner, cells, arguments.points)
     run.close()
@@ -213,15 +235,15 @@ def command_run(arguments):
         characterise_fresh(run, conditions, own, Grid(corner.name))
         print(f"wrote {write_library(run.id, corner, conditions, own)}", flush=True)
     aged_cells = [cell for cell in _cells(arguments, aged=True) if cell in cells]
-    direct = [cell for cell in corner_table.cells("direct") if cell in cells]
+    sequential = [cell for cell in corner_table.cells("sequential") if cell in cells]
     for corner in aged:
         if corner.fresh not in [item.name for item in chosen]:
             raise CharacteriseError(f"{corner.name} needs its fresh corner {corner.fresh} in the set")
         age(run, corner, aged_cells)
-        validation(run, corner, aged_cells)
-        if direct:
+        if sequential:
             age_flop(run, corner)
-        path = write_library(run.id, corner, corner_conditions(run.kit, corner), aged_cells + direct,
+        validation(run, corner, aged_cells + sequential)
+        path = write_library(run.id, corner, corner_conditions(run.kit, corner), aged_cells + sequential,
                              listed_misses(corner), profile_text(corner))
         print(f"wrote {path}", flush=True)
     run.close()

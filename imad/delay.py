@@ -73,9 +73,10 @@ def answer(kit, corner_name, cell, arc_name, output_edge, slew, load, stress, du
         raise DelayError(f"{corner_name} is an aged corner; name the fresh corner whose sensitivities are cached")
     if output_edge not in ("rise", "fall"):
         raise DelayError(f"output edge {output_edge!r} is not rise or fall")
-    if cell in corners.cells("direct"):
-        raise DelayError(f"{cell} has no sensitivity model: its aged library is measured directly at the profile's "
-                         "shifts, so imad delay answers no stress for it (see signoff/pending)")
+    if cell in corners.cells("sequential") and any(duty != stress.duty for duty in duties.values()):
+        given = ", ".join(f"{name}={duty:g}" for name, duty in sorted(duties.items()) if duty != stress.duty)
+        raise DelayError(f"{cell}'s model holds every pMOS at one shift, so it answers one duty for all its pMOS "
+                         f"({stress.duty:g} here), not {given} (see signoff/pending)")
     entry = read_cell(corner_name, cell, cells_folder)
     arc = find_arc(entry, arc_name, when)
     try:
@@ -180,18 +181,17 @@ def timed_query(kit, corner_name, cell, profile_name):
 def direct(run, corner_name, cell, result, cells_folder=None):
     """Aged ngspice runs of the answered point with the answer's shifts, in every side state the arc's model holds;
     the largest delay and slew are judged against the unseen bound."""
-    from imad import jobs
-    from imad.characterise import corner_conditions, edge_decks
+    from imad import flipflop, jobs
+    from imad.characterise import corner_conditions
     from imad.logic import Arc
     from imad.netlist import netlist_text
-    from imad.validate import error_ratio, largest
+    from imad.validate import check_starts, error_ratio, largest, point_decks, side_states_of
 
     kit = run.kit
     conditions = corner_conditions(kit, find_corner(corner_name))
     entry = read_cell(corner_name, cell, cells_folder)
     stored = find_arc(entry, result["arc"], result["when"] or None)
     arc = Arc(stored["pin"], stored["output"], stored["sense"], stored["when"], ())
-    input_edge = next(edge for edge in ("rise", "fall") if arc.output_edge(edge) == result["output_edge"])
     shifts = {name: device["shift_mV"] / 1e3 for name, device in result["devices"].items()}
     text, ports = netlist_text(kit, cell, shifts)
     folder = run.folder / "delay"
@@ -199,14 +199,19 @@ def direct(run, corner_name, cell, result, cells_folder=None):
     netlist = folder / f"{cell}.sp"
     netlist.write_text(text)
     # every legal side state of an arc without a condition runs, and the largest delay and slew are the direct
-    # values
-    states = sensitivity.legal_states(kit, {cell: entry})[(cell, stored["name"], input_edge)]
+    # values; a reset arc of the flip-flop runs in the side states that its table takes the larger of
+    if cell == flipflop.CELL:
+        edge = result["output_edge"]
+    else:
+        edge = next(edge for edge in ("rise", "fall") if arc.output_edge(edge) == result["output_edge"])
+    states = side_states_of(kit, {cell: entry})[(cell, stored["name"], edge)]
     decks = []
     for number, state in enumerate(states):
-        decks += edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, state, input_edge,
-                            [("direct", result["slew_ns"], result["load_pF"])],
-                            {"label": f"direct_s{number}_", "state": state})
+        decks += point_decks(conditions, cell, ports, netlist, arc, state, edge,
+                             [("direct", result["slew_ns"], result["load_pF"])],
+                             {"label": f"direct_s{number}_", "state": state})
     outcomes = jobs.run_decks(decks, run, f"{corner_name} imad delay direct run")
+    check_starts(outcomes, conditions)
     runs = [(outcome.tags["state"], outcome.records["direct"]) for outcome in outcomes]
     record = {kind: largest(runs, kind)[1] for kind in ("delay", "slew")}
     scale_ps = conditions.time_unit / 1e-12

@@ -483,6 +483,14 @@ ARC_EDGES = (
 )
 
 
+def flop_edge(arc_name, output_edge):
+    """The clock or reset arc edge of this name and output edge."""
+    for edge in ARC_EDGES:
+        if (edge.name, edge.edge) == (arc_name, output_edge):
+            return edge
+    raise CharacteriseError(f"{CELL} has no arc {arc_name} with output edge {output_edge}")
+
+
 def arc_names():
     names = []
     for edge in ARC_EDGES:
@@ -561,16 +569,20 @@ def slowest_records(by_side):
     return result
 
 
-def arc_tables(run, conditions, netlist, ports, grid, sides, label=""):
-    """Delay, slew and internal energy of every arc edge on its grid, and the tables by arc."""
+def arc_tables(run, conditions, netlist, ports, grid, sides, label="", delays=True):
+    """Delay, slew and internal energy of every arc edge on its grid, and the tables by arc; each side state's
+    own delay and slew go under state_tables, for the sensitivity model. delays=False runs the points of the
+    power index alone and leaves the delay and slew tables to the model."""
     power_1, power_2 = conditions.cell_index(CELL)
     decks = []
     for edge in ARC_EDGES:
         index_1, index_2 = grid.index(CELL, edge.name)
+        energy = power_points(index_1, index_2, power_1, power_2)
+        points = [point for point in lattice(index_1, index_2) if delays or point[0] in energy]
         for number_, side in enumerate(sides[edge_key(edge)]):
-            decks += edge_decks_of(conditions, netlist, ports, edge, side, lattice(index_1, index_2),
+            decks += edge_decks_of(conditions, netlist, ports, edge, side, points,
                                    {"kind": "delay", "label": f"{label}t{number_}_", "state": side},
-                                   energy=set(power_points(index_1, index_2, power_1, power_2)))
+                                   energy=set(energy))
     grouped = {}
     for result in jobs.run_decks(decks, run, f"{conditions.corner} {CELL} {label}arcs"):
         grouped.setdefault((result.tags["arc"], result.tags["edge"]), {}).setdefault(result.tags["state"],
@@ -587,16 +599,103 @@ def arc_tables(run, conditions, netlist, ports, grid, sides, label=""):
         index_1, index_2 = grid.index(CELL, edge.name)
         arc = arcs.setdefault(edge.name, {"pin": edge.pin, "output": edge.output, "name": edge.name,
                                           "timing_type": edge.timing_type, "sense": edge.sense, "when": "",
-                                          "side_state": {}, "tables": {}, "power": {}})
-        arc["tables"][f"cell_{edge.edge}"] = as_table(records, index_1, index_2, "delay", 1 / conditions.time_unit)
-        table = as_table(records, index_1, index_2, "slew", 1)
-        table["values"] = [[conditions.slew_value(value) for value in row] for row in table["values"]]
-        arc["tables"][f"{edge.edge}_transition"] = table
+                                          "side_state": {}, "tables": {}, "state_tables": {}, "power": {}})
+        if delays:
+            arc["tables"].update(delay_tables(conditions, records, index_1, index_2, edge.edge))
+            arc["state_tables"][edge.edge] = [delay_tables(conditions, own, index_1, index_2, edge.edge)
+                                              for own in by_side]
         power = {power_id: records[point_id]
                  for point_id, power_id in power_points(index_1, index_2, power_1, power_2).items()}
         arc["power"][f"{edge.edge}_power"] = energy_table(conditions, power, power_1, power_2, edge.edge)
         arc["side_state"][edge.edge] = [[list(pair) for pair in side] for side in sides[edge_key(edge)]]
     return [arcs[name] for name in arc_names()]
+
+
+def delay_tables(conditions, records, index_1, index_2, output_edge):
+    """cell_<edge> and <edge>_transition of one output edge, in Liberty's units."""
+    table = as_table(records, index_1, index_2, "slew", 1)
+    table["values"] = [[conditions.slew_value(value) for value in row] for row in table["values"]]
+    return {f"cell_{output_edge}": as_table(records, index_1, index_2, "delay", 1 / conditions.time_unit),
+            f"{output_edge}_transition": table}
+
+
+# MODEL
+def level_netlists(kit, corner_name, shifts_by_tag):
+    """A netlist of the flip-flop for each uniform level, every pMOS at the level's shift."""
+    from imad.netlist import netlist_text
+    from imad.paths import BUILD
+
+    folder = BUILD / corner_name / "sensitivity" / "netlists"
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for tag, shifts in shifts_by_tag.items():
+        text, ports = netlist_text(kit, CELL, shifts)
+        path = folder / f"{CELL}_{tag}.sp"
+        path.write_text(text)
+        paths[tag] = path, ports
+    return paths
+
+
+def model_levels(run, conditions, fresh_entry, grid, s_max, pmos):
+    """The flip-flop's diagonal sensitivity file: delay and slew of every arc edge and side state on its grid
+    with every pMOS at s_max/3, 2 s_max/3 and s_max, beside the fresh tables of each state. It answers shift
+    vectors whose pMOS share one shift (doc/flipflop.rst, Ageing)."""
+    import json
+
+    from imad import sensitivity
+
+    shares = sensitivity.LEVELS
+    netlists = level_netlists(run.kit, conditions.corner,
+                              {f"level{number}": dict.fromkeys(pmos, share * s_max)
+                               for number, share in enumerate(shares, 1)})
+    sides = sides_of(fresh_entry)
+    decks = []
+    for tag, (path, ports) in netlists.items():
+        for edge in ARC_EDGES:
+            index_1, index_2 = grid.index(CELL, edge.name)
+            for number_, side in enumerate(sides[edge_key(edge)]):
+                decks += edge_decks_of(conditions, path, ports, edge, side, lattice(index_1, index_2),
+                                       {"kind": "level", "tag": tag, "state": number_,
+                                        "label": f"{tag}_t{number_}_"})
+    grouped = {}
+    for result in jobs.run_decks(decks, run, f"{conditions.corner} {CELL} uniform levels"):
+        key = (result.tags["arc"], result.tags["edge"], result.tags["state"], result.tags["tag"])
+        grouped.setdefault(key, []).append(result)
+    stored = {arc["name"]: arc for arc in fresh_entry["arcs"]}
+    cache = {"cell": CELL, "corner": conditions.corner, "version": sensitivity.VERSION, "s_max": s_max,
+             "levels": list(shares), "axis_levels": list(sensitivity.AXIS_LEVELS), "run": run.id, "diagonal": True,
+             "arcs": []}
+    for name in arc_names():
+        arc = stored[name]
+        cached = {"name": name, "pin": arc["pin"], "output": arc["output"], "edges": {}}
+        for edge in (item for item in ARC_EDGES if item.name == name):
+            index_1, index_2 = grid.index(CELL, edge.name)
+            states = []
+            for number_, side in enumerate(sides[edge_key(edge)]):
+                fresh = arc["state_tables"][edge.edge][number_]
+                levels = []
+                for tag in netlists:
+                    records = merged(grouped[(name, edge.edge, number_, tag)])
+                    for point_id, record in records.items():
+                        check_start(edge, record, conditions.vdd, f"{tag} {point_id}")
+                    levels.append(delay_tables(conditions, records, index_1, index_2, edge.edge))
+                state = {"side_state": [list(pair) for pair in side], "diagonal": True, "kept": list(pmos),
+                         "screened": {"delay": [], "slew": []}}
+                for kind, table_name in (("delay", f"cell_{edge.edge}"), ("slew", f"{edge.edge}_transition")):
+                    state[kind] = {"levels": [fresh[table_name]["values"]]
+                                   + [level[table_name]["values"] for level in levels], "axes": {}}
+                states.append(state)
+            top = dict(states[0], output_edge=edge.edge, index_1=index_1, index_2=index_2, sub_1=[], sub_2=[],
+                       devices=list(pmos), others=states[1:])
+            # the derate divides by the table that the library writes, the larger of the side states
+            for kind, table_name in (("delay", f"cell_{edge.edge}"), ("slew", f"{edge.edge}_transition")):
+                top[kind] = dict(top[kind], written=arc["tables"][table_name]["values"])
+            cached["edges"][edge.edge] = top
+        cache["arcs"].append(cached)
+    path = sensitivity.cache_path(conditions.corner, CELL)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(cache, indent=1) + "\n")
+    return sensitivity.load(conditions.corner, CELL)
 
 
 # PINS AND LEAKAGE
@@ -700,16 +799,18 @@ def constraint_groups(values, time_unit):
     return list(groups.values())
 
 
-def characterise_flop(run, conditions, grid, netlist, ports, sides=None, fresh_values=None, label=""):
+def characterise_flop(run, conditions, grid, netlist, ports, sides=None, fresh_values=None, label="",
+                      delays=True):
     """Arcs, constraints, capacitance, leakage and energy of the flip-flop on one netlist; `sides` and
-    `fresh_values` come from the fresh corner when the netlist is aged."""
+    `fresh_values` come from the fresh corner when the netlist is aged, and delays=False leaves the delay and
+    slew tables to the sensitivity model."""
     from imad import logic
     kit = run.kit
     check_latch_nodes(netlist.read_text())
     sequential = logic.read_sequential(kit.require(kit.verilog), kit.require(kit.udp_verilog), CELL)
     if sides is None:
         sides = choose_sides(run, conditions, netlist, ports, grid, label)
-    arcs = arc_tables(run, conditions, netlist, ports, grid, sides, label)
+    arcs = arc_tables(run, conditions, netlist, ports, grid, sides, label, delays)
 
     values, brackets = solve(run, conditions, netlist, ports, fresh_values, label)
     proof = proof_trials(run, conditions, netlist, ports, brackets, label)

@@ -24,6 +24,9 @@ KINDS = ("delay", "slew")
 VERSION = 3
 
 
+EQUAL_SHIFTS = 1e-9  # V; shifts of a diagonal model's pMOS that differ by more are unequal
+
+
 class SensitivityError(Exception):
     pass
 
@@ -56,6 +59,21 @@ def pair_weight(shifts):
         return 0.0
     products = [a * b for a, b in combinations(shifts, 2)]
     return sum(products) / len(products) / mean ** 2
+
+
+DIAGONAL = "every pMOS"  # the one axis of a diagonal model
+
+
+def equal_shift(shifts):
+    """The one shift of a vector whose pMOS all have it; unequal shifts are outside a diagonal model."""
+    values = list(shifts.values())
+    if max(values) - min(values) > EQUAL_SHIFTS:
+        low, high = min(shifts, key=shifts.get), max(shifts, key=shifts.get)
+        raise SensitivityError(f"the model holds every pMOS at one shift, and these differ by "
+                               f"{(shifts[high] - shifts[low]) * 1e6:.4g} uV: {low} {shifts[low] * 1e3:.3f} mV, "
+                               f"{high} {shifts[high] * 1e3:.3f} mV; it answers one duty for every pMOS of the "
+                               "cell")
+    return sum(values) / len(values)
 
 
 def check_shifts(shifts, s_max, devices):
@@ -95,7 +113,10 @@ def screen(movements_by_point, scale_ps, limit=SCREEN, least_ps=SCREEN_PS):
 class ArcModel:
     """Delay and slew of one arc edge against the shifts of its cell's pMOS, from a cache entry. An arc without a
     condition that has several legal side states holds a model of each, and at every grid point the aged delay and
-    slew are each the largest over the states."""
+    slew are each the largest over the states.
+
+    A diagonal entry (the flip-flop's) holds the uniform levels alone: it answers shift vectors whose pMOS all
+    have one shift, as a profile without per-instance duties gives, and refuses any other."""
 
     def __init__(self, entry, s_max):
         self.entry = entry
@@ -103,6 +124,7 @@ class ArcModel:
         self.index_1, self.index_2 = entry["index_1"], entry["index_2"]
         self.kept = list(entry["kept"])
         self.devices = list(entry["devices"])
+        self.diagonal = bool(entry.get("diagonal", False))
         self.side_state = tuple(tuple(pair) for pair in entry.get("side_state", ()))
         self.others = [ArcModel(dict(other, index_1=self.index_1, index_2=self.index_2, devices=self.devices), s_max)
                        for other in entry.get("others", [])]
@@ -126,7 +148,9 @@ class ArcModel:
         def less_fresh(table):
             return [[table[i][j] - fresh[i][j] for j in columns] for i in rows]
 
-        if len(self.kept) == 1 and not model["axes"]:
+        if self.diagonal:
+            axes = {DIAGONAL: ([0.0] + level_shifts(self.s_max), [less_fresh(table) for table in uniform])}
+        elif len(self.kept) == 1 and not model["axes"]:
             axes = {self.kept[0]: ([0.0] + level_shifts(self.s_max), [less_fresh(table) for table in uniform])}
         else:
             if sorted(model["axes"]) != sorted(self.kept):
@@ -147,6 +171,12 @@ class ArcModel:
         check_shifts(shifts, self.s_max, self.devices)
         fresh, axes, residuals = self._prepare(kind)
         rows, columns = range(len(self.index_1)), range(len(self.index_2))
+        if self.diagonal:
+            levels, tables = axes[DIAGONAL]
+            common = equal_shift(shifts)
+            movement = [[curve([0.0] + [table[i][j] for table in tables], levels, common) for j in columns]
+                        for i in rows]
+            return fresh, {DIAGONAL: movement}, [[0.0 for _ in columns] for _ in rows]
         movements = {}
         for name, (levels, tables) in axes.items():
             movements[name] = [[curve([0.0] + [table[i][j] for table in tables], levels, shifts[name])
@@ -179,7 +209,9 @@ class ArcModel:
                                                            x, y))
 
     def derate(self, kind, shifts):
-        fresh = self.entry[kind]["levels"][0]
+        """Aged over fresh at every grid point, over the fresh table that the library writes: the first side
+        state's own, or where the entry holds one (the flip-flop's reset arcs) the larger of its states."""
+        fresh = self.entry[kind].get("written", self.entry[kind]["levels"][0])
         predicted = self.table(kind, shifts)
         return [[aged / base for aged, base in zip(aged_row, fresh_row)]
                 for aged_row, fresh_row in zip(predicted, fresh)]
@@ -189,7 +221,8 @@ class ArcModel:
         as the tables are."""
         _, movements, joint = self.parts(kind, shifts)
         result = {name: bilinear(self.index_1, self.index_2, table, x, y) for name, table in movements.items()}
-        result["joint"] = bilinear(self.index_1, self.index_2, joint, x, y)
+        if not self.diagonal:
+            result["joint"] = bilinear(self.index_1, self.index_2, joint, x, y)
         return result
 
 
@@ -231,13 +264,19 @@ def _check_entry(path, arc_name, edge, entry, top):
         model = entry[kind]
         shape = (len(top["index_1"]), len(top["index_2"]))
         tables = model["levels"] + [table for tables in model["axes"].values() for table in tables]
+        tables += [model["written"]] if "written" in model else []
         if len(model["levels"]) != len(LEVELS) + 1 or any(
                 len(table) != shape[0] or any(len(row) != shape[1] for row in table) for table in tables):
             raise SensitivityError(f"{path}: {arc_name} {edge} {kind} has a table of the wrong shape or the wrong "
                                    "number of levels")
         if any(len(tables) != len(AXIS_LEVELS) for tables in model["axes"].values()):
             raise SensitivityError(f"{path}: {arc_name} {edge} {kind} lacks lone levels")
-        if not model["axes"] and len(entry["kept"]) != 1:
+        if entry.get("diagonal", False) != top.get("diagonal", False):
+            raise SensitivityError(f"{path}: {arc_name} {edge} mixes diagonal and axis side states")
+        if entry.get("diagonal") and (model["axes"] or sorted(entry["kept"]) != sorted(top["devices"])):
+            raise SensitivityError(f"{path}: {arc_name} {edge} {kind} is diagonal but has lone levels or screens "
+                                   "a pMOS")
+        if not entry.get("diagonal") and not model["axes"] and len(entry["kept"]) != 1:
             raise SensitivityError(f"{path}: {arc_name} {edge} {kind} keeps {entry['kept']} but has no lone levels")
 
 

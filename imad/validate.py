@@ -3,7 +3,7 @@ import json
 import statistics
 from pathlib import Path
 
-from imad import jobs, logic, nbti, sensitivity, unseen
+from imad import flipflop, jobs, logic, nbti, sensitivity, unseen
 from imad.age import aged_table, read_entries
 from imad.characterise import corner_conditions, edge_decks, merged, write_netlist
 from imad.corners import corner as find_corner
@@ -91,13 +91,14 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
     covered = {(point.cell, point.arc, point.input_edge) for point in points}
     for cell, entry in entries.items():
         for arc in entry["arcs"]:
-            for edge in ("rise", "fall"):
+            for edge in edge_keys(cell, arc):
                 if (cell, arc["name"], edge) not in covered:
                     raise ValidationError(f"no unseen point for {cell} {arc['name']} {edge}")
 
     # an arc without `when` is the worst of its legal side states, which ageing can change, so every legal state
-    # of such an arc runs and the largest delay and slew are the direct values
-    states = sensitivity.legal_states(kit, entries)
+    # of such an arc runs and the largest delay and slew are the direct values; a reset arc of the flip-flop
+    # runs in the side states that its table takes the larger of
+    states = side_states_of(kit, entries)
 
     folder = BUILD / corner.name / "validate"
     folder.mkdir(parents=True, exist_ok=True)
@@ -110,7 +111,7 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
         netlist.write_text(text)
         stored = next(arc for arc in entries[point.cell]["arcs"] if arc["name"] == point.arc)
         arc = Arc(stored["pin"], stored["output"], stored["sense"], stored["when"], ())
-        output_edge = arc.output_edge(point.input_edge)
+        output_edge = point.input_edge if point.cell == flipflop.CELL else arc.output_edge(point.input_edge)
         model = models[point.cell][(point.arc, point.input_edge)]
         values = {}
         for kind, table_name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
@@ -123,11 +124,12 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
         point_states = states[(point.cell, point.arc, point.input_edge)]
         predictions[f"u{number}"] = (point, output_edge, values, shifts, point_states)
         for k, state in enumerate(point_states):
-            decks += edge_decks("delay.sp.j2", conditions, point.cell, ports, netlist, arc, state, point.input_edge,
-                                [(f"u{number}s{k}", point.slew, point.load)],
-                                {"kind": "unseen", "cell": point.cell, "label": f"u{number}s{k}_"})
+            decks += point_decks(conditions, point.cell, ports, netlist, arc, state, point.input_edge,
+                                 [(f"u{number}s{k}", point.slew, point.load)],
+                                 {"kind": "unseen", "cell": point.cell, "label": f"u{number}s{k}_"})
     decks += derate_decks(kit, conditions, corner, cells, entries, aged, states)
     results = jobs.run_decks(decks, run, f"{corner.name} validation")
+    check_starts(results, conditions)
 
     unseen_records = merged([result for result in results if result.tags["kind"] == "unseen"])
     rows = []
@@ -160,6 +162,40 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
         write_outputs(corner, rows, summary, derates, run.id, folder)
         write_report(corner, run.id, summary, derates, cells, folder / "aged_delay.md", points_path)
     return rows, summary, derates
+
+
+def edge_keys(cell, arc):
+    """The edges by which an arc's models are keyed: input edges, or the flip-flop's output edges."""
+    if cell == flipflop.CELL:
+        return list(arc["side_state"])
+    return ["rise", "fall"]
+
+
+def side_states_of(kit, entries):
+    """Side states of every arc edge of the cells, by (cell, arc, edge key)."""
+    combinational = {cell: entry for cell, entry in entries.items() if cell != flipflop.CELL}
+    states = sensitivity.legal_states(kit, combinational) if combinational else {}
+    if flipflop.CELL in entries:
+        for (arc, edge), sides in flipflop.sides_of(entries[flipflop.CELL]).items():
+            states[(flipflop.CELL, arc, edge)] = list(sides)
+    return states
+
+
+def point_decks(conditions, cell, ports, netlist, arc, state, edge, points, tags):
+    """Delay decks of one arc edge in one side state; the flip-flop's start from its latch levels."""
+    if cell != flipflop.CELL:
+        return edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, state, edge, points, tags)
+    return flipflop.edge_decks_of(conditions, netlist, ports, flipflop.flop_edge(arc.name, edge), state, points,
+                                  dict(tags, flop_edge=edge))
+
+
+def check_starts(results, conditions):
+    """Every flip-flop run started with its output at the rail that its edge needs."""
+    for result in results:
+        if "flop_edge" in result.tags:
+            edge = flipflop.flop_edge(result.tags["arc"], result.tags["flop_edge"])
+            for point_id, record in result.records.items():
+                flipflop.check_start(edge, record, conditions.vdd, point_id)
 
 
 def score_folder(points_path):
@@ -196,6 +232,19 @@ def derate_point(fresh_tables, derates):
 
     The move is the fresh delay times the derate difference, so a point where the fresh delay crosses zero, and
     a derate ratio means little, is never picked for a small difference that happens to be large relative."""
+    if "cell_rise" not in derates or "cell_fall" not in derates:
+        # an arc of one output edge (a reset) has no swap; its point is where the derate moves the delay most
+        [name] = [name for name in derates if name.startswith("cell_")]
+        values, derate = fresh_tables[name]["values"], derates[name]
+        moves = [(abs(values[i][j] * (derate[i][j] - 1)), i, j) for i in range(len(values))
+                 for j in range(len(values[i]))]
+        if not moves:
+            raise ValidationError("empty derate tables")
+        best = moves[0]
+        for move in moves[1:]:
+            if move[0] > best[0]:
+                best = move
+        return best[1], best[2]
     rise, fall = fresh_tables["cell_rise"]["values"], fresh_tables["cell_fall"]["values"]
     derate_rise, derate_fall = derates["cell_rise"], derates["cell_fall"]
     best = None
@@ -219,15 +268,14 @@ def derate_decks(kit, conditions, corner, cells, entries, aged, states):
         fresh_arcs = {arc["name"]: arc for arc in entries[cell]["arcs"]}
         for stored in aged[cell]["arcs"]:
             i, j = derate_point(fresh_arcs[stored["name"]]["tables"], stored["derates"])
-            table = stored["tables"]["cell_rise"]
+            table = next(table for name, table in stored["tables"].items() if name.startswith("cell_"))
             point = [(f"d{i}_{j}", table["index_1"][i], table["index_2"][j])]
             arc = Arc(stored["pin"], stored["output"], stored["sense"], stored["when"], ())
-            for edge in ("rise", "fall"):
+            for edge in edge_keys(cell, stored):
                 for number, state in enumerate(states[(cell, stored["name"], edge)]):
                     tags = {"kind": "derate", "cell": cell, "arc": stored["name"], "state": state,
                             "label": f"derate_s{number}_"}
-                    decks += edge_decks("delay.sp.j2", conditions, cell, ports, aged_netlist, arc, state, edge,
-                                        point, tags)
+                    decks += point_decks(conditions, cell, ports, aged_netlist, arc, state, edge, point, tags)
     return decks
 
 
@@ -329,7 +377,9 @@ def write_report(corner, run_id, summary, derates, cells, path=None, points_path
         f"runs at the points of {_relative(points_path)}, drawn with a recorded seed, half as stresses and half "
         f"as shift vectors over the whole domain, and at the fixed cases of {_relative(FIXED)}. An arc without a "
         "condition (sg13g2_mux2_1 A0->X and A1->X) runs in each legal side state, and the largest delay and the "
-        "largest slew over the states are the direct values, because ageing can change which state is slowest. The model saw none "
+        "largest slew over the states are the direct values, because ageing can change which state is slowest. "
+        "sg13g2_dfrbp_1 has a diagonal model, its uniform levels alone, and its points hold every pMOS at one duty "
+        "or one shift; its arcs are keyed by output edge and its reset arcs run with CLK low and high. The model saw none "
         "of the drawn slews, loads and shift vectors, and a fixed case may sit on a grid value inserted after it "
         "was found. The bound is the larger of 5 % and 2 ps, on the worst point of each arc and edge.",
         "",
@@ -355,8 +405,9 @@ def write_report(corner, run_id, summary, derates, cells, path=None, points_path
                 kind = "delay" if table_name.startswith("cell_") else "slew"
                 output_edge = table_name.replace("cell_", "").replace("_transition", "")
                 item = next(item for item in cached["edges"].values() if item["output_edge"] == output_edge)
+                kept = "every pMOS at one shift (diagonal)" if item.get("diagonal") else ", ".join(item["kept"])
                 lines.append(f"| {cell} | {arc['name']} | {table_name} | {min(values):.3f} to {max(values):.3f} | "
-                             f"{', '.join(item['kept'])} | {', '.join(item['screened'][kind]) or 'none'} |")
+                             f"{kept} | {', '.join(item['screened'][kind]) or 'none'} |")
     lines += ["", "Shift vector of the corner:", "", "| cell | pMOS shifts (mV) |", "|---|---|"]
     for cell in cells:
         shifts = ", ".join(f"{name} {value * 1e3:.1f}" for name, value in sorted(aged[cell]["shifts"].items()))

@@ -202,6 +202,49 @@ def test_a_model_never_validated_is_refused(kit, cache, tmp_path):
         ask(kit, cache)
 
 
-def test_flip_flop_aged_only_at_the_profile_is_refused(kit, cache):
-    with pytest.raises(DelayError, match="sg13g2_dfrbp_1 has no sensitivity model"):
-        ask(kit, cache, cell="sg13g2_dfrbp_1", arc="CLK->Q")
+FLOP_PMOS = [f"XP{number}" for number in range(17)]
+
+
+@pytest.fixture
+def flop_cache(tmp_path, monkeypatch, cache):
+    # a diagonal cache of sg13g2_dfrbp_1: CLK->Q keyed by output edge, its rising edge in one side state
+    states = {"side_state": [["D", 1], ["RESET_B", 1]], "diagonal": True, "kept": FLOP_PMOS,
+              "screened": {"delay": [], "slew": []}}
+    edges = {}
+    for output_edge in ("rise", "fall"):
+        edges[output_edge] = dict(states, output_edge=output_edge, index_1=INDEX_1, index_2=INDEX_2, sub_1=[],
+                                  sub_2=[], devices=FLOP_PMOS, others=[], **{
+                                      kind: {"levels": levels(kind), "axes": {}} for kind in ("delay", "slew")})
+    path = tmp_path / "flop_sensitivity.json"
+    path.write_text(json.dumps(
+        {"version": sensitivity.VERSION, "s_max": S_MAX, "levels": list(sensitivity.LEVELS),
+         "axis_levels": list(sensitivity.AXIS_LEVELS), "diagonal": True,
+         "arcs": [{"name": "CLK->Q", "pin": "CLK", "output": "Q", "edges": edges}]}))
+    tables = {}
+    for output_edge in ("rise", "fall"):
+        for kind, name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
+            tables[name] = {"index_1": INDEX_1, "index_2": INDEX_2, "values": levels(kind)[0]}
+    (cache["cells_folder"] / "sg13g2_dfrbp_1.json").write_text(json.dumps(
+        {"cell": "sg13g2_dfrbp_1", "arcs": [{"name": "CLK->Q", "pin": "CLK", "output": "Q", "sense": "non_unate",
+                                              "when": "", "tables": tables}]}))
+    return {"cells_folder": cache["cells_folder"], "cache_path": path}
+
+
+def test_flip_flop_answers_one_duty_for_every_pmos(kit, flop_cache):
+    result = ask(kit, flop_cache, cell="sg13g2_dfrbp_1", arc="CLK->Q")
+    shift = nbti.threshold_shift(nbti.Parameters(), STRESS, kit.pmos_oxide("ss"))
+    assert [device["shift_mV"] for device in result["devices"].values()] == [pytest.approx(shift * 1e3)] * 17
+    for kind in ("delay", "slew"):
+        aged = [[value(shift, i, j, kind) for j in range(3)] for i in range(3)]
+        expected = (aged[1][1] + aged[2][1] + aged[1][2] + aged[2][2]) / 4
+        assert result[kind]["aged_ns"] == pytest.approx(expected, rel=1e-9)
+        fresh = bilinear(INDEX_1, INDEX_2, levels(kind)[0], 1.25, 0.175)
+        assert result[kind]["movements_ns"] == {"every pMOS": pytest.approx(expected - fresh, rel=1e-9)}
+
+
+def test_flip_flop_refuses_a_duty_of_its_own_for_one_pmos(kit, flop_cache):
+    # the diagonal model answers one duty for all 17 pMOS; a duty of one instance that differs is refused, and
+    # one that equals the stress's duty is answered
+    with pytest.raises(DelayError, match="one duty for all its pMOS .0.5 here., not XP3=0.2"):
+        ask(kit, flop_cache, cell="sg13g2_dfrbp_1", arc="CLK->Q", duties={"XP3": 0.2})
+    ask(kit, flop_cache, cell="sg13g2_dfrbp_1", arc="CLK->Q", duties={"XP3": 0.5})

@@ -9,7 +9,8 @@ VDD = 1.08
 HEADER = {"time_unit": "1ns", "capacitive_load_unit": [1, "pf"], "slew_derate_from_library": 1,
           "slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_rise": 80,
           "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
-          "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50}
+          "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50, "slew_lower_threshold_pct_fall": 20,
+          "slew_upper_threshold_pct_fall": 80}
 SETUP = ff.TABLES[0]
 HOLD = ff.TABLES[2]
 REMOVAL = next(table for table in ff.TABLES if table.timing_type == "removal_rising")
@@ -292,3 +293,101 @@ def test_trial_ends_after_the_output_answered_the_last_crossing(conditions):
     times, _, _ = ff.timing(conditions, HOLD, 300e-12, 0.0186, 0.0186)
     assert float(point["end"]) == pytest.approx(times["D"][0] + 400e-12 + 0.2e-9)
     assert float(point["stop"]) > float(point["end"])
+
+
+# MODEL
+class FakeGrid:
+    def index(self, cell, arc):
+        return [0.0186, 2.5074], [0.001, 0.3]
+
+
+def fake_entry():
+    """A fresh flip-flop entry whose state tables differ in every corner and between the reset arcs' states."""
+    arcs = []
+    for name in ff.arc_names():
+        edges = [edge for edge in ff.ARC_EDGES if edge.name == name]
+        arc = {"name": name, "pin": edges[0].pin, "output": edges[0].output, "side_state": {}, "state_tables": {}}
+        for edge in edges:
+            sides = ff.legal_sides(edge)[:2]
+            arc["side_state"][edge.edge] = [[list(pair) for pair in side] for side in sides]
+            arc["state_tables"][edge.edge] = [
+                {f"cell_{edge.edge}": {"values": [[0.30 + 0.01 * n, 0.40], [0.50, 0.70]]},
+                 f"{edge.edge}_transition": {"values": [[0.10, 0.20 - 0.01 * n], [0.30, 0.60]]}}
+                for n, _ in enumerate(sides)]
+            # the written table is the larger state at each point, as arc_tables writes it
+            arc.setdefault("tables", {}).update({name: {"values": [
+                [max(state[name]["values"][i][j] for state in arc["state_tables"][edge.edge]) for j in range(2)]
+                for i in range(2)]} for name in (f"cell_{edge.edge}", f"{edge.edge}_transition")})
+        arcs.append(arc)
+    return {"arcs": arcs}
+
+
+def level_run(monkeypatch, tmp_path, conditions, kit, start=None):
+    """model_levels on the fresh netlist and fake ngspice results: the delay grows by 10 % of its level number in
+    the first side state and by 20 % in the second, every output at its rail before the edge unless `start`
+    says."""
+    from imad import sensitivity
+    from imad.netlist import netlist_text
+    from imad.spice import Result
+
+    text, ports = netlist_text(kit, ff.CELL, None)
+    (tmp_path / "fresh.sp").write_text(text)
+    monkeypatch.setattr(sensitivity, "BUILD", tmp_path)
+    monkeypatch.setattr(ff, "level_netlists", lambda kit, corner, shifts: {
+        tag: (tmp_path / "fresh.sp", ports) for tag in shifts})
+    entry = fake_entry()
+
+    def run_decks(decks, run, label):
+        results = []
+        for deck in decks:
+            level = int(deck.tags["tag"][-1])
+            edge = ff.flop_edge(deck.tags["arc"], deck.tags["edge"])
+            state = deck.tags["state"]
+            fresh = next(arc for arc in entry["arcs"] if arc["name"] == edge.name)["state_tables"][edge.edge][state]
+            records = {}
+            for point_id in deck.points:
+                i, j = (int(value) for value in point_id[1:].split("_"))
+                gain = 1 + (0.1 if state == 0 else 0.2) * level
+                records[point_id] = {"delay": fresh[f"cell_{edge.edge}"]["values"][i][j] * gain * 1e-9,
+                                     "slew": fresh[f"{edge.edge}_transition"]["values"][i][j] * gain * 1e-9,
+                                     "start": edge.start(VDD) if start is None else start}
+            results.append(Result(deck.name, records, len(records), 0.0, deck.tags))
+        return results
+
+    monkeypatch.setattr(ff.jobs, "run_decks", run_decks)
+
+    class Run:
+        kit = None
+        id = "test"
+
+    pmos = [f"XP{number}" for number in range(17)]
+    return ff.model_levels(Run(), conditions, entry, FakeGrid(), 0.23, pmos), pmos
+
+
+def test_model_levels_hold_each_side_state_and_the_reset_arcs_take_the_larger(monkeypatch, tmp_path, conditions,
+                                                                             kit):
+    (cache, models), pmos = level_run(monkeypatch, tmp_path, conditions, kit)
+    assert cache["diagonal"] and [arc["name"] for arc in cache["arcs"]] == ff.arc_names()
+    assert sorted(key for key in models) == sorted((edge.name, edge.edge) for edge in ff.ARC_EDGES)
+    reset = models[("RESET_B->Q", "fall")]
+    assert len(reset.states) == 2 and reset.diagonal
+    # at s_max the second state grows by 60 % and the first by 30 %, so the second state's delay is written at
+    # every point, and at (0, 1) its slew too, although its fresh slew there is smaller
+    at_s_max = reset.table("delay", dict.fromkeys(pmos, 0.23))
+    assert at_s_max[0][0] == pytest.approx(0.31 * 1.6) and at_s_max[1][1] == pytest.approx(0.70 * 1.6)
+    assert reset.table("slew", dict.fromkeys(pmos, 0.23))[0][1] == pytest.approx(0.19 * 1.6)
+    # fresh, each figure is the larger state at each point in both orders
+    fresh = reset.table("delay", dict.fromkeys(pmos, 0.0))
+    assert fresh[0][0] == pytest.approx(0.31)
+    assert reset.table("slew", dict.fromkeys(pmos, 0.0))[0][1] == pytest.approx(0.20)
+    # the derate divides by the written table, the larger state: 0.31 * 1.6 / 0.31, not over the first state's
+    # own 0.30
+    assert reset.derate("delay", dict.fromkeys(pmos, 0.23))[0][0] == pytest.approx(1.6)
+    assert reset.derate("slew", dict.fromkeys(pmos, 0.23))[0][1] == pytest.approx(1.6 * 0.19 / 0.20)
+    # a clock arc has one side state
+    assert len(models[("CLK->Q", "rise")].states) == 1
+
+
+def test_model_level_run_off_its_rail_before_the_edge_is_an_error(monkeypatch, tmp_path, conditions, kit):
+    with pytest.raises(ff.CharacteriseError, match="level1 p0_0: output at"):
+        level_run(monkeypatch, tmp_path, conditions, kit, start=0.5 * VDD)

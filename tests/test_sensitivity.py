@@ -306,3 +306,52 @@ def test_legal_states_put_the_characterised_state_first(kit):
     assert states[("sg13g2_mux2_1", "A0->X", "rise")] == [(("A1", 0), ("S", 0)), (("A1", 1), ("S", 0))]
     assert states[("sg13g2_mux2_1", "A0->X", "fall")] == [(("A1", 1), ("S", 0)), (("A1", 0), ("S", 0))]
     assert states[("sg13g2_mux2_1", "S->X[A0&!A1]", "rise")] == [(("A0", 1), ("A1", 0))]
+
+
+# DIAGONAL MODEL (the flip-flop's)
+def diagonal_entry():
+    """The made-up cell's uniform levels alone, as a diagonal entry: every pMOS kept, no lone levels."""
+    entry = made_up_entry()
+    for kind in sensitivity.KINDS:
+        entry[kind] = {"levels": entry[kind]["levels"], "axes": {}}
+    entry.update(kept=list(DEVICES), screened={"delay": [], "slew": []}, diagonal=True)
+    return entry
+
+
+@pytest.mark.parametrize("m", [0.0, 0.05, 0.1991, S_MAX])
+@pytest.mark.parametrize("x, y", [(1.7, 0.27), (0.2, 0.011)])
+def test_a_diagonal_model_is_the_uniform_cubic_off_the_grid(m, x, y):
+    # on the diagonal the made-up truth is a cubic in the shift, which the uniform levels hold exactly
+    model = ArcModel(diagonal_entry(), S_MAX)
+    shifts = dict.fromkeys(DEVICES, m)
+    table = model.table("delay", shifts)
+    assert bilinear(INDEX_1, INDEX_2, table, x, y) == pytest.approx(truth(x, y, shifts), rel=1e-9)
+    assert model.contributions("delay", shifts, x, y) == {
+        sensitivity.DIAGONAL: pytest.approx(truth(x, y, shifts) - fresh(x, y), abs=1e-12)}
+
+
+def test_a_diagonal_model_refuses_unequal_shifts_just_past_the_limit_in_both_orders():
+    model = ArcModel(diagonal_entry(), S_MAX)
+    model.table("delay", dict(dict.fromkeys(DEVICES, 0.1), XP2=0.1 + 0.9 * sensitivity.EQUAL_SHIFTS))
+    for low, high in (("XP0", "XP3"), ("XP3", "XP0")):
+        shifts = dict.fromkeys(DEVICES, 0.1 + 0.5 * sensitivity.EQUAL_SHIFTS)
+        shifts.update({low: 0.1, high: 0.1 + 1.1 * sensitivity.EQUAL_SHIFTS})
+        with pytest.raises(SensitivityError, match=f"differ by 0.0011 uV: {low} 100.000 mV, {high} 100.000 mV"):
+            model.table("delay", shifts)
+
+
+def test_a_diagonal_cache_reads_back_and_a_mixed_or_screening_one_is_refused(tmp_path):
+    _, models = sensitivity.load("slow_1p08V_125C", "sg13g2_dfrbp_1",
+                                 write_cache(tmp_path, "diagonal.json", diagonal_entry()))
+    assert models[("A->Y", "rise")].diagonal and models[("A->Y", "rise")].screened() == []
+
+    screening = diagonal_entry()
+    screening["kept"] = KEPT
+    with pytest.raises(SensitivityError, match="is diagonal but has lone levels or screens a pMOS"):
+        sensitivity.load("slow_1p08V_125C", "sg13g2_dfrbp_1", write_cache(tmp_path, "screening.json", screening))
+
+    mixed = diagonal_entry()
+    other = made_up_entry()
+    mixed["others"] = [other]
+    with pytest.raises(SensitivityError, match="mixes diagonal and axis side states"):
+        sensitivity.load("slow_1p08V_125C", "sg13g2_dfrbp_1", write_cache(tmp_path, "mixed.json", mixed))

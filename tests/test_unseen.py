@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from imad import logic, nbti
+from imad import flipflop, logic, nbti
 from imad.corners import cells as corner_cells
 from imad.paths import DATA, ROOT
 from imad.unseen import Point, UnseenError, check_between, check_inside, read_box, read_points
@@ -48,6 +48,9 @@ def test_committed_points_cover_every_arc_and_edge(kit, grid):
         for arc in logic.arcs(logic.read_function(kit.verilog, kit.udp_verilog, cell)):
             for edge in ("rise", "fall"):
                 expected[(cell, arc.name, edge)] = 6
+    # the flip-flop's arc edges by output edge
+    for edge in flipflop.ARC_EDGES:
+        expected[(flipflop.CELL, edge.name, edge.edge)] = 6
     assert Counter((item.cell, item.arc, item.input_edge) for item in points) == expected
     for item in points:
         index = grid[item.cell][item.arc]
@@ -69,10 +72,26 @@ def test_committed_points_cover_the_whole_shift_domain(kit):
             assert all(0 <= shift <= s_max for shift in item.shifts.values())
     for key in {(item.cell, item.arc, item.input_edge) for item in points}:
         members = [item for item in points if (item.cell, item.arc, item.input_edge) == key]
-        if len(members[0].instances) < 2:
+        if len(members[0].instances) < 2 or key[0] == flipflop.CELL:
             continue
         assert any(item.shifts and min(item.shifts.values()) == 0.0 and max(item.shifts.values()) > 0.8 * s_max
                    for item in members), key
+
+
+def test_flip_flop_points_hold_every_pmos_at_one_shift(kit):
+    # the flip-flop's diagonal model answers one duty for every pMOS; each arc edge has a stress at duty 1, one
+    # between 0 and 1, and a shift vector above 0.8 s_max
+    s_max = nbti.s_max("slow_1p08V_125C", kit)
+    points = [item for item in read_points(POINTS) if item.cell == flipflop.CELL]
+    assert len(points) == 6 * len(flipflop.ARC_EDGES)
+    for item in points:
+        values = item.duties if item.shifts is None else item.shifts
+        assert len(set(values.values())) == 1, item
+    for edge in flipflop.ARC_EDGES:
+        members = [item for item in points if (item.arc, item.input_edge) == (edge.name, edge.edge)]
+        assert any(item.shifts and min(item.shifts.values()) > 0.8 * s_max for item in members), edge
+    duties = {next(iter(item.duties.values())) for item in points if item.shifts is None}
+    assert 1.0 in duties and any(0 < duty < 1 for duty in duties)
 
 
 def test_every_arc_edge_reaches_the_last_interval_of_each_axis(grid):

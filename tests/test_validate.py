@@ -95,6 +95,18 @@ def test_derate_point_in_both_orders():
     assert derate_point(fresh, derates) == (0, 0)
 
 
+def test_derate_point_of_a_one_edge_arc_in_both_orders():
+    # a reset arc has cell_fall alone: its point is where the derate moves the fresh delay most, here the
+    # smaller derate on the larger delay
+    fresh = {"cell_fall": {"values": [[0.2, 0.5], [1.0, 2.0]]}}
+    assert derate_point(fresh, {"cell_fall": [[1.5, 1.2], [1.1, 1.12]], "fall_transition": [[1.0] * 2] * 2}) == (1, 1)
+    assert derate_point(fresh, {"cell_fall": [[1.5, 1.2], [1.3, 1.12]], "fall_transition": [[1.0] * 2] * 2}) == (1, 0)
+    # a derate below one moves the delay as much as one above
+    assert derate_point(fresh, {"cell_fall": [[1.0, 1.0], [1.0, 0.8]], "fall_transition": [[1.0] * 2] * 2}) == (1, 1)
+    with pytest.raises(ValidationError, match="empty"):
+        derate_point({"cell_fall": {"values": []}}, {"cell_fall": []})
+
+
 def test_derate_point_of_empty_tables_raises():
     with pytest.raises(ValidationError, match="empty"):
         derate_point(tables([], []), {"cell_rise": [], "cell_fall": []})

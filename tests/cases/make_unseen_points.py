@@ -3,16 +3,18 @@ import argparse
 import math
 import sys
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from imad import logic, nbti
+from imad import flipflop, logic, nbti
 from imad.kit import open_kit
 from imad.paths import DATA
 from imad.unseen import COLUMNS, EDGES, Point, UnseenError, check_between, read_box
 
-# a cell is added at the end, so that the points drawn for the cells before it stay as they were
+# a cell is added at the end, so that the points drawn for the cells before it stay as they were; the
+# flip-flop follows them all
 CELLS = ("sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nand2_1", "sg13g2_a21oi_2", "sg13g2_buf_8", "sg13g2_mux2_1",
          "sg13g2_xor2_1")
 CORNER = "slow_1p08V_125C"
@@ -85,6 +87,20 @@ def draw(generator, cell, arc, edge, index, instances, box, s_max, placement=(("
     return Point(cell, arc, edge, slew, load, voltage, temperature, years, duties)
 
 
+def diagonal(generator, point, box, s_max, forced):
+    """The flip-flop's model holds every pMOS at one shift, so its point gives every pMOS one duty or one shift.
+    The duty is 1 at a quarter of the points and else uniform over the box, never 0, because a duty of 0 leaves
+    every pMOS fresh, where the model's curve returns the fresh table by construction; a forced vector puts the
+    shift above 0.8 s_max."""
+    if point.shifts is None:
+        chance = generator.uniform()
+        duty = 1.0 if chance < DUTY_ONE else rounded(generator.uniform(*box["duty"]))
+        return replace(point, duties=dict.fromkeys(point.duties, duty))
+    low = HIGH_SHARE * s_max if forced else 0.0
+    shift = math.floor(generator.uniform(low, s_max) * 1e7) / 1e7
+    return replace(point, shifts=dict.fromkeys(point.shifts, shift))
+
+
 def points(seed):
     kit = open_kit()
     box = read_box()
@@ -100,6 +116,14 @@ def points(seed):
                 for placement in PLACEMENT:
                     result.append(draw(generator, cell, arc.name, edge, grid[cell][arc.name], instances, box,
                                        s_max, placement))
+    # the flip-flop, keyed by output edge, drawn after the combinational cells so that their points stay as they
+    # were
+    instances = nbti.pmos_instances(kit, flipflop.CELL)
+    for edge in flipflop.ARC_EDGES:
+        for placement in PLACEMENT:
+            point = draw(generator, flipflop.CELL, edge.name, edge.edge, grid[flipflop.CELL][edge.name], instances,
+                         box, s_max, placement)
+            result.append(diagonal(generator, point, box, s_max, placement[1] == "forced"))
     return result
 
 

@@ -2,7 +2,7 @@
 
 imad (Interface-trap Model Aged Delay) is a delay calculator for the IHP SG13G2 standard cells. It predicts how the NBTI threshold shift of the low-voltage pMOS moves cell delay and flip-flop timing, and writes fresh and aged Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's cell netlists, and every ageing parameter from the statistical-mechanics NBTI model of Statistical mechanics based model for negative bias temperature instability induced degradation (J. Appl. Phys. 97, 2005).
 
-Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_buf_8, sg13g2_mux2_1, sg13g2_xor2_1 and the flip-flop sg13g2_dfrbp_1 at slow_1p08V_125C and typ_1p20V_25C, each on its own refined kit index, and writes their fresh Liberty; at typ_1p20V_25C the CI set (`imad run --set ci`) characterises sg13g2_inv_1, sg13g2_nand3_1 and sg13g2_dfrbp_1, to keep within its transient budget, and the release set every cell. The select arcs of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 are conditional arcs, one for each sense, and B1 of sg13g2_a21oi_2 has one for each side state, as the kit's Verilog gives its paths, each with `when` and `sdf_cond`. The flip-flop has its clock and reset arcs and setup, hold, recovery, removal and pulse-width tables found by bisection to 2 ps (doc/flipflop.rst). For slow_1p08V_125C_worst10y imad computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty of the seven combinational cells from a sensitivity model that is judged against direct aged runs at unseen points. Each pMOS that moves an arc is an axis of the model with its own curve, so any vector of shifts from 0 to s_max is answered, whatever the duty of each pMOS (doc/axis_model.rst). The flip-flop has no sensitivity model yet: its aged tables and constraints are measured directly on its aged netlist at the profile's shifts. `imad delay` gives the aged delay and slew of one combinational arc for any stress from the same model. It also fits Eq. 10 to time series. The release corners and the timed paths are not built yet. `signoff/pending` lists every part that is still open.
+Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_buf_8, sg13g2_mux2_1, sg13g2_xor2_1 and the flip-flop sg13g2_dfrbp_1 at slow_1p08V_125C and typ_1p20V_25C, each on its own refined kit index, and writes their fresh Liberty; at typ_1p20V_25C the CI set (`imad run --set ci`) characterises sg13g2_inv_1, sg13g2_nand3_1 and sg13g2_dfrbp_1, to keep within its transient budget, and the release set every cell. The select arcs of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 are conditional arcs, one for each sense, and B1 of sg13g2_a21oi_2 has one for each side state, as the kit's Verilog gives its paths, each with `when` and `sdf_cond`. The flip-flop has its clock and reset arcs and setup, hold, recovery, removal and pulse-width tables found by bisection to 2 ps (doc/flipflop.rst). For slow_1p08V_125C_worst10y imad computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty of the seven combinational cells from a sensitivity model that is judged against direct aged runs at unseen points. Each pMOS that moves an arc is an axis of the model with its own curve, so any vector of shifts from 0 to s_max is answered, whatever the duty of each pMOS (doc/axis_model.rst). The flip-flop's aged delay and slew come from a diagonal model of its own, every pMOS at one shift, which answers any stress with one duty for all its pMOS and refuses a duty of one instance that differs; its energy, pins and constraints are measured on its aged netlist at the profile's shifts (doc/flipflop.rst). `imad delay` gives the aged delay and slew of one arc for a stress from the same models. It also fits Eq. 10 to time series. The release corners and the timed paths are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Commands
 
@@ -25,14 +25,14 @@ make test    # unit tests, imad run, the benchmark, one imad delay call with its
 | `imad fit` | Eq. 10 fitting study on Table III (`build/reports/fit.md`), or one series with `--series FILE.csv` |
 | `imad grid --corner C` | refines the delay index of every arc on the fresh netlist and at s_max (`data/grids/<corner>.toml`) |
 | `imad characterise`, `imad liberty` | one corner's tables, and its Liberty from cached tables |
-| `imad run` (flip-flop) | sg13g2_dfrbp_1 at each fresh corner and, measured directly, at the aged corner, with `build/reports/constraints.md` (every constraint table fresh against aged) |
+| `imad run` (flip-flop) | sg13g2_dfrbp_1 at each fresh corner and, at the aged corner, its delay and slew from its diagonal model and the rest measured on its aged netlist, with `build/reports/constraints.md` (every constraint table fresh against aged) |
 | `imad pending` | checks and prints `signoff/pending`, and with `--built` compares the misses of those corners |
 
 `make grid` refines the delay index of every arc and rewrites `data/grids/<corner>.toml`, which is committed. Each arc starts on its cell's own 7x7 kit index and gains midpoints where bilinear interpolation misses a simulated midpoint by more than 2 % or 1 ps, on the fresh netlist or with every pMOS at s_max, at most 3 an axis for each. A final midpoint miss past 5 % or 2 ps stops `imad grid` with an error and writes no grid. Every run writes `build/runs/<run id>/manifest.json` with the commit, corners, cells, tool and kit versions, seeds, and the transient count and ngspice CPU time of each step. `imad run --set ci` fails past the transient budget in `data/budget.toml`. `IMAD_JOBS` sets the number of ngspice workers (default: one per core).
 
 ## Aged delay of one arc
 
-`imad delay` answers the first question of a timing engineer from the cached model of the last `imad run`, with no ngspice run: the fresh and aged delay and slew of one arc at one input slew and load, for a stress given as voltage, temperature, lifetime and the duty of each pMOS (or a profile file with `--profile`). The values are interpolated bilinearly in the tables that the library writes, as OpenSTA reads them, and a slew or load outside the written index is refused. `--json` prints the same as one object, and `--direct` also runs the point in ngspice and fails past 5 % or 2 ps. `make test` runs this call (here the cache of run 20261220T185903Z and the direct run 20261220T191754Z). Each figure gives the side state it is taken in and the movement of each kept pMOS at the query's slew and load, with the joint term of the pMOS together. Here only XP0 moves the rising output, so the shifts of XP1 and XP2 are screened out (doc/axis_model.rst). An arc that validation left out of the aged library is refused with its measured error, and sg13g2_dfrbp_1 is refused, because it has no sensitivity model: its aged library is measured at the profile's shifts alone.
+`imad delay` answers the first question of a timing engineer from the cached model of the last `imad run`, with no ngspice run: the fresh and aged delay and slew of one arc at one input slew and load, for a stress given as voltage, temperature, lifetime and the duty of each pMOS (or a profile file with `--profile`). The values are interpolated bilinearly in the tables that the library writes, as OpenSTA reads them, and a slew or load outside the written index is refused. `--json` prints the same as one object, and `--direct` also runs the point in ngspice and fails past 5 % or 2 ps. `make test` runs this call (here the cache of run 20261220T185903Z and the direct run 20261220T191754Z). Each figure gives the side state it is taken in and the movement of each kept pMOS at the query's slew and load, with the joint term of the pMOS together. Here only XP0 moves the rising output, so the shifts of XP1 and XP2 are screened out (doc/axis_model.rst). An arc that validation left out of the aged library is refused with its measured error, and sg13g2_dfrbp_1 is answered only for one duty on all its pMOS, because its model holds every pMOS at one shift.
 
 ```
 $ imad delay --cell sg13g2_nand3_1 --arc "A->Y" --edge rise --slew 0.8 --load 0.05 \
