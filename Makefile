@@ -3,7 +3,7 @@ PYTHON ?= python3.11
 VENV ?= .venv
 BIN := $(VENV)/bin
 
-.PHONY: setup run test unit device fit benchmark delay signoff pending grid
+.PHONY: setup run test unit device fit benchmark delay signoff paths pending grid
 
 $(BIN)/imad: pyproject.toml
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2"; exit 1; }
@@ -42,10 +42,14 @@ signoff: setup
 	$(BIN)/imad histograms
 	signoff run signoff/aged.toml
 
+# designs/paths mapped onto every library of the CI set, its paths timed by OpenSTA and run in ngspice
+paths: setup
+	$(BIN)/imad paths --set ci
+
 pending: setup
 	$(BIN)/imad pending --built slow_1p08V_125C_worst10y
 
-test: unit run benchmark delay device fit signoff pending
+test: unit run benchmark delay device fit signoff paths pending
 
 grid: setup
 	$(BIN)/imad grid --corner typ_1p20V_25C

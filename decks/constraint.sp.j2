@@ -1,27 +1,25 @@
-* imad constraint trials: {{ cell }} {{ kind }} {{ table }} at {{ corner }}
+* imad constraint trials: {{ cell }} at {{ corner }}, benches that start from one latch state
 .lib cornerMOSlv.lib {{ section }}
 .include {{ netlist }}
 .temp {{ temp }}
 
 VDD VDD 0 {{ vdd }}
 VSS VSS 0 0
-{% for pin, level in levels %}
-V{{ pin }} {{ pin }} 0 {{ level }}
-{% endfor %}
-{% for pin in moving %}
+{% for pin in pins %}
 V{{ pin }} {{ pin }} 0 PWL({{ points[0].sources[pin] }})
 {% endfor %}
 XDUT {{ ports }} {{ cell }}
 CLOAD {{ output }} 0 {{ load }}
-* the latch nodes start in the state that the trial needs, so no earlier clock edge is simulated
+* the latch nodes start in the state that the trials need, so no earlier clock edge is simulated
 .ic{% for node, level in initial %} v(xdut.{{ node }})={{ level }}{% endfor %}
 
 
 .control
 set num_threads=1
-* each trial alters its input edges in place, because a reset would parse the models again
+* each trial alters its inputs in place, because a reset would parse the models again; a pin that does not move
+* in a trial is a one-vertex PWL at its level
 {% for point in points %}
-{% for pin in moving %}
+{% for pin in pins %}
 alter @V{{ pin }}[pwl] = [ {{ point.sources[pin] }} ]
 {% endfor %}
 tran {{ point.step }} {{ point.stop }}
@@ -31,7 +29,7 @@ meas tran final find v({{ output }}) at={{ point.end }}
 meas tran high max v({{ output }}) from={{ point.reference }} to={{ point.end }}
 meas tran low min v({{ output }}) from={{ point.reference }} to={{ point.end }}
 {% if point.relaxed %}
-meas tran delay trig v({{ reference_pin }}) val={{ input_threshold }} {{ reference_edge }}=1 targ v({{ output }}) val={{ output_threshold }} {{ output_edge }}=1
+meas tran delay trig v({{ point.reference_pin }}) val={{ point.input_threshold }} {{ point.reference_edge }}=1 targ v({{ output }}) val={{ point.output_threshold }} {{ point.output_edge }}=1
 echo point {{ point.id }} start=$&start late=$&late final=$&final high=$&high low=$&low delay=$&delay
 {% else %}
 echo point {{ point.id }} start=$&start late=$&late final=$&final high=$&high low=$&low

@@ -483,3 +483,39 @@ The flip-flop method of doc/flipflop.rst was reviewed before its first CI run by
      - high
      - A model entry may hold the fresh table that the library writes, and the derate divides by it; the flip-flop's entries hold it. With the cache of that run completed so, the derate check of the reset arcs came within 0.13 % and their unseen points within 0.77 % (run 20261221T035839Z), and signoff's aged checks passed.
      - ``tests/test_flipflop.py`` (the derate of a reset arc whose states differ is over the larger state), the derate check and the unseen points, which caught it.
+
+Fifth round: timed paths
+------------------------
+
+The timed paths of doc/paths.rst were built in the working tree against the libraries of run
+20261221T033642Z; nobody else reviewed them. P1 to P4 came up in our own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - Yosys read every written library, but ABC stopped on it: yosys-abc asserts in ``Scl_LibertyScanTable`` that a table has as many index values as its template, and every refined table carries its own index under the one 7x7 ``delay_template``.
+     - high
+     - Each table shape has a template of its own (``delay_template_7x9`` and so on), its index from the first table of that shape.
+     - ``tests/test_liberty.py`` (every delay table names the template of its shape), and ``imad paths`` in CI, which maps onto every written library.
+   * - P2
+     - The CI set at typ_1p20V_25C (sg13g2_inv_1, sg13g2_nand3_1, the flip-flop) could not be mapped: ABC refuses a library of two combinational cell classes, and with sg13g2_nand2_1 added but no buffer yosys-abc stopped with status B.
+     - high
+     - The CI set there holds sg13g2_nand2_1 and sg13g2_buf_8 as well.
+     - ``imad paths`` in CI, which fails on a mapping error or an unused cell.
+   * - P3
+     - The three B1 arcs of sg13g2_a21oi_2 are all negative unate, so a query by edges alone times the slowest of them whatever state A1 and A2 hold, against an ngspice run in one state.
+     - medium
+     - The side pins of a path's conditional arcs are held by ``set_case_analysis`` while the path is timed; the three B1 paths then differ in OpenSTA as in ngspice (p9 to p11 of run 20261221T043046Z).
+     - ``sta/paths.tcl``, and the report's B1 rows.
+   * - P4
+     - The operating point of a path run needed gmin stepping, 2.5 s of a 7 s run.
+     - low
+     - Every net that no source drives starts from a ``.nodeset`` at its logic level; a run took 2.3 s of CPU, of which about 1.1 s is the operating point.
+     - The run's manifest.

@@ -108,7 +108,11 @@ Bisection
 ---------
 
 Each entry is bracketed, both ends are simulated, and the bracket is halved until it is at most 2 ps wide. The
-passing end is written. Every step runs the open entries of a table in one deck.
+passing end is written. Every step runs the open entries of all tables whose benches start from the same
+latch state in one deck, each trial altering all three inputs (a pin that does not move is a one-vertex PWL at
+its level): four decks a step instead of eleven. On the typ_1p20V_25C solve this gave the same 1,070 trials
+and the same value of every entry in every digit as one deck a table (run 20261221T043329Z against
+20261221T033642Z), and one step's decks took about 28 % less CPU run one after another on one core.
 
 - The four corner entries of a table (the two ends of a pulse width) start from their slews: from minus the two
   ramps and 0.5 ns to the two ramps and 1 ns, or for a pulse from 1 ps to twice the ramps and 2 ns.

@@ -20,13 +20,14 @@ from imad.pending import PendingError, check_file
 from imad.run import BudgetError, Run
 from imad.sensitivity import SensitivityError
 from imad.spice import SpiceError
+from imad.timed import PathError
 from imad.unseen import UnseenError
 from imad.validate import ValidationError
 
 ERRORS = (NbtiError, PendingError, KitError, SpiceError, CharacteriseError, LibertyError, LogicError, BudgetError,
           corner_table.CornerError, DeviceError, NetlistError, FitError,
           SensitivityError, UnseenError, ValidationError, HistogramError, GridError,
-          DelayError, ConstraintError)
+          DelayError, ConstraintError, PathError)
 
 
 def _cells(arguments, aged=False):
@@ -377,6 +378,16 @@ def command_pending(arguments):
             raise PendingError("; ".join(problems))
 
 
+def command_paths(arguments):
+    from imad.timed import time_libraries
+
+    chosen = [corner_table.corner(name) for name in arguments.corner] if arguments.corner else \
+        corner_table.corner_set(arguments.set)
+    run = Run(f"paths --set {arguments.set}", [corner.name for corner in chosen], [])
+    time_libraries(run, chosen)
+    run.close()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="imad", description="NBTI-aged Liberty for SG13G2 cells")
     verbs = parser.add_subparsers(dest="verb", required=True)
@@ -460,6 +471,12 @@ def main(argv=None):
     histograms = verbs.add_parser("histograms", help="histograms of the fresh tables' error against the kit's")
     histograms.add_argument("--signoff", default="build/signoff/fresh", help="signoff's output folder")
     histograms.set_defaults(handler=command_histograms)
+
+    timing = verbs.add_parser("paths", help="map designs/paths onto each written library and compare OpenSTA's "
+                                            "path arrivals with ngspice")
+    timing.add_argument("--set", default="ci", choices=["ci", "release"])
+    timing.add_argument("--corner", action="append", help="one corner's library (default: those of --set)")
+    timing.set_defaults(handler=command_paths)
 
     pending = verbs.add_parser("pending", help="check and print the list of open items")
     pending.add_argument("--file", default="signoff/pending")

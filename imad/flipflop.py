@@ -183,29 +183,45 @@ def trial_point(conditions, table, point_id, offset, constrained_slew, related_s
         # the output must have answered the last input crossing and every ramp must have ended
         late = reference + PUSHOUT * relaxed_delay
         end = max(late, last, crossing + relaxed_delay) + 0.2e-9
-    return {"id": point_id, "sources": waveforms(table, times, offset, conditions.vdd), "step": number(TRIAL_STEP), "stop": number(end + 2 * TRIAL_STEP),
-            "before": number(T0 / 2), "late": number(end if late is None else late), "end": number(end),
-            "reference": number(reference), "relaxed": relaxed_delay is None and table.moves}
-
-
-def trial_deck(conditions, table, netlist, ports, points, label, tags):
     vdd = conditions.vdd
+    sources = waveforms(table, times, offset, vdd)
+    # a pin that does not move holds its level, as a one-vertex PWL so that one deck can hold several tables
+    sources.update({pin: f"0 {number(level * vdd)}" for pin, level in zip(PINS, table.initial[:3])
+                    if pin not in sources})
     pin, edge = table.reference
     output_edge = "rise" if table.expected else "fall"
+    return {"id": point_id, "sources": sources, "step": number(TRIAL_STEP), "stop": number(end + 2 * TRIAL_STEP),
+            "before": number(T0 / 2), "late": number(end if late is None else late), "end": number(end),
+            "reference": number(reference), "relaxed": relaxed_delay is None and table.moves,
+            "reference_pin": pin, "reference_edge": edge,
+            "input_threshold": number(conditions.threshold("input", edge)),
+            "output_threshold": number(conditions.threshold("output", output_edge)), "output_edge": output_edge}
+
+
+def latch_state(table):
+    """The .ic levels of a table's benches; tables of one state share a deck."""
+    return latch_levels(*table.initial)
+
+
+def trial_deck(conditions, state, netlist, ports, points, label, tags):
+    """One deck of trials whose benches start from the same latch state, each trial altering all three inputs."""
+    vdd = conditions.vdd
     text = render(
         "constraint.sp.j2",
-        cell=CELL, kind=table.timing_type, table=f"{table.pin} {table.table}", corner=conditions.corner,
-        section=conditions.section, netlist=str(netlist), temp=number(conditions.temp), vdd=number(vdd),
-        ports=" ".join(ports), levels=[(pin, number(level * vdd)) for pin, level in zip(PINS, table.initial[:3])
-                                       if pin not in moving(table)],
-        moving=moving(table), output="Q",
+        cell=CELL, corner=conditions.corner, section=conditions.section, netlist=str(netlist),
+        temp=number(conditions.temp), vdd=number(vdd), ports=" ".join(ports), pins=PINS, output="Q",
         load=number(CONSTRAINT_LOAD * conditions.cap_unit),
-        initial=[(node, number(level * vdd)) for node, level in latch_levels(*table.initial)],
-        reference_pin=pin, reference_edge=edge, input_threshold=number(conditions.threshold("input", edge)),
-        output_threshold=number(conditions.threshold("output", output_edge)), output_edge=output_edge,
-        points=points)
-    name = re.sub(r"[^\w]", "_", f"constraint_{table.pin}_{table.timing_type}_{table.table}_{label}")
-    return Deck(name, text, [point["id"] for point in points], len(points), dict(tags, table=table.name))
+        initial=[(node, number(level * vdd)) for node, level in state], points=points)
+    name = re.sub(r"[^\w]", "_", f"constraint_{'_'.join(str(level) for _, level in state)}_{label}")
+    return Deck(name, text, [point["id"] for point in points], len(points), dict(tags))
+
+
+def grouped_decks(conditions, netlist, ports, trials, label, tags):
+    """Decks of (table, point) trials, one for each latch state."""
+    groups = {}
+    for table, point in trials:
+        groups.setdefault(latch_state(table), []).append(point)
+    return [trial_deck(conditions, state, netlist, ports, points, label, tags) for state, points in groups.items()]
 
 
 # JUDGEMENT
@@ -342,28 +358,24 @@ def update(bracket, offset, relaxed_trial, passed, record):
 
 def run_trials(run, conditions, netlist, ports, brackets, label, step):
     """One trial of every open bracket, the open entries of a table in one deck; True while any is open."""
-    by_table, pending, decks = {}, {}, []
+    pending, trials = {}, []
     for bracket in brackets:
         chosen = next_offset(bracket)
-        if chosen is not None:
-            by_table.setdefault(bracket.table, []).append((bracket, *chosen))
-    for table, group in by_table.items():
-        points = []
-        for bracket, offset, relaxed_trial in group:
-            point_id = f"{bracket.entry}_s{step}"
-            pending[(table.name, point_id)] = (bracket, offset, relaxed_trial)
-            points.append(trial_point(conditions, table, point_id, offset, bracket.constrained, bracket.related,
-                                      None if relaxed_trial else bracket.relaxed))
-        decks.append(trial_deck(conditions, table, netlist, ports, points, f"{label}{step}",
-                                {"cell": CELL, "kind": "constraint"}))
-    if not decks:
+        if chosen is None:
+            continue
+        offset, relaxed_trial = chosen
+        point_id = f"t{TABLES.index(bracket.table)}_{bracket.entry}_s{step}"
+        pending[point_id] = (bracket, offset, relaxed_trial)
+        trials.append((bracket.table, trial_point(conditions, bracket.table, point_id, offset, bracket.constrained,
+                                                  bracket.related, None if relaxed_trial else bracket.relaxed)))
+    if not trials:
         return False
+    decks = grouped_decks(conditions, netlist, ports, trials, f"{label}{step}", {"cell": CELL, "kind": "constraint"})
     for result in jobs.run_decks(decks, run, f"{conditions.corner} {label}constraints"):
-        table_name = result.tags["table"]
         for point_id, record in result.records.items():
-            bracket, offset, relaxed_trial = pending[(table_name, point_id)]
-            table = bracket.table
-            update(bracket, offset, relaxed_trial, judge(table, record, conditions.vdd, relaxed_trial), record)
+            bracket, offset, relaxed_trial = pending[point_id]
+            update(bracket, offset, relaxed_trial, judge(bracket.table, record, conditions.vdd, relaxed_trial),
+                   record)
     return True
 
 
@@ -740,22 +752,20 @@ def leakage_value(conditions, result):
 def proof_trials(run, conditions, netlist, ports, brackets, label):
     """A second simulation RESOLUTION either side of the written value of one entry of every table: the side
     above must pass and the side below fail."""
-    rows, decks, pending = [], [], {}
-    for table in {bracket.table for bracket in brackets}:
+    rows, trials, pending = [], [], {}
+    for table in [table for table in TABLES if any(bracket.table == table for bracket in brackets)]:
         [bracket] = [item for item in brackets if item.table == table and item.entry == proof_entry(table)]
-        points = []
         for side, offset in (("above", bracket.high + RESOLUTION), ("below", bracket.high - RESOLUTION)):
             if table.pulse and offset < SHORTEST_PULSE:
                 raise ConstraintError(f"{bracket.name}: no pulse {RESOLUTION * 1e12:g} ps below the value")
-            point_id = f"{bracket.entry}_{side}"
-            pending[(table.name, point_id)] = (bracket, side, offset)
-            points.append(trial_point(conditions, table, point_id, offset, bracket.constrained, bracket.related,
-                                      bracket.relaxed))
-        decks.append(trial_deck(conditions, table, netlist, ports, points, f"{label}proof",
-                                {"cell": CELL, "kind": "proof"}))
+            point_id = f"t{TABLES.index(table)}_{bracket.entry}_{side}"
+            pending[point_id] = (bracket, side, offset)
+            trials.append((table, trial_point(conditions, table, point_id, offset, bracket.constrained,
+                                              bracket.related, bracket.relaxed)))
+    decks = grouped_decks(conditions, netlist, ports, trials, f"{label}proof", {"cell": CELL, "kind": "proof"})
     for result in jobs.run_decks(decks, run, f"{conditions.corner} {label}constraint proof"):
         for point_id, record in result.records.items():
-            bracket, side, offset = pending[(result.tags["table"], point_id)]
+            bracket, side, offset = pending[point_id]
             passed = judge(bracket.table, record, conditions.vdd, False)
             rows.append({"table": bracket.table.name, "entry": bracket.entry, "constrained_ns": bracket.constrained,
                          "related_ns": bracket.related, "value_ps": round(bracket.high * 1e12, 2), "side": side,

@@ -27,6 +27,23 @@ def _table(table):
     }
 
 
+def template_name(table):
+    """The delay template of a table's shape. Every table carries its own index, but ABC reads a table only where
+    its template has as many index values (yosys-abc asserts it in Scl_LibertyScanTable), so each shape of the
+    refined grids has a template of its own."""
+    return f"delay_template_{len(table['index_1'])}x{len(table['index_2'])}"
+
+
+def delay_templates(cells):
+    """Index of each delay template, taken from the first table of its shape, in the order first used."""
+    templates = {}
+    for cell in cells:
+        for arc in cell["arcs"]:
+            for table in arc["tables"].values():
+                templates.setdefault(table["template"], table)
+    return templates
+
+
 def _constraint_table(table, pulse_width):
     """A constraint table, 1-D over the constrained pin for a pulse width, else 2-D over both pins."""
     index_1 = [figure(value) for value in table["index_1"]]
@@ -81,8 +98,9 @@ def prepare(entry):
             raise LibertyError(f"{entry['cell']} {arc['name']}: unknown timing type {prepared['timing_type']} "
                                f"or sense {arc['sense']}")
         prepared["sdf_cond"] = sdf_condition(prepared["when"]) if prepared["when"] else ""
-        prepared["tables"] = {kind: _table(arc["tables"][kind]) for kind in
-                              ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if kind in arc["tables"]}
+        prepared["tables"] = {kind: dict(_table(arc["tables"][kind]), template=template_name(arc["tables"][kind]))
+                              for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+                              if kind in arc["tables"]}
         prepared["power"] = {kind: _table(table) for kind, table in sorted(arc["power"].items())}
         cell["arcs"].append(prepared)
     cell["constraints"] = []
@@ -125,10 +143,10 @@ def load_cells(corner, cells):
 
 
 FRESH = "Every table comes from ngspice runs of the kit's cell netlists."
-AGED = ("Delay and slew tables of the combinational cells are the fresh tables times derates of the sensitivity "
-        "model. Every other table, and every table of sg13g2_dfrbp_1, comes from ngspice runs of the aged netlists. "
-        "The stress time of each pMOS is its duty times the lifetime, an assumption, because the NBTI reference "
-        "paper covers DC stress only.")
+AGED = ("Delay and slew tables are the fresh tables times derates of the sensitivity models (sg13g2_dfrbp_1's is "
+        "diagonal, every pMOS at one shift). Every other table, the constraints of sg13g2_dfrbp_1 among them, comes "
+        "from ngspice runs of the aged netlists. The stress time of each pMOS is its duty times the lifetime, an "
+        "assumption, because the NBTI reference paper covers DC stress only.")
 
 
 def render_library(run_id, corner, conditions, entries, profile="fresh, no ageing"):
@@ -153,6 +171,7 @@ def render_library(run_id, corner, conditions, entries, profile="fresh, no agein
         kit_index=([figure(value) for value in index_1], [figure(value) for value in index_2]),
         max_transition=figure(index_1[-1]),
         constraint_index=constraint_indices(cells),
+        delay_templates=delay_templates(cells),
         cells=cells,
     )
 

@@ -35,8 +35,8 @@ def test_first_comment_names_generator_and_run(library):
 
 
 def test_every_table_has_its_index(library):
-    tables = re.findall(r"(\w+) \((?:delay|energy)_template\) \{\n\s*index_1 \(\"[^\"]+\"\);\n\s*index_2 \(\"[^\"]+\"\);",
-                        library)
+    tables = re.findall(r"(\w+) \((?:delay_template_\d+x\d+|energy_template)\) \{\n\s*index_1 \(\"[^\"]+\"\);\n"
+                        r"\s*index_2 \(\"[^\"]+\"\);", library)
     assert sorted(tables) == sorted(["cell_rise", "rise_transition", "cell_fall", "fall_transition",
                                      "rise_power", "fall_power"])
 
@@ -240,3 +240,15 @@ def test_opensta_and_yosys_read_the_flip_flop_library(flop_library, tmp_path):
     process = subprocess.run(["yosys", "-p", "read_liberty -lib flop.lib"], cwd=tmp_path, capture_output=True,
                              text=True, timeout=60)
     assert process.returncode == 0, process.stdout + process.stderr
+
+
+def test_each_delay_table_names_a_template_of_its_own_shape(library):
+    # ABC reads a table only where its template has as many index values; a 2x2 table names delay_template_2x2
+    templates = dict(re.findall(r"lu_table_template \((delay_template_\w+)\) \{\n.*\n.*\n\s*index_1 \(\"([^\"]+)\"\);",
+                                library))
+    used = re.findall(r"(?:cell|rise|fall)_\w+ \((delay_template_\w+)\) \{\n\s*index_1 \(\"([^\"]+)\"\);\n"
+                      r"\s*index_2 \(\"([^\"]+)\"\);", library)
+    assert used and set(templates) == {name for name, _, _ in used}
+    for name, index_1, index_2 in used:
+        assert name == f"delay_template_{len(index_1.split(','))}x{len(index_2.split(','))}"
+        assert len(templates[name].split(",")) == len(index_1.split(","))

@@ -1,0 +1,35 @@
+* imad timed path {{ case }} of designs/paths at {{ corner }}: the mapped design at transistor level
+.lib cornerMOSlv.lib {{ section }}
+{% for netlist in netlists %}
+.include {{ netlist }}
+{% endfor %}
+.temp {{ temp }}
+
+VDD VDD 0 {{ vdd }}
+VSS VSS 0 0
+V{{ clock }} {{ clock }} 0 PWL({{ clock_pwl }})
+V{{ reset }} {{ reset }} 0 {{ vdd }}
+{% for net, level in inputs %}
+V{{ net }} {{ net }} 0 {{ level }}
+{% endfor %}
+{% for instance in instances %}
+X{{ instance.name }} {{ instance.nets | join(' ') }} {{ instance.cell }}
+{% endfor %}
+* every register starts from its latch levels in the state of the case's vector, every other net near its level
+.ic{% for node, level in initial %} v({{ node }})={{ level }}{% endfor %}
+
+.nodeset{% for node, level in nodeset %} v({{ node }})={{ level }}{% endfor %}
+
+
+.control
+set num_threads=1
+stop when v({{ target }}) {{ stop_sense }} {{ stop_level }}
+tran {{ step }} {{ stop }}
+meas tran arrival trig v({{ clock }}) val={{ threshold }} rise=1 targ v({{ target }}) val={{ output_threshold }} {{ edge }}=1
+{% for name, net, level in checks %}
+meas tran {{ name }} find v({{ net }}) at={{ before }}
+{% endfor %}
+echo point {{ case }} arrival=$&arrival{% for name, net, level in checks %} {{ name }}=$&{{ name }}{% endfor %}
+
+.endc
+.end

@@ -1,0 +1,77 @@
+Timed paths
+===========
+
+``imad paths`` proves the written libraries at path level: Yosys maps a small design onto each library,
+OpenSTA times its register-to-register paths, and ngspice runs the same paths at transistor level, fresh on the
+kit's subcircuits and aged on the aged netlists. Each path's data arrival at the capture pin, from the launching
+clock edge, must agree within 10 % (the specification's bound for whole timed paths).
+
+Design and mapping
+------------------
+
+``designs/paths/paths.v`` holds a launch bank of five registers loaded from the inputs and a capture bank of
+five registers fed through small cones of logic: an exclusive or, two selections, an and-or-invert, a
+three-input nand and a nand whose output fans out three times. Every side input of a cone comes from the launch
+bank, so a vector can hold it in either state while one launch bit toggles. Yosys runs ``synth -flatten
+-noabc``, ``dfflibmap`` and ``abc -liberty`` with Yosys's default ABC script for a Liberty library less
+``scorr`` and ``dretime`` (on the combinational network that abc is given they only print a warning), and with
+ABC's fanout buffering of every internal net that drives more than two pins (``buffer -N 2``), which puts
+sg13g2_buf_8 on a register-to-register path. The mapped netlist (``build/paths/<corner>/mapped.v``, a generated
+file that says so) must use every cell of its library and no generic cell, and the Yosys log must hold no
+warning or error line; any of these fails the run.
+
+ABC reads a Liberty table only where its template has as many index values as the table (yosys-abc asserts it
+in ``Scl_LibertyScanTable``), and every table of the refined grids carries its own index, so the library writer
+gives each shape a template of its own (``delay_template_7x9`` and so on). ABC also needs a buffer and a
+two-input gate, so the CI set at typ_1p20V_25C holds sg13g2_nand2_1 and sg13g2_buf_8 beside sg13g2_inv_1,
+sg13g2_nand3_1 and the flip-flop (``data/corners.toml``).
+
+Paths and vectors
+-----------------
+
+Every register-to-register path of the mapped netlist is enumerated, one path for each choice of conditional
+arc on it (the select pin of sg13g2_mux2_1, both pins of sg13g2_xor2_1, B1 of sg13g2_a21oi_2). A path has two
+edge combinations, the launch register's output rising or falling, and the senses of its arcs give every other
+pin's edge. Each side pin must hold the state its arc was characterised in: the arc's ``when`` for a
+conditional arc, its fresh side state for the input edge otherwise.
+
+The vector is found by exhaustive logic simulation of the mapped design, with the cell functions of the
+library: all states of the ten registers and five inputs at once, each net an integer whose bit k is its level
+in state k, before the clock edge and after it. A state qualifies where every path net moves as its edge says
+and every side net has its level both before and after the edge; of these the state in which fewest registers
+toggle is taken. A path edge combination with no such state is listed as unreachable and never compared in
+another state.
+
+Paths are chosen, each next the one that adds the most cells and conditional arcs not yet passed, until they
+pass every cell and conditional arc that a reachable path passes, and at least six paths. Fewer than six
+compared paths on a library fail the run; untimed and unreachable paths do not count.
+
+OpenSTA
+-------
+
+``sta/paths.tcl`` reads the library and the mapped netlist, makes ``clk`` a propagated clock with a
+0.0966 ns input transition and sets no wire load and no output load. Each edge combination is one
+``report_checks`` from the launch register's CLK pin to the capture register's D pin with ``-rise_through`` or
+``-fall_through`` on every pin between them, so a path whose arc is left out of the library comes back as "No
+paths found" and is listed as untimed by name; it is never replaced by another path to the same endpoint. The
+side pins of the path's conditional arcs are held by ``set_case_analysis`` while it is timed, because the three
+B1 arcs of sg13g2_a21oi_2 share their edges and OpenSTA would otherwise time the slowest of them. The report
+must list the path's own pins with their edges, or the run fails.
+
+ngspice
+-------
+
+``decks/path.sp.j2`` runs the whole mapped design: the kit's subcircuits (fresh) or the aged netlists of the
+corner, the clock as one rising ramp of the same 0.0966 ns slew, reset and the inputs at their vector's levels,
+every register from ``.ic`` levels of its latch nodes in the vector's state, and every other net from a
+``.nodeset`` at its logic level (without it ngspice needed gmin stepping for the operating point, 2.5 s of a
+run). Every path net must start within 5 % of VDD of the level its vector gives. The arrival is the time from
+the clock's 50 % crossing to the capture pin's. The largest step is 10 ps: on one path 2 ps moved the arrival
+of 669 ps by 0.65 ps.
+
+Figures
+-------
+
+The figures of the last CI run are in ``doc/reports/paths.md``: every compared path with its pins and edges,
+OpenSTA's and ngspice's arrivals and the error, the untimed and unreachable paths, the aged over fresh ratio of
+each path from both tools, and the time each tool took.

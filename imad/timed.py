@@ -1,0 +1,839 @@
+"""Timed paths: Yosys maps designs/paths onto a written library, OpenSTA times register-to-register paths by
+their pins and edges, and ngspice runs the same paths at transistor level (doc/paths.rst)."""
+import json
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+from imad.paths import BUILD, ROOT
+
+DESIGN = ROOT / "designs" / "paths" / "paths.v"
+TOP = "paths"
+CLOCK, RESET = "clk", "rst_n"
+# Yosys's default ABC script for -liberty less scorr and dretime, which only warn on the combinational network
+# that abc is given, and with ABC's fanout buffering of every internal net that drives more than two pins
+BUFFER_FANOUT = 2
+ABC_SCRIPT = f"+strash;&get,-n;&fraig,-x;&put;dc2;strash;&get,-n;&dch,-f;&nf;&put;buffer,-N,{BUFFER_FANOUT}"
+BOUND_PCT = 10.0  # each path's OpenSTA arrival against ngspice's
+LEAST_PATHS = 6  # compared paths a library needs
+CLOCK_SLEW = 0.0966  # ns at the clock port, in both tools; a value of every written delay index
+MOST_BITS = 15  # state bits and inputs of the exhaustive vector search
+START_TOLERANCE = 0.05  # share of VDD within which a path net starts at the level its vector gives
+STEP = 10e-12  # largest ngspice step of a path run; 2 ps moved an arrival of 669 ps by 0.65 ps
+WINDOW = 8e-9  # time after the clock edge by which every path has arrived
+MOST_SECONDS = 300  # Yosys and OpenSTA, each run
+
+
+class PathError(Exception):
+    pass
+
+
+# LOGIC FUNCTIONS
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|(.))")
+
+
+def compile_function(text):
+    """A Liberty function ('!((A1&A2)|B1)') as a function of pin values, each an int of bits, and a mask."""
+    tokens = []
+    for name, symbol in _TOKEN.findall(text):
+        if name:
+            tokens.append(("pin", name))
+        elif symbol.strip():
+            if symbol not in "!&|^()":
+                raise PathError(f"function {text!r}: unknown symbol {symbol!r}")
+            tokens.append((symbol, symbol))
+    position = 0
+
+    def peek():
+        return tokens[position][0] if position < len(tokens) else None
+
+    def take(kind):
+        nonlocal position
+        if peek() != kind:
+            raise PathError(f"function {text!r}: expected {kind} at token {position}")
+        position += 1
+        return tokens[position - 1][1]
+
+    def binary(operator, lower):
+        def parse():
+            terms = [lower()]
+            while peek() == operator:
+                take(operator)
+                terms.append(lower())
+            if len(terms) == 1:
+                return terms[0]
+            return lambda values, mask, terms=terms: _fold(operator, [term(values, mask) for term in terms])
+        return parse
+
+    def unary():
+        if peek() == "!":
+            take("!")
+            inner = unary()
+            return lambda values, mask: ~inner(values, mask) & mask
+        if peek() == "(":
+            take("(")
+            inner = alternative()
+            take(")")
+            return inner
+        name = take("pin")
+        return lambda values, mask: values[name]
+
+    conjunction = binary("&", unary)
+    exclusive = binary("^", conjunction)
+    alternative = binary("|", exclusive)
+    result = alternative()
+    if position != len(tokens):
+        raise PathError(f"function {text!r}: unparsed tail")
+    return result
+
+
+def _fold(operator, values):
+    result = values[0]
+    for value in values[1:]:
+        result = result & value if operator == "&" else result ^ value if operator == "^" else result | value
+    return result
+
+
+def condition_levels(when):
+    """Pin levels of a Liberty `when` such as 'A0&!A1'."""
+    levels = {}
+    for literal in when.split("&"):
+        literal = literal.strip()
+        name = literal.lstrip("!")
+        if not re.fullmatch(r"[A-Za-z_]\w*", name):
+            raise PathError(f"condition {when!r} is not a conjunction of pins")
+        levels[name] = 0 if literal.startswith("!") else 1
+    return levels
+
+
+# MAPPED DESIGN
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    pins: dict  # pin: net
+
+
+@dataclass
+class Design:
+    inputs: list  # nets of the input ports, clock and reset included
+    outputs: list
+    instances: list
+    flops: list = field(default_factory=list)  # instances of the flip-flop
+
+
+def net_names(module):
+    """A name for every bit: the port or wire name where one is visible, else n<bit>."""
+    names = {}
+    for source, hidden_allowed in (("ports", False), ("netnames", False), ("netnames", True)):
+        for name, item in module[source].items():
+            if source == "netnames" and bool(item.get("hide_name")) != hidden_allowed:
+                continue
+            bits = item["bits"]
+            for position, bit in enumerate(bits):
+                if isinstance(bit, str):
+                    continue
+                label = name if len(bits) == 1 else f"{name}[{position}]"
+                names.setdefault(bit, label if not hidden_allowed else f"n{bit}")
+    return names
+
+
+def read_mapped(path, flop_cell):
+    """The mapped design from Yosys's JSON; a constant on a pin or a bit without a driver name is an error."""
+    try:
+        module = json.loads(Path(path).read_text())["modules"][TOP]
+        names = net_names(module)
+        inputs, outputs = [], []
+        for name, port in module["ports"].items():
+            (inputs if port["direction"] == "input" else outputs).extend(names[bit] for bit in port["bits"])
+        instances = []
+        for name, cell in module["cells"].items():
+            pins = {}
+            for pin, bits in cell["connections"].items():
+                if len(bits) != 1 or isinstance(bits[0], str):
+                    raise PathError(f"{path}: {name} pin {pin} is tied to a constant or is a bus")
+                pins[pin] = names[bits[0]]
+            instances.append(Instance(name, cell["type"], pins))
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise PathError(f"{path}: unreadable mapped design ({error!r})") from None
+    design = Design(inputs, outputs, instances)
+    design.flops = [instance for instance in instances if instance.cell == flop_cell]
+    return design
+
+
+# MAPPING
+def yosys_script(library, folder):
+    return "\n".join([
+        f"read_verilog {DESIGN}",
+        f"synth -top {TOP} -flatten -noabc",
+        f"dfflibmap -liberty {library}",
+        f"abc -liberty {library} -script {ABC_SCRIPT}",
+        "opt_clean",
+        "rename -enumerate",
+        f"stat -liberty {library}",
+        f"write_verilog -noattr {folder / 'mapped.v'}",
+        f"write_json {folder / 'mapped.json'}",
+    ]) + "\n"
+
+
+def check_log(text, tool):
+    """Every warning or error line of a Yosys or OpenSTA log; a log that holds one fails."""
+    bad = [line.strip() for line in text.splitlines()
+           if re.search(r"^\s*(Warning|ERROR|Error)\b|\b(ABC|abc): (Warning|Error)\b", line)]
+    if bad:
+        shown = "\n  ".join(bad[:5])
+        raise PathError(f"{tool} reported {len(bad)} warning or error lines:\n  {shown}")
+
+
+def check_cells(design, built, library_name):
+    """A mapping must use every cell of the library and nothing else, and leave no generic cell."""
+    generic = sorted({instance.cell for instance in design.instances if instance.cell.startswith("$")})
+    if generic:
+        raise PathError(f"the mapping onto {library_name} left generic cells: {', '.join(generic)}")
+    used = {instance.cell for instance in design.instances}
+    unused = [cell for cell in built if cell not in used]
+    if unused:
+        raise PathError(f"the mapping onto {library_name} leaves {', '.join(unused)} unused")
+    foreign = sorted(used - set(built))
+    if foreign:
+        raise PathError(f"the mapping onto {library_name} uses {', '.join(foreign)}, which it does not hold")
+
+
+def map_design(library, folder, built, flop_cell):
+    """Map the design onto one library; fails on a warning, a generic cell or a built cell left unused."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "tmp").mkdir(exist_ok=True)
+    script = folder / "map.ys"
+    script.write_text(yosys_script(library, folder))
+    log = folder / "yosys.log"
+    try:
+        process = subprocess.run(["yosys", "-q", "-l", str(log), "-s", str(script)], capture_output=True,
+                                 text=True, timeout=MOST_SECONDS,
+                                 env=dict(os.environ, TMPDIR=str(folder / "tmp")))
+    except FileNotFoundError:
+        raise PathError("yosys is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise PathError(f"yosys did not finish within {MOST_SECONDS} s") from None
+    text = log.read_text() if log.is_file() else ""
+    if process.returncode != 0:
+        raise PathError(f"yosys exited with {process.returncode}: {(process.stderr or text)[-400:]}")
+    check_log(text + process.stdout + process.stderr, "yosys")
+    design = read_mapped(folder / "mapped.json", flop_cell)
+    check_cells(design, built, Path(library).name)
+    mapped = folder / "mapped.v"
+    mapped.write_text(f"// Generated by imad paths (imad/timed.py): {DESIGN.relative_to(ROOT)} mapped by Yosys onto "
+                      f"{Path(library).name}; do not edit.\n" + mapped.read_text())
+    return design
+
+
+# PATHS
+@dataclass(frozen=True)
+class Stage:
+    instance: str
+    cell: str
+    pin: str
+    output: str
+    arc: str  # the arc's name, e.g. S->X[!A0&A1]
+    sense: str
+    when: str
+    side_state: tuple  # ((input edge, ((pin, level), ...)), ...)
+
+
+@dataclass(frozen=True)
+class TimedPath:
+    name: str
+    launch: str  # instance
+    launch_output: str  # Q or Q_N
+    stages: tuple
+    capture: str
+
+    @property
+    def cells(self):
+        return [stage.cell for stage in self.stages]
+
+
+def stage_arcs(entries, cell, pin, output):
+    arcs = [arc for arc in entries[cell]["arcs"] if arc["pin"] == pin and arc["output"] == output]
+    if not arcs:
+        raise PathError(f"{cell} has no arc from {pin} to {output}")
+    return arcs
+
+
+def enumerate_paths(design, entries, flop_cell):
+    """Every register-to-register path of the design, one for each choice of conditional arc on it."""
+    sinks = {}
+    for instance in design.instances:
+        for pin, net in instance.pins.items():
+            if instance.cell == flop_cell and pin != "D":
+                continue
+            if instance.cell != flop_cell and pin in entries[instance.cell]["outputs"]:
+                continue
+            sinks.setdefault(net, []).append((instance, pin))
+    found = []
+
+    def walk(net, stages, launch, launch_output, seen):
+        for instance, pin in sinks.get(net, []):
+            if instance.cell == flop_cell:
+                found.append((launch, launch_output, tuple(stages), instance.name))
+                continue
+            if instance.name in seen:
+                raise PathError(f"a combinational loop through {instance.name}")
+            for output in entries[instance.cell]["outputs"]:
+                walk(instance.pins[output], stages + [(instance, pin, output)], launch, launch_output,
+                     seen | {instance.name})
+
+    for flop in design.flops:
+        for output in ("Q", "Q_N"):
+            if output in flop.pins:
+                walk(flop.pins[output], [], flop.name, output, frozenset())
+    paths = []
+    for launch, launch_output, stages, capture in found:
+        choices = [stage_arcs(entries, instance.cell, pin, output) for instance, pin, output in stages]
+        for arcs in product(*choices):
+            built = tuple(Stage(instance.name, instance.cell, pin, output, arc["name"], arc["sense"], arc["when"],
+                                tuple((edge, tuple(tuple(pair) for pair in state))
+                                      for edge, state in sorted(arc.get("side_state", {}).items())))
+                          for (instance, pin, output), arc in zip(stages, arcs))
+            name = "p" + str(len(paths))
+            paths.append(TimedPath(name, launch, launch_output, built, capture))
+    return paths
+
+
+# CASES
+@dataclass
+class Case:
+    """One edge combination of a path: the edge of every pin on it and the levels its side pins must hold."""
+    path: TimedPath
+    launch_edge: str  # edge of the launch register's output
+    pins: list  # (instance/pin, net, edge), CLK first, D last
+    sides: dict  # net: level, held before and after the clock edge
+    constants: list  # (instance/pin, level) of the conditional arcs' side pins, for OpenSTA's case analysis
+    vector: dict = None  # state bit or input: level before the clock edge
+    reason: str = ""
+
+    @property
+    def name(self):
+        return f"{self.path.name}_{self.launch_edge}"
+
+
+def opposite(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def cases_of(path, design):
+    by_name = {instance.name: instance for instance in design.instances}
+    result = []
+    for launch_edge in ("rise", "fall"):
+        launch = by_name[path.launch]
+        pins = [(f"{path.launch}/CLK", launch.pins["CLK"], "rise"),
+                (f"{path.launch}/{path.launch_output}", launch.pins[path.launch_output], launch_edge)]
+        sides, constants, edge = {}, [], launch_edge
+        for stage in path.stages:
+            instance = by_name[stage.instance]
+            pins.append((f"{stage.instance}/{stage.pin}", instance.pins[stage.pin], edge))
+            if stage.when:
+                levels = condition_levels(stage.when)
+                constants += [(f"{stage.instance}/{pin}", level) for pin, level in levels.items()]
+            else:
+                levels = dict(dict(stage.side_state).get(edge, ()))
+            for pin, level in levels.items():
+                net = instance.pins[pin]
+                if sides.get(net, level) != level:
+                    raise PathError(f"{path.name}: {net} must be both 0 and 1")
+                sides[net] = level
+            if stage.sense == "negative_unate":
+                edge = opposite(edge)
+            elif stage.sense != "positive_unate":
+                raise PathError(f"{path.name}: {stage.cell} {stage.arc} is {stage.sense}, so its edge is undefined")
+            pins.append((f"{stage.instance}/{stage.output}", instance.pins[stage.output], edge))
+        capture = by_name[path.capture]
+        pins.append((f"{path.capture}/D", capture.pins["D"], edge))
+        result.append(Case(path, launch_edge, pins, sides, constants))
+    return result
+
+
+# VECTOR SEARCH
+def topological(design, entries, flop_cell):
+    """Combinational instances in an order where every input is known before it is used."""
+    known = set(design.inputs) | {flop.pins[pin] for flop in design.flops for pin in ("Q", "Q_N") if pin in flop.pins}
+    waiting = [instance for instance in design.instances if instance.cell != flop_cell]
+    order = []
+    while waiting:
+        ready = [instance for instance in waiting
+                 if all(net in known for pin, net in instance.pins.items()
+                        if pin not in entries[instance.cell]["outputs"])]
+        if not ready:
+            raise PathError(f"{', '.join(instance.name for instance in waiting)} never have all inputs known")
+        for instance in ready:
+            order.append(instance)
+            known |= {instance.pins[output] for output in entries[instance.cell]["outputs"]}
+        waiting = [instance for instance in waiting if instance not in ready]
+    return order
+
+
+class Simulation:
+    """Every net before and after one clock edge, over all states of the registers and inputs at once: each net
+    is an int whose bit k is its level in state k."""
+
+    def __init__(self, design, entries, flop_cell):
+        self.design = design
+        self.variables = [flop.name for flop in design.flops] + [net for net in design.inputs
+                                                                   if net not in (CLOCK, RESET)]
+        if len(self.variables) > MOST_BITS:
+            raise PathError(f"the design has {len(self.variables)} state bits and inputs; the exhaustive search "
+                            f"takes at most {MOST_BITS}")
+        self.count = 1 << len(self.variables)
+        self.mask = (1 << self.count) - 1
+        self.order = topological(design, entries, flop_cell)
+        self.functions = {cell: {output: compile_function(text) for output, text in entries[cell]["functions"].items()}
+                          for cell in {instance.cell for instance in self.order}}
+        self.outputs = {cell: entries[cell]["outputs"] for cell in self.functions}
+        patterns = {name: self._pattern(k) for k, name in enumerate(self.variables)}
+        state = {flop.name: patterns[flop.name] for flop in design.flops}
+        inputs = {net: patterns[net] for net in design.inputs if net not in (CLOCK, RESET)}
+        self.before = self._evaluate(state, inputs)
+        self.nets = {net for instance in design.instances for net in instance.pins.values()}
+        self.next_state = {flop.name: self.before[flop.pins["D"]] for flop in design.flops}
+        self.after = self._evaluate(self.next_state, inputs)
+        self.state = state
+
+    def _pattern(self, k):
+        block = (1 << (1 << k)) - 1  # 2^k ones
+        period = 1 << (k + 1)
+        word = 0
+        for start in range(1 << k, self.count, period):
+            word |= block << start
+        return word
+
+    def _evaluate(self, state, inputs):
+        values = dict(inputs)
+        values[RESET] = self.mask
+        values[CLOCK] = 0
+        for flop in self.design.flops:
+            values[flop.pins["Q"]] = state[flop.name]
+            if "Q_N" in flop.pins:
+                values[flop.pins["Q_N"]] = ~state[flop.name] & self.mask
+        for instance in self.order:
+            pins = {pin: values[net] for pin, net in instance.pins.items() if pin not in self.outputs[instance.cell]}
+            for output in self.outputs[instance.cell]:
+                values[instance.pins[output]] = self.functions[instance.cell][output](pins, self.mask)
+        return values
+
+    def level(self, word, level):
+        return word if level else ~word & self.mask
+
+    def search(self, case):
+        """The state of fewest toggling registers in which every path net moves as the case says and every side
+        net holds its level; None where no state does."""
+        allowed = self.mask
+        for _, net, edge in case.pins[1:]:
+            start = 0 if edge == "rise" else 1
+            allowed &= self.level(self.before[net], start) & self.level(self.after[net], 1 - start)
+        for net, level in case.sides.items():
+            allowed &= self.level(self.before[net], level) & self.level(self.after[net], level)
+        if not allowed:
+            return None
+        toggles = [self.state[name] ^ self.next_state[name] for name in self.state]
+        best = None
+        bits = allowed
+        while bits:
+            low = bits & -bits
+            index = low.bit_length() - 1
+            count = sum((word >> index) & 1 for word in toggles)
+            if best is None or count < best[0]:
+                best = (count, index)
+            bits ^= low
+        index = best[1]
+        return {name: (index >> k) & 1 for k, name in enumerate(self.variables)}
+
+    def levels(self, vector):
+        """Every net's level before and after the edge in the state of a vector."""
+        index = sum(level << k for k, (name, level) in enumerate((name, vector[name]) for name in self.variables))
+        return ({net: (word >> index) & 1 for net, word in self.before.items()},
+                {net: (word >> index) & 1 for net, word in self.after.items()})
+
+
+def choose_paths(paths, cases, least=LEAST_PATHS):
+    """Paths of at least one reachable case that together pass every cell and every conditional arc that a
+    reachable path passes: each next one adds the most not yet passed, the first listed wins a tie, and paths
+    are added until `least` are chosen or none is left."""
+    reachable = [path for path in paths if any(case.vector for case in cases[path.name])]
+
+    def covers(path):
+        return {("cell", stage.cell) for stage in path.stages} | {("arc", stage.cell, stage.arc)
+                                                                  for stage in path.stages if stage.when}
+
+    wanted = set().union(*(covers(path) for path in reachable)) if reachable else set()
+    chosen, passed = [], set()
+    while reachable and (passed != wanted or len(chosen) < least):
+        left = [path for path in reachable if path not in chosen]
+        if not left:
+            break
+        best = max(left, key=lambda path: len(covers(path) - passed))  # max keeps the first of equal counts
+        chosen.append(best)
+        passed |= covers(best)
+    return chosen, wanted - passed
+
+
+# OPENSTA
+STA_SCRIPT = ROOT / "sta" / "paths.tcl"
+
+
+def tcl_cases(cases):
+    lines = ["set cases {"]
+    for case in cases:
+        throughs = " ".join(f"{pin} {edge}" for pin, _, edge in case.pins[1:-1])
+        constants = " ".join(f"{pin} {level}" for pin, level in case.constants)
+        lines.append(f"  {{{case.name} {case.pins[0][0]} {{{throughs}}} {case.pins[-1][0]} {{{constants}}}}}")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def run_sta(library, netlist, cases, folder):
+    """OpenSTA's report of every case, and its CPU seconds."""
+    folder = Path(folder)
+    setup = folder / "sta_cases.tcl"
+    setup.write_text(f"set library {library}\nset netlist {netlist}\nset top {TOP}\nset clock_port {CLOCK}\n"
+                     f"set clock_slew {CLOCK_SLEW}\n" + tcl_cases(cases) + f"source {STA_SCRIPT}\n")
+    before = os.times()
+    try:
+        process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(setup)], capture_output=True,
+                                 text=True, timeout=MOST_SECONDS)
+    except FileNotFoundError:
+        raise PathError("sta (OpenSTA) is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise PathError(f"sta did not finish within {MOST_SECONDS} s") from None
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    (folder / "sta.log").write_text(process.stdout + process.stderr)
+    if process.returncode != 0:
+        raise PathError(f"sta exited with {process.returncode}: {(process.stderr or process.stdout)[-400:]}")
+    check_log(process.stdout + process.stderr, "sta")
+    return process.stdout, cpu
+
+
+_PIN_LINE = re.compile(r"^\s*(?:-?[\d.]+\s+)*(-?[\d.]+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
+_ARRIVAL = re.compile(r"^\s*(-?[\d.]+)\s+data arrival time\s*$")
+
+
+def parse_sta(text, cases):
+    """Arrival at the capture pin of every case, in library time units, or None where OpenSTA found no path.
+    A case without its section, an arrival that is missing or a path by other pins or edges is an error."""
+    sections = {}
+    current = None
+    for line in text.splitlines():
+        start = re.match(r"^imad case (\S+)$", line.strip())
+        end = re.match(r"^imad end (\S+)$", line.strip())
+        if start:
+            current = start.group(1)
+            sections[current] = []
+        elif end:
+            if end.group(1) != current:
+                raise PathError(f"OpenSTA report: section {end.group(1)} ends where {current} is open")
+            current = None
+        elif current is not None:
+            sections[current].append(line)
+    results = {}
+    for case in cases:
+        if case.name not in sections:
+            raise PathError(f"OpenSTA report has no section for {case.name}")
+        lines = sections[case.name]
+        if any("No paths found" in line for line in lines):
+            results[case.name] = None
+            continue
+        pins = []
+        arrival = None
+        for line in lines:
+            matched = _PIN_LINE.match(line)
+            if matched:
+                pins.append((matched.group(3), "rise" if matched.group(2) == "^" else "fall", float(matched.group(1))))
+                continue
+            matched = _ARRIVAL.match(line)
+            if matched and arrival is None:
+                arrival = float(matched.group(1))
+        if arrival is None:
+            raise PathError(f"OpenSTA report of {case.name} has no data arrival time")
+        # the data path ends at the capture pin; the required-time half lists the capture clock pin after it
+        expected = [(pin, edge) for pin, _, edge in case.pins]
+        timed = [(pin, edge) for pin, edge, _ in pins][:len(expected)]
+        if timed != expected:
+            raise PathError(f"OpenSTA timed {case.name} through {timed}, not {expected}")
+        if abs(pins[len(expected) - 1][2] - arrival) > 1e-9:
+            raise PathError(f"OpenSTA report of {case.name}: arrival {arrival} is not the capture pin's time")
+        results[case.name] = arrival
+    return results
+
+
+# NGSPICE
+def spice_name(net):
+    return re.sub(r"[^\w]", "_", net)
+
+
+def path_deck(conditions, design, case, netlists, simulation, flop_cell, latch_levels):
+    """One transient of the whole mapped design in the state of the case's vector: the clock rises once, every
+    input and the reset hold their levels, and the registers start from .ic levels of their latch nodes."""
+    from imad.characterise import T0
+    from imad.spice import Deck, number, render
+
+    vdd = conditions.vdd
+    before, after = simulation.levels(case.vector)
+    instances = []
+    for instance in design.instances:
+        ports = netlists[instance.cell][1]
+        nets = []
+        for port in ports:
+            if port in ("VDD", "VSS"):
+                nets.append(port)
+            elif port in instance.pins:
+                nets.append(spice_name(instance.pins[port]))
+            else:
+                nets.append(f"nc_{spice_name(instance.name)}_{port}")  # an output the design leaves open
+        instances.append({"name": spice_name(instance.name), "nets": nets, "cell": instance.cell})
+    initial = []
+    for flop in design.flops:
+        for node, level in latch_levels(0, before[flop.pins["D"]], 1, case.vector[flop.name]):
+            initial.append((f"x{spice_name(flop.name)}.{node}".lower(), number(level * vdd)))
+    inputs = [(spice_name(net), number(case.vector[net] * vdd)) for net in design.inputs if net not in (CLOCK, RESET)]
+    # every other net starts the operating point at its logic level, which spares ngspice its gmin stepping
+    driven = set(design.inputs)
+    nodeset = [(spice_name(net), number(level * vdd)) for net, level in sorted(before.items())
+               if net not in driven and net in simulation.nets]
+    ramp = conditions.ramp(CLOCK_SLEW, "rise")
+    target = case.pins[-1]
+    rising = target[2] == "rise"
+    checks = [(f"s{k}", spice_name(net), number((0 if edge == "rise" else 1) * vdd))
+              for k, (_, net, edge) in enumerate(case.pins[1:])]
+    text = render(
+        "path.sp.j2",
+        case=case.name, corner=conditions.corner, section=conditions.section, temp=number(conditions.temp),
+        vdd=number(vdd), netlists=sorted({str(path) for path, _ in netlists.values()}), clock=CLOCK, reset=RESET,
+        clock_pwl=f"0 0 {number(T0)} 0 {number(T0 + ramp)} {number(vdd)}", inputs=inputs, instances=instances,
+        initial=initial, nodeset=nodeset, step=number(STEP), stop=number(T0 + ramp + WINDOW), before=number(T0 / 2),
+        target=spice_name(target[1]), edge=target[2], threshold=number(conditions.threshold("input", "rise")),
+        output_threshold=number(conditions.threshold("output", target[2])),
+        stop_level=number(0.9 * vdd if rising else 0.1 * vdd), stop_sense=">" if rising else "<", checks=checks,
+    )
+    return Deck(f"path_{spice_name(case.name)}", text, [case.name], 1, {"case": case.name})
+
+
+def spice_arrival(record, case, vdd, time_unit):
+    """Arrival at the capture pin from the clock's threshold in library time units; every path net must have
+    started at the level its vector gives."""
+    for k, (pin, _, edge) in enumerate(case.pins[1:]):
+        level = record.get(f"s{k}")
+        start = 0.0 if edge == "rise" else vdd
+        if level is None:
+            raise PathError(f"ngspice run of {case.name} has no start level of {pin}")
+        if abs(level - start) > START_TOLERANCE * vdd:
+            raise PathError(f"ngspice run of {case.name}: {pin} starts at {level:.3f} V, not within "
+                            f"{START_TOLERANCE:.0%} of {start:g} V")
+    if record.get("arrival") is None:
+        raise PathError(f"ngspice run of {case.name} has no arrival")
+    return record["arrival"] / time_unit
+
+
+# COMPARISON
+def error_pct(sta, spice):
+    return 100 * (sta - spice) / abs(spice)
+
+
+def worst(rows):
+    """The compared row of largest absolute error; the first listed wins a tie."""
+    if not rows:
+        raise PathError("no compared path")
+    best = rows[0]
+    for row in rows[1:]:
+        if abs(row["error_pct"]) > abs(best["error_pct"]):
+            best = row
+    return best
+
+
+def judge(rows, least=LEAST_PATHS, bound=BOUND_PCT):
+    """Misses past the bound, and the count of compared paths; fewer than `least` compared paths fail."""
+    compared = sorted({row["path"] for row in rows if row["status"] == "compared"})
+    misses = [row for row in rows if row["status"] == "compared" and abs(row["error_pct"]) > bound]
+    failures = [f"{row['library']} {row['case']}: OpenSTA {row['sta']:.5f} against ngspice {row['spice']:.5f} "
+                f"({row['error_pct']:+.2f} %, past {bound:g} %)" for row in misses]
+    if len(compared) < least:
+        failures.append(f"{len(compared)} compared paths, fewer than {least}")
+    return compared, failures
+
+
+# ONE LIBRARY
+def library_cells(library):
+    """The cells that a written Liberty file holds."""
+    text = Path(library).read_text()
+    cells = re.findall(r"^\s*cell \((\w+)\)", text, flags=re.M)
+    if not cells:
+        raise PathError(f"{library} holds no cell")
+    return cells
+
+
+def time_library(run, corner):
+    """Map, choose paths, search their vectors and compare OpenSTA with ngspice on one written library."""
+    from imad import flipflop, jobs
+    from imad.age import read_entries
+    from imad.characterise import corner_conditions
+    from imad.characterise import write_netlist as fresh_netlist
+
+    kit = run.kit
+    library = BUILD / "lib" / f"{corner.name}.lib"
+    if not library.is_file():
+        raise PathError(f"no library {library}; run `imad run` first")
+    cells = library_cells(library)
+    folder = BUILD / "paths" / corner.name
+    design = map_design(library, folder, cells, flipflop.CELL)
+    entries = read_entries(corner.name, cells)
+    paths = enumerate_paths(design, entries, flipflop.CELL)
+    simulation = Simulation(design, entries, flipflop.CELL)
+    cases = {path.name: cases_of(path, design) for path in paths}
+    for members in cases.values():
+        for case in members:
+            case.vector = simulation.search(case)
+            if case.vector is None:
+                case.reason = "no state of the registers and inputs holds every side pin while the path moves"
+    chosen, uncovered = choose_paths(paths, cases)
+    if uncovered:
+        raise PathError(f"{corner.name}: no reachable path passes {sorted(uncovered)}")
+    timed = [case for path in chosen for case in cases[path.name] if case.vector]
+
+    started = time.time()
+    report, sta_cpu = run_sta(library, folder / "mapped.v", timed, folder)
+    sta_wall = time.time() - started
+    arrivals = parse_sta(report, timed)
+
+    conditions = corner_conditions(kit, corner)
+    netlists = {}
+    for cell in cells:
+        path, ports = fresh_netlist(kit, cell)
+        if corner.aged:
+            path = BUILD / corner.name / "netlists" / f"{cell}.sp"
+            if not path.is_file():
+                raise PathError(f"no aged netlist {path}; run `imad age` first")
+        netlists[cell] = (path, ports)
+    decks = [path_deck(conditions, design, case, netlists, simulation, flipflop.CELL, flipflop.latch_levels)
+             for case in timed if arrivals[case.name] is not None]
+    started = time.time()
+    results = jobs.run_decks(decks, run, f"{corner.name} timed paths")
+    spice_wall = time.time() - started
+    records = {result.tags["case"]: result.records[result.tags["case"]] for result in results}
+    spice_cpu = sum(result.cpu_seconds for result in results)
+
+    rows = []
+    for path in paths:
+        for case in cases[path.name]:
+            row = {"library": corner.name, "path": path.name, "case": case.name, "launch_edge": case.launch_edge,
+                   "pins": " ".join(f"{pin}{'^' if edge == 'rise' else 'v'}" for pin, _, edge in case.pins),
+                   "cells": " ".join(path.cells), "arcs": " ".join(stage.arc for stage in path.stages),
+                   "chosen": path in chosen, "vector": case.vector}
+            if case.vector is None:
+                row.update(status="unreachable", reason=case.reason)
+            elif path not in chosen:
+                row.update(status="not chosen")
+            elif arrivals[case.name] is None:
+                row.update(status="untimed", reason="OpenSTA found no path by these pins and edges: an arc on it "
+                                                    "is left out of the library")
+            else:
+                spice = spice_arrival(records[case.name], case, conditions.vdd, conditions.time_unit)
+                row.update(status="compared", sta=arrivals[case.name], spice=spice,
+                           error_pct=error_pct(arrivals[case.name], spice))
+            rows.append(row)
+    times = {"sta_cpu": sta_cpu, "sta_wall": sta_wall, "spice_cpu": spice_cpu, "spice_wall": spice_wall,
+             "spice_runs": len(decks)}
+    return rows, times
+
+
+# ALL LIBRARIES
+def time_libraries(run, corners):
+    """Every library of the corners, the aged-over-fresh ratio of each path compared at an aged corner and its
+    fresh corner, and the report; raises after the report where a library misses."""
+    rows, times, failures = [], {}, []
+    for corner in corners:
+        own, times[corner.name] = time_library(run, corner)
+        compared, missed = judge(own)
+        failures += [f"{corner.name}: {text}" for text in missed]
+        rows += own
+        print(f"{corner.name}: {len(compared)} compared paths, "
+              f"{sum(row['status'] == 'compared' for row in own)} edge cases, "
+              f"{sum(row['status'] == 'untimed' for row in own)} untimed, "
+              f"{sum(row['status'] == 'unreachable' for row in own)} unreachable"
+              + (f"; worst {worst([row for row in own if row['status'] == 'compared'])['error_pct']:+.2f} %"
+                 if compared else ""), flush=True)
+    ratios = aged_ratios(rows, corners)
+    path = write_report(run.id, rows, ratios, times)
+    (BUILD / "reports" / "paths.json").write_text(json.dumps({"run": run.id, "rows": rows, "ratios": ratios,
+                                                               "times": times}, indent=1) + "\n")
+    print(f"wrote {path}", flush=True)
+    if failures:
+        raise PathError("timed paths missed:\n  " + "\n  ".join(failures))
+    return rows, ratios, times
+
+
+def aged_ratios(rows, corners):
+    """Aged over fresh arrival of each case compared at an aged corner and at its fresh corner by the same pins
+    and edges, from OpenSTA and from ngspice."""
+    by_key = {(row["library"], row["pins"]): row for row in rows if row["status"] == "compared"}
+    ratios = []
+    for corner in corners:
+        if not corner.aged:
+            continue
+        for row in rows:
+            fresh = by_key.get((corner.fresh, row["pins"]))
+            if row["library"] != corner.name or row["status"] != "compared" or fresh is None:
+                continue
+            ratios.append({"aged": corner.name, "fresh": corner.fresh, "case": row["case"], "pins": row["pins"],
+                           "sta": row["sta"] / fresh["sta"], "spice": row["spice"] / fresh["spice"]})
+    return ratios
+
+
+def write_report(run_id, rows, ratios, times):
+    lines = ["# Timed paths", "",
+             f"Generated by `imad paths` (imad/timed.py) from run {run_id}.", "",
+             f"designs/paths/paths.v is mapped by Yosys (dfflibmap, abc -liberty) onto each written library. Every "
+             f"register-to-register path of the mapped netlist, one for each choice of conditional arc, gets a "
+             f"vector from an exhaustive logic simulation of the registers and inputs that moves the path and holds "
+             f"every side pin at the state its arc was characterised in. Paths are chosen until they pass every "
+             f"cell and conditional arc that a reachable path passes, and at least {LEAST_PATHS}. OpenSTA times "
+             f"each edge combination of a chosen path with -rise_through and -fall_through on every pin, the side "
+             f"pins of its conditional arcs held by case analysis, the clock at {CLOCK_SLEW:g} ns and no wire "
+             f"load; ngspice runs the mapped design at transistor level (the kit's subcircuits, or the aged "
+             f"netlists) from the same vector. The figure is the data arrival at the capture pin from the clock "
+             f"edge, each within {BOUND_PCT:g} % of ngspice. Pins are listed with ^ for a rising and v for a "
+             f"falling edge.", ""]
+    for library in dict.fromkeys(row["library"] for row in rows):
+        own = [row for row in rows if row["library"] == library]
+        compared = [row for row in own if row["status"] == "compared"]
+        lines += [f"## {library}", "",
+                  f"{len({row['path'] for row in compared})} compared paths, {len(compared)} edge cases; OpenSTA "
+                  f"{times[library]['sta_cpu']:.2f} s of CPU, ngspice {times[library]['spice_cpu']:.1f} s of CPU "
+                  f"in {times[library]['spice_runs']} runs.", "",
+                  "| case | pins and edges | arcs | OpenSTA (ns) | ngspice (ns) | error |", "|---|---|---|---|---|---|"]
+        for row in compared:
+            lines.append(f"| {row['case']} | {row['pins']} | {row['arcs']} | {row['sta']:.5f} | {row['spice']:.5f} | "
+                         f"{row['error_pct']:+.2f} % |")
+        listed = [row for row in own if row["status"] in ("untimed", "unreachable")]
+        if listed:
+            lines += ["", "| case | status | pins and edges | arcs | reason |", "|---|---|---|---|---|"]
+            for row in listed:
+                lines.append(f"| {row['case']} | {row['status']} | {row['pins']} | {row['arcs']} | {row['reason']} |")
+        lines.append("")
+    lines += ["## Time", "",
+              f"OpenSTA timed the whole set in {sum(item['sta_cpu'] for item in times.values()):.2f} s of CPU and "
+              f"{sum(item['sta_wall'] for item in times.values()):.2f} s of wall time; ngspice ran it in "
+              f"{sum(item['spice_cpu'] for item in times.values()):.1f} s of CPU over "
+              f"{sum(item['spice_runs'] for item in times.values())} runs and "
+              f"{sum(item['spice_wall'] for item in times.values()):.1f} s of wall time on the run's workers.", ""]
+    if ratios:
+        lines += ["## Aged over fresh", "", "| aged | case | pins and edges | OpenSTA | ngspice |", "|---|---|---|---|---|"]
+        for row in ratios:
+            lines.append(f"| {row['aged']} | {row['case']} | {row['pins']} | {row['sta']:.4f} | {row['spice']:.4f} |")
+        lines.append("")
+    path = BUILD / "reports" / "paths.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path

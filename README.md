@@ -2,7 +2,7 @@
 
 imad (Interface-trap Model Aged Delay) is a delay calculator for the IHP SG13G2 standard cells. It predicts how the NBTI threshold shift of the low-voltage pMOS moves cell delay and flip-flop timing, and writes fresh and aged Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's cell netlists, and every ageing parameter from the statistical-mechanics NBTI model of Statistical mechanics based model for negative bias temperature instability induced degradation (J. Appl. Phys. 97, 2005).
 
-Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_buf_8, sg13g2_mux2_1, sg13g2_xor2_1 and the flip-flop sg13g2_dfrbp_1 at slow_1p08V_125C and typ_1p20V_25C, each on its own refined kit index, and writes their fresh Liberty; at typ_1p20V_25C the CI set (`imad run --set ci`) characterises sg13g2_inv_1, sg13g2_nand3_1 and sg13g2_dfrbp_1, to keep within its transient budget, and the release set every cell. The select arcs of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 are conditional arcs, one for each sense, and B1 of sg13g2_a21oi_2 has one for each side state, as the kit's Verilog gives its paths, each with `when` and `sdf_cond`. The flip-flop has its clock and reset arcs and setup, hold, recovery, removal and pulse-width tables found by bisection to 2 ps (doc/flipflop.rst). For slow_1p08V_125C_worst10y imad computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty of the seven combinational cells from a sensitivity model that is judged against direct aged runs at unseen points. Each pMOS that moves an arc is an axis of the model with its own curve, so any vector of shifts from 0 to s_max is answered, whatever the duty of each pMOS (doc/axis_model.rst). The flip-flop's aged delay and slew come from a diagonal model of its own, every pMOS at one shift, which answers any stress with one duty for all its pMOS and refuses a duty of one instance that differs; its energy, pins and constraints are measured on its aged netlist at the profile's shifts (doc/flipflop.rst). `imad delay` gives the aged delay and slew of one arc for a stress from the same models. It also fits Eq. 10 to time series. The release corners and the timed paths are not built yet. `signoff/pending` lists every part that is still open.
+Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_buf_8, sg13g2_mux2_1, sg13g2_xor2_1 and the flip-flop sg13g2_dfrbp_1 at slow_1p08V_125C and typ_1p20V_25C, each on its own refined kit index, and writes their fresh Liberty; at typ_1p20V_25C the CI set (`imad run --set ci`) characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_buf_8 and sg13g2_dfrbp_1, to keep within its transient budget, and the release set every cell. The select arcs of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 are conditional arcs, one for each sense, and B1 of sg13g2_a21oi_2 has one for each side state, as the kit's Verilog gives its paths, each with `when` and `sdf_cond`. The flip-flop has its clock and reset arcs and setup, hold, recovery, removal and pulse-width tables found by bisection to 2 ps (doc/flipflop.rst). For slow_1p08V_125C_worst10y imad computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty of the seven combinational cells from a sensitivity model that is judged against direct aged runs at unseen points. Each pMOS that moves an arc is an axis of the model with its own curve, so any vector of shifts from 0 to s_max is answered, whatever the duty of each pMOS (doc/axis_model.rst). The flip-flop's aged delay and slew come from a diagonal model of its own, every pMOS at one shift, which answers any stress with one duty for all its pMOS and refuses a duty of one instance that differs; its energy, pins and constraints are measured on its aged netlist at the profile's shifts (doc/flipflop.rst). `imad delay` gives the aged delay and slew of one arc for a stress from the same models. It also fits Eq. 10 to time series. `imad paths` maps designs/paths onto every written library with Yosys and compares OpenSTA's arrival on register-to-register paths, each queried by its pins and edges, with ngspice runs of the mapped design at transistor level, within 10 % (doc/paths.rst). The release corners are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Commands
 
@@ -10,7 +10,7 @@ Both commands set up a fresh machine by themselves (a virtual environment in `.v
 
 ```
 make run     # the main job: imad run --set ci, Liberty in build/lib/
-make test    # unit tests, imad run, the benchmark, one imad delay call with its direct run, imad device, imad fit, both signoff runs, the open items
+make test    # unit tests, imad run, the benchmark, two imad delay calls with their direct runs, imad device, imad fit, both signoff runs, imad paths, the open items
 ```
 
 | verb | does |
@@ -26,6 +26,7 @@ make test    # unit tests, imad run, the benchmark, one imad delay call with its
 | `imad grid --corner C` | refines the delay index of every arc on the fresh netlist and at s_max (`data/grids/<corner>.toml`) |
 | `imad characterise`, `imad liberty` | one corner's tables, and its Liberty from cached tables |
 | `imad run` (flip-flop) | sg13g2_dfrbp_1 at each fresh corner and, at the aged corner, its delay and slew from its diagonal model and the rest measured on its aged netlist, with `build/reports/constraints.md` (every constraint table fresh against aged) |
+| `imad paths` | maps designs/paths onto every written library of the set (`build/paths/<corner>/mapped.v`) and compares OpenSTA's path arrivals with ngspice (`build/reports/paths.md`) |
 | `imad pending` | checks and prints `signoff/pending`, and with `--built` compares the misses of those corners |
 
 `make grid` refines the delay index of every arc and rewrites `data/grids/<corner>.toml`, which is committed. Each arc starts on its cell's own 7x7 kit index and gains midpoints where bilinear interpolation misses a simulated midpoint by more than 2 % or 1 ps, on the fresh netlist or with every pMOS at s_max, at most 3 an axis for each. A final midpoint miss past 5 % or 2 ps stops `imad grid` with an error and writes no grid. Every run writes `build/runs/<run id>/manifest.json` with the commit, corners, cells, tool and kit versions, seeds, and the transient count and ngspice CPU time of each step. `imad run --set ci` fails past the transient budget in `data/budget.toml`. `IMAD_JOBS` sets the number of ngspice workers (default: one per core).
@@ -65,8 +66,8 @@ direct aged run, slew: 0.58558 ns, answer +1.08 % (+6.33 ps)
 |---|---|
 | Python 3.11 | imad itself, with numpy, scipy, lmfit, pandas, liberty-parser, jinja2, matplotlib and pytest from PyPI |
 | ngspice 45 | every deck, in batch mode, one thread a run |
-| OpenSTA (`sta`) | reads every written Liberty file |
-| Yosys | reads every written Liberty file |
+| OpenSTA (`sta`) | reads every written Liberty file and times the paths of designs/paths |
+| Yosys | reads every written Liberty file and maps designs/paths onto it (dfflibmap, abc -liberty) |
 | IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` | models (`cornerMOSlv.lib`, PSP through the kit's `.spiceinit`), cell netlists, Verilog, LEF and the Liberty headers |
 | `signoff` | the project's sign-off of every written library |
 
@@ -76,14 +77,16 @@ Every package that the specification names is served, so none is replaced. Only 
 
 | folder | contents |
 |---|---|
-| `imad/` | the package: kit access, decks and runs, process pool, characteriser, grid refinement, NBTI model, netlist writer, device check, sensitivity model, validation, fitting, Liberty writer |
+| `imad/` | the package: kit access, decks and runs, process pool, characteriser, grid refinement, NBTI model, netlist writer, device check, sensitivity model, validation, fitting, Liberty writer, timed paths |
 | `profiles/` | mission profiles (worst10y, typ10y) |
-| `decks/` | ngspice deck templates (delay, capacitance, leakage, energy, constraint trials, flip-flop leakage, Id-Vg, gate charge) |
+| `decks/` | ngspice deck templates (delay, capacitance, leakage, energy, constraint trials, flip-flop leakage, Id-Vg, gate charge, timed path) |
+| `designs/paths/` | the register-to-register design that `imad paths` maps and times |
+| `sta/` | the OpenSTA script of the timed paths |
 | `templates/` | the Liberty template |
 | `data/` | corners, the transient budget and the refined grids |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `tests/` | unit tests, `cases/` (our own inputs, including the unseen points and their generator), `faults/` (planted test bugs) |
-| `doc/` | the design review, the axis model, the flip-flop method and short reports |
+| `doc/` | the design review, the axis model, the flip-flop method, the timed paths and short reports |
 
 ## Measurement conventions
 
