@@ -133,22 +133,24 @@ Aged corner
 -----------
 
 The flip-flop's aged delay and slew come from a diagonal sensitivity model, built in the same run. Every
-arc edge and side state is run on its grid with every pMOS at s_max/3, 2 s_max/3 and s_max, and the aged table
-at a shift m is the fresh table plus the cubic through the four levels at m, at every grid point and in every
+arc edge and side state is run on its grid with every pMOS at s_max/2 and s_max, and the aged table at a shift
+m is the fresh table plus the quadratic through the three levels at m, at every grid point and in every
 side state; a reset arc's table is the larger of its two clock levels at each point, as it is fresh. The aged
 library is the fresh table times the derate of that table at the profile's shift. The model answers only
 shift vectors whose 17 pMOS share one shift, which is what a stress with one duty for every pMOS gives (both
 profiles of the release): it holds no axis of its own for any pMOS, because screening kept 9 of them on the CLK
 arcs and their lone levels would cost about 9 x 2 x 518 transients at slow_1p08V_125C (A2 of the third
-review). ``imad delay`` answers the cell for any voltage, temperature, lifetime and duty, and refuses a duty of
-one instance that differs from the rest with a clear error; ``signoff/pending`` keeps a row for unequal shifts.
+review). The first build (run 20261221T033642Z) ran the cubic of the combinational cells through thirds of
+s_max; the quadratic through halves differs from it by at most 1.5 % over 0 to s_max and 0.49 % at the worst10y
+shift on those levels, and costs 1,036 transients instead of 1,554. ``imad delay`` answers the cell for any
+voltage, temperature, lifetime and duty, and refuses a duty of one instance that differs from the rest with a
+clear error; ``signoff/pending`` keeps a row for unequal shifts.
 The unseen points of the cell (36, six on each arc edge, drawn after those of the combinational cells with the
 same seed) hold every pMOS at one duty or one shift over the whole range, and the derate check runs each arc at
 its grid point of largest aged movement (a reset arc has one output edge, so there is no rise and fall swap to
-weigh). In run 20261221T033642Z, with its cache completed as N6 of the design review gives, the cell's
-unseen points came within 0.38 of the bound of 5 % or 2 ps (CLK->Q rise slew, +1.89 % or +0.79 ps at
-1.469 ns and 2.6 fF; the largest delay error -1.53 % or -11.3 ps, CLK->Q fall at 1.844 ns and 18.3 fF) and the
-derate check within 0.15 % (validation run 20261221T035839Z).
+weigh). With the quadratic (model run 20261221T051408Z, validation run 20261221T051914Z) the cell's unseen
+points came within 0.32 of the bound of 5 % or 2 ps (RESET_B->Q fall slew, +1.61 % or +0.91 ps at 0.419 ns and
+7.3 fF; the largest delay error -1.50 % or -11.0 ps, CLK->Q fall) and the derate check within 1.02 %.
 
 Energy, pin capacitance, leakage and the constraints are measured on the aged netlist at the profile's shifts:
 the energy at the points of the kit's power index in the side states of the fresh corner, and the constraints

@@ -23,6 +23,7 @@ PROOF_ENTRY = (1, 2)  # entry of every table whose bound is proved by a second s
 CONSTRAINT_LOAD = 0.001  # pF on Q during constraint trials, the first load of the cell's delay index
 VERTICES = 10  # straight pieces of each ramp
 TRIAL_STEP = MOST_STEP
+LEAST_DECK_TRIALS = 8  # a constraint deck holds at least this many trials where its latch state has them
 
 # LATCH NODES
 # Storage nodes of the kit's sg13g2_dfrbp_1 netlist: net5 (Q) and net2 hold the slave latch, net4 and net6
@@ -217,11 +218,18 @@ def trial_deck(conditions, state, netlist, ports, points, label, tags):
 
 
 def grouped_decks(conditions, netlist, ports, trials, label, tags):
-    """Decks of (table, point) trials, one for each latch state."""
+    """Decks of (table, point) trials that start from one latch state, each of at most a (2 x workers)th of the
+    step's trials, so that the workers end a step together."""
+    size = max(LEAST_DECK_TRIALS, math.ceil(len(trials) / (2 * jobs.workers())))
     groups = {}
     for table, point in trials:
         groups.setdefault(latch_state(table), []).append(point)
-    return [trial_deck(conditions, state, netlist, ports, points, label, tags) for state, points in groups.items()]
+    decks = []
+    for state, points in groups.items():
+        for first in range(0, len(points), size):
+            decks.append(trial_deck(conditions, state, netlist, ports, points[first:first + size],
+                                    f"{label}_{first}", tags))
+    return decks
 
 
 # JUDGEMENT
@@ -650,13 +658,13 @@ def level_netlists(kit, corner_name, shifts_by_tag):
 
 def model_levels(run, conditions, fresh_entry, grid, s_max, pmos):
     """The flip-flop's diagonal sensitivity file: delay and slew of every arc edge and side state on its grid
-    with every pMOS at s_max/3, 2 s_max/3 and s_max, beside the fresh tables of each state. It answers shift
-    vectors whose pMOS share one shift (doc/flipflop.rst, Ageing)."""
+    with every pMOS at s_max/2 and s_max, beside the fresh tables of each state. It answers shift vectors whose
+    pMOS share one shift."""
     import json
 
     from imad import sensitivity
 
-    shares = sensitivity.LEVELS
+    shares = sensitivity.DIAGONAL_LEVELS
     netlists = level_netlists(run.kit, conditions.corner,
                               {f"level{number}": dict.fromkeys(pmos, share * s_max)
                                for number, share in enumerate(shares, 1)})

@@ -17,6 +17,10 @@ LEVELS = (1 / 3, 2 / 3, 1.0)
 # Lone levels of a kept pMOS. The diagonal stays the uniform cubic whatever the axes are, and a quadratic axis
 # held every lone level at s_max/3 within 0.78 of the unseen bound in probe run 20261220T171604Z.
 AXIS_LEVELS = (2 / 3, 1.0)
+# Uniform levels of a diagonal model (the flip-flop's). Against the cubic through thirds of s_max (run
+# 20261221T033642Z) the quadratic through halves differed by at most 1.5 % over 0 to s_max and 0.49 % at the
+# worst10y shift, and it saves a third of the model's transients.
+DIAGONAL_LEVELS = (0.5, 1.0)
 SUB_GRID = (0, 3, 6)  # positions in the cell's 7x7 kit index
 SCREEN = 0.01  # a pMOS under 1 % of the summed absolute movements ...
 SCREEN_PS = 0.5  # ... or under 0.5 ps at every sub-grid point is screened out
@@ -118,16 +122,17 @@ class ArcModel:
     A diagonal entry (the flip-flop's) holds the uniform levels alone: it answers shift vectors whose pMOS all
     have one shift, as a profile without per-instance duties gives, and refuses any other."""
 
-    def __init__(self, entry, s_max):
+    def __init__(self, entry, s_max, shares=LEVELS):
         self.entry = entry
         self.s_max = s_max
+        self.shares = tuple(shares)
         self.index_1, self.index_2 = entry["index_1"], entry["index_2"]
         self.kept = list(entry["kept"])
         self.devices = list(entry["devices"])
         self.diagonal = bool(entry.get("diagonal", False))
         self.side_state = tuple(tuple(pair) for pair in entry.get("side_state", ()))
-        self.others = [ArcModel(dict(other, index_1=self.index_1, index_2=self.index_2, devices=self.devices), s_max)
-                       for other in entry.get("others", [])]
+        self.others = [ArcModel(dict(other, index_1=self.index_1, index_2=self.index_2, devices=self.devices), s_max,
+                                shares) for other in entry.get("others", [])]
         self._axes = {}
 
     @property
@@ -149,16 +154,18 @@ class ArcModel:
             return [[table[i][j] - fresh[i][j] for j in columns] for i in rows]
 
         if self.diagonal:
-            axes = {DIAGONAL: ([0.0] + level_shifts(self.s_max), [less_fresh(table) for table in uniform])}
+            axes = {DIAGONAL: ([0.0] + level_shifts(self.s_max, self.shares),
+                               [less_fresh(table) for table in uniform])}
         elif len(self.kept) == 1 and not model["axes"]:
-            axes = {self.kept[0]: ([0.0] + level_shifts(self.s_max), [less_fresh(table) for table in uniform])}
+            axes = {self.kept[0]: ([0.0] + level_shifts(self.s_max, self.shares),
+                                   [less_fresh(table) for table in uniform])}
         else:
             if sorted(model["axes"]) != sorted(self.kept):
                 raise SensitivityError(f"{kind}: lone levels of {sorted(model['axes'])} where {self.kept} are kept")
             axes = {name: ([0.0] + level_shifts(self.s_max, AXIS_LEVELS), [less_fresh(table) for table in tables])
                     for name, tables in model["axes"].items()}
         residuals = []
-        for m, table in zip(level_shifts(self.s_max), uniform):
+        for m, table in zip(level_shifts(self.s_max, self.shares), uniform):
             residuals.append([[table[i][j] - fresh[i][j]
                                - sum(curve([0.0] + [level[i][j] for level in levels], shifts, m)
                                      for shifts, levels in axes.values())
@@ -184,7 +191,7 @@ class ArcModel:
         kept_shifts = [shifts[name] for name in self.kept]
         weight = pair_weight(kept_shifts)
         mean = sum(kept_shifts) / len(kept_shifts)
-        uniform = [0.0] + level_shifts(self.s_max)
+        uniform = [0.0] + level_shifts(self.s_max, self.shares)
         joint = [[weight * curve([0.0] + [table[i][j] for table in residuals], uniform, mean) if weight else 0.0
                   for j in columns] for i in rows]
         return fresh, movements, joint
@@ -241,22 +248,26 @@ def load(fresh_corner, cell, path=None):
             raise SensitivityError(f"{path}: version {cache.get('version')} of the sensitivity file, this imad "
                                    f"reads {VERSION}; rebuild it with `imad age`")
         s_max = float(cache["s_max"])
-        if [float(value) for value in cache["levels"]] != list(LEVELS) or \
+        shares = DIAGONAL_LEVELS if cache.get("diagonal") else LEVELS
+        if [float(value) for value in cache["levels"]] != list(shares) or \
                 [float(value) for value in cache["axis_levels"]] != list(AXIS_LEVELS):
             raise SensitivityError(f"{path}: levels {cache['levels']} and {cache['axis_levels']} differ from "
-                                   f"{list(LEVELS)} and {list(AXIS_LEVELS)}; rebuild it")
+                                   f"{list(shares)} and {list(AXIS_LEVELS)}; rebuild it")
         models = {}
         for arc in cache["arcs"]:
             for edge, top in arc["edges"].items():
                 for entry in [top] + top.get("others", []):
-                    _check_entry(path, arc["name"], edge, entry, top)
-                models[(arc["name"], edge)] = ArcModel(top, s_max)
+                    _check_entry(path, arc["name"], edge, entry, top, shares)
+                    if bool(entry.get("diagonal")) != bool(cache.get("diagonal")):
+                        raise SensitivityError(f"{path}: {arc['name']} {edge} is diagonal where the file is not, "
+                                               "or the other way round")
+                models[(arc["name"], edge)] = ArcModel(top, s_max, shares)
     except (ValueError, KeyError, TypeError) as error:
         raise SensitivityError(f"{path}: garbled sensitivity file ({error!r})") from None
     return cache, models
 
 
-def _check_entry(path, arc_name, edge, entry, top):
+def _check_entry(path, arc_name, edge, entry, top, shares=LEVELS):
     """One side state of a cached arc edge; its index and devices are those of the first state."""
     if not entry["kept"] or set(entry["kept"]) - set(top["devices"]):
         raise SensitivityError(f"{path}: {arc_name} {edge} keeps {entry['kept']} of {top['devices']}")
@@ -265,7 +276,7 @@ def _check_entry(path, arc_name, edge, entry, top):
         shape = (len(top["index_1"]), len(top["index_2"]))
         tables = model["levels"] + [table for tables in model["axes"].values() for table in tables]
         tables += [model["written"]] if "written" in model else []
-        if len(model["levels"]) != len(LEVELS) + 1 or any(
+        if len(model["levels"]) != len(shares) + 1 or any(
                 len(table) != shape[0] or any(len(row) != shape[1] for row in table) for table in tables):
             raise SensitivityError(f"{path}: {arc_name} {edge} {kind} has a table of the wrong shape or the wrong "
                                    "number of levels")

@@ -1,5 +1,3 @@
-"""Timed paths: Yosys maps designs/paths onto a written library, OpenSTA times register-to-register paths by
-their pins and edges, and ngspice runs the same paths at transistor level (doc/paths.rst)."""
 import json
 import os
 import re

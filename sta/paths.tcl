@@ -1,8 +1,3 @@
-# Times each case of imad's timed paths by its own pins and edges (imad/timed.py, doc/paths.rst).
-# The caller sets library, netlist, top, clock_port, clock_slew and cases, a list of
-#   {name from {pin edge pin edge ...} to {pin level ...}}
-# whose second list holds every pin between the launch clock pin and the capture pin, and whose third the side
-# pins of the path's conditional arcs, held by case analysis while the case is timed.
 read_liberty $library
 read_verilog $netlist
 link_design $top
@@ -11,6 +6,8 @@ set_propagated_clock [all_clocks]
 set_input_transition $clock_slew [get_ports $clock_port]
 set_load 0 [all_outputs]
 
+# cases: {name from {pin edge ...} to {pin level ...}}, the throughs every pin between the launch clock pin and
+# the capture pin, the levels the side pins of the path's conditional arcs, held while the case is timed
 foreach case $cases {
   lassign $case name from throughs to constants
   foreach {pin level} $constants {

@@ -203,6 +203,11 @@ def test_a_model_never_validated_is_refused(kit, cache, tmp_path):
 
 
 FLOP_PMOS = [f"XP{number}" for number in range(17)]
+DIAGONAL_SHIFTS = [0.0] + [share * S_MAX for share in sensitivity.DIAGONAL_LEVELS]
+
+
+def diagonal_levels(kind):
+    return [[[value(shift, i, j, kind) for j in range(3)] for i in range(3)] for shift in DIAGONAL_SHIFTS]
 
 
 @pytest.fixture
@@ -214,10 +219,11 @@ def flop_cache(tmp_path, monkeypatch, cache):
     for output_edge in ("rise", "fall"):
         edges[output_edge] = dict(states, output_edge=output_edge, index_1=INDEX_1, index_2=INDEX_2, sub_1=[],
                                   sub_2=[], devices=FLOP_PMOS, others=[], **{
-                                      kind: {"levels": levels(kind), "axes": {}} for kind in ("delay", "slew")})
+                                      kind: {"levels": diagonal_levels(kind), "axes": {}}
+                                      for kind in ("delay", "slew")})
     path = tmp_path / "flop_sensitivity.json"
     path.write_text(json.dumps(
-        {"version": sensitivity.VERSION, "s_max": S_MAX, "levels": list(sensitivity.LEVELS),
+        {"version": sensitivity.VERSION, "s_max": S_MAX, "levels": list(sensitivity.DIAGONAL_LEVELS),
          "axis_levels": list(sensitivity.AXIS_LEVELS), "diagonal": True,
          "arcs": [{"name": "CLK->Q", "pin": "CLK", "output": "Q", "edges": edges}]}))
     tables = {}

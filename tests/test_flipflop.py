@@ -371,19 +371,19 @@ def test_model_levels_hold_each_side_state_and_the_reset_arcs_take_the_larger(mo
     assert sorted(key for key in models) == sorted((edge.name, edge.edge) for edge in ff.ARC_EDGES)
     reset = models[("RESET_B->Q", "fall")]
     assert len(reset.states) == 2 and reset.diagonal
-    # at s_max the second state grows by 60 % and the first by 30 %, so the second state's delay is written at
-    # every point, and at (0, 1) its slew too, although its fresh slew there is smaller
+    # at s_max (the second level) the second state grows by 40 % and the first by 20 %, so the second state's
+    # delay is written at every point, and at (0, 1) its slew too, although its fresh slew there is smaller
     at_s_max = reset.table("delay", dict.fromkeys(pmos, 0.23))
-    assert at_s_max[0][0] == pytest.approx(0.31 * 1.6) and at_s_max[1][1] == pytest.approx(0.70 * 1.6)
-    assert reset.table("slew", dict.fromkeys(pmos, 0.23))[0][1] == pytest.approx(0.19 * 1.6)
+    assert at_s_max[0][0] == pytest.approx(0.31 * 1.4) and at_s_max[1][1] == pytest.approx(0.70 * 1.4)
+    assert reset.table("slew", dict.fromkeys(pmos, 0.23))[0][1] == pytest.approx(0.19 * 1.4)
     # fresh, each figure is the larger state at each point in both orders
     fresh = reset.table("delay", dict.fromkeys(pmos, 0.0))
     assert fresh[0][0] == pytest.approx(0.31)
     assert reset.table("slew", dict.fromkeys(pmos, 0.0))[0][1] == pytest.approx(0.20)
-    # the derate divides by the written table, the larger state: 0.31 * 1.6 / 0.31, not over the first state's
+    # the derate divides by the written table, the larger state: 0.31 * 1.4 / 0.31, not over the first state's
     # own 0.30
-    assert reset.derate("delay", dict.fromkeys(pmos, 0.23))[0][0] == pytest.approx(1.6)
-    assert reset.derate("slew", dict.fromkeys(pmos, 0.23))[0][1] == pytest.approx(1.6 * 0.19 / 0.20)
+    assert reset.derate("delay", dict.fromkeys(pmos, 0.23))[0][0] == pytest.approx(1.4)
+    assert reset.derate("slew", dict.fromkeys(pmos, 0.23))[0][1] == pytest.approx(1.4 * 0.19 / 0.20)
     # a clock arc has one side state
     assert len(models[("CLK->Q", "rise")].states) == 1
 

@@ -309,29 +309,41 @@ def test_legal_states_put_the_characterised_state_first(kit):
 
 
 # DIAGONAL MODEL (the flip-flop's)
+DIAGONAL_SHIFTS = [0.0] + [share * S_MAX for share in sensitivity.DIAGONAL_LEVELS]
+
+
+def diagonal_truth(x, y, m):
+    """Quadratic in the one shift m, with a gain bilinear in slew and load."""
+    return fresh(x, y) + (0.8 + 0.2 * x - 0.5 * y + 0.3 * x * y) * (m + 1.5 * m ** 2)
+
+
 def diagonal_entry():
-    """The made-up cell's uniform levels alone, as a diagonal entry: every pMOS kept, no lone levels."""
-    entry = made_up_entry()
-    for kind in sensitivity.KINDS:
-        entry[kind] = {"levels": entry[kind]["levels"], "axes": {}}
-    entry.update(kept=list(DEVICES), screened={"delay": [], "slew": []}, diagonal=True)
-    return entry
+    """Every pMOS kept, the uniform levels at half of s_max and at s_max, no lone levels."""
+    model = {"levels": [[[diagonal_truth(x, y, m) for y in INDEX_2] for x in INDEX_1] for m in DIAGONAL_SHIFTS],
+             "axes": {}}
+    return {"index_1": INDEX_1, "index_2": INDEX_2, "sub_1": [], "sub_2": [], "devices": DEVICES,
+            "kept": list(DEVICES), "screened": {"delay": [], "slew": []}, "output_edge": "rise", "diagonal": True,
+            "delay": model, "slew": model}
+
+
+def diagonal_model():
+    return ArcModel(diagonal_entry(), S_MAX, sensitivity.DIAGONAL_LEVELS)
 
 
 @pytest.mark.parametrize("m", [0.0, 0.05, 0.1991, S_MAX])
 @pytest.mark.parametrize("x, y", [(1.7, 0.27), (0.2, 0.011)])
-def test_a_diagonal_model_is_the_uniform_cubic_off_the_grid(m, x, y):
-    # on the diagonal the made-up truth is a cubic in the shift, which the uniform levels hold exactly
-    model = ArcModel(diagonal_entry(), S_MAX)
+def test_a_diagonal_model_is_the_uniform_quadratic_off_the_grid(m, x, y):
+    # on the diagonal the made-up truth is a quadratic in the shift, which the levels at halves hold exactly
+    model = diagonal_model()
     shifts = dict.fromkeys(DEVICES, m)
     table = model.table("delay", shifts)
-    assert bilinear(INDEX_1, INDEX_2, table, x, y) == pytest.approx(truth(x, y, shifts), rel=1e-9)
+    assert bilinear(INDEX_1, INDEX_2, table, x, y) == pytest.approx(diagonal_truth(x, y, m), rel=1e-9)
     assert model.contributions("delay", shifts, x, y) == {
-        sensitivity.DIAGONAL: pytest.approx(truth(x, y, shifts) - fresh(x, y), abs=1e-12)}
+        sensitivity.DIAGONAL: pytest.approx(diagonal_truth(x, y, m) - fresh(x, y), abs=1e-12)}
 
 
 def test_a_diagonal_model_refuses_unequal_shifts_just_past_the_limit_in_both_orders():
-    model = ArcModel(diagonal_entry(), S_MAX)
+    model = diagonal_model()
     model.table("delay", dict(dict.fromkeys(DEVICES, 0.1), XP2=0.1 + 0.9 * sensitivity.EQUAL_SHIFTS))
     for low, high in (("XP0", "XP3"), ("XP3", "XP0")):
         shifts = dict.fromkeys(DEVICES, 0.1 + 0.5 * sensitivity.EQUAL_SHIFTS)
@@ -340,18 +352,39 @@ def test_a_diagonal_model_refuses_unequal_shifts_just_past_the_limit_in_both_ord
             model.table("delay", shifts)
 
 
+def write_diagonal_cache(folder, name, edge):
+    cache = {"version": sensitivity.VERSION, "s_max": S_MAX, "levels": list(sensitivity.DIAGONAL_LEVELS),
+             "axis_levels": list(sensitivity.AXIS_LEVELS), "diagonal": True,
+             "arcs": [{"name": "CLK->Q", "pin": "CLK", "output": "Q", "edges": {"rise": edge}}]}
+    path = folder / name
+    path.write_text(json.dumps(cache))
+    return path
+
+
 def test_a_diagonal_cache_reads_back_and_a_mixed_or_screening_one_is_refused(tmp_path):
     _, models = sensitivity.load("slow_1p08V_125C", "sg13g2_dfrbp_1",
-                                 write_cache(tmp_path, "diagonal.json", diagonal_entry()))
-    assert models[("A->Y", "rise")].diagonal and models[("A->Y", "rise")].screened() == []
+                                 write_diagonal_cache(tmp_path, "diagonal.json", diagonal_entry()))
+    model = models[("CLK->Q", "rise")]
+    assert model.diagonal and model.screened() == [] and model.shares == sensitivity.DIAGONAL_LEVELS
 
     screening = diagonal_entry()
     screening["kept"] = KEPT
     with pytest.raises(SensitivityError, match="is diagonal but has lone levels or screens a pMOS"):
-        sensitivity.load("slow_1p08V_125C", "sg13g2_dfrbp_1", write_cache(tmp_path, "screening.json", screening))
+        sensitivity.load("slow_1p08V_125C", "sg13g2_dfrbp_1",
+                         write_diagonal_cache(tmp_path, "screening.json", screening))
 
     mixed = diagonal_entry()
-    other = made_up_entry()
+    other = diagonal_entry()
+    del other["diagonal"]
     mixed["others"] = [other]
     with pytest.raises(SensitivityError, match="mixes diagonal and axis side states"):
-        sensitivity.load("slow_1p08V_125C", "sg13g2_dfrbp_1", write_cache(tmp_path, "mixed.json", mixed))
+        sensitivity.load("slow_1p08V_125C", "sg13g2_dfrbp_1", write_diagonal_cache(tmp_path, "mixed.json", mixed))
+
+    # a diagonal entry in a file of the axis model's levels, and the other way round, are refused
+    with pytest.raises(SensitivityError, match="wrong number of levels|diagonal where the file is not"):
+        sensitivity.load("slow_1p08V_125C", "sg13g2_dfrbp_1", write_cache(tmp_path, "axis.json", diagonal_entry()))
+    with pytest.raises(SensitivityError, match="levels .* differ"):
+        path = write_diagonal_cache(tmp_path, "thirds.json", diagonal_entry())
+        text = path.read_text().replace(str(list(sensitivity.DIAGONAL_LEVELS)), str(list(sensitivity.LEVELS)))
+        path.write_text(text)
+        sensitivity.load("slow_1p08V_125C", "sg13g2_dfrbp_1", path)
