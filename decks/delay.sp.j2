@@ -22,6 +22,9 @@ set num_threads=1
 * each point alters the input edge and the load in place, because a reset would parse the models again, which
 * cost a flip-flop deck half of its CPU time
 {% for point in points %}
+{% for source, value in point.alters %}
+alter {{ source }} dc = {{ value }}
+{% endfor %}
 alter @V{{ pin }}[pwl] = [ {{ point.pwl }} ]
 alter CLOAD = {{ point.load }}
 {% if not point.energy %}

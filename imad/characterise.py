@@ -185,10 +185,11 @@ def _levels(conditions, state):
 
 
 def edge_decks(template, conditions, cell, ports, netlist, arc, state, input_edge, grid_points, tags, energy=(),
-               initial=()):
+               initial=(), alters=None):
     """Decks of one arc edge over (slew, load) points, in chunks; a delay deck also measures the supply charge
     at the point ids in `energy`, whose transient is the same as an energy deck's. `initial` holds the .ic
-    levels of a flip-flop's latch nodes, and the deck then reports the output level before the edge."""
+    levels of a flip-flop's latch nodes, and the deck then reports the output level before the edge. `alters`
+    gives a point the DC values of sources in the netlist (its NBTI gate sources) before its transient."""
     output_edge = arc.output_edge(input_edge)
     start, end = (0.0, conditions.vdd) if input_edge == "rise" else (conditions.vdd, 0.0)
     slew_from, slew_to = conditions.slew_points(output_edge)
@@ -208,7 +209,8 @@ def edge_decks(template, conditions, cell, ports, netlist, arc, state, input_edg
         points.append({"id": point_id, "pwl": " ".join(f"{number(time)} {number(level)}" for time, level in pwl),
                        "ramp": number(ramp), "load": number(farads), "step": number(step),
                        "stop": number(stop), "end": number(end_time), "tail": number(tail),
-                       "window": number(end_time - T0), "energy": point_id in energy})
+                       "window": number(end_time - T0), "energy": point_id in energy,
+                       "alters": (alters or {}).get(point_id, [])})
     decks = []
     for first in range(0, len(points), POINTS_PER_DECK):
         chunk = points[first:first + POINTS_PER_DECK]

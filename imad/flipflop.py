@@ -536,10 +536,10 @@ def edge_key(edge):
     return (edge.name, edge.edge)
 
 
-def edge_decks_of(conditions, netlist, ports, edge, side, grid_points, tags, energy=()):
+def edge_decks_of(conditions, netlist, ports, edge, side, grid_points, tags, energy=(), alters=None):
     tags = dict(tags, cell=CELL, arc=edge.name, edge=edge.edge, label=f"{tags.get('label', '')}{edge.edge}_")
     return edge_decks("delay.sp.j2", conditions, CELL, ports, netlist, edge, side, edge.input_edge, grid_points,
-                      tags, energy=energy, initial=initial_levels(edge, side, conditions.vdd))
+                      tags, energy=energy, initial=initial_levels(edge, side, conditions.vdd), alters=alters)
 
 
 def check_start(edge, record, vdd, where):

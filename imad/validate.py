@@ -8,8 +8,9 @@ from imad.age import aged_table, read_entries
 from imad.characterise import corner_conditions, edge_decks, merged, write_netlist
 from imad.corners import corner as find_corner
 from imad.logic import Arc
-from imad.netlist import netlist_text
+from imad.netlist import SOURCE_PREFIX, netlist_text
 from imad.paths import BUILD, ROOT
+from imad.spice import number as number_text
 from imad.table import bilinear
 
 BOUND_PCT = 5.0
@@ -100,15 +101,20 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
     # runs in the side states that its table takes the larger of
     states = side_states_of(kit, entries)
 
+    # the points of one arc edge and side state share a deck on a netlist of the cell; each point sets its
+    # shifts by altering the NBTI gate sources before its transient
     folder = BUILD / corner.name / "validate"
     folder.mkdir(parents=True, exist_ok=True)
-    decks, predictions = [], {}
+    netlists = {}
+    for cell in cells:
+        text, ports = netlist_text(kit, cell, dict.fromkeys(nbti.pmos_instances(kit, cell), 0.0))
+        netlists[cell] = (folder / f"{cell}.sp", ports)
+        netlists[cell][0].write_text(text)
+    groups, predictions = {}, {}
     for number, point in enumerate(points):
         devices = nbti.pmos_instances(kit, point.cell)
         shifts = point_shifts(parameters, oxide, point, devices)
-        text, ports = netlist_text(kit, point.cell, shifts)
-        netlist = folder / f"point{number}_{point.cell}.sp"
-        netlist.write_text(text)
+        netlist, ports = netlists[point.cell]
         stored = next(arc for arc in entries[point.cell]["arcs"] if arc["name"] == point.arc)
         arc = Arc(stored["pin"], stored["output"], stored["sense"], stored["when"], ())
         output_edge = point.input_edge if point.cell == flipflop.CELL else arc.output_edge(point.input_edge)
@@ -123,10 +129,17 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
             values[kind] = predicted(base, model.derate(kind, shifts), point.slew, point.load)
         point_states = states[(point.cell, point.arc, point.input_edge)]
         predictions[f"u{number}"] = (point, output_edge, values, shifts, point_states)
+        alters = [(f"v.xdut.{SOURCE_PREFIX}{name}".lower(), number_text(shift)) for name, shift in shifts.items()]
         for k, state in enumerate(point_states):
-            decks += point_decks(conditions, point.cell, ports, netlist, arc, state, point.input_edge,
-                                 [(f"u{number}s{k}", point.slew, point.load)],
-                                 {"kind": "unseen", "cell": point.cell, "label": f"u{number}s{k}_"})
+            group = groups.setdefault((point.cell, point.arc, point.input_edge, k),
+                                      {"arc": arc, "state": state, "points": [], "alters": {}})
+            group["points"].append((f"u{number}s{k}", point.slew, point.load))
+            group["alters"][f"u{number}s{k}"] = alters
+    decks = []
+    for (cell, arc_name, edge, k), group in groups.items():
+        netlist, ports = netlists[cell]
+        decks += point_decks(conditions, cell, ports, netlist, group["arc"], group["state"], edge, group["points"],
+                             {"kind": "unseen", "cell": cell, "label": f"u_s{k}_"}, group["alters"])
     decks += derate_decks(kit, conditions, corner, cells, entries, aged, states)
     results = jobs.run_decks(decks, run, f"{corner.name} validation")
     check_starts(results, conditions)
@@ -181,12 +194,13 @@ def side_states_of(kit, entries):
     return states
 
 
-def point_decks(conditions, cell, ports, netlist, arc, state, edge, points, tags):
+def point_decks(conditions, cell, ports, netlist, arc, state, edge, points, tags, alters=None):
     """Delay decks of one arc edge in one side state; the flip-flop's start from its latch levels."""
     if cell != flipflop.CELL:
-        return edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, state, edge, points, tags)
+        return edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, state, edge, points, tags,
+                          alters=alters)
     return flipflop.edge_decks_of(conditions, netlist, ports, flipflop.flop_edge(arc.name, edge), state, points,
-                                  dict(tags, flop_edge=edge))
+                                  dict(tags, flop_edge=edge), alters=alters)
 
 
 def check_starts(results, conditions):

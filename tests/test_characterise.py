@@ -108,3 +108,20 @@ def test_power_points_map_the_power_index_into_the_delay_grid():
 def test_power_index_value_off_the_delay_grid_fails():
     with pytest.raises(CharacteriseError, match="not on the delay grid"):
         power_points([0.1, 1.0], [1.0, 4.0], [0.1, 1.0], [1.0, 2.0])
+
+
+def test_a_point_sets_its_own_gate_sources_before_its_transient(tmp_path):
+    # the unseen points of one arc edge share a deck, each altering the NBTI sources to its own shifts; a point
+    # without alters renders no alter line, so every other deck stays as it was
+    from imad.characterise import edge_decks
+    from imad.logic import Arc
+
+    netlist = tmp_path / "inv.sp"
+    netlist.write_text(".subckt inv Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=130n\n"
+                       "XP0 Y A_XP0 VDD VDD sg13_lv_pmos w=1.12u l=130n\nVNBTI_XP0 A_XP0 A DC 0\n.ends\n")
+    arc = Arc("A", "Y", "negative_unate", "", ())
+    [deck] = edge_decks("delay.sp.j2", conditions(), "inv", ["Y", "A", "VDD", "VSS"], netlist, arc, (), "rise",
+                        [("u0", 0.1, 0.01), ("u1", 0.2, 0.02)], {}, alters={"u1": [("v.xdut.vnbti_xp0", "0.15")]})
+    first, second = deck.text.split("echo point u0")
+    assert "alter v.xdut.vnbti_xp0" not in first
+    assert second.index("alter v.xdut.vnbti_xp0 dc = 0.15") < second.index("tran ")
