@@ -44,7 +44,8 @@ another state.
 
 Paths are chosen, each next the one that adds the most cells and conditional arcs not yet passed, until they
 pass every cell and conditional arc that a reachable path passes, and at least six paths. Fewer than six
-compared paths on a library fail the run; untimed and unreachable paths do not count.
+compared paths on a library fail the run, and so does a combinational cell or conditional arc of the library
+that no compared path passes; untimed and unreachable paths do not count.
 
 OpenSTA
 -------

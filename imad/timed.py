@@ -695,9 +695,7 @@ def time_library(run, corner):
             case.vector = simulation.search(case)
             if case.vector is None:
                 case.reason = "no state of the registers and inputs holds every side pin while the path moves"
-    chosen, uncovered = choose_paths(paths, cases)
-    if uncovered:
-        raise PathError(f"{corner.name}: no reachable path passes {sorted(uncovered)}")
+    chosen, _ = choose_paths(paths, cases)
     timed = [case for path in chosen for case in cases[path.name] if case.vector]
 
     started = time.time()
@@ -743,7 +741,21 @@ def time_library(run, corner):
             rows.append(row)
     times = {"sta_cpu": sta_cpu, "sta_wall": sta_wall, "spice_cpu": spice_cpu, "spice_wall": spice_wall,
              "spice_runs": len(decks)}
+    times["uncovered"] = uncovered(rows, paths, entries, flipflop.CELL)
     return rows, times
+
+
+def uncovered(rows, paths, entries, flop_cell):
+    """Combinational cells and conditional arcs of the library that no compared path passes."""
+    compared = {row["path"] for row in rows if row["status"] == "compared"}
+    passed = set()
+    for path in paths:
+        if path.name in compared:
+            passed |= {stage.cell for stage in path.stages}
+            passed |= {(stage.cell, stage.arc) for stage in path.stages if stage.when}
+    wanted = [cell for cell in entries if cell != flop_cell]
+    wanted += [(cell, arc["name"]) for cell in wanted for arc in entries[cell]["arcs"] if arc["when"]]
+    return [item if isinstance(item, str) else f"{item[0]} {item[1]}" for item in wanted if item not in passed]
 
 
 # ALL LIBRARIES
@@ -755,6 +767,8 @@ def time_libraries(run, corners):
         own, times[corner.name] = time_library(run, corner)
         compared, missed = judge(own)
         failures += [f"{corner.name}: {text}" for text in missed]
+        if times[corner.name]["uncovered"]:
+            failures.append(f"{corner.name}: no compared path passes {', '.join(times[corner.name]['uncovered'])}")
         rows += own
         print(f"{corner.name}: {len(compared)} compared paths, "
               f"{sum(row['status'] == 'compared' for row in own)} edge cases, "
@@ -814,6 +828,8 @@ def write_report(run_id, rows, ratios, times):
         for row in compared:
             lines.append(f"| {row['case']} | {row['pins']} | {row['arcs']} | {row['sta']:.5f} | {row['spice']:.5f} | "
                          f"{row['error_pct']:+.2f} % |")
+        if times[library]["uncovered"]:
+            lines += ["", f"No compared path passes {', '.join(times[library]['uncovered'])}."]
         listed = [row for row in own if row["status"] in ("untimed", "unreachable")]
         if listed:
             lines += ["", "| case | status | pins and edges | arcs | reason |", "|---|---|---|---|---|"]

@@ -288,3 +288,14 @@ def test_a_path_through_a_left_out_arc_comes_back_untimed(tmp_path, monkeypatch)
     clock_to_q = table(timed.CLOCK_SLEW)
     assert arrivals[True] == pytest.approx(clock_to_q + table(clock_to_q), abs=2e-6)
     assert arrivals[False] is None
+
+
+def test_a_cell_or_conditional_arc_that_no_compared_path_passes_is_named():
+    xor = {"outputs": ["X"], "arcs": [{"name": "A->X[B]", "when": "B"}, {"name": "A->X[!B]", "when": "!B"}]}
+    entries = {"xor": xor, "inv": {"outputs": ["Y"], "arcs": [{"name": "A->Y", "when": ""}]}, FLOP: {"arcs": []}}
+    through_b = TimedPath("p0", "f", "Q", (stage("xor", "A->X[B]", "B"),), "g")
+    through_not_b = TimedPath("p1", "f", "Q", (stage("xor", "A->X[!B]", "!B"), stage("inv", "A->Y")), "g")
+    rows = [{"path": "p0", "status": "compared"}, {"path": "p1", "status": "untimed"}]
+    assert timed.uncovered(rows, [through_b, through_not_b], entries, FLOP) == ["inv", "xor A->X[!B]"]
+    rows[1]["status"] = "compared"
+    assert timed.uncovered(rows, [through_b, through_not_b], entries, FLOP) == []
