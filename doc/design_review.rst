@@ -519,3 +519,9 @@ The timed paths of doc/paths.rst were built in the working tree against the libr
      - low
      - Every net that no source drives starts from a ``.nodeset`` at its logic level; a run took 2.3 s of CPU, of which about 1.1 s is the operating point.
      - The run's manifest.
+   * - P5
+     - In CI, with TMPDIR set to a folder of the run, Yosys 0.69 blocked after yosys-abc had written its result and printed its YOSYS_ABC_DONE sentinel, reading the pipe from yosys-abc until ``imad paths`` stopped it after 300 s (CI run of commit 77e5ef6); from a shorter folder and with the default temporary folder it finished in 0.3 s.
+     - high
+     - ``imad paths`` leaves TMPDIR as it is. Three runs of ``imad paths`` in the environment of CI then finished.
+     - ``.ci/run``, where a Yosys run that does not finish within 300 s fails the mapping.
+

@@ -205,14 +205,14 @@ def map_design(library, folder, built, flop_cell):
     """Map the design onto one library; fails on a warning, a generic cell or a built cell left unused."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "tmp").mkdir(exist_ok=True)
     script = folder / "map.ys"
     script.write_text(yosys_script(library, folder))
     log = folder / "yosys.log"
     try:
+        # TMPDIR stays as it is: with it set to a folder of the run, Yosys 0.69 blocked reading the output of
+        # yosys-abc after its YOSYS_ABC_DONE sentinel until the time-out
         process = subprocess.run(["yosys", "-q", "-l", str(log), "-s", str(script)], capture_output=True,
-                                 text=True, timeout=MOST_SECONDS,
-                                 env=dict(os.environ, TMPDIR=str(folder / "tmp")))
+                                 text=True, timeout=MOST_SECONDS)
     except FileNotFoundError:
         raise PathError("yosys is not installed") from None
     except subprocess.TimeoutExpired:
