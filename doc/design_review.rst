@@ -524,4 +524,9 @@ The timed paths of doc/paths.rst were built in the working tree against the libr
      - high
      - ``imad paths`` leaves TMPDIR as it is. Three runs of ``imad paths`` in the environment of CI then finished.
      - ``.ci/run``, where a Yosys run that does not finish within 300 s fails the mapping.
+   * - P6
+     - With the diagonal model of the flip-flop, the timed paths and sg13g2_nand2_1 and sg13g2_buf_8 at typ_1p20V_25C, ``.ci/run`` on 2 cores was on course for more than 60 minutes: CI run 20261221T041410Z of the model alone took 57.5 minutes (5,883 s of ngspice CPU), and a reference flip-flop deck ran 1.7 to 1.9 times slower on this host in the hours after than before.
+     - high
+     - Constraint trials of one latch state share a deck, unseen points of one arc edge share a deck, and the flip-flop's levels run at halves of s_max (all three with the same records or within the figures given in doc/flipflop.rst). The CI set ages every built cell but sg13g2_xor2_1 at slow_1p08V_125C_worst10y, which saves 866 s of CPU; the release set ages it, and a row of signoff/pending names it.
+     - ``.ci/run`` timed on 2 cores, and data/budget.toml.
 

@@ -37,6 +37,21 @@ def _cells(arguments, aged=False):
     return corner_table.cells("aged" if aged else "built")
 
 
+def in_set(corner, set_name, cells):
+    """The cells that a set characterises at a corner: the CI set holds only the corner's ci_cells where it
+    lists them."""
+    if set_name == "ci" and corner.ci_cells:
+        return [cell for cell in cells if cell in corner.ci_cells]
+    return list(cells)
+
+
+def cached_cells(folder, cells):
+    """The cells that have a file in a folder of the last run's results, in their order."""
+    from imad.paths import BUILD
+
+    return [cell for cell in cells if (BUILD / folder / f"{cell}.json").is_file()]
+
+
 def command_grid(arguments):
     from imad import flipflop
     from imad.grid import build_grid, write_grid
@@ -143,8 +158,10 @@ def listed_misses(corner):
 def command_liberty(arguments):
     corner = corner_table.corner(arguments.corner)
     cells = _cells(arguments, corner.aged)
-    if corner.aged and not getattr(arguments, "cells", None):
-        cells += corner_table.cells("sequential")
+    if not getattr(arguments, "cells", None):
+        # the cells whose tables the last run cached at this corner
+        candidates = cells + (corner_table.cells("sequential") if corner.aged else [])
+        cells = cached_cells(f"{corner.name}/cells", candidates)
     kit = open_kit()
     misses = listed_misses(corner) if corner.aged else ()
     path = write_library(arguments.run or "of cached tables", corner, corner_conditions(kit, corner), cells, misses,
@@ -195,14 +212,17 @@ def command_benchmark(arguments):
     from imad import delay
     from imad.age import benchmark
 
-    figures = benchmark(arguments.corner, arguments.profile, _cells(arguments, aged=True))
+    cells = _cells(arguments, aged=True)
+    if not getattr(arguments, "cells", None):
+        cells = cached_cells(f"{arguments.corner}/sensitivity", cells)
+    figures = benchmark(arguments.corner, arguments.profile, cells)
     print(f"{arguments.corner} with profile {arguments.profile}: {figures['tables']} aged tables from the cached "
           f"sensitivities in {figures['seconds']:.2f} s of CPU, {figures['ngspice_runs']} ngspice runs; ageing "
           f"every grid point directly needs {figures['direct_transients']} transients ({figures['path']}); the model "
           f"took {figures['model_transients']} transients to build, as many as "
           f"{figures['model_transients'] / figures['direct_transients']:.1f} profiles aged directly")
 
-    query = delay.timed_query(open_kit(), arguments.corner, _cells(arguments, aged=True)[0], arguments.profile)
+    query = delay.timed_query(open_kit(), arguments.corner, cells[0], arguments.profile)
     print(f"one imad delay query ({query['cell']} {query['arc']} at {query['slew_ns']:g} ns and {query['load_pF']:g} "
           f"pF): {query['seconds'] * 1e3:.1f} ms of CPU from the cache, 0 ngspice runs; a direct answer needs 1 transient")
 
@@ -232,7 +252,7 @@ def command_run(arguments):
         if corner.aged:
             continue
         conditions = corner_conditions(run.kit, corner)
-        own = [cell for cell in cells if cell in corner.ci_cells] if arguments.set == "ci" and corner.ci_cells else cells
+        own = in_set(corner, arguments.set, cells)
         characterise_fresh(run, conditions, own, Grid(corner.name))
         print(f"wrote {write_library(run.id, corner, conditions, own)}", flush=True)
     aged_cells = [cell for cell in _cells(arguments, aged=True) if cell in cells]
@@ -240,11 +260,13 @@ def command_run(arguments):
     for corner in aged:
         if corner.fresh not in [item.name for item in chosen]:
             raise CharacteriseError(f"{corner.name} needs its fresh corner {corner.fresh} in the set")
-        age(run, corner, aged_cells)
-        if sequential:
+        combinational = in_set(corner, arguments.set, aged_cells)
+        flops = in_set(corner, arguments.set, sequential)
+        age(run, corner, combinational)
+        if flops:
             age_flop(run, corner)
-        validation(run, corner, aged_cells + sequential)
-        path = write_library(run.id, corner, corner_conditions(run.kit, corner), aged_cells + sequential,
+        validation(run, corner, combinational + flops)
+        path = write_library(run.id, corner, corner_conditions(run.kit, corner), combinational + flops,
                              listed_misses(corner), profile_text(corner))
         print(f"wrote {path}", flush=True)
     run.close()

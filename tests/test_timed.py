@@ -276,10 +276,10 @@ def test_a_path_through_a_left_out_arc_comes_back_untimed(tmp_path, monkeypatch)
         folder.mkdir()
         text, _ = timed.run_sta(library, tmp_path / "paths.v", [case], folder)
         arrivals[with_arc] = parse_sta(text, [case])["p0_rise"]
-    # by hand: each table is 0.1 + 0.2 u + 0.1 v in the shares u of slew from 0.01 to 1 ns and v of load from
-    # 0.001 to 0.1 pF (all four corners differ). CLK->Q at the clock's 0.0966 ns into u0/A's 0.002 pF gives
-    # 0.118505 ns, which is also the inverter's input slew (its transition table is the same); the inverter into
-    # f1/D's 0.002 pF adds 0.122930 ns
+    # the expected arrival from the made-up tables: each is 0.1 + 0.2 u + 0.1 v in the shares u of slew from
+    # 0.01 to 1 ns and v of load from 0.001 to 0.1 pF (all four corners differ). CLK->Q at the clock's 0.0966 ns
+    # into u0/A's 0.002 pF gives 0.118505 ns, which is also the inverter's input slew (its transition table is
+    # the same); the inverter into f1/D's 0.002 pF adds 0.122930 ns
     share = (0.002 - 0.001) / 0.099
 
     def table(slew):

@@ -2,7 +2,7 @@
 
 imad (Interface-trap Model Aged Delay) is a delay calculator for the IHP SG13G2 standard cells. It predicts how the NBTI threshold shift of the low-voltage pMOS moves cell delay and flip-flop timing, and writes fresh and aged Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's cell netlists, and every ageing parameter from the statistical-mechanics NBTI model of Statistical mechanics based model for negative bias temperature instability induced degradation (J. Appl. Phys. 97, 2005).
 
-Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_buf_8, sg13g2_mux2_1, sg13g2_xor2_1 and the flip-flop sg13g2_dfrbp_1 at slow_1p08V_125C and typ_1p20V_25C, each on its own refined kit index, and writes their fresh Liberty; at typ_1p20V_25C the CI set (`imad run --set ci`) characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_buf_8 and sg13g2_dfrbp_1, to keep within its transient budget, and the release set every cell. The select arcs of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 are conditional arcs, one for each sense, and B1 of sg13g2_a21oi_2 has one for each side state, as the kit's Verilog gives its paths, each with `when` and `sdf_cond`. The flip-flop has its clock and reset arcs and setup, hold, recovery, removal and pulse-width tables found by bisection to 2 ps (doc/flipflop.rst). For slow_1p08V_125C_worst10y imad computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty of the seven combinational cells from a sensitivity model that is judged against direct aged runs at unseen points. Each pMOS that moves an arc is an axis of the model with its own curve, so any vector of shifts from 0 to s_max is answered, whatever the duty of each pMOS (doc/axis_model.rst). The flip-flop's aged delay and slew come from a diagonal model of its own, every pMOS at one shift, which answers any stress with one duty for all its pMOS and refuses a duty of one instance that differs; its energy, pins and constraints are measured on its aged netlist at the profile's shifts (doc/flipflop.rst). `imad delay` gives the aged delay and slew of one arc for a stress from the same models. It also fits Eq. 10 to time series. `imad paths` maps designs/paths onto every written library with Yosys and compares OpenSTA's arrival on register-to-register paths, each queried by its pins and edges, with ngspice runs of the mapped design at transistor level, within 10 % (doc/paths.rst). The release corners are not built yet. `signoff/pending` lists every part that is still open.
+Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_buf_8, sg13g2_mux2_1, sg13g2_xor2_1 and the flip-flop sg13g2_dfrbp_1 at slow_1p08V_125C and typ_1p20V_25C, each on its own refined kit index, and writes their fresh Liberty; at typ_1p20V_25C the CI set (`imad run --set ci`) characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_buf_8 and sg13g2_dfrbp_1, to keep within its transient budget, and the release set every cell. The select arcs of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 are conditional arcs, one for each sense, and B1 of sg13g2_a21oi_2 has one for each side state, as the kit's Verilog gives its paths, each with `when` and `sdf_cond`. The flip-flop has its clock and reset arcs and setup, hold, recovery, removal and pulse-width tables found by bisection to 2 ps (doc/flipflop.rst). For slow_1p08V_125C_worst10y imad computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty of the seven combinational cells from a sensitivity model that is judged against direct aged runs at unseen points (the CI set ages six of them there, all but sg13g2_xor2_1, to end within 60 minutes on 2 cores). Each pMOS that moves an arc is an axis of the model with its own curve, so any vector of shifts from 0 to s_max is answered, whatever the duty of each pMOS (doc/axis_model.rst). The flip-flop's aged delay and slew come from a diagonal model of its own, every pMOS at one shift, which answers any stress with one duty for all its pMOS and refuses a duty of one instance that differs; its energy, pins and constraints are measured on its aged netlist at the profile's shifts (doc/flipflop.rst). `imad delay` gives the aged delay and slew of one arc for a stress from the same models. It also fits Eq. 10 to time series. `imad paths` maps designs/paths onto every written library with Yosys and compares OpenSTA's arrival on register-to-register paths, each queried by its pins and edges, with ngspice runs of the mapped design at transistor level, within 10 % (doc/paths.rst). The release corners are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Commands
 
