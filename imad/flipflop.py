@@ -365,7 +365,7 @@ def update(bracket, offset, relaxed_trial, passed, record):
 
 
 def run_trials(run, conditions, netlist, ports, brackets, label, step):
-    """One trial of every open bracket, the open entries of a table in one deck; True while any is open."""
+    """One trial of every open bracket, the trials of one latch state in shared decks; True while any is open."""
     pending, trials = {}, []
     for bracket in brackets:
         chosen = next_offset(bracket)

@@ -726,7 +726,7 @@ def time_library(run, corner):
             row = {"library": corner.name, "path": path.name, "case": case.name, "launch_edge": case.launch_edge,
                    "pins": " ".join(f"{pin}{'^' if edge == 'rise' else 'v'}" for pin, _, edge in case.pins),
                    "cells": " ".join(path.cells), "arcs": " ".join(stage.arc for stage in path.stages),
-                   "chosen": path in chosen, "vector": case.vector}
+                   "signature": signature(case, design), "chosen": path in chosen, "vector": case.vector}
             if case.vector is None:
                 row.update(status="unreachable", reason=case.reason)
             elif path not in chosen:
@@ -786,17 +786,33 @@ def time_libraries(run, corners):
     return rows, ratios, times
 
 
+def signature(case, design):
+    """A case by the cells, pins, arcs and edges along it: each library's mapping numbers its instances anew."""
+    cells = {instance.name: instance.cell for instance in design.instances}
+    pins = []
+    for pin, _, edge in case.pins:
+        instance, name = pin.split("/")
+        pins.append(f"{cells[instance]}/{name}{'^' if edge == 'rise' else 'v'}")
+    return " ".join(pins + [stage.arc for stage in case.path.stages])
+
+
 def aged_ratios(rows, corners):
-    """Aged over fresh arrival of each case compared at an aged corner and at its fresh corner by the same pins
-    and edges, from OpenSTA and from ngspice."""
-    by_key = {(row["library"], row["pins"]): row for row in rows if row["status"] == "compared"}
+    """Aged over fresh arrival of each case compared at an aged corner and at its fresh corner, matched by
+    signature, from OpenSTA and from ngspice. A signature that two cases of one library share is not matched."""
+    compared = [row for row in rows if row["status"] == "compared"]
+    counts = {}
+    for row in compared:
+        counts[(row["library"], row["signature"])] = counts.get((row["library"], row["signature"]), 0) + 1
+    by_key = {(row["library"], row["signature"]): row for row in compared}
     ratios = []
     for corner in corners:
         if not corner.aged:
             continue
-        for row in rows:
-            fresh = by_key.get((corner.fresh, row["pins"]))
-            if row["library"] != corner.name or row["status"] != "compared" or fresh is None:
+        for row in compared:
+            key = (corner.fresh, row["signature"])
+            fresh = by_key.get(key)
+            if row["library"] != corner.name or fresh is None or counts[key] > 1 or \
+                    counts[(row["library"], row["signature"])] > 1:
                 continue
             ratios.append({"aged": corner.name, "fresh": corner.fresh, "case": row["case"], "pins": row["pins"],
                            "sta": row["sta"] / fresh["sta"], "spice": row["spice"] / fresh["spice"]})

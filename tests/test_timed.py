@@ -299,3 +299,21 @@ def test_a_cell_or_conditional_arc_that_no_compared_path_passes_is_named():
     assert timed.uncovered(rows, [through_b, through_not_b], entries, FLOP) == ["inv", "xor A->X[!B]"]
     rows[1]["status"] = "compared"
     assert timed.uncovered(rows, [through_b, through_not_b], entries, FLOP) == []
+
+
+def test_aged_over_fresh_ratios_match_cases_by_signature_not_instance_names():
+    from imad.corners import corner
+
+    def compared(library, case, signature, sta, spice):
+        return {"library": library, "case": case, "signature": signature, "status": "compared", "pins": case,
+                "sta": sta, "spice": spice}
+
+    fresh, aged = "slow_1p08V_125C", "slow_1p08V_125C_worst10y"
+    rows = [compared(fresh, "p6_rise", "mux/S^ S->X[A0&!A1]", 0.5, 0.4),
+            compared(aged, "p6_rise", "mux/S^ S->X[A0&!A1]", 0.8, 0.6),
+            # two cases of one signature in the fresh library are not matched
+            compared(fresh, "p1", "inv/A^", 0.3, 0.3), compared(fresh, "p2", "inv/A^", 0.31, 0.3),
+            compared(aged, "p1", "inv/A^", 0.4, 0.4)]
+    ratios = timed.aged_ratios(rows, [corner(fresh), corner(aged)])
+    assert [(row["case"], row["sta"], row["spice"]) for row in ratios] == [
+        ("p6_rise", pytest.approx(1.6), pytest.approx(1.5))]
