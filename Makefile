@@ -3,7 +3,8 @@ PYTHON ?= python3.11
 VENV ?= .venv
 BIN := $(VENV)/bin
 
-.PHONY: setup run test unit device fit benchmark delay signoff paths pending grid
+.PHONY: setup run release release-paths release-signoff ci test unit device fit benchmark delay signoff paths \
+	pending grid
 
 $(BIN)/imad: pyproject.toml
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2"; exit 1; }
@@ -14,7 +15,23 @@ $(BIN)/imad: pyproject.toml
 
 setup: $(BIN)/imad
 
-run: setup
+# the release set, the product: every built cell at every built corner, its timed paths and its sign-off
+run: release release-paths release-signoff
+
+release: setup
+	$(BIN)/imad run --set release
+
+release-paths: setup
+	$(BIN)/imad paths --set release
+
+release-signoff: setup
+	signoff run signoff/release-fresh.toml
+	$(BIN)/imad histograms --set release --signoff build/signoff/release-fresh
+	signoff run signoff/release-aged.toml
+	$(BIN)/imad pending --built slow_1p08V_125C_worst10y
+
+# the CI set, a fixed sample of the release set named in data/corners.toml
+ci: setup
 	$(BIN)/imad run --set ci
 
 unit: setup
@@ -49,7 +66,7 @@ paths: setup
 pending: setup
 	$(BIN)/imad pending --built slow_1p08V_125C_worst10y
 
-test: unit run benchmark delay device fit signoff paths pending
+test: unit ci benchmark delay device fit signoff paths pending
 
 grid: setup
 	$(BIN)/imad grid --corner typ_1p20V_25C

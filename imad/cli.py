@@ -37,14 +37,6 @@ def _cells(arguments, aged=False):
     return corner_table.cells("aged" if aged else "built")
 
 
-def in_set(corner, set_name, cells):
-    """The cells that a set characterises at a corner: the CI set holds only the corner's ci_cells where it
-    lists them."""
-    if set_name == "ci" and corner.ci_cells:
-        return [cell for cell in cells if cell in corner.ci_cells]
-    return list(cells)
-
-
 def cached_cells(folder, cells):
     """The cells that have a file in a folder of the last run's results, in their order."""
     from imad.paths import BUILD
@@ -242,6 +234,10 @@ def command_run(arguments):
 
     chosen = corner_table.corner_set(arguments.set)
     cells = _cells(arguments)
+    if arguments.set == "ci":
+        print("the CI set, a fixed sample of the release set (data/corners.toml):")
+        for line in corner_table.sample_lines():
+            print(f"  {line}")
     run = Run(f"run --set {arguments.set}", [corner.name for corner in chosen], cells,
               budget_name=arguments.set if arguments.set == "ci" else None)
     aged = [corner for corner in chosen if corner.aged]
@@ -252,7 +248,7 @@ def command_run(arguments):
         if corner.aged:
             continue
         conditions = corner_conditions(run.kit, corner)
-        own = in_set(corner, arguments.set, cells)
+        own = corner_table.set_cells(arguments.set, corner.name, cells)
         characterise_fresh(run, conditions, own, Grid(corner.name))
         print(f"wrote {write_library(run.id, corner, conditions, own)}", flush=True)
     aged_cells = [cell for cell in _cells(arguments, aged=True) if cell in cells]
@@ -260,8 +256,8 @@ def command_run(arguments):
     for corner in aged:
         if corner.fresh not in [item.name for item in chosen]:
             raise CharacteriseError(f"{corner.name} needs its fresh corner {corner.fresh} in the set")
-        combinational = in_set(corner, arguments.set, aged_cells)
-        flops = in_set(corner, arguments.set, sequential)
+        combinational = corner_table.set_cells(arguments.set, corner.name, aged_cells)
+        flops = corner_table.set_cells(arguments.set, corner.name, sequential)
         age(run, corner, combinational)
         if flops:
             age_flop(run, corner)
@@ -374,8 +370,8 @@ def command_fit(arguments):
 def command_histograms(arguments):
     from imad.histograms import write
 
-    corners = [corner.name for corner in corner_table.corner_set("ci") if not corner.aged]
-    run = Run("histograms", corners, [])
+    corners = [corner.name for corner in corner_table.corner_set(arguments.set) if not corner.aged]
+    run = Run(f"histograms --set {arguments.set}", corners, [])
     path = write(arguments.signoff, corners, run.id)
     run.close()
     print(f"wrote {path}")
@@ -492,6 +488,8 @@ def main(argv=None):
 
     histograms = verbs.add_parser("histograms", help="histograms of the fresh tables' error against the kit's")
     histograms.add_argument("--signoff", default="build/signoff/fresh", help="signoff's output folder")
+    histograms.add_argument("--set", default="ci", choices=["ci", "release"], help="the set whose fresh corners "
+                                                                              "that signoff run judged")
     histograms.set_defaults(handler=command_histograms)
 
     timing = verbs.add_parser("paths", help="map designs/paths onto each written library and compare OpenSTA's "

@@ -17,7 +17,6 @@ class Corner:
     sets: tuple
     fresh: str = ""
     profile: str = ""
-    ci_cells: tuple = ()  # the cells of the CI set at this corner, where it holds fewer than all built
 
     @property
     def aged(self):
@@ -28,14 +27,25 @@ def _table():
     return tomllib.loads((DATA / "corners.toml").read_text())
 
 
+def _set_corners(table, name):
+    entry = table["set"][name]
+    return list(entry["corners"]) if name == "release" else list(entry)
+
+
 def corners():
-    table = _table()["corner"]
+    whole = _table()
+    table = whole["corner"]
+    named = {name: _set_corners(whole, name) for name in whole["set"]}
     result = {}
     for name, entry in table.items():
         base = table[entry["fresh"]] if "fresh" in entry else entry
+        sets = tuple(set_name for set_name, members in named.items() if name in members)
         result[name] = Corner(name, base["process"], float(base["vdd"]), float(base["temp"]),
-                              tuple(entry["sets"]), entry.get("fresh", ""), entry.get("profile", ""),
-                              tuple(entry.get("ci_cells", ())))
+                              sets, entry.get("fresh", ""), entry.get("profile", ""))
+    for set_name, members in named.items():
+        unknown = [name for name in members if name not in table]
+        if unknown:
+            raise CornerError(f"set {set_name!r} names unknown corners: {', '.join(unknown)}")
     return result
 
 
@@ -55,3 +65,34 @@ def corner_set(name):
 
 def cells(which="built"):
     return list(_table()["cells"][which])
+
+
+def set_cells(set_name, corner_name, cells):
+    """The cells of `cells` that a set holds at a corner, in their order: the release set holds every built
+    cell, the CI set the cells that its sample names there."""
+    whole = _table()
+    if set_name not in whole["set"]:
+        raise CornerError(f"no set {set_name!r}; known: {', '.join(whole['set'])}")
+    if corner_name not in _set_corners(whole, set_name):
+        raise CornerError(f"the {set_name} set holds no corner {corner_name}")
+    if set_name == "release":
+        return list(cells)
+    named = whole["set"][set_name][corner_name]
+    unknown = [cell for cell in named if cell not in whole["cells"]["built"]]
+    if unknown:
+        raise CornerError(f"the {set_name} set names cells that are not built at {corner_name}: "
+                          f"{', '.join(unknown)}")
+    return [cell for cell in cells if cell in named]
+
+
+def sample_lines():
+    """What the CI set holds at each corner and what only the release set covers, a line each."""
+    whole = _table()
+    built = whole["cells"]["built"]
+    lines = []
+    for corner_name in _set_corners(whole, "release"):
+        held = whole["set"]["ci"].get(corner_name, [])
+        left = [cell for cell in built if cell not in held]
+        lines.append(f"{corner_name}: CI sample {', '.join(held) or 'none'}"
+                     + (f"; release only {', '.join(left)}" if left else ""))
+    return lines
