@@ -5,6 +5,7 @@ from imad.characterise import CharacteriseError, Grid, characterise, corner_cond
 from imad.corners import corner as find_corner
 from imad.netlist import write_netlist
 from imad.paths import BUILD
+from imad.profile import read_profile
 
 
 def aged_table(base, derate):
@@ -110,7 +111,7 @@ def benchmark(fresh_name, profile_name, cells):
     entries = read_entries(fresh.name, cells)
     caches = {cell: sensitivity.load(fresh.name, cell) for cell in cells}
     models = {cell: model for cell, (_, model) in caches.items()}
-    _, rows = nbti.corner_shifts(kit, nbti.Parameters(), fresh.process, nbti.read_profile(profile_name), cells)
+    _, rows = nbti.corner_shifts(kit, nbti.Parameters(), fresh.process, read_profile(profile_name), cells)
     vectors = {cell: {} for cell in cells}
     for cell, instance, _, shift in rows:
         vectors[cell][instance] = shift

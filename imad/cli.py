@@ -17,6 +17,7 @@ from imad.logic import LogicError
 from imad.nbti import NbtiError
 from imad.netlist import NetlistError
 from imad.pending import PendingError, check_file
+from imad.profile import read_profile, stress_temperature
 from imad.run import BudgetError, Run
 from imad.sensitivity import SensitivityError
 from imad.spice import SpiceError
@@ -131,9 +132,9 @@ def profile_text(corner):
 
     if not corner.aged:
         return "fresh, no ageing"
-    profile = nbti.read_profile(corner.profile)
+    profile = read_profile(corner.profile)
     process = corner_table.corner(corner.fresh).process
-    chosen = nbti.stress_temperature(nbti.Parameters(), profile, open_kit().pmos_oxide(process))
+    chosen = stress_temperature(nbti.Parameters(), profile, open_kit().pmos_oxide(process))
     temperature = (f"{profile.temperature:g} C" if profile.temperature is not None
                    else f"{chosen:g} C, the stress temperature of largest shift from {profile.search[0]:g} to "
                         f"{profile.search[1]:g} C")
@@ -288,7 +289,7 @@ def command_nbti(arguments, run=None):
         if not corner.aged:
             raise CharacteriseError(f"{corner.name} is a fresh corner; name an aged corner such as "
                                     f"{corner.name}_worst10y")
-        profile = nbti.read_profile(arguments.profile or corner.profile)
+        profile = read_profile(arguments.profile or corner.profile)
         temperature, rows = nbti.corner_shifts(kit, parameters, corner.process, profile, cells)
         nbti.write_shifts(BUILD / corner.name / "shifts.csv", rows)
         limit = nbti.s_max(corner.fresh, kit, parameters)
@@ -309,13 +310,26 @@ def command_nbti(arguments, run=None):
 def command_delay(arguments):
     from imad import delay, nbti
 
+    # finite numbers only
+    for name in ("voltage", "temperature", "years", "duty", "slew", "load"):
+        delay.finite(f"--{name}", getattr(arguments, name))
+    given = {}
+    for item in arguments.duty_of or ():
+        instance, sign, value = item.partition("=")
+        try:
+            given[instance.strip()] = delay.finite(f"--duty-of {instance.strip()}", float(value))
+        except ValueError:
+            raise delay.DelayError(f"--duty-of {item!r} is not INSTANCE=DUTY") from None
+        if not sign:
+            raise delay.DelayError(f"--duty-of {item!r} is not INSTANCE=DUTY")
+
     kit = open_kit()
     corner = corner_table.corner(arguments.corner)
     duties = {}
     if arguments.profile:
         path = Path(arguments.profile)
-        profile = nbti.read_profile(path.stem, path.parent)
-        temperature = nbti.stress_temperature(nbti.Parameters(), profile, kit.pmos_oxide(corner.process))
+        profile = read_profile(path.stem, path.parent)
+        temperature = stress_temperature(nbti.Parameters(), profile, kit.pmos_oxide(corner.process))
         stress = nbti.Stress(profile.voltage, temperature, profile.years, profile.duty)
         duties = {instance: duty for cell, instance, duty in profile.duties if cell == arguments.cell}
     else:
@@ -323,14 +337,7 @@ def command_delay(arguments):
         if missing:
             raise delay.DelayError(f"give --profile or every one of --{', --'.join(missing)}")
         stress = nbti.Stress(arguments.voltage, arguments.temperature, arguments.years, arguments.duty)
-    for item in arguments.duty_of or ():
-        instance, sign, value = item.partition("=")
-        try:
-            duties[instance.strip()] = float(value)
-        except ValueError:
-            raise delay.DelayError(f"--duty-of {item!r} is not INSTANCE=DUTY") from None
-        if not sign:
-            raise delay.DelayError(f"--duty-of {item!r} is not INSTANCE=DUTY")
+    duties.update(given)
     result = delay.answer(kit, corner.name, arguments.cell, arguments.arc, arguments.edge, arguments.slew,
                           arguments.load, stress, duties, arguments.when)
     if arguments.direct:
@@ -396,13 +403,28 @@ def command_pending(arguments):
             raise PendingError("; ".join(problems))
 
 
+def command_sample(arguments):
+    print("CI set, a fixed sample of the release set (data/corners.toml):")
+    for line in corner_table.sample_lines():
+        print(f"  {line}")
+    print("release only, run by `make run` and not by CI:")
+    for corner_name, cells in corner_table.release_only().items():
+        corner = corner_table.corner(corner_name)
+        gates = ("aged tables, unseen points, derate check, signoff arcs and timed paths" if corner.aged
+                 else "fresh tables, signoff arcs and the kit median")
+        print(f"  {corner_name}: {gates} of {', '.join(cells)}")
+    print("  signoff run on signoff/release-fresh.toml and signoff/release-aged.toml")
+
+
 def command_paths(arguments):
+    from imad.linkcheck import check_links
     from imad.timed import time_libraries
 
     chosen = [corner_table.corner(name) for name in arguments.corner] if arguments.corner else \
         corner_table.corner_set(arguments.set)
     run = Run(f"paths --set {arguments.set}", [corner.name for corner in chosen], [])
     time_libraries(run, chosen)
+    check_links(chosen, arguments.set)
     run.close()
 
 
@@ -497,6 +519,9 @@ def main(argv=None):
     timing.add_argument("--set", default="ci", choices=["ci", "release"])
     timing.add_argument("--corner", action="append", help="one corner's library (default: those of --set)")
     timing.set_defaults(handler=command_paths)
+
+    sample = verbs.add_parser("sample", help="print the CI sample and what only the release run covers")
+    sample.set_defaults(handler=command_sample)
 
     pending = verbs.add_parser("pending", help="check and print the list of open items")
     pending.add_argument("--file", default="signoff/pending")

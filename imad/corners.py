@@ -85,14 +85,26 @@ def set_cells(set_name, corner_name, cells):
     return [cell for cell in cells if cell in named]
 
 
-def sample_lines():
-    """What the CI set holds at each corner and what only the release set covers, a line each."""
+def release_only():
+    """The cells of each release corner that the CI sample leaves out, by corner."""
     whole = _table()
     built = whole["cells"]["built"]
-    lines = []
+    result = {}
     for corner_name in _set_corners(whole, "release"):
         held = whole["set"]["ci"].get(corner_name, [])
         left = [cell for cell in built if cell not in held]
+        if left:
+            result[corner_name] = left
+    return result
+
+
+def sample_lines():
+    """What the CI set holds at each corner and what only the release set covers, a line each."""
+    whole = _table()
+    left = release_only()
+    lines = []
+    for corner_name in _set_corners(whole, "release"):
+        held = whole["set"]["ci"].get(corner_name, [])
         lines.append(f"{corner_name}: CI sample {', '.join(held) or 'none'}"
-                     + (f"; release only {', '.join(left)}" if left else ""))
+                     + (f"; release only {', '.join(left[corner_name])}" if corner_name in left else ""))
     return lines

@@ -1,10 +1,12 @@
 import json
+import math
 from pathlib import Path
 
 from imad import corners, logic, nbti, sensitivity
 from imad.age import aged_table
 from imad.corners import corner as find_corner
 from imad.paths import BUILD
+from imad.profile import read_profile, stress_temperature
 from imad.table import bilinear
 
 ASSUMPTIONS = [
@@ -19,7 +21,16 @@ class DelayError(Exception):
     pass
 
 
+def finite(option, value):
+    if value is not None and not math.isfinite(value):
+        raise DelayError(f"{option} {value} is not a finite number")
+    return value
+
+
 def read_cell(corner_name, cell, folder=None):
+    built = corners.cells("built")
+    if cell not in built:
+        raise DelayError(f"{cell!r} is not a built cell; the built cells are {', '.join(built)}")
     path = Path(folder or BUILD / corner_name / "cells") / f"{cell}.json"
     if not path.is_file():
         raise DelayError(f"no characterisation of {cell} at {corner_name} ({path}); run `imad run` first")
@@ -35,7 +46,8 @@ def find_arc(entry, arc_name, when=None):
                                   for arc in entry["arcs"]}))
         raise DelayError(f"{entry['cell']} has no arc {arc_name}{f' when {when}' if when else ''}; it has {known}")
     if len(matches) > 1:
-        raise DelayError(f"{entry['cell']} {arc_name} has several arcs; give --when")
+        choices = ", ".join(f"'{arc['when']}'" for arc in matches)
+        raise DelayError(f"{entry['cell']} {arc_name} has several arcs; give --when as one of {choices}")
     return matches[0]
 
 
@@ -164,8 +176,8 @@ def timed_query(kit, corner_name, cell, profile_name):
     import time
 
     corner = find_corner(corner_name)
-    profile = nbti.read_profile(profile_name)
-    temperature = nbti.stress_temperature(nbti.Parameters(), profile, kit.pmos_oxide(corner.process))
+    profile = read_profile(profile_name)
+    temperature = stress_temperature(nbti.Parameters(), profile, kit.pmos_oxide(corner.process))
     arc = read_cell(corner_name, cell)["arcs"][0]
     table = arc["tables"]["cell_rise"]
     slew = (table["index_1"][-2] + table["index_1"][-1]) / 2 * 0.9

@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from imad import spice
 from imad.kit import KitError, corner_parameter, model_card
-from imad.paths import DATA, ROOT
+from imad.paths import DATA
 from imad.spice import number
 
 ZERO_C = 273.15
@@ -206,79 +206,6 @@ def model_figures(parameters, stress, oxide):
     }
 
 
-# PROFILES
-@dataclass(frozen=True)
-class Profile:
-    name: str
-    voltage: float
-    years: float
-    duty: float
-    temperature: float = None  # None: the temperature of largest shift in the search range
-    search: tuple = ()
-    duties: tuple = ()  # ((cell, instance, duty), ...)
-
-    def duty_of(self, cell, instance):
-        for name, device, duty in self.duties:
-            if name == cell and device == instance:
-                return duty
-        return self.duty
-
-
-def read_profile(name, folder=None):
-    path = Path(folder or ROOT / "profiles") / f"{name}.toml"
-    if not path.is_file():
-        raise NbtiError(f"no profile {path}")
-    try:
-        table = tomllib.loads(path.read_text())
-        stress = table["stress"]
-        duties = []
-        for key, value in table.get("duty", {}).items():
-            entries = value.items() if isinstance(value, dict) else [(None, value)]
-            for instance, duty in entries:
-                cell = key
-                if instance is None:
-                    cell, _, instance = key.partition(".")
-                if not instance or isinstance(duty, dict):
-                    raise NbtiError(f"{path}: duty key {key!r} is not CELL.INSTANCE")
-                duties.append((cell, instance, float(duty)))
-        search = tuple(float(value) for value in stress.get("search_C", ()))
-        temperature = stress.get("temperature_C")
-        if (temperature is None) == (not search):
-            raise NbtiError(f"{path}: give either temperature_C or search_C")
-        return Profile(name, float(stress["voltage"]), float(stress["years"]), float(stress["duty"]),
-                       None if temperature is None else float(temperature), search, tuple(duties))
-    except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
-        raise NbtiError(f"{path}: unreadable profile ({error})") from None
-
-
-def search_temperatures(profile):
-    low, high, step = profile.search
-    count = int(round((high - low) / step)) + 1
-    return [low + step * index for index in range(count)]
-
-
-def worst_temperature(shift_at, temperatures):
-    """The temperature of largest shift; the first listed wins a tie."""
-    if not temperatures:
-        raise NbtiError("no temperature to search")
-    best = None
-    for temperature in temperatures:
-        shift = shift_at(temperature)
-        if best is None or shift > best[1]:
-            best = (temperature, shift)
-    return best[0]
-
-
-def stress_temperature(parameters, profile, oxide):
-    if profile.temperature is not None:
-        return profile.temperature
-
-    def shift_at(temperature):
-        return threshold_shift(parameters, Stress(profile.voltage, temperature, profile.years, profile.duty), oxide)
-
-    return worst_temperature(shift_at, search_temperatures(profile))
-
-
 # SHIFTS OF A CORNER
 def pmos_instances(kit, cell):
     text, _ = kit.subcircuit(cell)
@@ -291,6 +218,8 @@ def pmos_instances(kit, cell):
 
 def corner_shifts(kit, parameters, process, profile, cells):
     """(temperature, rows) with a row (cell, instance, duty, shift in V) for every pMOS of the cells."""
+    from imad.profile import stress_temperature
+
     oxide = kit.pmos_oxide(process)
     temperature = stress_temperature(parameters, profile, oxide)
     known = {cell: pmos_instances(kit, cell) for cell in cells}
@@ -323,6 +252,7 @@ def s_max(corner_name, kit=None, parameters=None, cells=None):
     """Largest shift of the corner's profiles and of the validation box, plus 10 %, rounded up to 10 mV."""
     from imad import corners
     from imad.kit import open_kit
+    from imad.profile import read_profile
 
     kit = kit or open_kit()
     parameters = parameters or Parameters()
@@ -546,6 +476,8 @@ def device_models(temperature, hottest):
 
 
 def corner_report(kit, parameters, corner, profile, temperature, rows, s_max_volts, charges, hottest):
+    from imad.profile import search_temperatures
+
     oxide = kit.pmos_oxide(corner.process)
     card = pmos_card(kit, corner.process)
     stress = Stress(profile.voltage, temperature, profile.years, profile.duty)

@@ -1,9 +1,12 @@
 import json
+import re
+import sys
 from pathlib import Path
 
 import pytest
 
-from imad import delay, nbti, sensitivity, validate
+from imad import corners, delay, nbti, sensitivity, validate
+from imad.cli import main
 from imad.delay import DelayError, answer
 from imad.nbti import NbtiError, Stress
 from imad.table import bilinear
@@ -100,7 +103,7 @@ def test_unknown_arc_instance_cell_and_missing_cache(kit, cache, tmp_path):
         ask(kit, cache, arc="B->Y")
     with pytest.raises(DelayError, match="has no pMOS XP9"):
         ask(kit, cache, duties={"XP9": 0.5})
-    with pytest.raises(DelayError, match="no characterisation of sg13g2_nand3_1"):
+    with pytest.raises(DelayError, match="no characterisation of sg13g2_nand3_1 .*; run `imad run` first"):
         ask(kit, cache, cell="sg13g2_nand3_1")
     with pytest.raises(DelayError, match="no sensitivity file"):
         ask(kit, dict(cache, cache_path=tmp_path / "absent.json"))
@@ -158,10 +161,102 @@ def test_arc_by_pins_and_when():
     assert delay.find_arc(entry, "S->X", "!A0&A1") is arcs[1]
     assert delay.find_arc(entry, "S->X[A0&!A1]") is arcs[0]
     assert delay.find_arc(entry, "A0->X") is arcs[2]
-    with pytest.raises(DelayError, match="several arcs; give --when"):
+    with pytest.raises(DelayError, match="S->X has several arcs; give --when as one of 'A0&!A1', '!A0&A1'$"):
         delay.find_arc(entry, "S->X")
     with pytest.raises(DelayError, match="has no arc S->X when A0&A1; it has A0->X, S->X when !A0&A1"):
         delay.find_arc(entry, "S->X", "A0&A1")
+
+
+@pytest.mark.parametrize("cell, pins, conditions", [
+    ("sg13g2_xor2_1", ("A", "X"), ["B", "!B"]),
+    ("sg13g2_a21oi_2", ("B1", "Y"), ["A1&!A2", "!A1&A2", "!A1&!A2"]),
+    ("sg13g2_mux2_1", ("S", "X"), ["A0&!A1", "!A0&A1", ""]),
+])
+def test_several_arcs_name_every_when(cell, pins, conditions):
+    pin, output = pins
+    arcs = [{"name": f"{pin}->{output}" + (f"[{when}]" if when else ""), "pin": pin, "output": output, "when": when}
+            for when in conditions]
+    entry = {"cell": cell, "arcs": arcs + [{"name": "Z->Q", "pin": "Z", "output": "Q", "when": "nokit"}]}
+    with pytest.raises(DelayError) as refused:
+        delay.find_arc(entry, f"{pin}->{output}")
+    choices = ", ".join(f"'{when}'" for when in conditions)
+    assert str(refused.value) == f"{cell} {pin}->{output} has several arcs; give --when as one of {choices}"
+    # one arc left after the condition answers
+    for arc, when in zip(arcs, conditions):
+        assert delay.find_arc(entry, f"{pin}->{output}", when) is arc
+    with pytest.raises(DelayError, match="has no arc"):
+        delay.find_arc(entry, f"{pin}->{output}", "nokit")
+
+
+def test_an_unknown_cell_is_refused_naming_the_built_cells(kit, cache):
+    built = ", ".join(corners.cells("built"))
+    with pytest.raises(DelayError, match=re.escape(f"'sg13g2_nokit_9' is not a built cell; the built cells are "
+                                                   f"{built}")):
+        ask(kit, cache, cell="sg13g2_nokit_9")
+    # a cached file does not make a cell built
+    cached = json.loads((cache["cells_folder"] / "sg13g2_inv_1.json").read_text())
+    (cache["cells_folder"] / "sg13g2_nokit_9.json").write_text(json.dumps(dict(cached, cell="sg13g2_nokit_9")))
+    for cell in ("sg13g2_nokit_9", "sg13g2_inv_1_nokit", "SG13G2_INV_1", ""):
+        with pytest.raises(DelayError, match="is not a built cell"):
+            delay.read_cell("slow_1p08V_125C", cell, cache["cells_folder"])
+    assert delay.read_cell("slow_1p08V_125C", "sg13g2_inv_1", cache["cells_folder"])["cell"] == "sg13g2_inv_1"
+
+
+# COMMAND LINE
+NUMBERS = {"slew": "0.5", "load": "0.1", "voltage": "1.2", "temperature": "80", "years": "3", "duty": "0.5"}
+
+
+def command(cell="sg13g2_nokit_9", duty_of=None, **changes):
+    numbers = dict(NUMBERS, **changes)
+    argv = ["delay", "--cell", cell, "--arc", "A->Y", "--edge", "fall"]
+    argv += [f"--{name}={value}" for name, value in numbers.items() if value is not None]
+    return argv + ([f"--duty-of=XP0={duty_of}"] if duty_of is not None else [])
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+@pytest.mark.parametrize("option", list(NUMBERS) + ["duty-of"])
+def test_a_number_that_is_not_finite_is_refused_in_one_line(capsys, option, value):
+    if option == "duty-of":
+        argv, named = command(duty_of=value), "--duty-of XP0"
+    else:
+        argv, named = command(**{option: value}), f"--{option}"
+    assert main(argv) == 1
+    assert capsys.readouterr().err.splitlines() == [f"imad: {named} {value} is not a finite number"]
+
+
+def test_the_largest_finite_numbers_pass_on_to_the_next_check(kit, capsys):
+    largest = repr(sys.float_info.max)
+    argv = command(duty_of=largest, **{name: ("-" if index % 2 else "") + largest
+                                       for index, name in enumerate(NUMBERS)})
+    assert main(argv) == 1
+    [line] = capsys.readouterr().err.splitlines()
+    assert line.startswith("imad: 'sg13g2_nokit_9' is not a built cell")
+
+
+@pytest.mark.parametrize("option", list(NUMBERS))
+def test_a_garbled_number_is_refused_naming_its_option(capsys, option):
+    with pytest.raises(SystemExit) as stopped:
+        main(command(**{option: "1.2.3"}))
+    assert stopped.value.code == 2
+    assert f"argument --{option}: invalid float value: '1.2.3'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("duty_of", ["", "1.2.3", "nokit"])
+def test_a_garbled_duty_of_is_refused(capsys, duty_of):
+    argv = command()
+    argv.append(f"--duty-of=XP0{duty_of}" if duty_of == "nokit" else f"--duty-of=XP0={duty_of}")
+    assert main(argv) == 1
+    [line] = capsys.readouterr().err.splitlines()
+    assert line.startswith("imad: --duty-of ") and line.endswith("is not INSTANCE=DUTY")
+
+
+def test_a_missing_number_is_refused(kit, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        main(command(slew=None))
+    assert stopped.value.code == 2
+    assert "the following arguments are required: --slew" in capsys.readouterr().err
+    assert main(command(cell="sg13g2_inv_1", years=None)) == 1
+    assert capsys.readouterr().err.splitlines() == ["imad: give --profile or every one of --years"]
 
 
 def test_answer_keys_that_json_prints(kit, cache):

@@ -6,6 +6,7 @@ import pytest
 from imad import corners, nbti
 from imad.kit import Kit, KitError
 from imad.nbti import NbtiError, Parameters, Stress
+from imad.profile import read_profile
 
 # HAND CALCULATION
 # The paper's numbers, typed again here, and a plain bisection in place of the product's solver.
@@ -163,57 +164,18 @@ def test_kit_oxide_by_corner(kit):
     assert kit.pmos_oxide("ff") == pytest.approx(1.9704e-9 * 0.96)
 
 
-# PROFILES
-def test_worst_temperature_in_both_orders():
-    shifts = {40: 0.10, 90: 0.20, 125: 0.15}
-    assert nbti.worst_temperature(shifts.get, [40, 90, 125]) == 90
-    assert nbti.worst_temperature(shifts.get, [125, 90, 40]) == 90
-    assert nbti.worst_temperature({40: 0.2, 90: 0.1}.get, [40, 90]) == 40
-    with pytest.raises(NbtiError):
-        nbti.worst_temperature(shifts.get, [])
-
-
-def test_profile_duties(tmp_path):
-    (tmp_path / "p.toml").write_text(
-        '[stress]\nvoltage = 1.2\nyears = 10\nduty = 0.5\ntemperature_C = 85\n'
-        '[duty]\nsg13g2_nand3_1.XP0 = 0.9\n"sg13g2_inv_1.XP0" = 0.1\n')
-    profile = nbti.read_profile("p", tmp_path)
-    assert profile.duty_of("sg13g2_nand3_1", "XP0") == 0.9
-    assert profile.duty_of("sg13g2_inv_1", "XP0") == 0.1
-    assert profile.duty_of("sg13g2_nand3_1", "XP1") == 0.5
-
-
+# SHIFTS OF A CORNER
 def test_profile_naming_an_unknown_device_fails(kit, parameters, tmp_path):
     (tmp_path / "p.toml").write_text('[stress]\nvoltage = 1.2\nyears = 10\nduty = 0.5\ntemperature_C = 85\n'
                                      '[duty]\nsg13g2_nand3_1.XN0 = 0.9\n')
     with pytest.raises(NbtiError, match="not a pMOS"):
-        nbti.corner_shifts(kit, parameters, "tt", nbti.read_profile("p", tmp_path), ["sg13g2_nand3_1"])
-
-
-def test_garbled_profile_fails(tmp_path):
-    (tmp_path / "p.toml").write_text('[stress]\nvoltage = 1.2\nyears = 10\nduty = 0.5\n')
-    with pytest.raises(NbtiError, match="temperature_C or search_C"):
-        nbti.read_profile("p", tmp_path)
-    with pytest.raises(NbtiError, match="no profile"):
-        nbti.read_profile("absent", tmp_path)
+        nbti.corner_shifts(kit, parameters, "tt", read_profile("p", tmp_path), ["sg13g2_nand3_1"])
 
 
 def test_round_up_to_10_mV():
     assert nbti.round_up(0.2101) == pytest.approx(0.22)
     assert nbti.round_up(0.2200) == pytest.approx(0.22)
     assert nbti.round_up(0.2199) == pytest.approx(0.22)
-
-
-def test_worst10y_searches_for_the_largest_shift(kit, parameters):
-    profile = nbti.read_profile("worst10y")
-    oxide = kit.pmos_oxide("ss")
-    chosen = nbti.stress_temperature(parameters, profile, oxide)
-    shifts = {value: nbti.threshold_shift(parameters, Stress(1.32, value, 10, 0.5), oxide)
-              for value in nbti.search_temperatures(profile)}
-    assert shifts[chosen] == max(shifts.values())
-    # The interface-trap occupancy of Eq. 11 falls with temperature, so the hottest stress is not the worst. That
-    # fall comes from using the 125 C fit of Table II (epsilon_int, H(0)) at every temperature, an extrapolation.
-    assert 25 < chosen < 125
 
 
 # REPORT
@@ -233,7 +195,7 @@ def test_statements_name_the_rows_above_the_hottest_corner(parameters, hottest, 
 def test_report_marks_every_stress_above_the_hottest_corner(kit, parameters, tmp_path):
     (tmp_path / "hot.toml").write_text('[stress]\nvoltage = 1.32\nyears = 10\nduty = 0.5\n'
                                        'search_C = [120, 130, 5]\n')
-    profile = nbti.read_profile("hot", tmp_path)
+    profile = read_profile("hot", tmp_path)
     corner = corners.corner("slow_1p08V_125C_worst10y")
     for temperature in (125, 130):
         text = "\n".join(nbti.corner_report(kit, parameters, corner, profile, temperature, [], 0.23,
