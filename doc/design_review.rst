@@ -530,3 +530,58 @@ The timed paths of doc/paths.rst were built in the working tree against the libr
      - Constraint trials of one latch state share a deck, unseen points of one arc edge share a deck, and the flip-flop's levels run at halves of s_max (all three with the same records or within the figures given in doc/flipflop.rst). The CI set ages every built cell but sg13g2_xor2_1 at slow_1p08V_125C_worst10y, which saves 866 s of CPU; the release set ages it, and a row of signoff/pending names it.
      - ``.ci/run`` timed on 2 cores, and data/budget.toml.
 
+
+Sixth round: the product and its sample
+---------------------------------------
+
+The review of main at d7ceeb4 found that the CI budget had been deciding what users get: ``make run`` built the CI set, whose aged library held no sg13g2_xor2_1, and a design mapped onto the fresh slow_1p08V_125C library left 126 pins untimed under the aged one. The plan now makes the release set the product and CI a fixed sample of it. E1 to E5 are the findings of the reviewer who worked cases through that plan; K1 to K3 came from the review of d7ceeb4 itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The cheapest sample that ages every kind with the flip-flop's per-pMOS axes came to about 5,800 s of ngspice CPU at 0.3 s a flip-flop transient, 48 minutes on 2 cores before signoff and paths, and the release set with the axes to 50 to 67 minutes on 8 cores.
+     - high
+     - ``.ci/run`` must end within 48 minutes on 2 cores of an idle host. A part that does not fit has its gate in the release run, and CI prints it as release-only (``imad sample``). The aged sample leaves sg13g2_a21oi_2 and sg13g2_xor2_1 to the release run, because their models took 1,364 s of CPU in release run 20261221T103239Z. The flip-flop's axes are not built yet (signoff/pending).
+     - ``.ci/run`` timed on 2 cores, data/budget.toml, and doc/reports/release.md.
+   * - E2
+     - ABC refused sg13g2_inv_1 with sg13g2_nand3_1, and stopped with status B without a buffer, so a library of two or three cells cannot be mapped.
+     - high
+     - Every library that CI writes holds at least sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_8. The libraries with the flip-flop get register-to-register paths.
+     - ``tests/test_corners.py`` (each CI corner's sample holds the three), and ``imad paths`` on every library of the run.
+   * - E3
+     - The release configurations were to include the CI locks, which hold neither typ_1p20V_25C_typ10y nor fast_1p32V_m40C_worst10y, and a configuration judges every listed cell at each of its corners, so three typ cells stood open.
+     - high
+     - signoff/release-fresh.toml and signoff/release-aged.toml include the release locks. One cell list holds across the corners of a lock, and the CI fresh sample is every cell at both CI fresh corners. A release corner that is not built stands in signoff/pending as its configuration's ``liberty:CORNER/present`` row.
+     - ``signoff lock``, and ``tests/test_corners.py`` (each configuration names exactly its set's cells at its corners).
+   * - E4
+     - sg13g2_IOPadIn's only hv pMOS has its source on the 1.08 V core supply, and sg13g2_IOPadOut4mA's own subcircuit holds no transistor line, so the IO cells would be aged at the wrong supply or not at all.
+     - medium
+     - The pad cells are flattened, and each pMOS takes its own |Vgs| at each state's DC point and its own card's oxide.
+     - Not built yet: the hv devices are the next release (row imad:next:hv_devices), and the issue that builds them covers this row.
+   * - E5
+     - A mux2_1 used as an exclusive or (A1 = !A0) with every probability at 0.5 stresses XP2 a quarter of the time, and independent inputs give three eighths.
+     - low
+     - A cell on its own takes independent inputs and says so. An instance of a mapped design takes the joint state frequencies of its logic simulation.
+     - Not built yet: the issues that build the duties from signal probabilities and the aged SDF cover this row.
+   * - K1
+     - A netlist mapped onto the fresh slow_1p08V_125C library was timed under the aged library that ``make run`` wrote, which held no sg13g2_xor2_1. OpenSTA made every xor2_1 a black box (Warning 198) and left 126 pins untimed, so the aged worst setup slack read −2.06 ns against −2.91 ns.
+     - high
+     - ``make run`` builds every built cell at every built corner. ``imad paths`` maps designs/paths onto the fresh library of each corner pair, links it under the aged library and fails on any OpenSTA warning, a black box or a lost instance. In the CI set the fresh library is first cut to the cells of the aged sample, and the cells left out are printed as release-only.
+     - ``tests/test_linkcheck.py`` (a netlist with a cell missing from the aged library fails by name), and ``imad paths`` in CI and in the release run.
+   * - K2
+     - ``imad delay --voltage nan`` and ``--temperature nan`` ended in a scipy traceback, and ``--years inf`` was answered.
+     - medium
+     - Every number of ``imad delay`` and of a profile is refused in one line unless it is finite. An unknown cell is refused with the built cells named, and a pin pair of several arcs names its ``--when`` choices.
+     - ``tests/test_delay.py`` and ``tests/test_profile.py``.
+   * - K3
+     - A new draw of the unseen-point generator (seed 6262, 277 points) left sg13g2_mux2_1 A0->X fall slew at 0.513484 ns and 2.46205 fF +5.17 % (+3.44 ps) from the direct run. Direct runs of each pMOS alone at that point gave the excess as the XP2 movement (+2.65 ps), the XP4 movement (+0.74 ps) and the joint term (+1.45 ps). At s_max and 1 fF, XP2 alone moves the fall slew by 13.2 ps at 0.3294 ns and 1.7 ps at 0.6408 ns with A1 low, and the grid is refined on the fresh and uniform tables only, in the characterised side state (A1 high).
+     - medium
+     - The point is a fixed unseen row. The arc is left out of the aged library and stands in signoff/pending with its error. A trial of ``imad grid`` that also judged each pMOS alone, every legal side state and the worst shift vector at s_max between grid points (runs 20261221T105416Z, 20261221T111129Z and 20261221T111802Z) left this interval at 0.72 of the limit, because the lone movement bends most at 2/3 s_max (0.6 ps direct against 3.0 ps interpolated at 0.4851 ns), so it was not kept.
+     - tests/cases/unseen_fixed.csv, ``imad validate``, and ``imad pending --built``.

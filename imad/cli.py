@@ -21,7 +21,7 @@ from imad.profile import read_profile, stress_temperature
 from imad.run import BudgetError, Run
 from imad.sensitivity import SensitivityError
 from imad.spice import SpiceError
-from imad.timed import PathError
+from imad.mapping import PathError
 from imad.unseen import UnseenError
 from imad.validate import ValidationError
 

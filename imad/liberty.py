@@ -177,14 +177,18 @@ def render_library(run_id, corner, conditions, entries, profile="fresh, no agein
 
 
 def leave_out(entries, misses):
-    """Drop the timing arcs that missed the unseen-points gate; return the names dropped."""
+    """Drop the timing arcs that missed the unseen-points gate; return the names dropped.
+
+    A cell that loses an arc is marked dont_use and keeps its other arcs. OpenSTA still times an instance of it
+    that a netlist mapped onto the fresh library holds, and ABC, which stopped with status B on a cell whose input
+    pin had no arc, leaves it out of a mapping."""
     dropped = []
     for entry in entries:
         names = {arc["name"] for arc in entry["arcs"]}
-        for cell, arc in misses:
-            if cell == entry["cell"] and arc in names:
-                dropped.append(f"{cell} {arc}")
-        entry["arcs"] = [arc for arc in entry["arcs"] if (entry["cell"], arc["name"]) not in misses]
+        left = sorted(arc for cell, arc in misses if cell == entry["cell"] and arc in names)
+        dropped += [f"{entry['cell']} {arc}" for arc in left]
+        entry["arcs"] = [arc for arc in entry["arcs"] if arc["name"] not in left]
+        entry["left_out"] = left
     return dropped
 
 

@@ -3,9 +3,9 @@ import subprocess
 from pathlib import Path
 
 from imad import corners as corner_table
-from imad import timed
+from imad import mapping
+from imad.mapping import PathError
 from imad.paths import BUILD
-from imad.timed import PathError
 
 _BLANKED = re.compile(r'/\*.*?\*/|"(?:\\.|[^"\\\n])*"', re.S)
 _CELL = re.compile(r'\bcell\s*\(\s*("?)(\w+)\1\s*\)\s*\{')
@@ -127,7 +127,7 @@ def link_script(library, netlist, top):
     ]) + "\n"
 
 
-def link(library, netlist, instances, folder, top=timed.TOP):
+def link(library, netlist, instances, folder, top=mapping.TOP):
     """Link a mapped netlist under a library in OpenSTA. A warning or an error, a black box, an instance count
     other than `instances` or any line OpenSTA prints besides the count fails."""
     library, netlist, folder = Path(library), Path(netlist), Path(folder)
@@ -139,11 +139,11 @@ def link(library, netlist, instances, folder, top=timed.TOP):
     script.write_text(link_script(library, netlist, top))
     try:
         process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                                 text=True, timeout=timed.MOST_SECONDS)
+                                 text=True, timeout=mapping.MOST_SECONDS)
     except FileNotFoundError:
         raise PathError("sta (OpenSTA) is not installed") from None
     except subprocess.TimeoutExpired:
-        raise PathError(f"sta did not finish within {timed.MOST_SECONDS} s") from None
+        raise PathError(f"sta did not finish within {mapping.MOST_SECONDS} s") from None
     output = process.stdout + process.stderr
     (folder / "link.log").write_text(output)
 
@@ -189,7 +189,7 @@ def link_corner(aged, fresh, set_name):
     subset.unlink(missing_ok=True)
     if left_out:
         library = write_subset(fresh_library, kept, subset)
-    design = timed.map_design(library, folder, kept, flipflop.CELL)
+    design = mapping.map_design(library, folder, kept, flipflop.CELL)
     count = link(aged_library, folder / "mapped.v", len(design.instances), folder)
     line = f"{fresh} netlist linked under {aged}: {count} instances, no warning"
     if left_out:

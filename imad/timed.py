@@ -7,15 +7,12 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
+from imad.mapping import (MOST_SECONDS, TOP, PathError, check_log, compile_function, condition_levels,
+                          dont_use_cells, library_cells, map_design)
+from imad.pathreport import aged_ratios, signature, write_report
 from imad.paths import BUILD, ROOT
 
-DESIGN = ROOT / "designs" / "paths" / "paths.v"
-TOP = "paths"
 CLOCK, RESET = "clk", "rst_n"
-# Yosys's default ABC script for -liberty less scorr and dretime, which only warn on the combinational network
-# that abc is given, and with ABC's fanout buffering of every internal net that drives more than two pins
-BUFFER_FANOUT = 2
-ABC_SCRIPT = f"+strash;&get,-n;&fraig,-x;&put;dc2;strash;&get,-n;&dch,-f;&nf;&put;buffer,-N,{BUFFER_FANOUT}"
 BOUND_PCT = 10.0  # each path's OpenSTA arrival against ngspice's
 LEAST_PATHS = 6  # compared paths a library needs
 CLOCK_SLEW = 0.0966  # ns at the clock port, in both tools; a value of every written delay index
@@ -23,210 +20,6 @@ MOST_BITS = 15  # state bits and inputs of the exhaustive vector search
 START_TOLERANCE = 0.05  # share of VDD within which a path net starts at the level its vector gives
 STEP = 10e-12  # largest ngspice step of a path run; 2 ps moved an arrival of 669 ps by 0.65 ps
 WINDOW = 8e-9  # time after the clock edge by which every path has arrived
-MOST_SECONDS = 300  # Yosys and OpenSTA, each run
-
-
-class PathError(Exception):
-    pass
-
-
-# LOGIC FUNCTIONS
-_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|(.))")
-
-
-def compile_function(text):
-    """A Liberty function ('!((A1&A2)|B1)') as a function of pin values, each an int of bits, and a mask."""
-    tokens = []
-    for name, symbol in _TOKEN.findall(text):
-        if name:
-            tokens.append(("pin", name))
-        elif symbol.strip():
-            if symbol not in "!&|^()":
-                raise PathError(f"function {text!r}: unknown symbol {symbol!r}")
-            tokens.append((symbol, symbol))
-    position = 0
-
-    def peek():
-        return tokens[position][0] if position < len(tokens) else None
-
-    def take(kind):
-        nonlocal position
-        if peek() != kind:
-            raise PathError(f"function {text!r}: expected {kind} at token {position}")
-        position += 1
-        return tokens[position - 1][1]
-
-    def binary(operator, lower):
-        def parse():
-            terms = [lower()]
-            while peek() == operator:
-                take(operator)
-                terms.append(lower())
-            if len(terms) == 1:
-                return terms[0]
-            return lambda values, mask, terms=terms: _fold(operator, [term(values, mask) for term in terms])
-        return parse
-
-    def unary():
-        if peek() == "!":
-            take("!")
-            inner = unary()
-            return lambda values, mask: ~inner(values, mask) & mask
-        if peek() == "(":
-            take("(")
-            inner = alternative()
-            take(")")
-            return inner
-        name = take("pin")
-        return lambda values, mask: values[name]
-
-    conjunction = binary("&", unary)
-    exclusive = binary("^", conjunction)
-    alternative = binary("|", exclusive)
-    result = alternative()
-    if position != len(tokens):
-        raise PathError(f"function {text!r}: unparsed tail")
-    return result
-
-
-def _fold(operator, values):
-    result = values[0]
-    for value in values[1:]:
-        result = result & value if operator == "&" else result ^ value if operator == "^" else result | value
-    return result
-
-
-def condition_levels(when):
-    """Pin levels of a Liberty `when` such as 'A0&!A1'."""
-    levels = {}
-    for literal in when.split("&"):
-        literal = literal.strip()
-        name = literal.lstrip("!")
-        if not re.fullmatch(r"[A-Za-z_]\w*", name):
-            raise PathError(f"condition {when!r} is not a conjunction of pins")
-        levels[name] = 0 if literal.startswith("!") else 1
-    return levels
-
-
-# MAPPED DESIGN
-@dataclass
-class Instance:
-    name: str
-    cell: str
-    pins: dict  # pin: net
-
-
-@dataclass
-class Design:
-    inputs: list  # nets of the input ports, clock and reset included
-    outputs: list
-    instances: list
-    flops: list = field(default_factory=list)  # instances of the flip-flop
-
-
-def net_names(module):
-    """A name for every bit: the port or wire name where one is visible, else n<bit>."""
-    names = {}
-    for source, hidden_allowed in (("ports", False), ("netnames", False), ("netnames", True)):
-        for name, item in module[source].items():
-            if source == "netnames" and bool(item.get("hide_name")) != hidden_allowed:
-                continue
-            bits = item["bits"]
-            for position, bit in enumerate(bits):
-                if isinstance(bit, str):
-                    continue
-                label = name if len(bits) == 1 else f"{name}[{position}]"
-                names.setdefault(bit, label if not hidden_allowed else f"n{bit}")
-    return names
-
-
-def read_mapped(path, flop_cell):
-    """The mapped design from Yosys's JSON; a constant on a pin or a bit without a driver name is an error."""
-    try:
-        module = json.loads(Path(path).read_text())["modules"][TOP]
-        names = net_names(module)
-        inputs, outputs = [], []
-        for name, port in module["ports"].items():
-            (inputs if port["direction"] == "input" else outputs).extend(names[bit] for bit in port["bits"])
-        instances = []
-        for name, cell in module["cells"].items():
-            pins = {}
-            for pin, bits in cell["connections"].items():
-                if len(bits) != 1 or isinstance(bits[0], str):
-                    raise PathError(f"{path}: {name} pin {pin} is tied to a constant or is a bus")
-                pins[pin] = names[bits[0]]
-            instances.append(Instance(name, cell["type"], pins))
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise PathError(f"{path}: unreadable mapped design ({error!r})") from None
-    design = Design(inputs, outputs, instances)
-    design.flops = [instance for instance in instances if instance.cell == flop_cell]
-    return design
-
-
-# MAPPING
-def yosys_script(library, folder):
-    return "\n".join([
-        f"read_verilog {DESIGN}",
-        f"synth -top {TOP} -flatten -noabc",
-        f"dfflibmap -liberty {library}",
-        f"abc -liberty {library} -script {ABC_SCRIPT}",
-        "opt_clean",
-        "rename -enumerate",
-        f"stat -liberty {library}",
-        f"write_verilog -noattr {folder / 'mapped.v'}",
-        f"write_json {folder / 'mapped.json'}",
-    ]) + "\n"
-
-
-def check_log(text, tool):
-    """Every warning or error line of a Yosys or OpenSTA log; a log that holds one fails."""
-    bad = [line.strip() for line in text.splitlines()
-           if re.search(r"^\s*(Warning|ERROR|Error)\b|\b(ABC|abc): (Warning|Error)\b", line)]
-    if bad:
-        shown = "\n  ".join(bad[:5])
-        raise PathError(f"{tool} reported {len(bad)} warning or error lines:\n  {shown}")
-
-
-def check_cells(design, built, library_name):
-    """A mapping must use every cell of the library and nothing else, and leave no generic cell."""
-    generic = sorted({instance.cell for instance in design.instances if instance.cell.startswith("$")})
-    if generic:
-        raise PathError(f"the mapping onto {library_name} left generic cells: {', '.join(generic)}")
-    used = {instance.cell for instance in design.instances}
-    unused = [cell for cell in built if cell not in used]
-    if unused:
-        raise PathError(f"the mapping onto {library_name} leaves {', '.join(unused)} unused")
-    foreign = sorted(used - set(built))
-    if foreign:
-        raise PathError(f"the mapping onto {library_name} uses {', '.join(foreign)}, which it does not hold")
-
-
-def map_design(library, folder, built, flop_cell):
-    """Map the design onto one library; fails on a warning, a generic cell or a built cell left unused."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    script = folder / "map.ys"
-    script.write_text(yosys_script(library, folder))
-    log = folder / "yosys.log"
-    try:
-        # TMPDIR stays as it is: with it set to a folder of the run, Yosys 0.69 blocked reading the output of
-        # yosys-abc after its YOSYS_ABC_DONE sentinel until the time-out
-        process = subprocess.run(["yosys", "-q", "-l", str(log), "-s", str(script)], capture_output=True,
-                                 text=True, timeout=MOST_SECONDS)
-    except FileNotFoundError:
-        raise PathError("yosys is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise PathError(f"yosys did not finish within {MOST_SECONDS} s") from None
-    text = log.read_text() if log.is_file() else ""
-    if process.returncode != 0:
-        raise PathError(f"yosys exited with {process.returncode}: {(process.stderr or text)[-400:]}")
-    check_log(text + process.stdout + process.stderr, "yosys")
-    design = read_mapped(folder / "mapped.json", flop_cell)
-    check_cells(design, built, Path(library).name)
-    mapped = folder / "mapped.v"
-    mapped.write_text(f"// Generated by imad paths (imad/timed.py): {DESIGN.relative_to(ROOT)} mapped by Yosys onto "
-                      f"{Path(library).name}; do not edit.\n" + mapped.read_text())
-    return design
 
 
 # PATHS
@@ -663,15 +456,6 @@ def judge(rows, least=LEAST_PATHS, bound=BOUND_PCT):
 
 
 # ONE LIBRARY
-def library_cells(library):
-    """The cells that a written Liberty file holds."""
-    text = Path(library).read_text()
-    cells = re.findall(r"^\s*cell \((\w+)\)", text, flags=re.M)
-    if not cells:
-        raise PathError(f"{library} holds no cell")
-    return cells
-
-
 def time_library(run, corner):
     """Map, choose paths, search their vectors and compare OpenSTA with ngspice on one written library."""
     from imad import flipflop, jobs
@@ -684,8 +468,11 @@ def time_library(run, corner):
     if not library.is_file():
         raise PathError(f"no library {library}; run `imad run` first")
     cells = library_cells(library)
+    # a cell marked dont_use has an arc left out; ABC leaves it out of the mapping, and no path need pass it
+    unused = dont_use_cells(library)
+    usable = [cell for cell in cells if cell not in unused]
     folder = BUILD / "paths" / corner.name
-    design = map_design(library, folder, cells, flipflop.CELL)
+    design = map_design(library, folder, usable, flipflop.CELL)
     entries = read_entries(corner.name, cells)
     paths = enumerate_paths(design, entries, flipflop.CELL)
     simulation = Simulation(design, entries, flipflop.CELL)
@@ -741,7 +528,8 @@ def time_library(run, corner):
             rows.append(row)
     times = {"sta_cpu": sta_cpu, "sta_wall": sta_wall, "spice_cpu": spice_cpu, "spice_wall": spice_wall,
              "spice_runs": len(decks)}
-    times["uncovered"] = uncovered(rows, paths, entries, flipflop.CELL)
+    times["uncovered"] = uncovered(rows, paths, {cell: entries[cell] for cell in usable}, flipflop.CELL)
+    times["dont_use"] = unused
     return rows, times
 
 
@@ -775,7 +563,9 @@ def time_libraries(run, corners):
               f"{sum(row['status'] == 'untimed' for row in own)} untimed, "
               f"{sum(row['status'] == 'unreachable' for row in own)} unreachable"
               + (f"; worst {worst([row for row in own if row['status'] == 'compared'])['error_pct']:+.2f} %"
-                 if compared else ""), flush=True)
+                 if compared else "")
+              + (f"; dont_use, so not mapped: {', '.join(times[corner.name]['dont_use'])}"
+                 if times[corner.name]["dont_use"] else ""), flush=True)
     ratios = aged_ratios(rows, corners)
     path = write_report(run.id, rows, ratios, times)
     (BUILD / "reports" / "paths.json").write_text(json.dumps({"run": run.id, "rows": rows, "ratios": ratios,
@@ -784,86 +574,3 @@ def time_libraries(run, corners):
     if failures:
         raise PathError("timed paths missed:\n  " + "\n  ".join(failures))
     return rows, ratios, times
-
-
-def signature(case, design):
-    """A case by the cells, pins, arcs and edges along it: each library's mapping numbers its instances anew."""
-    cells = {instance.name: instance.cell for instance in design.instances}
-    pins = []
-    for pin, _, edge in case.pins:
-        instance, name = pin.split("/")
-        pins.append(f"{cells[instance]}/{name}{'^' if edge == 'rise' else 'v'}")
-    return " ".join(pins + [stage.arc for stage in case.path.stages])
-
-
-def aged_ratios(rows, corners):
-    """Aged over fresh arrival of each case compared at an aged corner and at its fresh corner, matched by
-    signature, from OpenSTA and from ngspice. A signature that two cases of one library share is not matched."""
-    compared = [row for row in rows if row["status"] == "compared"]
-    counts = {}
-    for row in compared:
-        counts[(row["library"], row["signature"])] = counts.get((row["library"], row["signature"]), 0) + 1
-    by_key = {(row["library"], row["signature"]): row for row in compared}
-    ratios = []
-    for corner in corners:
-        if not corner.aged:
-            continue
-        for row in compared:
-            key = (corner.fresh, row["signature"])
-            fresh = by_key.get(key)
-            if row["library"] != corner.name or fresh is None or counts[key] > 1 or \
-                    counts[(row["library"], row["signature"])] > 1:
-                continue
-            ratios.append({"aged": corner.name, "fresh": corner.fresh, "case": row["case"], "pins": row["pins"],
-                           "sta": row["sta"] / fresh["sta"], "spice": row["spice"] / fresh["spice"]})
-    return ratios
-
-
-def write_report(run_id, rows, ratios, times):
-    lines = ["# Timed paths", "",
-             f"Generated by `imad paths` (imad/timed.py) from run {run_id}.", "",
-             f"designs/paths/paths.v is mapped by Yosys (dfflibmap, abc -liberty) onto each written library. Every "
-             f"register-to-register path of the mapped netlist, one for each choice of conditional arc, gets a "
-             f"vector from an exhaustive logic simulation of the registers and inputs that moves the path and holds "
-             f"every side pin at the state its arc was characterised in. Paths are chosen until they pass every "
-             f"cell and conditional arc that a reachable path passes, and at least {LEAST_PATHS}. OpenSTA times "
-             f"each edge combination of a chosen path with -rise_through and -fall_through on every pin, the side "
-             f"pins of its conditional arcs held by case analysis, the clock at {CLOCK_SLEW:g} ns and no wire "
-             f"load; ngspice runs the mapped design at transistor level (the kit's subcircuits, or the aged "
-             f"netlists) from the same vector. The figure is the data arrival at the capture pin from the clock "
-             f"edge, each within {BOUND_PCT:g} % of ngspice. Pins are listed with ^ for a rising and v for a "
-             f"falling edge.", ""]
-    for library in dict.fromkeys(row["library"] for row in rows):
-        own = [row for row in rows if row["library"] == library]
-        compared = [row for row in own if row["status"] == "compared"]
-        lines += [f"## {library}", "",
-                  f"{len({row['path'] for row in compared})} compared paths, {len(compared)} edge cases; OpenSTA "
-                  f"{times[library]['sta_cpu']:.2f} s of CPU, ngspice {times[library]['spice_cpu']:.1f} s of CPU "
-                  f"in {times[library]['spice_runs']} runs.", "",
-                  "| case | pins and edges | arcs | OpenSTA (ns) | ngspice (ns) | error |", "|---|---|---|---|---|---|"]
-        for row in compared:
-            lines.append(f"| {row['case']} | {row['pins']} | {row['arcs']} | {row['sta']:.5f} | {row['spice']:.5f} | "
-                         f"{row['error_pct']:+.2f} % |")
-        if times[library]["uncovered"]:
-            lines += ["", f"No compared path passes {', '.join(times[library]['uncovered'])}."]
-        listed = [row for row in own if row["status"] in ("untimed", "unreachable")]
-        if listed:
-            lines += ["", "| case | status | pins and edges | arcs | reason |", "|---|---|---|---|---|"]
-            for row in listed:
-                lines.append(f"| {row['case']} | {row['status']} | {row['pins']} | {row['arcs']} | {row['reason']} |")
-        lines.append("")
-    lines += ["## Time", "",
-              f"OpenSTA timed the whole set in {sum(item['sta_cpu'] for item in times.values()):.2f} s of CPU and "
-              f"{sum(item['sta_wall'] for item in times.values()):.2f} s of wall time; ngspice ran it in "
-              f"{sum(item['spice_cpu'] for item in times.values()):.1f} s of CPU over "
-              f"{sum(item['spice_runs'] for item in times.values())} runs and "
-              f"{sum(item['spice_wall'] for item in times.values()):.1f} s of wall time on the run's workers.", ""]
-    if ratios:
-        lines += ["## Aged over fresh", "", "| aged | case | pins and edges | OpenSTA | ngspice |", "|---|---|---|---|---|"]
-        for row in ratios:
-            lines.append(f"| {row['aged']} | {row['case']} | {row['pins']} | {row['sta']:.4f} | {row['spice']:.4f} |")
-        lines.append("")
-    path = BUILD / "reports" / "paths.md"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path

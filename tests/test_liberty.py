@@ -252,3 +252,41 @@ def test_each_delay_table_names_a_template_of_its_own_shape(library):
     for name, index_1, index_2 in used:
         assert name == f"delay_template_{len(index_1.split(','))}x{len(index_2.split(','))}"
         assert len(templates[name].split(",")) == len(index_1.split(","))
+
+
+# AN ARC LEFT OUT
+def test_a_cell_that_loses_an_arc_is_marked_dont_use(render, tmp_path):
+    from imad.liberty import leave_out
+    from imad.mapping import dont_use_cells
+
+    inverter = json.loads(CASE.read_text())
+    kept = json.loads(CASE.read_text())
+    kept["cell"] = "sg13g2_inv_2"
+    dropped = leave_out([inverter, kept], {("sg13g2_inv_1", "A->Y"), ("sg13g2_inv_1", "B->Y")})
+    assert dropped == ["sg13g2_inv_1 A->Y"]
+    assert inverter["arcs"] == [] and inverter["left_out"] == ["A->Y"]
+    assert len(kept["arcs"]) == 1 and kept["left_out"] == []
+    text = render([inverter, kept])
+    assert "dont_use" not in cell_text(text, "sg13g2_inv_2")
+    assert "    dont_use : true;\n" in cell_text(text, "sg13g2_inv_1")
+    path = tmp_path / "left.lib"
+    path.write_text(text)
+    assert dont_use_cells(path) == ["sg13g2_inv_1"]
+    (tmp_path / "read.tcl").write_text("read_liberty left.lib\nputs [llength [get_lib_cells */*]]\n")
+    process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], cwd=tmp_path,
+                             capture_output=True, text=True, timeout=60)
+    output = process.stdout + process.stderr
+    assert process.returncode == 0 and not re.search(r"Warning|Error", output), output
+    assert process.stdout.split() == ["2"], output
+
+
+def test_dont_use_is_read_only_at_the_head_of_a_cell(tmp_path):
+    from imad.mapping import dont_use_cells
+
+    path = tmp_path / "cells.lib"
+    path.write_text("library (x) {\n  cell (a) {\n    dont_use : true;\n    area : 1;\n  }\n"
+                    "  cell (b) {\n    area : 1;\n    pin (A) { dont_use : true; }\n  }\n"
+                    "  cell (c) {\n    /* A->Y left out */\n    dont_use : true;\n  }\n}\n")
+    assert dont_use_cells(path) == ["a", "c"]
+    path.write_text("library (x) {\n  cell (a) {\n    dont_use : false;\n  }\n}\n")
+    assert dont_use_cells(path) == []

@@ -6,7 +6,7 @@ from imad import corners as corner_table
 from imad import linkcheck
 from imad.linkcheck import cell_groups, check_links, drop_cells, link, link_corner, read_cells, split_cells, \
     write_subset
-from imad.timed import Design, Instance, PathError
+from imad.mapping import Design, Instance, PathError
 
 CASES = Path(__file__).parent / "cases" / "linkcheck"
 INV, NAND, XOR = "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1"
@@ -158,7 +158,7 @@ def fake_mapping(calls):
 def test_the_release_set_fails_on_a_fresh_cell_missing_from_the_aged_library(tmp_path, monkeypatch):
     built_libraries(tmp_path, monkeypatch, (CASES / "aged_no_xor.lib").read_text())
     calls = []
-    monkeypatch.setattr(linkcheck.timed, "map_design", fake_mapping(calls))
+    monkeypatch.setattr(linkcheck.mapping, "map_design", fake_mapping(calls))
     with pytest.raises(PathError, match=f"lacks {XOR}"):
         link_corner(AGED, FRESH, "release")
     assert calls == []
@@ -168,7 +168,7 @@ def test_the_ci_set_maps_onto_the_fresh_cells_of_the_aged_library(tmp_path, monk
     assert XOR not in corner_table.set_cells("ci", AGED, [INV, NAND, XOR])
     built_libraries(tmp_path, monkeypatch, (CASES / "aged_no_xor.lib").read_text())
     calls = []
-    monkeypatch.setattr(linkcheck.timed, "map_design", fake_mapping(calls))
+    monkeypatch.setattr(linkcheck.mapping, "map_design", fake_mapping(calls))
     line = link_corner(AGED, FRESH, "ci")
     assert line == f"{FRESH} netlist linked under {AGED}: 4 instances, no warning; release only: {XOR}"
     subset = tmp_path / "paths" / f"link_{AGED}" / f"{FRESH}.lib"
@@ -178,7 +178,7 @@ def test_the_ci_set_maps_onto_the_fresh_cells_of_the_aged_library(tmp_path, monk
 
 def test_the_ci_set_fails_on_a_sampled_cell_missing_from_the_aged_library(tmp_path, monkeypatch):
     built_libraries(tmp_path, monkeypatch, drop_cells((CASES / "aged.lib").read_text(), [NAND]))
-    monkeypatch.setattr(linkcheck.timed, "map_design", fake_mapping([]))
+    monkeypatch.setattr(linkcheck.mapping, "map_design", fake_mapping([]))
     with pytest.raises(PathError, match=f"lacks {NAND}"):
         link_corner(AGED, FRESH, "ci")
 
@@ -186,7 +186,7 @@ def test_the_ci_set_fails_on_a_sampled_cell_missing_from_the_aged_library(tmp_pa
 def test_a_full_aged_library_maps_onto_the_fresh_library_itself(tmp_path, monkeypatch, capsys):
     built_libraries(tmp_path, monkeypatch, (CASES / "aged.lib").read_text())
     calls = []
-    monkeypatch.setattr(linkcheck.timed, "map_design", fake_mapping(calls))
+    monkeypatch.setattr(linkcheck.mapping, "map_design", fake_mapping(calls))
     corners = [corner_table.corner(FRESH), corner_table.corner(AGED)]
     assert check_links(corners, "release") == [f"{FRESH} netlist linked under {AGED}: 4 instances, no warning"]
     assert calls == [(tmp_path / "lib" / f"{FRESH}.lib", [INV, NAND, XOR])]

@@ -3,8 +3,10 @@ from pathlib import Path
 import pytest
 
 from imad import timed
-from imad.timed import (Case, Design, Instance, PathError, Simulation, Stage, TimedPath, check_cells, check_log,
-                        choose_paths, compile_function, condition_levels, judge, parse_sta, spice_arrival, worst)
+from imad.mapping import (Design, Instance, PathError, check_cells, check_log, compile_function, condition_levels,
+                          dont_use_cells)
+from imad.pathreport import aged_ratios
+from imad.timed import Case, Simulation, Stage, TimedPath, choose_paths, judge, parse_sta, spice_arrival, worst
 
 CASES = Path(__file__).parent / "cases" / "paths"
 FLOP = "sg13g2_dfrbp_1"
@@ -314,6 +316,6 @@ def test_aged_over_fresh_ratios_match_cases_by_signature_not_instance_names():
             # two cases of one signature in the fresh library are not matched
             compared(fresh, "p1", "inv/A^", 0.3, 0.3), compared(fresh, "p2", "inv/A^", 0.31, 0.3),
             compared(aged, "p1", "inv/A^", 0.4, 0.4)]
-    ratios = timed.aged_ratios(rows, [corner(fresh), corner(aged)])
+    ratios = aged_ratios(rows, [corner(fresh), corner(aged)])
     assert [(row["case"], row["sta"], row["spice"]) for row in ratios] == [
         ("p6_rise", pytest.approx(1.6), pytest.approx(1.5))]
