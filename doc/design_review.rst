@@ -583,5 +583,5 @@ The review of main at d7ceeb4 found that the CI budget had been deciding what us
    * - K3
      - A new draw of the unseen-point generator (seed 6262, 277 points) left sg13g2_mux2_1 A0->X fall slew at 0.513484 ns and 2.46205 fF +5.17 % (+3.44 ps) from the direct run. Direct runs of each pMOS alone at that point gave the excess as the XP2 movement (+2.65 ps), the XP4 movement (+0.74 ps) and the joint term (+1.45 ps). At s_max and 1 fF, XP2 alone moves the fall slew by 13.2 ps at 0.3294 ns and 1.7 ps at 0.6408 ns with A1 low, and the grid is refined on the fresh and uniform tables only, in the characterised side state (A1 high).
      - medium
-     - The point is a fixed unseen row. The arc is left out of the aged library and stands in signoff/pending with its error. A trial of ``imad grid`` that also judged each pMOS alone, every legal side state and the worst shift vector at s_max between grid points (runs 20261221T105416Z, 20261221T111129Z and 20261221T111802Z) left this interval at 0.72 of the limit, because the lone movement bends most at 2/3 s_max (0.6 ps direct against 3.0 ps interpolated at 0.4851 ns), so it was not kept.
-     - tests/cases/unseen_fixed.csv, ``imad validate``, and ``imad pending --built``.
+     - The point is a fixed unseen row. The arc is left out of the aged library and stands in signoff/pending with its error, and the cell is marked ``dont_use``: without the arc, yosys-abc stopped with status B on the aged library (release run 20261221T115045Z), and OpenSTA still times the cell's other arcs in a netlist mapped onto the fresh library. A trial of ``imad grid`` that also judged each pMOS alone, every legal side state and the worst shift vector at s_max between grid points (runs 20261221T105416Z, 20261221T111129Z and 20261221T111802Z) left this interval at 0.72 of the limit, because the lone movement bends most at 2/3 s_max (0.6 ps direct against 3.0 ps interpolated at 0.4851 ns), so it was not kept.
+     - tests/cases/unseen_fixed.csv, ``imad validate``, ``imad pending --built``, and ``tests/test_liberty.py`` (a cell that loses an arc is read by OpenSTA with no warning and found as dont_use).

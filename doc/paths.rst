@@ -17,14 +17,27 @@ bank, so a vector can hold it in either state while one launch bit toggles. Yosy
 ``scorr`` and ``dretime`` (on the combinational network that abc is given they only print a warning), and with
 ABC's fanout buffering of every internal net that drives more than two pins (``buffer -N 2``), which puts
 sg13g2_buf_8 on a register-to-register path. The mapped netlist (``build/paths/<corner>/mapped.v``, a generated
-file that says so) must use every cell of its library and no generic cell, and the Yosys log must hold no
-warning or error line; any of these fails the run.
+file that says so) must use every cell of its library that is not marked ``dont_use`` and no generic cell, and
+the Yosys log must hold no warning or error line; any of these fails the run. A cell is marked ``dont_use`` where
+an arc of it is left out of an aged library, because yosys-abc stopped with status B on a cell whose input pin
+had no arc; ABC leaves it out, and no path need pass it.
 
 ABC reads a Liberty table only where its template has as many index values as the table (yosys-abc asserts it
 in ``Scl_LibertyScanTable``), and every table of the refined grids carries its own index, so the library writer
 gives each shape a template of its own (``delay_template_7x9`` and so on). ABC also needs a buffer and a
-two-input gate, so the CI set at typ_1p20V_25C holds sg13g2_nand2_1 and sg13g2_buf_8 beside sg13g2_inv_1,
-sg13g2_nand3_1 and the flip-flop (``data/corners.toml``).
+two-input gate, so every library of the CI sample holds sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_8
+(``data/corners.toml``).
+
+Fresh netlists under aged libraries
+-----------------------------------
+
+A user maps a design onto the fresh library and times the same netlist under the aged one. For each aged corner
+whose fresh corner is timed, ``imad paths`` (imad/linkcheck.py) maps designs/paths onto the fresh library, links
+that netlist under the aged library in OpenSTA, and fails on any warning or error line, on an instance without a
+Liberty cell (a black box) and on an instance count that differs from the mapped netlist's. In the release set a
+cell of the fresh library that the aged library lacks fails by itself. In the CI set the aged sample holds fewer
+cells than the fresh one, so the fresh library is first cut to the aged sample's cells and the cells left out are
+printed as covered by the release run only.
 
 Paths and vectors
 -----------------
