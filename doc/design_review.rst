@@ -549,7 +549,7 @@ The review of main at d7ceeb4 found that the CI budget had been deciding what us
      - The cheapest sample that ages every kind with the flip-flop's per-pMOS axes came to about 5,800 s of ngspice CPU at 0.3 s a flip-flop transient, 48 minutes on 2 cores before signoff and paths, and the release set with the axes to 50 to 67 minutes on 8 cores.
      - high
      - ``.ci/run`` must end within 48 minutes on 2 cores of an idle host. A part that does not fit has its gate in the release run, and CI prints it as release-only (``imad sample``). The aged sample leaves sg13g2_a21oi_2 and sg13g2_xor2_1 to the release run, because their models took 1,364 s of CPU in release run 20261221T103239Z. The flip-flop's axes are not built yet (signoff/pending).
-     - ``.ci/run`` timed on 2 cores, data/budget.toml, and doc/reports/release.md.
+     - ``.ci/run`` timed on 2 cores, data/budget.toml, and doc/reports/release.md. The release set took 18 minutes on 8 cores (run 20261221T122021Z). ``.ci/run`` of commit 0604faa on 2 cores took 53 minutes (run 20261221T124255Z), past the 48, and that figure stands in signoff/pending: sg13g2_dfrbp_1 and sg13g2_mux2_1 took 78 % of its ngspice CPU, and neither can leave the sample, which must hold the flip-flop and the mux fault.
    * - E2
      - ABC refused sg13g2_inv_1 with sg13g2_nand3_1, and stopped with status B without a buffer, so a library of two or three cells cannot be mapped.
      - high

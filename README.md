@@ -1,21 +1,44 @@
 # imad
 
-imad (Interface-trap Model Aged Delay) is a delay calculator for the IHP SG13G2 standard cells. It predicts how the NBTI threshold shift of the low-voltage pMOS moves cell delay and flip-flop timing, and writes fresh and aged Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's cell netlists, and every ageing parameter from the statistical-mechanics NBTI model of Statistical mechanics based model for negative bias temperature instability induced degradation (J. Appl. Phys. 97, 2005).
+imad (Interface-trap Model Aged Delay) predicts how the NBTI threshold shift of the IHP SG13G2 low-voltage pMOS moves cell delay, output slew and flip-flop timing, and writes fresh and aged Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's cell netlists, and every ageing parameter from the statistical-mechanics NBTI model of Statistical mechanics based model for negative bias temperature instability induced degradation (J. Appl. Phys. 97, 2005).
 
-Today imad characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_buf_8, sg13g2_mux2_1, sg13g2_xor2_1 and the flip-flop sg13g2_dfrbp_1 at slow_1p08V_125C and typ_1p20V_25C, each on its own refined kit index, and writes their fresh Liberty; at typ_1p20V_25C the CI set (`imad run --set ci`) characterises sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_buf_8 and sg13g2_dfrbp_1, to keep within its transient budget, and the release set every cell. The select arcs of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 are conditional arcs, one for each sense, and B1 of sg13g2_a21oi_2 has one for each side state, as the kit's Verilog gives its paths, each with `when` and `sdf_cond`. The flip-flop has its clock and reset arcs and setup, hold, recovery, removal and pulse-width tables found by bisection to 2 ps (doc/flipflop.rst). For slow_1p08V_125C_worst10y imad computes the NBTI threshold shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and writes the aged Liberty of the seven combinational cells from a sensitivity model that is judged against direct aged runs at unseen points (the CI set ages six of them there, all but sg13g2_xor2_1, to end within 60 minutes on 2 cores). Each pMOS that moves an arc is an axis of the model with its own curve, so any vector of shifts from 0 to s_max is answered, whatever the duty of each pMOS (doc/axis_model.rst). The flip-flop's aged delay and slew come from a diagonal model of its own, every pMOS at one shift, which answers any stress with one duty for all its pMOS and refuses a duty of one instance that differs; its energy, pins and constraints are measured on its aged netlist at the profile's shifts (doc/flipflop.rst). `imad delay` gives the aged delay and slew of one arc for a stress from the same models. It also fits Eq. 10 to time series. `imad paths` maps designs/paths onto every written library with Yosys and compares OpenSTA's arrival on register-to-register paths, each queried by its pins and edges, with ngspice runs of the mapped design at transistor level, within 10 % (doc/paths.rst). The release corners are not built yet. `signoff/pending` lists every part that is still open.
+## Running it
+
+```
+make run     # the release set: every built cell at every built corner, fresh and aged, its timed paths and its sign-off
+make test    # what CI runs: unit tests and the fixed CI sample of the release set, with every accuracy gate and fault
+```
+
+Both commands set up a fresh machine by themselves (a virtual environment in `.venv` with the packages of `pyproject.toml`). They need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and the tools below on the path.
+
+`make run` writes one Liberty file a corner to `build/lib/<corner>.lib`, the reports to `build/reports/` (aged delay and unseen points, constraints, timed paths, NBTI shifts, the kit comparison with its histograms) and the sign-off of both release configurations to `build/signoff/`. On 8 cores it took 18 minutes (1,102 s) for commit 0d72b68, whose `imad run --set release` is run 20261221T122021Z (doc/reports/release.md).
+
+`make test` builds the CI sample named in `data/corners.toml` and prints at its end what it checked and what only the release run covers (`imad sample`). On 2 cores of this host with an empty HOME, `.ci/run` took 53 minutes (3,175 s) for commit 0604faa, whose `imad run --set ci` is run 20261221T124255Z (36,118 transients, 5,164 s of ngspice CPU). That is past the 48 minutes that leave a fifth of the specification's 60 to spare, and `signoff/pending` holds it as a row.
+
+## What is built
+
+| cell | typ_1p20V_25C, fresh | slow_1p08V_125C, fresh | slow_1p08V_125C_worst10y, aged |
+|---|---|---|---|
+| sg13g2_inv_1 | CI sample, 7.65 % | CI sample, 5.30 % | CI sample, 0.29 |
+| sg13g2_nand2_1 | CI sample, 5.57 % | CI sample, 4.09 % | CI sample, 0.24 |
+| sg13g2_nand3_1 | CI sample, 3.66 % | CI sample, 3.12 % | CI sample, 0.33 |
+| sg13g2_a21oi_2 | CI sample, 5.59 % | CI sample, 5.04 % | release only, 0.50 |
+| sg13g2_mux2_1 | CI sample, 1.60 % | CI sample, 1.64 % | CI sample, 0.53 on the arcs written; A0->X left out at 1.03 |
+| sg13g2_xor2_1 | CI sample, 1.73 % | CI sample, 1.51 % | release only, 0.42 |
+| sg13g2_buf_8 | CI sample, 6.00 % | CI sample, 5.65 % | CI sample, 0.28 |
+| sg13g2_dfrbp_1 | CI sample, 1.63 % | CI sample, 1.74 % | CI sample, 0.32 (one shift for every pMOS) |
+
+The fresh figure is the median error of the cell's delay and slew entries against the kit's own tables of that corner (signoff's reference CSV). The aged figure is the worst unseen point of the cell, a direct aged ngspice run against what OpenSTA reads from the aged table, as a share of the bound of 5 % or 2 ps. Every figure is from the release run 20261221T122021Z of commit 0d72b68 and the signoff runs after it (doc/reports/release.md). The release corners fast_1p32V_m40C, typ_1p20V_25C_typ10y and fast_1p32V_m40C_worst10y are not built yet, and `signoff/pending` lists them with every other open item.
+
+Every cell is characterised on its own refined kit index. The select arcs of sg13g2_mux2_1, both pins of sg13g2_xor2_1 and B1 of sg13g2_a21oi_2 are conditional arcs, one for each side state, with `when` and `sdf_cond` as the kit's Verilog gives them. The flip-flop has its clock and reset arcs and setup, hold, recovery, removal and pulse-width tables found by bisection to 2 ps (doc/flipflop.rst). The aged corner computes the NBTI shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and takes the aged delay and slew of the combinational cells from a sensitivity model in which each pMOS that moves an arc is an axis of its own (doc/axis_model.rst). The flip-flop's aged delay and slew come from a diagonal model, every pMOS at one shift, and its energy, pins and constraints are measured on its aged netlist. An arc whose model misses the unseen points is left out of the aged library, its cell is marked `dont_use` so that ABC still maps the library and OpenSTA still times the cell's other arcs, and `signoff/pending` names it with its error. `imad paths` maps designs/paths onto every written library, compares OpenSTA's register-to-register arrivals with ngspice runs of the mapped design within 10 % (doc/paths.rst), and links the netlist mapped onto each fresh library under its aged library with no warning. Only a `signoff run` whose last line reads SIGNOFF PASS signs a library off; SIGNOFF OPEN means that everything that failed is a row of `signoff/pending`.
 
 ## Commands
 
-Both commands set up a fresh machine by themselves (a virtual environment in `.venv` with the packages of `pyproject.toml`):
-
-```
-make run     # the main job: imad run --set ci, Liberty in build/lib/
-make test    # unit tests, imad run, the benchmark, two imad delay calls with their direct runs, imad device, imad fit, both signoff runs, imad paths, the open items
-```
-
 | verb | does |
 |---|---|
-| `imad run --set ci` | NBTI shifts, fresh tables and Liberty, then the aged corner: sensitivities, aged tables, validation and Liberty |
+| `imad run --set release` | the release set (`make run`): NBTI shifts, fresh tables and Liberty of every fresh corner, then each aged corner's sensitivities, aged tables, validation and Liberty |
+| `imad run --set ci` | the same for the CI sample of `data/corners.toml`, within the transient budget of `data/budget.toml` |
+| `imad sample` | prints the CI sample and what only the release run covers |
 | `imad age --corner C` | aged tables of an aged corner (`--cached` reuses the sensitivity files; `--rewrite` only rewrites the delay and slew tables from them, with no ngspice run) |
 | `imad validate --corner C` | unseen points and the derate check (`build/reports/aged_delay.md`, `build/reports/misses.csv`); `--points FILE` scores another draw into `build/reports/score_<name>/` |
 | `imad benchmark --corner C --profile P` | aged tables of another profile and one `imad delay` query from the cached sensitivities alone, against the transients of direct runs |
@@ -25,15 +48,15 @@ make test    # unit tests, imad run, the benchmark, two imad delay calls with th
 | `imad fit` | Eq. 10 fitting study on Table III (`build/reports/fit.md`), or one series with `--series FILE.csv` |
 | `imad grid --corner C` | refines the delay index of every arc on the fresh netlist and at s_max (`data/grids/<corner>.toml`) |
 | `imad characterise`, `imad liberty` | one corner's tables, and its Liberty from cached tables |
-| `imad run` (flip-flop) | sg13g2_dfrbp_1 at each fresh corner and, at the aged corner, its delay and slew from its diagonal model and the rest measured on its aged netlist, with `build/reports/constraints.md` (every constraint table fresh against aged) |
-| `imad paths` | maps designs/paths onto every written library of the set (`build/paths/<corner>/mapped.v`) and compares OpenSTA's path arrivals with ngspice (`build/reports/paths.md`) |
+| `imad paths --set S` | maps designs/paths onto every written library of the set (`build/paths/<corner>/mapped.v`), compares OpenSTA's path arrivals with ngspice (`build/reports/paths.md`) and links each fresh mapping under its aged library |
+| `imad histograms --set S` | histograms of the fresh tables' error against the kit's, from signoff's reference CSVs (`build/reports/kit_error.md`) |
 | `imad pending` | checks and prints `signoff/pending`, and with `--built` compares the misses of those corners |
 
-`make grid` refines the delay index of every arc and rewrites `data/grids/<corner>.toml`, which is committed. Each arc starts on its cell's own 7x7 kit index and gains midpoints where bilinear interpolation misses a simulated midpoint by more than 2 % or 1 ps, on the fresh netlist or with every pMOS at s_max, at most 3 an axis for each. A final midpoint miss past 5 % or 2 ps stops `imad grid` with an error and writes no grid. Every run writes `build/runs/<run id>/manifest.json` with the commit, corners, cells, tool and kit versions, seeds, and the transient count and ngspice CPU time of each step. `imad run --set ci` fails past the transient budget in `data/budget.toml`. `IMAD_JOBS` sets the number of ngspice workers (default: one per core).
+`make grid` refines the delay index of every arc and rewrites `data/grids/<corner>.toml`, which is committed. Each arc starts on its cell's own 7x7 kit index and gains midpoints where bilinear interpolation misses a simulated midpoint by more than 2 % or 1 ps, on the fresh netlist or with every pMOS at s_max, at most 3 an axis for each. A final midpoint miss past 5 % or 2 ps stops `imad grid` with an error and writes no grid. Every run writes `build/runs/<run id>/manifest.json` with the commit, corners, cells, tool and kit versions, seeds, and the transient count and ngspice CPU time of each step. `IMAD_JOBS` sets the number of ngspice workers (default: one per core).
 
 ## Aged delay of one arc
 
-`imad delay` answers the first question of a timing engineer from the cached model of the last `imad run`, with no ngspice run: the fresh and aged delay and slew of one arc at one input slew and load, for a stress given as voltage, temperature, lifetime and the duty of each pMOS (or a profile file with `--profile`). The values are interpolated bilinearly in the tables that the library writes, as OpenSTA reads them, and a slew or load outside the written index is refused. `--json` prints the same as one object, and `--direct` also runs the point in ngspice and fails past 5 % or 2 ps. `make test` runs this call (here the cache of run 20261220T185903Z and the direct run 20261220T191754Z). Each figure gives the side state it is taken in and the movement of each kept pMOS at the query's slew and load, with the joint term of the pMOS together. Here only XP0 moves the rising output, so the shifts of XP1 and XP2 are screened out (doc/axis_model.rst). An arc that validation left out of the aged library is refused with its measured error, and sg13g2_dfrbp_1 is answered only for one duty on all its pMOS, because its model holds every pMOS at one shift.
+`imad delay` answers the first question of a timing engineer from the cached model of the last `imad run`, with no ngspice run: the fresh and aged delay and slew of one arc at one input slew and load, for a stress given as voltage, temperature, lifetime and the duty of each pMOS (or a profile file with `--profile`). The values are interpolated bilinearly in the tables that the library writes, as OpenSTA reads them, and a slew or load outside the written index is refused. `--json` prints the same as one object, and `--direct` also runs the point in ngspice and fails past 5 % or 2 ps. `make test` runs this call (here the cache of the release run 20261221T122021Z and the direct run 20261221T124523Z). Each figure gives the side state it is taken in and the movement of each kept pMOS at the query's slew and load, with the joint term of the pMOS together. Here only XP0 moves the rising output, so the shifts of XP1 and XP2 are screened out (doc/axis_model.rst). An unknown cell is refused with the built cells named, a pin pair of several arcs with its `--when` choices, a number that is not finite in one line, an arc edge that validation left out of the aged library with its measured error, and sg13g2_dfrbp_1 is answered only for one duty on all its pMOS, because its model holds every pMOS at one shift.
 
 ```
 $ imad delay --cell sg13g2_nand3_1 --arc "A->Y" --edge rise --slew 0.8 --load 0.05 \
