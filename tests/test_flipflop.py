@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from imad import flipflop as ff
+from imad import bisection, flipflop as ff, flopbench as bench
 from imad.characterise import Conditions, T0
 
 VDD = 1.08
@@ -11,12 +11,12 @@ HEADER = {"time_unit": "1ns", "capacitive_load_unit": [1, "pf"], "slew_derate_fr
           "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
           "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50, "slew_lower_threshold_pct_fall": 20,
           "slew_upper_threshold_pct_fall": 80}
-SETUP = ff.TABLES[0]
-HOLD = ff.TABLES[2]
-REMOVAL = next(table for table in ff.TABLES if table.timing_type == "removal_rising")
-CLOCK_HIGH = next(table for table in ff.TABLES if table.pulse and table.pin == "CLK" and table.initial[0] == 0)
-CLOCK_LOW = next(table for table in ff.TABLES if table.pulse and table.pin == "CLK" and table.initial[0] == 1)
-RESET_PULSES = [table for table in ff.TABLES if table.pulse and table.pin == "RESET_B"]
+SETUP = bench.TABLES[0]
+HOLD = bench.TABLES[2]
+REMOVAL = next(table for table in bench.TABLES if table.timing_type == "removal_rising")
+CLOCK_HIGH = next(table for table in bench.TABLES if table.pulse and table.pin == "CLK" and table.initial[0] == 0)
+CLOCK_LOW = next(table for table in bench.TABLES if table.pulse and table.pin == "CLK" and table.initial[0] == 1)
+RESET_PULSES = [table for table in bench.TABLES if table.pulse and table.pin == "RESET_B"]
 
 
 @pytest.fixture
@@ -31,81 +31,81 @@ def record(table, late, final, high=None, start=None):
 
 # LATCH STATE
 def test_reset_clears_the_latches():
-    assert dict(ff.latch_levels(0, 1, 0, 1)) == {"net5": 0, "net2": 1, "net4": 0, "net6": 1}
+    assert dict(bench.latch_levels(0, 1, 0, 1)) == {"net5": 0, "net2": 1, "net4": 0, "net6": 1}
 
 
 def test_open_master_follows_data_and_closed_master_holds_q():
-    assert dict(ff.latch_levels(0, 1, 1, 0))["net4"] == 1
-    assert dict(ff.latch_levels(1, 1, 1, 0))["net4"] == 0
+    assert dict(bench.latch_levels(0, 1, 1, 0))["net4"] == 1
+    assert dict(bench.latch_levels(1, 1, 1, 0))["net4"] == 0
 
 
 def test_netlist_without_a_latch_node_is_refused():
     with pytest.raises(ff.CharacteriseError, match="net6"):
-        ff.check_latch_nodes("XN1 net5 net2 net4 VSS sg13_lv_nmos\n")
+        bench.check_latch_nodes("XN1 net5 net2 net4 VSS sg13_lv_nmos\n")
 
 
 # JUDGEMENT
 def test_output_just_past_half_supply_at_the_pushout_limit_passes():
-    assert ff.judge(SETUP, record(SETUP, VDD / 2 + 1e-3, 0.95 * VDD), VDD, False)
+    assert bench.judge(SETUP, record(SETUP, VDD / 2 + 1e-3, 0.95 * VDD), VDD, False)
 
 
 def test_output_just_short_of_half_supply_at_the_pushout_limit_fails():
-    assert not ff.judge(SETUP, record(SETUP, VDD / 2 - 1e-3, 0.95 * VDD), VDD, False)
+    assert not bench.judge(SETUP, record(SETUP, VDD / 2 - 1e-3, 0.95 * VDD), VDD, False)
 
 
 def test_falling_output_is_judged_the_other_way():
-    assert ff.judge(HOLD, record(HOLD, VDD / 2 - 1e-3, 0.05 * VDD), VDD, False)
-    assert not ff.judge(HOLD, record(HOLD, VDD / 2 + 1e-3, 0.05 * VDD), VDD, False)
+    assert bench.judge(HOLD, record(HOLD, VDD / 2 - 1e-3, 0.05 * VDD), VDD, False)
+    assert not bench.judge(HOLD, record(HOLD, VDD / 2 + 1e-3, 0.05 * VDD), VDD, False)
 
 
 def test_output_that_does_not_settle_fails():
-    assert ff.judge(SETUP, record(SETUP, VDD, 0.9 * VDD + 1e-3), VDD, False)
-    assert not ff.judge(SETUP, record(SETUP, VDD, 0.9 * VDD - 1e-3), VDD, False)
+    assert bench.judge(SETUP, record(SETUP, VDD, 0.9 * VDD + 1e-3), VDD, False)
+    assert not bench.judge(SETUP, record(SETUP, VDD, 0.9 * VDD - 1e-3), VDD, False)
 
 
 def test_relaxed_trial_is_judged_on_the_settled_output_alone():
-    assert ff.judge(SETUP, record(SETUP, 0.0, 0.95 * VDD), VDD, True)
+    assert bench.judge(SETUP, record(SETUP, 0.0, 0.95 * VDD), VDD, True)
 
 
 def test_removal_fails_once_the_output_leaves_its_rail():
-    assert ff.judge(REMOVAL, record(REMOVAL, 0.0, 0.0, high=0.1 * VDD - 1e-3), VDD, False)
-    assert not ff.judge(REMOVAL, record(REMOVAL, 0.0, 0.0, high=0.1 * VDD + 1e-3), VDD, False)
+    assert bench.judge(REMOVAL, record(REMOVAL, 0.0, 0.0, high=0.1 * VDD - 1e-3), VDD, False)
+    assert not bench.judge(REMOVAL, record(REMOVAL, 0.0, 0.0, high=0.1 * VDD + 1e-3), VDD, False)
 
 
 def test_bench_that_does_not_start_at_its_rail_is_an_error():
-    with pytest.raises(ff.ConstraintError, match="before the first edge"):
-        ff.judge(SETUP, record(SETUP, VDD, VDD, start=0.006 * VDD), VDD, False)
+    with pytest.raises(bench.ConstraintError, match="before the first edge"):
+        bench.judge(SETUP, record(SETUP, VDD, VDD, start=0.006 * VDD), VDD, False)
 
 
 def test_record_without_a_measurement_fails():
     with pytest.raises(KeyError):
-        ff.judge(SETUP, {"start": 0.0, "final": VDD, "high": VDD, "low": 0.0}, VDD, False)
+        bench.judge(SETUP, {"start": 0.0, "final": VDD, "high": VDD, "low": 0.0}, VDD, False)
 
 
 # TRIAL TIMING
 def test_late_time_is_ten_percent_past_the_relaxed_delay(conditions):
-    point = ff.trial_point(conditions, SETUP, "p", 200e-12, 0.0186, 0.51636, 400e-12)
+    point = bench.trial_point(conditions, SETUP, "p", 200e-12, 0.0186, 0.51636, 400e-12)
     assert float(point["late"]) - float(point["reference"]) == pytest.approx(1.10 * 400e-12)
 
 
 def test_setup_offset_puts_data_before_the_clock(conditions):
-    times, reference, _ = ff.timing(conditions, SETUP, 150e-12, 0.51636, 0.0186)
+    times, reference, _ = bench.timing(conditions, SETUP, 150e-12, 0.51636, 0.0186)
     assert times["CLK"][0] - times["D"][0] == pytest.approx(150e-12)
     assert reference == pytest.approx(times["CLK"][0])
     assert min(time - ramp / 2 for time, ramp in times.values()) == pytest.approx(T0)
 
 
 def test_hold_offset_puts_data_after_the_clock(conditions):
-    times, _, _ = ff.timing(conditions, HOLD, 150e-12, 0.0186, 0.51636)
+    times, _, _ = bench.timing(conditions, HOLD, 150e-12, 0.0186, 0.51636)
     assert times["D"][0] - times["CLK"][0] == pytest.approx(150e-12)
 
 
 def test_low_clock_pulse_is_timed_from_its_rising_edge(conditions):
-    times, reference, last = ff.timing(conditions, CLOCK_LOW, 300e-12, 0.0186, 0.0186)
+    times, reference, last = bench.timing(conditions, CLOCK_LOW, 300e-12, 0.0186, 0.0186)
     ramp = conditions.ramp(0.0186, "rise")
     assert reference - times["CLK"][0] == pytest.approx(300e-12)
     assert last - reference == pytest.approx(ramp / 2)
-    times, reference, _ = ff.timing(conditions, CLOCK_HIGH, 300e-12, 0.0186, 0.0186)
+    times, reference, _ = bench.timing(conditions, CLOCK_HIGH, 300e-12, 0.0186, 0.0186)
     assert reference == pytest.approx(times["CLK"][0])
 
 
@@ -118,7 +118,7 @@ def crossings(vertices, level):
 
 
 def test_pulse_narrower_than_its_ramp_turns_back_early():
-    vertices = ff.pulse_vertices(1e-9, 400e-12, 100e-12, 0.0, VDD)
+    vertices = bench.pulse_vertices(1e-9, 400e-12, 100e-12, 0.0, VDD)
     assert max(level for _, level in vertices) == pytest.approx((0.5 + 100 / 800) * VDD)
     first, second = crossings(vertices, VDD / 2)
     assert (first, second - first) == (pytest.approx(1e-9), pytest.approx(100e-12))
@@ -126,109 +126,109 @@ def test_pulse_narrower_than_its_ramp_turns_back_early():
 
 
 def test_pulse_wider_than_its_ramp_reaches_the_far_rail_and_falls_back():
-    vertices = ff.pulse_vertices(1e-9, 400e-12, 700e-12, VDD, 0.0)
+    vertices = bench.pulse_vertices(1e-9, 400e-12, 700e-12, VDD, 0.0)
     assert min(level for _, level in vertices) == pytest.approx(0.0)
     first, second = crossings(vertices, VDD / 2)
     assert second - first == pytest.approx(700e-12)
 
 
 def test_edge_crosses_its_threshold_at_its_time():
-    vertices = ff.edge_vertices(2e-9, 1e-9, VDD, 0.0)
+    vertices = bench.edge_vertices(2e-9, 1e-9, VDD, 0.0)
     assert crossings(vertices, VDD / 2) == [pytest.approx(2e-9)]
     assert vertices[1] == (pytest.approx(1.5e-9), VDD) and vertices[-1] == (pytest.approx(2.5e-9), 0.0)
 
 
 # BRACKETS
 def anchor(high=1e-9, low=-1e-9):
-    return ff.Bracket(SETUP, "e0_0", 0.0186, 0.0186, low, high, high, 80e-12)
+    return bisection.Bracket(SETUP, "e0_0", 0.0186, 0.0186, low, high, high, 80e-12)
 
 
 def test_relaxed_trial_that_fails_is_an_error():
-    with pytest.raises(ff.ConstraintError, match="relaxed"):
-        ff.update(anchor(), 1e-9, True, False, {"delay": 3e-10})
+    with pytest.raises(bench.ConstraintError, match="relaxed"):
+        bisection.update(anchor(), 1e-9, True, False, {"delay": 3e-10})
 
 
 def test_fresh_relaxed_trial_is_the_passing_end():
     bracket = anchor()
-    ff.update(bracket, 1e-9, True, True, {"delay": 3e-10})
+    bisection.update(bracket, 1e-9, True, True, {"delay": 3e-10})
     assert bracket.high_known and bracket.relaxed == 3e-10
-    assert ff.next_offset(bracket) == (-1e-9, False)
+    assert bisection.next_offset(bracket) == (-1e-9, False)
 
 
 def test_bracket_with_two_failing_ends_widens_then_is_an_error():
-    bracket = ff.Bracket(SETUP, "e1_1", 0.5, 0.5, 100e-12, 132e-12, 1e-9, 32e-12, relaxed=3e-10)
-    for count in range(ff.MOST_WIDENINGS):
-        offset, _ = ff.next_offset(bracket)
-        ff.update(bracket, offset, False, False, {})
-    assert bracket.high == pytest.approx(132e-12 + 32e-12 * (2 ** ff.MOST_WIDENINGS - 1))
-    with pytest.raises(ff.ConstraintError, match="both ends fail"):
-        ff.update(bracket, bracket.high, False, False, {})
+    bracket = bisection.Bracket(SETUP, "e1_1", 0.5, 0.5, 100e-12, 132e-12, 1e-9, 32e-12, relaxed=3e-10)
+    for count in range(bisection.MOST_WIDENINGS):
+        offset, _ = bisection.next_offset(bracket)
+        bisection.update(bracket, offset, False, False, {})
+    assert bracket.high == pytest.approx(132e-12 + 32e-12 * (2 ** bisection.MOST_WIDENINGS - 1))
+    with pytest.raises(bench.ConstraintError, match="both ends fail"):
+        bisection.update(bracket, bracket.high, False, False, {})
 
 
 def test_bracket_with_two_passing_ends_moves_down():
-    bracket = ff.Bracket(SETUP, "e1_1", 0.5, 0.5, 100e-12, 132e-12, 1e-9, 32e-12, relaxed=3e-10)
-    ff.update(bracket, 132e-12, False, True, {})
-    ff.update(bracket, 100e-12, False, True, {})
+    bracket = bisection.Bracket(SETUP, "e1_1", 0.5, 0.5, 100e-12, 132e-12, 1e-9, 32e-12, relaxed=3e-10)
+    bisection.update(bracket, 132e-12, False, True, {})
+    bisection.update(bracket, 100e-12, False, True, {})
     assert (bracket.low, bracket.high) == (pytest.approx(68e-12), pytest.approx(100e-12))
     assert not bracket.low_known
 
 
 def test_pulse_that_passes_at_its_shortest_is_an_error():
     table = CLOCK_HIGH
-    bracket = ff.Bracket(table, "e0", 0.0186, 0.0186, ff.SHORTEST_PULSE, 40e-12, 1e-9, 32e-12, relaxed=3e-10)
-    ff.update(bracket, 40e-12, False, True, {})
-    with pytest.raises(ff.ConstraintError, match="pulse passes"):
-        ff.update(bracket, ff.SHORTEST_PULSE, False, True, {})
+    bracket = bisection.Bracket(table, "e0", 0.0186, 0.0186, bench.SHORTEST_PULSE, 40e-12, 1e-9, 32e-12, relaxed=3e-10)
+    bisection.update(bracket, 40e-12, False, True, {})
+    with pytest.raises(bench.ConstraintError, match="pulse passes"):
+        bisection.update(bracket, bench.SHORTEST_PULSE, False, True, {})
 
 
 def test_halving_ends_within_the_resolution_and_writes_the_passing_side():
     bracket = anchor(high=100e-12, low=0.0)
     bracket.relaxed, bracket.high_known, bracket.low_known = 3e-10, True, True
     boundary = 37.3e-12
-    while (chosen := ff.next_offset(bracket)) is not None:
+    while (chosen := bisection.next_offset(bracket)) is not None:
         offset, _ = chosen
-        ff.update(bracket, offset, False, offset >= boundary, {})
+        bisection.update(bracket, offset, False, offset >= boundary, {})
     assert bracket.high >= boundary > bracket.low
-    assert bracket.high - bracket.low <= ff.RESOLUTION
+    assert bracket.high - bracket.low <= bench.RESOLUTION
 
 
 def test_halving_past_its_count_is_an_error():
     bracket = anchor(high=1.0, low=0.0)
     bracket.relaxed, bracket.high_known, bracket.low_known = 3e-10, True, True
-    with pytest.raises(ff.ConstraintError, match="halvings"):
-        for _ in range(ff.MOST_STEPS + 1):
-            offset, _ = ff.next_offset(bracket)
-            ff.update(bracket, offset, False, True, {})
+    with pytest.raises(bench.ConstraintError, match="halvings"):
+        for _ in range(bisection.MOST_STEPS + 1):
+            offset, _ = bisection.next_offset(bracket)
+            bisection.update(bracket, offset, False, True, {})
 
 
 # PREDICTION
 def test_prediction_off_the_corners_in_both_axes():
     values = {"e0_0": 100.0, "e0_3": 40.0, "e3_0": 700.0, "e3_3": 500.0}
-    first, last = math.sqrt(ff.CONSTRAINT_INDEX[0]), math.sqrt(ff.CONSTRAINT_INDEX[-1])
+    first, last = math.sqrt(bench.CONSTRAINT_INDEX[0]), math.sqrt(bench.CONSTRAINT_INDEX[-1])
     x, y = (first + 0.25 * (last - first)) ** 2, (first + 0.75 * (last - first)) ** 2
     expected = 0.75 * 0.25 * 100 + 0.75 * 0.75 * 40 + 0.25 * 0.25 * 700 + 0.25 * 0.75 * 500
-    assert ff.interpolate(SETUP, values, x, y) == pytest.approx(expected)
+    assert bisection.interpolate(SETUP, values, x, y) == pytest.approx(expected)
 
 
 def test_prediction_of_a_pulse_width_is_linear_in_its_slew():
-    first, last = math.sqrt(ff.CONSTRAINT_INDEX[0]), math.sqrt(ff.CONSTRAINT_INDEX[-1])
+    first, last = math.sqrt(bench.CONSTRAINT_INDEX[0]), math.sqrt(bench.CONSTRAINT_INDEX[-1])
     slew = (first + 0.6 * (last - first)) ** 2
-    assert ff.interpolate(CLOCK_HIGH, {"e0": 200.0, "e3": 900.0}, slew, slew) == pytest.approx(620.0)
+    assert bisection.interpolate(CLOCK_HIGH, {"e0": 200.0, "e3": 900.0}, slew, slew) == pytest.approx(620.0)
 
 
 # PROOF AND TABLES
 def test_proof_that_does_not_hold_is_an_error():
     rows = [{"table": "D setup", "entry": "e1_2", "side": "above", "offset_ps": 120.0, "passed": True, "holds": True},
             {"table": "D setup", "entry": "e1_2", "side": "below", "offset_ps": 116.0, "passed": True, "holds": False}]
-    with pytest.raises(ff.ConstraintError, match="below"):
-        ff.check_proof(rows)
-    ff.check_proof(rows[:1])
+    with pytest.raises(bench.ConstraintError, match="below"):
+        bisection.check_proof(rows)
+    bisection.check_proof(rows[:1])
 
 
 def test_constraint_tables_put_the_constrained_slew_on_the_first_axis():
     values = {table.name: ({f"e{i}": (i + 1) * 1e-10 for i in range(4)} if table.pulse else
                            {f"e{i}_{j}": (10 * i + j) * 1e-12 for i in range(4) for j in range(4)})
-              for table in ff.TABLES}
+              for table in bench.TABLES}
     groups = {(group["pin"], group["timing_type"]): group for group in ff.constraint_groups(values, 1e-9)}
     setup = groups[("D", "setup_rising")]["tables"]["rise_constraint"]["values"]
     assert setup[3][1] == pytest.approx(0.031) and setup[1][3] == pytest.approx(0.013)
@@ -237,7 +237,7 @@ def test_constraint_tables_put_the_constrained_slew_on_the_first_axis():
 
 # REPORT
 def values(scale=1.0, bump=None):
-    result = {table.name: {entry: 1e-10 * scale for entry, _, _ in ff.entries(table)} for table in ff.TABLES}
+    result = {table.name: {entry: 1e-10 * scale for entry, _, _ in bench.entries(table)} for table in bench.TABLES}
     for name, entry, change in bump or ():
         result[name][entry] += change
     return result
@@ -254,7 +254,7 @@ def test_largest_change_is_found_in_both_orders():
 def test_missing_aged_entry_fails():
     aged = values()
     del aged[HOLD.name]["e3_3"]
-    with pytest.raises(ff.ConstraintError, match="e3_3"):
+    with pytest.raises(bench.ConstraintError, match="e3_3"):
         ff.largest_changes(values(), aged)
 
 
@@ -285,12 +285,12 @@ def test_a_table_of_two_benches_writes_the_larger_in_both_orders():
 
 def test_reset_pulse_is_run_with_the_clock_at_either_level():
     assert sorted(table.initial[0] for table in RESET_PULSES) == [0, 1]
-    assert len({table.name for table in ff.TABLES}) == len(ff.TABLES)
+    assert len({table.name for table in bench.TABLES}) == len(bench.TABLES)
 
 
 def test_trial_ends_after_the_output_answered_the_last_crossing(conditions):
-    point = ff.trial_point(conditions, HOLD, "p", 300e-12, 0.0186, 0.0186, 400e-12)
-    times, _, _ = ff.timing(conditions, HOLD, 300e-12, 0.0186, 0.0186)
+    point = bench.trial_point(conditions, HOLD, "p", 300e-12, 0.0186, 0.0186, 400e-12)
+    times, _, _ = bench.timing(conditions, HOLD, 300e-12, 0.0186, 0.0186)
     assert float(point["end"]) == pytest.approx(times["D"][0] + 400e-12 + 0.2e-9)
     assert float(point["stop"]) > float(point["end"])
 
@@ -330,7 +330,7 @@ def level_run(monkeypatch, tmp_path, conditions, kit, start=None):
     from imad.netlist import netlist_text
     from imad.spice import Result
 
-    text, ports = netlist_text(kit, ff.CELL, None)
+    text, ports = netlist_text(kit, bench.CELL, None)
     (tmp_path / "fresh.sp").write_text(text)
     monkeypatch.setattr(sensitivity, "BUILD", tmp_path)
     monkeypatch.setattr(ff, "level_netlists", lambda kit, corner, shifts: {
@@ -354,7 +354,7 @@ def level_run(monkeypatch, tmp_path, conditions, kit, start=None):
             results.append(Result(deck.name, records, len(records), 0.0, deck.tags))
         return results
 
-    monkeypatch.setattr(ff.jobs, "run_decks", run_decks)
+    monkeypatch.setattr(bench.jobs, "run_decks", run_decks)
 
     class Run:
         kit = None
