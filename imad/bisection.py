@@ -123,7 +123,7 @@ def update(bracket, offset, relaxed_trial, passed, record):
         bracket.low = offset
 
 
-def run_trials(run, conditions, netlist, ports, brackets, label, step):
+def run_trials(run, conditions, netlist, ports, starts, brackets, label, step):
     """One trial of every open bracket, the trials of one latch state in shared decks; True while any is open."""
     pending, trials = {}, []
     for bracket in brackets:
@@ -137,7 +137,8 @@ def run_trials(run, conditions, netlist, ports, brackets, label, step):
                                                   bracket.related, None if relaxed_trial else bracket.relaxed)))
     if not trials:
         return False
-    decks = grouped_decks(conditions, netlist, ports, trials, f"{label}{step}", {"cell": CELL, "kind": "constraint"})
+    decks = grouped_decks(conditions, netlist, ports, trials, starts, f"{label}{step}",
+                          {"cell": CELL, "kind": "constraint"})
     for result in jobs.run_decks(decks, run, f"{conditions.corner} {label}constraints"):
         for point_id, record in result.records.items():
             bracket, offset, relaxed_trial = pending[point_id]
@@ -173,7 +174,7 @@ def interpolate(table, values, constrained, related):
 PREDICTED_HALF_WIDTH = 16e-12  # half width of a bracket about a predicted value
 
 
-def solve(run, conditions, netlist, ports, fresh=None, label="", tables=TABLES):
+def solve(run, conditions, netlist, ports, starts, fresh=None, label="", tables=TABLES):
     """Every entry of every table by bisection. Without `fresh` the corner entries start from the slews;
     with the fresh values of the same tables they start AGED_HALF_WIDTH either side of them. The other entries
     start PREDICTED_HALF_WIDTH about the corner entries' bilinear prediction (of the change from fresh)."""
@@ -209,7 +210,7 @@ def solve(run, conditions, netlist, ports, fresh=None, label="", tables=TABLES):
                 brackets.append(predicted(conditions, table, entry, constrained, related, centre,
                                           PREDICTED_HALF_WIDTH, relaxed.get(related)))
             later[table] = []
-        if not run_trials(run, conditions, netlist, ports, brackets, label, step):
+        if not run_trials(run, conditions, netlist, ports, starts, brackets, label, step):
             break
         step += 1
         if step > 2 * (MOST_STEPS + MOST_WIDENINGS) + 8:
@@ -222,7 +223,7 @@ def solve(run, conditions, netlist, ports, fresh=None, label="", tables=TABLES):
 
 
 # PROOF
-def proof_trials(run, conditions, netlist, ports, brackets, label):
+def proof_trials(run, conditions, netlist, ports, starts, brackets, label):
     """A second simulation RESOLUTION either side of the written value of one entry of every table: the side
     above must pass and the side below fail."""
     rows, trials, pending = [], [], {}
@@ -235,7 +236,8 @@ def proof_trials(run, conditions, netlist, ports, brackets, label):
             pending[point_id] = (bracket, side, offset)
             trials.append((table, trial_point(conditions, table, point_id, offset, bracket.constrained,
                                               bracket.related, bracket.relaxed)))
-    decks = grouped_decks(conditions, netlist, ports, trials, f"{label}proof", {"cell": CELL, "kind": "proof"})
+    decks = grouped_decks(conditions, netlist, ports, trials, starts, f"{label}proof",
+                          {"cell": CELL, "kind": "proof"})
     for result in jobs.run_decks(decks, run, f"{conditions.corner} {label}constraint proof"):
         for point_id, record in result.records.items():
             bracket, side, offset = pending[point_id]

@@ -403,6 +403,34 @@ def command_pending(arguments):
             raise PendingError("; ".join(problems))
 
 
+def command_constraints(arguments):
+    """The constraint report of the aged corner from the last run's flip-flop, with the change from the
+    flip-flop of an earlier build folder."""
+    import json
+
+    from imad import flipflop
+    from imad.paths import BUILD
+
+    corner = corner_table.corner(arguments.corner)
+    if not corner.aged:
+        raise CharacteriseError(f"{corner.name} is not an aged corner")
+    values = {}
+    for name, folder in (("before", arguments.before), ("after", BUILD)):
+        for kind, corner_name in (("fresh", corner.fresh), ("aged", corner.name)):
+            path = folder / corner_name / "cells" / f"{flipflop.CELL}.json"
+            if not path.is_file():
+                raise CharacteriseError(f"no {flipflop.CELL} at {corner_name} in {folder}")
+            values.setdefault(name, {})[kind] = json.loads(path.read_text())
+    lines = flipflop.report_lines(arguments.run, corner.name, values["after"]["fresh"], values["after"]["aged"])
+    lines += flipflop.change_lines(
+        arguments.before_run, {kind: entry["constraint_values_s"] for kind, entry in values["before"].items()},
+        arguments.run, {kind: entry["constraint_values_s"] for kind, entry in values["after"].items()})
+    path = BUILD / "reports" / "constraints.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}", flush=True)
+
+
 def command_sample(arguments):
     print("CI set, a fixed sample of the release set (data/corners.toml):")
     for line in corner_table.sample_lines():
@@ -519,6 +547,13 @@ def main(argv=None):
     timing.add_argument("--set", default="ci", choices=["ci", "release"])
     timing.add_argument("--corner", action="append", help="one corner's library (default: those of --set)")
     timing.set_defaults(handler=command_paths)
+
+    constraints = verbs.add_parser("constraints", help="the constraint report with the change from an earlier build")
+    constraints.add_argument("--corner", default="slow_1p08V_125C_worst10y")
+    constraints.add_argument("--before", type=Path, required=True, help="build folder of the earlier run")
+    constraints.add_argument("--before-run", required=True, help="run id of the earlier build")
+    constraints.add_argument("--run", required=True, help="run id of this build")
+    constraints.set_defaults(handler=command_constraints)
 
     sample = verbs.add_parser("sample", help="print the CI sample and what only the release run covers")
     sample.set_defaults(handler=command_sample)

@@ -1,11 +1,11 @@
 from dataclasses import dataclass
 
-from imad import jobs
+from imad import constraintcheck, jobs
 from imad.bisection import check_proof, proof_trials, solve
 from imad.characterise import (CharacteriseError, _base, as_table, capacitance_deck, corner_points, edge_decks,
                                energy_table, lattice, merged, pin_capacitance, power_points, slowest, write_netlist)
 from imad.flopbench import (CELL, CONSTRAINT_INDEX, PINS, RESOLUTION, SETTLED, START_TOLERANCE, TABLES,
-                            ConstraintError, check_latch_nodes, entries, latch_levels)
+                            ConstraintError, check_latch_nodes, entries, latch_levels, start_states)
 from imad.spice import Deck, number, render
 
 
@@ -344,9 +344,15 @@ def characterise_flop(run, conditions, grid, netlist, ports, sides=None, fresh_v
         sides = choose_sides(run, conditions, netlist, ports, grid, label)
     arcs = arc_tables(run, conditions, netlist, ports, grid, sides, label, delays)
 
-    values, brackets = solve(run, conditions, netlist, ports, fresh_values, label)
-    proof = proof_trials(run, conditions, netlist, ports, brackets, label)
+    starts = start_states(run, conditions, netlist, ports, TABLES, label)
+    values, brackets = solve(run, conditions, netlist, ports, starts, fresh_values, label)
+    proof = proof_trials(run, conditions, netlist, ports, starts, brackets, label)
     check_proof(proof)
+    second = constraintcheck.sweep(run, conditions, netlist, ports, values, label)
+    for row in second:
+        print(f"{conditions.corner} {label}second simulation {row['table']} {row['entry']}: written "
+              f"{row['written_ps']:.2f} ps, swept {row['swept_ps']} ps", flush=True)
+    constraintcheck.check_sweep(second)
 
     states = logic.sequential_states(sequential)
     results = jobs.run_decks(capacitance_decks(conditions, netlist, ports)
@@ -375,6 +381,7 @@ def characterise_flop(run, conditions, grid, netlist, ports, sides=None, fresh_v
         "constraint_values_s": values,
         "constraint_trials": {bracket.name: bracket.trials for bracket in brackets},
         "proof": proof,
+        "second_simulation": second,
     }
     return entry
 
@@ -496,12 +503,34 @@ def report_lines(run_id, corner_name, fresh_entry, aged_entry):
                 f"{fresh[table.name][f'e{i}_{j}'] * 1e12:.1f} / {aged[table.name][f'e{i}_{j}'] * 1e12:.1f}"
                 for j in range(len(CONSTRAINT_INDEX))) + " |")
     lines += ["", "## Second simulations", "",
-              f"One entry of every table is run again {RESOLUTION * 1e12:g} ps above (must pass) and below (must "
-              "fail) its written value.", "",
+              f"One entry of every table is run again on the bisection's bench {RESOLUTION * 1e12:g} ps above (must "
+              "pass) and below (must fail) its written value.", "",
               "| netlist | table | entry | value (ps) | side | offset (ps) | verdict |", "|---|---|---|---|---|---|---|"]
     for name, entry in (("fresh", fresh_entry), ("aged", aged_entry)):
         for row in entry["proof"]:
             lines.append(f"| {name} | {row['table']} | {row['entry']} | {row['value_ps']:.2f} | {row['side']} | "
                          f"{row['offset_ps']:.2f} | {'pass' if row['passed'] else 'fail'} |")
+    lines += ["", "The same entry is then swept on a bench of its own (imad/constraintcheck.py): no .ic, a "
+              "running clock cycle ahead of every trial, trials "
+              f"{constraintcheck.SWEEP_STEP * 1e12:g} ps apart about the written value, and the boundary "
+              "interpolated where the output turns late by 10 % (or, for removal, leaves its rail by 10 % of the "
+              f"supply). It fails past {constraintcheck.BOUND * 1e12:g} ps.", "",
+              "| netlist | table | entry | written (ps) | swept (ps) | written - swept (ps) |", "|---|---|---|---|---|---|"]
+    for name, entry in (("fresh", fresh_entry), ("aged", aged_entry)):
+        for row in entry["second_simulation"]:
+            lines.append(f"| {name} | {row['table']} | {row['entry']} | {row['written_ps']:.2f} | "
+                         f"{row['swept_ps']:.2f} | {row['difference_ps']:+.2f} |")
     return lines
 
+
+def change_lines(before_run, before, after_run, after):
+    """The change of every written constraint from one run to another, by netlist, and its largest of each
+    kind; `before` and `after` map fresh and aged to their constraint values."""
+    lines = ["", f"## Change from run {before_run} to run {after_run}", "",
+             "| netlist | kind | largest change (ps) | table | constrained slew (ns) | related slew (ns) | "
+             f"{before_run} (ps) | {after_run} (ps) |", "|---|---|---|---|---|---|---|---|"]
+    for name in ("fresh", "aged"):
+        for kind, row in largest_changes(before[name], after[name]).items():
+            lines.append(f"| {name} | {kind} | {row['change_ps']:+.1f} | {row['table']} | {row['constrained_ns']:g} | "
+                         f"{row['related_ns']:g} | {row['fresh_ps']:.1f} | {row['aged_ps']:.1f} |")
+    return lines

@@ -3,12 +3,12 @@ import re
 from dataclasses import dataclass
 
 from imad import jobs
-from imad.characterise import MOST_STEP, T0, CharacteriseError
+from imad.characterise import T0, CharacteriseError
 from imad.spice import Deck, number, render
 
 CELL = "sg13g2_dfrbp_1"
 CONSTRAINT_INDEX = (0.0186, 0.51636, 1.263, 2.5074)  # the kit's 4x4 constraint index, both pins, ns
-RESOLUTION = 2e-12  # a bisection ends once its bracket is this narrow
+RESOLUTION = 1e-12  # a bisection ends once its bracket is this narrow, half the bound of 2 ps
 PUSHOUT = 1.10  # a trial fails once the clock-to-output delay exceeds its relaxed value by 10 %
 START_TOLERANCE = 0.005  # share of VDD within which the output must start at its rail
 SETTLED = 0.1  # share of VDD within which a kept or disturbed output counts as at its rail
@@ -16,12 +16,12 @@ SHORTEST_PULSE = 1e-12
 PROOF_ENTRY = (1, 2)  # entry of every table whose bound is proved by a second simulation
 CONSTRAINT_LOAD = 0.001  # pF on Q during constraint trials, the first load of the cell's delay index
 VERTICES = 10  # straight pieces of each ramp
-TRIAL_STEP = MOST_STEP
+TRIAL_STEP = 10e-12  # at the 20 ps of the delay benches, the boundary of a shallow entry moved by up to 2 ps
 LEAST_DECK_TRIALS = 8  # a constraint deck holds at least this many trials where its latch state has them
 
 # LATCH NODES
 # Storage nodes of the kit's sg13g2_dfrbp_1 netlist: net5 (Q) and net2 hold the slave latch, net4 and net6
-# the master. A bench sets them by .ic, so it needs no earlier clock edge to reach its starting state.
+# the master. A delay bench sets them by .ic; a constraint bench starts where a clock cycle left them.
 LATCH_NODES = ("net5", "net2", "net4", "net6")
 
 
@@ -131,12 +131,16 @@ def moving(table):
 
 
 def waveforms(table, times, offset, vdd):
-    """PWL text of every moving input of one trial."""
+    """PWL text of every input of one trial; a pin that does not move is a one-vertex PWL at its level, so that
+    one deck can hold several tables."""
     levels = dict(zip(PINS, table.initial[:3]))
     result = {}
-    for pin in moving(table):
-        time, ramp = times[pin]
+    for pin in PINS:
         rest = levels[pin] * vdd
+        if pin not in moving(table):
+            result[pin] = f"0 {number(rest)}"
+            continue
+        time, ramp = times[pin]
         if table.pulse:
             vertices = pulse_vertices(time, ramp, offset, rest, vdd - rest)
         else:
@@ -178,11 +182,7 @@ def trial_point(conditions, table, point_id, offset, constrained_slew, related_s
         # the output must have answered the last input crossing and every ramp must have ended
         late = reference + PUSHOUT * relaxed_delay
         end = max(late, last, crossing + relaxed_delay) + 0.2e-9
-    vdd = conditions.vdd
-    sources = waveforms(table, times, offset, vdd)
-    # a pin that does not move holds its level, as a one-vertex PWL so that one deck can hold several tables
-    sources.update({pin: f"0 {number(level * vdd)}" for pin, level in zip(PINS, table.initial[:3])
-                    if pin not in sources})
+    sources = waveforms(table, times, offset, conditions.vdd)
     pin, edge = table.reference
     output_edge = "rise" if table.expected else "fall"
     return {"id": point_id, "sources": sources, "step": number(TRIAL_STEP), "stop": number(end + 2 * TRIAL_STEP),
@@ -193,37 +193,131 @@ def trial_point(conditions, table, point_id, offset, constrained_slew, related_s
             "output_threshold": number(conditions.threshold("output", output_edge)), "output_edge": output_edge}
 
 
-def latch_state(table):
-    """The .ic levels of a table's benches; tables of one state share a deck."""
-    return latch_levels(*table.initial)
-
-
-def trial_deck(conditions, state, netlist, ports, points, label, tags):
-    """One deck of trials whose benches start from the same latch state, each trial altering all three inputs."""
+def trial_deck(conditions, initial, netlist, ports, points, label, tags):
+    """One deck of trials that start from the same state, each trial altering all three inputs. `initial` holds
+    the .ic voltage of every node of the start state."""
     vdd = conditions.vdd
     text = render(
         "constraint.sp.j2",
         cell=CELL, corner=conditions.corner, section=conditions.section, netlist=str(netlist),
         temp=number(conditions.temp), vdd=number(vdd), ports=" ".join(ports), pins=PINS, output="Q",
-        load=number(CONSTRAINT_LOAD * conditions.cap_unit),
-        initial=[(node, number(level * vdd)) for node, level in state], points=points)
-    name = re.sub(r"[^\w]", "_", f"constraint_{'_'.join(str(level) for _, level in state)}_{label}")
+        load=number(CONSTRAINT_LOAD * conditions.cap_unit), initial=initial, points=points)
+    name = re.sub(r"[^\w]", "_", f"constraint_{label}")
     return Deck(name, text, [point["id"] for point in points], len(points), dict(tags))
 
 
-def grouped_decks(conditions, netlist, ports, trials, label, tags):
-    """Decks of (table, point) trials that start from one latch state, each of at most a (2 x workers)th of the
+def grouped_decks(conditions, netlist, ports, trials, starts, label, tags):
+    """Decks of (table, point) trials that start from one state, each of at most a (2 x workers)th of the
     step's trials, so that the workers end a step together."""
     size = max(LEAST_DECK_TRIALS, math.ceil(len(trials) / (2 * jobs.workers())))
     groups = {}
     for table, point in trials:
-        groups.setdefault(latch_state(table), []).append(point)
+        groups.setdefault(table.initial, []).append(point)
     decks = []
-    for state, points in groups.items():
+    for initial, points in groups.items():
+        if initial not in starts:
+            raise ConstraintError(f"no start state for the inputs and output {initial}")
+        state = "".join(str(level) for level in initial)
         for first in range(0, len(points), size):
-            decks.append(trial_deck(conditions, state, netlist, ports, points[first:first + size],
-                                    f"{label}_{first}", tags))
+            decks.append(trial_deck(conditions, starts[initial], netlist, ports, points[first:first + size],
+                                    f"{state}_{label}_{first}", tags))
     return decks
+
+
+# START STATE
+# A trial starts from the node voltages that one clock cycle leaves, copied into .ic, not from a DC solution.
+# The stack node net9 between XN5 and XN6 floats while CLK is low: a DC solution puts it at its leakage level
+# (+0.05 V at slow_1p08V_125C with D low) where a clock cycle leaves it near -0.17 V, and hold moved by up to
+# 10 ps. The latches hold the output level before the cycle, which writes it again.
+START_RAMP = 0.1e-9  # whole ramp of every edge of the start cycle
+START_RISE = 0.5e-9  # CLK threshold crossing of the start cycle's rising edge
+START_HIGH = 2e-9  # CLK high time of the start cycle
+START_SETTLE = 1e-9  # from the last clock edge of the start cycle to the move of D
+START_QUIET = 2e-9  # from the move of D to the end of the start cycle
+
+
+def start_timeline(initial):
+    """Threshold crossings of the start cycle, which ends in the inputs and output of `initial`. The flip-flop
+    runs through one clock cycle with D at the output level and RESET_B high, then D and RESET_B move to their
+    own levels. Asserting RESET_B after a running cycle, not through it, left the recovery 2.5 ps larger."""
+    clock, data, reset_b, q = initial
+    clock_edges = [(START_RISE, 1)] + ([(START_RISE + START_HIGH, 0)] if clock == 0 else [])
+    change = clock_edges[-1][0] + START_SETTLE
+    level = q if reset_b else 0
+    return {"CLK": (0, clock_edges), "D": (level, [(change, data)] if data != level else []),
+            "RESET_B": (1, [(change, 0)] if reset_b == 0 else [])}, change + START_QUIET
+
+
+def start_vertices(start_level, edges, vdd):
+    vertices = [(0.0, start_level * vdd)]
+    for time, level in edges:
+        vertices += [(time - START_RAMP / 2, (1 - level) * vdd), (time + START_RAMP / 2, level * vdd)]
+    return vertices
+
+
+def internal_nodes(netlist_text):
+    """Every node of the subcircuit that is not one of its ports, in order of first use."""
+    nodes, ports = [], []
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+            continue
+        if words[0][0] in "XxMm":
+            terminals = [word for word in words[1:] if "=" not in word][:-1]
+            nodes += [node for node in terminals if node not in ports and node not in nodes]
+    if not ports or not nodes:
+        raise ConstraintError(f"{CELL}: no subcircuit with internal nodes in the netlist")
+    return nodes
+
+
+def start_decks(conditions, netlist, ports, tables, tags):
+    """One deck for each start state of `tables`, from the latch levels of the cycle's first state."""
+    vdd = conditions.vdd
+    nodes = internal_nodes(netlist.read_text())
+    decks = []
+    for initial in dict.fromkeys(table.initial for table in tables):
+        timeline, end = start_timeline(initial)
+        stored = initial[3] if initial[2] else 0
+        sources = {pin: " ".join(f"{number(at)} {number(value)}" for at, value in start_vertices(level, edges, vdd))
+                   for pin, (level, edges) in timeline.items()}
+        point = {"id": "s" + "".join(str(level) for level in initial), "sources": sources, "at": number(end),
+                 "stop": number(end + 2 * TRIAL_STEP), "step": number(TRIAL_STEP)}
+        text = render("constraint_start.sp.j2", cell=CELL, corner=conditions.corner, section=conditions.section,
+                      netlist=str(netlist), temp=number(conditions.temp), vdd=number(vdd), ports=" ".join(ports),
+                      pins=PINS, output="Q", load=number(CONSTRAINT_LOAD * conditions.cap_unit),
+                      initial=[(f"xdut.{node}", number(level * vdd))
+                               for node, level in latch_levels(0, stored, 1, stored)],
+                      nodes=nodes, outputs=("Q", "Q_N"), point=point)
+        decks.append(Deck(f"constraint_start_{point['id'][1:]}", text, [point["id"]], 1,
+                          dict(tags, initial=initial)))
+    return decks
+
+
+def start_states(run, conditions, netlist, ports, tables, label=""):
+    """The .ic voltages of every start state that `tables` need, each checked against its output level."""
+    nodes = internal_nodes(netlist.read_text())
+    starts = {}
+    for result in jobs.run_decks(start_decks(conditions, netlist, ports, tables, {"cell": CELL, "kind": "start"}),
+                                 run, f"{conditions.corner} {label}constraint start states"):
+        starts[result.tags["initial"]] = start_levels(result.tags["initial"], result.records, nodes, conditions.vdd)
+    return starts
+
+
+def start_levels(initial, records, nodes, vdd):
+    """.ic pairs of one start state from its record; Q must have ended at the state's level."""
+    [record] = records.values()
+    missing = [name for name in nodes + ["Q", "Q_N"] if name.lower() not in record]
+    if missing:
+        raise ConstraintError(f"start state {initial}: no voltage of {', '.join(missing)}")
+    q = initial[3] if initial[2] else 0
+    if abs(record["q"] - q * vdd) > START_TOLERANCE * vdd:
+        raise ConstraintError(f"start state {initial}: Q at {record['q']:.4f} V after the start cycle, not "
+                              f"within {START_TOLERANCE:.1%} of {q * vdd:g} V")
+    return ([(f"xdut.{node}", number(record[node.lower()])) for node in nodes]
+            + [(name, number(record[name.lower()])) for name in ("Q", "Q_N")])
 
 
 # JUDGEMENT

@@ -391,3 +391,84 @@ def test_model_levels_hold_each_side_state_and_the_reset_arcs_take_the_larger(mo
 def test_model_level_run_off_its_rail_before_the_edge_is_an_error(monkeypatch, tmp_path, conditions, kit):
     with pytest.raises(ff.CharacteriseError, match="level1 p0_0: output at"):
         level_run(monkeypatch, tmp_path, conditions, kit, start=0.5 * VDD)
+
+
+# START STATE
+def crossings_of(pairs, vdd):
+    """(time, level after) of every change of a start cycle source."""
+    return [(round((pairs[k][0] + pairs[k + 1][0]) / 2, 15), round(pairs[k + 1][1] / vdd))
+            for k in range(1, len(pairs) - 1, 2)]
+
+
+def test_start_cycle_ends_in_each_state_of_the_tables():
+    for table in bench.TABLES:
+        timeline, end = bench.start_timeline(table.initial)
+        for pin, level in zip(bench.PINS, table.initial[:3]):
+            start, edges = timeline[pin]
+            last = edges[-1][1] if edges else start
+            assert last == level, (table.name, pin)
+            assert all(time + bench.START_QUIET <= end + 1e-15 for time, _ in edges)
+
+
+def test_start_cycle_writes_the_output_level_before_data_moves():
+    timeline, _ = bench.start_timeline(HOLD.initial)  # CLK low, D low, Q high
+    assert timeline["D"] == (1, [(bench.START_RISE + bench.START_HIGH + bench.START_SETTLE, 0)])
+    assert timeline["CLK"] == (0, [(bench.START_RISE, 1), (bench.START_RISE + bench.START_HIGH, 0)])
+
+
+def test_reset_is_asserted_after_a_running_cycle():
+    timeline, _ = bench.start_timeline(REMOVAL.initial)  # RESET_B low, D high, Q low
+    assert timeline["RESET_B"][0] == 1 and timeline["RESET_B"][1][0][1] == 0
+    assert timeline["D"][0] == 0
+
+
+def test_start_vertices_cross_their_threshold_at_the_edge_time():
+    vertices = bench.start_vertices(0, [(1e-9, 1), (3e-9, 0)], VDD)
+    assert crossings_of(vertices, VDD) == [(1e-9, 1), (3e-9, 0)]
+
+
+NETLIST = """* a latch
+.subckt latch Q D CLK VDD VSS
+XP1 mid D VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN1 mid CLK store VSS sg13_lv_nmos w=1u l=0.13u
+XN2 Q store VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+
+def test_internal_nodes_are_every_node_but_the_ports():
+    assert bench.internal_nodes(NETLIST) == ["mid", "store"]
+
+
+def test_netlist_without_a_subcircuit_is_refused():
+    with pytest.raises(bench.ConstraintError, match="no subcircuit"):
+        bench.internal_nodes("XP1 a b c d sg13_lv_pmos\n")
+
+
+def start_record(q, missing=None):
+    record = {"mid": 0.5, "store": -0.17, "q": q, "q_n": VDD - q}
+    record.pop(missing, None)
+    return {"s": record}
+
+
+def test_start_state_gives_every_node_its_voltage():
+    levels = dict(bench.start_levels((0, 0, 1, 1), start_record(VDD), ["mid", "store"], VDD))
+    assert levels == {"xdut.mid": "0.5", "xdut.store": "-0.17", "Q": "1.08", "Q_N": "0"}
+
+
+def test_start_state_with_a_node_missing_fails():
+    with pytest.raises(bench.ConstraintError, match="no voltage of store"):
+        bench.start_levels((0, 0, 1, 1), start_record(VDD, "store"), ["mid", "store"], VDD)
+
+
+def test_start_state_whose_output_is_off_its_level_fails():
+    with pytest.raises(bench.ConstraintError, match="after the start cycle"):
+        bench.start_levels((0, 0, 1, 1), start_record(VDD * 0.99), ["mid", "store"], VDD)
+    with pytest.raises(bench.ConstraintError, match="after the start cycle"):
+        bench.start_levels((0, 1, 0, 1), start_record(VDD * 0.01), ["mid", "store"], VDD)  # reset holds Q low
+
+
+def test_trials_without_their_start_state_are_refused(conditions):
+    point = bench.trial_point(conditions, SETUP, "p", 100e-12, 0.0186, 0.0186, None)
+    with pytest.raises(bench.ConstraintError, match="no start state"):
+        bench.grouped_decks(conditions, "cell.sp", ["Q"], [(SETUP, point)], {}, "x", {})
