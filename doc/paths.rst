@@ -83,6 +83,24 @@ run). Every path net must start within 5 % of VDD of the level its vector gives.
 the clock's 50 % crossing to the capture pin's. The largest step is 10 ps: on one path 2 ps moved the arrival
 of 669 ps by 0.65 ps.
 
+Stages
+------
+
+Each compared case also gets a stage table: the launch register's clock-to-output arc and every cell on the
+path, with OpenSTA's input slew, load and delay from its report (``-fields {slew cap input_pins}``) against the
+delay of the same stage in the path run. The path deck measures the crossing of every stage's output net from the
+clock's threshold, so an ngspice stage runs from its input net's crossing to its output net's (input and output
+thresholds must be equal, which the kit's 50 % are). A stage line that is missing, has other numbers than its
+columns or gives a delay that is not the difference of its times fails the run, and so do stages that do not sum
+to the case's arrival within one unit of the report's last digit for each stage and the arrival.
+
+``python -m imad.stagestudy`` places the stage errors of the worst compared case of each library (or of the
+cases named by ``--case library/case``) from ``build/reports/paths.json``. For every stage it runs the cell alone
+with a ramp of OpenSTA's slew into a capacitor of OpenSTA's load (and at 0.8 and 1.2 of it, for the effective
+load), then the whole design with that one input pin cut from its net and driven by the ramp, by a ramp of the
+real waveform's slew and by the real waveform from a run of the path at a 2 ps step. It writes
+``build/reports/stages.md``. The findings are in the report Stages of the timed paths (doc/reports).
+
 Figures
 -------
 

@@ -124,12 +124,17 @@ def benchmark(fresh_name, profile_name, cells):
                 if table_name.startswith("cell_"):
                     grid_points += len(table["index_1"]) * len(table["index_2"])
     seconds = time.process_time() - started
-    path = BUILD / "reports" / f"benchmark_{fresh.name}_{profile_name}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"profile": profile_name, "tables": tables}) + "\n")
     # direct ageing runs one transient for every grid point of every arc edge
-    return {"seconds": seconds, "ngspice_runs": 0, "direct_transients": grid_points, "tables": len(tables),
-            "path": str(path), "model_transients": model_transients(fresh.name, caches)}
+    return {"seconds": seconds, "ngspice_runs": 0, "direct_transients": grid_points, "tables": tables,
+            "model_transients": model_transients(fresh.name, caches),
+            "runs": sorted({cache["run"] for cache, _ in caches.values()})}
+
+
+def write_benchmark(fresh_name, profile_name, tables, timings):
+    path = BUILD / "reports" / f"benchmark_{fresh_name}_{profile_name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"profile": profile_name, **timings, "tables": tables}) + "\n")
+    return path
 
 
 def model_transients(fresh_name, caches):

@@ -1,57 +1,41 @@
 import argparse
-import json
 import sys
 from pathlib import Path
 
 from imad import corners as corner_table
-from imad.characterise import CharacteriseError, Grid, characterise, corner_conditions
-from imad.delay import DelayError
-from imad.device import DeviceError, main_device
-from imad.fit import FitError
-from imad.flipflop import ConstraintError
-from imad.grid import GridError
-from imad.histograms import HistogramError
-from imad.kit import KitError, open_kit
-from imad.liberty import LibertyError, write_library
-from imad.logic import LogicError
-from imad.nbti import NbtiError
-from imad.netlist import NetlistError
-from imad.pending import PendingError, check_file
-from imad.profile import read_profile, stress_temperature
-from imad.run import BudgetError, Run
-from imad.sensitivity import SensitivityError
-from imad.spice import SpiceError
-from imad.mapping import PathError
-from imad.unseen import UnseenError
-from imad.validate import ValidationError
+from imad.reportcli import (cached_cells, command_benchmark, command_constraints, command_delay, command_device,
+                            command_fit, command_histograms, command_paths, command_pending, command_sample,
+                            selected_cells)
 
-ERRORS = (NbtiError, PendingError, KitError, SpiceError, CharacteriseError, LibertyError, LogicError, BudgetError,
-          corner_table.CornerError, DeviceError, NetlistError, FitError,
-          SensitivityError, UnseenError, ValidationError, HistogramError, GridError,
-          DelayError, ConstraintError, PathError)
+# ERRORS
+# The error of each module that a command reports in one line. Modules are imported by the commands that use them,
+# so that a query from the cache does not load liberty-parser or jinja2, and a module that was never imported
+# cannot have raised its error.
+ERRORS = {
+    "imad.nbti": "NbtiError", "imad.pending": "PendingError", "imad.kit": "KitError", "imad.spice": "SpiceError",
+    "imad.characterise": "CharacteriseError", "imad.liberty": "LibertyError", "imad.logic": "LogicError",
+    "imad.run": "BudgetError", "imad.corners": "CornerError", "imad.device": "DeviceError",
+    "imad.netlist": "NetlistError", "imad.fit": "FitError", "imad.sensitivity": "SensitivityError",
+    "imad.unseen": "UnseenError", "imad.validate": "ValidationError", "imad.histograms": "HistogramError",
+    "imad.grid": "GridError", "imad.delay": "DelayError", "imad.flopbench": "ConstraintError",
+    "imad.mapping": "PathError",
+}
 
 
-def _cells(arguments, aged=False):
-    """The cells named on the command line, or those built fresh, or those built aged."""
-    if getattr(arguments, "cells", None):
-        return arguments.cells.split(",")
-    return corner_table.cells("aged" if aged else "built")
-
-
-def cached_cells(folder, cells):
-    """The cells that have a file in a folder of the last run's results, in their order."""
-    from imad.paths import BUILD
-
-    return [cell for cell in cells if (BUILD / folder / f"{cell}.json").is_file()]
+def reported(error):
+    return any(isinstance(error, getattr(sys.modules[module], name)) for module, name in ERRORS.items()
+               if module in sys.modules)
 
 
 def command_grid(arguments):
     from imad import flipflop
+    from imad.characterise import corner_conditions
     from imad.grid import build_grid, write_grid
     from imad.paths import DATA
+    from imad.run import Run
 
     corner = corner_table.corner(arguments.corner)
-    cells = _cells(arguments)
+    cells = selected_cells(arguments)
     run = Run("grid", [corner.name], cells)
     conditions = corner_conditions(run.kit, corner)
     combinational = [cell for cell in cells if cell != flipflop.CELL]
@@ -64,8 +48,12 @@ def command_grid(arguments):
 
 
 def command_characterise(arguments):
+    from imad.characterise import Grid, corner_conditions
+    from imad.liberty import write_library
+    from imad.run import Run
+
     corner = corner_table.corner(arguments.corner)
-    cells = _cells(arguments)
+    cells = selected_cells(arguments)
     run = Run("characterise", [corner.name], cells)
     conditions = corner_conditions(run.kit, corner)
     characterise_fresh(run, conditions, cells, Grid(corner.name))
@@ -76,6 +64,7 @@ def command_characterise(arguments):
 def characterise_fresh(run, conditions, cells, grid):
     """Tables of the combinational cells, then of the flip-flop, at one fresh corner."""
     from imad import flipflop
+    from imad.characterise import characterise
 
     combinational = [cell for cell in cells if cell != flipflop.CELL]
     if combinational:
@@ -94,6 +83,7 @@ def age_flop(run, corner, cached=False):
     the aged netlist in the fresh side states, the constraints bracketed about the fresh values."""
     from imad import flipflop, nbti, sensitivity
     from imad.age import derated, read_entries, shift_vectors
+    from imad.characterise import Grid, corner_conditions
     from imad.netlist import write_netlist
     from imad.paths import BUILD
 
@@ -129,6 +119,8 @@ def age_flop(run, corner, cached=False):
 
 def profile_text(corner):
     from imad import nbti
+    from imad.kit import open_kit
+    from imad.profile import read_profile, stress_temperature
 
     if not corner.aged:
         return "fresh, no ageing"
@@ -149,8 +141,12 @@ def listed_misses(corner):
 
 
 def command_liberty(arguments):
+    from imad.characterise import corner_conditions
+    from imad.kit import open_kit
+    from imad.liberty import write_library
+
     corner = corner_table.corner(arguments.corner)
-    cells = _cells(arguments, corner.aged)
+    cells = selected_cells(arguments, corner.aged)
     if not getattr(arguments, "cells", None):
         # the cells whose tables the last run cached at this corner
         candidates = cells + (corner_table.cells("sequential") if corner.aged else [])
@@ -164,11 +160,13 @@ def command_liberty(arguments):
 
 def command_age(arguments):
     from imad.age import age
+    from imad.characterise import CharacteriseError
+    from imad.run import Run
 
     corner = corner_table.corner(arguments.corner)
     if not corner.aged:
         raise CharacteriseError(f"{corner.name} is a fresh corner")
-    cells = _cells(arguments, aged=True)
+    cells = selected_cells(arguments, aged=True)
     if not getattr(arguments, "cells", None):
         cells += corner_table.cells("sequential")
     if arguments.rewrite:
@@ -201,28 +199,11 @@ def validation(run, corner, cells, points=None):
               f"{'' if row['pass'] else ', MISS'}")
 
 
-def command_benchmark(arguments):
-    from imad import delay
-    from imad.age import benchmark
-
-    cells = _cells(arguments, aged=True)
-    if not getattr(arguments, "cells", None):
-        cells = cached_cells(f"{arguments.corner}/sensitivity", cells)
-    figures = benchmark(arguments.corner, arguments.profile, cells)
-    print(f"{arguments.corner} with profile {arguments.profile}: {figures['tables']} aged tables from the cached "
-          f"sensitivities in {figures['seconds']:.2f} s of CPU, {figures['ngspice_runs']} ngspice runs; ageing "
-          f"every grid point directly needs {figures['direct_transients']} transients ({figures['path']}); the model "
-          f"took {figures['model_transients']} transients to build, as many as "
-          f"{figures['model_transients'] / figures['direct_transients']:.1f} profiles aged directly")
-
-    query = delay.timed_query(open_kit(), arguments.corner, cells[0], arguments.profile)
-    print(f"one imad delay query ({query['cell']} {query['arc']} at {query['slew_ns']:g} ns and {query['load_pF']:g} "
-          f"pF): {query['seconds'] * 1e3:.1f} ms of CPU from the cache, 0 ngspice runs; a direct answer needs 1 transient")
-
-
 def command_validate(arguments):
+    from imad.run import Run
+
     corner = corner_table.corner(arguments.corner)
-    cells = _cells(arguments, aged=True)
+    cells = selected_cells(arguments, aged=True)
     if not getattr(arguments, "cells", None):
         cells += corner_table.cells("sequential")
     run = Run(f"validate --corner {corner.name}", [corner.name], cells)
@@ -232,9 +213,12 @@ def command_validate(arguments):
 
 def command_run(arguments):
     from imad.age import age
+    from imad.characterise import CharacteriseError, Grid, corner_conditions
+    from imad.liberty import write_library
+    from imad.run import Run
 
     chosen = corner_table.corner_set(arguments.set)
-    cells = _cells(arguments)
+    cells = selected_cells(arguments)
     if arguments.set == "ci":
         print("the CI set, a fixed sample of the release set (data/corners.toml):")
         for line in corner_table.sample_lines():
@@ -252,7 +236,7 @@ def command_run(arguments):
         own = corner_table.set_cells(arguments.set, corner.name, cells)
         characterise_fresh(run, conditions, own, Grid(corner.name))
         print(f"wrote {write_library(run.id, corner, conditions, own)}", flush=True)
-    aged_cells = [cell for cell in _cells(arguments, aged=True) if cell in cells]
+    aged_cells = [cell for cell in selected_cells(arguments, aged=True) if cell in cells]
     sequential = [cell for cell in corner_table.cells("sequential") if cell in cells]
     for corner in aged:
         if corner.fresh not in [item.name for item in chosen]:
@@ -271,7 +255,10 @@ def command_run(arguments):
 
 def command_nbti(arguments, run=None):
     from imad import nbti
+    from imad.characterise import CharacteriseError
+    from imad.kit import open_kit
     from imad.paths import BUILD
+    from imad.profile import read_profile
 
     kit = open_kit()
     parameters = nbti.Parameters()
@@ -305,155 +292,6 @@ def command_nbti(arguments, run=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
     print(f"wrote {path}")
-
-
-def command_delay(arguments):
-    from imad import delay, nbti
-
-    # finite numbers only
-    for name in ("voltage", "temperature", "years", "duty", "slew", "load"):
-        delay.finite(f"--{name}", getattr(arguments, name))
-    given = {}
-    for item in arguments.duty_of or ():
-        instance, sign, value = item.partition("=")
-        try:
-            given[instance.strip()] = delay.finite(f"--duty-of {instance.strip()}", float(value))
-        except ValueError:
-            raise delay.DelayError(f"--duty-of {item!r} is not INSTANCE=DUTY") from None
-        if not sign:
-            raise delay.DelayError(f"--duty-of {item!r} is not INSTANCE=DUTY")
-
-    kit = open_kit()
-    corner = corner_table.corner(arguments.corner)
-    duties = {}
-    if arguments.profile:
-        path = Path(arguments.profile)
-        profile = read_profile(path.stem, path.parent)
-        temperature = stress_temperature(nbti.Parameters(), profile, kit.pmos_oxide(corner.process))
-        stress = nbti.Stress(profile.voltage, temperature, profile.years, profile.duty)
-        duties = {instance: duty for cell, instance, duty in profile.duties if cell == arguments.cell}
-    else:
-        missing = [name for name in ("voltage", "temperature", "years", "duty") if getattr(arguments, name) is None]
-        if missing:
-            raise delay.DelayError(f"give --profile or every one of --{', --'.join(missing)}")
-        stress = nbti.Stress(arguments.voltage, arguments.temperature, arguments.years, arguments.duty)
-    duties.update(given)
-    result = delay.answer(kit, corner.name, arguments.cell, arguments.arc, arguments.edge, arguments.slew,
-                          arguments.load, stress, duties, arguments.when)
-    if arguments.direct:
-        run = Run(f"delay --direct {arguments.cell} {arguments.arc}", [corner.name], [arguments.cell], kit=kit)
-        result["direct"] = delay.direct(run, corner.name, arguments.cell, result)
-        run.close()
-    if arguments.json:
-        print(json.dumps(result, indent=1))
-    else:
-        print("\n".join(delay.text_lines(result)))
-        for kind, row in result.get("direct", {}).items():
-            print(f"direct aged run, {kind}: {row['direct_ns']:.5f} ns, answer {row['error_pct']:+.2f} % "
-                  f"({row['error_ps']:+.2f} ps){'' if row['ratio'] <= 1 else ', past 5 % and 2 ps'}")
-    misses = [kind for kind, row in result.get("direct", {}).items() if row["ratio"] > 1]
-    if misses:
-        raise delay.DelayError(f"the answer misses the direct run by more than 5 % and 2 ps on {', '.join(misses)}")
-
-
-def command_fit(arguments):
-    from imad import fit
-    from imad.paths import BUILD
-
-    if arguments.series:
-        result = fit.fit_file(arguments.series, arguments.relative)
-        print("\n".join(fit.summary_lines(result)))
-        return
-    run = Run("fit", [], [])
-    run.manifest["seeds"]["fit_noise"] = fit.NOISE_SEED
-    run.write()
-    try:
-        report, _ = fit.run_study(BUILD / "reports", run.id)
-        print(f"wrote {report} and {report.with_suffix('.png')}")
-    finally:
-        run.close()
-
-
-def command_histograms(arguments):
-    from imad.histograms import write
-
-    corners = [corner.name for corner in corner_table.corner_set(arguments.set) if not corner.aged]
-    run = Run(f"histograms --set {arguments.set}", corners, [])
-    path = write(arguments.signoff, corners, run.id)
-    run.close()
-    print(f"wrote {path}")
-
-
-def command_pending(arguments):
-    from imad.pending import compare_misses
-    from imad.validate import miss_key, read_misses
-
-    listed = check_file(arguments.file)
-    print(f"{arguments.file}: {len(listed)} open rows")
-    for key, reason in listed:
-        print(f"  {key}  {reason}")
-    if arguments.built:
-        # a derate-check row has no error in ps
-        misses = {miss_key(row): f"{row['worst_pct']} %" + (f", {row['worst_ps']} ps" if row["worst_ps"] else "")
-                  for row in read_misses()}
-        problems, not_run = compare_misses(listed, misses, set(arguments.built))
-        for key in not_run:
-            print(f"  not run: {key}")
-        if problems:
-            raise PendingError("; ".join(problems))
-
-
-def command_constraints(arguments):
-    """The constraint report of the aged corner from the last run's flip-flop, with the change from the
-    flip-flop of an earlier build folder."""
-    import json
-
-    from imad import flipflop
-    from imad.paths import BUILD
-
-    corner = corner_table.corner(arguments.corner)
-    if not corner.aged:
-        raise CharacteriseError(f"{corner.name} is not an aged corner")
-    values = {}
-    for name, folder in (("before", arguments.before), ("after", BUILD)):
-        for kind, corner_name in (("fresh", corner.fresh), ("aged", corner.name)):
-            path = folder / corner_name / "cells" / f"{flipflop.CELL}.json"
-            if not path.is_file():
-                raise CharacteriseError(f"no {flipflop.CELL} at {corner_name} in {folder}")
-            values.setdefault(name, {})[kind] = json.loads(path.read_text())
-    lines = flipflop.report_lines(arguments.run, corner.name, values["after"]["fresh"], values["after"]["aged"])
-    lines += flipflop.change_lines(
-        arguments.before_run, {kind: entry["constraint_values_s"] for kind, entry in values["before"].items()},
-        arguments.run, {kind: entry["constraint_values_s"] for kind, entry in values["after"].items()})
-    path = BUILD / "reports" / "constraints.md"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    print(f"wrote {path}", flush=True)
-
-
-def command_sample(arguments):
-    print("CI set, a fixed sample of the release set (data/corners.toml):")
-    for line in corner_table.sample_lines():
-        print(f"  {line}")
-    print("release only, run by `make run` and not by CI:")
-    for corner_name, cells in corner_table.release_only().items():
-        corner = corner_table.corner(corner_name)
-        gates = ("aged tables, unseen points, derate check, signoff arcs and timed paths" if corner.aged
-                 else "fresh tables, signoff arcs and the kit median")
-        print(f"  {corner_name}: {gates} of {', '.join(cells)}")
-    print("  signoff run on signoff/release-fresh.toml and signoff/release-aged.toml")
-
-
-def command_paths(arguments):
-    from imad.linkcheck import check_links
-    from imad.timed import time_libraries
-
-    chosen = [corner_table.corner(name) for name in arguments.corner] if arguments.corner else \
-        corner_table.corner_set(arguments.set)
-    run = Run(f"paths --set {arguments.set}", [corner.name for corner in chosen], [])
-    time_libraries(run, chosen)
-    check_links(chosen, arguments.set)
-    run.close()
 
 
 def main(argv=None):
@@ -529,7 +367,7 @@ def main(argv=None):
     device = verbs.add_parser("device", help="Id-Vg check of the pMOS shift in the netlist writer's sg13g2_inv_1")
     device.add_argument("--corner", required=True, help="fresh corner, such as slow_1p08V_125C")
     device.add_argument("--profile", required=True, help="mission profile of its aged corner, such as worst10y")
-    device.set_defaults(handler=main_device)
+    device.set_defaults(handler=command_device)
 
     fitting = verbs.add_parser("fit", help="Eq. 10 fit of Table III curves, or of one series with --series")
     fitting.add_argument("--series", help="CSV of time (s) and value with a header line")
@@ -566,7 +404,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.handler(arguments)
-    except ERRORS as error:
+    except Exception as error:
+        if not reported(error):
+            raise
         print(f"imad: {error}", file=sys.stderr)
         return 1
     return 0

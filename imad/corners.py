@@ -27,13 +27,18 @@ def _table():
     return tomllib.loads((DATA / "corners.toml").read_text())
 
 
+def read():
+    """data/corners.toml as read, for a caller that asks several of the questions below at once."""
+    return _table()
+
+
 def _set_corners(table, name):
     entry = table["set"][name]
     return list(entry["corners"]) if name == "release" else list(entry)
 
 
-def corners():
-    whole = _table()
+def corners(whole=None):
+    whole = _table() if whole is None else whole
     table = whole["corner"]
     named = {name: _set_corners(whole, name) for name in whole["set"]}
     result = {}
@@ -49,8 +54,8 @@ def corners():
     return result
 
 
-def corner(name):
-    known = corners()
+def corner(name, known=None):
+    known = corners() if known is None else known
     if name not in known:
         raise CornerError(f"unknown corner {name!r}; known: {', '.join(known)}")
     return known[name]
@@ -63,8 +68,8 @@ def corner_set(name):
     return chosen
 
 
-def cells(which="built"):
-    return list(_table()["cells"][which])
+def cells(which="built", whole=None):
+    return list((_table() if whole is None else whole)["cells"][which])
 
 
 def set_cells(set_name, corner_name, cells):

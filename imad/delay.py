@@ -7,7 +7,8 @@ from imad.age import aged_table
 from imad.corners import corner as find_corner
 from imad.paths import BUILD
 from imad.profile import read_profile, stress_temperature
-from imad.table import bilinear
+from imad.table import bilinear, interval
+from imad.validate import ValidationError, read_misses
 
 ASSUMPTIONS = [
     "The stress time of each pMOS is its duty times the lifetime. This is our assumption, because the NBTI "
@@ -15,6 +16,10 @@ ASSUMPTIONS = [
     "Eq. 12 gives a higher oxide field than the kit's PSP model, so the shifts are upper estimates.",
     "Delay and slew are interpolated bilinearly in the written tables, as OpenSTA does.",
 ]
+
+
+QUERY_LIMIT = 0.020  # s of CPU for one answer from the cache
+COMMAND_TIMEOUT = 120.0  # s for the whole timed command
 
 
 class DelayError(Exception):
@@ -27,8 +32,8 @@ def finite(option, value):
     return value
 
 
-def read_cell(corner_name, cell, folder=None):
-    built = corners.cells("built")
+def read_cell(corner_name, cell, folder=None, built=None):
+    built = corners.cells("built") if built is None else built
     if cell not in built:
         raise DelayError(f"{cell!r} is not a built cell; the built cells are {', '.join(built)}")
     path = Path(folder or BUILD / corner_name / "cells") / f"{cell}.json"
@@ -66,11 +71,14 @@ def shifts_of(kit, process, cell, stress, duties):
         raise DelayError(f"{cell} has no pMOS {', '.join(unknown)}; its pMOS are {', '.join(instances)}")
     parameters = nbti.Parameters()
     oxide = kit.pmos_oxide(process)
-    devices = {}
+    devices, by_duty = {}, {}
     for instance in instances:
         duty = duties.get(instance, stress.duty)
-        own = nbti.Stress(stress.voltage, stress.temperature, stress.years, duty)
-        figures = nbti.model_figures(parameters, own, oxide)
+        # pMOS of one duty share their figures, and the 17 of the flip-flop mostly have one
+        if duty not in by_duty:
+            own = nbti.Stress(stress.voltage, stress.temperature, stress.years, duty)
+            by_duty[duty] = nbti.model_figures(parameters, own, oxide)
+        figures = by_duty[duty]
         devices[instance] = {"duty": duty, "shift_mV": figures["shift_mV"], "field_MV_cm": figures["field_MV_cm"],
                              "tau_s": figures["tau_s"], "beta": figures["beta"],
                              "saturated_mV": figures["saturated_mV"]}
@@ -80,16 +88,18 @@ def shifts_of(kit, process, cell, stress, duties):
 def answer(kit, corner_name, cell, arc_name, output_edge, slew, load, stress, duties, when=None,
            cells_folder=None, cache_path=None):
     """Fresh and aged delay and slew of one arc at one slew and load for a stress, from the cached model."""
-    corner = find_corner(corner_name)
+    whole = corners.read()
+    known = corners.corners(whole)
+    corner = find_corner(corner_name, known)
     if corner.aged:
         raise DelayError(f"{corner_name} is an aged corner; name the fresh corner whose sensitivities are cached")
     if output_edge not in ("rise", "fall"):
         raise DelayError(f"output edge {output_edge!r} is not rise or fall")
-    if cell in corners.cells("sequential") and any(duty != stress.duty for duty in duties.values()):
+    if cell in corners.cells("sequential", whole) and any(duty != stress.duty for duty in duties.values()):
         given = ", ".join(f"{name}={duty:g}" for name, duty in sorted(duties.items()) if duty != stress.duty)
         raise DelayError(f"{cell}'s model holds every pMOS at one shift, so it answers one duty for all its pMOS "
                          f"({stress.duty:g} here), not {given} (see signoff/pending)")
-    entry = read_cell(corner_name, cell, cells_folder)
+    entry = read_cell(corner_name, cell, cells_folder, corners.cells("built", whole))
     arc = find_arc(entry, arc_name, when)
     try:
         cache, models = sensitivity.load(corner_name, cell, cache_path)
@@ -105,7 +115,7 @@ def answer(kit, corner_name, cell, arc_name, output_edge, slew, load, stress, du
               "output_edge": output_edge, "slew_ns": slew, "load_pF": load,
               "stress": {"voltage": stress.voltage, "temperature_C": stress.temperature, "years": stress.years},
               "devices": devices, "s_max_mV": model.s_max * 1e3, "assumptions": ASSUMPTIONS}
-    refused = [row for row in listed_misses(corner_name) if (row["cell"], row["arc"], row["edge"]) ==
+    refused = [row for row in listed_misses(corner_name, known) if (row["cell"], row["arc"], row["edge"]) ==
                (cell, arc["name"], output_edge)]
     if refused:
         errors = "; ".join(f"{row['kind']} {row['worst_pct']} %" for row in refused)
@@ -115,13 +125,23 @@ def answer(kit, corner_name, cell, arc_name, output_edge, slew, load, stress, du
         fresh = arc["tables"][table_name]
         check_index("slew", slew, fresh["index_1"])
         check_index("load", load, fresh["index_2"])
+        if (fresh["index_1"], fresh["index_2"]) != (model.index_1, model.index_2):
+            raise DelayError(f"{cell} {arc['name']} {table_name}: the cached model's index differs from the "
+                             "written table's; run `imad age` again")
+
+        # the four grid points around the query, which are all that the interpolation reads
+        i, _ = interval(fresh["index_1"], slew)
+        j, _ = interval(fresh["index_2"], load)
+        around = {"index_1": fresh["index_1"][i:i + 2], "index_2": fresh["index_2"][j:j + 2],
+                  "values": [row[j:j + 2] for row in fresh["values"][i:i + 2]]}
+        local = model.window(i, j)
         try:
-            derate = model.derate(kind, shifts)
-            state = model.largest_at(kind, shifts, slew, load)
+            derate = local.derate(kind, shifts)
+            state = local.largest_at(kind, shifts, slew, load)
             parts = state.contributions(kind, shifts, slew, load)
         except sensitivity.SensitivityError as error:
             raise DelayError(f"{cell} {arc['name']} {table_name}: {error}") from None
-        aged = aged_table(fresh, derate)
+        aged = aged_table(around, derate)
         fresh_value = bilinear(fresh["index_1"], fresh["index_2"], fresh["values"], slew, load)
         aged_value = bilinear(aged["index_1"], aged["index_2"], aged["values"], slew, load)
         result[kind] = {"table": table_name, "fresh_ns": fresh_value, "aged_ns": aged_value,
@@ -130,16 +150,14 @@ def answer(kit, corner_name, cell, arc_name, output_edge, slew, load, stress, du
     return result
 
 
-def listed_misses(fresh_corner):
+def listed_misses(fresh_corner, known=None):
     """Misses of the last validation at the aged corners built on this fresh corner."""
-    from imad import corners
-    from imad.validate import ValidationError, read_misses
-
     try:
         rows = read_misses()
     except ValidationError as error:
         raise DelayError(str(error)) from None
-    aged = {entry.name for entry in corners.corners().values() if entry.aged and entry.fresh == fresh_corner}
+    known = corners.corners() if known is None else known
+    aged = {entry.name for entry in known.values() if entry.aged and entry.fresh == fresh_corner}
     return [row for row in rows if row["corner"] in aged]
 
 
@@ -178,15 +196,67 @@ def timed_query(kit, corner_name, cell, profile_name):
     corner = find_corner(corner_name)
     profile = read_profile(profile_name)
     temperature = stress_temperature(nbti.Parameters(), profile, kit.pmos_oxide(corner.process))
+    duties = {instance: duty for name, instance, duty in profile.duties if name == cell}
     arc = read_cell(corner_name, cell)["arcs"][0]
     table = arc["tables"]["cell_rise"]
     slew = (table["index_1"][-2] + table["index_1"][-1]) / 2 * 0.9
     load = (table["index_2"][-2] + table["index_2"][-1]) / 2 * 0.9
     started = time.process_time()
-    answer(kit, corner_name, cell, arc["name"], "rise", slew, load,
-           nbti.Stress(profile.voltage, temperature, profile.years, profile.duty), {}, arc["when"] or None)
+    result = answer(kit, corner_name, cell, arc["name"], "rise", slew, load,
+                    nbti.Stress(profile.voltage, temperature, profile.years, profile.duty), duties,
+                    arc["when"] or None)
     return {"cell": cell, "arc": arc["name"], "slew_ns": slew, "load_pF": load,
-            "seconds": time.process_time() - started}
+            "seconds": time.process_time() - started, "aged_ns": result["delay"]["aged_ns"]}
+
+
+def check_query(seconds):
+    """A query time from `imad benchmark` within QUERY_LIMIT; anything that is not a CPU time fails."""
+    if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not math.isfinite(seconds) \
+            or seconds < 0:
+        raise DelayError(f"the query time {seconds!r} is not a CPU time in seconds")
+    if seconds > QUERY_LIMIT:
+        raise DelayError(f"one query took {seconds * 1e3:.2f} ms of CPU, past the limit of {QUERY_LIMIT * 1e3:g} ms")
+    return seconds
+
+
+def query_command(corner_name, profile_name, query):
+    """`imad delay` at the timed query's point and stress, with its answer as JSON."""
+    import sys
+
+    from imad.paths import ROOT
+
+    return [sys.executable, "-m", "imad", "delay", "--corner", corner_name, "--cell", query["cell"],
+            "--arc", query["arc"], "--edge", "rise", "--slew", repr(query["slew_ns"]),
+            "--load", repr(query["load_pF"]), "--profile", str(ROOT / "profiles" / f"{profile_name}.toml"), "--json"]
+
+
+def timed_command(argv, aged_ns, timeout=COMMAND_TIMEOUT):
+    """Wall and CPU seconds of one whole command, start-up included. The command must answer the timed query's
+    aged delay, so that a failed or different run is never timed."""
+    import resource
+    import subprocess
+    import time
+
+    shown = " ".join(argv[1:])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.perf_counter()
+    try:
+        finished = subprocess.run(argv, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise DelayError(f"`{shown}` took more than {timeout:g} s") from None
+    wall = time.perf_counter() - started
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if finished.returncode:
+        raise DelayError(f"`{shown}` failed with exit code {finished.returncode}: "
+                         f"{finished.stderr.strip()[-500:]}")
+    try:
+        printed = json.loads(finished.stdout)["delay"]["aged_ns"]
+    except (ValueError, KeyError, TypeError):
+        raise DelayError(f"`{shown}` printed no answer: {finished.stdout.strip()[:200]!r}") from None
+    if printed != aged_ns:
+        raise DelayError(f"`{shown}` answered {printed!r} ns, and the timed query {aged_ns!r} ns")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return {"argv": argv[1:], "wall_s": wall, "cpu_s": cpu}
 
 
 # DIRECT RUN

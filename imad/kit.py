@@ -6,8 +6,6 @@ from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 KIT = "ihp-sg13g2"
 PROCESSES = ("tt", "ss", "ff")
 
@@ -157,11 +155,22 @@ def open_kit(name=None):
     return Kit(name, root)
 
 
+def start_of(text, keyword, name):
+    """Text from the first line that opens with a keyword (any case) and a name, or empty text, so that a card is
+    read without splitting every line of the file ahead of it."""
+    # a pattern anchored at every line start is slower than splitting the lines, so the line start is found after
+    for match in re.finditer(rf"(?i:{re.escape(keyword)})[ \t]+{re.escape(name)}(?=\s|$)", text):
+        line = text.rfind("\n", 0, match.start()) + 1
+        if not text[line:match.start()].strip(" \t"):
+            return text[line:]
+    return ""
+
+
 def subcircuit(path, cell):
     """Return (text, ports) of one .subckt, continuation lines joined."""
     lines = []
     inside = False
-    for line in Path(path).read_text().splitlines():
+    for line in start_of(Path(path).read_text(), ".subckt", cell).splitlines():
         if not inside:
             fields = line.split()
             if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
@@ -184,6 +193,9 @@ def subcircuit(path, cell):
 
 @cache
 def _parsed(path):
+    # liberty-parser builds its boolean functions on sympy, which is slow to import
+    from liberty.parser import parse_liberty
+
     return parse_liberty(Path(path).read_text())
 
 
@@ -258,7 +270,7 @@ def cell_index(path, cell):
 
 def model_card(path, name):
     """Text of one .model card, continuation lines included."""
-    lines = Path(path).read_text().splitlines()
+    lines = start_of(Path(path).read_text(), ".model", name).splitlines()
     for number, line in enumerate(lines):
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".model" and fields[1] == name:

@@ -1,7 +1,5 @@
 import json
 
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
-
 import imad
 from imad.paths import BUILD, ROOT
 
@@ -150,6 +148,8 @@ AGED = ("Delay and slew tables are the fresh tables times derates of the sensiti
 
 
 def render_library(run_id, corner, conditions, entries, profile="fresh, no ageing"):
+    from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
     environment = Environment(loader=FileSystemLoader(str(ROOT / "templates")), undefined=StrictUndefined,
                               trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
     template = environment.get_template("library.lib.j2")

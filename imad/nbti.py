@@ -6,7 +6,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
 
 from imad import spice
 from imad.kit import KitError, corner_parameter, model_card
@@ -117,6 +116,9 @@ def bulk_levels(parameters, temperature):
 # EQ. 12
 def oxide_field(parameters, voltage, oxide, temperature, flat_band=None):
     """Eox in V/m from |Vg| = Vox + psi_si + psi_poly + Vfb, solved in magnitudes for a negative stress."""
+    # scipy.optimize is slow to import, and many commands never solve Eq. 12
+    from scipy.optimize import brentq
+
     if flat_band is None:
         flat_band = parameters.gate_fermi - bulk_levels(parameters, temperature)[0]
     poly = parameters.kappa_ox ** 2 / (2 * parameters.q * parameters.kappa_poly * parameters.poly_doping)

@@ -134,16 +134,26 @@ class ArcModel:
         self.others = [ArcModel(dict(other, index_1=self.index_1, index_2=self.index_2, devices=self.devices), s_max,
                                 shares) for other in entry.get("others", [])]
         self._axes = {}
+        self._residuals = {}
+        self._parts = {}
 
     @property
     def states(self):
         return [self] + self.others
 
+    def window(self, i, j):
+        """The model on the grid cell of rows i, i+1 and columns j, j+1 alone. Every figure of a grid point comes
+        from that point's own levels, so the cell's values equal those of the whole grid."""
+        entry = _cut(self.entry, i, j)
+        entry.update(index_1=self.index_1[i:i + 2], index_2=self.index_2[j:j + 2],
+                     others=[_cut(other, i, j) for other in self.entry.get("others", [])])
+        return ArcModel(entry, self.s_max, self.shares)
+
     def screened(self):
         return [name for name in self.devices if name not in self.kept]
 
     def _prepare(self, kind):
-        """Movement tables of each kept pMOS at its levels, and the joint residuals at the uniform levels."""
+        """Fresh table and the movement tables of each kept pMOS at its levels."""
         if kind in self._axes:
             return self._axes[kind]
         model = self.entry[kind]
@@ -164,19 +174,35 @@ class ArcModel:
                 raise SensitivityError(f"{kind}: lone levels of {sorted(model['axes'])} where {self.kept} are kept")
             axes = {name: ([0.0] + level_shifts(self.s_max, AXIS_LEVELS), [less_fresh(table) for table in tables])
                     for name, tables in model["axes"].items()}
-        residuals = []
-        for m, table in zip(level_shifts(self.s_max, self.shares), uniform):
-            residuals.append([[table[i][j] - fresh[i][j]
-                               - sum(curve([0.0] + [level[i][j] for level in levels], shifts, m)
-                                     for shifts, levels in axes.values())
-                               for j in columns] for i in rows])
-        self._axes[kind] = (fresh, axes, residuals)
+        self._axes[kind] = (fresh, axes)
         return self._axes[kind]
+
+    def residuals(self, kind):
+        """Joint residuals at the uniform levels: what the kept pMOS alone leave of each uniform level."""
+        if kind in self._residuals:
+            return self._residuals[kind]
+        fresh, axes = self._prepare(kind)
+        rows, columns = range(len(self.index_1)), range(len(self.index_2))
+        result = []
+        for m, table in zip(level_shifts(self.s_max, self.shares), self.entry[kind]["levels"][1:]):
+            result.append([[table[i][j] - fresh[i][j]
+                            - sum(curve([0.0] + [level[i][j] for level in levels], shifts, m)
+                                  for shifts, levels in axes.values())
+                            for j in columns] for i in rows])
+        self._residuals[kind] = result
+        return result
 
     def parts(self, kind, shifts):
         """Fresh table, the movement table of each kept pMOS and the joint table for a shift vector."""
         check_shifts(shifts, self.s_max, self.devices)
-        fresh, axes, residuals = self._prepare(kind)
+        # the table, the query's side state and its movements each ask for the same parts
+        key = tuple(sorted(shifts.items()))
+        if kind not in self._parts or self._parts[kind][0] != key:
+            self._parts[kind] = (key, self._new_parts(kind, shifts))
+        return self._parts[kind][1]
+
+    def _new_parts(self, kind, shifts):
+        fresh, axes = self._prepare(kind)
         rows, columns = range(len(self.index_1)), range(len(self.index_2))
         if self.diagonal:
             levels, tables = axes[DIAGONAL]
@@ -190,10 +216,13 @@ class ArcModel:
                                 for j in columns] for i in rows]
         kept_shifts = [shifts[name] for name in self.kept]
         weight = pair_weight(kept_shifts)
+        if not weight:
+            return fresh, movements, [[0.0 for _ in columns] for _ in rows]
         mean = sum(kept_shifts) / len(kept_shifts)
         uniform = [0.0] + level_shifts(self.s_max, self.shares)
-        joint = [[weight * curve([0.0] + [table[i][j] for table in residuals], uniform, mean) if weight else 0.0
-                  for j in columns] for i in rows]
+        residuals = self.residuals(kind)
+        joint = [[weight * curve([0.0] + [table[i][j] for table in residuals], uniform, mean) for j in columns]
+                 for i in rows]
         return fresh, movements, joint
 
     def own_table(self, kind, shifts):
@@ -231,6 +260,21 @@ class ArcModel:
         if not self.diagonal:
             result["joint"] = bilinear(self.index_1, self.index_2, joint, x, y)
         return result
+
+
+def _cut(entry, i, j):
+    """A cache entry with each of its tables cut to rows i, i+1 and columns j, j+1."""
+    def cut(table):
+        return [row[j:j + 2] for row in table[i:i + 2]]
+
+    result = dict(entry)
+    for kind in KINDS:
+        model = dict(entry[kind], levels=[cut(table) for table in entry[kind]["levels"]],
+                     axes={name: [cut(table) for table in tables] for name, tables in entry[kind]["axes"].items()})
+        if "written" in model:
+            model["written"] = cut(model["written"])
+        result[kind] = model
+    return result
 
 
 # CACHE

@@ -3,9 +3,8 @@ import re
 import resource
 import subprocess
 from dataclasses import dataclass, field
+from functools import cache
 from pathlib import Path
-
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from imad.paths import ROOT
 
@@ -35,17 +34,21 @@ class Result:
     tags: dict
 
 
-_templates = Environment(
-    loader=FileSystemLoader(str(ROOT / "decks")),
-    undefined=StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
+@cache
+def _templates():
+    from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+    return Environment(
+        loader=FileSystemLoader(str(ROOT / "decks")),
+        undefined=StrictUndefined,
+        keep_trailing_newline=True,
+        trim_blocks=True,
+        lstrip_blocks=True,
+    )
 
 
 def render(template, **values):
-    return _templates.get_template(template).render(**values)
+    return _templates().get_template(template).render(**values)
 
 
 def number(value):

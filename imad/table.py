@@ -5,7 +5,8 @@ class TableError(Exception):
     pass
 
 
-def _interval(index, value):
+def interval(index, value):
+    """(position, fraction) of a value in an index, the last interval holding its upper end."""
     if len(index) < 2:
         raise TableError("an index needs at least two values")
     if any(b <= a for a, b in zip(index, index[1:])):
@@ -21,7 +22,7 @@ def bilinear(index_1, index_2, values, x, y):
     """Liberty table lookup inside the table: rows follow index_1, columns index_2."""
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise TableError("table shape does not match its index")
-    i, u = _interval(index_1, x)
-    j, v = _interval(index_2, y)
+    i, u = interval(index_1, x)
+    j, v = interval(index_2, y)
     return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])

@@ -7,19 +7,16 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from imad.mapping import (MOST_SECONDS, TOP, PathError, check_log, compile_function, condition_levels,
+from imad.mapping import (MOST_SECONDS, TOP, Design, PathError, check_log, compile_function, condition_levels,
                           dont_use_cells, library_cells, map_design)
+from imad.pathdeck import CLOCK, CLOCK_SLEW, RESET, path_deck, spice_arrival
 from imad.pathreport import aged_ratios, signature, write_report
 from imad.paths import BUILD, ROOT
+from imad.stages import sections, spice_stages, stage_rows, sta_stages
 
-CLOCK, RESET = "clk", "rst_n"
 BOUND_PCT = 10.0  # each path's OpenSTA arrival against ngspice's
 LEAST_PATHS = 6  # compared paths a library needs
-CLOCK_SLEW = 0.0966  # ns at the clock port, in both tools; a value of every written delay index
 MOST_BITS = 15  # state bits and inputs of the exhaustive vector search
-START_TOLERANCE = 0.05  # share of VDD within which a path net starts at the level its vector gives
-STEP = 10e-12  # largest ngspice step of a path run; 2 ps moved an arrival of 669 ps by 0.65 ps
-WINDOW = 8e-9  # time after the clock edge by which every path has arrived
 
 
 # PATHS
@@ -315,25 +312,12 @@ _ARRIVAL = re.compile(r"^\s*(-?[\d.]+)\s+data arrival time\s*$")
 def parse_sta(text, cases):
     """Arrival at the capture pin of every case, in library time units, or None where OpenSTA found no path.
     A case without its section, an arrival that is missing or a path by other pins or edges is an error."""
-    sections = {}
-    current = None
-    for line in text.splitlines():
-        start = re.match(r"^imad case (\S+)$", line.strip())
-        end = re.match(r"^imad end (\S+)$", line.strip())
-        if start:
-            current = start.group(1)
-            sections[current] = []
-        elif end:
-            if end.group(1) != current:
-                raise PathError(f"OpenSTA report: section {end.group(1)} ends where {current} is open")
-            current = None
-        elif current is not None:
-            sections[current].append(line)
+    found = sections(text)
     results = {}
     for case in cases:
-        if case.name not in sections:
+        if case.name not in found:
             raise PathError(f"OpenSTA report has no section for {case.name}")
-        lines = sections[case.name]
+        lines = found[case.name]
         if any("No paths found" in line for line in lines):
             results[case.name] = None
             continue
@@ -358,74 +342,6 @@ def parse_sta(text, cases):
             raise PathError(f"OpenSTA report of {case.name}: arrival {arrival} is not the capture pin's time")
         results[case.name] = arrival
     return results
-
-
-# NGSPICE
-def spice_name(net):
-    return re.sub(r"[^\w]", "_", net)
-
-
-def path_deck(conditions, design, case, netlists, simulation, flop_cell, latch_levels):
-    """One transient of the whole mapped design in the state of the case's vector: the clock rises once, every
-    input and the reset hold their levels, and the registers start from .ic levels of their latch nodes."""
-    from imad.characterise import T0
-    from imad.spice import Deck, number, render
-
-    vdd = conditions.vdd
-    before, after = simulation.levels(case.vector)
-    instances = []
-    for instance in design.instances:
-        ports = netlists[instance.cell][1]
-        nets = []
-        for port in ports:
-            if port in ("VDD", "VSS"):
-                nets.append(port)
-            elif port in instance.pins:
-                nets.append(spice_name(instance.pins[port]))
-            else:
-                nets.append(f"nc_{spice_name(instance.name)}_{port}")  # an output the design leaves open
-        instances.append({"name": spice_name(instance.name), "nets": nets, "cell": instance.cell})
-    initial = []
-    for flop in design.flops:
-        for node, level in latch_levels(0, before[flop.pins["D"]], 1, case.vector[flop.name]):
-            initial.append((f"x{spice_name(flop.name)}.{node}".lower(), number(level * vdd)))
-    inputs = [(spice_name(net), number(case.vector[net] * vdd)) for net in design.inputs if net not in (CLOCK, RESET)]
-    # every other net starts the operating point at its logic level, which spares ngspice its gmin stepping
-    driven = set(design.inputs)
-    nodeset = [(spice_name(net), number(level * vdd)) for net, level in sorted(before.items())
-               if net not in driven and net in simulation.nets]
-    ramp = conditions.ramp(CLOCK_SLEW, "rise")
-    target = case.pins[-1]
-    rising = target[2] == "rise"
-    checks = [(f"s{k}", spice_name(net), number((0 if edge == "rise" else 1) * vdd))
-              for k, (_, net, edge) in enumerate(case.pins[1:])]
-    text = render(
-        "path.sp.j2",
-        case=case.name, corner=conditions.corner, section=conditions.section, temp=number(conditions.temp),
-        vdd=number(vdd), netlists=sorted({str(path) for path, _ in netlists.values()}), clock=CLOCK, reset=RESET,
-        clock_pwl=f"0 0 {number(T0)} 0 {number(T0 + ramp)} {number(vdd)}", inputs=inputs, instances=instances,
-        initial=initial, nodeset=nodeset, step=number(STEP), stop=number(T0 + ramp + WINDOW), before=number(T0 / 2),
-        target=spice_name(target[1]), edge=target[2], threshold=number(conditions.threshold("input", "rise")),
-        output_threshold=number(conditions.threshold("output", target[2])),
-        stop_level=number(0.9 * vdd if rising else 0.1 * vdd), stop_sense=">" if rising else "<", checks=checks,
-    )
-    return Deck(f"path_{spice_name(case.name)}", text, [case.name], 1, {"case": case.name})
-
-
-def spice_arrival(record, case, vdd, time_unit):
-    """Arrival at the capture pin from the clock's threshold in library time units; every path net must have
-    started at the level its vector gives."""
-    for k, (pin, _, edge) in enumerate(case.pins[1:]):
-        level = record.get(f"s{k}")
-        start = 0.0 if edge == "rise" else vdd
-        if level is None:
-            raise PathError(f"ngspice run of {case.name} has no start level of {pin}")
-        if abs(level - start) > START_TOLERANCE * vdd:
-            raise PathError(f"ngspice run of {case.name}: {pin} starts at {level:.3f} V, not within "
-                            f"{START_TOLERANCE:.0%} of {start:g} V")
-    if record.get("arrival") is None:
-        raise PathError(f"ngspice run of {case.name} has no arrival")
-    return record["arrival"] / time_unit
 
 
 # COMPARISON
@@ -456,9 +372,30 @@ def judge(rows, least=LEAST_PATHS, bound=BOUND_PCT):
 
 
 # ONE LIBRARY
-def time_library(run, corner):
-    """Map, choose paths, search their vectors and compare OpenSTA with ngspice on one written library."""
-    from imad import flipflop, jobs
+@dataclass
+class Library:
+    """One written library with its mapped design, paths, vectors and the netlists that ngspice runs."""
+    corner: object
+    library: Path
+    folder: Path
+    design: Design
+    entries: dict
+    paths: list
+    cases: dict  # path name: its cases
+    chosen: list
+    simulation: Simulation
+    conditions: object
+    netlists: dict  # cell: (netlist, ports)
+    unused: list  # cells marked dont_use
+
+    @property
+    def timed(self):
+        return [case for path in self.chosen for case in self.cases[path.name] if case.vector]
+
+
+def prepare(run, corner):
+    """Map designs/paths onto one written library, enumerate its paths, search their vectors and choose them."""
+    from imad import flipflop
     from imad.age import read_entries
     from imad.characterise import corner_conditions
     from imad.characterise import write_netlist as fresh_netlist
@@ -483,14 +420,7 @@ def time_library(run, corner):
             if case.vector is None:
                 case.reason = "no state of the registers and inputs holds every side pin while the path moves"
     chosen, _ = choose_paths(paths, cases)
-    timed = [case for path in chosen for case in cases[path.name] if case.vector]
 
-    started = time.time()
-    report, sta_cpu = run_sta(library, folder / "mapped.v", timed, folder)
-    sta_wall = time.time() - started
-    arrivals = parse_sta(report, timed)
-
-    conditions = corner_conditions(kit, corner)
     netlists = {}
     for cell in cells:
         path, ports = fresh_netlist(kit, cell)
@@ -499,6 +429,28 @@ def time_library(run, corner):
             if not path.is_file():
                 raise PathError(f"no aged netlist {path}; run `imad age` first")
         netlists[cell] = (path, ports)
+    return Library(corner, library, folder, design, {cell: entries[cell] for cell in cells}, paths, cases, chosen,
+                   simulation, corner_conditions(kit, corner), netlists, unused)
+
+
+def time_library(run, corner):
+    """Compare OpenSTA with ngspice on every chosen path of one written library."""
+    from imad import flipflop, jobs
+
+    prepared = prepare(run, corner)
+    design, paths, cases, chosen, simulation, conditions, netlists, unused, timed = (
+        prepared.design, prepared.paths, prepared.cases, prepared.chosen, prepared.simulation, prepared.conditions,
+        prepared.netlists, prepared.unused, prepared.timed)
+    entries = prepared.entries
+    usable = [cell for cell in entries if cell not in unused]
+    folder = prepared.folder
+
+    started = time.time()
+    report, sta_cpu = run_sta(prepared.library, folder / "mapped.v", timed, folder)
+    sta_wall = time.time() - started
+    arrivals = parse_sta(report, timed)
+    stages = sta_stages(report, timed)
+
     decks = [path_deck(conditions, design, case, netlists, simulation, flipflop.CELL, flipflop.latch_levels)
              for case in timed if arrivals[case.name] is not None]
     started = time.time()
@@ -522,12 +474,16 @@ def time_library(run, corner):
                 row.update(status="untimed", reason="OpenSTA found no path by these pins and edges: an arc on it "
                                                     "is left out of the library")
             else:
-                spice = spice_arrival(records[case.name], case, conditions.vdd, conditions.time_unit)
+                record = records[case.name]
+                spice = spice_arrival(record, case, conditions.vdd, conditions.time_unit)
                 row.update(status="compared", sta=arrivals[case.name], spice=spice,
-                           error_pct=error_pct(arrivals[case.name], spice))
+                           error_pct=error_pct(arrivals[case.name], spice),
+                           stages=stage_rows(stages[case.name], spice_stages(record, case, conditions.time_unit),
+                                             arrivals[case.name], spice, conditions.time_unit,
+                                             f"{corner.name} {case.name}"))
             rows.append(row)
     times = {"sta_cpu": sta_cpu, "sta_wall": sta_wall, "spice_cpu": spice_cpu, "spice_wall": spice_wall,
-             "spice_runs": len(decks)}
+             "spice_runs": len(decks), "time_unit": conditions.time_unit}
     times["uncovered"] = uncovered(rows, paths, {cell: entries[cell] for cell in usable}, flipflop.CELL)
     times["dont_use"] = unused
     return rows, times

@@ -349,3 +349,48 @@ def test_flip_flop_refuses_a_duty_of_its_own_for_one_pmos(kit, flop_cache):
     with pytest.raises(DelayError, match="one duty for all its pMOS .0.5 here., not XP3=0.2"):
         ask(kit, flop_cache, cell="sg13g2_dfrbp_1", arc="CLK->Q", duties={"XP3": 0.2})
     ask(kit, flop_cache, cell="sg13g2_dfrbp_1", arc="CLK->Q", duties={"XP3": 0.5})
+
+
+# BENCHMARK
+def test_a_query_just_past_the_limit_fails():
+    assert delay.check_query(delay.QUERY_LIMIT) == delay.QUERY_LIMIT
+    with pytest.raises(DelayError, match="past the limit of 20 ms"):
+        delay.check_query(delay.QUERY_LIMIT * 1.001)
+
+
+@pytest.mark.parametrize("seconds", [None, float("nan"), float("inf"), -0.001, "0.007", True])
+def test_a_missing_or_garbled_query_time_fails(seconds):
+    with pytest.raises(DelayError, match="is not a CPU time"):
+        delay.check_query(seconds)
+
+
+def printing(text, code=0):
+    return [sys.executable, "-c", f"import sys; print({text!r}); sys.exit({code})"]
+
+
+def test_a_timed_command_gives_its_wall_and_cpu_time():
+    timed = delay.timed_command(printing(json.dumps({"delay": {"aged_ns": 0.5}})), 0.5)
+    assert timed["wall_s"] > 0 and timed["cpu_s"] > 0
+
+
+@pytest.mark.parametrize("argv, message", [
+    (printing(json.dumps({"delay": {"aged_ns": 0.5}}), 1), "failed with exit code 1"),
+    (printing("imad: no answer"), "printed no answer"),
+    (printing(json.dumps({"slew": {"aged_ns": 0.5}})), "printed no answer"),
+    (printing(json.dumps({"delay": {"aged_ns": 0.51}})), "answered 0.51 ns, and the timed query 0.5 ns"),
+    ([sys.executable, "-c", "import time; time.sleep(5)"], "took more than 0.5 s"),
+    ([sys.executable, "-m", "imad", "delay", "--cell", "sg13g2_nokit_9"], "failed with exit code 2"),
+])
+def test_a_failed_garbled_different_or_late_command_fails(argv, message):
+    with pytest.raises(DelayError, match=message):
+        delay.timed_command(argv, 0.5, timeout=0.5 if "sleep" in argv[-1] else 60)
+
+
+def test_the_timed_command_asks_the_timed_query():
+    query = {"cell": "sg13g2_inv_1", "arc": "A->Y", "slew_ns": 1.97667, "load_pF": 0.216}
+    argv = delay.query_command("slow_1p08V_125C", "typ10y", query)
+    assert argv[1:5] == ["-m", "imad", "delay", "--corner"] and argv[-1] == "--json"
+    for option, value in (("--cell", "sg13g2_inv_1"), ("--arc", "A->Y"), ("--edge", "rise"), ("--slew", "1.97667"),
+                          ("--load", "0.216")):
+        assert argv[argv.index(option) + 1] == value
+    assert argv[argv.index("--profile") + 1].endswith("profiles/typ10y.toml")

@@ -295,6 +295,27 @@ def test_each_figure_takes_its_largest_side_state_at_each_point_in_both_orders()
     assert tied.largest_at("delay", shifts, 0.5, 0.05) is tied
 
 
+def test_a_window_holds_the_whole_grid_values_of_its_cell():
+    # an answer reads only the four grid points around its query; they must be those of the whole tables
+    def later(i, j):
+        return 0.01 * (i - 2)
+
+    whole = ArcModel(two_state_entry((lambda i, j: 0.0, later)), S_MAX)
+    for shifts in ({"XP0": 0.1, "XP1": 0.2, "XP2": 0.05, "XP3": 0.0}, {"XP0": 0.2, "XP1": 0.0, "XP2": 0.1, "XP3": 0.1}):
+        for kind in ("delay", "slew"):
+            table, derate = whole.table(kind, shifts), whole.derate(kind, shifts)
+            for i in range(len(INDEX_1) - 1):
+                for j in range(len(INDEX_2) - 1):
+                    local = whole.window(i, j)
+                    assert local.table(kind, shifts) == [row[j:j + 2] for row in table[i:i + 2]]
+                    assert local.derate(kind, shifts) == [row[j:j + 2] for row in derate[i:i + 2]]
+                    x, y = (INDEX_1[i] + INDEX_1[i + 1]) / 2, (INDEX_2[j] + INDEX_2[j + 1]) / 2
+                    chosen = local.largest_at(kind, shifts, x, y)
+                    assert chosen.side_state == whole.largest_at(kind, shifts, x, y).side_state
+                    assert chosen.contributions(kind, shifts, x, y) == \
+                        whole.states[local.states.index(chosen)].contributions(kind, shifts, x, y)
+
+
 def test_legal_states_put_the_characterised_state_first(kit):
     # the mux data arcs have two legal side states and keep the one chosen fresh first, per edge; a conditional
     # arc has its own state only

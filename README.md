@@ -41,14 +41,15 @@ Every cell is characterised on its own refined kit index. The select arcs of sg1
 | `imad sample` | prints the CI sample and what only the release run covers |
 | `imad age --corner C` | aged tables of an aged corner (`--cached` reuses the sensitivity files; `--rewrite` only rewrites the delay and slew tables from them, with no ngspice run) |
 | `imad validate --corner C` | unseen points and the derate check (`build/reports/aged_delay.md`, `build/reports/misses.csv`); `--points FILE` scores another draw into `build/reports/score_<name>/` |
-| `imad benchmark --corner C --profile P` | aged tables of another profile and one `imad delay` query from the cached sensitivities alone, against the transients of direct runs |
+| `imad benchmark --corner C --profile P` | aged tables of another profile from the cached sensitivities alone, against the transients of direct runs, and one `imad delay` query timed alone and as a whole command (below) |
 | `imad delay --cell ... --arc ... --edge ... --slew S --load L` | fresh and aged delay and slew of one arc for a stress (below) |
 | `imad nbti` | pMOS shifts (`build/<corner>/shifts.csv`) and the NBTI report (`build/reports/nbti.md`), with the oxide field of Eq. 12 beside that of a gate-charge deck on the kit's PSP model |
 | `imad device --corner C --profile P` | Id-Vg check of the shift inside the netlist writer's sg13g2_inv_1 (`build/reports/device.md`) |
 | `imad fit` | Eq. 10 fitting study on Table III (`build/reports/fit.md`), or one series with `--series FILE.csv` |
 | `imad grid --corner C` | refines the delay index of every arc on the fresh netlist and at s_max (`data/grids/<corner>.toml`) |
 | `imad characterise`, `imad liberty` | one corner's tables, and its Liberty from cached tables |
-| `imad paths --set S` | maps designs/paths onto every written library of the set (`build/paths/<corner>/mapped.v`), compares OpenSTA's path arrivals with ngspice (`build/reports/paths.md`) and links each fresh mapping under its aged library |
+| `imad paths --set S` | maps designs/paths onto every written library of the set (`build/paths/<corner>/mapped.v`), compares OpenSTA's path arrivals and each stage of them with ngspice (`build/reports/paths.md`) and links each fresh mapping under its aged library |
+| `python -m imad.stagestudy` | places each stage error of the worst timed path of each library: the table, the pin capacitance and the ramp (`build/reports/stages.md`) |
 | `imad histograms --set S` | histograms of the fresh tables' error against the kit's, from signoff's reference CSVs (`build/reports/kit_error.md`) |
 | `imad pending` | checks and prints `signoff/pending`, and with `--built` compares the misses of those corners |
 
@@ -82,6 +83,8 @@ rise_transition movements in side state B&C: XP0 +175.21 ps; joint +0.00 ps, scr
 direct aged run, delay: 0.88479 ns, answer +0.07 % (+0.66 ps)
 direct aged run, slew: 0.58558 ns, answer +1.08 % (+6.33 ps)
 ```
+
+An answer reads the cell's tables and sensitivity file once and evaluates the model only at the four grid points around the query, which are all that the interpolation reads. `imad benchmark` times one answer (the first arc of the first cached cell, rising output, in the last interval of both axes, at the profile's stress) and fails when it takes more than 20 ms of CPU. It then runs the same query as a whole `imad delay --json` command, checks that the command gives the same aged delay, and reports its wall and CPU time with start-up included. Both figures go to `build/reports/benchmark_<corner>_<profile>.json`. With the cache of run 20261221T122021Z, `make benchmark` on one core of this host timed the answer of sg13g2_inv_1 at 7 to 14 ms of CPU and the whole command at 0.9 to 1.7 s of wall time over twelve runs, as the load of other jobs on the host varied. Most of the command's start-up is the import of scipy.optimize, whose `brentq` solves Eq. 12 for the stress of every query. liberty-parser and jinja2 are imported only by the commands that write or read Liberty and decks.
 
 ## Tools
 
