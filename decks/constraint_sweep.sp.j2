@@ -25,7 +25,12 @@ meas tran start find v({{ output }}) at={{ trial.start }}
 meas tran final find v({{ output }}) at={{ trial.end }}
 meas tran high max v({{ output }}) from={{ trial.start }} to={{ trial.end }}
 {% if moves %}
+* an output that never reaches its rail has no delay to measure, and the trial fails on its final level
+if {{ settled }}
 meas tran delay trig v({{ reference_pin }}) val={{ input_threshold }} td={{ trial.start }} {{ reference_edge }}=1 targ v({{ output }}) val={{ output_threshold }} td={{ trial.start }} {{ output_edge }}=1
+else
+let delay = -1
+end
 echo point {{ trial.id }} start=$&start final=$&final high=$&high delay=$&delay
 {% else %}
 echo point {{ trial.id }} start=$&start final=$&final high=$&high

@@ -585,3 +585,38 @@ The review of main at d7ceeb4 found that the CI budget had been deciding what us
      - medium
      - The point is a fixed unseen row. The arc is left out of the aged library and stands in signoff/pending with its error, and the cell is marked ``dont_use``: without the arc, yosys-abc stopped with status B on the aged library (release run 20261221T115045Z), and OpenSTA still times the cell's other arcs in a netlist mapped onto the fresh library. A trial of ``imad grid`` that also judged each pMOS alone, every legal side state and the worst shift vector at s_max between grid points (runs 20261221T105416Z, 20261221T111129Z and 20261221T111802Z) left this interval at 0.72 of the limit, because the lone movement bends most at 2/3 s_max (0.6 ps direct against 3.0 ps interpolated at 0.4851 ns), so it was not kept.
      - tests/cases/unseen_fixed.csv, ``imad validate``, ``imad pending --built``, and ``tests/test_liberty.py`` (a cell that loses an arc is read by OpenSTA with no warning and found as dont_use).
+
+Seventh round: constraints, stages and the query
+------------------------------------------------
+
+The review of the release run 20261221T083332Z compared constraints with an independent bench written from the kit's netlist, placed the stage errors of a held-out path deck, and timed ``imad delay``. G1 to G3 are its findings. G4 came up in our own runs while G1 was repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - Nine entries of the slow_1p08V_125C constraint tables lay from -9.4 to +1.6 ps off the independent bench, every hold entry and the setup of D falling on the optimistic side. Our benches started from a DC solution with the latch nodes set by ``.ic``, which puts the floating stack nodes net9 and net12 where no running clock leaves them.
+     - high
+     - Every constraint trial starts from the node voltages at the end of one clock cycle, copied into ``.ic`` (doc/flipflop.rst, Start state). The trials run at a 10 ps step and are bisected to 1 ps, because at 20 ps the boundary of a shallow entry moved by 2 ps.
+     - The second simulation of every table in every run (G4), and ``tests/test_flipflop.py`` (the start cycle ends in each table's state, a missing node or an output off its level fails).
+   * - G2
+     - The proof of a constraint ran on the bisection's own bench 2 ps either side of one entry, which cannot see a difference of definition.
+     - high
+     - ``imad/constraintcheck.py`` sweeps one entry of every table on a bench of its own (no node copied, the clock cycle in every transient, five trials 2 ps apart, a 5 ps step) and fails the run past 2 ps.
+     - ``tests/test_constraintcheck.py`` (a difference just past 2 ps in both directions, a sweep whose boundary lies outside it, an output that does not settle, a missing trial).
+   * - G3
+     - Every path error of the release was positive. The held-out stage errors reached +9.0 % (sg13g2_nand2_1) and -8.7 % (sg13g2_buf_8) and cancelled over the path.
+     - medium
+     - The paths report gives every stage of every compared path, and ``python -m imad.stagestudy`` places each stage error of the worst paths in the table, the pin capacitance and the ramp (doc/reports/stages.md). The pin capacitance is signoff's charge over the whole swing, and the real fanout loads a driver like 0.62 to 0.78 of it up to the driver's 50 % crossing.
+     - ``tests/test_stages.py``. The pin capacitance is not repaired: a definition of our own would sit 1.28 to 1.58 times below signoff's, past its factor of 1.35, and stands in signoff/pending as imad:pin_capacitance.
+   * - G4
+     - With the start cycle in place, the sweep still missed two reset pulse widths by 2.4 and 3.4 ps while running without ``.ic``: the operating point then chose the stored level, net12 started at 0.73 V where a held Q leaves 0.91 V, and the reset through the slave came 12 ps earlier.
+     - medium
+     - Both benches hold the output level in the latches before the clock cycle writes it again, so the start state is defined by the cycle alone.
+     - The second simulation, which then came within -0.24 to +0.68 ps of every written value at slow_1p08V_125C (run 20261221T154706Z).

@@ -8,11 +8,14 @@ aged netlist at each aged corner. The cell's function (``ff (IQ, IQN)``, clocked
 Benches
 -------
 
-Every bench starts the cell in a known state without an earlier clock edge. The storage nodes of the kit's
+A delay bench starts the cell in a known state without an earlier clock edge. The storage nodes of the kit's
 netlist are set by ``.ic`` from the input levels and the stored Q: net5 (Q) and net2 hold the slave latch, net4
 and net6 the master. A master that is open (CLK low) holds D and RESET_B, a closed one holds Q, and RESET_B low
 clears both. Every deck also reports the output level before the first edge, and a bench whose output does not
 start within 0.5 % of VDD of its rail fails the run.
+
+A constraint bench starts where a running clock cycle leaves every node, not where a DC solution puts it
+(below).
 
 Inputs are straight ramps whose 20 to 80 % time is the table slew, as for the combinational cells. Only the
 output that a table times is loaded: loading Q_N as well moved the aged CLK to Q rise by 35 ps at 0.3 pF and
@@ -104,15 +107,41 @@ ending removal trials 2 ns instead of 3 ns after the last ramp moved the aged re
 and the shorter window of the other trials moved recovery and pulse-width values by up to 1.8 ps (runs
 20261220T234420Z and 20261221T001933Z), within the 2 ps bound.
 
+Start state
+-----------
+
+Two stack nodes float while CLK is low: net9, between XN5 and XN6 in the master's clocked feedback, and net12,
+between XN10 and XN11 in the slave's. Their charge is what the last clock cycle left, and it sets how fast the
+latch it feeds gives way, so a bench that starts them from a DC solution is optimistic. With D low and Q high
+at slow_1p08V_125C a DC solution puts net9 at +0.05 V, where a clock cycle leaves it at -0.17 V. An independent
+bench written from the kit's netlist found nine entries of the slow_1p08V_125C tables of run 20261221T083332Z
+up to 9.4 ps optimistic. We placed the difference as follows:
+
+- A sweep of the offset through each written value on our own bench (run 20261221T150639Z) put the 10 %
+  pushout within 3 ps of the written value, so the bisection agreed with its bench and the bench was the cause.
+- Moving the relaxed trial from 1 ns to 1.5 and 3 ns beyond both half ramps moved no relaxed delay by more
+  than 0.05 ps, and a first edge 3 ns after the start in place of 50 ps moved nothing.
+- A clock cycle ahead of the trial, with D at the stored level and then moving to its own level 2 ns before
+  the trial (run 20261221T151646Z), moved every entry to within 1.1 ps of the independent bench. A gap of 16 ns
+  in place of 2 ns (run 20261221T151851Z) moved hold by 1.3 to 2.3 ps back, as net9 leaks towards its DC
+  level.
+
+Every constraint trial therefore starts from the state that one clock cycle leaves. The latches hold the
+output level by ``.ic``, CLK rises at 0.5 ns and (for a bench that starts with CLK low) falls 2 ns later, and
+1 ns after the last clock edge D moves to its own level and RESET_B, high through the cycle, falls where the
+bench starts in reset. The bench ends 2 ns later. This start cycle is run once for each start state of the
+tables, and the voltage of every internal node and of Q and Q_N at its end is the ``.ic`` of every trial from
+that state, so a trial still begins 50 ps before its first edge. Copying the nodes this way gave boundaries
+within 0.6 ps of running the cycle inside every trial, which took 1.9 times the CPU (runs 20261221T152906Z and
+20261221T154152Z, at a 20 ps step).
+
 Bisection
 ---------
 
-Each entry is bracketed, both ends are simulated, and the bracket is halved until it is at most 2 ps wide. The
+Each entry is bracketed, both ends are simulated, and the bracket is halved until it is at most 1 ps wide. The
 passing end is written. Every step runs the open entries of all tables whose benches start from the same
-latch state in one deck, each trial altering all three inputs (a pin that does not move is a one-vertex PWL at
-its level): four decks a step instead of eleven. On the typ_1p20V_25C solve this gave the same 1,070 trials
-and the same value of every entry in every digit as one deck a table (run 20261221T043329Z against
-20261221T033642Z), and one step's decks took about 28 % less CPU run one after another on one core.
+state in one deck, each trial altering all three inputs (a pin that does not move is a one-vertex PWL at its
+level).
 
 - The four corner entries of a table (the two ends of a pulse width) start from their slews: from minus the two
   ramps and 0.5 ns to the two ramps and 1 ns, or for a pulse from 1 ps to twice the ramps and 2 ns.
@@ -121,13 +150,105 @@ and the same value of every entry in every digit as one deck a table (run 202612
   its own.
 - An end that does not hold moves out by twice the half width, doubling each time, at most 6 times. Past that,
   or past 30 halvings, the entry is an error and nothing is written.
-- One entry of every table (the second constrained slew and the third related slew) is simulated again 2 ps
-  above its written value, which must pass, and 2 ps below, which must fail. A failure stops the run.
+- One entry of every table (the second constrained slew and the third related slew) is simulated again 1 ps
+  above its written value, which must pass, and 1 ps below, which must fail. A failure stops the run.
 
-The trials run with a 20 ps largest step and ngspice's default tolerances. On a RESET_B pulse trial at
-2.5074 ns the clock-to-output delay came within 0.01 ps of a 2 ps step, while a 200 ps step with ``trtol=1``
-and ``reltol=1e-4`` was 6.3 ps short. The arcs keep the step rule of the combinational decks, because a 20 ps
-step moved a 38.6 ps output slew by 2 ps.
+The trials run with a 10 ps largest step and ngspice's default tolerances. At a 20 ps step the boundary of an
+entry whose pushout grows slowly with the offset moved by up to 2 ps (recovery at 1.263 and 0.0186 ns: 610.5 ps
+at 20 ps, 611.9 ps at 10 ps and 612.7 ps at 5 ps, runs 20261221T152906Z, 20261221T153742Z and
+20261221T153313Z), and ``reltol=1e-4`` moved nothing. The arcs keep the step rule of the combinational decks.
+
+Second simulation
+-----------------
+
+One entry of every table is simulated again on a bench of its own (``imad/constraintcheck.py``,
+``decks/constraint_sweep.sp.j2``), and the run fails where it differs from the written value by more than the
+2 ps bound. Each trial is one transient that runs the clock cycle itself, with no node copied, then the
+table's edges. Five trials 2 ps apart straddle the written value, the relaxed trial lies 1.5 ns beyond both half
+ramps, the step is 5 ps, and the delay is measured at every trial, so the boundary where the output turns 10 %
+late is interpolated between the two trials about it. For removal the figure is the highest level of Q against
+10 % of VDD. It shares with the bisection only the definition: the pushout rule, the load, the thresholds and
+the start cycle.
+
+At slow_1p08V_125C (run 20261221T154706Z) the written value of the proof entry of every table came within
+-0.24 to +0.68 ps of the sweep, and the nine entries of the independent bench within 1.6 ps of it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - D or RESET_B slew (ns)
+     - CLK slew (ns)
+     - before (ps)
+     - written (ps)
+     - swept (ps)
+     - independent bench (ps)
+   * - setup D rise
+     - 1.263
+     - 0.51636
+     - 473.0
+     - 471.96
+     - 471.53
+     - 471.4
+   * - setup D rise
+     - 0.51636
+     - 1.263
+     - 224.0
+     - 224.10
+     - 224.13
+     - 224.0
+   * - setup D fall
+     - 2.5074
+     - 0.51636
+     - 707.1
+     - 712.26
+     - 712.11
+     - 712.6
+   * - setup D fall
+     - 1.263
+     - 1.263
+     - 340.9
+     - 344.62
+     - 344.06
+     - 344.0
+   * - hold D rise
+     - 0.0186
+     - 2.5074
+     - 72.0
+     - 77.44
+     - 77.53
+     - 77.5
+   * - hold D rise
+     - 1.263
+     - 2.5074
+     - -243.1
+     - -233.80
+     - -234.15
+     - -234.5
+   * - hold D fall
+     - 1.263
+     - 1.263
+     - -189.9
+     - -179.61
+     - -179.38
+     - -180.5
+   * - hold D fall
+     - 1.263
+     - 0.51636
+     - -264.8
+     - -257.77
+     - -257.96
+     - -259.3
+   * - recovery RESET_B rise
+     - 1.263
+     - 0.0186
+     - 613.0
+     - 612.62
+     - 611.98
+     - 613.8
+
+The "before" column is run 20261221T122021Z, the last release. The proof entries of run 20261221T154706Z and
+the released tables of every corner are in ``doc/reports/constraints.md``.
 
 Aged corner
 -----------

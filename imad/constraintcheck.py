@@ -100,7 +100,9 @@ def sweep_deck(conditions, netlist, ports, table, entry, constrained, related, w
                   load=number(CONSTRAINT_LOAD * conditions.cap_unit), trials=trials, step=number(MOST_STEP), most_step=number(TIME_STEP),
                   initial=[(node, number(level * conditions.vdd))
                            for node, level in latch_levels(0, stored, 1, stored)],
-                  moves=table.moves, reference_pin=pin, reference_edge=edge, output_edge=output_edge,
+                  moves=table.moves, reference_pin=pin,
+                  settled=(f"final > {number((1 - SETTLED) * conditions.vdd)}" if table.expected
+                           else f"final < {number(SETTLED * conditions.vdd)}"), reference_edge=edge, output_edge=output_edge,
                   input_threshold=number(conditions.threshold("input", edge)),
                   output_threshold=number(conditions.threshold("output", output_edge)))
     name = f"sweep_{label}t{TABLES.index(table)}_{entry}"
@@ -118,6 +120,8 @@ def figures(table, records, offsets, vdd):
                if name not in records]
     if missing:
         raise ConstraintError(f"{table.name}: no record of the trials {', '.join(missing)}")
+    if table.moves and records["relaxed"]["delay"] <= 0:
+        raise ConstraintError(f"{table.name}: the relaxed trial did not reach its rail")
     result = []
     for k, offset in enumerate(offsets):
         record = records[f"o{k}"]

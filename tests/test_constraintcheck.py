@@ -144,3 +144,16 @@ def test_missing_trial_or_output_off_its_start_level_fails():
         check.figures(SETUP, found, [0.0], VDD)
     with pytest.raises(bench.ConstraintError, match="after the clock cycle"):
         check.figures(SETUP, records([500e-12], start=0.01 * VDD), [0.0], VDD)
+
+
+def test_relaxed_trial_that_does_not_reach_its_rail_fails():
+    with pytest.raises(bench.ConstraintError, match="relaxed trial"):
+        check.figures(SETUP, records([500e-12], relaxed=-1), [0.0], VDD)
+
+
+def test_trial_with_no_output_edge_fails_on_its_final_level():
+    found = check.figures(HOLD, {"o0": {"start": VDD, "final": VDD, "high": VDD, "delay": -1},
+                                 "o1": {"start": VDD, "final": 0.0, "high": VDD, "delay": 520e-12},
+                                 "relaxed": {"start": VDD, "final": 0.0, "high": VDD, "delay": 500e-12}},
+                          [0.0, 2e-12], VDD)
+    assert found[0][1] == float("inf") and found[1][1] == pytest.approx(-0.06)

@@ -30,7 +30,7 @@ Both commands set up a fresh machine by themselves (a virtual environment in `.v
 
 The fresh figure is the median error of the cell's delay and slew entries against the kit's own tables of that corner (signoff's reference CSV). The aged figure is the worst unseen point of the cell, a direct aged ngspice run against what OpenSTA reads from the aged table, as a share of the bound of 5 % or 2 ps. Every figure is from the release run 20261221T122021Z of commit 0d72b68 and the signoff runs after it (doc/reports/release.md). The release corners fast_1p32V_m40C, typ_1p20V_25C_typ10y and fast_1p32V_m40C_worst10y are not built yet, and `signoff/pending` lists them with every other open item.
 
-Every cell is characterised on its own refined kit index. The select arcs of sg13g2_mux2_1, both pins of sg13g2_xor2_1 and B1 of sg13g2_a21oi_2 are conditional arcs, one for each side state, with `when` and `sdf_cond` as the kit's Verilog gives them. The flip-flop has its clock and reset arcs and setup, hold, recovery, removal and pulse-width tables found by bisection to 2 ps (doc/flipflop.rst). The aged corner computes the NBTI shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and takes the aged delay and slew of the combinational cells from a sensitivity model in which each pMOS that moves an arc is an axis of its own (doc/axis_model.rst). The flip-flop's aged delay and slew come from a diagonal model, every pMOS at one shift, and its energy, pins and constraints are measured on its aged netlist. An arc whose model misses the unseen points is left out of the aged library, its cell is marked `dont_use` so that ABC still maps the library and OpenSTA still times the cell's other arcs, and `signoff/pending` names it with its error. `imad paths` maps designs/paths onto every written library, compares OpenSTA's register-to-register arrivals with ngspice runs of the mapped design within 10 % (doc/paths.rst), and links the netlist mapped onto each fresh library under its aged library with no warning. Only a `signoff run` whose last line reads SIGNOFF PASS signs a library off; SIGNOFF OPEN means that everything that failed is a row of `signoff/pending`.
+Every cell is characterised on its own refined kit index. The select arcs of sg13g2_mux2_1, both pins of sg13g2_xor2_1 and B1 of sg13g2_a21oi_2 are conditional arcs, one for each side state, with `when` and `sdf_cond` as the kit's Verilog gives them. The flip-flop has its clock and reset arcs and setup, hold, recovery, removal and pulse-width tables found by bisection to 1 ps from the state that a running clock cycle leaves, and one entry of every table is swept again on a bench of its own, which fails the run past 2 ps (doc/flipflop.rst). The aged corner computes the NBTI shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and takes the aged delay and slew of the combinational cells from a sensitivity model in which each pMOS that moves an arc is an axis of its own (doc/axis_model.rst). The flip-flop's aged delay and slew come from a diagonal model, every pMOS at one shift, and its energy, pins and constraints are measured on its aged netlist. An arc whose model misses the unseen points is left out of the aged library, its cell is marked `dont_use` so that ABC still maps the library and OpenSTA still times the cell's other arcs, and `signoff/pending` names it with its error. `imad paths` maps designs/paths onto every written library, compares OpenSTA's register-to-register arrivals with ngspice runs of the mapped design within 10 % (doc/paths.rst), and links the netlist mapped onto each fresh library under its aged library with no warning. Only a `signoff run` whose last line reads SIGNOFF PASS signs a library off; SIGNOFF OPEN means that everything that failed is a row of `signoff/pending`.
 
 ## Commands
 
@@ -105,7 +105,7 @@ Every package that the specification names is served, so none is replaced. Only 
 |---|---|
 | `imad/` | the package: kit access, decks and runs, process pool, characteriser, grid refinement, NBTI model, netlist writer, device check, sensitivity model, validation, fitting, Liberty writer, timed paths |
 | `profiles/` | mission profiles (worst10y, typ10y) |
-| `decks/` | ngspice deck templates (delay, capacitance, leakage, energy, constraint trials, flip-flop leakage, Id-Vg, gate charge, timed path) |
+| `decks/` | ngspice deck templates (delay, capacitance, leakage, energy, constraint start state, trials and sweep, flip-flop leakage, Id-Vg, gate charge, timed path) |
 | `designs/paths/` | the register-to-register design that `imad paths` maps and times |
 | `sta/` | the OpenSTA script of the timed paths |
 | `templates/` | the Liberty template |
@@ -116,6 +116,6 @@ Every package that the specification names is served, so none is replaced. Only 
 
 ## Measurement conventions
 
-The thresholds, slew derate and units are the kit's Liberty header of the same corner. An input is a straight ramp whose 20 to 80 % time is the table slew (the whole ramp is slew/0.6), written with a vertex at every tenth of it so that ngspice places a time point there. The largest time step is a tenth of the expected output edge (5 ns/pF, scaled down for an output stage wider than that of sg13g2_inv_1) or 20 ps, whichever is smaller; the capacitance deck, whose ramp has no inner vertices, also keeps it under a twentieth of the ramp. A delay transient stops once its output has passed halfway from the last measured threshold to the rail (90 % rising, 10 % falling), which leaves its delay and slew unchanged; a transient at a point of the kit's power index runs to the end of its energy window and measures the internal energy too. Side inputs take the legal state of the largest delay at the grid's four corners. Ageing can change that state, so the aged model of an arc without a condition (sg13g2_mux2_1 A0->X and A1->X) holds every legal side state and takes the largest delay and the largest slew over them at each grid point. A conditional arc (the select pin of sg13g2_mux2_1, both pins of sg13g2_xor2_1, B1 of sg13g2_a21oi_2) carries `when` and `sdf_cond`, and its only side state is the one its `when` names; no default arc is written beside it, because OpenSTA times a path through each conditional arc by its input and output edge with no case analysis (`tests/test_liberty.py`). Pin capacitance is charge over swing. Leakage is the power from every source in each input state. Internal energy is the supply energy of a transition less leakage, and less the load's CV² only on a rising output.
+The thresholds, slew derate and units are the kit's Liberty header of the same corner. An input is a straight ramp whose 20 to 80 % time is the table slew (the whole ramp is slew/0.6), written with a vertex at every tenth of it so that ngspice places a time point there. The largest time step is a tenth of the expected output edge (5 ns/pF, scaled down for an output stage wider than that of sg13g2_inv_1) or 20 ps, whichever is smaller; the capacitance deck, whose ramp has no inner vertices, also keeps it under a twentieth of the ramp. A delay transient stops once its output has passed halfway from the last measured threshold to the rail (90 % rising, 10 % falling), which leaves its delay and slew unchanged; a transient at a point of the kit's power index runs to the end of its energy window and measures the internal energy too. Side inputs take the legal state of the largest delay at the grid's four corners. Ageing can change that state, so the aged model of an arc without a condition (sg13g2_mux2_1 A0->X and A1->X) holds every legal side state and takes the largest delay and the largest slew over them at each grid point. A conditional arc (the select pin of sg13g2_mux2_1, both pins of sg13g2_xor2_1, B1 of sg13g2_a21oi_2) carries `when` and `sdf_cond`, and its only side state is the one its `when` names; no default arc is written beside it, because OpenSTA times a path through each conditional arc by its input and output edge with no case analysis (`tests/test_liberty.py`). Pin capacitance is charge over swing, as signoff measures it; the real fanout loads a driver like 0.62 to 0.78 of it up to the driver's 50 % crossing (doc/reports/stages.md, row imad:pin_capacitance). Leakage is the power from every source in each input state. Internal energy is the supply energy of a transition less leakage, and less the load's CV² only on a rising output.
 
 An aged table is the fresh table times a derate table. At each grid point the model adds to the fresh value the movement of each kept pMOS alone (a quadratic through its runs alone at 2 s_max/3 and s_max, or the cubic through the uniform levels where an arc edge keeps one pMOS) and the joint effect of the pMOS together, which the uniform levels (every pMOS at s_max/3, 2 s_max/3 and s_max) measure on the diagonal and which is spread over the pairs of kept pMOS by the product of their shifts. A pMOS is kept where its movement alone at s_max is at least 1 % of the summed movements and 0.5 ps at some point of a 3x3 sub-grid of the kit index. s_max is the largest shift of the corner's profiles and of the validation stresses, plus 10 %, rounded up to 10 mV (230 mV at slow_1p08V_125C), and a shift outside 0 to s_max is refused. Energy, capacitance and leakage of an aged library are measured on the aged netlists. The stress time of each pMOS is its duty times the lifetime, our assumption, because the NBTI reference paper covers DC stress only.

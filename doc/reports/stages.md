@@ -84,7 +84,7 @@ To find a measurement that gives the effective load, we ran the capacitance deck
 | fanout of _29_ Q in slow_1p08V_125C p10_fall | 14.97 (Liberty 14.97) | 10.27 | 10.99 |
 | sg13g2_dfrbp_1 D, rising | 1.63 | 1.03 | 1.12 |
 
-The study measured 10.42 fF for that fanout and 1.05 fF for the D pin. The charge to 50 % at the first slew of the index is within 1.6 % of both, and the full swing is 44 % and 55 % above them. We propose that `capacitance_deck` and `pin_capacitance` (imad/characterise.py) measure each edge's capacitance as the input charge from the start of the swing to the input threshold, over the threshold's part of the swing. The flip-flop's pins take the same deck through `flipflop.capacitance_decks`, so imad/flipflop.py needs no change. This is not applied here, because every library must then be built again and signed off. From the terms above, the launch register's error would fall to the table term (0.1 to 3.8 ps) and the worst path from +7.15 % to about +0.3 %. Paths through sg13g2_buf_8 would then be left with the ramp shape term, which the load term offsets today: the aged p2_rise would move to between -61 and -89 ps (-4.9 to -7.1 %), depending on how much of the ramp slew term goes with the load, still within the bound of 10 %.
+The study measured 10.42 fF for that fanout and 1.05 fF for the D pin. The charge to 50 % at the first slew of the index is within 1.6 % of both, and the full swing is 44 % and 55 % above them. We propose that `capacitance_deck` and `pin_capacitance` (imad/characterise.py) measure each edge's capacitance as the input charge from the start of the swing to the input threshold, over the threshold's part of the swing. The flip-flop's pins take the same deck through `flipflop.capacitance_decks`, so imad/flipflop.py needs no change. This is not applied. Signoff's arcs check compares each pin capacitance with its own charge over the whole swing within a factor of 1.35, and the charge to 50 % is 1.28 to 1.58 times below that, so the repair needs a definition of our own declared to signoff in place of its comparison and a check of our own that stands in for it. The row imad:pin_capacitance of signoff/pending holds it open. From the terms above, the launch register's error would fall to the table term (0.1 to 3.8 ps) and the worst path from +7.15 % to about +0.3 %. Paths through sg13g2_buf_8 would then be left with the ramp shape term, which the load term offsets today: the aged p2_rise would move to between -61 and -89 ps (-4.9 to -7.1 %), depending on how much of the ramp slew term goes with the load, still within the bound of 10 %.
 
 **Tables.** The table terms are -1.7 to +3.8 ps. The fresh tables match a direct run within 1.1 ps and the aged combinational tables within 1.7 ps. The aged sg13g2_dfrbp_1 CLK->Q tables are high by 3.8 ps (0.65 %) at 16.38 fF and 3.1 ps at 8.25 fF, which is the error of its diagonal model and within the unseen bound. At the table's own step (about 10 ps) a direct run moves by at most 0.4 ps, so the step adds nothing.
 
