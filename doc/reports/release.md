@@ -1,11 +1,13 @@
-# Release set of commit 0d72b68
+# Release set of commit b99d15e
 
-`make run` on a clean clone of commit 0d72b68 with 8 ngspice workers on 8 cores (`IMAD_JOBS=8`) built every built cell at every built corner: typ_1p20V_25C and slow_1p08V_125C fresh, and slow_1p08V_125C_worst10y aged. The other release corners (fast_1p32V_m40C, typ_1p20V_25C_typ10y and fast_1p32V_m40C_worst10y) are not built yet, and their configurations' `present` rows stand in `signoff/pending`. The whole `make run` took 1,102 s after the set-up of its virtual environment.
+`make run` on a clean clone of commit b99d15e with 6 ngspice workers on 6 cores (`IMAD_JOBS=6`, cores 2 to 7, while `.ci/run` held the other two) built every built cell at every built corner: typ_1p20V_25C and slow_1p08V_125C fresh, and slow_1p08V_125C_worst10y aged. The other release corners (fast_1p32V_m40C, typ_1p20V_25C_typ10y and fast_1p32V_m40C_worst10y) are not built yet, and their configurations' `present` rows stand in `signoff/pending`. The whole `make run` took 1,563 s with the set-up of its virtual environment.
 
 | step | run | transients | ngspice CPU (s) | wall (s) |
 |---|---|---|---|---|
-| `imad run --set release` | 20261221T122021Z | 54,065 | 6,332 | 991 |
-| `imad paths --set release` | 20261221T123655Z | 58 | 171 | 36 |
+| `imad run --set release` | 20261221T160708Z | 54,634 | 7,350 | 1,413 |
+| `imad paths --set release` | 20261221T163041Z | 58 | 132 | 32 |
+
+The delay, slew, energy, pin and leakage tables are those of the release before it (run 20261221T122021Z of commit 0d72b68, 1,102 s on 8 cores): every kit median, unseen point and timed path below came out the same. The flip-flop's constraint tables are new. Every constraint trial now starts from the state that a running clock cycle leaves, at a 10 ps step, bisected to 1 ps, and one entry of every table is swept on a bench of its own (doc/flipflop.rst). That is where the 1,018 s of CPU more went.
 
 ## Sign-off
 
@@ -19,11 +21,11 @@ PASS  lock         2 of 2 items passed, 0 s
 OPEN  liberty      56 of 57 items passed, 1 s
         fail fast_1p32V_m40C/present: corner fast_1p32V_m40C has no lib, so nothing is judged at it [open: not built yet: release corner; no refined grid (data/grids), no tables and no library]
         note: corners with no lib: fast_1p32V_m40C
-PASS  reference    2 of 2 items passed, 7 s
+PASS  reference    2 of 2 items passed, 4 s
         note: corner typ_1p20V_25C: constraints, whose definitions vary, are 5% from the kit's at the median and are not judged here
         note: corner slow_1p08V_125C: constraints, whose definitions vary, are 6% from the kit's at the median and are not judged here
-PASS  logic        36 of 36 items passed, 11 s
-PASS  arcs         495 of 495 items passed, 35 s
+PASS  logic        36 of 36 items passed, 9 s
+PASS  arcs         495 of 495 items passed, 26 s
         note: compared only roughly, so a tighter bound is the project's to prove: setup, hold, recovery, removal, pulse, capacitance, leakage, energy
 N/A   goals        no [[goal]] has a bound
 N/A   faults       no [[fault]] is listed for this run
@@ -34,14 +36,14 @@ N/A   spec         the configuration has no [[spec]] row or [[bench]]
 N/A   rebuilt      no [[rebuilt]] view is listed
 N/A   reference    corner slow_1p08V_125C_worst10y was not compared: every pMOS threshold is shifted by NBTI after 10 years of stress at 1.32 V and duty 0.5, at the stress temperature of largest shift, so the kit's fresh tables are no reference; no table was compared with the kit's
 PASS  lock         2 of 2 items passed, 0 s
-OPEN  liberty      28 of 30 items passed, 0 s
+OPEN  liberty      28 of 30 items passed, 1 s
         fail typ_1p20V_25C_typ10y/present: corner typ_1p20V_25C_typ10y has no lib, so nothing is judged at it [open: not built yet: release corner; no aged tables and no library]
         fail fast_1p32V_m40C_worst10y/present: corner fast_1p32V_m40C_worst10y has no lib, so nothing is judged at it [open: not built yet: release corner; its fresh corner fast_1p32V_m40C is not built]
         note: arcs that the library leaves out: sg13g2_mux2_1 (A0 rise to X rise, A0 fall to X fall)
         note: corners with no lib: typ_1p20V_25C_typ10y, fast_1p32V_m40C_worst10y
-PASS  logic        18 of 18 items passed, 10 s
+PASS  logic        18 of 18 items passed, 9 s
         note: run with the configured netlist: sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8, sg13g2_dfrbp_1
-PASS  arcs         241 of 241 items passed, 25 s
+PASS  arcs         241 of 241 items passed, 24 s
         note: compared only roughly, so a tighter bound is the project's to prove: setup, hold, recovery, removal, pulse, capacitance, leakage, energy
 N/A   goals        no [[goal]] has a bound
 N/A   faults       no [[fault]] is listed for this run
@@ -89,3 +91,17 @@ sg13g2_mux2_1 A0->X misses, so that arc is left out of the aged library, the cel
 | slow_1p08V_125C_worst10y | 8 | 16 | 0 | 0 | +7.14 % |
 
 The aged library's mapping uses no sg13g2_mux2_1, because the cell is `dont_use` there, so ABC mapped the design differently and its worst path is sg13g2_a21oi_2 B1->Y[!A1&!A2] with the output rising (0.66512 ns in OpenSTA against 0.62077 ns in ngspice). Every path error of the run is positive. The netlist mapped onto the fresh slow_1p08V_125C library, 19 instances, linked under the aged library with no OpenSTA warning.
+
+Every stage of every compared path is in the paths report. The worst path of each library was placed stage by stage in doc/reports/stages.md: the launch flip-flop's CLK->Q carries most of each error (+11.2, +17.5 and +42.9 ps), and nearly all of it is the pin capacitance of the gates on Q, which signoff's charge over the whole swing puts above the load that they present up to the driver's 50 % crossing (row imad:pin_capacitance).
+
+## Constraints
+
+The second simulation of one entry of every table, swept on its own bench, came within these bounds of the written value in this run (it fails past 2 ps):
+
+| netlist | tables | written - swept (ps) |
+|---|---|---|
+| typ_1p20V_25C | 11 | -0.08 to +0.77 |
+| slow_1p08V_125C | 11 | -0.11 to +0.67 |
+| slow_1p08V_125C_worst10y | 11 | +0.20 to +0.87 |
+
+The largest change of each kind from run 20261221T122021Z, by netlist, is in doc/reports/constraints.md (generated by `imad constraints --before` from the two builds): hold of D rising at 2.5074 and 0.0186 ns rose by 27.9 ps fresh and 28.5 ps aged, the largest setup change was +6.7 ps, and the largest changes of recovery, removal and pulse width were 4.7 to 12.6 ps, each down but the aged removal (+5.7 ps).
