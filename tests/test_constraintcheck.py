@@ -1,14 +1,9 @@
 import pytest
+from conftest import FLOP_VDD
 
 from imad import constraintcheck as check, flopbench as bench
-from imad.characterise import Conditions
 
-VDD = 1.08
-HEADER = {"time_unit": "1ns", "capacitive_load_unit": [1, "pf"], "slew_derate_from_library": 1,
-          "slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_rise": 80,
-          "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
-          "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50, "slew_lower_threshold_pct_fall": 20,
-          "slew_upper_threshold_pct_fall": 80}
+VDD = FLOP_VDD
 SETUP = bench.TABLES[0]
 HOLD = bench.TABLES[2]
 REMOVAL = next(table for table in bench.TABLES if table.timing_type == "removal_rising")
@@ -16,8 +11,8 @@ CLOCK_LOW = next(table for table in bench.TABLES if table.pulse and table.pin ==
 
 
 @pytest.fixture
-def conditions():
-    return Conditions("slow_1p08V_125C", "mos_ss", VDD, 125, HEADER, ((0.0186,), (0.001,)))
+def conditions(flop_conditions):
+    return flop_conditions
 
 
 def vertices(text):
