@@ -239,7 +239,7 @@ START_QUIET = 2e-9  # from the move of D to the end of the start cycle
 def start_timeline(initial):
     """Threshold crossings of the start cycle, which ends in the inputs and output of `initial`. The flip-flop
     runs through one clock cycle with D at the output level and RESET_B high, then D and RESET_B move to their
-    own levels. Asserting RESET_B after a running cycle, not through it, left the recovery 2.5 ps larger."""
+    own levels."""
     clock, data, reset_b, q = initial
     clock_edges = [(START_RISE, 1)] + ([(START_RISE + START_HIGH, 0)] if clock == 0 else [])
     change = clock_edges[-1][0] + START_SETTLE
