@@ -227,8 +227,9 @@ def grouped_decks(conditions, netlist, ports, trials, starts, label, tags):
 # START STATE
 # A trial starts from the node voltages that one clock cycle leaves, copied into .ic, not from a DC solution.
 # The stack node net9 between XN5 and XN6 floats while CLK is low: a DC solution puts it at its leakage level
-# (+0.05 V at slow_1p08V_125C with D low) where a clock cycle leaves it near -0.17 V, and hold moved by up to
-# 10 ps. The latches hold the output level before the cycle, which writes it again.
+# (+0.05 V at slow_1p08V_125C with D low) where a clock cycle leaves it near -0.17 V. With the finer step and
+# bisection below, this moved hold at slow_1p08V_125C by up to 28 ps (release runs 20261221T122021Z and
+# 20261221T160708Z). The latches hold the output level before the cycle, which writes it again.
 START_RAMP = 0.1e-9  # whole ramp of every edge of the start cycle
 START_RISE = 0.5e-9  # CLK threshold crossing of the start cycle's rising edge
 START_HIGH = 2e-9  # CLK high time of the start cycle
