@@ -3,7 +3,7 @@ PYTHON ?= python3.11
 VENV ?= .venv
 BIN := $(VENV)/bin
 
-.PHONY: setup run release release-paths release-signoff ci test unit device fit benchmark delay signoff paths \
+.PHONY: setup run release release-paths release-signoff release-delay ci test unit device fit benchmark delay signoff paths \
 	pending grid
 
 $(BIN)/imad: pyproject.toml
@@ -16,7 +16,7 @@ $(BIN)/imad: pyproject.toml
 setup: $(BIN)/imad
 
 # the release set, the product: every built cell at every built corner, its timed paths and its sign-off
-run: release release-paths release-signoff
+run: release release-paths release-signoff release-delay
 
 release: setup
 	$(BIN)/imad run --set release
@@ -29,6 +29,14 @@ release-signoff: setup
 	$(BIN)/imad histograms --set release --signoff build/signoff/release-fresh
 	signoff run signoff/release-aged.toml
 	$(BIN)/imad pending --built slow_1p08V_125C_worst10y
+
+# the flip-flop at duties of its own for the clock, data and latch, and reset pMOS, from the release set's
+# per-pMOS axes, judged against a direct aged run
+release-delay: setup
+	$(BIN)/imad delay --cell sg13g2_dfrbp_1 --arc "CLK->Q" --edge fall --slew 1.9 --load 0.004 \
+	    --voltage 1.2 --temperature 60 --years 3 --duty 0.5 --duty-of XP1=0.9 --duty-of XP5=0.9 \
+	    --duty-of XP8=0.9 --duty-of XP10=0.9 --duty-of XP12=0.9 --duty-of XP14=0.9 --duty-of XP15=0.9 \
+	    --duty-of XP16=0.9 --duty-of XP0=0 --duty-of XP7=0 --duty-of XP13=0 --direct
 
 # the CI set, a fixed sample of the release set named in data/corners.toml
 ci: setup

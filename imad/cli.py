@@ -77,11 +77,12 @@ def characterise_fresh(run, conditions, cells, grid):
         flipflop.write_entry(conditions.corner, entry)
 
 
-def age_flop(run, corner, cached=False):
-    """The flip-flop at an aged corner: delay and slew tables from its diagonal sensitivity model at the
-    profile's shifts, built here unless `cached`; energy, capacitance, leakage and the constraints measured on
-    the aged netlist in the fresh side states, the constraints bracketed about the fresh values."""
-    from imad import flipflop, nbti, sensitivity
+def age_flop(run, corner, cached=False, axes=True):
+    """The flip-flop at an aged corner: delay and slew tables from its sensitivity model at the profile's shifts,
+    built here unless `cached`, with per-pMOS axes where `axes` and diagonal otherwise; energy, capacitance,
+    leakage and the constraints measured on the aged netlist in the fresh side states, the constraints bracketed
+    about the fresh values."""
+    from imad import flipflop, flopmodel, nbti, sensitivity
     from imad.age import derated, read_entries, shift_vectors
     from imad.characterise import Grid, corner_conditions
     from imad.netlist import write_netlist
@@ -92,9 +93,9 @@ def age_flop(run, corner, cached=False):
     if cached:
         _, models = sensitivity.load(fresh.name, flipflop.CELL)
     else:
-        _, models = flipflop.model_levels(run, corner_conditions(run.kit, fresh), fresh_entry, Grid(fresh.name),
-                                          nbti.s_max(fresh.name, run.kit),
-                                          nbti.pmos_instances(run.kit, flipflop.CELL))
+        _, models = flopmodel.build(run, corner_conditions(run.kit, fresh), fresh_entry, Grid(fresh.name),
+                                    nbti.s_max(fresh.name, run.kit), nbti.pmos_instances(run.kit, flipflop.CELL),
+                                    axes)
     shifts = shift_vectors(corner.name, [flipflop.CELL])[flipflop.CELL]
     netlist, ports = write_netlist(run.kit, corner.name, flipflop.CELL, shifts)
     entry = flipflop.characterise_flop(run, corner_conditions(run.kit, corner), Grid(fresh.name), netlist, ports,
@@ -182,14 +183,14 @@ def command_age(arguments):
     if combinational:
         age(run, corner, combinational, cached=arguments.cached)
     if sequential:
-        age_flop(run, corner, cached=arguments.cached)
+        age_flop(run, corner, cached=arguments.cached, axes=corner_table.flop_axes(arguments.set))
     run.close()
 
 
 def validation(run, corner, cells, points=None):
     from imad.validate import POINTS, validate
 
-    rows, summary, derates = validate(run, corner, cells, points or POINTS)
+    rows, summary, derates, release_only = validate(run, corner, cells, points or POINTS)
     for row in summary:
         print(f"{corner.name} {row['cell']} {row['arc']} {row['edge']} {row['kind']}: worst {row['worst_pct']:+.2f} % "
               f"({row['worst_ps']:+.2f} ps), median {row['median_pct']:.2f} %{', MISS' if row['miss'] else ''}")
@@ -197,6 +198,9 @@ def validation(run, corner, cells, points=None):
         print(f"{corner.name} derate check {row['cell']} {row['arc']} {row['table']} at {row['point']}: written "
               f"{row['written']:.5g}, direct aged {row['direct']:.5g} ({row['error_pct']:+.2f} %)"
               f"{'' if row['pass'] else ', MISS'}")
+    for cell, count in release_only.items():
+        print(f"{corner.name} {cell}: release only, {count} unseen points off the diagonal, which its diagonal "
+              "model does not answer; the release run judges them")
 
 
 def command_validate(arguments):
@@ -245,7 +249,7 @@ def command_run(arguments):
         flops = corner_table.set_cells(arguments.set, corner.name, sequential)
         age(run, corner, combinational)
         if flops:
-            age_flop(run, corner)
+            age_flop(run, corner, axes=corner_table.flop_axes(arguments.set))
         validation(run, corner, combinational + flops)
         path = write_library(run.id, corner, corner_conditions(run.kit, corner), combinational + flops,
                              listed_misses(corner), profile_text(corner))
@@ -312,6 +316,9 @@ def main(argv=None):
     ageing.add_argument("--corner", required=True)
     ageing.add_argument("--cells")
     ageing.add_argument("--cached", action="store_true", help="reuse the sensitivity files of the last run")
+    ageing.add_argument("--set", default="release",
+                        help="the set whose flip-flop model is built: the release set's has per-pMOS axes, the CI "
+                             "set's is diagonal (data/corners.toml)")
     ageing.add_argument("--rewrite", action="store_true",
                         help="only the delay and slew tables again from the cached sensitivities, with no ngspice run")
     ageing.set_defaults(handler=command_age)

@@ -90,6 +90,17 @@ def set_cells(set_name, corner_name, cells):
     return [cell for cell in cells if cell in named]
 
 
+def flop_axes(set_name, whole=None):
+    """Whether the set builds the flip-flop's per-pMOS axes; a set that does not builds its diagonal model."""
+    whole = _table() if whole is None else whole
+    if set_name not in whole["set"]:
+        raise CornerError(f"no set {set_name!r}; known: {', '.join(whole['set'])}")
+    value = whole["set"][set_name].get("flop_axes", False) if set_name == "release" else False
+    if not isinstance(value, bool):
+        raise CornerError(f"set {set_name}: flop_axes is {value!r}, not true or false")
+    return value
+
+
 def release_only():
     """The cells of each release corner that the CI sample leaves out, by corner."""
     whole = _table()
@@ -112,4 +123,7 @@ def sample_lines():
         held = whole["set"]["ci"].get(corner_name, [])
         lines.append(f"{corner_name}: CI sample {', '.join(held) or 'none'}"
                      + (f"; release only {', '.join(left[corner_name])}" if corner_name in left else ""))
+    if flop_axes("release", whole) and not flop_axes("ci", whole):
+        lines.append("sg13g2_dfrbp_1 per-pMOS axes: release only; the CI set builds its diagonal model, judged at the "
+                     "unseen points that hold every pMOS at one shift")
     return lines

@@ -95,10 +95,6 @@ def answer(kit, corner_name, cell, arc_name, output_edge, slew, load, stress, du
         raise DelayError(f"{corner_name} is an aged corner; name the fresh corner whose sensitivities are cached")
     if output_edge not in ("rise", "fall"):
         raise DelayError(f"output edge {output_edge!r} is not rise or fall")
-    if cell in corners.cells("sequential", whole) and any(duty != stress.duty for duty in duties.values()):
-        given = ", ".join(f"{name}={duty:g}" for name, duty in sorted(duties.items()) if duty != stress.duty)
-        raise DelayError(f"{cell}'s model holds every pMOS at one shift, so it answers one duty for all its pMOS "
-                         f"({stress.duty:g} here), not {given} (see signoff/pending)")
     entry = read_cell(corner_name, cell, cells_folder, corners.cells("built", whole))
     arc = find_arc(entry, arc_name, when)
     try:

@@ -141,8 +141,8 @@ def load_cells(corner, cells):
 
 
 FRESH = "Every table comes from ngspice runs of the kit's cell netlists."
-AGED = ("Delay and slew tables are the fresh tables times derates of the sensitivity models (sg13g2_dfrbp_1's is "
-        "diagonal, every pMOS at one shift). Every other table, the constraints of sg13g2_dfrbp_1 among them, comes "
+AGED = ("Delay and slew tables are the fresh tables times derates of the sensitivity models (sg13g2_dfrbp_1's has "
+        "per-pMOS axes in the release set and is diagonal, every pMOS at one shift, in the CI set). Every other table, the constraints of sg13g2_dfrbp_1 among them, comes "
         "from ngspice runs of the aged netlists. The stress time of each pMOS is its duty times the lifetime, an "
         "assumption, because the NBTI reference paper covers DC stress only.")
 

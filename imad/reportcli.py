@@ -191,6 +191,10 @@ def command_sample(arguments):
         gates = ("aged tables, unseen points, derate check, signoff arcs and timed paths" if corner.aged
                  else "fresh tables, signoff arcs and the kit median")
         print(f"  {corner_name}: {gates} of {', '.join(cells)}")
+    if corner_table.flop_axes("release") and not corner_table.flop_axes("ci"):
+        print("  the per-pMOS axes of sg13g2_dfrbp_1 at every aged corner: their screening and lone levels, their "
+              "unseen points off the diagonal and the fixed profile rows, and `imad delay` with a duty of its own "
+              "for some pMOS judged by --direct")
     print("  signoff run on signoff/release-fresh.toml and signoff/release-aged.toml")
 
 

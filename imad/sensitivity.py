@@ -17,10 +17,10 @@ LEVELS = (1 / 3, 2 / 3, 1.0)
 # Lone levels of a kept pMOS. The diagonal stays the uniform cubic whatever the axes are, and a quadratic axis
 # held every lone level at s_max/3 within 0.78 of the unseen bound in probe run 20261220T171604Z.
 AXIS_LEVELS = (2 / 3, 1.0)
-# Uniform levels of a diagonal model (the flip-flop's). Against the cubic through thirds of s_max (run
-# 20261221T033642Z) the quadratic through halves differed by at most 1.5 % over 0 to s_max and 0.49 % at the
-# worst10y shift, and it saves a third of the model's transients.
-DIAGONAL_LEVELS = (0.5, 1.0)
+# Uniform levels of the flip-flop, in its diagonal model and in its axis model. Against the cubic through thirds
+# of s_max (run 20261221T033642Z) the quadratic through halves differed by at most 1.5 % over 0 to s_max and
+# 0.49 % at the worst10y shift, and it saves a third of the uniform transients.
+FLOP_LEVELS = (0.5, 1.0)
 SUB_GRID = (0, 3, 6)  # positions in the cell's 7x7 kit index
 SCREEN = 0.01  # a pMOS under 1 % of the summed absolute movements ...
 SCREEN_PS = 0.5  # ... or under 0.5 ps at every sub-grid point is screened out
@@ -71,13 +71,20 @@ DIAGONAL = "every pMOS"  # the one axis of a diagonal model
 def equal_shift(shifts):
     """The one shift of a vector whose pMOS all have it; unequal shifts are outside a diagonal model."""
     values = list(shifts.values())
-    if max(values) - min(values) > EQUAL_SHIFTS:
+    if not one_shift(shifts):
         low, high = min(shifts, key=shifts.get), max(shifts, key=shifts.get)
         raise SensitivityError(f"the model holds every pMOS at one shift, and these differ by "
                                f"{(shifts[high] - shifts[low]) * 1e6:.4g} uV: {low} {shifts[low] * 1e3:.3f} mV, "
-                               f"{high} {shifts[high] * 1e3:.3f} mV; it answers one duty for every pMOS of the "
-                               "cell")
+                               f"{high} {shifts[high] * 1e3:.3f} mV; this diagonal model (the CI set's) answers "
+                               "one duty for every pMOS of the cell, and the release set's model, built by "
+                               "`imad run --set release`, answers any duty of each")
     return sum(values) / len(values)
+
+
+def one_shift(shifts):
+    """Whether every pMOS of a vector has one shift, as a diagonal model needs."""
+    values = list(shifts.values())
+    return max(values) - min(values) <= EQUAL_SHIFTS
 
 
 def check_shifts(shifts, s_max, devices):
@@ -292,11 +299,16 @@ def load(fresh_corner, cell, path=None):
             raise SensitivityError(f"{path}: version {cache.get('version')} of the sensitivity file, this imad "
                                    f"reads {VERSION}; rebuild it with `imad age`")
         s_max = float(cache["s_max"])
-        shares = DIAGONAL_LEVELS if cache.get("diagonal") else LEVELS
-        if [float(value) for value in cache["levels"]] != list(shares) or \
-                [float(value) for value in cache["axis_levels"]] != list(AXIS_LEVELS):
-            raise SensitivityError(f"{path}: levels {cache['levels']} and {cache['axis_levels']} differ from "
-                                   f"{list(shares)} and {list(AXIS_LEVELS)}; rebuild it")
+        shares = tuple(float(value) for value in cache["levels"])
+        if shares not in (LEVELS, FLOP_LEVELS):
+            raise SensitivityError(f"{path}: uniform levels {cache['levels']} are neither {list(LEVELS)} nor "
+                                   f"{list(FLOP_LEVELS)}; rebuild it")
+        if cache.get("diagonal") and shares != FLOP_LEVELS:
+            raise SensitivityError(f"{path}: a diagonal file has uniform levels {list(FLOP_LEVELS)}, not "
+                                   f"{cache['levels']}; rebuild it")
+        if [float(value) for value in cache["axis_levels"]] != list(AXIS_LEVELS):
+            raise SensitivityError(f"{path}: lone levels {cache['axis_levels']} are not {list(AXIS_LEVELS)}; "
+                                   "rebuild it")
         models = {}
         for arc in cache["arcs"]:
             for edge, top in arc["edges"].items():
@@ -344,7 +356,7 @@ def _arc(stored):
     return Arc(stored["pin"], stored["output"], stored["sense"], stored["when"], ())
 
 
-def _position(index, value):
+def position(index, value):
     for position, item in enumerate(index):
         if abs(item - value) <= 1e-9 * max(1.0, abs(value)):
             return position
@@ -426,7 +438,7 @@ def build(run, conditions, entries, s_max, pmos):
             table = stored["tables"][f"cell_{_arc(stored).output_edge('rise')}"]
             index_1, index_2 = table["index_1"], table["index_2"]
             sub_1, sub_2 = [kit_1[k] for k in SUB_GRID], [kit_2[k] for k in SUB_GRID]
-            sub = [(f"p{_position(index_1, x)}_{_position(index_2, y)}", x, y) for x in sub_1 for y in sub_2]
+            sub = [(f"p{position(index_1, x)}_{position(index_2, y)}", x, y) for x in sub_1 for y in sub_2]
             for edge in ("rise", "fall"):
                 for number, state in enumerate(states[(cell, stored["name"], edge)]):
                     items.append({"cell": cell, "stored": stored, "edge": edge, "number": number, "state": state,

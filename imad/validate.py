@@ -110,15 +110,19 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
         text, ports = netlist_text(kit, cell, dict.fromkeys(nbti.pmos_instances(kit, cell), 0.0))
         netlists[cell] = (folder / f"{cell}.sp", ports)
         netlists[cell][0].write_text(text)
-    groups, predictions = {}, {}
+    groups, predictions, off_diagonal, judged = {}, {}, [], set()
     for number, point in enumerate(points):
         devices = nbti.pmos_instances(kit, point.cell)
         shifts = point_shifts(parameters, oxide, point, devices)
+        model = models[point.cell][(point.arc, point.input_edge)]
+        if model.diagonal and not sensitivity.one_shift(shifts):
+            # a diagonal model (the flip-flop's in the CI set) answers no other point; the release run judges it
+            off_diagonal.append(point)
+            continue
         netlist, ports = netlists[point.cell]
         stored = next(arc for arc in entries[point.cell]["arcs"] if arc["name"] == point.arc)
         arc = Arc(stored["pin"], stored["output"], stored["sense"], stored["when"], ())
         output_edge = point.input_edge if point.cell == flipflop.CELL else arc.output_edge(point.input_edge)
-        model = models[point.cell][(point.arc, point.input_edge)]
         values = {}
         for kind, table_name in (("delay", f"cell_{output_edge}"), ("slew", f"{output_edge}_transition")):
             base = stored["tables"][table_name]
@@ -128,6 +132,7 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
                 unseen.check_inside(point, base["index_1"], base["index_2"])
             values[kind] = predicted(base, model.derate(kind, shifts), point.slew, point.load)
         point_states = states[(point.cell, point.arc, point.input_edge)]
+        judged.add((point.cell, point.arc, point.input_edge))
         predictions[f"u{number}"] = (point, output_edge, values, shifts, point_states)
         alters = [(f"v.xdut.{SOURCE_PREFIX}{name}".lower(), number_text(shift)) for name, shift in shifts.items()]
         for k, state in enumerate(point_states):
@@ -135,6 +140,10 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
                                       {"arc": arc, "state": state, "points": [], "alters": {}})
             group["points"].append((f"u{number}s{k}", point.slew, point.load))
             group["alters"][f"u{number}s{k}"] = alters
+    unjudged = sorted(covered - judged)
+    if unjudged:
+        raise ValidationError("no unseen point that the model answers for " + ", ".join(
+            " ".join(key) for key in unjudged))
     decks = []
     for (cell, arc_name, edge, k), group in groups.items():
         netlist, ports = netlists[cell]
@@ -168,13 +177,15 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
     summary = summarise(rows)
     derates = derate_check(results, aged, conditions)
     folder = score_folder(points_path)
+    release_only = {cell: sum(point.cell == cell for point in off_diagonal)
+                    for cell in sorted({point.cell for point in off_diagonal})}
     if folder is None:
         write_outputs(corner, rows, summary, derates, run.id)
-        write_report(corner, run.id, summary, derates, cells)
+        write_report(corner, run.id, summary, derates, cells, release_only=release_only)
     else:
         write_outputs(corner, rows, summary, derates, run.id, folder)
-        write_report(corner, run.id, summary, derates, cells, folder / "aged_delay.md", points_path)
-    return rows, summary, derates
+        write_report(corner, run.id, summary, derates, cells, folder / "aged_delay.md", points_path, release_only)
+    return rows, summary, derates, release_only
 
 
 def edge_keys(cell, arc):
@@ -373,7 +384,7 @@ def _relative(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def write_report(corner, run_id, summary, derates, cells, path=None, points_path=POINTS):
+def write_report(corner, run_id, summary, derates, cells, path=None, points_path=POINTS, release_only=None):
     fresh = find_corner(corner.fresh)
     aged = read_entries(corner.name, cells)
     lines = [
@@ -392,14 +403,22 @@ def write_report(corner, run_id, summary, derates, cells, path=None, points_path
         f"as shift vectors over the whole domain, and at the fixed cases of {_relative(FIXED)}. An arc without a "
         "condition (sg13g2_mux2_1 A0->X and A1->X) runs in each legal side state, and the largest delay and the "
         "largest slew over the states are the direct values, because ageing can change which state is slowest. "
-        "sg13g2_dfrbp_1 has a diagonal model, its uniform levels alone, and its points hold every pMOS at one duty "
-        "or one shift; its arcs are keyed by output edge and its reset arcs run with CLK low and high. The model saw none "
+        "sg13g2_dfrbp_1 has the same axis model on uniform levels at s_max/2 and s_max where the run built its "
+        "axes (the release set), and its uniform levels alone (a diagonal model) where it did not (the CI set); a "
+        "diagonal model is judged at the points that hold every pMOS at one duty or one shift, and the others "
+        "are left to the release run. Its arcs are keyed by output edge and its reset arcs run with CLK low and "
+        "high. The model saw none "
         "of the drawn slews, loads and shift vectors, and a fixed case may sit on a grid value inserted after it "
         "was found. The bound is the larger of 5 % and 2 ps, on the worst point of each arc and edge.",
         "",
         "The stress time of each pMOS is its duty times the lifetime. This is our assumption, because the NBTI "
         "reference paper covers DC stress only.",
         "",
+    ]
+    for cell, count in (release_only or {}).items():
+        lines += [f"Release only: {count} unseen points of {cell} off the diagonal, which its diagonal model does "
+                  "not answer, are judged by the release run and not by this one.", ""]
+    lines += [
         "| cell | arc | output edge | figure | points | worst error | worst (ps) | ratio to bound | median error "
         "| result |",
         "|---|---|---|---|---|---|---|---|---|---|",

@@ -298,7 +298,7 @@ def test_a_model_never_validated_is_refused(kit, cache, tmp_path):
 
 
 FLOP_PMOS = [f"XP{number}" for number in range(17)]
-DIAGONAL_SHIFTS = [0.0] + [share * S_MAX for share in sensitivity.DIAGONAL_LEVELS]
+DIAGONAL_SHIFTS = [0.0] + [share * S_MAX for share in sensitivity.FLOP_LEVELS]
 
 
 def diagonal_levels(kind):
@@ -318,7 +318,7 @@ def flop_cache(tmp_path, monkeypatch, cache):
                                       for kind in ("delay", "slew")})
     path = tmp_path / "flop_sensitivity.json"
     path.write_text(json.dumps(
-        {"version": sensitivity.VERSION, "s_max": S_MAX, "levels": list(sensitivity.DIAGONAL_LEVELS),
+        {"version": sensitivity.VERSION, "s_max": S_MAX, "levels": list(sensitivity.FLOP_LEVELS),
          "axis_levels": list(sensitivity.AXIS_LEVELS), "diagonal": True,
          "arcs": [{"name": "CLK->Q", "pin": "CLK", "output": "Q", "edges": edges}]}))
     tables = {}
@@ -344,9 +344,10 @@ def test_flip_flop_answers_one_duty_for_every_pmos(kit, flop_cache):
 
 
 def test_flip_flop_refuses_a_duty_of_its_own_for_one_pmos(kit, flop_cache):
-    # the diagonal model answers one duty for all 17 pMOS; a duty of one instance that differs is refused, and
-    # one that equals the stress's duty is answered
-    with pytest.raises(DelayError, match="one duty for all its pMOS .0.5 here., not XP3=0.2"):
+    # the diagonal model (the CI set's) answers one duty for all 17 pMOS; a duty of one instance that differs is
+    # refused with the pMOS named, and one that equals the stress's duty is answered
+    with pytest.raises(DelayError, match=r"XP3 .* this diagonal model \(the CI set's\) answers one duty for every "
+                                         r"pMOS .*imad run --set release"):
         ask(kit, flop_cache, cell="sg13g2_dfrbp_1", arc="CLK->Q", duties={"XP3": 0.2})
     ask(kit, flop_cache, cell="sg13g2_dfrbp_1", arc="CLK->Q", duties={"XP3": 0.5})
 

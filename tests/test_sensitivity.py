@@ -330,7 +330,7 @@ def test_legal_states_put_the_characterised_state_first(kit):
 
 
 # DIAGONAL MODEL (the flip-flop's)
-DIAGONAL_SHIFTS = [0.0] + [share * S_MAX for share in sensitivity.DIAGONAL_LEVELS]
+DIAGONAL_SHIFTS = [0.0] + [share * S_MAX for share in sensitivity.FLOP_LEVELS]
 
 
 def diagonal_truth(x, y, m):
@@ -348,7 +348,7 @@ def diagonal_entry():
 
 
 def diagonal_model():
-    return ArcModel(diagonal_entry(), S_MAX, sensitivity.DIAGONAL_LEVELS)
+    return ArcModel(diagonal_entry(), S_MAX, sensitivity.FLOP_LEVELS)
 
 
 @pytest.mark.parametrize("m", [0.0, 0.05, 0.1991, S_MAX])
@@ -374,7 +374,7 @@ def test_a_diagonal_model_refuses_unequal_shifts_just_past_the_limit_in_both_ord
 
 
 def write_diagonal_cache(folder, name, edge):
-    cache = {"version": sensitivity.VERSION, "s_max": S_MAX, "levels": list(sensitivity.DIAGONAL_LEVELS),
+    cache = {"version": sensitivity.VERSION, "s_max": S_MAX, "levels": list(sensitivity.FLOP_LEVELS),
              "axis_levels": list(sensitivity.AXIS_LEVELS), "diagonal": True,
              "arcs": [{"name": "CLK->Q", "pin": "CLK", "output": "Q", "edges": {"rise": edge}}]}
     path = folder / name
@@ -386,7 +386,7 @@ def test_a_diagonal_cache_reads_back_and_a_mixed_or_screening_one_is_refused(tmp
     _, models = sensitivity.load("slow_1p08V_125C", "sg13g2_dfrbp_1",
                                  write_diagonal_cache(tmp_path, "diagonal.json", diagonal_entry()))
     model = models[("CLK->Q", "rise")]
-    assert model.diagonal and model.screened() == [] and model.shares == sensitivity.DIAGONAL_LEVELS
+    assert model.diagonal and model.screened() == [] and model.shares == sensitivity.FLOP_LEVELS
 
     screening = diagonal_entry()
     screening["kept"] = KEPT
@@ -404,8 +404,21 @@ def test_a_diagonal_cache_reads_back_and_a_mixed_or_screening_one_is_refused(tmp
     # a diagonal entry in a file of the axis model's levels, and the other way round, are refused
     with pytest.raises(SensitivityError, match="wrong number of levels|diagonal where the file is not"):
         sensitivity.load("slow_1p08V_125C", "sg13g2_dfrbp_1", write_cache(tmp_path, "axis.json", diagonal_entry()))
-    with pytest.raises(SensitivityError, match="levels .* differ"):
+    with pytest.raises(SensitivityError, match=r"a diagonal file has uniform levels \[0.5, 1.0\], not"):
         path = write_diagonal_cache(tmp_path, "thirds.json", diagonal_entry())
-        text = path.read_text().replace(str(list(sensitivity.DIAGONAL_LEVELS)), str(list(sensitivity.LEVELS)))
+        text = path.read_text().replace(str(list(sensitivity.FLOP_LEVELS)), str(list(sensitivity.LEVELS)))
         path.write_text(text)
         sensitivity.load("slow_1p08V_125C", "sg13g2_dfrbp_1", path)
+    # uniform levels of neither model, and lone levels that differ, are refused
+    for old, new, message in ((str(list(sensitivity.FLOP_LEVELS)), "[0.5, 0.9]", "are neither"),
+                              ('"axis_levels": [', '"axis_levels": [0.5, ', "lone levels .* are not")):
+        path = write_diagonal_cache(tmp_path, "levels.json", diagonal_entry())
+        path.write_text(path.read_text().replace(old, new, 1))
+        with pytest.raises(SensitivityError, match=message):
+            sensitivity.load("slow_1p08V_125C", "sg13g2_dfrbp_1", path)
+
+
+def test_one_shift_tells_a_vector_on_the_diagonal_from_one_just_off_it_in_both_orders():
+    assert sensitivity.one_shift({"XP0": 0.1, "XP1": 0.1 + 0.9 * sensitivity.EQUAL_SHIFTS})
+    assert not sensitivity.one_shift({"XP0": 0.1, "XP1": 0.1 + 1.1 * sensitivity.EQUAL_SHIFTS})
+    assert not sensitivity.one_shift({"XP0": 0.1 + 1.1 * sensitivity.EQUAL_SHIFTS, "XP1": 0.1})

@@ -48,9 +48,9 @@ def test_committed_points_cover_every_arc_and_edge(kit, grid):
         for arc in logic.arcs(logic.read_function(kit.verilog, kit.udp_verilog, cell)):
             for edge in ("rise", "fall"):
                 expected[(cell, arc.name, edge)] = 6
-    # the flip-flop's arc edges by output edge
+    # the flip-flop's arc edges by output edge, six on the diagonal and six over the whole domain
     for edge in flipflop.ARC_EDGES:
-        expected[(flipflop.CELL, edge.name, edge.edge)] = 6
+        expected[(flipflop.CELL, edge.name, edge.edge)] = 12
     assert Counter((item.cell, item.arc, item.input_edge) for item in points) == expected
     for item in points:
         index = grid[item.cell][item.arc]
@@ -72,18 +72,20 @@ def test_committed_points_cover_the_whole_shift_domain(kit):
             assert all(0 <= shift <= s_max for shift in item.shifts.values())
     for key in {(item.cell, item.arc, item.input_edge) for item in points}:
         members = [item for item in points if (item.cell, item.arc, item.input_edge) == key]
-        if len(members[0].instances) < 2 or key[0] == flipflop.CELL:
+        if len(members[0].instances) < 2:
             continue
         assert any(item.shifts and min(item.shifts.values()) == 0.0 and max(item.shifts.values()) > 0.8 * s_max
                    for item in members), key
 
 
-def test_flip_flop_points_hold_every_pmos_at_one_shift(kit):
-    # the flip-flop's diagonal model answers one duty for every pMOS; each arc edge has a stress at duty 1, one
-    # between 0 and 1, and a shift vector above 0.8 s_max
+def test_flip_flop_has_six_points_on_the_diagonal_for_each_arc_edge(kit):
+    # the flip-flop's diagonal model (the CI set's) answers one duty for every pMOS; six points of each arc edge
+    # hold every pMOS at one duty or shift: a stress at duty 1, one between 0 and 1, and a shift vector above
+    # 0.8 s_max; the other six lie off the diagonal
     s_max = nbti.s_max("slow_1p08V_125C", kit)
-    points = [item for item in read_points(POINTS) if item.cell == flipflop.CELL]
-    assert len(points) == 6 * len(flipflop.ARC_EDGES)
+    every = [item for item in read_points(POINTS) if item.cell == flipflop.CELL]
+    points = [item for item in every if len(set((item.duties if item.shifts is None else item.shifts).values())) == 1]
+    assert len(points) == 6 * len(flipflop.ARC_EDGES) and len(every) == 2 * len(points)
     for item in points:
         values = item.duties if item.shifts is None else item.shifts
         assert len(set(values.values())) == 1, item
@@ -240,3 +242,19 @@ def test_bad_shift_vector_fails_naming_its_line(tmp_path, value, message):
     path = write(tmp_path, [SHIFT_ROW, dict(SHIFT_ROW, shifts_mV=value)])
     with pytest.raises(UnseenError, match=f"line 4: {message}"):
         read_points(path)
+
+
+def test_fixed_flip_flop_rows_hold_the_four_profiles_on_every_arc_edge():
+    # clock devices at 0.5, data and latch devices at 0.1 or 0.9, reset devices at 0 or 1, at two stresses and
+    # two points each
+    clock, reset = {"XP2", "XP3", "XP4", "XP6", "XP9", "XP11"}, {"XP0", "XP7", "XP13"}
+    rows = [item for item in read_points(CASES / "unseen_fixed.csv") if item.cell == flipflop.CELL]
+    profiles = Counter()
+    for item in rows:
+        assert {item.duties[name] for name in clock} == {0.5}
+        data = {item.duties[name] for name in set(item.duties) - clock - reset}
+        levels = {item.duties[name] for name in reset}
+        assert len(data) == 1 and len(levels) == 1
+        profiles[(item.arc, item.input_edge, data.pop(), levels.pop())] += 1
+    assert profiles == {(edge.name, edge.edge, data, level): 4 for edge in flipflop.ARC_EDGES
+                        for data in (0.1, 0.9) for level in (0, 1)}

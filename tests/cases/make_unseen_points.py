@@ -14,7 +14,7 @@ from imad.paths import DATA
 from imad.unseen import COLUMNS, EDGES, Point, UnseenError, check_between, read_box
 
 # a cell is added at the end, so that the points drawn for the cells before it stay as they were; the
-# flip-flop follows them all
+# flip-flop follows them all, first with every pMOS at one duty or shift and then over the whole domain
 CELLS = ("sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nand2_1", "sg13g2_a21oi_2", "sg13g2_buf_8", "sg13g2_mux2_1",
          "sg13g2_xor2_1")
 CORNER = "slow_1p08V_125C"
@@ -124,6 +124,12 @@ def points(seed):
             point = draw(generator, flipflop.CELL, edge.name, edge.edge, grid[flipflop.CELL][edge.name], instances,
                          box, s_max, placement)
             result.append(diagonal(generator, point, box, s_max, placement[1] == "forced"))
+    # then the flip-flop over the whole domain, each pMOS with a duty or shift of its own, as the combinational
+    # cells are drawn; a diagonal model (the CI set's) is judged at the points above alone
+    for edge in flipflop.ARC_EDGES:
+        for placement in PLACEMENT:
+            result.append(draw(generator, flipflop.CELL, edge.name, edge.edge, grid[flipflop.CELL][edge.name],
+                               instances, box, s_max, placement))
     return result
 
 
