@@ -401,8 +401,8 @@ Before it was built, one reviewer who had only the specification and doc/axis_mo
    * - A2
      - sg13g2_dfrbp_1 does not fit the CI budget with this model. With 14 lone axes at 0.65 s a transient, its aged delay model alone takes 1,282 s of ngspice CPU on its bare 7×7 index and 2,519 s on a refined grid, and its fresh corners with constraints 1,250 to 1,540 s, so CI would end at 59 to 72 minutes on 2 cores with nothing left for its aged constraints.
      - high
-     - The flip-flop has no lone axes. Its model is diagonal: every arc edge and side state on its grid with every pMOS at s_max/2 and s_max, 1,036 transients at slow_1p08V_125C, so it answers stresses with one duty for every pMOS and ``imad delay`` refuses a duty of one instance that differs (unequal shifts are a row of signoff/pending). Its constraints, energy, capacitance and leakage are measured on the aged netlist at the profile's shifts. The CI set keeps sg13g2_inv_1, sg13g2_nand3_1 and the flip-flop at typ_1p20V_25C (doc/flipflop.rst), and sg13g2_nand2_1 and sg13g2_buf_8 as well since the timed paths (P2). Every deck now alters its input edges and load in place instead of resetting the circuit, which re-parsed the models for every point: a flip-flop deck of 16 transients took 1.92 instead of 4.42 s and an sg13g2_nand2_1 delay deck 0.87 instead of 1.07 s, with the same records in every printed digit.
-     - The transient budget and the cost table in data/budget.toml, ``.ci/run`` timed on 2 cores with the flip-flop, the flip-flop's unseen points and derate check, and ``tests/test_delay.py`` (a duty of one instance refused).
+     - In the CI set the flip-flop has no lone axes. Its model there is diagonal: every arc edge and side state on its grid with every pMOS at s_max/2 and s_max, 1,036 transients at slow_1p08V_125C, so it answers stresses with one duty for every pMOS, and ``imad delay`` on a CI build refuses a duty of one instance that differs. The release set builds its per-pMOS axes (doc/flipflop.rst, Aged corner): 8,278 transients and 2,425 s of ngspice CPU at slow_1p08V_125C in probe run 20261221T184804Z. Its constraints, energy, capacitance and leakage are measured on the aged netlist at the profile's shifts. The CI set keeps sg13g2_inv_1, sg13g2_nand3_1 and the flip-flop at typ_1p20V_25C (doc/flipflop.rst), and sg13g2_nand2_1 and sg13g2_buf_8 as well since the timed paths (P2). Every deck now alters its input edges and load in place instead of resetting the circuit, which re-parsed the models for every point: a flip-flop deck of 16 transients took 1.92 instead of 4.42 s and an sg13g2_nand2_1 delay deck 0.87 instead of 1.07 s, with the same records in every printed digit.
+     - The transient budget and the cost table in data/budget.toml, ``.ci/run`` timed on 2 cores with the flip-flop, the flip-flop's unseen points and derate check, ``tests/test_delay.py`` (a duty of one instance refused by the diagonal model), and ``tests/test_flopmodel.py`` with the release run's unseen points over the whole domain for the axes.
    * - A3
      - A bench with two input edges can measure the second edge before the output has settled from the first. At s_max aged slews reach 2.1 times fresh (sg13g2_xor2_1 X rise into 0.3 pF: 3.8 to 8.0 ns), and the reviewer's own first bench measured a fall delay of 814.4 ps instead of 1,229.5 ps.
      - medium

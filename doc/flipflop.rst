@@ -253,25 +253,159 @@ the released tables of every corner are in ``doc/reports/constraints.md``.
 Aged corner
 -----------
 
-The flip-flop's aged delay and slew come from a diagonal sensitivity model, built in the same run. Every
-arc edge and side state is run on its grid with every pMOS at s_max/2 and s_max, and the aged table at a shift
-m is the fresh table plus the quadratic through the three levels at m, at every grid point and in every
-side state; a reset arc's table is the larger of its two clock levels at each point, as it is fresh. The aged
-library is the fresh table times the derate of that table at the profile's shift. The model answers only
-shift vectors whose 17 pMOS share one shift, which is what a stress with one duty for every pMOS gives (both
-profiles of the release): it holds no axis of its own for any pMOS, because screening kept 9 of them on the CLK
-arcs and their lone levels would cost about 9 x 2 x 518 transients at slow_1p08V_125C (A2 of the third
-review). The first build (run 20261221T033642Z) ran the cubic of the combinational cells through thirds of
-s_max; the quadratic through halves differs from it by at most 1.5 % over 0 to s_max and 0.49 % at the worst10y
-shift on those levels, and costs 1,036 transients instead of 1,554. ``imad delay`` answers the cell for any
-voltage, temperature, lifetime and duty, and refuses a duty of one instance that differs from the rest with a
-clear error; ``signoff/pending`` keeps a row for unequal shifts.
-The unseen points of the cell (36, six on each arc edge, drawn after those of the combinational cells with the
-same seed) hold every pMOS at one duty or one shift over the whole range, and the derate check runs each arc at
-its grid point of largest aged movement (a reset arc has one output edge, so there is no rise and fall swap to
-weigh). With the quadratic (model run 20261221T051408Z, validation run 20261221T051914Z) the cell's unseen
-points came within 0.32 of the bound of 5 % or 2 ps (RESET_B->Q fall slew, +1.61 % or +0.91 ps at 0.419 ns and
-7.3 fF; the largest delay error -1.50 % or -11.0 ps, CLK->Q fall) and the derate check within 1.02 %.
+The flip-flop's aged delay and slew come from the axis model of the combinational cells (doc/axis_model.rst),
+built in the same run by imad/flopmodel.py: the fresh value, each kept pMOS alone as an axis of its own, and the
+joint effect measured on the diagonal spread over the pairs of kept pMOS by the product of their shifts. Its
+uniform levels are every pMOS at s_max/2 and s_max, the quadratic through halves. That quadratic differs from
+the cubic through thirds by at most 1.5 % over 0 to s_max and 0.49 % at the worst10y shift (run
+20261221T033642Z), and it costs 1,036 transients instead of 1,554. On the diagonal the model is exactly the
+uniform quadratic, so the worst10y library, whose profile gives every pMOS one duty, is the same as before.
+
+A reset arc's table is the larger of its two clock levels at each point, as it is fresh. Each clock level has
+its own fresh table, screening, kept pMOS and lone levels. The aged library is the fresh table times the derate
+of that table at the profile's shifts.
+
+The release set builds the axes. The CI set builds the uniform levels alone, a diagonal model (``flop_axes`` in
+data/corners.toml, E1 of the design review). A diagonal model answers only shift vectors whose 17 pMOS share one
+shift. ``imad delay`` on a CI build refuses a duty of one instance that differs from the rest, and names the
+release set. Validation of a diagonal model judges its unseen points on the diagonal and prints the others as
+release only.
+
+Screening and kept pMOS
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Screening works as on the combinational cells. Each of the 17 pMOS runs alone at s_max on the 3x3 sub-grid of
+the kit's index, in every arc edge and side state: 1,224 transients. Each kept pMOS then runs alone at 2 s_max/3
+and s_max on the whole grid. Kept at slow_1p08V_125C (probe run 20261221T184804Z):
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc edge
+     - side state
+     - kept pMOS
+   * - CLK->Q rise
+     - D high, RESET_B high
+     - XP14, XP2, XP3, XP8, XP9, XP16
+   * - CLK->Q fall
+     - D low, RESET_B high
+     - XP11, XP12, XP14, XP2, XP3, XP9, XP16, XP15
+   * - CLK->Q_N rise
+     - D low, RESET_B high
+     - XP11, XP12, XP14, XP2, XP3, XP9, XP15
+   * - CLK->Q_N fall
+     - D high, RESET_B high
+     - XP14, XP2, XP3, XP8, XP9, XP15
+   * - RESET_B->Q fall
+     - CLK low, D high
+     - XP11, XP13, XP14, XP16, XP15
+   * - RESET_B->Q fall
+     - CLK high, D low
+     - XP14, XP5, XP6, XP7, XP9, XP16, XP15
+   * - RESET_B->Q_N rise
+     - CLK low, D high
+     - XP11, XP13, XP14, XP15
+   * - RESET_B->Q_N rise
+     - CLK high, D low
+     - XP13, XP14, XP5, XP6, XP7, XP9, XP15
+
+The CLK arcs keep 9 pMOS between them: XP2, XP3, XP8, XP9, XP11, XP12, XP14, XP15 and XP16. The RESET_B arcs
+keep 9 as well, 4 to 7 in each side state: XP5, XP6, XP7, XP9, XP11, XP13, XP14, XP15 and XP16. XP0, XP1, XP4 and
+XP10 are kept on no arc edge, and their shifts are ignored.
+
+Layout of the lone levels
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The probe ran every kept pMOS alone at both lone levels on the whole grid: 8,278 transients and 2,425 s of
+ngspice CPU with the uniform levels and screening. The lone levels alone were 6,018 transients. Cheaper layouts
+were judged against it offline, by two measures:
+
+- each lone movement rebuilt from fewer runs, against its own full table at every grid point, as a share of the
+  bound of 5 % or 2 ps;
+- the unseen points of the whole domain and the profile rows below, predicted again with the rebuilt tables,
+  against the same direct runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - lone transients
+     - worst single lone movement, share of the bound
+     - worst unseen point, share of the bound
+   * - every kept pMOS on the whole grid (built)
+     - 6,018
+     - 0
+     - 0.70
+   * - each lone movement at the first, middle and last load, linear in load between
+     - 1,764
+     - 1.53 (XP14, RESET_B->Q_N rise slew, CLK low)
+     - 0.84
+   * - the output pMOS XP14 and XP16 on the whole grid, the others at the first and last load
+     - 2,240
+     - 1.16 (XP8, CLK->Q_N fall slew); 1.01 (XP9, CLK->Q_N fall delay)
+     - 0.55
+   * - linear axes, no run at 2 s_max/3
+     - 2,784
+     - 1.76 (XP14, CLK->Q_N rise slew)
+     - 2.76 (RESET_B->Q_N rise slew, −13.8 % at 1.62 ns and 261 fF)
+
+The pMOS before the output stage move the internal delay nearly alike at every load. They also move the slew at
+the output stage's input, which that stage turns into a delay and slew that depend on the load. So XP8 and XP9
+on CLK->Q_N fall, which drive net5 into XP14, miss by up to 1.16 of the bound when they are interpolated in
+load. The 0.55 of the third layout on the unseen points means only that none of the drawn points lies where such
+a single movement peaks. No layout probed held every lone movement. The cheapest, the second, would still add
+its 1,764 lone runs and the 1,224 of screening to the diagonal model, about 870 s of ngspice CPU at the probe's
+0.29 s a transient, to a CI run that already takes 56 minutes against 48. The built layout is therefore the full one, and it runs in the release run.
+
+Checks
+~~~~~~
+
+The unseen points of the flip-flop (tests/cases/unseen_points.csv) are of two kinds:
+
+- Six points on each arc edge hold every pMOS at one duty or one shift, as before. A diagonal model answers
+  these.
+- Six more on each arc edge are drawn as those of the combinational cells are, after all the others with the
+  same seed:
+  - stresses with each pMOS at duty 0 with probability 0.25, at 1 with 0.25, else uniform;
+  - shift vectors uniform from 0 to s_max for each pMOS;
+  - points of both kinds in the last interval of each axis;
+  - one vector with a pMOS at 0 and another above 0.8 s_max.
+
+The fixed rows of tests/cases/unseen_fixed.csv hold the profiles that a flip-flop meets:
+
+- the clock devices (gates on CLK, clkneg or clkpos: XP2, XP3, XP4, XP6, XP9, XP11) at duty 0.5;
+- the data and latch devices (gates on D, the latch nodes and the output nodes: XP1, XP5, XP8, XP10, XP12, XP14,
+  XP15, XP16) at 0.1 and at 0.9;
+- the reset devices (XP0, XP7, XP13) at 0 and 1.
+
+Each of the four profiles runs on every arc edge at two stresses and two points. The stresses are 1.32 V, 125 C
+and 10 years, near saturation, and 1.2 V, 60 C and 3 years, where duty 0.1 gives 90.2 mV and 0.9 gives 136.1 mV.
+The points are 1.9 ns at 3 fF and 0.25 ns at 250 fF.
+
+With the built layout (model run 20261221T184804Z, validation run 20261221T185754Z at slow_1p08V_125C_worst10y),
+the worst error of each figure, as a share of the bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - points
+     - worst delay
+     - worst slew
+   * - on the diagonal (36)
+     - 0.30, CLK->Q fall, −1.50 %
+     - 0.32, RESET_B->Q fall, +1.61 % (+0.91 ps)
+   * - over the whole domain (36)
+     - 0.50, CLK->Q_N rise, −2.48 % (−15.8 ps at 1.73 ns and 4.4 fF)
+     - 0.70, CLK->Q_N rise, +3.52 % (+3.19 ps at the same point)
+   * - profile rows (96)
+     - 0.47, CLK->Q_N fall, −2.36 % (−15.4 ps at 1.9 ns and 3 fF)
+     - 0.59, RESET_B->Q_N rise, −2.97 % (−2.71 ps at 1.9 ns and 3 fF)
+
+The derate check of that run came within 1.02 %. ``make run`` also asks ``imad delay`` for CLK->Q fall with the
+clock devices at 0.5, the data and latch devices at 0.9 and the reset devices at 0, at 1.2 V, 60 C and 3 years,
+and judges it with ``--direct``. On the probe's model it answered −1.66 % in delay and +0.38 % in slew.
+tests/test_flopmodel.py checks the layout and the model on made-up runs: which pMOS screening keeps, where each
+lone level runs, and what the model answers for one pMOS alone, on the diagonal and between.
 
 Energy, pin capacitance, leakage and the constraints are measured on the aged netlist at the profile's shifts:
 the energy at the points of the kit's power index in the side states of the fresh corner, and the constraints

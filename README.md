@@ -11,7 +11,7 @@ make test    # what CI runs: unit tests and the fixed CI sample of the release s
 
 Both commands set up a fresh machine by themselves (a virtual environment in `.venv` with the packages of `pyproject.toml`). They need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and the tools below on the path.
 
-`make run` writes one Liberty file a corner to `build/lib/<corner>.lib`, the reports to `build/reports/` (aged delay and unseen points, constraints, timed paths, NBTI shifts, the kit comparison with its histograms) and the sign-off of both release configurations to `build/signoff/`. On 6 cores it took 26 minutes (1,563 s) for commit b99d15e, whose `imad run --set release` is run 20261221T160708Z (doc/reports/release.md).
+`make run` writes one Liberty file a corner to `build/lib/<corner>.lib`, the reports to `build/reports/` (aged delay and unseen points, constraints, timed paths, NBTI shifts, the kit comparison with its histograms) and the sign-off of both release configurations to `build/signoff/`. On 6 cores it took about 32 minutes (about 1,890 s) for commit 6e2ce71, whose `imad run --set release` is run 20261221T190026Z (doc/reports/release.md).
 
 `make test` builds the CI sample named in `data/corners.toml` and prints at its end what it checked and what only the release run covers (`imad sample`). On 2 cores of this host with an empty HOME, `.ci/run` took 56 minutes (3,346 s) for commit b99d15e, whose `imad run --set ci` is run 20261221T160752Z (36,687 transients, 5,684 s of ngspice CPU). That is past the 48 minutes that leave a fifth of the specification's 60 to spare, and `signoff/pending` holds it as a row.
 
@@ -26,11 +26,11 @@ Both commands set up a fresh machine by themselves (a virtual environment in `.v
 | sg13g2_mux2_1 | CI sample, 1.60 % | CI sample, 1.64 % | CI sample, 0.53 on the arcs written; A0->X left out at 1.03 |
 | sg13g2_xor2_1 | CI sample, 1.73 % | CI sample, 1.51 % | release only, 0.42 |
 | sg13g2_buf_8 | CI sample, 6.00 % | CI sample, 5.65 % | CI sample, 0.28 |
-| sg13g2_dfrbp_1 | CI sample, 1.63 % | CI sample, 1.74 % | CI sample, 0.32 (one shift for every pMOS) |
+| sg13g2_dfrbp_1 | CI sample, 1.63 % | CI sample, 1.74 % | CI sample on the diagonal, 0.32; per-pMOS axes release only, 0.70 |
 
-The fresh figure is the median error of the cell's delay and slew entries against the kit's own tables of that corner (signoff's reference CSV). The aged figure is the worst unseen point of the cell, a direct aged ngspice run against what OpenSTA reads from the aged table, as a share of the bound of 5 % or 2 ps. Every figure is from the release run 20261221T160708Z of commit b99d15e and the signoff runs after it, and came out the same as in the release run 20261221T122021Z before it (doc/reports/release.md). The release corners fast_1p32V_m40C, typ_1p20V_25C_typ10y and fast_1p32V_m40C_worst10y are not built yet, and `signoff/pending` lists them with every other open item.
+The fresh figure is the median error of the cell's delay and slew entries against the kit's own tables of that corner (signoff's reference CSV). The aged figure is the worst unseen point of the cell, a direct aged ngspice run against what OpenSTA reads from the aged table, as a share of the bound of 5 % or 2 ps. Every figure is from the release run 20261221T190026Z of commit 6e2ce71 and the signoff runs after it (doc/reports/release.md). The flip-flop's aged figure is given twice: 0.32 at its unseen points with every pMOS at one shift, which the CI set's diagonal model answers, and 0.70 over the whole shift domain and the profile rows, which the release set's per-pMOS axes answer. Every other figure came out the same as in the release run 20261221T160708Z before it. The release corners fast_1p32V_m40C, typ_1p20V_25C_typ10y and fast_1p32V_m40C_worst10y are not built yet, and `signoff/pending` lists them with every other open item.
 
-Every cell is characterised on its own refined kit index. The select arcs of sg13g2_mux2_1, both pins of sg13g2_xor2_1 and B1 of sg13g2_a21oi_2 are conditional arcs, one for each side state, with `when` and `sdf_cond` as the kit's Verilog gives them. The flip-flop has its clock and reset arcs and setup, hold, recovery, removal and pulse-width tables found by bisection to 1 ps from the state that a running clock cycle leaves, and one entry of every table is swept again on a bench of its own, which fails the run past 2 ps (doc/flipflop.rst). The aged corner computes the NBTI shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and takes the aged delay and slew of the combinational cells from a sensitivity model in which each pMOS that moves an arc is an axis of its own (doc/axis_model.rst). The flip-flop's aged delay and slew come from a diagonal model, every pMOS at one shift, and its energy, pins and constraints are measured on its aged netlist. An arc whose model misses the unseen points is left out of the aged library, its cell is marked `dont_use` so that ABC still maps the library and OpenSTA still times the cell's other arcs, and `signoff/pending` names it with its error. `imad paths` maps designs/paths onto every written library, compares OpenSTA's register-to-register arrivals with ngspice runs of the mapped design within 10 % (doc/paths.rst), and links the netlist mapped onto each fresh library under its aged library with no warning. Only a `signoff run` whose last line reads SIGNOFF PASS signs a library off; SIGNOFF OPEN means that everything that failed is a row of `signoff/pending`.
+Every cell is characterised on its own refined kit index. The select arcs of sg13g2_mux2_1, both pins of sg13g2_xor2_1 and B1 of sg13g2_a21oi_2 are conditional arcs, one for each side state, with `when` and `sdf_cond` as the kit's Verilog gives them. The flip-flop has its clock and reset arcs and setup, hold, recovery, removal and pulse-width tables found by bisection to 1 ps from the state that a running clock cycle leaves, and one entry of every table is swept again on a bench of its own, which fails the run past 2 ps (doc/flipflop.rst). The aged corner computes the NBTI shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and takes the aged delay and slew of the combinational cells from a sensitivity model in which each pMOS that moves an arc is an axis of its own (doc/axis_model.rst). The flip-flop's aged delay and slew come from the same axis model, built by the release set; the CI set builds its uniform levels alone, a diagonal model that answers one shift for every pMOS, because the axes do not fit its budget (doc/flipflop.rst). Its energy, pins and constraints are measured on its aged netlist. An arc whose model misses the unseen points is left out of the aged library, its cell is marked `dont_use` so that ABC still maps the library and OpenSTA still times the cell's other arcs, and `signoff/pending` names it with its error. `imad paths` maps designs/paths onto every written library, compares OpenSTA's register-to-register arrivals with ngspice runs of the mapped design within 10 % (doc/paths.rst), and links the netlist mapped onto each fresh library under its aged library with no warning. Only a `signoff run` whose last line reads SIGNOFF PASS signs a library off; SIGNOFF OPEN means that everything that failed is a row of `signoff/pending`.
 
 ## Commands
 
@@ -39,7 +39,7 @@ Every cell is characterised on its own refined kit index. The select arcs of sg1
 | `imad run --set release` | the release set (`make run`): NBTI shifts, fresh tables and Liberty of every fresh corner, then each aged corner's sensitivities, aged tables, validation and Liberty |
 | `imad run --set ci` | the same for the CI sample of `data/corners.toml`, within the transient budget of `data/budget.toml` |
 | `imad sample` | prints the CI sample and what only the release run covers |
-| `imad age --corner C` | aged tables of an aged corner (`--cached` reuses the sensitivity files; `--rewrite` only rewrites the delay and slew tables from them, with no ngspice run) |
+| `imad age --corner C` | aged tables of an aged corner (`--cached` reuses the sensitivity files; `--rewrite` only rewrites the delay and slew tables from them, with no ngspice run; `--set ci` builds the flip-flop's diagonal model in place of the release set's axes) |
 | `imad validate --corner C` | unseen points and the derate check (`build/reports/aged_delay.md`, `build/reports/misses.csv`); `--points FILE` scores another draw into `build/reports/score_<name>/` |
 | `imad benchmark --corner C --profile P` | aged tables of another profile from the cached sensitivities alone, against the transients of direct runs, and one `imad delay` query timed alone and as a whole command (below) |
 | `imad delay --cell ... --arc ... --edge ... --slew S --load L` | fresh and aged delay and slew of one arc for a stress (below) |
@@ -58,7 +58,7 @@ Every cell is characterised on its own refined kit index. The select arcs of sg1
 
 ## Aged delay of one arc
 
-`imad delay` answers the first question of a timing engineer from the cached model of the last `imad run`, with no ngspice run: the fresh and aged delay and slew of one arc at one input slew and load, for a stress given as voltage, temperature, lifetime and the duty of each pMOS (or a profile file with `--profile`). The values are interpolated bilinearly in the tables that the library writes, as OpenSTA reads them, and a slew or load outside the written index is refused. `--json` prints the same as one object, and `--direct` also runs the point in ngspice and fails past 5 % or 2 ps. `make test` runs this call (here the cache of the release run 20261221T122021Z and the direct run 20261221T124523Z). Each figure gives the side state it is taken in and the movement of each kept pMOS at the query's slew and load, with the joint term of the pMOS together. Here only XP0 moves the rising output, so the shifts of XP1 and XP2 are screened out (doc/axis_model.rst). An unknown cell is refused with the built cells named, a pin pair of several arcs with its `--when` choices, a number that is not finite in one line, an arc edge that validation left out of the aged library with its measured error, and sg13g2_dfrbp_1 is answered only for one duty on all its pMOS, because its model holds every pMOS at one shift.
+`imad delay` answers the first question of a timing engineer from the cached model of the last `imad run`, with no ngspice run: the fresh and aged delay and slew of one arc at one input slew and load, for a stress given as voltage, temperature, lifetime and the duty of each pMOS (or a profile file with `--profile`). The values are interpolated bilinearly in the tables that the library writes, as OpenSTA reads them, and a slew or load outside the written index is refused. `--json` prints the same as one object, and `--direct` also runs the point in ngspice and fails past 5 % or 2 ps. `make test` runs this call (here the cache of the release run 20261221T122021Z and the direct run 20261221T124523Z). Each figure gives the side state it is taken in and the movement of each kept pMOS at the query's slew and load, with the joint term of the pMOS together. Here only XP0 moves the rising output, so the shifts of XP1 and XP2 are screened out (doc/axis_model.rst). An unknown cell is refused with the built cells named, a pin pair of several arcs with its `--when` choices, a number that is not finite in one line, and an arc edge that validation left out of the aged library with its measured error. sg13g2_dfrbp_1 is answered for any duty of each pMOS from the cache of a release run (`make run` asks one such query and judges it with `--direct`); the cache of a CI run holds its diagonal model, which answers one duty for all its pMOS and refuses any other with that reason.
 
 ```
 $ imad delay --cell sg13g2_nand3_1 --arc "A->Y" --edge rise --slew 0.8 --load 0.05 \

@@ -1,13 +1,14 @@
-# Release set of commit b99d15e
+# Release set of commit 6e2ce71
 
-`make run` on a clean clone of commit b99d15e with 6 ngspice workers on 6 cores (`IMAD_JOBS=6`, cores 2 to 7, while `.ci/run` held the other two) built every built cell at every built corner: typ_1p20V_25C and slow_1p08V_125C fresh, and slow_1p08V_125C_worst10y aged. The other release corners (fast_1p32V_m40C, typ_1p20V_25C_typ10y and fast_1p32V_m40C_worst10y) are not built yet, and their configurations' `present` rows stand in `signoff/pending`. The whole `make run` took 1,563 s with the set-up of its virtual environment.
+`make run` on a clean clone of commit 6e2ce71 with 6 ngspice workers on 6 cores (`IMAD_JOBS=6`, cores 2 to 7, while `.ci/run` held the other two) built every built cell at every built corner: typ_1p20V_25C and slow_1p08V_125C fresh, and slow_1p08V_125C_worst10y aged. The other release corners (fast_1p32V_m40C, typ_1p20V_25C_typ10y and fast_1p32V_m40C_worst10y) are not built yet, and their configurations' `present` rows stand in `signoff/pending`. The whole `make run` took about 1,890 s with the set-up of its virtual environment.
 
 | step | run | transients | ngspice CPU (s) | wall (s) |
 |---|---|---|---|---|
-| `imad run --set release` | 20261221T160708Z | 54,634 | 7,350 | 1,413 |
-| `imad paths --set release` | 20261221T163041Z | 58 | 132 | 32 |
+| `imad run --set release` | 20261221T190026Z | 62,052 | 9,159 | 1,723 |
+| `imad paths --set release` | 20261221T192910Z | 58 | 167 | 45 |
+| `imad delay --direct` (`make release-delay`) | 20261221T193100Z | 1 | 1 | |
 
-The delay, slew, energy, pin and leakage tables are those of the release before it (run 20261221T122021Z of commit 0d72b68, 1,102 s on 8 cores): every kit median, unseen point and timed path below came out the same. The flip-flop's constraint tables are new. Every constraint trial now starts from the state that a running clock cycle leaves, at a 10 ps step, bisected to 1 ps, and one entry of every table is swept on a bench of its own (doc/flipflop.rst). That is where the 1,018 s of CPU more went.
+New in this release are the per-pMOS axes of sg13g2_dfrbp_1 (doc/flipflop.rst, Aged corner): screening of its 17 pMOS and the lone levels of the 4 to 8 that each arc edge and side state keeps, 8,278 transients and 2,112 s of ngspice CPU at slow_1p08V_125C. That is where the 7,418 transients and 1,809 s of CPU more than the release before it (run 20261221T160708Z of commit b99d15e) went. The flip-flop's unseen points now cover the whole shift domain and the profile rows. On the diagonal the axis model is the same quadratic as the diagonal model before it, so the worst10y library's flip-flop tables did not change. The three libraries differ from that release's only in the comment that names the flip-flop's model, so every kit median, timed path and constraint below came out the same, and so did every unseen point of the combinational cells.
 
 ## Sign-off
 
@@ -24,8 +25,8 @@ OPEN  liberty      56 of 57 items passed, 1 s
 PASS  reference    2 of 2 items passed, 4 s
         note: corner typ_1p20V_25C: constraints, whose definitions vary, are 5% from the kit's at the median and are not judged here
         note: corner slow_1p08V_125C: constraints, whose definitions vary, are 6% from the kit's at the median and are not judged here
-PASS  logic        36 of 36 items passed, 9 s
-PASS  arcs         495 of 495 items passed, 26 s
+PASS  logic        36 of 36 items passed, 11 s
+PASS  arcs         495 of 495 items passed, 34 s
         note: compared only roughly, so a tighter bound is the project's to prove: setup, hold, recovery, removal, pulse, capacitance, leakage, energy
 N/A   goals        no [[goal]] has a bound
 N/A   faults       no [[fault]] is listed for this run
@@ -36,14 +37,14 @@ N/A   spec         the configuration has no [[spec]] row or [[bench]]
 N/A   rebuilt      no [[rebuilt]] view is listed
 N/A   reference    corner slow_1p08V_125C_worst10y was not compared: every pMOS threshold is shifted by NBTI after 10 years of stress at 1.32 V and duty 0.5, at the stress temperature of largest shift, so the kit's fresh tables are no reference; no table was compared with the kit's
 PASS  lock         2 of 2 items passed, 0 s
-OPEN  liberty      28 of 30 items passed, 1 s
+OPEN  liberty      28 of 30 items passed, 0 s
         fail typ_1p20V_25C_typ10y/present: corner typ_1p20V_25C_typ10y has no lib, so nothing is judged at it [open: not built yet: release corner; no aged tables and no library]
         fail fast_1p32V_m40C_worst10y/present: corner fast_1p32V_m40C_worst10y has no lib, so nothing is judged at it [open: not built yet: release corner; its fresh corner fast_1p32V_m40C is not built]
         note: arcs that the library leaves out: sg13g2_mux2_1 (A0 rise to X rise, A0 fall to X fall)
         note: corners with no lib: typ_1p20V_25C_typ10y, fast_1p32V_m40C_worst10y
-PASS  logic        18 of 18 items passed, 9 s
+PASS  logic        18 of 18 items passed, 8 s
         note: run with the configured netlist: sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8, sg13g2_dfrbp_1
-PASS  arcs         241 of 241 items passed, 24 s
+PASS  arcs         241 of 241 items passed, 22 s
         note: compared only roughly, so a tighter bound is the project's to prove: setup, hold, recovery, removal, pulse, capacitance, leakage, energy
 N/A   goals        no [[goal]] has a bound
 N/A   faults       no [[fault]] is listed for this run
@@ -67,7 +68,7 @@ Signoff's median error of every written delay and slew against the kit's tables 
 
 ## Unseen points at slow_1p08V_125C_worst10y
 
-298 points (the committed draw and the fixed rows) were run directly in ngspice, each for delay and slew. The worst point of each cell, as a share of the bound of 5 % or 2 ps:
+430 points (the committed draw and the fixed rows) were run directly in ngspice, each for delay and slew, 168 of them on sg13g2_dfrbp_1. The worst point of each cell, as a share of the bound of 5 % or 2 ps:
 
 | cell | worst | arc and figure | slew (ns) | load (pF) | error |
 |---|---|---|---|---|---|
@@ -78,9 +79,19 @@ Signoff's median error of every written delay and slew against the kit's tables 
 | sg13g2_mux2_1 | 1.03 | A0->X fall slew, fixed row | 0.513484 | 0.00246205 | +5.17 % (+3.44 ps) |
 | sg13g2_xor2_1 | 0.42 | B->X[!A] rise slew, fixed row | 2.0 | 0.005 | −2.08 % (−4.13 ps) |
 | sg13g2_buf_8 | 0.28 | A->X rise delay | 2.02425 | 0.00571434 | −1.42 % (−5.94 ps) |
-| sg13g2_dfrbp_1 | 0.32 | RESET_B->Q fall slew | 0.418861 | 0.00728826 | +1.61 % (+0.91 ps) |
+| sg13g2_dfrbp_1 | 0.70 | CLK->Q_N rise slew, drawn off the diagonal | 1.72686 | 0.00440885 | +3.52 % (+3.19 ps) |
 
 sg13g2_mux2_1 A0->X misses, so that arc is left out of the aged library, the cell is marked `dont_use`, and the miss is a row of `signoff/pending`. The worst arc written is sg13g2_mux2_1 A1->X fall slew at 0.868509 ns and 2.87552 fF, −2.67 % (−2.80 ps, 0.53 of the bound). All 93 rows of the derate check passed.
+
+The flip-flop's points by kind, worst as a share of the bound:
+
+| points | worst delay | worst slew |
+|---|---|---|
+| on the diagonal (36) | 0.30, CLK->Q fall, −1.50 % | 0.32, RESET_B->Q fall, +1.61 % (+0.91 ps) |
+| over the whole domain (36) | 0.50, CLK->Q_N rise, −2.48 % (−15.84 ps) | 0.70, CLK->Q_N rise, +3.52 % (+3.19 ps) |
+| profile rows (96) | 0.47, CLK->Q_N fall, −2.36 % (−15.39 ps) | 0.59, RESET_B->Q_N rise, −2.97 % (−2.71 ps) |
+
+`make release-delay` asked `imad delay` for sg13g2_dfrbp_1 CLK->Q fall at 1.9 ns and 4 fF, with the clock devices at duty 0.5, the data and latch devices at 0.9 and the reset devices at 0, at 1.2 V, 60 C and 3 years. The answer was −1.66 % in delay (−11.07 ps) and +0.38 % in slew (+0.15 ps) from the direct run 20261221T193100Z.
 
 ## Timed paths
 
@@ -104,4 +115,4 @@ The second simulation of one entry of every table, swept on its own bench, came 
 | slow_1p08V_125C | 11 | -0.11 to +0.67 |
 | slow_1p08V_125C_worst10y | 11 | +0.20 to +0.87 |
 
-The largest change of each kind from run 20261221T122021Z, by netlist, is in doc/reports/constraints.md (generated by `imad constraints --before` from the two builds): hold of D rising at 2.5074 and 0.0186 ns rose by 27.9 ps fresh and 28.5 ps aged, the largest setup change was +6.7 ps, and the largest changes of recovery, removal and pulse width were 4.7 to 12.6 ps, each down but the aged removal (+5.7 ps).
+Every constraint value of the three netlists equals that of the release before it (run 20261221T160708Z). doc/reports/constraints.md keeps the change of each kind from run 20261221T122021Z to that release, generated by `imad constraints --before` from the two builds.
