@@ -106,30 +106,16 @@ def build(run, conditions, fresh_entry, grid, s_max, pmos, axes=True):
         if not axes:
             item["kept"] = list(pmos)
             continue
-        kept = set()
-        for kind in sensitivity.KINDS:
-            by_point = []
-            for point_id, _, _ in item["sub"]:
-                i, j = (int(value) for value in point_id[1:].split("_"))
-                by_point.append({name: records[key_of(item, sensitivity.alone_tag(name, 1.0))][point_id][kind]
-                                 * scales[kind] - item["fresh"][kind][i][j] for name in pmos})
-            figure_kept, item["screened"][kind] = sensitivity.screen(by_point, scale_ps)
-            kept |= set(figure_kept)
-        item["kept"] = [name for name in pmos if name in kept]
+        item["kept"], item["screened"] = sensitivity.screen_item(
+            item, pmos, lambda name, point_id, kind, i, j: records[key_of(item, sensitivity.alone_tag(name, 1.0))][
+                point_id][kind] * scales[kind] - item["fresh"][kind][i][j], scale_ps)
 
     if axes:
-        lone = {}
-        requests = []
-        for item in items:
-            if len(item["kept"]) < 2:
-                continue
-            sub_ids = {point_id for point_id, _, _ in item["sub"]}
-            for name in item["kept"]:
-                for share in sensitivity.AXIS_LEVELS:
-                    tag = sensitivity.alone_tag(name, share)
-                    lone[tag] = {other: (share * s_max if other == name else 0.0) for other in pmos}
-                    points = [point for point in item["grid"] if share != 1.0 or point[0] not in sub_ids]
-                    requests.append((item, tag, points))
+        lone, requests = {}, []
+        for item, name, share, points in sensitivity.lone_runs(items):
+            tag = sensitivity.alone_tag(name, share)
+            lone[tag] = {other: (share * s_max if other == name else 0.0) for other in pmos}
+            requests.append((item, tag, points))
         paths.update(netlists(run.kit, conditions.corner, {tag: lone[tag] for tag in lone if tag not in paths}))
         for key, values in run_requests(run, conditions, paths, requests, f"{CELL} {second}").items():
             records[key] = {**records.get(key, {}), **values}

@@ -120,6 +120,35 @@ def screen(movements_by_point, scale_ps, limit=SCREEN, least_ps=SCREEN_PS):
     return kept, [name for name in names if name not in kept]
 
 
+def screen_item(item, names, movement, scale_ps):
+    """(kept, screened by figure) of one arc edge and side state from each pMOS's movement alone at s_max at its
+    sub-grid points; movement(name, point_id, kind, i, j) is in library time units. The kept set is the union of
+    both figures' and keeps the order of `names`."""
+    kept, screened = set(), {}
+    for kind in KINDS:
+        by_point = []
+        for point_id, _, _ in item["sub"]:
+            i, j = (int(value) for value in point_id[1:].split("_"))
+            by_point.append({name: movement(name, point_id, kind, i, j) for name in names})
+        figure_kept, screened[kind] = screen(by_point, scale_ps)
+        kept |= set(figure_kept)
+    return [name for name in names if name in kept], screened
+
+
+def lone_runs(items):
+    """(item, pMOS, share, grid points) of every lone level: each kept pMOS of an arc edge and side state that
+    keeps two or more, at each lone level on the whole grid, where the s_max level leaves out the sub-grid points
+    that screening ran."""
+    for item in items:
+        if len(item["kept"]) < 2:
+            continue
+        sub_ids = {point_id for point_id, _, _ in item["sub"]}
+        for name in item["kept"]:
+            for share in AXIS_LEVELS:
+                yield item, name, share, [point for point in item["grid"]
+                                          if share != AXIS_LEVELS[-1] or point[0] not in sub_ids]
+
+
 # MODEL
 class ArcModel:
     """Delay and slew of one arc edge against the shifts of its cell's pMOS, from a cache entry. An arc without a
@@ -478,32 +507,16 @@ def build(run, conditions, entries, s_max, pmos):
         if len(pmos[cell]) == 1:
             item["kept"] = list(pmos[cell])
             continue
-        kept = set()
-        for kind in KINDS:
-            fresh = fresh_table(item, kind)
-            alone = {name: records[key_of(item) + (alone_tag(name, AXIS_LEVELS[-1]),)] for name in pmos[cell]}
-            by_point = []
-            for point_id, _, _ in item["sub"]:
-                i, j = (int(value) for value in point_id[1:].split("_"))
-                by_point.append({name: _value(alone[name], point_id, kind, scales[kind]) - fresh[i][j]
-                                 for name in pmos[cell]})
-            figure_kept, item["screened"][kind] = screen(by_point, scale_ps)
-            kept |= set(figure_kept)
-        item["kept"] = [name for name in pmos[cell] if name in kept]
+        fresh = {kind: fresh_table(item, kind) for kind in KINDS}
+        alone = {name: records[key_of(item) + (alone_tag(name, AXIS_LEVELS[-1]),)] for name in pmos[cell]}
+        item["kept"], item["screened"] = screen_item(
+            item, pmos[cell], lambda name, point_id, kind, i, j: _value(alone[name], point_id, kind, scales[kind])
+            - fresh[kind][i][j], scale_ps)
 
     # lone levels of the kept pMOS where an arc edge keeps two or more
-    requests = []
-    for item in items:
-        if len(item["kept"]) < 2:
-            continue
-        sub_ids = {point_id for point_id, _, _ in item["sub"]}
-        for name in item["kept"]:
-            for share in AXIS_LEVELS:
-                points = item["grid"]
-                if share == AXIS_LEVELS[-1]:
-                    points = [point for point in points if point[0] not in sub_ids]
-                shifts = {other: (share * s_max if other == name else 0.0) for other in pmos[item["cell"]]}
-                requests.append((item, alone_tag(name, share), shifts, points))
+    requests = [(item, alone_tag(name, share), {other: (share * s_max if other == name else 0.0)
+                                                 for other in pmos[item["cell"]]}, points)
+                for item, name, share, points in lone_runs(items)]
     if requests:
         for key, values in _run(run, conditions, requests, second).items():
             records[key] = {**records.get(key, {}), **values}
