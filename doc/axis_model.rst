@@ -121,7 +121,7 @@ Counted before building from the kept pMOS and the refined grids of the probe, t
      - 19,732
      - 4,105 s
 
-The group model took 30,816 transients and 2,958 s for the same step with one B1 arc and one mux side state (run 20261220T134601Z). The whole CI set is 48,042 transients, against 40,966 before (data/budget.toml). sg13g2_dfrbp_1 has 17 pMOS. Its screening keeps 9 of them on the CLK arcs and 9 on the RESET_B arcs, 4 to 8 on each arc edge and side state, and its axes cost 8,278 transients and 2,425 s of ngspice CPU at slow_1p08V_125C (probe run 20261221T184804Z), past the CI budget (A2 and E1 of the design review). The release set builds them on uniform levels at s_max/2 and s_max; the CI set builds those uniform levels alone, a diagonal model that answers one shift for every pMOS (doc/flipflop.rst, Aged corner).
+The group model took 30,816 transients and 2,958 s for the same step with one B1 arc and one mux side state (run 20261220T134601Z). The whole CI set is 48,042 transients, against 40,966 before (data/budget.toml). sg13g2_dfrbp_1 has 17 pMOS. Its screening keeps 9 of them on the CLK arcs and 9 on the RESET_B arcs, 4 to 8 on each arc edge and side state, and its model with those axes costs 8,278 transients at slow_1p08V_125C, with 2,425 s of ngspice CPU in probe run 20261221T184804Z and 2,112 s in release run 20261221T190026Z, past the CI budget (A2 and E1 of the design review). The release set builds them on uniform levels at s_max/2 and s_max; the CI set builds those uniform levels alone, a diagonal model that answers one shift for every pMOS (doc/flipflop.rst, Aged corner).
 
 Why this and not the plan's joint points
 ----------------------------------------

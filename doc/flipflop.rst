@@ -276,7 +276,8 @@ Screening and kept pMOS
 
 Screening works as on the combinational cells. Each of the 17 pMOS runs alone at s_max on the 3x3 sub-grid of
 the kit's index, in every arc edge and side state: 1,224 transients. Each kept pMOS then runs alone at 2 s_max/3
-and s_max on the whole grid. Kept at slow_1p08V_125C (probe run 20261221T184804Z):
+and s_max on the whole grid. Kept at slow_1p08V_125C (probe run 20261221T184804Z; release run 20261221T190026Z
+built the same model):
 
 .. list-table::
    :header-rows: 1
@@ -350,12 +351,13 @@ were judged against it offline, by two measures:
      - 2.76 (RESET_B->Q_N rise slew, −13.8 % at 1.62 ns and 261 fF)
 
 The pMOS before the output stage move the internal delay nearly alike at every load. They also move the slew at
-the output stage's input, which that stage turns into a delay and slew that depend on the load. So XP8 and XP9
-on CLK->Q_N fall, which drive net5 into XP14, miss by up to 1.16 of the bound when they are interpolated in
-load. The 0.55 of the third layout on the unseen points means only that none of the drawn points lies where such
-a single movement peaks. No layout probed held every lone movement. The cheapest, the second, would still add
-its 1,764 lone runs and the 1,224 of screening to the diagonal model, about 870 s of ngspice CPU at the probe's
-0.29 s a transient, to a CI run that already takes 56 minutes against 48. The built layout is therefore the full one, and it runs in the release run.
+the output stage's input, which that stage turns into a delay and slew that depend on the load. On CLK->Q_N fall,
+XP8 pulls net4 up and XP9 passes it to net5, the gate of the output stage XP14 and XN14; interpolated in load,
+their lone movements miss by up to 1.16 of the bound. The 0.55 of the third layout on the unseen points means
+only that none of the drawn points lies where such a single movement peaks. No layout probed held every lone
+movement. The cheapest, at the first, middle and last load, would still add its 1,764 lone runs and the 1,224 of
+screening to the diagonal model: about 870 s of ngspice CPU at the probe's 0.29 s a transient, in a CI run that
+already takes 56 minutes against 48. The built layout is therefore the full one, and it runs in the release run.
 
 Checks
 ~~~~~~
