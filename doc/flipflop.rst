@@ -319,45 +319,49 @@ Layout of the lone levels
 
 The probe ran every kept pMOS alone at both lone levels on the whole grid: 8,278 transients and 2,425 s of
 ngspice CPU with the uniform levels and screening. The lone levels alone were 6,018 transients. Cheaper layouts
-were judged against it offline, by two measures:
+were judged against it with ``python -m imad.layoutstudy`` (imad/layoutstudy.py), which runs no ngspice. It
+rebuilds every lone table from the runs that a layout would make, and measures two things:
 
-- each lone movement rebuilt from fewer runs, against its own full table at every grid point, as a share of the
-  bound of 5 % or 2 ps;
+- the rebuilt value against the measured one at every grid point and lone level, as a share of the bound of 5 %
+  or 2 ps of the measured value;
 - the unseen points of the whole domain and the profile rows below, predicted again with the rebuilt tables,
   against the same direct runs.
+
+The figures are from the model and validation of release run 20261221T190026Z, which equal those of the probe.
+The study's report is ``doc/reports/layouts.md``.
 
 .. list-table::
    :header-rows: 1
 
    * - layout
      - lone transients
-     - worst single lone movement, share of the bound
+     - worst lone value, share of the bound
      - worst unseen point, share of the bound
    * - every kept pMOS on the whole grid (built)
      - 6,018
      - 0
      - 0.70
-   * - each lone movement at the first, middle and last load, linear in load between
+   * - each lone level at the first, middle and last load, linear in load between
      - 1,764
-     - 1.53 (XP14, RESET_B->Q_N rise slew, CLK low)
+     - 1.62 (XP14, RESET_B->Q_N rise slew, CLK low)
      - 0.84
    * - the output pMOS XP14 and XP16 on the whole grid, the others at the first and last load
      - 2,240
-     - 1.16 (XP8, CLK->Q_N fall slew); 1.01 (XP9, CLK->Q_N fall delay)
+     - 1.36 (XP8, CLK->Q_N fall slew)
      - 0.55
    * - linear axes, no run at 2 s_max/3
      - 2,784
-     - 1.76 (XP14, CLK->Q_N rise slew)
+     - 2.08 (XP14, CLK->Q_N rise slew)
      - 2.76 (RESET_B->Q_N rise slew, −13.8 % at 1.62 ns and 261 fF)
 
 The pMOS before the output stage move the internal delay nearly alike at every load. They also move the slew at
 the output stage's input, which that stage turns into a delay and slew that depend on the load. On CLK->Q_N fall,
-XP8 pulls net4 up and XP9 passes it to net5, the gate of the output stage XP14 and XN14; interpolated in load,
-their lone movements miss by up to 1.16 of the bound. The 0.55 of the third layout on the unseen points means
-only that none of the drawn points lies where such a single movement peaks. No layout probed held every lone
-movement. The cheapest, at the first, middle and last load, would still add its 1,764 lone runs and the 1,224 of
-screening to the diagonal model: about 870 s of ngspice CPU at the probe's 0.29 s a transient, in a CI run that
-already takes 56 minutes against 48. The built layout is therefore the full one, and it runs in the release run.
+XP8 pulls net4 up and XP9 passes it to net5, the gate of the output stage XP14 and XN14. Interpolated in load,
+the lone slew of XP8 misses by 1.36 of the bound. The 0.55 of the third layout on the unseen points means only
+that none of the drawn points lies where such a single movement peaks. No layout probed held every lone value.
+The cheapest, at the first, middle and last load, would still add its 1,764 lone runs and the 1,224 of screening
+to the diagonal model: about 870 s of ngspice CPU at the probe's 0.29 s a transient, in a CI run that already
+takes 56 minutes against 48. The built layout is therefore the full one, and it runs in the release run.
 
 Checks
 ~~~~~~

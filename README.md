@@ -50,6 +50,7 @@ Every cell is characterised on its own refined kit index. The select arcs of sg1
 | `imad characterise`, `imad liberty` | one corner's tables, and its Liberty from cached tables |
 | `imad paths --set S` | maps designs/paths onto every written library of the set (`build/paths/<corner>/mapped.v`), compares OpenSTA's path arrivals and each stage of them with ngspice (`build/reports/paths.md`) and links each fresh mapping under its aged library |
 | `python -m imad.stagestudy` | places each stage error of the worst timed path of each library: the table, the pin capacitance and the ramp (`build/reports/stages.md`) |
+| `python -m imad.layoutstudy` | judges cheaper layouts of the flip-flop's lone levels against the release build's full one, from its sensitivity file and unseen points, with no ngspice run (`build/reports/layouts.md`) |
 | `imad constraints --before DIR --before-run ID --run ID` | the flip-flop's constraint report with the change of every kind from the build in DIR (`build/reports/constraints.md`) |
 | `imad histograms --set S` | histograms of the fresh tables' error against the kit's, from signoff's reference CSVs (`build/reports/kit_error.md`) |
 | `imad pending` | checks and prints `signoff/pending`, and with `--built` compares the misses of those corners |
