@@ -13,7 +13,7 @@ Both commands set up a fresh machine by themselves (a virtual environment in `.v
 
 `make run` writes one Liberty file a corner to `build/lib/<corner>.lib`, the reports to `build/reports/` (aged delay and unseen points, constraints, timed paths, NBTI shifts, the kit comparison with its histograms) and the sign-off of both release configurations to `build/signoff/`. On 6 cores it took about 32 minutes (about 1,890 s) for commit 6e2ce71, whose `imad run --set release` is run 20261221T190026Z (doc/reports/release.md).
 
-`make test` builds the CI sample named in `data/corners.toml` and prints at its end what it checked and what only the release run covers (`imad sample`). On 2 cores of this host with an empty HOME, `.ci/run` took 56 minutes (3,346 s) for commit b99d15e, whose `imad run --set ci` is run 20261221T160752Z (36,687 transients, 5,684 s of ngspice CPU). That is past the 48 minutes that leave a fifth of the specification's 60 to spare, and `signoff/pending` holds it as a row.
+`make test` builds the CI sample named in `data/corners.toml` and prints at its end what it checked and what only the release run covers (`imad sample`). On 2 cores of this host, otherwise idle, with an empty HOME, `.ci/run` took 49 minutes (2,920 s) for commit 7da489c, whose `imad run --set ci` is run 20261221T200013Z (36,687 transients, 5,031 s of ngspice CPU); it took 56 minutes (3,346 s) for commit b99d15e. That is past the 48 minutes that leave a fifth of the specification's 60 to spare, and `signoff/pending` holds it as a row.
 
 ## What is built
 
