@@ -107,6 +107,11 @@ def answer(kit, corner_name, cell, arc_name, output_edge, slew, load, stress, du
 
     devices = shifts_of(kit, corner.process, cell, stress, duties)
     shifts = {name: device["shift_mV"] / 1e3 for name, device in devices.items()}
+    if model.diagonal and not sensitivity.one_shift(shifts):
+        given = ", ".join(f"{name}={duty:g}" for name, duty in sorted(duties.items()) if duty != stress.duty)
+        raise DelayError(f"{cell}: the cached model is diagonal (the CI set's) and answers one duty for every pMOS "
+                         f"({stress.duty:g} here), not {given}; the release set's model, built by `imad run --set "
+                         "release`, answers any duty of each pMOS")
     result = {"corner": corner_name, "cell": cell, "arc": arc["name"], "when": arc["when"],
               "output_edge": output_edge, "slew_ns": slew, "load_pF": load,
               "stress": {"voltage": stress.voltage, "temperature_C": stress.temperature, "years": stress.years},

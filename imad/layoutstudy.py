@@ -11,6 +11,7 @@ import copy
 import csv
 import json
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -122,10 +123,12 @@ def with_layout(cache, layout):
     return result
 
 
-def models_of(cache, folder):
-    path = Path(folder) / "layout.json"
-    path.write_text(json.dumps(cache))
-    return sensitivity.load(CORNER, CELL, path)[1]
+def models_of(cache):
+    """The models of a rebuilt cache, read back through the loader's checks from a scratch file."""
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "layout.json"
+        path.write_text(json.dumps(cache))
+        return sensitivity.load(CORNER, CELL, path)[1]
 
 
 def read_rows(path):
@@ -190,7 +193,7 @@ def lone_runs(cache, layout):
     return count
 
 
-def study(cache_path, unseen_path, cells_path, folder, scale_ps):
+def study(cache_path, unseen_path, cells_path, scale_ps):
     for path in (cache_path, cells_path):
         if not Path(path).is_file():
             raise StudyError(f"no file {path}")
@@ -206,7 +209,7 @@ def study(cache_path, unseen_path, cells_path, folder, scale_ps):
     for layout in LAYOUTS:
         changed = with_layout(cache, layout)
         results.append((layout, lone_errors(cache, layout, scale_ps),
-                        unseen_worst(models_of(changed, folder), cache["s_max"], fresh_arcs, rows, scale_ps)))
+                        unseen_worst(models_of(changed), cache["s_max"], fresh_arcs, rows, scale_ps)))
     return cache, rows, results
 
 
@@ -249,7 +252,7 @@ def main(arguments=None):
 
     try:
         scale_ps = corner_conditions(open_kit(), corner(CORNER)).time_unit / 1e-12
-        cache, rows, results = study(options.cache, options.unseen, options.cells, folder, scale_ps)
+        cache, rows, results = study(options.cache, options.unseen, options.cells, scale_ps)
     except (StudyError, sensitivity.SensitivityError) as error:
         print(f"layoutstudy: {error}", file=sys.stderr)
         return 1

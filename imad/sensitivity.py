@@ -75,9 +75,8 @@ def equal_shift(shifts):
         low, high = min(shifts, key=shifts.get), max(shifts, key=shifts.get)
         raise SensitivityError(f"the model holds every pMOS at one shift, and these differ by "
                                f"{(shifts[high] - shifts[low]) * 1e6:.4g} uV: {low} {shifts[low] * 1e3:.3f} mV, "
-                               f"{high} {shifts[high] * 1e3:.3f} mV; this diagonal model (the CI set's) answers "
-                               "one duty for every pMOS of the cell, and the release set's model, built by "
-                               "`imad run --set release`, answers any duty of each")
+                               f"{high} {shifts[high] * 1e3:.3f} mV; a diagonal model answers one duty for every "
+                               "pMOS of the cell")
     return sum(values) / len(values)
 
 

@@ -346,8 +346,8 @@ def test_flip_flop_answers_one_duty_for_every_pmos(kit, flop_cache):
 def test_flip_flop_refuses_a_duty_of_its_own_for_one_pmos(kit, flop_cache):
     # the diagonal model (the CI set's) answers one duty for all 17 pMOS; a duty of one instance that differs is
     # refused with the pMOS named, and one that equals the stress's duty is answered
-    with pytest.raises(DelayError, match=r"XP3 .* this diagonal model \(the CI set's\) answers one duty for every "
-                                         r"pMOS .*imad run --set release"):
+    with pytest.raises(DelayError, match=r"diagonal \(the CI set's\) and answers one duty for every pMOS \(0.5 "
+                                         r"here\), not XP3=0.2; .*imad run --set release"):
         ask(kit, flop_cache, cell="sg13g2_dfrbp_1", arc="CLK->Q", duties={"XP3": 0.2})
     ask(kit, flop_cache, cell="sg13g2_dfrbp_1", arc="CLK->Q", duties={"XP3": 0.5})
 

@@ -123,7 +123,7 @@ def test_diagonal_model_holds_each_side_state_and_the_reset_arcs_take_the_larger
     assert at_s_max[0][0] == pytest.approx(fresh_value("delay", 1, 0, 0) * (1 + 0.3 + JOINT))
     # the derate divides by the written table, the larger state
     assert reset.derate("slew", dict.fromkeys(PMOS, S_MAX))[2][3] == pytest.approx(1.35)
-    with pytest.raises(sensitivity.SensitivityError, match="this diagonal model"):
+    with pytest.raises(sensitivity.SensitivityError, match="a diagonal model answers one duty"):
         reset.table("delay", {**dict.fromkeys(PMOS, S_MAX), "XP0": 0.0})
     assert len(models[("CLK->Q", "rise")].states) == 1
 

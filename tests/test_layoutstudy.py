@@ -98,15 +98,14 @@ def test_lone_runs_leave_out_the_sub_grid_points_of_s_max():
 # INPUTS
 def test_a_missing_or_diagonal_input_fails(tmp_path):
     with pytest.raises(StudyError, match="no file"):
-        layoutstudy.study(tmp_path / "none.json", tmp_path / "none.csv", tmp_path / "none.json", tmp_path,
-                          SCALE_PS)
+        layoutstudy.study(tmp_path / "none.json", tmp_path / "none.csv", tmp_path / "none.json", SCALE_PS)
     path = tmp_path / "diagonal.json"
     path.write_text(json.dumps(cache({}, diagonal=True)))
     with pytest.raises(StudyError, match="diagonal model"):
-        layoutstudy.study(path, tmp_path / "none.csv", path, tmp_path, SCALE_PS)
+        layoutstudy.study(path, tmp_path / "none.csv", path, SCALE_PS)
     path.write_text("{garbled")
     with pytest.raises(StudyError, match="garbled input"):
-        layoutstudy.study(path, tmp_path / "none.csv", path, tmp_path, SCALE_PS)
+        layoutstudy.study(path, tmp_path / "none.csv", path, SCALE_PS)
 
 
 def test_unseen_rows_missing_empty_or_garbled_fail(tmp_path):
