@@ -68,13 +68,30 @@ def characterise_fresh(run, conditions, cells, grid):
 
     combinational = [cell for cell in cells if cell != flipflop.CELL]
     if combinational:
-        characterise(run, conditions, combinational, grid)
+        from imad import sidecheck
+
+        sidecheck.gate(run, conditions, characterise(run, conditions, combinational, grid))
     if flipflop.CELL in cells:
         from imad.characterise import write_netlist
 
         netlist, ports = write_netlist(run.kit, flipflop.CELL)
         entry = flipflop.characterise_flop(run, conditions, grid, netlist, ports)
         flipflop.write_entry(conditions.corner, entry)
+
+
+def command_sides(arguments):
+    from imad import flipflop, sidecheck
+    from imad.age import read_entries
+    from imad.characterise import corner_conditions
+    from imad.run import Run
+
+    corner = corner_table.corner(arguments.corner)
+    cells = [cell for cell in selected_cells(arguments) if cell != flipflop.CELL]
+    if not getattr(arguments, "cells", None):
+        cells = cached_cells(f"{corner.name}/cells", cells)
+    run = Run(f"sides --corner {corner.name}", [corner.name], cells)
+    sidecheck.gate(run, corner_conditions(run.kit, corner), read_entries(corner.name, cells))
+    run.close()
 
 
 def age_flop(run, corner, cached=False, axes=True):
@@ -311,6 +328,12 @@ def main(argv=None):
     character.add_argument("--corner", required=True)
     character.add_argument("--cells")
     character.set_defaults(handler=command_characterise)
+
+    sides = verbs.add_parser("sides", help="run every legal side state of each arc without a condition against the "
+                             "fresh tables of the last run (build/reports/side_check_CORNER.csv)")
+    sides.add_argument("--corner", required=True, help="fresh corner")
+    sides.add_argument("--cells")
+    sides.set_defaults(handler=command_sides)
 
     ageing = verbs.add_parser("age", help="aged tables of an aged corner from the sensitivity model")
     ageing.add_argument("--corner", required=True)

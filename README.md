@@ -39,6 +39,7 @@ Every cell is characterised on its own refined kit index. The select arcs of sg1
 | `imad run --set release` | the release set (`make run`): NBTI shifts, fresh tables and Liberty of every fresh corner, then each aged corner's sensitivities, aged tables, validation and Liberty |
 | `imad run --set ci` | the same for the CI sample of `data/corners.toml`, within the transient budget of `data/budget.toml` |
 | `imad sample` | prints the CI sample and what only the release run covers |
+| `imad sides --corner C` | every legal side state of each arc without a condition (sg13g2_mux2_1 A0->X and A1->X) run at the grid's corners and at the points of `tests/cases/side_points.csv`, the larger delay and slew held to 5 % or 2 ps against the fresh tables of the last run (`build/reports/side_check_C.csv`); `imad run` runs it after every fresh corner's tables |
 | `imad age --corner C` | aged tables of an aged corner (`--cached` reuses the sensitivity files; `--rewrite` only rewrites the delay and slew tables from them, with no ngspice run; `--set ci` builds the flip-flop's diagonal model in place of the release set's axes) |
 | `imad validate --corner C` | unseen points and the derate check (`build/reports/aged_delay.md`, `build/reports/misses.csv`); `--points FILE` scores another draw into `build/reports/score_<name>/` |
 | `imad benchmark --corner C --profile P` | aged tables of another profile from the cached sensitivities alone, against the transients of direct runs, and one `imad delay` query timed alone and as a whole command (below) |
