@@ -25,7 +25,7 @@ The domain is every vector whose shifts each lie from 0 to s_max. Every shift is
 Side states
 -----------
 
-Each arc edge is modelled in the side state it was characterised in fresh. Where the kit's Verilog gives a path a condition for each side state (sg13g2_a21oi_2 B1), each state is an arc of its own with its `when`, because the states switch different pMOS into the pull-up path: with A1 low and A2 high, XP0 alone at 230 mV slows the B1 rising output by 261.6 ps at 0.3294 ns and 129.6 fF, where the state with A1 high and A2 low does not move (A1 of the design review). sg13g2_mux2_1 A0->X and A1->X have no condition, as in the kit, and keep the other data pin in its slowest state fresh. Ageing can make the other state the slower one (with every pMOS at 230 mV it is 3.5 % slower at 2.5074 ns and 1 fF, and its slew 13 % larger, N2 of the design review). The model therefore holds every legal side state of such an arc, each with its own fresh table, uniform levels, screening and lone levels, and at each grid point the aged delay and the aged slew are each the largest over the states, because two states can tie in delay while their slews differ by 13 %. The unseen points, the derate check and `imad delay --direct` run every legal state and judge against the largest delay and slew.
+Each arc edge is modelled in the side state it was characterised in fresh. Where the kit's Verilog gives a path a condition for each side state (sg13g2_a21oi_2 B1), each state is an arc of its own with its `when`, because the states switch different pMOS into the pull-up path: with A1 low and A2 high, XP0 alone at 230 mV slows the B1 rising output by 261.6 ps at 0.3294 ns and 129.6 fF, where the state with A1 high and A2 low does not move (A1 of the design review). sg13g2_mux2_1 A0->X and A1->X have no condition, as in the kit, so OpenSTA applies each of their tables with the other data pin low and high. Their fresh tables hold the larger delay and the larger slew over the two states at each grid point, and the cell file keeps each state's own tables beside them. The model holds every legal side state of such an arc, each with its own fresh table, uniform levels, screening and lone levels, and at each grid point the aged delay and the aged slew are each the largest over the states, because ageing can change which state is slower (with every pMOS at 230 mV the other state is 3.5 % slower at 2.5074 ns and 1 fF, and its slew 13 % larger, N2 of the design review) and two states can tie in delay while their slews differ by 13 %. The derate of such an arc is over the written fresh table, the larger of the states. The unseen points, the derate check and ``imad delay --direct`` run every legal state and judge against the largest delay and slew.
 
 Screening
 ---------

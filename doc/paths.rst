@@ -46,7 +46,10 @@ Every register-to-register path of the mapped netlist is enumerated, one path fo
 arc on it (the select pin of sg13g2_mux2_1, both pins of sg13g2_xor2_1, B1 of sg13g2_a21oi_2). A path has two
 edge combinations, the launch register's output rising or falling, and the senses of its arcs give every other
 pin's edge. Each side pin must hold the state its arc was characterised in: the arc's ``when`` for a
-conditional arc, its fresh side state for the input edge otherwise.
+conditional arc, its one side state otherwise. The tables of sg13g2_mux2_1 A0->X and A1->X hold the larger delay
+and slew with the other data pin low and high; a path through them holds that pin in the state of the larger
+summed delay at the grid's four corners for the input edge, so OpenSTA can time such a stage slower than the
+path run where the other state is slower.
 
 The vector is found by exhaustive logic simulation of the mapped design, with the cell functions of the
 library: all states of the ten registers and five inputs at once, each net an integer whose bit k is its level

@@ -259,29 +259,32 @@ def corner_points(index_1, index_2):
             for j, y in enumerate((index_2[0], index_2[-1]))]
 
 
-def choose_side_states(run, conditions, cells, grid):
-    """For every arc and input edge, the legal side state of the largest delay at the grid's corners."""
-    decks, chosen = [], {}
-    for cell, (function, ports, netlist) in cells.items():
-        for arc in logic.arcs(function):
-            index_1, index_2 = grid.index(cell, arc.name)
-            for edge in ("rise", "fall"):
-                if len(arc.states) == 1:
-                    chosen[(cell, arc.name, edge)] = arc.states[0]
-                    continue
-                for number_, state in enumerate(arc.states):
-                    tags = {"cell": cell, "arc": arc.name, "state": state, "label": f"s{number_}_"}
-                    decks += edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, state, edge,
-                                        corner_points(index_1, index_2), tags)
-    results = jobs.run_decks(decks, run, f"{conditions.corner} side states")
-    delays = {}
-    for result in results:
-        key = (result.tags["cell"], result.tags["arc"], result.tags["input_edge"])
-        values = [record["delay"] for record in result.records.values()]
-        delays.setdefault(key, {}).setdefault(result.tags["state"], []).extend(values)
-    for key, by_state in delays.items():
-        chosen[key] = slowest(by_state)
-    return chosen
+def corner_ids(index_1, index_2):
+    """Lattice ids of the grid's four corners."""
+    return [f"p{i}_{j}" for i in (0, len(index_1) - 1) for j in (0, len(index_2) - 1)]
+
+
+def larger_records(by_state):
+    """Pointwise the larger delay and the larger slew over the runs of every side state, each on its own; the other
+    figures of a point (energy among them) are the first state's."""
+    if not by_state:
+        raise CharacteriseError("no side state was run")
+    points = set(by_state[0])
+    if any(set(records) != points for records in by_state):
+        raise CharacteriseError("the side states were not run at the same points")
+    return {point: dict(by_state[0][point], delay=max(records[point]["delay"] for records in by_state),
+                        slew=max(records[point]["slew"] for records in by_state))
+            for point in by_state[0]}
+
+
+def ordered_states(arc, by_state, index_1, index_2):
+    """The arc's legal side states with the one of the largest summed delay at the grid's four corners first,
+    then the others in their legal order. The first is the state of the arc's energy, of its input's pin
+    capacitance and of a timed path's vector."""
+    corners = corner_ids(index_1, index_2)
+    delays = {state: [records[point]["delay"] for point in corners] for state, records in zip(arc.states, by_state)}
+    first = slowest(delays)
+    return [first] + [state for state in arc.states if state != first]
 
 
 # GRID
@@ -376,17 +379,17 @@ def energy_table(conditions, records, index_1, index_2, output_edge):
 
 # CHARACTERISATION
 def characterise(run, conditions, cell_names, grid, netlists=None, side=None, delays=True):
-    """Tables, capacitance, leakage and energy of the cells; `netlists` and `side` replace the kit's netlists
-    and the side-state search, and delays=False leaves the delay and slew tables to the sensitivity model."""
+    """Tables, capacitance, leakage and energy of the cells. Every arc edge runs in each of its legal side states,
+    and its delay and slew tables hold the larger delay and the larger slew over them at each point, because
+    OpenSTA applies the table of an arc with no `when` in every legal state (sg13g2_mux2_1 A0->X and A1->X).
+    `netlists` replaces the kit's netlists, and `side` the side states of a fresh run; delays=False leaves the
+    delay and slew tables to the sensitivity model and runs the energy in the first side state alone."""
     kit = run.kit
     cells = {}
     for cell in cell_names:
         function = logic.read_function(kit.require(kit.verilog), kit.require(kit.udp_verilog), cell)
         netlist, ports = netlists[cell] if netlists else write_netlist(kit, cell)
         cells[cell] = (function, ports, netlist)
-
-    if side is None:
-        side = choose_side_states(run, conditions, cells, grid)
 
     # delay, slew and energy
     decks = []
@@ -395,24 +398,41 @@ def characterise(run, conditions, cell_names, grid, netlists=None, side=None, de
         for arc in logic.arcs(function):
             index_1, index_2 = grid.index(cell, arc.name)
             for edge in ("rise", "fall"):
-                state = side[(cell, arc.name, edge)]
                 if delays:
-                    tags = {"cell": cell, "arc": arc.name, "kind": "delay"}
-                    decks += edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, state, edge,
-                                        lattice(index_1, index_2), tags,
-                                        energy=set(power_points(index_1, index_2, power_1, power_2)))
+                    for number_, state in enumerate(arc.states):
+                        tags = {"cell": cell, "arc": arc.name, "kind": "delay", "state": number_,
+                                "label": f"s{number_}_"}
+                        decks += edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, state, edge,
+                                            lattice(index_1, index_2), tags,
+                                            energy=set(power_points(index_1, index_2, power_1, power_2)))
                 else:
                     tags = {"cell": cell, "arc": arc.name, "kind": "energy", "label": "e"}
-                    decks += edge_decks("energy.sp.j2", conditions, cell, ports, netlist, arc, state, edge,
-                                        lattice(power_1, power_2), tags)
-    decks += capacitance_decks(conditions, cells, side)
+                    decks += edge_decks("energy.sp.j2", conditions, cell, ports, netlist, arc,
+                                        side[(cell, arc.name, edge)][0], edge, lattice(power_1, power_2), tags)
     decks += leakage_decks(conditions, cells)
     results = jobs.run_decks(decks, run, f"{conditions.corner} tables")
 
     grouped = {}
     for result in results:
         tags = result.tags
-        grouped.setdefault((tags["cell"], tags["kind"], tags.get("arc"), tags.get("input_edge"), tags.get("pin")),
+        grouped.setdefault((tags["cell"], tags["kind"], tags.get("arc"), tags.get("input_edge"), tags.get("pin"),
+                            tags.get("state")), []).append(result)
+
+    # the side states of every arc edge, the first of the largest summed delay at the grid's corners
+    by_state = {}
+    if delays:
+        side = {}
+        for cell, (function, ports, netlist) in cells.items():
+            for arc in logic.arcs(function):
+                index_1, index_2 = grid.index(cell, arc.name)
+                for edge in ("rise", "fall"):
+                    runs = [merged(grouped[(cell, "delay", arc.name, edge, None, number_)])
+                            for number_ in range(len(arc.states))]
+                    by_state[(cell, arc.name, edge)] = dict(zip(arc.states, runs))
+                    side[(cell, arc.name, edge)] = ordered_states(arc, runs, index_1, index_2)
+    results = jobs.run_decks(capacitance_decks(conditions, cells, side), run, f"{conditions.corner} pins")
+    for result in results:
+        grouped.setdefault((result.tags["cell"], "capacitance", None, None, result.tags["pin"], None),
                            []).append(result)
 
     libraries = {}
@@ -428,31 +448,32 @@ def characterise(run, conditions, cell_names, grid, netlists=None, side=None, de
             "arcs": [],
         }
         for pin in function.inputs:
-            [result] = grouped[(cell, "capacitance", None, None, pin)]
+            [result] = grouped[(cell, "capacitance", None, None, pin, None)]
             entry["pins"][pin] = pin_capacitance(conditions, result)
-        leakage = merged(grouped[(cell, "leakage", None, None, None)])
+        leakage = merged(grouped[(cell, "leakage", None, None, None, None)])
         for number_, state in enumerate(logic.states(function)):
             entry["leakage"].append({"when": logic.condition(state),
                                      "value": leakage_power(conditions, leakage[f"s{number_}"])})
         power_1, power_2 = conditions.cell_index(cell)
         for arc in logic.arcs(function):
             index_1, index_2 = grid.index(cell, arc.name)
-            tables, power, states = {}, {}, {}  # states: side levels by input edge
+            tables, power, states, own = {}, {}, {}, {}  # states: side levels by input edge, first state first
             for edge in ("rise", "fall"):
                 output_edge = arc.output_edge(edge)
+                order = side[(cell, arc.name, edge)]
                 if delays:
-                    records = merged(grouped[(cell, "delay", arc.name, edge, None)])
-                    tables[f"cell_{output_edge}"] = as_table(records, index_1, index_2, "delay",
-                                                             1 / conditions.time_unit)
-                    table = as_table(records, index_1, index_2, "slew", 1)
-                    table["values"] = [[conditions.slew_value(value) for value in row] for row in table["values"]]
-                    tables[f"{output_edge}_transition"] = table
-                    records = {power_id: records[point_id] for point_id, power_id
+                    runs = [by_state[(cell, arc.name, edge)][state] for state in order]
+                    tables.update(delay_tables(conditions, larger_records(runs), index_1, index_2, output_edge))
+                    if len(runs) > 1:
+                        # each side state's own tables, which the sensitivity model starts from
+                        own[edge] = [delay_tables(conditions, records, index_1, index_2, output_edge)
+                                     for records in runs]
+                    records = {power_id: runs[0][point_id] for point_id, power_id
                                in power_points(index_1, index_2, power_1, power_2).items()}
                 else:
-                    records = merged(grouped[(cell, "energy", arc.name, edge, None)])
+                    records = merged(grouped[(cell, "energy", arc.name, edge, None, None)])
                 power[f"{output_edge}_power"] = energy_table(conditions, records, power_1, power_2, output_edge)
-                states[edge] = [list(pair) for pair in side[(cell, arc.name, edge)]]
+                states[edge] = [[list(pair) for pair in state] for state in order]
             entry["arcs"].append({
                 "pin": arc.pin,
                 "output": arc.output,
@@ -463,6 +484,8 @@ def characterise(run, conditions, cell_names, grid, netlists=None, side=None, de
                 "tables": tables,
                 "power": power,
             })
+            if own:
+                entry["arcs"][-1]["state_tables"] = own
         libraries[cell] = entry
 
     folder = BUILD / conditions.corner / "cells"
@@ -473,9 +496,19 @@ def characterise(run, conditions, cell_names, grid, netlists=None, side=None, de
 
 
 def side_states(entry):
-    """Side levels of every arc and input edge, as stored in a characterised cell."""
-    return {(entry["cell"], arc["name"], edge): tuple((name, int(level)) for name, level in pairs)
-            for arc in entry["arcs"] for edge, pairs in arc["side_state"].items()}
+    """The side states of every arc and input edge, as stored in a characterised cell: the first is the state of
+    its energy and pin capacitance, and its delay and slew tables are the larger over all of them."""
+    return {(entry["cell"], arc["name"], edge): [tuple((name, int(level)) for name, level in state)
+                                                 for state in states]
+            for arc in entry["arcs"] for edge, states in arc["side_state"].items()}
+
+
+def delay_tables(conditions, records, index_1, index_2, output_edge):
+    """cell_<edge> and <edge>_transition of one output edge, in Liberty's units."""
+    table = as_table(records, index_1, index_2, "slew", 1)
+    table["values"] = [[conditions.slew_value(value) for value in row] for row in table["values"]]
+    return {f"cell_{output_edge}": as_table(records, index_1, index_2, "delay", 1 / conditions.time_unit),
+            f"{output_edge}_transition": table}
 
 
 def capacitance_decks(conditions, cells, side):
@@ -486,7 +519,7 @@ def capacitance_decks(conditions, cells, side):
         for pin in function.inputs:
             own = [arc for arc in arcs if arc.pin == pin]
             if own:
-                state = side[(cell, own[0].name, "rise")]
+                state = side[(cell, own[0].name, "rise")][0]
             else:
                 state = tuple((name, 0) for name in function.inputs if name != pin)
             decks.append(capacitance_deck(conditions, cell, ports, netlist, pin, state, function.outputs))

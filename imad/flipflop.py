@@ -2,8 +2,9 @@ from dataclasses import dataclass
 
 from imad import constraintcheck, jobs
 from imad.bisection import check_proof, proof_trials, solve
-from imad.characterise import (CharacteriseError, _base, as_table, capacitance_deck, corner_points, edge_decks,
-                               energy_table, lattice, merged, pin_capacitance, power_points, slowest, write_netlist)
+from imad.characterise import (CharacteriseError, _base, capacitance_deck, corner_points, delay_tables,
+                               edge_decks, energy_table, lattice, merged, pin_capacitance, power_points, slowest,
+                               write_netlist)
 from imad.flopbench import (CELL, CONSTRAINT_INDEX, PINS, RESOLUTION, SETTLED, START_TOLERANCE, TABLES,
                             ConstraintError, check_latch_nodes, entries, latch_levels, start_states)
 from imad.spice import Deck, number, render
@@ -177,14 +178,6 @@ def arc_tables(run, conditions, netlist, ports, grid, sides, label="", delays=Tr
         arc["power"][f"{edge.edge}_power"] = energy_table(conditions, power, power_1, power_2, edge.edge)
         arc["side_state"][edge.edge] = [[list(pair) for pair in side] for side in sides[edge_key(edge)]]
     return [arcs[name] for name in arc_names()]
-
-
-def delay_tables(conditions, records, index_1, index_2, output_edge):
-    """cell_<edge> and <edge>_transition of one output edge, in Liberty's units."""
-    table = as_table(records, index_1, index_2, "slew", 1)
-    table["values"] = [[conditions.slew_value(value) for value in row] for row in table["values"]]
-    return {f"cell_{output_edge}": as_table(records, index_1, index_2, "delay", 1 / conditions.time_unit),
-            f"{output_edge}_transition": table}
 
 
 # PINS AND LEAKAGE

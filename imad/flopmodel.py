@@ -4,8 +4,8 @@ that imad/sensitivity.py reads."""
 import json
 
 from imad import jobs, sensitivity
-from imad.characterise import lattice, merged
-from imad.flipflop import ARC_EDGES, CELL, arc_names, check_start, delay_tables, edge_decks_of, edge_key, sides_of
+from imad.characterise import delay_tables, lattice, merged
+from imad.flipflop import ARC_EDGES, CELL, arc_names, check_start, edge_decks_of, edge_key, sides_of
 from imad.netlist import netlist_text
 from imad.paths import BUILD
 

@@ -2,7 +2,7 @@ import json
 import tomllib
 
 from imad import jobs, logic, nbti
-from imad.characterise import Grid, choose_side_states, edge_decks, write_netlist
+from imad.characterise import Grid, edge_decks, write_netlist
 from imad.netlist import netlist_text
 from imad.paths import BUILD, DATA
 from imad.table import bilinear
@@ -24,7 +24,7 @@ class GridError(Exception):
 
 
 class KitGrid:
-    """Every arc on its cell's own kit index, for the side-state search before a grid exists."""
+    """Every arc on its cell's own kit index, where the refinement starts."""
 
     def __init__(self, conditions):
         self.conditions = conditions
@@ -123,8 +123,8 @@ def _format(values):
 
 
 class ArcGrid:
-    def __init__(self, cell, arc, state, index):
-        self.cell, self.arc, self.state = cell, arc, state
+    def __init__(self, cell, arc, states, index):
+        self.cell, self.arc, self.states = cell, arc, states  # the side states that each midpoint runs in
         self.index_1, self.index_2 = list(index[0]), list(index[1])
         self.inserted = {netlist: [0, 0] for netlist in NETLISTS}
         self.beyond = [0, 0]  # insertions past the counts, while the limit is missed
@@ -232,25 +232,35 @@ def build_grid(run, conditions, cell_names):
         netlist, ports = write_netlist(kit, cell)
         cells[cell] = (function, ports, netlist)
     s_max, aged = aged_netlists(run, conditions.corner, cell_names)
-    side = choose_side_states(run, conditions, cells, KitGrid(conditions))
     arcs = []
     for cell, (function, ports, netlist) in cells.items():
         for arc in logic.arcs(function):
-            arcs.append(ArcGrid(cell, arc, {edge: side[(cell, arc.name, edge)] for edge in ("rise", "fall")},
-                                conditions.cell_index(cell)))
+            arcs.append(ArcGrid(cell, arc, arc.states, conditions.cell_index(cell)))
 
+    # every legal side state of an arc edge runs, and a midpoint takes the larger delay and the larger slew over
+    # them, as the fresh tables do
     def point_decks(arc_grid, netlist, path, edge, points, label):
         ports = cells[arc_grid.cell][1]
-        tags = {"cell": arc_grid.cell, "arc": arc_grid.arc.name, "label": label}
-        return edge_decks("delay.sp.j2", conditions, arc_grid.cell, ports, path, arc_grid.arc, arc_grid.state[edge],
-                          edge, points, tags)
+        decks = []
+        for number_, state in enumerate(arc_grid.states):
+            tags = {"cell": arc_grid.cell, "arc": arc_grid.arc.name, "label": f"{label}s{number_}_"}
+            decks += edge_decks("delay.sp.j2", conditions, arc_grid.cell, ports, path, arc_grid.arc, state, edge,
+                                points, tags)
+        return decks
 
     netlists = {cell: {"fresh": cells[cell][2], "aged": aged[cell][0]} for cell in cells}
-    refine(run, conditions, arcs, netlists, point_decks, lambda point_id, edge, records: records[0])
+    refine(run, conditions, arcs, netlists, point_decks, larger)
     print("\n".join(report_lines(arcs)), flush=True)
     dump_lattices(BUILD / conditions.corner / "grid" / "lattices.json", arcs)
     check_final(conditions.corner, arcs)
     return write_grid(DATA / "grids" / f"{conditions.corner}.toml", conditions.corner, run.id, s_max, arcs)
+
+
+def larger(point_id, edge, records):
+    """One midpoint's record from the runs of its side states: the larger delay and the larger slew."""
+    if not records:
+        raise GridError(f"midpoint {point_id} ({edge}) has no result")
+    return {"delay": max(record["delay"] for record in records), "slew": max(record["slew"] for record in records)}
 
 
 def refine(run, conditions, arcs, netlists, point_decks, combine, label=""):

@@ -25,7 +25,7 @@ SUB_GRID = (0, 3, 6)  # positions in the cell's 7x7 kit index
 SCREEN = 0.01  # a pMOS under 1 % of the summed absolute movements ...
 SCREEN_PS = 0.5  # ... or under 0.5 ps at every sub-grid point is screened out
 KINDS = ("delay", "slew")
-VERSION = 3
+VERSION = 4  # 4: an arc edge of several side states derates over its written fresh table
 
 
 EQUAL_SHIFTS = 1e-9  # V; shifts of a diagonal model's pMOS that differ by more are unequal
@@ -280,8 +280,9 @@ class ArcModel:
                                                            x, y))
 
     def derate(self, kind, shifts):
-        """Aged over fresh at every grid point, over the fresh table that the library writes: the first side
-        state's own, or where the entry holds one (the flip-flop's reset arcs) the larger of its states."""
+        """Aged over fresh at every grid point, over the fresh table that the library writes: the side state's
+        own where the arc edge has one, and where the entry holds it (sg13g2_mux2_1 A0->X and A1->X, the
+        flip-flop's reset arcs) the larger over its states."""
         fresh = self.entry[kind].get("written", self.entry[kind]["levels"][0])
         predicted = self.table(kind, shifts)
         return [[aged / base for aged, base in zip(aged_row, fresh_row)]
@@ -421,18 +422,19 @@ def _run(run, conditions, requests, label):
 
 
 def legal_states(kit, entries):
-    """Side states of every arc edge: the one characterised fresh first, then the other legal states of an arc
-    without a condition, because ageing can change which of them is slowest."""
+    """Side states of every arc edge as the fresh tables hold them: every legal state of an arc without a
+    condition, the one of its energy first, because its tables are the larger over them all."""
     result = {}
     for cell, entry in entries.items():
         function = logic.read_function(kit.require(kit.verilog), kit.require(kit.udp_verilog), cell)
         legal = {arc.name: arc.states for arc in logic.arcs(function)}
-        chosen = side_states(entry)
-        for stored in entry["arcs"]:
-            for edge in ("rise", "fall"):
-                first = chosen[(cell, stored["name"], edge)]
-                others = [tuple(state) for state in legal[stored["name"]] if sorted(state) != sorted(first)]
-                result[(cell, stored["name"], edge)] = [first] + others
+        for key, states in side_states(entry).items():
+            if sorted(map(sorted, states)) != sorted(map(sorted, legal[key[1]])):
+                raise SensitivityError(f"{cell} {key[1]} {key[2]}: the fresh tables hold the side states "
+                                       f"{[logic.condition(state) for state in states]}, where the arc has "
+                                       f"{[logic.condition(state) for state in legal[key[1]]]}; characterise "
+                                       "the fresh corner again")
+            result[key] = states
     return result
 
 
@@ -473,12 +475,10 @@ def build(run, conditions, entries, s_max, pmos):
                                   "index_1": index_1, "index_2": index_2, "sub_1": sub_1, "sub_2": sub_2,
                                   "sub": sub, "grid": lattice(index_1, index_2)})
 
-    # fresh values of the other side states, uniform levels on the grid, each pMOS alone at s_max on the sub-grid
+    # uniform levels on the grid, each pMOS alone at s_max on the sub-grid
     requests = []
     for item in items:
         cell = item["cell"]
-        if item["number"]:
-            requests.append((item, "level0", dict.fromkeys(pmos[cell], 0.0), item["grid"]))
         for number, m in enumerate(level_shifts(s_max), 1):
             requests.append((item, f"level{number}", dict.fromkeys(pmos[cell], m), item["grid"]))
         if len(pmos[cell]) > 1:
@@ -491,13 +491,17 @@ def build(run, conditions, entries, s_max, pmos):
     def key_of(item):
         return item["cell"], item["stored"]["name"], item["edge"], item["number"]
 
-    def fresh_table(item, kind):
+    def table_name(item, kind):
         output_edge = _arc(item["stored"]).output_edge(item["edge"])
-        if item["number"] == 0:
-            name = f"cell_{output_edge}" if kind == "delay" else f"{output_edge}_transition"
-            return item["stored"]["tables"][name]["values"]
-        return as_table(records[key_of(item) + ("level0",)], item["index_1"], item["index_2"], kind,
-                        scales[kind])["values"]
+        return f"cell_{output_edge}" if kind == "delay" else f"{output_edge}_transition"
+
+    def fresh_table(item, kind):
+        """The fresh table of the item's own side state: an arc edge of several states stores each state's own
+        beside the written table, which is the larger over them."""
+        own = item["stored"].get("state_tables", {}).get(item["edge"])
+        if own is None:
+            return item["stored"]["tables"][table_name(item, kind)]["values"]
+        return own[item["number"]][table_name(item, kind)]["values"]
 
     # screening of each figure, the kept set of each arc edge and state
     for item in items:
@@ -543,6 +547,9 @@ def build(run, conditions, entries, s_max, pmos):
                 axes = {name: [as_table(records[key_of(item) + (alone_tag(name, share),)], index_1, index_2, kind,
                                         scales[kind])["values"] for share in AXIS_LEVELS] for name in item["kept"]}
             cached[kind] = {"levels": levels, "axes": axes}
+            if item["number"] == 0 and "state_tables" in stored:
+                # the derate of an arc edge of several side states is over the written fresh table
+                cached[kind]["written"] = stored["tables"][table_name(item, kind)]["values"]
         if item["number"] == 0:
             cached.update(output_edge=_arc(stored).output_edge(edge), index_1=index_1, index_2=index_2,
                           sub_1=item["sub_1"], sub_2=item["sub_2"], devices=list(pmos[cell]), others=[])

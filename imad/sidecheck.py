@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from imad import jobs, logic
-from imad.characterise import CharacteriseError, edge_decks, merged, write_netlist
+from imad.characterise import CharacteriseError, edge_decks, write_netlist
 from imad.paths import BUILD, ROOT
 from imad.table import bilinear
 from imad.validate import error_pct, error_ratio, largest

@@ -3,7 +3,7 @@ import os
 import re
 import subprocess
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
@@ -29,7 +29,7 @@ class Stage:
     arc: str  # the arc's name, e.g. S->X[!A0&A1]
     sense: str
     when: str
-    side_state: tuple  # ((input edge, ((pin, level), ...)), ...)
+    side_state: tuple  # ((input edge, ((pin, level), ...)), ...): the first side state that the arc's tables hold
 
 
 @dataclass(frozen=True)
@@ -84,8 +84,8 @@ def enumerate_paths(design, entries, flop_cell):
         choices = [stage_arcs(entries, instance.cell, pin, output) for instance, pin, output in stages]
         for arcs in product(*choices):
             built = tuple(Stage(instance.name, instance.cell, pin, output, arc["name"], arc["sense"], arc["when"],
-                                tuple((edge, tuple(tuple(pair) for pair in state))
-                                      for edge, state in sorted(arc.get("side_state", {}).items())))
+                                tuple((edge, tuple(tuple(pair) for pair in states[0]))
+                                      for edge, states in sorted(arc.get("side_state", {}).items())))
                           for (instance, pin, output), arc in zip(stages, arcs))
             name = "p" + str(len(paths))
             paths.append(TimedPath(name, launch, launch_output, built, capture))

@@ -96,7 +96,7 @@ def validate(run, corner, cells, points_path=POINTS, fixed_path=FIXED):
                 if (cell, arc["name"], edge) not in covered:
                     raise ValidationError(f"no unseen point for {cell} {arc['name']} {edge}")
 
-    # an arc without `when` is the worst of its legal side states, which ageing can change, so every legal state
+    # OpenSTA applies the table of an arc without `when` in each of its legal side states, so every legal state
     # of such an arc runs and the largest delay and slew are the direct values; a reset arc of the flip-flop
     # runs in the side states that its table takes the larger of
     states = side_states_of(kit, entries)
@@ -402,7 +402,7 @@ def write_report(corner, run_id, summary, derates, cells, path=None, points_path
         f"runs at the points of {_relative(points_path)}, drawn with a recorded seed, half as stresses and half "
         f"as shift vectors over the whole domain, and at the fixed cases of {_relative(FIXED)}. An arc without a "
         "condition (sg13g2_mux2_1 A0->X and A1->X) runs in each legal side state, and the largest delay and the "
-        "largest slew over the states are the direct values, because ageing can change which state is slowest. "
+        "largest slew over the states are the direct values, because OpenSTA applies its table in every state. "
         "sg13g2_dfrbp_1 has the same axis model on uniform levels at s_max/2 and s_max where the run built its "
         "axes (the release set), and its uniform levels alone (a diagonal model) where it did not (the CI set); a "
         "diagonal model is judged at the points that hold every pMOS at one duty or one shift, and the others "

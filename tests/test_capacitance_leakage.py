@@ -28,7 +28,7 @@ def waveform(kit, folder, text, rows):
 @pytest.mark.spice
 def test_pin_capacitance_against_the_input_current(kit, inverter, tmp_path):
     conditions, cells = inverter
-    [deck] = capacitance_decks(conditions, cells, {("sg13g2_inv_1", "A->Y", "rise"): ()})
+    [deck] = capacitance_decks(conditions, cells, {("sg13g2_inv_1", "A->Y", "rise"): [()]})
     written = pin_capacitance(conditions, spice.run(deck, tmp_path, kit))
 
     # second calculation: the falling swing's input current, integrated here

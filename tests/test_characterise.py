@@ -1,6 +1,8 @@
 import pytest
 
-from imad.characterise import CharacteriseError, Conditions, internal_energy, power_points, slowest, unit_scale
+from imad.characterise import (CharacteriseError, Conditions, internal_energy, larger_records, ordered_states,
+                               power_points, slowest, unit_scale)
+from imad.logic import Arc
 
 HEADER = {
     "time_unit": "1ns", "capacitive_load_unit": [1, "pf"], "leakage_power_unit": "1pW",
@@ -32,6 +34,40 @@ def test_slowest_state_without_delays_fails():
         slowest({})
     with pytest.raises(CharacteriseError):
         slowest({FAST: []})
+
+
+def test_larger_delay_and_larger_slew_each_over_the_states_in_both_orders():
+    # the state of the larger delay has the smaller slew; the energy and the rest stay the first state's
+    slow = {"p0_0": {"delay": 2.0, "slew": 1.0, "charge": -1.0}, "p0_1": {"delay": 3.0, "slew": 5.0, "charge": -2.0}}
+    sharp = {"p0_0": {"delay": 1.5, "slew": 4.0, "charge": -3.0}, "p0_1": {"delay": 3.5, "slew": 4.5, "charge": -4.0}}
+    for first, second in ((slow, sharp), (sharp, slow)):
+        records = larger_records([first, second])
+        assert records["p0_0"]["delay"] == 2.0 and records["p0_0"]["slew"] == 4.0
+        assert records["p0_1"]["delay"] == 3.5 and records["p0_1"]["slew"] == 5.0
+        assert records["p0_0"]["charge"] == first["p0_0"]["charge"]
+
+
+def test_larger_records_of_no_state_or_of_states_run_at_different_points_fail():
+    with pytest.raises(CharacteriseError):
+        larger_records([])
+    with pytest.raises(CharacteriseError):
+        larger_records([{"p0_0": {"delay": 1.0, "slew": 1.0}}, {"p0_1": {"delay": 1.0, "slew": 1.0}}])
+
+
+def test_the_state_of_the_larger_summed_corner_delay_comes_first_in_both_orders():
+    index_1, index_2 = [0.1, 0.5, 1.0], [0.001, 0.01]
+    corners = ["p0_0", "p0_1", "p2_0", "p2_1"]
+
+    def runs(values, middle):
+        records = {point: {"delay": value} for point, value in zip(corners, values)}
+        records["p1_0"] = {"delay": middle}  # off the corners, so it does not count
+        return records
+
+    slow, fast = runs([1.0, 2.0, 3.0, 4.5], 0.0), runs([1.5, 2.0, 3.0, 3.5], 9.0)
+    for states in ((SLOW, FAST), (FAST, SLOW)):
+        arc = Arc("A", "Y", "positive_unate", "", states)
+        by_state = [slow if state == SLOW else fast for state in states]
+        assert ordered_states(arc, by_state, index_1, index_2) == [SLOW, FAST]
 
 
 def test_units():

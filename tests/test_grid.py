@@ -1,7 +1,7 @@
 import pytest
 
-from imad.grid import (MOST_BEYOND, MOST_INSERTED, ArcGrid, GridError, beyond_split, check_final, choose_split, misses,
-                       midpoints, next_split, worst_intervals)
+from imad.grid import (MOST_BEYOND, MOST_INSERTED, ArcGrid, GridError, beyond_split, check_final, choose_split, larger,
+                       midpoints, misses, next_split, worst_intervals)
 
 
 def fine_table(function, index_1, index_2):
@@ -138,3 +138,11 @@ def test_missing_lattice_point_raises():
     del grid.cache["aged"]["fall"][(2.0, 1.5)]
     with pytest.raises(GridError, match="aged fall: no result"):
         grid.step(1e9, 1e9, 1e-3, 2e-3)
+
+
+def test_a_midpoint_takes_the_larger_delay_and_the_larger_slew_over_its_side_states_in_both_orders():
+    slow, sharp = {"delay": 2.0, "slew": 1.0}, {"delay": 1.5, "slew": 3.0}
+    for records in ([slow, sharp], [sharp, slow]):
+        assert larger("q0", "rise", records) == {"delay": 2.0, "slew": 3.0}
+    with pytest.raises(GridError):
+        larger("q0", "rise", [])

@@ -316,17 +316,22 @@ def test_a_window_holds_the_whole_grid_values_of_its_cell():
                         whole.states[local.states.index(chosen)].contributions(kind, shifts, x, y)
 
 
-def test_legal_states_put_the_characterised_state_first(kit):
-    # the mux data arcs have two legal side states and keep the one chosen fresh first, per edge; a conditional
-    # arc has its own state only
-    side = {"rise": [["A1", 0], ["S", 0]], "fall": [["A1", 1], ["S", 0]]}
+def test_legal_states_are_the_stored_states_in_their_order_and_must_be_every_legal_one(kit):
+    # the mux data arcs are tabled in both legal side states, the one of their energy first, per edge; a
+    # conditional arc has its own state only
+    low, high = [["A1", 0], ["S", 0]], [["A1", 1], ["S", 0]]
+    side = {"rise": [low, high], "fall": [high, low]}
     entries = {"sg13g2_mux2_1": {"cell": "sg13g2_mux2_1", "arcs": [
         {"name": "A0->X", "side_state": side},
-        {"name": "S->X[A0&!A1]", "side_state": {edge: [["A0", 1], ["A1", 0]] for edge in ("rise", "fall")}}]}}
+        {"name": "S->X[A0&!A1]", "side_state": {edge: [[["A0", 1], ["A1", 0]]] for edge in ("rise", "fall")}}]}}
     states = sensitivity.legal_states(kit, entries)
     assert states[("sg13g2_mux2_1", "A0->X", "rise")] == [(("A1", 0), ("S", 0)), (("A1", 1), ("S", 0))]
     assert states[("sg13g2_mux2_1", "A0->X", "fall")] == [(("A1", 1), ("S", 0)), (("A1", 0), ("S", 0))]
     assert states[("sg13g2_mux2_1", "S->X[A0&!A1]", "rise")] == [(("A0", 1), ("A1", 0))]
+    # tables of one state alone, as characterised before every legal state was tabled, are refused
+    entries["sg13g2_mux2_1"]["arcs"][0]["side_state"] = {"rise": [low], "fall": [high]}
+    with pytest.raises(SensitivityError, match="A0->X rise"):
+        sensitivity.legal_states(kit, entries)
 
 
 # DIAGONAL MODEL (the flip-flop's)

@@ -3,8 +3,7 @@ from pathlib import Path
 import pytest
 
 from imad import timed
-from imad.mapping import (Design, Instance, PathError, check_cells, check_log, compile_function, condition_levels,
-                          dont_use_cells)
+from imad.mapping import Design, Instance, PathError, check_cells, check_log, compile_function, condition_levels
 from imad.pathreport import aged_ratios
 from imad.timed import Case, Simulation, Stage, TimedPath, choose_paths, judge, parse_sta, spice_arrival, worst
 
@@ -61,9 +60,9 @@ def small_design():
 
 ENTRIES = {"sg13g2_nand2_1": {"outputs": ["Y"], "functions": {"Y": "!(A&B)"}, "arcs": [
     {"name": "A->Y", "pin": "A", "output": "Y", "sense": "negative_unate", "when": "",
-     "side_state": {"rise": [["B", 1]], "fall": [["B", 1]]}},
+     "side_state": {"rise": [[["B", 1]]], "fall": [[["B", 1]]]}},
     {"name": "B->Y", "pin": "B", "output": "Y", "sense": "negative_unate", "when": "",
-     "side_state": {"rise": [["A", 1]], "fall": [["A", 1]]}}]}}
+     "side_state": {"rise": [[["A", 1]]], "fall": [[["A", 1]]]}}]}}
 
 
 def test_a_mapping_must_use_every_cell_and_no_other():

@@ -11,7 +11,6 @@ values when the grid is refined again at midpoints. The fixed rows follow the dr
 import math
 import sys
 import tomllib
-from pathlib import Path
 
 import numpy as np
 
@@ -23,7 +22,6 @@ from imad.sidecheck import COLUMNS, MARGIN, unconditional
 
 SEED = 20261222
 PLACEMENT = (("last", "last"), ("last", "any"), ("any", "last"), ("any", "any"), ("any", "any"), ("any", "any"))
-HERE = Path(__file__).resolve().parent
 # Rows where the fresh tables of one side state missed the larger of the two states (sg13g2_mux2_1 A0->X and
 # A1->X, each table run with the other data pin in one state only). They stay as fixed rows.
 FIXED = (

@@ -119,6 +119,6 @@ Every package that the specification names is served, so none is replaced. Only 
 
 ## Measurement conventions
 
-The thresholds, slew derate and units are the kit's Liberty header of the same corner. An input is a straight ramp whose 20 to 80 % time is the table slew (the whole ramp is slew/0.6), written with a vertex at every tenth of it so that ngspice places a time point there. The largest time step is a tenth of the expected output edge (5 ns/pF, scaled down for an output stage wider than that of sg13g2_inv_1) or 20 ps, whichever is smaller; the capacitance deck, whose ramp has no inner vertices, also keeps it under a twentieth of the ramp. A delay transient stops once its output has passed halfway from the last measured threshold to the rail (90 % rising, 10 % falling), which leaves its delay and slew unchanged; a transient at a point of the kit's power index runs to the end of its energy window and measures the internal energy too. Side inputs take the legal state of the largest delay at the grid's four corners. Ageing can change that state, so the aged model of an arc without a condition (sg13g2_mux2_1 A0->X and A1->X) holds every legal side state and takes the largest delay and the largest slew over them at each grid point. A conditional arc (the select pin of sg13g2_mux2_1, both pins of sg13g2_xor2_1, B1 of sg13g2_a21oi_2) carries `when` and `sdf_cond`, and its only side state is the one its `when` names; no default arc is written beside it, because OpenSTA times a path through each conditional arc by its input and output edge with no case analysis (`tests/test_liberty.py`). Pin capacitance is charge over swing, as signoff measures it; the real fanout loads a driver like 0.62 to 0.78 of it up to the driver's 50 % crossing (doc/reports/stages.md, row imad:pin_capacitance). Leakage is the power from every source in each input state. Internal energy is the supply energy of a transition less leakage, and less the load's CV² only on a rising output.
+The thresholds, slew derate and units are the kit's Liberty header of the same corner. An input is a straight ramp whose 20 to 80 % time is the table slew (the whole ramp is slew/0.6), written with a vertex at every tenth of it so that ngspice places a time point there. The largest time step is a tenth of the expected output edge (5 ns/pF, scaled down for an output stage wider than that of sg13g2_inv_1) or 20 ps, whichever is smaller; the capacitance deck, whose ramp has no inner vertices, also keeps it under a twentieth of the ramp. A delay transient stops once its output has passed halfway from the last measured threshold to the rail (90 % rising, 10 % falling), which leaves its delay and slew unchanged; a transient at a point of the kit's power index runs to the end of its energy window and measures the internal energy too. An arc without a condition that has more than one legal side state (sg13g2_mux2_1 A0->X and A1->X, with the other data pin low or high) runs in each of them, because OpenSTA applies its table in every one: its fresh tables, the midpoints that `imad grid` judges, its aged model and every direct run that judges them take the larger delay and the larger slew over the states at each point, and `imad sides` holds the fresh tables to 5 % or 2 ps against every state at the grid's corners and between grid points. Its energy, its input's pin capacitance and a timed path's vector use the state of the larger summed delay at the grid's four corners. A conditional arc (the select pin of sg13g2_mux2_1, both pins of sg13g2_xor2_1, B1 of sg13g2_a21oi_2) carries `when` and `sdf_cond`, and its only side state is the one its `when` names; no default arc is written beside it, because OpenSTA times a path through each conditional arc by its input and output edge with no case analysis (`tests/test_liberty.py`). Pin capacitance is charge over swing, as signoff measures it; the real fanout loads a driver like 0.62 to 0.78 of it up to the driver's 50 % crossing (doc/reports/stages.md, row imad:pin_capacitance). Leakage is the power from every source in each input state. Internal energy is the supply energy of a transition less leakage, and less the load's CV² only on a rising output.
 
 An aged table is the fresh table times a derate table. At each grid point the model adds to the fresh value the movement of each kept pMOS alone (a quadratic through its runs alone at 2 s_max/3 and s_max, or the cubic through the uniform levels where an arc edge keeps one pMOS) and the joint effect of the pMOS together, which the uniform levels (every pMOS at s_max/3, 2 s_max/3 and s_max) measure on the diagonal and which is spread over the pairs of kept pMOS by the product of their shifts. A pMOS is kept where its movement alone at s_max is at least 1 % of the summed movements and 0.5 ps at some point of a 3x3 sub-grid of the kit index. s_max is the largest shift of the corner's profiles and of the validation stresses, plus 10 %, rounded up to 10 mV (230 mV at slow_1p08V_125C), and a shift outside 0 to s_max is refused. Energy, capacitance and leakage of an aged library are measured on the aged netlists. The stress time of each pMOS is its duty times the lifetime, our assumption, because the NBTI reference paper covers DC stress only.
