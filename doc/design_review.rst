@@ -620,3 +620,21 @@ The review of the release run 20261221T083332Z compared constraints with an inde
      - medium
      - Both benches hold the output level in the latches before the clock cycle writes it again, so the start state is defined by the cycle alone.
      - The second simulation, which then came within -0.24 to +0.68 ps of every written value at slow_1p08V_125C (run 20261221T154706Z).
+
+Eighth round: review of the libraries
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 27 24
+
+   * - id
+     - failing case
+     - severity
+     - repair
+     - test
+   * - H1
+     - Fresh sg13g2_mux2_1 A0->X and A1->X tables, built with the other data pin in one state, missed the other by up to 7 % (delay) and 29 % (slew).
+     - high
+     - Every legal state runs; tables and grid take the larger.
+     - ``imad sides``

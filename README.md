@@ -11,7 +11,7 @@ make test    # what CI runs: unit tests and the fixed CI sample of the release s
 
 Both commands set up a fresh machine by themselves (a virtual environment in `.venv` with the packages of `pyproject.toml`). They need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and the tools below on the path.
 
-`make run` writes one Liberty file a corner to `build/lib/<corner>.lib`, the reports to `build/reports/` (aged delay and unseen points, constraints, timed paths, NBTI shifts, the kit comparison with its histograms) and the sign-off of both release configurations to `build/signoff/`. On 6 cores it took about 32 minutes (about 1,890 s) for commit 6e2ce71, whose `imad run --set release` is run 20261221T190026Z (doc/reports/release.md).
+`make run` writes one Liberty file a corner to `build/lib/<corner>.lib`, the reports to `build/reports/` (aged delay and unseen points, constraints, timed paths, NBTI shifts, the kit comparison with its histograms) and the sign-off of both release configurations to `build/signoff/`. On 6 cores of this host it took about 15 minutes (917 s) for commit 709e12f, whose `imad run --set release` is run 20261222T062129Z (doc/reports/release.md).
 
 `make test` builds the CI sample named in `data/corners.toml` and prints at its end what it checked and what only the release run covers (`imad sample`). On 2 cores of this host, otherwise idle, with an empty HOME, `.ci/run` took 49 minutes (2,920 s) for commit 7da489c, whose `imad run --set ci` is run 20261221T200013Z (36,687 transients, 5,031 s of ngspice CPU); it took 56 minutes (3,346 s) for commit b99d15e. That is past the 48 minutes that leave a fifth of the specification's 60 to spare, and `signoff/pending` holds it as a row.
 
@@ -23,12 +23,12 @@ Both commands set up a fresh machine by themselves (a virtual environment in `.v
 | sg13g2_nand2_1 | CI sample, 5.57 % | CI sample, 4.09 % | CI sample, 0.24 |
 | sg13g2_nand3_1 | CI sample, 3.66 % | CI sample, 3.12 % | CI sample, 0.33 |
 | sg13g2_a21oi_2 | CI sample, 5.59 % | CI sample, 5.04 % | release only, 0.50 |
-| sg13g2_mux2_1 | CI sample, 1.60 % | CI sample, 1.64 % | CI sample, 0.53 on the arcs written; A0->X left out at 1.03 |
+| sg13g2_mux2_1 | CI sample, 1.59 % | CI sample, 1.41 % | CI sample, 0.62 on the arcs written; A0->X left out at 1.03 |
 | sg13g2_xor2_1 | CI sample, 1.73 % | CI sample, 1.51 % | release only, 0.42 |
 | sg13g2_buf_8 | CI sample, 6.00 % | CI sample, 5.65 % | CI sample, 0.28 |
 | sg13g2_dfrbp_1 | CI sample, 1.63 % | CI sample, 1.74 % | CI sample on the diagonal, 0.32; per-pMOS axes release only, 0.70 |
 
-The fresh figure is the median error of the cell's delay and slew entries against the kit's own tables of that corner (signoff's reference CSV). The aged figure is the worst unseen point of the cell, a direct aged ngspice run against what OpenSTA reads from the aged table, as a share of the bound of 5 % or 2 ps. Every figure is from the release run 20261221T190026Z of commit 6e2ce71 and the signoff runs after it (doc/reports/release.md). The flip-flop's aged figure is given twice: 0.32 at its unseen points with every pMOS at one shift, which the CI set's diagonal model answers, and 0.70 over the whole shift domain and the profile rows, which the release set's per-pMOS axes answer. Every other figure came out the same as in the release run 20261221T160708Z before it. The release corners fast_1p32V_m40C, typ_1p20V_25C_typ10y and fast_1p32V_m40C_worst10y are not built yet, and `signoff/pending` lists them with every other open item.
+The fresh figure is the median error of the cell's delay and slew entries against the kit's own tables of that corner (signoff's reference CSV). The aged figure is the worst unseen point of the cell, a direct aged ngspice run against what OpenSTA reads from the aged table, as a share of the bound of 5 % or 2 ps. Every figure is from the release run 20261222T062129Z of commit 709e12f and the signoff runs after it (doc/reports/release.md). The flip-flop's aged figure is given twice: 0.32 at its unseen points with every pMOS at one shift, which the CI set's diagonal model answers, and 0.70 over the whole shift domain and the profile rows, which the release set's per-pMOS axes answer. The figures of sg13g2_mux2_1 moved when its A0->X and A1->X tables came to hold the larger of both states of the other data pin; every other figure came out the same as in the release run 20261221T190026Z before it. The release corners fast_1p32V_m40C, typ_1p20V_25C_typ10y and fast_1p32V_m40C_worst10y are not built yet, and `signoff/pending` lists them with every other open item.
 
 Every cell is characterised on its own refined kit index. The select arcs of sg13g2_mux2_1, both pins of sg13g2_xor2_1 and B1 of sg13g2_a21oi_2 are conditional arcs, one for each side state, with `when` and `sdf_cond` as the kit's Verilog gives them. The flip-flop has its clock and reset arcs and setup, hold, recovery, removal and pulse-width tables found by bisection to 1 ps from the state that a running clock cycle leaves, and one entry of every table is swept again on a bench of its own, which fails the run past 2 ps (doc/flipflop.rst). The aged corner computes the NBTI shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and takes the aged delay and slew of the combinational cells from a sensitivity model in which each pMOS that moves an arc is an axis of its own (doc/axis_model.rst). The flip-flop's aged delay and slew come from the same axis model, built by the release set; the CI set builds its uniform levels alone, a diagonal model that answers one shift for every pMOS, because the axes do not fit its budget (doc/flipflop.rst). Its energy, pins and constraints are measured on its aged netlist. An arc whose model misses the unseen points is left out of the aged library, its cell is marked `dont_use` so that ABC still maps the library and OpenSTA still times the cell's other arcs, and `signoff/pending` names it with its error. `imad paths` maps designs/paths onto every written library, compares OpenSTA's register-to-register arrivals with ngspice runs of the mapped design within 10 % (doc/paths.rst), and links the netlist mapped onto each fresh library under its aged library with no warning. Only a `signoff run` whose last line reads SIGNOFF PASS signs a library off; SIGNOFF OPEN means that everything that failed is a row of `signoff/pending`.
 

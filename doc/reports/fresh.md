@@ -11,7 +11,7 @@ We characterise sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_a21oi_2, sg
 
 Signoff's arcs check passed all 411 items of both corners (delay and slew on and between grid points, capacitance, leakage and energy), its logic check all 28 and its reference check both corners.
 
-The median of each cell, recomputed from signoff's reference CSV (the median of all cells equals signoff's own figure):
+The median of each cell, recomputed from signoff's reference CSV (the median of all cells equals signoff's own figure). The sg13g2_mux2_1 row is from release run 20261222T062129Z, whose A0->X and A1->X tables hold the larger of both side states (Conditional arcs, below); the other rows came out the same in that run:
 
 | cell | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
@@ -20,12 +20,12 @@ The median of each cell, recomputed from signoff's reference CSV (the median of 
 | sg13g2_nand3_1 | 3.66 % | 3.12 % |
 | sg13g2_a21oi_2 | 5.59 % | 5.04 % |
 | sg13g2_buf_8 | 6.00 % | 5.65 % |
-| sg13g2_mux2_1 | 1.60 % | 1.64 % |
+| sg13g2_mux2_1 | 1.59 % | 1.41 % |
 | sg13g2_xor2_1 | 1.73 % | 1.51 % |
 
 ## Conditional arcs
 
-The select pin of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 have one arc for each sense, each with `when` and `sdf_cond` and the side state its `when` names: S->X positive_unate when `!A0&A1` and negative_unate when `A0&!A1`, A->X positive_unate when `!B` and negative_unate when `B`, and B->X likewise on A. B1 of sg13g2_a21oi_2 has one negative_unate arc for each side state, as the kit's Verilog gives its paths: when `A1&!A2`, `!A1&A2` and `!A1&!A2`. A0->X and A1->X are positive_unate with S passing the pin, and the other data pin takes its slowest state at the grid's four corners, chosen per input edge: at slow_1p08V_125C A1 is 0 under a rising A0 and 1 under a falling one (and A0 likewise for A1), and at typ_1p20V_25C the other data pin is 0 under both edges. Signoff compares each conditional arc with the kit's arc of the same condition. No default arc is written beside the conditional ones; OpenSTA times a path through each of them by its input and output edge with no case analysis (`tests/test_liberty.py`).
+The select pin of sg13g2_mux2_1 and both pins of sg13g2_xor2_1 have one arc for each sense, each with `when` and `sdf_cond` and the side state its `when` names: S->X positive_unate when `!A0&A1` and negative_unate when `A0&!A1`, A->X positive_unate when `!B` and negative_unate when `B`, and B->X likewise on A. B1 of sg13g2_a21oi_2 has one negative_unate arc for each side state, as the kit's Verilog gives its paths: when `A1&!A2`, `!A1&A2` and `!A1&!A2`. A0->X and A1->X are positive_unate with S passing the pin and have no condition, as in the kit's Verilog, so OpenSTA applies each of their tables with the other data pin low and high. Each table holds the larger delay and the larger slew over the two states at every grid point: which state is slower changes across the grid, and the state of the larger delay is not always that of the larger slew (with one state alone the tables missed the other by up to 7 % in delay and 29 % in slew, H1 of the design review). `imad sides` runs both states at the grid's corners, at 6 points per arc edge drawn between grid values and at 8 fixed rows (tests/cases/side_points.csv) against the written tables. In release run 20261222T062129Z its worst row was 0.31 of the bound of 5 % or 2 ps at typ_1p20V_25C and 0.34 at slow_1p08V_125C, both on a slew of A1->X; the kit medians of the cell were 1.59 % and 1.41 % there. Signoff compares each conditional arc with the kit's arc of the same condition. No default arc is written beside the conditional ones; OpenSTA times a path through each of them by its input and output edge with no case analysis (`tests/test_liberty.py`).
 
 The Verilog model of sg13g2_mux2_1 instantiates the primitive ihp_mux2 of the kit's UDP file, so both signoff configurations name that file beside the cell Verilog.
 
