@@ -638,3 +638,8 @@ Eighth round: review of the libraries
      - high
      - Every legal state runs; tables and grid take the larger.
      - ``imad sides``
+   * - H2
+     - Under the aged library, fresh-mapped paths through mux A0 go untimed without warning; recovery assumes a clock stopped during reset.
+     - medium
+     - README, doc/paths.rst, signoff/pending and doc/flipflop.rst say so.
+     - none; documents only

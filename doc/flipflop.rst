@@ -135,6 +135,11 @@ that state, so a trial still begins 50 ps before its first edge. Copying the nod
 within 0.6 ps of running the cycle inside every trial, which took 1.9 times the CPU (runs 20261221T152906Z and
 20261221T154152Z, at a 20 ps step).
 
+The recovery table holds for this start state: one clock cycle with RESET_B high, then RESET_B falls, and the
+trial comes 2 ns later. On a chip the clock usually runs while RESET_B is low, which leaves the flip-flop in
+another state, and a flip-flop whose clock runs while RESET_B is low can need more recovery than the table gives.
+imad does not tabulate that start state.
+
 Bisection
 ---------
 

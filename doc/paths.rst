@@ -39,6 +39,12 @@ cell of the fresh library that the aged library lacks fails by itself. In the CI
 cells than the fresh one, so the fresh library is first cut to the aged sample's cells and the cells left out are
 printed as covered by the release run only.
 
+A netlist that links this way is not fully timed under the aged library. An arc that the aged library leaves out
+(sg13g2_mux2_1 A0->X, listed in signoff/pending) is missing from it, so every path through A0 of sg13g2_mux2_1 in
+a netlist mapped onto the fresh library goes untimed: OpenSTA prints no warning and ends such a path
+unconstrained at the mux's A0 pin. The link check looks only for warnings, black boxes and the instance count,
+so it does not catch it.
+
 Paths and vectors
 -----------------
 

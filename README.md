@@ -30,7 +30,7 @@ Both commands set up a fresh machine by themselves (a virtual environment in `.v
 
 The fresh figure is the median error of the cell's delay and slew entries against the kit's own tables of that corner (signoff's reference CSV). The aged figure is the worst unseen point of the cell, a direct aged ngspice run against what OpenSTA reads from the aged table, as a share of the bound of 5 % or 2 ps. Every figure is from the release run 20261222T062129Z of commit 709e12f and the signoff runs after it (doc/reports/release.md). The flip-flop's aged figure is given twice: 0.32 at its unseen points with every pMOS at one shift, which the CI set's diagonal model answers, and 0.70 over the whole shift domain and the profile rows, which the release set's per-pMOS axes answer. The figures of sg13g2_mux2_1 moved when its A0->X and A1->X tables came to hold the larger of both states of the other data pin; every other figure came out the same as in the release run 20261221T190026Z before it. The release corners fast_1p32V_m40C, typ_1p20V_25C_typ10y and fast_1p32V_m40C_worst10y are not built yet, and `signoff/pending` lists them with every other open item.
 
-Every cell is characterised on its own refined kit index. The select arcs of sg13g2_mux2_1, both pins of sg13g2_xor2_1 and B1 of sg13g2_a21oi_2 are conditional arcs, one for each side state, with `when` and `sdf_cond` as the kit's Verilog gives them. The flip-flop has its clock and reset arcs and setup, hold, recovery, removal and pulse-width tables found by bisection to 1 ps from the state that a running clock cycle leaves, and one entry of every table is swept again on a bench of its own, which fails the run past 2 ps (doc/flipflop.rst). The aged corner computes the NBTI shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and takes the aged delay and slew of the combinational cells from a sensitivity model in which each pMOS that moves an arc is an axis of its own (doc/axis_model.rst). The flip-flop's aged delay and slew come from the same axis model, built by the release set; the CI set builds its uniform levels alone, a diagonal model that answers one shift for every pMOS, because the axes do not fit its budget (doc/flipflop.rst). Its energy, pins and constraints are measured on its aged netlist. An arc whose model misses the unseen points is left out of the aged library, its cell is marked `dont_use` so that ABC still maps the library and OpenSTA still times the cell's other arcs, and `signoff/pending` names it with its error. `imad paths` maps designs/paths onto every written library, compares OpenSTA's register-to-register arrivals with ngspice runs of the mapped design within 10 % (doc/paths.rst), and links the netlist mapped onto each fresh library under its aged library with no warning. Only a `signoff run` whose last line reads SIGNOFF PASS signs a library off; SIGNOFF OPEN means that everything that failed is a row of `signoff/pending`.
+Every cell is characterised on its own refined kit index. The select arcs of sg13g2_mux2_1, both pins of sg13g2_xor2_1 and B1 of sg13g2_a21oi_2 are conditional arcs, one for each side state, with `when` and `sdf_cond` as the kit's Verilog gives them. The flip-flop has its clock and reset arcs and setup, hold, recovery, removal and pulse-width tables found by bisection to 1 ps from the state that a running clock cycle leaves, and one entry of every table is swept again on a bench of its own, which fails the run past 2 ps (doc/flipflop.rst). The aged corner computes the NBTI shift of every pMOS, writes aged netlists with a source in series with each pMOS gate, proves the applied shift with an Id-Vg device check, and takes the aged delay and slew of the combinational cells from a sensitivity model in which each pMOS that moves an arc is an axis of its own (doc/axis_model.rst). The flip-flop's aged delay and slew come from the same axis model, built by the release set; the CI set builds its uniform levels alone, a diagonal model that answers one shift for every pMOS, because the axes do not fit its budget (doc/flipflop.rst). Its energy, pins and constraints are measured on its aged netlist. An arc whose model misses the unseen points is left out of the aged library, its cell is marked `dont_use` so that ABC still maps the library and OpenSTA still times the cell's other arcs, and `signoff/pending` names it with its error. `imad paths` maps designs/paths onto every written library, compares OpenSTA's register-to-register arrivals with ngspice runs of the mapped design within 10 % (doc/paths.rst), and links the netlist mapped onto each fresh library under its aged library with no warning. That link does not make such a netlist fully timed: the aged library leaves out sg13g2_mux2_1 A0->X, so under it every path through A0 of sg13g2_mux2_1 in a netlist mapped onto the fresh library goes untimed, OpenSTA prints no warning and ends the path unconstrained at that pin, and the link check, which looks only for warnings, black boxes and the instance count, does not catch it. Only a `signoff run` whose last line reads SIGNOFF PASS signs a library off; SIGNOFF OPEN means that everything that failed is a row of `signoff/pending`.
 
 ## Commands
 

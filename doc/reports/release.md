@@ -101,7 +101,7 @@ The flip-flop's points by kind, worst as a share of the bound:
 | slow_1p08V_125C | 11 | 20 | 0 | 7 | +5.32 % |
 | slow_1p08V_125C_worst10y | 8 | 16 | 0 | 0 | +7.14 % |
 
-The aged library's mapping uses no sg13g2_mux2_1, because the cell is `dont_use` there, so ABC mapped the design differently and its worst path is sg13g2_a21oi_2 B1->Y[!A1&!A2] with the output rising (0.66512 ns in OpenSTA against 0.62077 ns in ngspice). Every path error of the run is positive. Two paths through sg13g2_mux2_1 at typ_1p20V_25C moved with its tables: p1_rise through A1->X from +1.91 to +3.09 % and p15_fall through A0->X from +2.49 to +4.00 %. Their mux stage runs at 1.7 fF with the other data pin in the state of the larger summed delay at the grid's corners, while the table there holds the other state, slower by up to 7 % at the smallest loads; the A1->X stage of p1_rise is +8.2 % (+7.9 ps). The netlist mapped onto the fresh slow_1p08V_125C library, 19 instances, linked under the aged library with no OpenSTA warning.
+The aged library's mapping uses no sg13g2_mux2_1, because the cell is `dont_use` there, so ABC mapped the design differently and its worst path is sg13g2_a21oi_2 B1->Y[!A1&!A2] with the output rising (0.66512 ns in OpenSTA against 0.62077 ns in ngspice). Every path error of the run is positive. Two paths through sg13g2_mux2_1 at typ_1p20V_25C moved with its tables: p1_rise through A1->X from +1.91 to +3.09 % and p15_fall through A0->X from +2.49 to +4.00 %. Their mux stage runs at 1.7 fF with the other data pin in the state of the larger summed delay at the grid's corners, while the table there holds the other state, slower by up to 7 % at the smallest loads; the A1->X stage of p1_rise is +8.2 % (+7.9 ps). The netlist mapped onto the fresh slow_1p08V_125C library, 19 instances, linked under the aged library with no OpenSTA warning; its paths through A0 of sg13g2_mux2_1 go untimed there, because the aged library leaves out A0->X, and the link check does not catch that.
 
 Every stage of every compared path is in the paths report. The worst path of each library was placed stage by stage in doc/reports/stages.md: the launch flip-flop's CLK->Q carries most of each error (+11.2, +17.5 and +42.9 ps), and nearly all of it is the pin capacitance of the gates on Q, which signoff's charge over the whole swing puts above the load that they present up to the driver's 50 % crossing (row imad:pin_capacitance).
 
