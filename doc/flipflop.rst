@@ -365,8 +365,8 @@ XP8 pulls net4 up and XP9 passes it to net5, the gate of the output stage XP14 a
 the lone slew of XP8 misses by 1.36 of the bound. The 0.55 of the third layout on the unseen points means only
 that none of the drawn points lies where such a single movement peaks. No layout probed held every lone value.
 The cheapest, at the first, middle and last load, would still add its 1,764 lone runs and the 1,224 of screening
-to the diagonal model: about 870 s of ngspice CPU at the probe's 0.29 s a transient, in a CI run that already
-takes 49 to 56 minutes against 48. The built layout is therefore the full one, and it runs in the release run.
+to the diagonal model: about 870 s of ngspice CPU at the probe's 0.29 s a transient, in a CI run that then
+took 49 to 56 minutes against 48. The built layout is therefore the full one, and it runs in the release run.
 
 Checks
 ~~~~~~

@@ -13,7 +13,7 @@ Both commands set up a fresh machine by themselves (a virtual environment in `.v
 
 `make run` writes one Liberty file a corner to `build/lib/<corner>.lib`, the reports to `build/reports/` (aged delay and unseen points, constraints, timed paths, NBTI shifts, the kit comparison with its histograms) and the sign-off of both release configurations to `build/signoff/`. On 6 cores of this host it took about 15 minutes (917 s) for commit 709e12f, whose `imad run --set release` is run 20261222T062129Z (doc/reports/release.md).
 
-`make test` builds the CI sample named in `data/corners.toml` and prints at its end what it checked and what only the release run covers (`imad sample`). On 2 cores of this host, otherwise idle, with an empty HOME, `.ci/run` took 49 minutes (2,920 s) for commit 7da489c, whose `imad run --set ci` is run 20261221T200013Z (36,687 transients, 5,031 s of ngspice CPU); it took 56 minutes (3,346 s) for commit b99d15e. That is past the 48 minutes that leave a fifth of the specification's 60 to spare, and `signoff/pending` holds it as a row.
+`make test` builds the CI sample named in `data/corners.toml` and prints at its end what it checked and what only the release run covers (`imad sample`). On 2 cores of this host with an empty HOME, `.ci/run` took 26 minutes (1,573 s) for commit 709e12f, whose `imad run --set ci` is run 20261222T062148Z (35,319 transients, 2,646 s of ngspice CPU), while the release run held the other 6 cores for its first 15 minutes. That is within the 48 minutes that leave a fifth of the specification's 60 to spare. The host is about twice as fast per transient as the one on which commits 7da489c and b99d15e took 49 and 56 minutes.
 
 ## What is built
 
