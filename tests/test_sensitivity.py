@@ -427,3 +427,91 @@ def test_one_shift_tells_a_vector_on_the_diagonal_from_one_just_off_it_in_both_o
     assert sensitivity.one_shift({"XP0": 0.1, "XP1": 0.1 + 0.9 * sensitivity.EQUAL_SHIFTS})
     assert not sensitivity.one_shift({"XP0": 0.1, "XP1": 0.1 + 1.1 * sensitivity.EQUAL_SHIFTS})
     assert not sensitivity.one_shift({"XP0": 0.1 + 1.1 * sensitivity.EQUAL_SHIFTS, "XP1": 0.1})
+
+
+# BUILD OF AN ARC OF TWO SIDE STATES (sg13g2_mux2_1 A0->X), on made-up runs
+KIT_1 = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+KIT_2 = [0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108]
+GRID_1 = [KIT_1[0], KIT_1[3], KIT_1[4], KIT_1[6]]
+GRID_2 = [KIT_2[0], KIT_2[3], KIT_2[5], KIT_2[6]]
+MUX_WEIGHTS = {"XP1": 0.2, "XP2": 0.1}  # each pMOS alone at s_max moves every figure by this share
+MUX_JOINT = 0.05
+
+
+def mux_fresh(kind, state, i, j):
+    """Fresh values of one side state: the state of the larger delay changes along the slew axis, and the state
+    of the larger slew is the other one."""
+    base = 0.30 if kind == "delay" else 0.10
+    sense = 1 if kind == "delay" else -1
+    return base + 0.05 * i + 0.02 * j + 0.003 * i * j + sense * 0.01 * (state - 0.5) * (i - 1.5)
+
+
+def mux_gain(tag):
+    if tag.startswith("level"):
+        share = sensitivity.LEVELS[int(tag[-1]) - 1]
+        return sum(MUX_WEIGHTS.values()) * share + MUX_JOINT * share ** 2
+    _, name, share = tag.split("_")
+    return MUX_WEIGHTS[name] * float(share)
+
+
+def mux_entry():
+    low, high = [["A1", 0], ["S", 0]], [["A1", 1], ["S", 0]]
+    arc = {"name": "A0->X", "pin": "A0", "output": "X", "sense": "positive_unate", "when": "",
+           "side_state": {"rise": [low, high], "fall": [high, low]}, "state_tables": {}, "tables": {}}
+    for edge in ("rise", "fall"):
+        own = [{name: {"index_1": GRID_1, "index_2": GRID_2,
+                       "values": [[mux_fresh(kind, state, i, j) for j in range(4)] for i in range(4)]}
+                for kind, name in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition"))}
+               for state in range(2)]
+        arc["state_tables"][edge] = own
+        for name in own[0]:
+            arc["tables"][name] = {"index_1": GRID_1, "index_2": GRID_2, "values": [
+                [max(state[name]["values"][i][j] for state in own) for j in range(4)] for i in range(4)]}
+    return {"cell": "sg13g2_mux2_1", "arcs": [arc]}
+
+
+def test_an_arc_of_two_side_states_starts_each_from_its_own_fresh_table_and_derates_over_the_written_one(
+        monkeypatch, tmp_path, kit, flop_conditions):
+    monkeypatch.setattr(sensitivity, "BUILD", tmp_path)
+    monkeypatch.setattr(type(flop_conditions), "cell_index", lambda self, cell: (KIT_1, KIT_2))
+    asked = []
+
+    def fake_run(run, conditions, requests, label):
+        records = {}
+        for item, tag, shifts, points in requests:
+            asked.append(tag)
+            key = (item["cell"], item["stored"]["name"], item["edge"], item["number"], tag)
+            for point_id, x, y in points:
+                i, j = GRID_1.index(x), GRID_2.index(y)
+                records.setdefault(key, {})[point_id] = {
+                    kind: mux_fresh(kind, item["number"], i, j) * (1 + mux_gain(tag)) * 1e-9
+                    for kind in ("delay", "slew")}
+        return records
+
+    monkeypatch.setattr(sensitivity, "_run", fake_run)
+
+    class Run:
+        id = "test"
+
+    Run.kit = kit
+    entry = mux_entry()
+    [(cache, models)] = sensitivity.build(Run(), flop_conditions, {"sg13g2_mux2_1": entry}, S_MAX,
+                                          {"sg13g2_mux2_1": list(MUX_WEIGHTS)}).values()
+    # the fresh run holds both states, so no fresh level is run again
+    assert "level0" not in asked
+    stored = entry["arcs"][0]
+    for edge in ("rise", "fall"):
+        cached = cache["arcs"][0]["edges"][edge]
+        for kind, name in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
+            own = [state[name]["values"] for state in stored["state_tables"][edge]]
+            assert cached[kind]["levels"][0] == own[0] and cached["others"][0][kind]["levels"][0] == own[1]
+            assert cached[kind]["written"] == stored["tables"][name]["values"]
+            model = models[("A0->X", edge)]
+            fresh = dict.fromkeys(MUX_WEIGHTS, 0.0)
+            assert all(value == pytest.approx(1.0) for row in model.derate(kind, fresh) for value in row)
+            # at s_max the written table times the derate is the larger of the two states' own uniform levels
+            derate = model.derate(kind, dict.fromkeys(MUX_WEIGHTS, S_MAX))
+            for i in range(4):
+                for j in range(4):
+                    aged = stored["tables"][name]["values"][i][j] * derate[i][j]
+                    assert aged == pytest.approx(max(table[i][j] for table in own) * (1 + mux_gain("level3")))
