@@ -315,7 +315,8 @@ class EdgeArc:
 def refine_grid(run, conditions):
     """The delay index of every arc of the flip-flop, refined as `imad grid` refines a combinational arc: on
     the fresh netlist and with every pMOS at s_max, in the side states of the fresh netlist."""
-    from imad.grid import ArcGrid, KitGrid, aged_netlists, check_final, dump_lattices, refine, report_lines
+    from imad.grid import (ArcGrid, KitGrid, aged_netlists, check_final, dump_lattices, larger, refine,
+                           report_lines)
     from imad.paths import BUILD
 
     kit = run.kit
@@ -341,7 +342,7 @@ def refine_grid(run, conditions):
         edge = next(item for item in ARC_EDGES if item.edge == key)
         for record in records:
             check_start(edge, record, conditions.vdd, point_id)
-        return slowest_records([{point_id: record} for record in records])[point_id]
+        return larger(point_id, key, records)
 
     refine(run, conditions, grids, {CELL: {"fresh": netlist, "aged": aged[CELL][0]}}, point_decks, combine,
            f"{CELL} ")

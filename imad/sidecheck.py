@@ -152,17 +152,17 @@ def check(run, conditions, entries, functions, points_path=POINTS):
         if not picked:
             continue
         netlist, ports = write_netlist(run.kit, cell)
+        # the points of one arc edge share a deck in each side state
+        groups = {}
         for number, (arc, point) in enumerate(picked):
-            chosen[f"v{cell}_{number}"] = (arc, point)
-        for arc in {arc.name: arc for arc, _ in picked}.values():
-            for edge in EDGES:
-                grid_points = [(point_id, point.slew, point.load) for point_id, (own, point) in chosen.items()
-                               if own.name == arc.name and point.cell == cell and point.input_edge == edge]
-                for k, state in enumerate(arc.states):
-                    tags = {"kind": "side", "cell": cell, "arc": arc.name, "state": state,
-                            "label": f"side_s{k}_"}
-                    decks += edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, state, edge,
-                                        grid_points, tags)
+            point_id = f"v{cell}_{number}"
+            chosen[point_id] = (arc, point)
+            groups.setdefault((arc.name, point.input_edge), (arc, []))[1].append((point_id, point.slew, point.load))
+        for (_, edge), (arc, grid_points) in groups.items():
+            for k, state in enumerate(arc.states):
+                tags = {"kind": "side", "cell": cell, "arc": arc.name, "state": state, "label": f"side_s{k}_"}
+                decks += edge_decks("delay.sp.j2", conditions, cell, ports, netlist, arc, state, edge, grid_points,
+                                    tags)
     if not decks:
         return []
     by_state = {}
